@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Block bench runner for design work: bench/NAME.sp at one corner
+set -euo pipefail
+bench=$1
+corner=${2:-tt}
+root=$(cd "$(dirname "$0")/.." && pwd)
+dir=$root/build/sim/$bench-$corner
+mkdir -p "$dir"
+
+# Assemble the deck
+{
+  head -n 1 "$root/bench/$bench.sp"
+  python3 "$root/bench/corner.py" "$corner"
+  cat "$root"/cells/*.spice
+  tail -n +2 "$root/bench/$bench.sp"
+} > "$dir/deck.sp"
+
+# Run in the bench's own folder
+echo "sim: $bench at $corner in $dir"
+cd "$dir"
+ROOT=$root ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log || true

@@ -11,7 +11,12 @@ mkdir -p "$dir"
 {
   head -n 1 "$root/bench/$bench.sp"
   python3 "$root/bench/corner.py" "$corner"
-  cat "$root"/cells/*.spice
+  cells=$(sed -n 's/^\*cells: *//p' "$root/bench/$bench.sp")
+  if [ -n "$cells" ]; then
+    for cell in $cells; do cat "$root/cells/$cell.spice"; done
+  else
+    cat "$root"/cells/*.spice
+  fi
   tail -n +2 "$root/bench/$bench.sp"
 } > "$dir/deck.sp"
 

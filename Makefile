@@ -1,12 +1,32 @@
 CORNER ?= tt
+PYTHON ?= python3
 
-.PHONY: all test sim
+.PHONY: all loop test unit rtl sim signoff pending clean
 
-all:
-	@echo "make: the closed loop is not built yet"
+all: loop
+
+loop:
+	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
 sim:
 	bench/sim.sh $(BENCH) $(CORNER)
 
-test:
-	@echo "make test: nothing yet"
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/mash11_tb tb/mash11_tb.sv rtl/mash11.sv
+	vvp -n build/rtl/mash11_tb
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+signoff:
+	signoff run signoff/pll.toml
+
+test: unit rtl pending signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Closed-loop bench"""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 100e6
+N_INT = 12
+TRIM = 16
+LOGIC_MW = 2.0
+CK_LOAD = "100f"
+VCO_STEPS = 50
+FAILURES = ("Error", "error:", "aborted", "Timestep too small", "fatal", "singular")
+
+# Band and tuning search
+TUNE_NS = 30
+TUNE_WINDOW_NS = 10
+PRESET_LOW = 0.75
+PRESET_HIGH = 0.95
+
+
+def env(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None:
+        sys.exit(f"loop.py: {name} is not set")
+    return value
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+class Bench:
+    def __init__(self, workdir, header, netlist, vdd, corner):
+        self.workdir = Path(workdir)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.corner = corner
+        self.cpu = 0.0
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+    def includes(self):
+        return "\n".join([
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'cells' / 'mmd.spice'}",
+            f".include {ROOT / 'cells' / 'pll_top.spice'}",
+        ])
+
+    def controls(self, band, trim, p, force=0, tap=2):
+        levels = {}
+        for index, bit in enumerate(bits(band, 4)):
+            levels[f"band{index}"] = bit
+        for index, bit in enumerate(bits(trim, 5)):
+            levels[f"trim{index}"] = bit
+        for index, bit in enumerate(bits(tap, 3)):
+            levels[f"tap{index}"] = bit
+        for index, bit in enumerate(bits(p, 3)):
+            levels[f"p{index}"] = bit
+        levels.update(force=force, win=0, bias_en=1, cal_en=0, cal_clr=1)
+        lines = [f"v{name} {name} 0 {self.vdd * bit}" for name, bit in levels.items()]
+        return "\n".join(lines)
+
+    def top(self, vctrl_node="vctrl"):
+        ports = ["ref_in", "ck", "ck90", "refclk", "fb", "fbclk", "late", vctrl_node,
+                 "band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3", "trim4",
+                 "force", "tap0", "tap1", "tap2", "p0", "p1", "p2", "win", "bias_en",
+                 "cal_en", "cal_clr", "calq0", "calq1", "calq2", "calq3", "vdd", "0"]
+        return "\n".join([
+            f"vsupply vdd 0 {self.vdd}",
+            "xdut " + " ".join(ports) + " pll_top",
+            f"cck ck 0 {CK_LOAD}",
+            f"cck90 ck90 0 {CK_LOAD}",
+        ])
+
+    def run(self, name, deck):
+        path = self.workdir / f"{name}.sp"
+        path.write_text(deck)
+        log = self.workdir / f"{name}.log"
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        usage = os.times()
+        self.cpu = usage.children_user + usage.children_system
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines() if any(mark in line for mark in FAILURES)]
+        if result.returncode != 0 or bad:
+            raise measure.MeasureError(f"ngspice failed on {name} (exit {result.returncode}): {bad[:5]}")
+        return text
+
+    # open-loop frequency of CK at a forced vctrl
+    def ck_frequency(self, band, vctrl):
+        step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
+        deck = "\n".join([
+            f"* tune band {band} vctrl {vctrl}",
+            self.includes(),
+            self.top(),
+            self.controls(band, TRIM, N_INT - 8),
+            "vref ref_in 0 0",
+            f"vforce vctrl 0 {vctrl}",
+            ".ic v(xdut.outp)={0} v(xdut.outn)={1}".format(self.vdd + 0.1, self.vdd - 0.1),
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            f"tran {step:.3e} {TUNE_NS}n {TUNE_NS - TUNE_WINDOW_NS}n {step:.3e}",
+            "wrdata tune.txt v(ck)",
+            ".endc",
+            ".end",
+        ])
+        self.run(f"tune_b{band}_v{int(vctrl * 1000)}", deck)
+        columns = measure.read_columns(self.workdir / "tune.txt", ["ck"])
+        edges = measure.crossings(columns["time"], columns["ck"], self.vdd / 2)
+        return measure.frequency(edges)
+
+    def tune(self):
+        target = N_INT * F_REF
+        low = self.ck_frequency(0, 0.85)
+        high = self.ck_frequency(15, 0.85)
+        rising = high > low
+        print(f"loop: band 0 gives {low / 1e9:.4f} GHz, band 15 gives {high / 1e9:.4f} GHz at 0.85 V", flush=True)
+        lo_code, hi_code = 0, 15
+        measured = {0: low, 15: high}
+        while hi_code - lo_code > 1:
+            middle = (lo_code + hi_code) // 2
+            measured[middle] = self.ck_frequency(middle, 0.85)
+            above = measured[middle] > target
+            if above == rising:
+                hi_code = middle
+            else:
+                lo_code = middle
+            print(f"loop: band {middle} gives {measured[middle] / 1e9:.4f} GHz", flush=True)
+        band = min((lo_code, hi_code), key=lambda code: abs(measured[code] - target))
+        f_low = self.ck_frequency(band, PRESET_LOW)
+        f_high = self.ck_frequency(band, PRESET_HIGH)
+        kvco = (f_high - f_low) / (PRESET_HIGH - PRESET_LOW)
+        if kvco == 0:
+            raise measure.MeasureError("CK frequency does not move with vctrl")
+        vlock = PRESET_LOW + (target - f_low) / kvco
+        print(f"loop: band {band}, CK gain {kvco / 1e6:.1f} MHz/V, preset vctrl {vlock:.3f} V", flush=True)
+        if not 0.4 <= vlock <= 1.3:
+            raise measure.MeasureError(f"the lock point {vlock:.3f} V of band {band} is outside 0.4 to 1.3 V")
+        return band, vlock
+
+    # first feedback edge with the reference held low
+    def first_feedback(self, band, vlock):
+        step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
+        deck = "\n".join([
+            "* loop start",
+            self.includes(),
+            self.top(),
+            self.controls(band, TRIM, N_INT - 8),
+            "vref ref_in 0 0",
+            f".ic v(xdut.vctrl)={vlock} v(xdut.outp)={self.vdd + 0.1} v(xdut.outn)={self.vdd - 0.1}",
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            f"tran {step:.3e} 25n 0 {step:.3e}",
+            "wrdata start.txt v(fb)",
+            ".endc",
+            ".end",
+        ])
+        self.run("start", deck)
+        columns = measure.read_columns(self.workdir / "start.txt", ["fb"])
+        edges = measure.crossings(columns["time"], columns["fb"], self.vdd / 2)
+        if edges.size == 0:
+            raise measure.MeasureError("the feedback divider gave no edge in 25 ns")
+        return float(edges[0])
+
+    def closed_loop(self, band, vlock, first_fb, stop_ns, phase_ns=1.0):
+        step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
+        delay = first_fb + phase_ns * 1e-9
+        period = 1.0 / F_REF
+        deck = "\n".join([
+            "* closed loop",
+            self.includes(),
+            self.top(),
+            self.controls(band, TRIM, N_INT - 8),
+            f"vref source 0 pulse(0 {self.vdd} {delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
+            "rref source ref_in 50",
+            f".ic v(xdut.vctrl)={vlock} v(xdut.outp)={self.vdd + 0.1} v(xdut.outn)={self.vdd - 0.1}",
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "save v(refclk) v(fb) v(ck) v(ck90) v(vctrl) i(vsupply)",
+            f"tran {step:.3e} {stop_ns}n 0 {step:.3e}",
+            "wrdata loop.txt v(refclk) v(fb) v(ck) v(ck90) v(vctrl) i(vsupply)",
+            ".endc",
+            ".end",
+        ])
+        self.run("loop", deck)
+        return measure.read_columns(self.workdir / "loop.txt", ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
+
+
+def figures(columns, vdd, cycles=10):
+    ref = measure.crossings(columns["time"], columns["refclk"], vdd / 2)
+    fb = measure.crossings(columns["time"], columns["fb"], vdd / 2)
+    if ref.size < cycles + 1:
+        raise measure.MeasureError(f"only {ref.size} reference edges")
+    start, stop = ref[-cycles - 1], ref[-1]
+    lock_err = measure.lock_error(ref, fb, cycles)
+    ck = measure.crossings(columns["time"], columns["ck"], vdd / 2)
+    ck = ck[(ck >= start) & (ck <= stop)]
+    freq_err = measure.frequency_error_ppm(ck, N_INT * F_REF)
+    # supply current is negative into the IP from ngspice's source convention
+    power = measure.average_power(columns["time"], -columns["isupply"], vdd, start, stop)
+    first = measure.phase_errors(ref[:3], fb)
+    return {
+        "lock_err_ps": lock_err * 1e12,
+        "freq_err_ppm": abs(freq_err),
+        "power_analog_mw": power * 1e3,
+        "power_mw": power * 1e3 + LOGIC_MW,
+        "init_err_ps": float(first[0]) * 1e12 if first.size else float("nan"),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed loop on transistors")
+    parser.add_argument("--stop-ns", type=float, default=2000.0)
+    args = parser.parse_args()
+
+    vdd = float(env("SIGNOFF_VDD"))
+    bench = Bench(env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), vdd,
+                  env("SIGNOFF_CORNER", "tt"))
+    try:
+        print(f"loop: corner {bench.corner}, searching the band", flush=True)
+        band, vlock = bench.tune()
+        first_fb = bench.first_feedback(band, vlock)
+        print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, closing the loop for {args.stop_ns:.0f} ns",
+              flush=True)
+        columns = bench.closed_loop(band, vlock, first_fb, args.stop_ns)
+        values = figures(columns, vdd)
+    except measure.MeasureError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {vlock:.4f}")
+    print(f"vctrl_final_v = {float(np.mean(columns['vctrl'][-200:])):.4f}")
+    for name, value in values.items():
+        measure.finite(name, value)
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_min = {bench.cpu / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the requirements and the plan and working
+concrete cases through it. Each finding below has its failing case, its severity, the fix that the
+plan carries, and the test or run that covers it. "Not built yet" means that the part that the test
+needs does not exist yet, and the finding is on the pending list (``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - With the tank at VDD a DC-coupled varactor sits on its flat plateau over the whole control
+       range, so local Kvco swings from 0.1 to 1.6 of the secant.
+     - high
+     - Varactors are AC-coupled through MIM, their tank side is biased from ``vbias_var`` through
+       res_high_po, and ``vctrl`` drives their other terminal. Their capacitance on ``vctrl`` is
+       counted in C2.
+     - VCO bench ``vco`` at tt, ss and ff: Kvco at 0.4, 0.85 and 1.3 V, the local-to-secant ratio,
+       and the capacitance on ``vctrl`` from an AC run.
+   * - DR-02
+     - In fractional mode the modulator moves each feedback edge by up to 833 ps, so a 0.5 ns late
+       window never sees 64 clean cycles and lock never asserts.
+     - high
+     - The late window is 1.25 ns and counts may differ by one while ``frac_en`` is set.
+     - PFD window: PFD bench (``bench/pfd.sp``). Lock detector: not built yet.
+   * - DR-03
+     - Modulator quantization leaves 15 to 18 ps rms on CK, so a per-cycle 20 ps test can never pass
+       in fractional mode.
+     - high
+     - Fractional lock is judged on the phase error averaged over 64 reference cycles.
+     - Not built yet (model and noise budget).
+   * - DR-04
+     - A four-step binary search can end a whole band step from the target and set ``cal_err``.
+     - high
+     - Every trial count is kept and the nearer of the two bracketing codes is chosen.
+     - Not built yet (band search and logic bench).
+   * - DR-05
+     - With the reference stopped, lock stays high and a Kvco window can end on a garbage count.
+     - high
+     - ``ref_lost`` from a watchdog in the feedback domain clears the lock pin and aborts the
+       sequencer.
+     - Not built yet (logic bench).
+   * - DR-06
+     - A reset synchronizer in the gated count domain swallows 32 counts.
+     - high
+     - The count domain has no synchronizer and is cleared from the reference while ``en`` is low.
+     - Counter clear and gating: calibration counter bench (``bench/calcnt.sp``). Logic: not built
+       yet.
+   * - DR-07
+     - The bandwidth budget missed count quantization, the RC corner shift and the varactor share
+       of C2, and reached 27.5%.
+     - high
+     - Each Kvco point is counted over 1024 reference cycles across the predicted lock point.
+     - Not built yet (Kvco calibration and model bandwidth rows).
+   * - DR-08
+     - At ss the phase margin fell to 52.5 degrees.
+     - medium
+     - The pole is placed five times above crossover and the zero six times below (Icp 330 uA,
+       Rz 23 kOhm, C1 20 pF, C2 0.7 pF).
+     - Filter values: ``cells/lpf.spice``. Phase margin rows: not built yet (model).
+   * - DR-09
+     - A 0.5% fraction step near a band edge drives ``vctrl`` out of range.
+     - medium
+     - A FRAC or NINT write predicts the new lock point and moves to the neighbouring band.
+     - Not built yet (logic and model relock runs).
+   * - DR-10
+     - Fractional ripple sends ``vctrl`` to 1.5 V at ss, where the up source collapses.
+     - medium
+     - The pump keeps its matching over 0.3 to 1.4 V.
+     - Pump bench (``bench/cp.sp``) at ss over 0.3 to 1.4 V.

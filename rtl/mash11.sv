@@ -14,6 +14,7 @@ module mash11 (
     logic        carry2_last;
     logic [16:0] sum1, sum2;
     logic        carry1, carry2;
+    logic signed [2:0] step;
     logic signed [5:0] ratio;
     logic [3:0]  ratio_clamped;
 
@@ -24,18 +25,14 @@ module mash11 (
     assign carry2 = sum2[16];
 
     // Recombine the carries
-    assign ratio = $signed({2'b00, n_int}) + $signed({5'b0, carry1})
-                 + $signed({5'b0, carry2}) - $signed({5'b0, carry2_last});
+    assign step  = frac_en ? $signed({2'b00, carry1}) + $signed({2'b00, carry2})
+                             - $signed({2'b00, carry2_last}) : 3'sd0;
+    assign ratio = $signed({2'b00, n_int}) + step;
 
     // Clamp to the divider range
-    always_comb begin
-        if (ratio < 6'sd8)
-            ratio_clamped = 4'd8;
-        else if (ratio > 6'sd15)
-            ratio_clamped = 4'd15;
-        else
-            ratio_clamped = ratio[3:0];
-    end
+    assign ratio_clamped = (ratio < 6'sd8)  ? 4'd8
+                         : (ratio > 6'sd15) ? 4'd15
+                         : ratio[3:0];
 
     // Accumulators and output register
     always_ff @(posedge clk or negedge rst_n) begin
@@ -45,15 +42,10 @@ module mash11 (
             carry2_last <= 1'b0;
             // The reset value must be a constant, so p holds N = 12 (integer mode) whatever n_int is.
             p           <= 3'd4;
-        end else if (!frac_en) begin
-            residue1    <= '0;
-            residue2    <= '0;
-            carry2_last <= 1'b0;
-            p           <= ratio_clamped[2:0];
         end else begin
-            residue1    <= sum1[15:0];
-            residue2    <= sum2[15:0];
-            carry2_last <= carry2;
+            residue1    <= frac_en ? sum1[15:0] : '0;
+            residue2    <= frac_en ? sum2[15:0] : '0;
+            carry2_last <= frac_en & carry2;
             p           <= ratio_clamped[2:0];
         end
     end

@@ -203,6 +203,51 @@ class Bench:
         return measure.read_columns(self.workdir / "loop.txt", ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
 
 
+    # detector, pump, filter, bias and receiver on transistors around a fitted oscillator
+    def behavioural_loop(self, f0, kvco, vmid, stop_ns, phase_ns=1.0, cvar="0.3p"):
+        period = 1.0 / F_REF
+        ratio = 2 * N_INT
+        first_ref = 5e-9
+        start_phase = ratio - f0 * (first_ref - phase_ns * 1e-9 - 0.15e-9)
+        deck = "\n".join([
+            "* closed loop, fitted oscillator and dividers",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            ".subckt osc_div vctrl fb ck vdd vss",
+            f"bphase vss phase i = {f0:.6e} + {kvco:.6e}*(v(vctrl)-{vmid:.4f})",
+            "cphase phase vss 1",
+            f"cvar vctrl vss {cvar}",
+            f"bfb fb vss v = {self.vdd}/2*(1+tanh(40*sin(2*pi*v(phase)/{ratio})))",
+            f"bck ck vss v = {self.vdd}/2*(1+tanh(40*sin(pi*v(phase))))",
+            ".ends osc_div",
+            f"vsupply vdd 0 {self.vdd}",
+            "xbias bias_en ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
+            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias",
+            "xrefbuf ref_in refclk vdd 0 refbuf",
+            "xpfd refclk fb win up upb dn dnb late vdd 0 pfd",
+            "xcp up upb dn dnb vctrl trim0 trim1 trim2 trim3 trim4 force tap0 tap1 tap2 ibias_cp",
+            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vdd 0 cp",
+            "xlpf vctrl 0 lpf",
+            "xosc vctrl fb ck vdd 0 osc_div",
+            self.controls(0, TRIM, N_INT - 8),
+            f"vref source 0 pulse(0 {self.vdd} {first_ref:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
+            "rref source ref_in 50",
+            f".ic v(vctrl)={vmid} v(xosc.phase)={start_phase:.6f}",
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "save v(refclk) v(fb) v(ck) v(vctrl) i(vsupply)",
+            f"tran 5p {stop_ns}n 0 20p",
+            "wrdata behavioural.txt v(refclk) v(fb) v(ck) v(ck) v(vctrl) i(vsupply)",
+            ".endc",
+            ".end",
+        ])
+        self.run("behavioural", deck)
+        return measure.read_columns(self.workdir / "behavioural.txt",
+                                    ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
+
+
 def figures(columns, vdd, cycles=10):
     ref = measure.crossings(columns["time"], columns["refclk"], vdd / 2)
     fb = measure.crossings(columns["time"], columns["fb"], vdd / 2)
@@ -228,11 +273,28 @@ def figures(columns, vdd, cycles=10):
 def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors")
     parser.add_argument("--stop-ns", type=float, default=2000.0)
+    parser.add_argument("--behavioural", action="store_true",
+                        help="fitted oscillator and dividers around the transistor detector, pump and filter")
+    parser.add_argument("--f0", type=float, default=2.4e9, help="oscillator frequency at --vmid (Hz)")
+    parser.add_argument("--kvco", type=float, default=40e6, help="oscillator gain (Hz/V)")
+    parser.add_argument("--vmid", type=float, default=0.85)
     args = parser.parse_args()
 
     vdd = float(env("SIGNOFF_VDD"))
     bench = Bench(env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), vdd,
                   env("SIGNOFF_CORNER", "tt"))
+    if args.behavioural:
+        try:
+            columns = bench.behavioural_loop(args.f0, args.kvco, args.vmid, args.stop_ns)
+            values = figures(columns, vdd)
+        except measure.MeasureError as error:
+            print(f"loop: {error}", file=sys.stderr)
+            return 1
+        for name in ("lock_err_ps", "freq_err_ppm", "init_err_ps"):
+            print(f"behavioural_{name} = {measure.finite(name, values[name]):.4g}")
+        print(f"cpu_min = {bench.cpu / 60:.2f}")
+        return 0
+
     try:
         print(f"loop: corner {bench.corner}, searching the band", flush=True)
         band, vlock = bench.tune()

@@ -20,8 +20,11 @@ xm_core_c2 pb pc cas_2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 a
 xr_cascode pb pc vss sky130_fd_pr__res_high_po_1p41 l=13 $ about 0.15 V at 50 uA
 
 * start-up
-xm_sense start_b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of a unit, beats xm_sink once the core runs
-xm_sink start_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down, about 1 uA
+xm_sense start_b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, four times the pull-down or more once the core runs
+xm_sink_1 start_b en sink_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down, four in series for about 2 uA
+xm_sink_2 sink_1 en sink_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xm_sink_1
+xm_sink_3 sink_2 en sink_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xm_sink_1
+xm_sink_4 sink_3 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xm_sink_1
 xm_hold start_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps xm_kick off while disabled
 xm_kick nb start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pushes current into the diode until the core runs
 
@@ -47,6 +50,8 @@ xm_cp_p cas_cp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3
 xm_cp_c ibias_cp pc cas_cp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit cascode
 
 * ladder feed
+* The ladder top is V_ref (vtap4), 100 uA into 23 units, so the taps follow the
+* sheet resistance while their ratios stay fixed.
 xm_ladder_a vtap4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit without cascode to keep headroom at ss
 xm_ladder_b vtap4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ second unit, 100 uA into the ladder
 

@@ -19,6 +19,7 @@ at w=0.42 l=20 at the ss corner.
 Fix
 ---
 
-The sense device is now a quarter unit (w=4 l=1), and the pull-down stays at w=0.42 l=8.
-start_b sits at 1.59 V or more over tt, ss and ff. You should check every corner's deck for
-model errors when you pick a long, narrow device.
+The sense device is now a quarter unit (w=4 l=1), and the pull-down is four nfets of
+w=0.42 l=8 in series, which sink 1.0 to 3.1 uA over tt, ss and ff. start_b sits at 1.69 V
+or more at those corners. You should check every corner's deck for model errors when you
+pick a long, narrow device.

@@ -11,7 +11,7 @@ rsource_en en_source en 50
 xbias en ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp
 + vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias
 
-* receiving diodes, one a block, each behind a zero-volt ammeter
+* receiving diodes (nfet_01v8 w=2 l=0.5), each behind an ammeter
 .subckt receiver in
 xm_diode in in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends receiver
@@ -30,7 +30,7 @@ xr_dmy gate_dmy receiver
 vm_cp ibias_cp gate_cp 0
 xr_cp gate_cp receiver
 
-* tap loads, the loop filter estimate on vtap2 and wire on the rest
+* filter estimate on vtap2, wire on the other taps
 c_filter vtap2 0 20p
 c_wire0 vtap0 0 50f
 c_wire1 vtap1 0 50f
@@ -67,7 +67,7 @@ foreach name $names
   let i_ua = final * 1e6
   echo "i_{$name}_ua = $&i_ua"
 
-* settle time of this output, the last sample outside its 1% band
+* find the last sample outside the 1% band
   if abs(final) < 1u
     echo "bias: output $name did not start"
   else
@@ -81,7 +81,7 @@ end
 let startup_us = startup * 1e6
 echo "startup_us = $&startup_us"
 
-* taps at the end of the run
+* report the settled taps
 foreach tap vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var
   let value = v($tap)[last]
   echo "$tap = $&value"
@@ -90,7 +90,7 @@ let outside = abs(v(vtap2) / v(vtap2)[last] - 1) gt 0.01
 let vtap2_settle_us = (vecmax(outside * time) - 100n) * 1e6
 echo "vtap2_settle_us = $&vtap2_settle_us"
 
-* supply power, the outputs go to the blocks' budgets
+* report supply power without the outputs, which the blocks count
 let idd = -i(vdd)[last]
 let supply = v(vdd)[last]
 let power_mw = (idd - ioutputs) * supply * 1e3

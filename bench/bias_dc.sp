@@ -19,7 +19,7 @@ xr_ck90 ibias_ck90 receiver
 xr_fb ibias_fb receiver
 xr_dmy ibias_dmy receiver
 
-* forced voltage on the pump output for compliance
+* pump output forced for the compliance sweep
 vforce ibias_cp 0 0.9
 
 * test currents into the taps
@@ -33,7 +33,7 @@ itest_vbias_var 0 vbias_var 0
 .control
 set num_threads=1
 
-* receiving gate at the nominal current
+* report the receiving gate voltage
 echo "bias_dc: operating point"
 op
 let gate_v = v(ibias_vco)

@@ -10,7 +10,7 @@ rsource source in 50
 
 xrefbuf in out vdd 0 refbuf
 
-* load estimate, detector and logic inputs plus wire
+* detector and logic inputs, estimate
 c_gates out 0 20f
 * wire estimate, 300 um of met2 to the detector and the logic
 c_wire out 0 30f
@@ -55,7 +55,7 @@ else
   echo "duty_pct = $&duty_pct"
 end
 
-* supply power over one whole cycle
+* integrate supply current over one cycle
 let m_charge = 0
 meas tran m_charge integ i(vdd) from=31n to=41n
 if m_charge >= 0

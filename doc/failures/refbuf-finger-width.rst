@@ -15,5 +15,5 @@ Fingers of 1 um at minimum length fall in an nfet_01v8 bin whose ss parameters a
 Fix
 ---
 
-The output nfet uses two fingers of 2 um. Edges and delay are within 5 ps of the earlier
+The output nfet uses two fingers of 2 um. Edges and delay are within 7 ps of the earlier
 values at tt. You should avoid 1 um fingers at minimum length in nfet_01v8.

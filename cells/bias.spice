@@ -79,4 +79,7 @@ xr_ladder_20 vtap3 ladder_19 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 xr_ladder_21 ladder_21 vtap3 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 xr_ladder_22 vbias_var ladder_21 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 xr_ladder_23 vtap4 vbias_var vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
+
+* varactor bias filter
+xc_var vbias_var vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, with the ladder puts the noise corner near 5 MHz
 .ends bias

@@ -1,0 +1,310 @@
+PFD reset pulse, dead zone and late sample
+*cells: pfd
+
+.options method=trap klu
+
+* Supplies, the lock case on its own for power
+vdd vdd 0 {vdd}
+vdd0 vdd0 0 {vdd}
+vwh winh 0 {vdd}
+vwl winl 0 0
+
+* Reference, the same edge for every case
+vrefp refp 0 pulse({vdd} 0 2n 100p 100p 4.9n 10n)
+
+* Case lock, feedback 0 ps from the reference, win low
+vfbp0 fbp0 0 pulse({vdd} 0 2000p 100p 100p 4.9n 10n)
+xrn0 ref0 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp0 ref0 refp vdd0 vdd0 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn0 fb0 fbp0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp0 fb0 fbp0 vdd0 vdd0 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd0 ref0 fb0 winl up0 upb0 dn0 dnb0 late0 vdd0 0 pfd
+cup0 up0 0 30f
+cupb0 upb0 0 30f
+cdn0 dn0 0 30f
+cdnb0 dnb0 0 30f
+
+* Case p5, feedback 5 ps from the reference, win low
+vfbp1 fbp1 0 pulse({vdd} 0 2005p 100p 100p 4.9n 10n)
+xrn1 ref1 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp1 ref1 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn1 fb1 fbp1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp1 fb1 fbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1 ref1 fb1 winl up1 upb1 dn1 dnb1 late1 vdd 0 pfd
+cup1 up1 0 30f
+cupb1 upb1 0 30f
+cdn1 dn1 0 30f
+cdnb1 dnb1 0 30f
+
+* Case m5, feedback -5 ps from the reference, win low
+vfbp2 fbp2 0 pulse({vdd} 0 1995p 100p 100p 4.9n 10n)
+xrn2 ref2 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp2 ref2 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn2 fb2 fbp2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp2 fb2 fbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 ref2 fb2 winl up2 upb2 dn2 dnb2 late2 vdd 0 pfd
+cup2 up2 0 30f
+cupb2 upb2 0 30f
+cdn2 dn2 0 30f
+cdnb2 dnb2 0 30f
+
+* Case p20, feedback 20 ps from the reference, win low
+vfbp3 fbp3 0 pulse({vdd} 0 2020p 100p 100p 4.9n 10n)
+xrn3 ref3 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp3 ref3 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn3 fb3 fbp3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp3 fb3 fbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3 ref3 fb3 winl up3 upb3 dn3 dnb3 late3 vdd 0 pfd
+cup3 up3 0 30f
+cupb3 upb3 0 30f
+cdn3 dn3 0 30f
+cdnb3 dnb3 0 30f
+
+* Case m20, feedback -20 ps from the reference, win low
+vfbp4 fbp4 0 pulse({vdd} 0 1980p 100p 100p 4.9n 10n)
+xrn4 ref4 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp4 ref4 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn4 fb4 fbp4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp4 fb4 fbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4 ref4 fb4 winl up4 upb4 dn4 dnb4 late4 vdd 0 pfd
+cup4 up4 0 30f
+cupb4 upb4 0 30f
+cdn4 dn4 0 30f
+cdnb4 dnb4 0 30f
+
+* Case p50, feedback 50 ps from the reference, win low
+vfbp5 fbp5 0 pulse({vdd} 0 2050p 100p 100p 4.9n 10n)
+xrn5 ref5 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp5 ref5 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn5 fb5 fbp5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp5 fb5 fbp5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd5 ref5 fb5 winl up5 upb5 dn5 dnb5 late5 vdd 0 pfd
+cup5 up5 0 30f
+cupb5 upb5 0 30f
+cdn5 dn5 0 30f
+cdnb5 dnb5 0 30f
+
+* Case m50, feedback -50 ps from the reference, win low
+vfbp6 fbp6 0 pulse({vdd} 0 1950p 100p 100p 4.9n 10n)
+xrn6 ref6 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp6 ref6 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn6 fb6 fbp6 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp6 fb6 fbp6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd6 ref6 fb6 winl up6 upb6 dn6 dnb6 late6 vdd 0 pfd
+cup6 up6 0 30f
+cupb6 upb6 0 30f
+cdn6 dn6 0 30f
+cdnb6 dnb6 0 30f
+
+* Case late1, feedback 1000 ps from the reference, win low
+vfbp7 fbp7 0 pulse({vdd} 0 3000p 100p 100p 4.9n 10n)
+xrn7 ref7 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp7 ref7 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn7 fb7 fbp7 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp7 fb7 fbp7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd7 ref7 fb7 winl up7 upb7 dn7 dnb7 late7 vdd 0 pfd
+cup7 up7 0 30f
+cupb7 upb7 0 30f
+cdn7 dn7 0 30f
+cdnb7 dnb7 0 30f
+
+* Case early1, feedback -1000 ps from the reference, win low
+vfbp8 fbp8 0 pulse({vdd} 0 1000p 100p 100p 4.9n 10n)
+xrn8 ref8 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp8 ref8 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn8 fb8 fbp8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp8 fb8 fbp8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd8 ref8 fb8 winl up8 upb8 dn8 dnb8 late8 vdd 0 pfd
+cup8 up8 0 30f
+cupb8 upb8 0 30f
+cdn8 dn8 0 30f
+cdnb8 dnb8 0 30f
+
+* Case lockw, feedback 0 ps from the reference, win high
+vfbp9 fbp9 0 pulse({vdd} 0 2000p 100p 100p 4.9n 10n)
+xrn9 ref9 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp9 ref9 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn9 fb9 fbp9 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp9 fb9 fbp9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd9 ref9 fb9 winh up9 upb9 dn9 dnb9 late9 vdd 0 pfd
+cup9 up9 0 30f
+cupb9 upb9 0 30f
+cdn9 dn9 0 30f
+cdnb9 dnb9 0 30f
+
+* Case late1w, feedback 1000 ps from the reference, win high
+vfbp10 fbp10 0 pulse({vdd} 0 3000p 100p 100p 4.9n 10n)
+xrn10 ref10 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp10 ref10 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn10 fb10 fbp10 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp10 fb10 fbp10 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd10 ref10 fb10 winh up10 upb10 dn10 dnb10 late10 vdd 0 pfd
+cup10 up10 0 30f
+cupb10 upb10 0 30f
+cdn10 dn10 0 30f
+cdnb10 dnb10 0 30f
+
+* Case early1w, feedback -1000 ps from the reference, win high
+vfbp11 fbp11 0 pulse({vdd} 0 1000p 100p 100p 4.9n 10n)
+xrn11 ref11 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp11 ref11 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn11 fb11 fbp11 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp11 fb11 fbp11 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd11 ref11 fb11 winh up11 upb11 dn11 dnb11 late11 vdd 0 pfd
+cup11 up11 0 30f
+cupb11 upb11 0 30f
+cdn11 dn11 0 30f
+cdnb11 dnb11 0 30f
+
+* Case late2w, feedback 2000 ps from the reference, win high
+vfbp12 fbp12 0 pulse({vdd} 0 4000p 100p 100p 4.9n 10n)
+xrn12 ref12 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp12 ref12 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn12 fb12 fbp12 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp12 fb12 fbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd12 ref12 fb12 winh up12 upb12 dn12 dnb12 late12 vdd 0 pfd
+cup12 up12 0 30f
+cupb12 upb12 0 30f
+cdn12 dn12 0 30f
+cdnb12 dnb12 0 30f
+
+* Case early2w, feedback -2000 ps from the reference, win high
+vfbp13 fbp13 0 pulse({vdd} 0 0p 100p 100p 4.9n 10n)
+xrn13 ref13 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp13 ref13 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn13 fb13 fbp13 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp13 fb13 fbp13 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd13 ref13 fb13 winh up13 upb13 dn13 dnb13 late13 vdd 0 pfd
+cup13 up13 0 30f
+cupb13 upb13 0 30f
+cdn13 dn13 0 30f
+cdnb13 dnb13 0 30f
+
+* Keep the printout to the figures
+.control
+set num_threads=1
+tran 1p 22n 0 10p
+let half = 0.5*@vdd[dc]
+let ncase = 14
+let wup = vector(ncase)
+let wdn = vector(ncase)
+let latev = vector(ncase)
+let steady = vector(ncase)
+let k = 0
+echo "measuring 14 cases"
+
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+
+  * Pulse widths in the second cycle
+  let tur = -1
+  let tuf = -1
+  let tdr = -1
+  let tdf = -1
+  meas tran tur when v(up$i)=half rise=1 td=7n
+  meas tran tuf when v(up$i)=half fall=1 td=7n
+  meas tran tdr when v(dn$i)=half rise=1 td=7n
+  meas tran tdf when v(dn$i)=half fall=1 td=7n
+  let wup[k] = -1
+  let wdn[k] = -1
+  if tur > 0 & tuf > tur
+    let wup[k] = tuf - tur
+  end
+  if tdr > 0 & tdf > tdr
+    let wdn[k] = tdf - tdr
+  end
+
+  * Late after the samples and before the next reference edge
+  let l1 = -1
+  let l2 = -1
+  meas tran l1 find v(late$i) at=17n
+  meas tran l2 find v(late$i) at=21.8n
+  let latev[k] = 0.5
+  if l1 < 0.1*@vdd[dc] & l2 < 0.1*@vdd[dc] & l1 > -0.1
+    let latev[k] = 0
+  end
+  if l1 > 0.9*@vdd[dc] & l2 > 0.9*@vdd[dc]
+    let latev[k] = 1
+  end
+  let k = k + 1
+end
+
+* Reset pulse and output pair alignment in lock
+let reset_up_ps = wup[0]*1e12
+let reset_dn_ps = wdn[0]*1e12
+print reset_up_ps reset_dn_ps
+let t1 = -1
+let t2 = -1
+let t3 = -1
+let t4 = -1
+meas tran t1 when v(up0)=half rise=1 td=7n
+meas tran t2 when v(upb0)=half fall=1 td=7n
+meas tran t3 when v(dn0)=half rise=1 td=7n
+meas tran t4 when v(dnb0)=half fall=1 td=7n
+let up_skew_ps = (t1 - t2)*1e12
+let dn_skew_ps = (t3 - t4)*1e12
+let updn_skew_ps = (t1 - t3)*1e12
+print up_skew_ps dn_skew_ps updn_skew_ps
+
+* Net up minus dn against offset
+let net = (wup - wdn)*1e12
+let net_0_ps = net[0]
+let net_p5_ps = net[1]
+let net_m5_ps = net[2]
+let net_p20_ps = net[3]
+let net_m20_ps = net[4]
+let net_p50_ps = net[5]
+let net_m50_ps = net[6]
+print net_0_ps net_p5_ps net_m5_ps net_p20_ps net_m20_ps net_p50_ps net_m50_ps
+
+* Dead zone: every step must move the net width by at least half the offset step
+let deadzone_ok = 1
+if net_p5_ps - net_0_ps < 2.5 | net_0_ps - net_m5_ps < 2.5
+  let deadzone_ok = 0
+end
+if net_p20_ps - net_p5_ps < 7.5 | net_m5_ps - net_m20_ps < 7.5
+  let deadzone_ok = 0
+end
+if net_p50_ps - net_p20_ps < 15 | net_m20_ps - net_m50_ps < 15
+  let deadzone_ok = 0
+end
+if vecmin(wup) < 0 | vecmin(wdn) < 0
+  let deadzone_ok = 0
+end
+print deadzone_ok
+
+* Late sample, 1 = high, 0 = low, 0.5 = not a clean level
+let late_lock_winlo = latev[0]
+let late_fb_late_1ns_winlo = latev[7]
+let late_fb_early_1ns_winlo = latev[8]
+let late_lock_winhi = latev[9]
+let late_fb_late_1ns_winhi = latev[10]
+let late_fb_early_1ns_winhi = latev[11]
+let late_fb_late_2ns_winhi = latev[12]
+let late_fb_early_2ns_winhi = latev[13]
+print late_lock_winlo late_fb_late_1ns_winlo late_fb_early_1ns_winlo
+print late_lock_winhi late_fb_late_1ns_winhi late_fb_early_1ns_winhi late_fb_late_2ns_winhi late_fb_early_2ns_winhi
+
+* Window as a phase error: sample instant less the end of busy in lock
+let tb0 = -1
+let tbw = -1
+let ts0 = -1
+let tsw = -1
+let tr0 = -1
+meas tran tr0 when v(ref0)=half rise=1 td=7n
+meas tran tb0 when v(xd0.busy)=half fall=1 td=7n
+meas tran tbw when v(xd9.busy)=half fall=1 td=7n
+meas tran ts0 when v(xd0.ck_r)=half rise=1 td=7n
+meas tran tsw when v(xd9.ck_r)=half rise=1 td=7n
+let sample_winlo_ps = (ts0 - tr0)*1e12
+let sample_winhi_ps = (tsw - tr0)*1e12
+let window_winlo_ps = (ts0 - tb0)*1e12
+let window_winhi_ps = (tsw - tbw)*1e12
+print sample_winlo_ps sample_winhi_ps window_winlo_ps window_winhi_ps
+
+* Power of the lock case
+let iv = 0
+meas tran iv avg i(vdd0) from=12n to=22n
+let pfd_power_uw = -iv*@vdd[dc]*1e6
+print pfd_power_uw
+.endc
+.end

@@ -208,7 +208,8 @@ class Bench:
         period = 1.0 / F_REF
         ratio = 2 * N_INT
         first_ref = 5e-9
-        start_phase = ratio - f0 * (first_ref - phase_ns * 1e-9 - 0.15e-9)
+        # the receiver delays the reference by about 0.18 ns at tt
+        start_phase = ratio - f0 * (first_ref + 0.18e-9 - phase_ns * 1e-9)
         deck = "\n".join([
             "* closed loop, fitted oscillator and dividers",
             f".include {self.header}",

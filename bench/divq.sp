@@ -1,6 +1,6 @@
 quadrature outputs, div2_cml and four cml2cmos
 *cells: div2_cml cml2cmos
-.param fin=2.4e9 amp=0.5 settle=12 cycles=8
+.param fin=2.4e9 amp=0.5 settle=24 cycles=8
 .csparam fin={fin}
 .csparam vsupply={vdd}
 .csparam settle={settle}
@@ -37,9 +37,9 @@ c_ck90 ck90 0 100f
 * MMD input estimate
 c_fb fbclk 0 15f
 
-* Kick the divider once at start. A noiseless symmetric ring would stay metastable, and an .ic on
-* its outputs would precharge the buffer coupling caps with an offset.
-i_kick ip 0 pulse(0 200u 0 20p 20p 100p 1)
+* Kick the divider once at start, because a noiseless symmetric ring stays metastable. Keep the kick
+* small, since it leaves an offset on the I buffers' coupling caps that decays over about 10 ns.
+i_kick ip 0 pulse(0 10u 0 20p 20p 100p 1)
 
 .options method=trap
 .control

@@ -1,0 +1,406 @@
+#!/usr/bin/env python3
+"""VCO bench"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+CODES = 16
+MIDDLE_CODE = 8
+VCTRL_LOW = 0.40
+VCTRL_HIGH = 1.30
+COARSE_VCTRL = [round(VCTRL_LOW + 0.15 * index, 3) for index in range(7)]
+FINE_VCTRL = [round(0.35 + 0.05 * index, 3) for index in range(21)]
+LOCK_POINTS = [round(0.60 + 0.05 * index, 3) for index in range(11)]
+SECANT_HALF = 0.225
+VBIAS_VAR = 1.1
+VBIAS_SOURCE_OHM = 5e3
+IBIAS = 50e-6
+
+# Transient timing by count of cycles
+F_NOMINAL = 2.4e9
+F_SLOWEST = 2.05e9
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES = 25
+WINDOW_CYCLES = 20
+
+FAILURES = ("error", "aborted", "timestep too small", "fatal", "singular", "segmentation")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# Measurements
+
+def crossings(time_s, value, level=0.0, rising=True):
+    """Times at which value crosses level, linear between samples."""
+    time_s = np.asarray(time_s, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != value.shape or time_s.size < 2:
+        raise MeasureError("crossings needs two equal one-dimensional arrays of two samples or more")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(value))):
+        raise MeasureError("crossings got a value that is not finite")
+    if np.any(np.diff(time_s) <= 0):
+        raise MeasureError("time does not increase")
+    below = value < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time_s[index], time_s[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency_by_count(time_s, value, settle_cycles, window_cycles):
+    """Frequency over window_cycles rising zero crossings after the first settle_cycles."""
+    if settle_cycles < 0 or window_cycles < 1:
+        raise MeasureError("settle must be 0 or more and the window 1 or more cycles")
+    edges = crossings(time_s, value)
+    needed = settle_cycles + window_cycles + 1
+    if edges.size < needed:
+        raise MeasureError(f"only {edges.size} rising crossings, {needed} needed")
+    span = edges[settle_cycles + window_cycles] - edges[settle_cycles]
+    return window_cycles / span
+
+
+def window_mean(time_s, value, start, stop):
+    """Time average of value between start and stop, trapezoidal."""
+    time_s = np.asarray(time_s, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time_s.shape != value.shape or stop <= start:
+        raise MeasureError("window_mean needs equal arrays and stop after start")
+    inside = (time_s >= start) & (time_s <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples in the averaging window")
+    t, v = time_s[inside], value[inside]
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def overlap_pct(span_a, span_b):
+    """Overlap of two (low, high) frequency spans in percent of the wider one, negative for a gap."""
+    low_a, high_a = span_a
+    low_b, high_b = span_b
+    wide = max(high_a - low_a, high_b - low_b)
+    if not (high_a > low_a and high_b > low_b):
+        raise MeasureError(f"a span does not rise: {span_a}, {span_b}")
+    return 100.0 * (min(high_a, high_b) - max(low_a, low_b)) / wide
+
+
+def overlap_min(spans):
+    """Smallest overlap of neighbouring codes, spans given in code order."""
+    if len(spans) < 2:
+        raise MeasureError("overlap needs two codes or more")
+    return min(overlap_pct(spans[index], spans[index + 1]) for index in range(len(spans) - 1))
+
+
+def _cubic_near(vctrl, freq, centre, count):
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.shape != freq.shape or vctrl.size < count:
+        raise MeasureError(f"need {count} points or more, got {vctrl.size}")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise MeasureError("a tuning point is not finite")
+    if np.unique(vctrl).size != vctrl.size:
+        raise MeasureError("tuning points repeat a control voltage")
+    if centre < vctrl.min() - 1e-9 or centre > vctrl.max() + 1e-9:
+        raise MeasureError(f"{centre} V lies outside the swept {vctrl.min()} to {vctrl.max()} V")
+    nearest = np.argsort(np.abs(vctrl - centre), kind="stable")[:count]
+    return np.polynomial.Polynomial.fit(vctrl[nearest] - centre, freq[nearest], 3)
+
+
+def value_at(vctrl, freq, point):
+    """Frequency at point from a cubic through the four nearest samples."""
+    return float(_cubic_near(vctrl, freq, point, 4)(0.0))
+
+
+def local_slope(vctrl, freq, point):
+    """Slope at point from a least-squares cubic through the five nearest samples."""
+    return float(_cubic_near(vctrl, freq, point, 5).deriv()(0.0))
+
+
+def secant_slope(vctrl, freq, point, half):
+    """Slope of the chord from point - half to point + half."""
+    if half <= 0:
+        raise MeasureError("the secant half width must be positive")
+    return (value_at(vctrl, freq, point + half) - value_at(vctrl, freq, point - half)) / (2 * half)
+
+
+def local_secant_ratios(vctrl, freq, points, half):
+    """Local slope over the secant across each lock point."""
+    ratios = []
+    for point in points:
+        secant = secant_slope(vctrl, freq, point, half)
+        if secant == 0:
+            raise MeasureError(f"zero secant at {point} V")
+        ratios.append(local_slope(vctrl, freq, point) / secant)
+    return ratios
+
+
+def admittance_rc(freq_hz, current_real, current_imag, volts=1.0):
+    """Parallel capacitance and resistance from the current drawn at an AC voltage."""
+    if freq_hz <= 0 or volts == 0:
+        raise MeasureError("AC point needs a positive frequency and a nonzero voltage")
+    conductance = current_real / volts
+    susceptance = current_imag / volts
+    if not (math.isfinite(conductance) and math.isfinite(susceptance)):
+        raise MeasureError("AC current is not finite")
+    if conductance <= 0 or susceptance <= 0:
+        raise MeasureError(f"vctrl admittance {conductance} + j{susceptance} S is not a lossy capacitance")
+    return susceptance / (2 * math.pi * freq_hz), 1.0 / conductance
+
+
+def finite(name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite: {value}")
+    return value
+
+
+# Deck
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def band_levels(code, vdd):
+    return [vdd * ((code >> bit) & 1) for bit in range(4)]
+
+
+def point_name(code, vctrl):
+    return f"point_c{code:02d}_v{round(vctrl * 1000):04d}.txt"
+
+
+def circuit(vdd, with_divider):
+    lines = [
+        "* supplies and bias",
+        f"vsupply vdd 0 {vdd}",
+        f"vload vdd_load 0 {vdd}",
+        f"ibias vdd_load ibias dc {IBIAS}",
+        f"vbias_src bias_src 0 {VBIAS_VAR}",
+        f"rbias_src bias_src vbias_var {VBIAS_SOURCE_OHM}",
+        "vctl vctrl 0 dc 0.85 ac 0",
+        "vband0 band0 0 0",
+        "vband1 band1 0 0",
+        "vband2 band2 0 0",
+        f"vband3 band3 0 {vdd}",
+        "",
+        "* oscillator and its load",
+        "xvco outp outn vctrl band0 band1 band2 band3 ibias vbias_var vdd 0 vco",
+        "xcoil outp outn vdd 0 coil",
+    ]
+    if with_divider:
+        lines += [
+            f"ibias_div vdd_load ibias_div dc {IBIAS}",
+            "xdiv outp outn ip in qp qn ibias_div vdd_load 0 div2_cml",
+        ]
+    else:
+        lines += [
+            "* divider clock input estimate",
+            "cdiv_p outp 0 30f",
+            "cdiv_n outn 0 30f",
+        ]
+    lines += [
+        "* wire estimate, tank to divider clock inputs",
+        "cwire_p outp 0 20f",
+        "* wire estimate, tank to divider clock inputs",
+        "cwire_n outn 0 20f",
+        "",
+        "* start-up kick, 0.1 pC into the tank",
+        "ikick outn outp pulse(0 2m 20p 10p 10p 40p 1)",
+        ".options method=trap",
+    ]
+    return lines
+
+
+def points():
+    coarse = [(code, vctrl) for code in range(CODES) if code != MIDDLE_CODE for vctrl in COARSE_VCTRL]
+    fine = [(MIDDLE_CODE, vctrl) for vctrl in FINE_VCTRL]
+    return fine + coarse
+
+
+def control():
+    step = 1.0 / (F_NOMINAL * STEPS_PER_CYCLE)
+    stop = (SETTLE_CYCLES + WINDOW_CYCLES + 3) / F_SLOWEST
+    pair = "@m.xvco.xm_pair_p.msky130_fd_pr__nfet_01v8_lvt[gm]"
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "",
+        "* vctrl admittance at 1 MHz",
+        "alter vctl ac = 1",
+        "ac lin 1 1e6 1e6",
+        "let ictrl_re = real(-i(vctl))",
+        "let ictrl_im = imag(-i(vctl))",
+        "echo \"ac_real = $&ictrl_re\"",
+        "echo \"ac_imag = $&ictrl_im\"",
+        "alter vctl ac = 0",
+        "",
+        "* start-up gm and tank loss with the pair off",
+        "op",
+        f"let pair_gm = {pair}",
+        "echo \"pair_gm = $&pair_gm\"",
+        "alter ibias dc = 0",
+        "alter itank ac = 1",
+        "ac lin 601 1.8e9 3.0e9",
+        "let tank_re = real(v(outp) - v(outn))",
+        "meas ac tank_rp max tank_re",
+        "echo \"tank_rp = $&tank_rp\"",
+        f"alter ibias dc = {IBIAS}",
+        "alter itank ac = 0",
+        "destroy all",
+        "",
+        "* tuning points",
+        "save v(outp) v(outn) i(vsupply)",
+    ], step, stop
+
+
+def deck(header, netlist, vdd, with_divider):
+    lines = [
+        "* VCO bench",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+    ]
+    lines += circuit(vdd, with_divider)
+    lines += [
+        "* differential probe for the tank loss",
+        "itank outn outp dc 0 ac 0",
+        "",
+    ]
+    body, step, stop = control()
+    lines += body
+    current = None
+    for code, vctrl in points():
+        if code != current:
+            for bit, level in enumerate(band_levels(code, vdd)):
+                lines.append(f"alter vband{bit} dc = {level}")
+            current = code
+        lines += [
+            f"alter vctl dc = {vctrl}",
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            "let vd = v(outp) - v(outn)",
+            f"wrdata {point_name(code, vctrl)} vd i(vsupply)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_point(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path.name}: {error}") from error
+    if data.shape[1] != 3 or data.shape[0] < 100:
+        raise MeasureError(f"{path.name}: expected three columns of data, found shape {data.shape}")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def figure(text, name):
+    match = re.search(rf"^{name} = (\S+)", text, re.MULTILINE)
+    if not match:
+        raise MeasureError(f"ngspice printed no {name}")
+    try:
+        return finite(name, float(match.group(1)))
+    except ValueError as error:
+        raise MeasureError(f"{name} is not a number: {match.group(1)}") from error
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    workdir = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    with_divider = re.search(r"^\s*\.subckt\s+div2_cml\b", Path(netlist).read_text(errors="replace"),
+                             re.MULTILINE | re.IGNORECASE) is not None
+    load = "div2_cml" if with_divider else "a 30 fF estimate"
+    print(f"vco: {len(points())} tuning points, load {load}, vdd {vdd} V", file=sys.stderr, flush=True)
+
+    # Run the one deck
+    for old in workdir.glob("point_c*_v*.txt"):
+        old.unlink()
+    path = workdir / "vco_bench.sp"
+    path.write_text(deck(header, netlist, vdd, with_divider))
+    log = workdir / "vco_bench.log"
+    started = time.time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    usage = os.times()
+    cpu = usage.children_user + usage.children_system
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if any(mark in line.lower() for mark in FAILURES) and "pdibl2" not in line.lower()]
+    if result.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed (exit {result.returncode}): {bad[:5]}")
+    print(f"vco: ngspice done in {time.time() - started:.0f} s, {cpu:.0f} s CPU", file=sys.stderr, flush=True)
+
+    # Tuning curves
+    curves = {code: {} for code in range(CODES)}
+    power = None
+    for code, vctrl in points():
+        t, vd, isup = read_point(workdir / point_name(code, vctrl))
+        freq = frequency_by_count(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
+        curves[code][vctrl] = freq
+        if code == MIDDLE_CODE and abs(vctrl - 0.85) < 1e-6:
+            edges = crossings(t, vd)
+            start, stop = edges[SETTLE_CYCLES], edges[SETTLE_CYCLES + WINDOW_CYCLES]
+            power = -window_mean(t, isup, start, stop) * vdd
+    spans = []
+    in_range = []
+    for code in range(CODES):
+        values = [curves[code][v] for v in curves[code] if VCTRL_LOW - 1e-6 <= v <= VCTRL_HIGH + 1e-6]
+        spans.append((min(values), max(values)))
+        in_range += values
+        print(f"vco: code {code:2d} spans {min(values) / 1e9:.4f} to {max(values) / 1e9:.4f} GHz",
+              file=sys.stderr, flush=True)
+
+    # Middle code slopes
+    middle = curves[MIDDLE_CODE]
+    vctrl = np.array(sorted(middle))
+    freq = np.array([middle[v] for v in vctrl])
+    kvco = {v: local_slope(vctrl, freq, v) / 1e6 for v in (0.40, 0.85, 1.30)}
+    ratios = local_secant_ratios(vctrl, freq, LOCK_POINTS, SECANT_HALF)
+
+    # vctrl node and start-up
+    cap, res = admittance_rc(1e6, figure(text, "ac_real"), figure(text, "ac_imag"))
+    margin = figure(text, "pair_gm") * figure(text, "tank_rp") / 2
+
+    results = [
+        ("f_min_ghz", min(in_range) / 1e9),
+        ("f_max_ghz", max(in_range) / 1e9),
+        ("overlap_min_pct", overlap_min(spans)),
+        ("kvco_0p40_mhz_per_v", kvco[0.40]),
+        ("kvco_0p85_mhz_per_v", kvco[0.85]),
+        ("kvco_1p30_mhz_per_v", kvco[1.30]),
+        ("local_secant_min", min(ratios)),
+        ("local_secant_max", max(ratios)),
+        ("vctrl_cap_pf", cap * 1e12),
+        ("vctrl_res_ohm", res),
+        ("startup_margin", margin),
+        ("power_mw", finite("power", power) * 1e3),
+    ]
+    for name, value in results:
+        finite(name, value)
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    print(f"vco: bench CPU {cpu:.0f} s", file=sys.stderr, flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"vco: {error}", file=sys.stderr)
+        sys.exit(1)

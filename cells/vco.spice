@@ -1,0 +1,100 @@
+* LC VCO core
+.subckt vco outp outn vctrl band0 band1 band2 band3 ibias vbias_var vdd vss
+
+* tail bias
+xm_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 50 uA diode, 0.5 um for low flicker
+xr_bias_filter ibias tail_gate vss sky130_fd_pr__res_high_po_0p35 l=16 $ 15 kOhm, filters the diode noise above 13 MHz
+xc_bias_filter tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.81 pF, with xr_bias_filter a 12 ns time constant
+xm_tail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=175 l=0.5 nf=70 ad=25.38 as=26.1 pd=195.3 ps=200.9 $ 70 diode fingers give 3.95 mA at tt, 7.2 mW
+
+* cross-coupled pair
+xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm of 24 mS, start-up margin 3 at tt
+xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches xm_pair_p
+
+* fixed tank capacitance
+xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.38 l=28.38 $ 1.63 pF, puts the band set 2.20 to 2.62 GHz at tt
+
+* varactor bias ladders
+xr_ladder_top vdd var_bias4 vss sky130_fd_pr__res_high_po_0p35 l=36.5 $ 34 kOhm, var_bias4 near 1.65 V
+xr_ladder_upper var_bias4 var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=67 $ 62 kOhm, 4.4 uA, 0.275 V a step
+xr_ladder_middle var_bias3 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=67 $ matches xr_ladder_upper
+xr_ladder_high vbias_var var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=67 $ matches xr_ladder_upper, takes the upper ladder current back out of vbias_var
+xr_ladder_low var_bias1 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=67 $ matches xr_ladder_upper
+xr_ladder_bottom var_bias0 vss vss sky130_fd_pr__res_high_po_0p35 l=134 $ var_bias0 at half of vbias_var
+
+* varactor groups, AC-coupled
+* Five groups biased 0.275 V apart spread the C-V step over the whole control range, so
+* local Kvco stays within 2% of the secant. vm counts cells inside the kit model and keeps
+* one instance a group, because every varactor instance costs as much CPU as a transistor.
+xc_couple_p0 outp var_p0 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ 0.35 pF, 3.4 times the group maximum
+xr_var_p0 var_p0 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
+xv_p0 var_p0 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=4 $ 4 cells, end group
+xc_couple_n0 outn var_n0 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ matches xc_couple_p0
+xr_var_n0 var_n0 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p0
+xv_n0 var_n0 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=4 $ matches xv_p0
+xc_couple_p1 outp var_p1 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ 0.26 pF, 3.4 times the group maximum
+xr_var_p1 var_p1 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
+xv_p1 var_p1 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ 3 cells, inner group
+xc_couple_n1 outn var_n1 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ matches xc_couple_p1
+xr_var_n1 var_n1 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p1
+xv_n1 var_n1 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ matches xv_p1
+xc_couple_p2 outp var_p2 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ 0.26 pF, 3.4 times the group maximum
+xr_var_p2 var_p2 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
+xv_p2 var_p2 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ 3 cells, inner group
+xc_couple_n2 outn var_n2 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ matches xc_couple_p2
+xr_var_n2 var_n2 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p2
+xv_n2 var_n2 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ matches xv_p2
+xc_couple_p3 outp var_p3 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ 0.26 pF, 3.4 times the group maximum
+xr_var_p3 var_p3 var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
+xv_p3 var_p3 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ 3 cells, inner group
+xc_couple_n3 outn var_n3 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ matches xc_couple_p3
+xr_var_n3 var_n3 var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p3
+xv_n3 var_n3 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ matches xv_p3
+xc_couple_p4 outp var_p4 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ 0.35 pF, 3.4 times the group maximum
+xr_var_p4 var_p4 var_bias4 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
+xv_p4 var_p4 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=4 $ 4 cells, end group
+xc_couple_n4 outn var_n4 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ matches xc_couple_p4
+xr_var_n4 var_n4 var_bias4 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p4
+xv_n4 var_n4 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=4 $ matches xv_p4
+
+* band switch bias from vbias_var
+* A set band bit closes its switch and adds capacitance, so code 0 is the highest frequency.
+* Open switches sit at vbias_var rather than vdd to keep their drain-gate peak near 1.8 V.
+xm_drive_p0 drive0 band0 vbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at vbias_var, no static current
+xm_drive_n0 drive0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds closed switches
+xm_drive_p1 drive1 band1 vbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at vbias_var, no static current
+xm_drive_n1 drive1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds closed switches
+xm_drive_p2 drive2 band2 vbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at vbias_var, no static current
+xm_drive_n2 drive2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds closed switches
+xm_drive_p3 drive3 band3 vbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at vbias_var, no static current
+xm_drive_n3 drive3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds closed switches
+
+* band bit 0
+xc_bank_p0 outp bank_p0 sky130_fd_pr__cap_mim_m3_1 w=6.750 l=6.750 $ 95 fF, 1x the bank step
+xc_bank_n0 outn bank_n0 sky130_fd_pr__cap_mim_m3_1 w=6.750 l=6.750 $ matches xc_bank_p0
+xm_switch0 bank_p0 band0 bank_n0 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ 1x the bank unit, same Ron x C in every bit
+xr_bank_p0 bank_p0 drive0 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 46 kOhm, light load on an open branch
+xr_bank_n0 bank_n0 drive0 vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xr_bank_p0
+
+* band bit 1
+xc_bank_p1 outp bank_p1 sky130_fd_pr__cap_mim_m3_1 w=9.608 l=9.608 $ 190 fF, 2x the bank step
+xc_bank_n1 outn bank_n1 sky130_fd_pr__cap_mim_m3_1 w=9.608 l=9.608 $ matches xc_bank_p1
+xm_switch1 bank_p1 band1 bank_n1 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ 2x the bank unit, same Ron x C in every bit
+xr_bank_p1 bank_p1 drive1 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 46 kOhm, light load on an open branch
+xr_bank_n1 bank_n1 drive1 vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xr_bank_p1
+
+* band bit 2
+xc_bank_p2 outp bank_p2 sky130_fd_pr__cap_mim_m3_1 w=13.650 l=13.650 $ 381 fF, 4x the bank step
+xc_bank_n2 outn bank_n2 sky130_fd_pr__cap_mim_m3_1 w=13.650 l=13.650 $ matches xc_bank_p2
+xm_switch2 bank_p2 band2 bank_n2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=16 ad=8.12 as=9.135 pd=60.64 ps=68.22 $ 4x the bank unit, same Ron x C in every bit
+xr_bank_p2 bank_p2 drive2 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 46 kOhm, light load on an open branch
+xr_bank_n2 bank_n2 drive2 vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xr_bank_p2
+
+* band bit 3
+xc_bank_p3 outp bank_p3 sky130_fd_pr__cap_mim_m3_1 w=19.366 l=19.366 $ 762 fF, 8x the bank step
+xc_bank_n3 outn bank_n3 sky130_fd_pr__cap_mim_m3_1 w=19.366 l=19.366 $ matches xc_bank_p3
+xm_switch3 bank_p3 band3 bank_n3 vss sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=32 ad=16.24 as=17.25 pd=121.3 ps=128.9 $ 8x the bank unit, same Ron x C in every bit
+xr_bank_p3 bank_p3 drive3 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 46 kOhm, light load on an open branch
+xr_bank_n3 bank_n3 drive3 vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xr_bank_p3
+
+.ends vco

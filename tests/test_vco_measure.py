@@ -1,0 +1,200 @@
+"""VCO bench measurements"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import vco  # noqa: E402
+
+
+def sine(freq, cycles, steps=50, phase=0.3):
+    time_s = np.arange(int(cycles * steps)) / (freq * steps)
+    return time_s, np.sin(2 * math.pi * freq * time_s + phase)
+
+
+# Frequency by count
+
+def test_frequency_of_a_known_sine():
+    print("frequency of a 2.4 GHz sine")
+    time_s, value = sine(2.4e9, 60)
+    assert vco.frequency_by_count(time_s, value, 30, 20) == pytest.approx(2.4e9, rel=1e-5)
+
+
+def test_frequency_counts_only_rising_crossings():
+    print("a 2.2 GHz sine is not read at twice its frequency")
+    time_s, value = sine(2.2e9, 60)
+    assert vco.frequency_by_count(time_s, value, 10, 20) == pytest.approx(2.2e9, rel=1e-5)
+    assert vco.crossings(time_s, value, rising=False).size == vco.crossings(time_s, value).size
+
+
+def test_frequency_skips_the_settling_cycles():
+    print("settling cycles at another frequency are left out")
+    slow_t, slow = sine(1.0e9, 10.25, phase=0.0)
+    fast_t, fast = sine(2.5e9, 40, phase=math.pi / 2)
+    time_s = np.concatenate([slow_t, slow_t[-1] + 1e-12 + fast_t])
+    value = np.concatenate([slow, fast])
+    assert vco.frequency_by_count(time_s, value, 12, 20) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_frequency_needs_enough_cycles():
+    print("a short record fails")
+    time_s, value = sine(2.4e9, 30)
+    with pytest.raises(vco.MeasureError):
+        vco.frequency_by_count(time_s, value, 30, 20)
+
+
+def test_crossings_reject_garbled_input():
+    print("garbled waveforms fail")
+    with pytest.raises(vco.MeasureError):
+        vco.crossings([0.0, 1.0, 0.5], [0.0, 1.0, -1.0])
+    with pytest.raises(vco.MeasureError):
+        vco.crossings([0.0, 1.0], [0.0, float("nan")])
+    with pytest.raises(vco.MeasureError):
+        vco.crossings([0.0, 1.0], [0.0])
+
+
+def test_window_mean():
+    print("average supply current over a window")
+    time_s = np.linspace(0, 1, 101)
+    value = np.where(time_s < 0.5, 1.0, 3.0)
+    assert vco.window_mean(time_s, value, 0.6, 1.0) == pytest.approx(3.0)
+    assert vco.window_mean(time_s, time_s, 0.0, 1.0) == pytest.approx(0.5)
+    with pytest.raises(vco.MeasureError):
+        vco.window_mean(time_s, value, 0.5, 0.5)
+
+
+# Overlap
+
+def test_overlap_of_two_spans():
+    print("overlap of two code spans")
+    assert vco.overlap_pct((2.30, 2.34), (2.33, 2.37)) == pytest.approx(25.0)
+    assert vco.overlap_pct((2.33, 2.37), (2.30, 2.34)) == pytest.approx(25.0)
+    assert vco.overlap_pct((2.30, 2.34), (2.35, 2.39)) == pytest.approx(-25.0)
+
+
+def test_overlap_divides_by_the_wider_span():
+    print("overlap uses the wider span")
+    assert vco.overlap_pct((2.30, 2.34), (2.32, 2.40)) == pytest.approx(25.0)
+    assert vco.overlap_pct((2.32, 2.40), (2.30, 2.34)) == pytest.approx(25.0)
+
+
+def test_overlap_min_picks_the_worst_pair_in_either_order():
+    print("worst overlap in both orders")
+    spans = [(2.30, 2.34), (2.33, 2.37), (2.35, 2.39)]
+    assert vco.overlap_min(spans) == pytest.approx(25.0)
+    assert vco.overlap_min(spans[::-1]) == pytest.approx(25.0)
+    spans = [(2.30, 2.34), (2.31, 2.35), (2.34, 2.38)]
+    assert vco.overlap_min(spans) == pytest.approx(25.0)
+
+
+def test_overlap_rejects_a_falling_span():
+    print("a span that does not rise fails")
+    with pytest.raises(vco.MeasureError):
+        vco.overlap_pct((2.34, 2.30), (2.33, 2.37))
+    with pytest.raises(vco.MeasureError):
+        vco.overlap_min([(2.30, 2.34)])
+
+
+# Tuning slopes
+
+GRID = np.round(np.arange(0.35, 1.3501, 0.05), 3)
+
+
+def test_slopes_of_a_straight_line():
+    print("local and secant slope of a 40 MHz/V line")
+    freq = 2.4e9 + 40e6 * (GRID - 0.85)
+    assert vco.local_slope(GRID, freq, 0.85) == pytest.approx(40e6, rel=1e-9)
+    assert vco.secant_slope(GRID, freq, 0.85, 0.225) == pytest.approx(40e6, rel=1e-9)
+    ratios = vco.local_secant_ratios(GRID, freq, [0.6, 0.85, 1.1], 0.225)
+    assert ratios == pytest.approx([1.0, 1.0, 1.0], rel=1e-9)
+
+
+def test_slope_sign_follows_the_curve():
+    print("a falling curve gives a negative gain")
+    freq = 2.4e9 - 40e6 * (GRID - 0.85)
+    assert vco.local_slope(GRID, freq, 0.85) == pytest.approx(-40e6, rel=1e-9)
+
+
+def test_quadratic_has_equal_local_and_secant_slopes():
+    print("a parabola keeps local equal to secant")
+    freq = 2.4e9 + 40e6 * (GRID - 0.85) + 10e6 * (GRID - 0.85) ** 2
+    assert vco.local_slope(GRID, freq, 0.6) == pytest.approx(35e6, rel=1e-9)
+    assert vco.local_secant_ratios(GRID, freq, [0.6, 1.1], 0.225) == pytest.approx([1.0, 1.0], rel=1e-9)
+
+
+def test_cubic_term_moves_the_ratio():
+    print("a cubic term gives a known local to secant ratio")
+    freq = 2.4e9 + 40e6 * (GRID - 0.85) + 80e6 * (GRID - 0.85) ** 3
+    # local 40 MHz/V at 0.85 V, secant 40 + 80 * 0.225^2 MHz/V
+    expected = 40.0 / (40.0 + 80.0 * 0.225 ** 2)
+    assert vco.local_secant_ratios(GRID, freq, [0.85], 0.225)[0] == pytest.approx(expected, rel=1e-6)
+    ratios = vco.local_secant_ratios(GRID, freq, [0.6, 0.85, 1.1], 0.225)
+    # at 0.6 V: local 40 + 3 * 80 * 0.25^2, secant from 0.375 to 0.825 V
+    edge = (40.0 + 240.0 * 0.0625) / (40.0 + 80.0 * (0.475 ** 3 - 0.025 ** 3) / 0.45)
+    assert min(ratios) == pytest.approx(expected, rel=1e-6)
+    assert max(ratios) == pytest.approx(edge, rel=1e-6)
+
+
+def test_slopes_reject_bad_grids():
+    print("short, repeated or out-of-range grids fail")
+    freq = 2.4e9 + 40e6 * (GRID - 0.85)
+    with pytest.raises(vco.MeasureError):
+        vco.local_slope(GRID[:3], freq[:3], 0.4)
+    with pytest.raises(vco.MeasureError):
+        vco.local_slope(GRID, freq, 1.5)
+    repeated = GRID.copy()
+    repeated[1] = repeated[0]
+    with pytest.raises(vco.MeasureError):
+        vco.local_slope(repeated, freq, 0.85)
+    garbled = freq.copy()
+    garbled[5] = float("inf")
+    with pytest.raises(vco.MeasureError):
+        vco.value_at(GRID, garbled, 0.6)
+
+
+# vctrl admittance
+
+def test_admittance_rc():
+    print("0.3 pF in parallel with 10 MOhm at 1 MHz")
+    cap, res = 0.3e-12, 10e6
+    omega = 2 * math.pi * 1e6
+    c_out, r_out = vco.admittance_rc(1e6, 1 / res, omega * cap)
+    assert c_out == pytest.approx(cap)
+    assert r_out == pytest.approx(res)
+
+
+def test_admittance_rejects_a_wrong_sign():
+    print("an admittance that is not a lossy capacitance fails")
+    with pytest.raises(vco.MeasureError):
+        vco.admittance_rc(1e6, -1e-7, 2e-6)
+    with pytest.raises(vco.MeasureError):
+        vco.admittance_rc(1e6, 1e-7, -2e-6)
+    with pytest.raises(vco.MeasureError):
+        vco.admittance_rc(1e6, float("nan"), 2e-6)
+
+
+# Bench output
+
+def test_figure_reads_a_printed_value():
+    print("figures are read from the ngspice log")
+    text = "pair_gm = 0.0244724\ntank_rp = 260.996\n"
+    assert vco.figure(text, "pair_gm") == pytest.approx(0.0244724)
+    with pytest.raises(vco.MeasureError):
+        vco.figure(text, "ac_real")
+    with pytest.raises(vco.MeasureError):
+        vco.figure("ac_real = \n", "ac_real")
+    with pytest.raises(vco.MeasureError):
+        vco.figure("ac_real = nan\n", "ac_real")
+
+
+def test_read_point_rejects_missing_and_short_files(tmp_path):
+    print("missing or short waveform files fail")
+    with pytest.raises(vco.MeasureError):
+        vco.read_point(tmp_path / "absent.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("0 0 0\n1e-12 1 0\n")
+    with pytest.raises(vco.MeasureError):
+        vco.read_point(short)

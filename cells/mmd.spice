@@ -2,6 +2,9 @@
 .subckt mmd fin p0 p1 p2 fout vdd vss
 
 * divider chain
+* The cells read p2, p1 and p0 at the fin edges 3, 1 and 0 cycles before each fout rising edge.
+* A p launched after fout edge k sets the cycle from edge k+1, so it must settle within N - 3 fin
+* cycles of edge k (4.2 ns at N = 8 and 1.2 GHz) and may change right after edge k+1.
 xcell0 fin modulus1 p0 fo0 modulus0 vdd vss div23_tspc
 xcell1 fo0 modulus2 p1 fo1 modulus1 vdd vss div23_tspc
 xcell2 fo1 vdd p2 fo2 modulus2 vdd vss div23_tspc

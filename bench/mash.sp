@@ -9,7 +9,7 @@ vsupply vdd 0 {vdd}
 
 * fbclk stand-in, a 1.2 GHz pulse behind a kit inverter for each divider
 vclock clock_src 0 pulse(0 {vdd} 0 {edge} {edge} {tin/2 - edge} {tin})
-xdrive_11p7_n fin_11p7 clock_src 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ edges near 40 ps into the first cell's clock gates
+xdrive_11p7_n fin_11p7 clock_src 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 20 to 40 ps edges (20 to 80%) into the first cell's clock gates
 xdrive_11p7_p fin_11p7 clock_src vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ twice the nfet for a balanced edge
 xdrive_12p3_n fin_12p3 clock_src 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ same driver as the 11.7 divider
 xdrive_12p3_p fin_12p3 clock_src vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same driver as the 11.7 divider

@@ -40,7 +40,7 @@ module mash11_cosim (
         .p(p_12p3)
     );
 
-    // Log every programmed ratio for the edge count
+    // Log p once a period for the edge counter
     initial log_file = $fopen("mash_ratios.txt", "w");
 
     // Flush every line because the plug-in is still open when the counter reads the log

@@ -20,6 +20,15 @@ mkdir -p "$dir"
   tail -n +2 "$root/bench/$bench.sp"
 } > "$dir/deck.sp"
 
+# Match the sign-off tool's start-up settings
+cat > "$dir/.spiceinit" <<INIT
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+INIT
+
 # Run in the bench's own folder
 echo "sim: $bench at $corner in $dir"
 cd "$dir"

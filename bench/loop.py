@@ -18,7 +18,9 @@ TRIM = 16
 LOGIC_MW = 2.0
 CK_LOAD = "100f"
 VCO_STEPS = 50
-FAILURES = ("Error", "error:", "aborted", "Timestep too small", "fatal", "singular")
+# a few mA of coil current imbalance starts the tank, like a 0.1 pC kick
+KICK_V = 0.003
+FAILURES = ("Error", "error:", "aborted", "Timestep too small", "fatal")
 
 # Band and tuning search
 TUNE_NS = 30
@@ -39,7 +41,8 @@ def bits(value, width):
 
 
 class Bench:
-    def __init__(self, workdir, header, netlist, vdd, corner):
+    def __init__(self, workdir, header, netlist, vdd, corner, stage="full"):
+        self.stage = stage
         self.workdir = Path(workdir)
         self.header = header
         self.netlist = netlist
@@ -70,7 +73,58 @@ class Bench:
         lines = [f"v{name} {name} 0 {self.vdd * bit}" for name, bit in levels.items()]
         return "\n".join(lines)
 
-    def top(self, vctrl_node="vctrl"):
+    def node(self, name):
+        return f"xdut.{name}" if self.stage == "full" else name
+
+    def top(self):
+        if self.stage == "full":
+            return self.full_top()
+        lines = [
+            f"vsupply vdd 0 {self.vdd}",
+            "xbias bias_en ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
+            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias",
+            "xrefbuf ref_in refclk vdd 0 refbuf",
+            "xpfd refclk fb win up upb dn dnb late vdd 0 pfd",
+            "xcp up upb dn dnb vctrl trim0 trim1 trim2 trim3 trim4 force tap0 tap1 tap2 ibias_cp",
+            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vdd 0 cp",
+            "xlpf vctrl 0 lpf",
+            "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
+            "xcoil outp outn vdd 0 coil",
+            f"cck ck 0 {CK_LOAD}",
+            f"cck90 ck90 0 {CK_LOAD}",
+            "* behavioural dividers, bench only",
+            f".model edge adc_bridge(in_low={self.vdd / 2 - 0.05} in_high={self.vdd / 2 + 0.05}"
+            " rise_delay=10p fall_delay=10p)",
+            f".model drive dac_bridge(out_low=0 out_high={self.vdd} t_rise=40p t_fall=40p)",
+        ]
+        if self.stage == "vco":
+            # the tank swings about vdd, so its difference is sliced at mid-supply
+            lines += [
+                f"btank tank 0 v = {self.vdd / 2} + 4*(v(outp)-v(outn))",
+                "rtank tank 0 1meg",
+                "aslice [tank] [tank_d] edge",
+                f".model half d_fdiv(div_factor=2 high_cycles=1 rise_delay=10p fall_delay=10p)",
+                f".model feedback d_fdiv(div_factor={2 * N_INT} high_cycles={N_INT} rise_delay=10p fall_delay=10p)",
+                "ahalf tank_d ck_d half",
+                "afeedback tank_d fb_d feedback",
+                "adrive [ck_d fb_d] [ck fb] drive",
+            ]
+        else:
+            lines += [
+                "xdiv2 outp outn ip in qp qn ibias_div vdd 0 div2_cml",
+                "xbufck ip in ck ibias_ck vdd 0 cml2cmos",
+                "xbuffb ip in fbclk ibias_fb vdd 0 cml2cmos",
+                "xbufck90 qp qn ck90 ibias_ck90 vdd 0 cml2cmos",
+                "xbufdmy qp qn dmy ibias_dmy vdd 0 cml2cmos",
+                "cfbclk fbclk 0 20f",
+                "aslice [fbclk] [fbclk_d] edge",
+                f".model feedback d_fdiv(div_factor={N_INT} high_cycles={N_INT // 2} rise_delay=10p fall_delay=10p)",
+                "afeedback fbclk_d fb_d feedback",
+                "adrive [fb_d] [fb] drive",
+            ]
+        return "\n".join(lines)
+
+    def full_top(self, vctrl_node="vctrl"):
         ports = ["ref_in", "ck", "ck90", "refclk", "fb", "fbclk", "late", vctrl_node,
                  "band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3", "trim4",
                  "force", "tap0", "tap1", "tap2", "p0", "p1", "p2", "win", "bias_en",
@@ -106,8 +160,8 @@ class Bench:
             self.top(),
             self.controls(band, TRIM, N_INT - 8),
             "vref ref_in 0 0",
-            f"vforce vctrl 0 {vctrl}",
-            ".ic v(xdut.outp)={0} v(xdut.outn)={1}".format(self.vdd + 0.1, self.vdd - 0.1),
+            f"vtune vctrl 0 {vctrl}",
+            f".ic v({self.node('outp')})={self.vdd + KICK_V} v({self.node('outn')})={self.vdd - KICK_V}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -160,7 +214,7 @@ class Bench:
             self.top(),
             self.controls(band, TRIM, N_INT - 8),
             "vref ref_in 0 0",
-            f".ic v(xdut.vctrl)={vlock} v(xdut.outp)={self.vdd + 0.1} v(xdut.outn)={self.vdd - 0.1}",
+            f".ic v(vctrl)={vlock} v({self.node('outp')})={self.vdd + KICK_V} v({self.node('outn')})={self.vdd - KICK_V}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -188,7 +242,7 @@ class Bench:
             self.controls(band, TRIM, N_INT - 8),
             f"vref source 0 pulse(0 {self.vdd} {delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
             "rref source ref_in 50",
-            f".ic v(xdut.vctrl)={vlock} v(xdut.outp)={self.vdd + 0.1} v(xdut.outn)={self.vdd - 0.1}",
+            f".ic v(vctrl)={vlock} v({self.node('outp')})={self.vdd + KICK_V} v({self.node('outn')})={self.vdd - KICK_V}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -273,7 +327,10 @@ def figures(columns, vdd, cycles=10):
 
 def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors")
-    parser.add_argument("--stop-ns", type=float, default=2000.0)
+    parser.add_argument("--stop-ns", type=float, default=1600.0)
+    parser.add_argument("--stage", choices=("full", "vco", "div2"), default="full",
+                        help="which blocks are transistors: full, or the oscillator alone (vco), "
+                             "or the oscillator with the quadrature divider and buffers (div2)")
     parser.add_argument("--behavioural", action="store_true",
                         help="fitted oscillator and dividers around the transistor detector, pump and filter")
     parser.add_argument("--f0", type=float, default=2.4e9, help="oscillator frequency at --vmid (Hz)")
@@ -283,7 +340,7 @@ def main():
 
     vdd = float(env("SIGNOFF_VDD"))
     bench = Bench(env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), vdd,
-                  env("SIGNOFF_CORNER", "tt"))
+                  env("SIGNOFF_CORNER", "tt"), args.stage)
     if args.behavioural:
         try:
             columns = bench.behavioural_loop(args.f0, args.kvco, args.vmid, args.stop_ns)

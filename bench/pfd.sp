@@ -12,6 +12,11 @@ vwl winl 0 0
 * Reference, the same edge for every case
 vrefp refp 0 pulse({vdd} 0 2n 100p 100p 4.9n 10n)
 
+* Pump switch nodes at their levels with out at 0.85 V
+vout out 0 0.85
+vpsrc psrc 0 1.18
+vnsrc nsrc 0 0.72
+
 * Case lock, feedback 0 ps from the reference, win low
 vfbp0 fbp0 0 pulse({vdd} 0 2000p 100p 100p 4.9n 10n)
 xrn0 ref0 refp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,10 +24,11 @@ xrp0 ref0 refp vdd0 vdd0 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xfn0 fb0 fbp0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp0 fb0 fbp0 vdd0 vdd0 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd0 ref0 fb0 winl up0 upb0 dn0 dnb0 late0 vdd0 0 pfd
-cup0 up0 0 30f
-cupb0 upb0 0 30f
-cdn0 dn0 0 30f
-cdnb0 dnb0 0 30f
+* The pump's four steering switches as the load
+xsuo0 out upb0 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud0 out up0 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo0 out dn0 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd0 out dnb0 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case p5, feedback 5 ps from the reference, win low
 vfbp1 fbp1 0 pulse({vdd} 0 2005p 100p 100p 4.9n 10n)
@@ -31,10 +37,11 @@ xrp1 ref1 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xfn1 fb1 fbp1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp1 fb1 fbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd1 ref1 fb1 winl up1 upb1 dn1 dnb1 late1 vdd 0 pfd
-cup1 up1 0 30f
-cupb1 upb1 0 30f
-cdn1 dn1 0 30f
-cdnb1 dnb1 0 30f
+* The pump's four steering switches as the load
+xsuo1 out upb1 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud1 out up1 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo1 out dn1 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd1 out dnb1 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case m5, feedback -5 ps from the reference, win low
 vfbp2 fbp2 0 pulse({vdd} 0 1995p 100p 100p 4.9n 10n)
@@ -43,10 +50,11 @@ xrp2 ref2 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xfn2 fb2 fbp2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp2 fb2 fbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2 ref2 fb2 winl up2 upb2 dn2 dnb2 late2 vdd 0 pfd
-cup2 up2 0 30f
-cupb2 upb2 0 30f
-cdn2 dn2 0 30f
-cdnb2 dnb2 0 30f
+* The pump's four steering switches as the load
+xsuo2 out upb2 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud2 out up2 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo2 out dn2 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd2 out dnb2 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case p20, feedback 20 ps from the reference, win low
 vfbp3 fbp3 0 pulse({vdd} 0 2020p 100p 100p 4.9n 10n)
@@ -55,10 +63,11 @@ xrp3 ref3 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xfn3 fb3 fbp3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp3 fb3 fbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd3 ref3 fb3 winl up3 upb3 dn3 dnb3 late3 vdd 0 pfd
-cup3 up3 0 30f
-cupb3 upb3 0 30f
-cdn3 dn3 0 30f
-cdnb3 dnb3 0 30f
+* The pump's four steering switches as the load
+xsuo3 out upb3 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud3 out up3 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo3 out dn3 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd3 out dnb3 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case m20, feedback -20 ps from the reference, win low
 vfbp4 fbp4 0 pulse({vdd} 0 1980p 100p 100p 4.9n 10n)
@@ -67,10 +76,11 @@ xrp4 ref4 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xfn4 fb4 fbp4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp4 fb4 fbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd4 ref4 fb4 winl up4 upb4 dn4 dnb4 late4 vdd 0 pfd
-cup4 up4 0 30f
-cupb4 upb4 0 30f
-cdn4 dn4 0 30f
-cdnb4 dnb4 0 30f
+* The pump's four steering switches as the load
+xsuo4 out upb4 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud4 out up4 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo4 out dn4 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd4 out dnb4 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case p50, feedback 50 ps from the reference, win low
 vfbp5 fbp5 0 pulse({vdd} 0 2050p 100p 100p 4.9n 10n)
@@ -79,10 +89,11 @@ xrp5 ref5 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xfn5 fb5 fbp5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp5 fb5 fbp5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd5 ref5 fb5 winl up5 upb5 dn5 dnb5 late5 vdd 0 pfd
-cup5 up5 0 30f
-cupb5 upb5 0 30f
-cdn5 dn5 0 30f
-cdnb5 dnb5 0 30f
+* The pump's four steering switches as the load
+xsuo5 out upb5 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud5 out up5 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo5 out dn5 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd5 out dnb5 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case m50, feedback -50 ps from the reference, win low
 vfbp6 fbp6 0 pulse({vdd} 0 1950p 100p 100p 4.9n 10n)
@@ -91,10 +102,11 @@ xrp6 ref6 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xfn6 fb6 fbp6 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp6 fb6 fbp6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd6 ref6 fb6 winl up6 upb6 dn6 dnb6 late6 vdd 0 pfd
-cup6 up6 0 30f
-cupb6 upb6 0 30f
-cdn6 dn6 0 30f
-cdnb6 dnb6 0 30f
+* The pump's four steering switches as the load
+xsuo6 out upb6 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud6 out up6 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo6 out dn6 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd6 out dnb6 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case late1, feedback 1000 ps from the reference, win low
 vfbp7 fbp7 0 pulse({vdd} 0 3000p 100p 100p 4.9n 10n)
@@ -103,10 +115,11 @@ xrp7 ref7 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xfn7 fb7 fbp7 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp7 fb7 fbp7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd7 ref7 fb7 winl up7 upb7 dn7 dnb7 late7 vdd 0 pfd
-cup7 up7 0 30f
-cupb7 upb7 0 30f
-cdn7 dn7 0 30f
-cdnb7 dnb7 0 30f
+* The pump's four steering switches as the load
+xsuo7 out upb7 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud7 out up7 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo7 out dn7 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd7 out dnb7 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case early1, feedback -1000 ps from the reference, win low
 vfbp8 fbp8 0 pulse({vdd} 0 1000p 100p 100p 4.9n 10n)
@@ -115,10 +128,11 @@ xrp8 ref8 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xfn8 fb8 fbp8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp8 fb8 fbp8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd8 ref8 fb8 winl up8 upb8 dn8 dnb8 late8 vdd 0 pfd
-cup8 up8 0 30f
-cupb8 upb8 0 30f
-cdn8 dn8 0 30f
-cdnb8 dnb8 0 30f
+* The pump's four steering switches as the load
+xsuo8 out upb8 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud8 out up8 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo8 out dn8 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd8 out dnb8 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case lockw, feedback 0 ps from the reference, win high
 vfbp9 fbp9 0 pulse({vdd} 0 2000p 100p 100p 4.9n 10n)
@@ -127,10 +141,11 @@ xrp9 ref9 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xfn9 fb9 fbp9 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp9 fb9 fbp9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd9 ref9 fb9 winh up9 upb9 dn9 dnb9 late9 vdd 0 pfd
-cup9 up9 0 30f
-cupb9 upb9 0 30f
-cdn9 dn9 0 30f
-cdnb9 dnb9 0 30f
+* The pump's four steering switches as the load
+xsuo9 out upb9 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud9 out up9 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo9 out dn9 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd9 out dnb9 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case late1w, feedback 1000 ps from the reference, win high
 vfbp10 fbp10 0 pulse({vdd} 0 3000p 100p 100p 4.9n 10n)
@@ -139,10 +154,11 @@ xrp10 ref10 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xfn10 fb10 fbp10 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp10 fb10 fbp10 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd10 ref10 fb10 winh up10 upb10 dn10 dnb10 late10 vdd 0 pfd
-cup10 up10 0 30f
-cupb10 upb10 0 30f
-cdn10 dn10 0 30f
-cdnb10 dnb10 0 30f
+* The pump's four steering switches as the load
+xsuo10 out upb10 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud10 out up10 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo10 out dn10 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd10 out dnb10 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case early1w, feedback -1000 ps from the reference, win high
 vfbp11 fbp11 0 pulse({vdd} 0 1000p 100p 100p 4.9n 10n)
@@ -151,10 +167,11 @@ xrp11 ref11 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xfn11 fb11 fbp11 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp11 fb11 fbp11 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd11 ref11 fb11 winh up11 upb11 dn11 dnb11 late11 vdd 0 pfd
-cup11 up11 0 30f
-cupb11 upb11 0 30f
-cdn11 dn11 0 30f
-cdnb11 dnb11 0 30f
+* The pump's four steering switches as the load
+xsuo11 out upb11 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud11 out up11 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo11 out dn11 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd11 out dnb11 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case late2w, feedback 2000 ps from the reference, win high
 vfbp12 fbp12 0 pulse({vdd} 0 4000p 100p 100p 4.9n 10n)
@@ -163,10 +180,11 @@ xrp12 ref12 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xfn12 fb12 fbp12 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp12 fb12 fbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd12 ref12 fb12 winh up12 upb12 dn12 dnb12 late12 vdd 0 pfd
-cup12 up12 0 30f
-cupb12 upb12 0 30f
-cdn12 dn12 0 30f
-cdnb12 dnb12 0 30f
+* The pump's four steering switches as the load
+xsuo12 out upb12 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud12 out up12 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo12 out dn12 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd12 out dnb12 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Case early2w, feedback -2000 ps from the reference, win high
 vfbp13 fbp13 0 pulse({vdd} 0 0p 100p 100p 4.9n 10n)
@@ -175,10 +193,11 @@ xrp13 ref13 refp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xfn13 fb13 fbp13 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp13 fb13 fbp13 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd13 ref13 fb13 winh up13 upb13 dn13 dnb13 late13 vdd 0 pfd
-cup13 up13 0 30f
-cupb13 upb13 0 30f
-cdn13 dn13 0 30f
-cdnb13 dnb13 0 30f
+* The pump's four steering switches as the load
+xsuo13 out upb13 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsud13 out up13 psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xsdo13 out dn13 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xsdd13 out dnb13 nsrc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * Keep the printout to the figures
 .control

@@ -5,65 +5,50 @@
 xmr1 pa_r rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset stack, twice the nfet
 xmr2 a_r ref pa_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of a while the edge input is low
 xmr3 a_r rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, discharges a on reset
-xmr4 b_r a_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores b once a is low
-xmr5 b_r ref nb_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair pulls b down on the edge
-xmr6 nb_r a_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair pulls b down on the edge
+xmr4 b_r a_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores b once a is low
+xmr5 b_r ref nb_r vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
+xmr6 nb_r a_r vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 
 * Feedback edge flop
 xmf1 pa_f rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset stack, twice the nfet
 xmf2 a_f fb pa_f vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of a while the edge input is low
 xmf3 a_f rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, discharges a on reset
-xmf4 b_f a_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores b once a is low
-xmf5 b_f fb nb_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair pulls b down on the edge
-xmf6 nb_f a_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair pulls b down on the edge
+xmf4 b_f a_f vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores b once a is low
+xmf5 b_f fb nb_f vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
+xmf6 nb_f a_f vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 
 * Reset when both flops are set
-xnrp1 norp b_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfets at four times the nfet
-xnrp2 nor b_f norp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfets at four times the nfet
-xnrn1 nor b_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-xnrn2 nor b_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xnrp1 norp b_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pfets at four times the nfet
+xnrp2 rst b_f norp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pfets at four times the nfet
+xnrn1 rst b_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xnrn2 rst b_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 
-* Stretch the reset
-xrd1n rd1 nor vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets the reset pulse width
-xrd1p rd1 nor vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the reset pulse width
-xrd2n rst rd1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets the reset pulse width
-xrd2p rst rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the reset pulse width
 
 * Drive up and upb
 * The upb path has a pass gate in place of an inverter, so both edges leave together.
-xor1n i_r b_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first buffer off the dynamic node
-xor1p i_r b_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer off the dynamic node
-xor2n j_r i_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ true path
-xor2p j_r i_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ true path
-xor3n up j_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one switch gate pair
-xor3p up j_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one switch gate pair
-xtrn i_r vdd k_r vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on pass gate, matches one inverter
-xtrp i_r vss k_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on pass gate, matches one inverter
-xor4n upb k_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one switch gate pair
-xor4p upb k_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one switch gate pair
+xor1n i_r b_r vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ first buffer off the dynamic node
+xor1p i_r b_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ first buffer off the dynamic node
+xor2n j_r i_r vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ true path
+xor2p j_r i_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true path
+xor3n up j_r vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives one switch gate pair
+xor3p up j_r vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives one switch gate pair
+xtrn i_r vdd k_r vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, matches one inverter
+xtrp i_r vss k_r vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on pass gate, matches one inverter
+xor4n upb k_r vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives one switch gate pair
+xor4p upb k_r vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives one switch gate pair
 
 * Drive dn and dnb
 * The dnb path has a pass gate in place of an inverter, so both edges leave together.
-xof1n i_f b_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first buffer off the dynamic node
-xof1p i_f b_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer off the dynamic node
-xof2n j_f i_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ true path
-xof2p j_f i_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ true path
-xof3n dn j_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one switch gate pair
-xof3p dn j_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one switch gate pair
-xtfn i_f vdd k_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on pass gate, matches one inverter
-xtfp i_f vss k_f vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on pass gate, matches one inverter
-xof4n dnb k_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one switch gate pair
-xof4p dnb k_f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one switch gate pair
-
-* Keep the output pairs aligned
-xxu1n upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper ties the crossings
-xxu1p upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper ties the crossings
-xxu2n up upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper ties the crossings
-xxu2p up upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper ties the crossings
-xxd1n dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper ties the crossings
-xxd1p dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper ties the crossings
-xxd2n dn dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper ties the crossings
-xxd2p dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper ties the crossings
+xof1n i_f b_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ first buffer off the dynamic node
+xof1p i_f b_f vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ first buffer off the dynamic node
+xof2n j_f i_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ true path
+xof2p j_f i_f vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true path
+xof3n dn j_f vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ drives one switch gate pair
+xof3p dn j_f vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ drives one switch gate pair
+xtfn i_f vdd k_f vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, matches one inverter
+xtfp i_f vss k_f vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on pass gate, matches one inverter
+xof4n dnb k_f vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ drives one switch gate pair
+xof4p dnb k_f vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ drives one switch gate pair
 
 * Sample data, up or dn
 xsdp1 busy b_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
@@ -79,13 +64,13 @@ xwsp winb win vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * The window is an RC of the kit's poly resistor and MIM, because it spreads less over corners than gate delay.
 xdlr1n dla_r ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the short RC
 xdlr1p dla_r ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the short RC
-xrlr dla_r dlr_r vss sky130_fd_pr__res_high_po_0p35 l=16.0 $ short window RC
+xrlr dla_r dlr_r vss sky130_fd_pr__res_high_po_0p35 l=13.5 $ short window RC
 xclr dlr_r vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ short window RC
 xdlr2n lo_r dlr_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the RC ramp
 xdlr2p lo_r dlr_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the RC ramp
 xdhr1n dha_r lo_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the long RC
 xdhr1p dha_r lo_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the long RC
-xrhr dha_r dhr_r vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ added RC of the long window
+xrhr dha_r dhr_r vss sky130_fd_pr__res_high_po_0p35 l=16.5 $ added RC of the long window
 xchr dhr_r vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ added RC of the long window
 xdhr2n hi_r dhr_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the RC ramp
 xdhr2p hi_r dhr_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the RC ramp
@@ -130,13 +115,13 @@ xgr4p sf_r cp_r s_r vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 * The window is an RC of the kit's poly resistor and MIM, because it spreads less over corners than gate delay.
 xdlf1n dla_f fb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the short RC
 xdlf1p dla_f fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the short RC
-xrlf dla_f dlr_f vss sky130_fd_pr__res_high_po_0p35 l=16.0 $ short window RC
+xrlf dla_f dlr_f vss sky130_fd_pr__res_high_po_0p35 l=13.5 $ short window RC
 xclf dlr_f vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ short window RC
 xdlf2n lo_f dlr_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the RC ramp
 xdlf2p lo_f dlr_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the RC ramp
 xdhf1n dha_f lo_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the long RC
 xdhf1p dha_f lo_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the long RC
-xrhf dha_f dhr_f vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ added RC of the long window
+xrhf dha_f dhr_f vss sky130_fd_pr__res_high_po_0p35 l=16.5 $ added RC of the long window
 xchf dhr_f vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ added RC of the long window
 xdhf2n hi_f dhr_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the RC ramp
 xdhf2p hi_f dhr_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the RC ramp

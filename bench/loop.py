@@ -151,49 +151,72 @@ class Bench:
             raise measure.MeasureError(f"ngspice failed on {name} (exit {result.returncode}): {bad[:5]}")
         return text
 
-    # open-loop frequency of CK at a forced vctrl
+    # open-loop CK frequency at a forced vctrl, oscillator and its loads only
     def ck_frequency(self, band, vctrl):
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
-        deck = "\n".join([
+        lines = [
             f"* tune band {band} vctrl {vctrl}",
-            self.includes(),
-            self.top(),
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f"vsupply vdd 0 {self.vdd}",
+            "xbias bias_en ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
+            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias",
+            "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
+            "xcoil outp outn vdd 0 coil",
+            "rcp ibias_cp 0 10k",
+        ]
+        if self.stage != "vco":
+            lines += [
+                "xdiv2 outp outn ip in qp qn ibias_div vdd 0 div2_cml",
+                "xbufck ip in ck ibias_ck vdd 0 cml2cmos",
+                "xbuffb ip in fbclk ibias_fb vdd 0 cml2cmos",
+                "xbufck90 qp qn ck90 ibias_ck90 vdd 0 cml2cmos",
+                "xbufdmy qp qn dmy ibias_dmy vdd 0 cml2cmos",
+                f"cck ck 0 {CK_LOAD}",
+                f"cck90 ck90 0 {CK_LOAD}",
+                "cfbclk fbclk 0 20f",
+            ]
+        else:
+            lines += ["rdiv ibias_div 0 10k", "rck ibias_ck 0 10k", "rfb ibias_fb 0 10k",
+                      "rck90 ibias_ck90 0 10k", "rdmy ibias_dmy 0 10k"]
+        lines += [
             self.controls(band, TRIM, N_INT - 8),
-            "vref ref_in 0 0",
             f"vtune vctrl 0 {vctrl}",
-            f".ic v({self.node('outp')})={self.vdd + KICK_V} v({self.node('outn')})={self.vdd - KICK_V}",
+            f".ic v(outp)={self.vdd + KICK_V} v(outn)={self.vdd - KICK_V}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
             f"tran {step:.3e} {TUNE_NS}n {TUNE_NS - TUNE_WINDOW_NS}n {step:.3e}",
-            "wrdata tune.txt v(ck)",
+            "wrdata tune.txt v(outp)-v(outn)",
             ".endc",
             ".end",
-        ])
-        self.run(f"tune_b{band}_v{int(vctrl * 1000)}", deck)
-        columns = measure.read_columns(self.workdir / "tune.txt", ["ck"])
-        edges = measure.crossings(columns["time"], columns["ck"], self.vdd / 2)
-        return measure.frequency(edges)
+        ]
+        self.run(f"tune_b{band}_v{int(vctrl * 1000)}", "\n".join(lines))
+        columns = measure.read_columns(self.workdir / "tune.txt", ["tank"])
+        edges = measure.crossings(columns["time"], columns["tank"], 0.0)
+        return measure.frequency(edges) / 2
 
     def tune(self):
         target = N_INT * F_REF
-        low = self.ck_frequency(0, 0.85)
-        high = self.ck_frequency(15, 0.85)
-        rising = high > low
-        print(f"loop: band 0 gives {low / 1e9:.4f} GHz, band 15 gives {high / 1e9:.4f} GHz at 0.85 V", flush=True)
-        lo_code, hi_code = 0, 15
-        measured = {0: low, 15: high}
-        while hi_code - lo_code > 1:
-            middle = (lo_code + hi_code) // 2
-            measured[middle] = self.ck_frequency(middle, 0.85)
-            above = measured[middle] > target
-            if above == rising:
-                hi_code = middle
-            else:
-                lo_code = middle
-            print(f"loop: band {middle} gives {measured[middle] / 1e9:.4f} GHz", flush=True)
-        band = min((lo_code, hi_code), key=lambda code: abs(measured[code] - target))
+        measured = {code: self.ck_frequency(code, 0.85) for code in (7, 8)}
+        spacing = measured[7] - measured[8]
+        if spacing == 0:
+            raise measure.MeasureError("bands 7 and 8 give the same frequency")
+        print(f"loop: band 7 gives {measured[7] / 1e9:.4f} GHz, band 8 gives {measured[8] / 1e9:.4f} GHz at 0.85 V",
+              flush=True)
+
+        # step towards the target by the measured band spacing until it is bracketed
+        band = min(measured, key=lambda code: abs(measured[code] - target))
+        for _ in range(16):
+            guess = int(round(band + (measured[band] - target) / spacing))
+            guess = min(15, max(0, guess))
+            if guess in measured:
+                break
+            measured[guess] = self.ck_frequency(guess, 0.85)
+            print(f"loop: band {guess} gives {measured[guess] / 1e9:.4f} GHz", flush=True)
+            band = min(measured, key=lambda code: abs(measured[code] - target))
+        band = min(measured, key=lambda code: abs(measured[code] - target))
         f_low = self.ck_frequency(band, PRESET_LOW)
         f_high = self.ck_frequency(band, PRESET_HIGH)
         kvco = (f_high - f_low) / (PRESET_HIGH - PRESET_LOW)

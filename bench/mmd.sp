@@ -66,8 +66,9 @@ set half = $&half_op
 set skip = 3
 
 * Each run is a case number: the ratio, plus 100 for a 1.5 GHz clock, 200 for a ratio
-* toggled by one step at each fout edge 0.8 ns late, or 300 for the three bits toggled 3 ns late.
-set runs = ( 8 9 10 11 12 13 14 15 108 109 110 111 112 113 114 115 212 311 )
+* toggled by one step at each fout edge 0.8 ns late, or 300 for all three bits toggled 3 ns late.
+* Toggling 8 and 15 leaves the shortest time between a fout edge and the next read of p.
+set runs = ( 8 9 10 11 12 13 14 15 108 109 110 111 112 113 114 115 212 308 )
 set ratio_errors_1g2 = 0
 set ratio_errors_1g5 = 0
 foreach run $runs
@@ -93,6 +94,11 @@ foreach run $runs
     let delay_vec = 3e-9
     let cycles_vec = 12
   end
+  let longest_vec = ratio_vec + 2
+  if group_vec ge 2
+    let longest_vec = 16
+  end
+  set longest = "$&longest_vec"
   set mask = "$&mask_vec"
   set delay = "$&delay_vec"
   set cycles = "$&cycles_vec"
@@ -117,7 +123,7 @@ foreach run $runs
   let tin = 1 / $fclk
   let width = tin / 2 - 40p
   alter @vclock[pulse] = [ 0 $supply 0 40p 40p $&width $&tin ]
-  let tstop = ($skip + $cycles + 1.5) * ($ratio + 2) * tin
+  let tstop = ($skip + $cycles + 1.5) * $longest * tin
   let tstep = tin / 50
   tran $&tstep $&tstop 0 $&tstep
 
@@ -204,8 +210,8 @@ foreach run $runs
       echo "step_12_13_errors = $&errors"
       echo "step_12_13_delay_ns = $&delay_ns"
     else
-      echo "step_11_12_errors = $&errors"
-      echo "step_11_12_delay_ns = $&delay_ns"
+      echo "step_8_15_errors = $&errors"
+      echo "step_8_15_delay_ns = $&delay_ns"
     end
   end
 end

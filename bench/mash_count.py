@@ -39,7 +39,10 @@ def read_log(path):
             if len(fields) != 4:
                 raise ValueError(f"{path}: bad line '{line.strip()}'")
             name, time_ns, released, p = fields
-            log.setdefault(name, []).append((float(time_ns) * 1e-9, released == "1", int(p)))
+
+            # p is unknown until the first clock edge under reset
+            value = None if p in ("x", "z") else int(p)
+            log.setdefault(name, []).append((float(time_ns) * 1e-9, released == "1", value))
     return log
 
 
@@ -76,7 +79,7 @@ def programmed(fout_edges, log):
         while i < len(fout_edges) - 1 and fout_edges[i + 1] <= time:
             i += 1
         if fout_edges[i] < time and i + LATENCY < len(result):
-            result[i + LATENCY] = (released, 8 + p)
+            result[i + LATENCY] = (released, None if p is None else 8 + p)
     return result
 
 
@@ -97,7 +100,7 @@ def measure(rows, log, name, n_int, frac, fin_column, fout_column):
         raise ValueError(f"{name}: {len(counts) - first} periods after settling, {WINDOW} needed")
 
     window = counts[first:last]
-    if any(entry is None for entry in asked[first:last]):
+    if any(entry is None or entry[1] is None for entry in asked[first:last]):
         raise ValueError(f"{name}: modulator log misses periods of the window")
     ratio = sum(window) / WINDOW
     expected = sum(entry[1] for entry in asked[first:last]) / WINDOW

@@ -135,3 +135,17 @@ def test_reset_never_released(tmp_path):
     log.write_text(log.read_text().replace(" 1 ", " 0 "))
     with pytest.raises(ValueError, match="reset"):
         run(waves, log)
+
+
+def test_unknown_before_reset(tmp_path):
+    ratios = [12] * 7 + [11, 13, 11, 11, 11, 13, 11, 11, 13, 11] + [12] * 3
+    waves, log = make_case(tmp_path, ratios)
+    log.write_text("11p7 0.100 x x\n12p3 0.100 x x\n" + log.read_text())
+    assert run(waves, log)["ratio_11p7"] == pytest.approx(11.6, abs=1e-9)
+
+
+def test_garbled_log_fails(tmp_path):
+    waves, log = make_case(tmp_path, [12] * 20)
+    log.write_text(log.read_text().replace(" 4\n", " four\n", 1))
+    with pytest.raises(ValueError):
+        mash_count.read_log(log)

@@ -78,3 +78,49 @@ First review
      - medium
      - The pump keeps its matching over 0.3 to 1.4 V.
      - Pump bench (``bench/cp.sp``) at ss over 0.3 to 1.4 V.
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. The rule for each part that is not built yet
+is given here, and the case stands on the pending list until the part and its test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Covered by
+   * - R2-1
+     - With the band overridden four codes fast, the loop rails ``vctrl`` at 0 V and CK stays about
+       2% fast. Feedback then leads, and ``dn`` is reset within 0.3 ns of the reference edge, so a
+       sample 0.5 ns after the reference edge reads low almost every cycle and lock never falls.
+     - high
+     - The PFD also samples ``up`` or ``dn`` the same window after each feedback edge, and a high
+       at either sample sets ``late``.
+     - PFD bench (``bench/pfd.sp``): ``late`` with feedback 1 ns early and 1 ns late.
+   * - R2-2
+     - A FRAC write from N = 12.0 to 12.3 needs +60 MHz, about three band steps, but the logic moves
+       only to the neighbouring band, so ``vctrl`` would need 1.8 V and the loop never locks.
+     - high
+     - When the predicted lock point lies outside 0.5 to 1.2 V in the neighbouring band too, the
+       logic starts a full calibration. The logic bench steps 12.0 to 12.3 and 12.3 to 11.7.
+     - Not built yet (logic).
+   * - R2-3
+     - After calibration at -40 C with the lock point at 0.5 V, heating to 125 C leaves 0.1 V of
+       control range, about 4 MHz, which oscillator drift alone can exceed.
+     - high
+     - The drift of a frozen band over -40 to 125 C and over ``vbias_var`` is budgeted, and the
+       accepted lock window is narrowed or the band overlap raised to hold it. A VCO bench case
+       holds band and ``vbias_var`` from -40 to 125 C.
+     - Not built yet (VCO drift case and band search window).
+   * - R2-4
+     - NINT and FRAC are two writes, so a step from 12.0 to 11.94 passes through N = 12.94 or 11.0
+       and each write starts its own band decision.
+     - medium
+     - NINT is held in a shadow register and applied with FRAC on the FRAC write, as one word to
+       the modulator and the band prediction.
+     - Not built yet (register block).

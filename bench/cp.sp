@@ -69,6 +69,8 @@ let mism = 200*(iup - idn)/(iup + idn)
 let mismatch_max_pct = vecmax(abs(mism))
 let icp = 0.5*(iup + idn)
 let icp_span_pct = 100*(vecmax(icp) - vecmin(icp))/mean(icp)
+let icp_mid = icp[4,18]
+let icp_span_mid_pct = 100*(vecmax(icp_mid) - vecmin(icp_mid))/mean(icp_mid)
 let iup_ua_0p3 = iup[0]*1e6
 let idn_ua_0p3 = idn[0]*1e6
 let iup_ua_0p85 = iup[11]*1e6
@@ -76,7 +78,7 @@ let idn_ua_0p85 = idn[11]*1e6
 let iup_ua_1p4 = iup[22]*1e6
 let idn_ua_1p4 = idn[22]*1e6
 print iup_ua_0p3 idn_ua_0p3 iup_ua_0p85 idn_ua_0p85 iup_ua_1p4 idn_ua_1p4
-print mismatch_max_pct icp_span_pct
+print mismatch_max_pct icp_span_pct icp_span_mid_pct
 
 * Leakage, trim ends and power at 0.85 V
 op

@@ -2,8 +2,8 @@
 .subckt cp up upb dn dnb out trim0 trim1 trim2 trim3 trim4 force tap0 tap1 tap2 ibias vtap0 vtap1 vtap2 vtap3 vtap4 vdd vss
 
 * Bias diode and OTA tail bias
-xbd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 50 uA in, 10 uA a finger, wide for a low saturation voltage
-xbpn pb ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger, 10 uA
+xbd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74 $ 50 uA in, 10 uA a finger, wide for a low saturation voltage
+xbpn pb ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one finger, 10 uA
 xbpp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet diode for the OTA tails
 
 * Control inverters
@@ -94,12 +94,12 @@ xgp4b vbp enb4 gp_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xgp4c gp_4 en4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off
 
 * Sink legs, Iu a finger
-xsnbase nsrc gn_base vss vss sky130_fd_pr__nfet_01v8 w=131.84 l=1 nf=16 ad=19.1168 as=21.5064 pd=136.48 ps=153.54 $ 16 x 10.3 uA, fingers 3% wider than the diode's
-xsn0 nsrc gn_0 vss vss sky130_fd_pr__nfet_01v8 w=8.24 l=1 nf=1 ad=2.3896 as=2.3896 pd=17.06 ps=17.06 $ 1 x 10.3 uA, fingers 3% wider than the diode's
-xsn1 nsrc gn_1 vss vss sky130_fd_pr__nfet_01v8 w=16.48 l=1 nf=2 ad=2.3896 as=4.7792 pd=17.06 ps=34.12 $ 2 x 10.3 uA, fingers 3% wider than the diode's
-xsn2 nsrc gn_2 vss vss sky130_fd_pr__nfet_01v8 w=32.96 l=1 nf=4 ad=4.7792 as=7.1688 pd=34.12 ps=51.18 $ 4 x 10.3 uA, fingers 3% wider than the diode's
-xsn3 nsrc gn_3 vss vss sky130_fd_pr__nfet_01v8 w=65.92 l=1 nf=8 ad=9.5584 as=11.948 pd=68.24 ps=85.3 $ 8 x 10.3 uA, fingers 3% wider than the diode's
-xsn4 nsrc gn_4 vss vss sky130_fd_pr__nfet_01v8 w=131.84 l=1 nf=16 ad=19.1168 as=21.5064 pd=136.48 ps=153.54 $ 16 x 10.3 uA, fingers 3% wider than the diode's
+xsnbase nsrc gn_base vss vss sky130_fd_pr__nfet_01v8 w=263.68 l=2 nf=16 ad=38.2336 as=43.0128 pd=268.32 ps=301.86 $ 16 x 10.3 uA, fingers 3% wider than the diode's
+xsn0 nsrc gn_0 vss vss sky130_fd_pr__nfet_01v8 w=16.48 l=2 nf=1 ad=4.7792 as=4.7792 pd=33.54 ps=33.54 $ 1 x 10.3 uA, fingers 3% wider than the diode's
+xsn1 nsrc gn_1 vss vss sky130_fd_pr__nfet_01v8 w=32.96 l=2 nf=2 ad=4.7792 as=9.5584 pd=33.54 ps=67.08 $ 2 x 10.3 uA, fingers 3% wider than the diode's
+xsn2 nsrc gn_2 vss vss sky130_fd_pr__nfet_01v8 w=65.92 l=2 nf=4 ad=9.5584 as=14.3376 pd=67.08 ps=100.62 $ 4 x 10.3 uA, fingers 3% wider than the diode's
+xsn3 nsrc gn_3 vss vss sky130_fd_pr__nfet_01v8 w=131.84 l=2 nf=8 ad=19.1168 as=23.896 pd=134.16 ps=167.7 $ 8 x 10.3 uA, fingers 3% wider than the diode's
+xsn4 nsrc gn_4 vss vss sky130_fd_pr__nfet_01v8 w=263.68 l=2 nf=16 ad=38.2336 as=43.0128 pd=268.32 ps=301.86 $ 16 x 10.3 uA, fingers 3% wider than the diode's
 
 * Source legs, Iu a finger
 xspbase psrc gp_base vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 x 10.3 uA, set by the replica loop
@@ -120,12 +120,12 @@ xswdd dump dnb nsrc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 
 xrpp rps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four source units
 xrps rep vss rps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one eighth of a main switch
 xrns rep vdd rns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one eighth of a main switch
-xrnn rns ibias vss vss sky130_fd_pr__nfet_01v8 w=32.96 l=1 nf=4 ad=4.7792 as=7.1688 pd=34.12 ps=51.18 $ four sink units
+xrnn rns ibias vss vss sky130_fd_pr__nfet_01v8 w=65.92 l=2 nf=4 ad=9.5584 as=14.3376 pd=67.08 ps=100.62 $ four sink units
 
 * Each OTA has an nfet and a pfet input pair summed by mirrors, so it works over 0.3 to 1.4 V and its output swings near the rails.
 
 * Replica servo, sets the source gates
-xarnt arnt ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
+xarnt arnt ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA tail
 xarn1 ara rep arnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for the top of the range
 xarn2 arb out arnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for the top of the range
 xarda ara ara vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load
@@ -147,7 +147,7 @@ xaroc vbp arc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 xccr vbp rep sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Miller cap around the replica source
 
 * Dump buffer input stage
-xabnt abnt ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
+xabnt abnt ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA tail
 xabn1 aba dump abnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for the top of the range
 xabn2 abb out abnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for the top of the range
 xabda aba aba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load

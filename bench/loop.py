@@ -108,6 +108,7 @@ class Bench:
                 "ahalf tank_d ck_d half",
                 "afeedback tank_d fb_d feedback",
                 "adrive [ck_d fb_d] [ck fb] drive",
+                "rck90 ck90 0 1meg",
             ]
         else:
             lines += [
@@ -277,7 +278,11 @@ class Bench:
             ".end",
         ])
         self.run("loop", deck)
-        return measure.read_columns(self.workdir / "loop.txt", ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
+        columns = measure.read_columns(self.workdir / "loop.txt", ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
+        # a failed operating point drops the preset without an error
+        if abs(columns["vctrl"][0] - vlock) > 0.01:
+            raise measure.MeasureError(f"vctrl starts at {columns['vctrl'][0]:.3f} V, not at the preset {vlock:.3f} V")
+        return columns
 
 
     # detector, pump, filter, bias and receiver on transistors around a fitted oscillator

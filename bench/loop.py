@@ -93,8 +93,8 @@ class Bench:
             f"cck ck 0 {CK_LOAD}",
             f"cck90 ck90 0 {CK_LOAD}",
             "* behavioural dividers, bench only",
-            f".model edge adc_bridge(in_low={self.vdd / 2 - 0.05} in_high={self.vdd / 2 + 0.05}"
-            " rise_delay=10p fall_delay=10p)",
+            # one threshold, because a band between them gives unknown states that count as edges
+            f".model edge adc_bridge(in_low={self.vdd / 2} in_high={self.vdd / 2} rise_delay=10p fall_delay=10p)",
             f".model drive dac_bridge(out_low=0 out_high={self.vdd} t_rise=40p t_fall=40p)",
         ]
         if self.stage == "vco":

@@ -170,6 +170,7 @@ xaboc bx abc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 xbon dump bx vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks the up current while dn is on
 xbop dump bx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sources the dn current while up is on
 xccb bx dump sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ Miller cap, puts the second pole above crossover
+xcdp dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ absorbs the steered charge of one pulse
 
 * Tap decode and force switches
 * Codes 5 to 7 select no tap.

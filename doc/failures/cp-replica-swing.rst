@@ -22,5 +22,6 @@ Fix
 ---
 
 Both OTAs now sum their two pairs through mirrors into a separate output branch, so the
-output swings to within a saturation voltage of either rail at any input level. At tt
-the mismatch is now under 0.5% from 0.3 to 1.4 V and the replica offset is 2 mV at 0.85 V.
+output swings to within a saturation voltage of either rail at any input level. The worst
+mismatch from 0.3 to 1.4 V is now 0.21% at tt and 0.33% at ss, and the replica offset is
+2 mV at 0.85 V (bench ``cp``, schematic, with the sinks since lengthened to 2 um).

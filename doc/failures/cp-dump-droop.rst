@@ -20,5 +20,5 @@ Fix
 ---
 
 A 1.8 pF MIM capacitor now holds the dump node. The dump node stays within 0.73 to
-0.87 V during the long pulses and within 8 mV in lock, and the pulsed current is 330 uA
+0.99 V during the long pulses and within 8 mV in lock, and the pulsed current is 330 uA
 at tt, ss and ff.

@@ -10,6 +10,6 @@ xc1c zero vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, one of four for C1
 xc1d zero vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, one of four for C1
 
 * Pole
-* The VCO varactors add about 0.3 pF on vctrl, so C2 totals 0.7 pF and the pole sits near 10 MHz, five times above crossover.
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF of C2
+* The VCO puts 0.49 pF on vctrl at tt (VCO bench AC run), so C2 totals 0.7 pF and the pole sits near 10 MHz, five times above crossover.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF of C2
 .ends lpf

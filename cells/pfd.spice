@@ -2,9 +2,9 @@
 .subckt pfd ref fb win up upb dn dnb late vdd vss
 
 * Reference edge flop
-xmr1 pa_r rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset stack, twice the nfet
+xmr1 pa_r rst_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset stack, twice the nfet
 xmr2 a_r ref pa_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of a while the edge input is low
-xmr3 a_r rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, discharges a on reset
+xmr3 a_r rst_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, discharges a on reset
 xmr4 b_r a_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores b once a is low
 xmr5 b_r ref nb_r vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 xmr6 nb_r a_r vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
@@ -23,6 +23,16 @@ xnrp2 rst b_f norp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.3
 xnrn1 rst b_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 xnrn2 rst b_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 
+
+* Delay the reference flop's reset
+* The up pulse is held about 50 ps longer than dn, because the pump's up leg gives 27 fC less than its
+* down leg in a 200 ps pulse pair, which would otherwise leave an 80 ps static phase offset.
+xrdan rst_mid rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xrdap rst_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xrdln rst_load rst_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load that sets the delay, pump charge within 1 fC at tt
+xrdlp rst_load rst_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load that sets the delay, pump charge within 1 fC at tt
+xrdbn rst_ref rst_mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xrdbp rst_ref rst_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 
 * Drive up and upb
 * The upb path has a pass gate in place of an inverter, so both edges leave together.

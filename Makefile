@@ -1,7 +1,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all loop test unit rtl sim signoff pending clean
+.PHONY: all loop test unit rtl sim mash blocks signoff pending clean
 
 all: loop
 
@@ -10,6 +10,14 @@ loop:
 
 sim:
 	bench/sim.sh $(BENCH) $(CORNER)
+
+mash:
+	bench/sim.sh mash $(CORNER)
+
+BLOCKS = bias bias_dc refbuf pfd cp cp_pulse div2 divq mmd calcnt vco_tran vco_drift
+
+blocks:
+	for bench in $(BLOCKS); do bench/sim.sh $$bench $(CORNER) || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -342,7 +342,7 @@ def main():
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if any(mark in line.lower() for mark in FAILURES) and "pdibl2" not in line.lower()
-           and not line.lower().startswith("warning")]
+           and not line.lower().startswith("warning") and "out of range for" not in line]
     if result.returncode != 0 or bad:
         raise MeasureError(f"ngspice failed (exit {result.returncode}): {bad[:5]}")
     print(f"vco: ngspice done in {time.time() - started:.0f} s, {cpu:.0f} s CPU", file=sys.stderr, flush=True)

@@ -20,6 +20,13 @@ CK_LOAD = "100f"
 VCO_STEPS = 50
 # a few mA of coil current imbalance starts the tank, like a 0.1 pC kick
 KICK_V = 0.003
+# tank nodes to kick, tried in turn where the operating point fails
+KICKS = (("outp", "outn"), ("outp",))
+OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
+
+
+class OperatingPointError(measure.MeasureError):
+    pass
 FAILURES = ("Error", "error:", "aborted", "Timestep too small", "fatal")
 
 # Band and tuning search
@@ -72,6 +79,10 @@ class Bench:
         levels.update(force=force, win=0, bias_en=1, cal_en=0, cal_clr=1)
         lines = [f"v{name} {name} 0 {self.vdd * bit}" for name, bit in levels.items()]
         return "\n".join(lines)
+
+    def kick(self, nodes):
+        signs = {"outp": 1, "outn": -1}
+        return " ".join(f"v({self.node(name)})={self.vdd + signs[name] * KICK_V}" for name in nodes)
 
     def node(self, name):
         return f"xdut.{name}" if self.stage == "full" else name
@@ -150,12 +161,23 @@ class Bench:
         # the varactor model's cosh overflows on a rejected Newton step, which ngspice retries
         bad = [line for line in text.splitlines()
                if any(mark in line for mark in FAILURES) and "out of range for" not in line]
+        if any(mark in text for mark in OP_FAILURES):
+            raise OperatingPointError(f"ngspice found no operating point for {name}")
         if result.returncode != 0 or bad:
             raise measure.MeasureError(f"ngspice failed on {name} (exit {result.returncode}): {bad[:5]}")
         return text
 
     # open-loop CK frequency at a forced vctrl, oscillator and its loads only
     def ck_frequency(self, band, vctrl):
+        for index, nodes in enumerate(KICKS):
+            try:
+                return self.ck_frequency_once(band, vctrl, nodes)
+            except OperatingPointError:
+                if index == len(KICKS) - 1:
+                    raise
+                print(f"loop: no operating point at band {band}, {vctrl} V; kicking {nodes[0]} alone", flush=True)
+
+    def ck_frequency_once(self, band, vctrl, nodes):
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
         lines = [
             f"* tune band {band} vctrl {vctrl}",
@@ -185,7 +207,7 @@ class Bench:
         lines += [
             self.controls(band, TRIM, N_INT - 8),
             f"vtune vctrl 0 {vctrl}",
-            f".ic v(outp)={self.vdd + KICK_V} v(outn)={self.vdd - KICK_V}",
+            f".ic {self.kick(nodes)}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -232,7 +254,7 @@ class Bench:
         return band, vlock
 
     # first feedback edge with the reference held low
-    def first_feedback(self, band, vlock):
+    def first_feedback(self, band, vlock, nodes):
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
         deck = "\n".join([
             "* loop start",
@@ -240,7 +262,7 @@ class Bench:
             self.top(),
             self.controls(band, TRIM, N_INT - 8),
             "vref ref_in 0 0",
-            f".ic v(vctrl)={vlock} v({self.node('outp')})={self.vdd + KICK_V} v({self.node('outn')})={self.vdd - KICK_V}",
+            f".ic v(vctrl)={vlock} {self.kick(nodes)}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -257,7 +279,7 @@ class Bench:
             raise measure.MeasureError("the feedback divider gave no edge in 25 ns")
         return float(edges[0])
 
-    def closed_loop(self, band, vlock, first_fb, stop_ns, phase_ns=1.0):
+    def closed_loop(self, band, vlock, first_fb, stop_ns, nodes, phase_ns=1.0):
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
         delay = first_fb + phase_ns * 1e-9
         period = 1.0 / F_REF
@@ -268,7 +290,7 @@ class Bench:
             self.controls(band, TRIM, N_INT - 8),
             f"vref source 0 pulse(0 {self.vdd} {delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
             "rref source ref_in 50",
-            f".ic v(vctrl)={vlock} v({self.node('outp')})={self.vdd + KICK_V} v({self.node('outn')})={self.vdd - KICK_V}",
+            f".ic v(vctrl)={vlock} {self.kick(nodes)}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -386,10 +408,17 @@ def main():
     try:
         print(f"loop: corner {bench.corner}, searching the band", flush=True)
         band, vlock = bench.tune()
-        first_fb = bench.first_feedback(band, vlock)
-        print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, closing the loop for {args.stop_ns:.0f} ns",
-              flush=True)
-        columns = bench.closed_loop(band, vlock, first_fb, args.stop_ns)
+        for index, nodes in enumerate(KICKS):
+            try:
+                first_fb = bench.first_feedback(band, vlock, nodes)
+                print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, "
+                      f"closing the loop for {args.stop_ns:.0f} ns", flush=True)
+                columns = bench.closed_loop(band, vlock, first_fb, args.stop_ns, nodes)
+                break
+            except OperatingPointError as error:
+                if index == len(KICKS) - 1:
+                    raise
+                print(f"loop: {error}; starting again with {KICKS[index + 1][0]} kicked alone", flush=True)
         values = figures(columns, vdd)
     except measure.MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)

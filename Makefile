@@ -1,11 +1,15 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all loop test unit rtl sim mash blocks signoff pending clean
+.PHONY: all deps loop test unit rtl sim mash blocks signoff pending clean
 
 all: loop
 
-loop:
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore pytest numpy
+
+loop: deps
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
 sim:
@@ -19,7 +23,7 @@ BLOCKS = bias bias_dc refbuf pfd cp cp_pulse div2 divq mmd calcnt vco_tran vco_d
 blocks:
 	for bench in $(BLOCKS); do bench/sim.sh $$bench $(CORNER) || exit 1; done
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 rtl:

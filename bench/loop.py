@@ -90,15 +90,7 @@ class Bench:
     def top(self):
         if self.stage == "full":
             return self.full_top()
-        lines = [
-            f"vsupply vdd 0 {self.vdd}",
-            "xbias bias_en ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
-            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias",
-            "xrefbuf ref_in refclk vdd 0 refbuf",
-            "xpfd refclk fb win up upb dn dnb late vdd 0 pfd",
-            "xcp up upb dn dnb vctrl trim0 trim1 trim2 trim3 trim4 force tap0 tap1 tap2 ibias_cp",
-            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vdd 0 cp",
-            "xlpf vctrl 0 lpf",
+        lines = self.core() + [
             "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
             "xcoil outp outn vdd 0 coil",
             f"cck ck 0 {CK_LOAD}",
@@ -135,6 +127,18 @@ class Bench:
                 "adrive [fb_d] [fb] drive",
             ]
         return "\n".join(lines)
+
+    def core(self):
+        return [
+            f"vsupply vdd 0 {self.vdd}",
+            "xbias bias_en ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
+            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias",
+            "xrefbuf ref_in refclk vdd 0 refbuf",
+            "xpfd refclk fb win up upb dn dnb late vdd 0 pfd",
+            "xcp up upb dn dnb vctrl trim0 trim1 trim2 trim3 trim4 force tap0 tap1 tap2 ibias_cp",
+            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vdd 0 cp",
+            "xlpf vctrl 0 lpf",
+        ]
 
     def full_top(self, vctrl_node="vctrl"):
         ports = ["ref_in", "ck", "ck90", "refclk", "fb", "fbclk", "late", vctrl_node,
@@ -327,14 +331,7 @@ class Bench:
             f"bfb fb vss v = {self.vdd}/2*(1+tanh(40*sin(2*pi*v(phase)/{ratio})))",
             f"bck ck vss v = {self.vdd}/2*(1+tanh(40*sin(pi*v(phase))))",
             ".ends osc_div",
-            f"vsupply vdd 0 {self.vdd}",
-            "xbias bias_en ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
-            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias",
-            "xrefbuf ref_in refclk vdd 0 refbuf",
-            "xpfd refclk fb win up upb dn dnb late vdd 0 pfd",
-            "xcp up upb dn dnb vctrl trim0 trim1 trim2 trim3 trim4 force tap0 tap1 tap2 ibias_cp",
-            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vdd 0 cp",
-            "xlpf vctrl 0 lpf",
+            *self.core(),
             "xosc vctrl fb ck vdd 0 osc_div",
             self.controls(0, TRIM, N_INT - 8),
             f"vref source 0 pulse(0 {self.vdd} {first_ref:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",

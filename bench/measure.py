@@ -24,14 +24,16 @@ def read_columns(path, names):
     return columns
 
 
-def crossings(time, value, level, rising=True):
+def crossings(time, value, level=0.0, rising=True):
     """Times at which value crosses level, by linear interpolation between samples."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise MeasureError("crossings needs two equal arrays of at least two samples")
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("crossings needs two equal one-dimensional arrays of at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("crossings got a value that is not finite")
     if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
+        raise MeasureError("time does not increase")
     below = value < level
     if rising:
         index = np.nonzero(below[:-1] & ~below[1:])[0]

@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, crossings  # noqa: E402
+
 CODES = 16
 MIDDLE_CODE = 8
 VCTRL_LOW = 0.40
@@ -32,31 +35,7 @@ WINDOW_CYCLES = 20
 FAILURES = ("error", "aborted", "timestep too small", "fatal", "segmentation")
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # Measurements
-
-def crossings(time_s, value, level=0.0, rising=True):
-    """Times at which value crosses level, linear between samples."""
-    time_s = np.asarray(time_s, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time_s.ndim != 1 or time_s.shape != value.shape or time_s.size < 2:
-        raise MeasureError("crossings needs two equal one-dimensional arrays of two samples or more")
-    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(value))):
-        raise MeasureError("crossings got a value that is not finite")
-    if np.any(np.diff(time_s) <= 0):
-        raise MeasureError("time does not increase")
-    below = value < level
-    if rising:
-        index = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        index = np.nonzero(~below[:-1] & below[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time_s[index], time_s[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def frequency_by_count(time_s, value, settle_cycles, window_cycles):
     """Frequency over window_cycles rising zero crossings after the first settle_cycles."""

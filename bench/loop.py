@@ -82,7 +82,7 @@ class Bench:
 
     def kick(self, nodes):
         signs = {"outp": 1, "outn": -1}
-        return " ".join(f"v({self.node(name)})={self.vdd + signs[name] * KICK_V}" for name in nodes)
+        return " ".join(f"v({self.node(name)})={self.vdd + signs[name] * KICK_V:.4f}" for name in nodes)
 
     def node(self, name):
         return f"xdut.{name}" if self.stage == "full" else name

@@ -1,0 +1,93 @@
+Closed loop on transistors
+==========================
+
+The loop bench (``bench/loop.py``, bench ``loop``) runs the whole IP as transistors in ngspice at
+one corner. It is the bench that the sign-off tool runs for the rows ``lock_tt``,
+``lock_tt_freq``, ``lock_all``, ``lock_all_freq`` and ``power``.
+
+How the bench runs
+------------------
+
+The bench works in three steps, each a plain ngspice deck written into the run folder.
+
+1. The preset is found on the oscillator with its real loads (VCO, coil, divide-by-two, the four
+   buffers and the bias) and ``vctrl`` forced by a bench source. Bands 7 and 8 are measured at
+   0.85 V, the band nearest 1.2 GHz at CK is reached by stepping with the measured band spacing,
+   and the lock voltage is interpolated from that band at 0.75 and 0.95 V.
+2. The whole top level (``pll_top``) runs with the reference held low until the divider's first
+   feedback edge. Nothing in the loop acts before that edge, so the same edge comes at the same
+   time in the next step.
+3. The closed loop runs from that preset (integer mode, N = 12, trim 16, ``vctrl`` set by
+   ``.ic``) for 1.5 us. The first reference edge comes 1 ns after the first feedback edge, so the
+   loop starts 1 ns (plus the receiver's delay) from lock. The reference is a 0 to VDD pulse with
+   100 ps edges behind 50 ohm, and CK and CK90 each drive 100 fF.
+
+The figures are taken over the last ten reference cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``lock_err_ps``
+     - largest absolute difference between the feedback and reference edges at the detector inputs
+   * - ``freq_err_ppm``
+     - CK frequency, from a straight line through its rising edges, against 1.2 GHz
+   * - ``power_analog_mw``
+     - average power from the IP's supply
+   * - ``power_mw``
+     - the analog power plus 2 mW for the logic, which is the plan's budget until the flow's power
+       report exists
+   * - ``init_err_ps``
+     - phase error at the first reference edge, for the record
+
+A run fails when ngspice fails, when the preset is lost at the start (``vctrl`` more than 10 mV
+from its preset), or when one of the last ten reference edges has no feedback edge.
+
+Stages
+------
+
+The loop was first closed with a behavioural oscillator and dividers around the transistor
+detector, pump, filter, bias and receiver, and the blocks were then swapped for transistors one at
+a time. Each stage is a mode of the same bench (``--behavioural``, ``--stage vco``, ``--stage
+div2``, and the whole loop). These runs were made at tt on the schematic, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Run length
+     - Phase error, last ten cycles
+     - Frequency error
+     - CPU time, one thread
+   * - oscillator and dividers behavioural (2.4 GHz, 40 MHz/V)
+     - 2 us
+     - 5.6 ps
+     - 0.8 ppm
+     - 6.9 min
+   * - oscillator on transistors, dividers behavioural
+     - 1.6 us
+     - 40.1 ps, a static offset
+     - 33.8 ppm (the behavioural divider's edges, see below)
+     - 24.1 min
+   * - oscillator, divide-by-two and buffers on transistors, MMD behavioural
+     - 1.6 us
+     - 34.7 ps, a static offset
+     - 4.5 ppm
+     - 54.7 min
+   * - whole loop
+     - 1.5 us
+     - WHOLE_ERR
+     - WHOLE_FREQ
+     - WHOLE_CPU
+
+Both middle stages settled but held a static phase offset of 35 to 40 ps with the feedback late.
+The pump pulse bench traced it to the pump's short-pulse charge, which was fixed in the detector
+(see the design failure note on the static phase offset). In the oscillator stage the CK edges
+come from an XSPICE divider, whose output events fall on simulator time points, so the frequency
+figure there reflects event timing and not the oscillator.
+
+CPU time
+--------
+
+CPU_TEXT

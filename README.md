@@ -20,7 +20,42 @@ ref_in ─▶ refbuf ─▶ pfd ─up/dn─▶ cp ─▶ lpf ─vctrl─▶ vco 
 
 ## Results
 
-RESULTS_TABLE
+The table holds every row of the specification as locked in `signoff/pll.limits.toml`. Each
+figure names the run that made it and whether it comes from transistors (schematic) or the model.
+"Pending" rows stand on the pending list (`signoff/pending`) with the reason. All transistor
+figures are from schematics with estimated wire loads; no block is drawn yet.
+
+| row | limit | figure | run | from | status |
+|---|---|---|---|---|---|
+| range_low | ≤ 2.34 GHz | 2.199 (tt), 2.088 (ss), 2.321 (ff) GHz | bench `vco` | transistors | met |
+| range_high | ≥ 2.46 GHz | 2.614 (tt), 2.487 (ss), 2.749 (ff) GHz | bench `vco` | transistors | met |
+| band_overlap | ≥ 25% | 39.4 (tt), 30.2 (ss), 42.2 (ff) % | bench `vco` | transistors | met |
+| bw_low, bw_high | 1.6 to 2.4 MHz | none | bench `model` | model | pending: the loop model is not built yet |
+| phase_margin | ≥ 55 deg | none | bench `model` | model | pending: the loop model is not built yet |
+| lock_time | ≤ 50 us | none | bench `model` | model | pending: the model and the logic are not built yet |
+| relock_time | ≤ 10 us | none | bench `model` | model | pending: the model and the logic are not built yet |
+| jitter_int | ≤ 2 ps | none | bench `model` | model | pending: the noise estimate is not built yet |
+| jitter_int_stretch | ≤ 1.5 ps (stretch) | none | bench `model` | model | not measured yet, gates nothing |
+| jitter_frac_stretch | ≤ 8 ps (stretch) | none | bench `model` | model | not measured yet, gates nothing |
+| ref_spur | ≤ -40 dBc at ss | none | bench `spur` | transistors | pending: the spur bench is not built yet |
+| iq_phase | ≤ 3 deg, 16 samples | 0.075 deg (tt, no mismatch); 1.80 deg worst of 8 seeds at tt | `make sim BENCH=divq` | transistors | pending: judged on the extracted layout, which is not drawn yet |
+| duty_low, duty_high | 48 to 52% | 49.75 to 49.82% (tt, no mismatch); 49.36 to 50.24% over 8 seeds at tt | `make sim BENCH=divq` | transistors | pending: as iq_phase |
+| lock_tt | ≤ 20 ps at tt | LOCK_TT_ERR ps | bench `loop` at tt | transistors | LOCK_TT_STATUS |
+| lock_tt_freq | ≤ 10 ppm at tt | LOCK_TT_FREQ ppm | bench `loop` at tt | transistors | LOCK_TT_FREQ_STATUS |
+| lock_all | ≤ 20 ps | LOCK_ALL_ERR | bench `loop` | transistors | LOCK_ALL_STATUS |
+| lock_all_freq | ≤ 10 ppm | LOCK_ALL_FREQ | bench `loop` | transistors | LOCK_ALL_FREQ_STATUS |
+| power | ≤ 50 mW at tt | POWER_MW mW (POWER_ANALOG mW of transistors plus the 2 mW logic budget) | bench `loop` at tt | transistors | POWER_STATUS |
+| agree_peak, agree_settle | ≤ 20% | none | bench `loop` | model against transistors | pending: the comparison run is not built yet |
+| logic_bench | 0 failures | none | logic bench | model | pending: the logic is not built yet |
+| logic_reset | 0 unknown outputs | none (the modulator alone passes its reset check in `make rtl`) | logic reset test | logic | pending: the logic is not built yet |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | none | stock flow | logic | pending: the logic does not go through the flow yet |
+
+The modulator cosimulation (`make mash`, tt and ss, transistor MMD driven by `rtl/mash11.sv` in
+Icarus) gives an average ratio of 11.700000 and 12.300000 over 200 reference cycles, an error of
+3.05e-6 against the 1e-3 that the design needs.
+
+![tuning curves](doc/tuning_tt.png)
+![lock transient](doc/lock_tt.png)
 
 ## Getting started
 

@@ -376,7 +376,7 @@ def figures(columns, vdd, cycles=10):
 
 def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors")
-    parser.add_argument("--stop-ns", type=float, default=1500.0)
+    parser.add_argument("--stop-ns", type=float, default=2200.0)
     parser.add_argument("--stage", choices=("full", "vco", "div2"), default="full",
                         help="which blocks are transistors: full, or the oscillator alone (vco), "
                              "or the oscillator with the quadrature divider and buffers (div2)")

@@ -25,14 +25,12 @@ xnrn2 rst b_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 
 
 * Delay the reference flop's reset
-* The up pulse is held about 50 ps longer than dn, because the pump's up leg gives 27 fC less than its
-* down leg in a 200 ps pulse pair, which would otherwise leave an 80 ps static phase offset.
-xrdan rst_mid rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-xrdap rst_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-xrdln rst_load rst_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load that sets the delay, pump charge within 1 fC at tt
-xrdlp rst_load rst_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load that sets the delay, pump charge within 1 fC at tt
-xrdbn rst_ref rst_mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-xrdbp rst_ref rst_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+* The up pulse is held about 35 ps longer than dn, because the pump's up leg gives less charge than
+* its down leg in the 200 ps pulse pair of lock, which would otherwise leave a 35 ps static phase offset.
+xrdan rst_mid rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice minimum, sets the 35 ps with the next stage
+xrdap rst_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice minimum, sets the 35 ps with the next stage
+xrdbn rst_ref rst_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice minimum, drives the flop's reset pair
+xrdbp rst_ref rst_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice minimum, drives the flop's reset pair
 
 * Drive up and upb
 * The upb path has a pass gate in place of an inverter, so both edges leave together.

@@ -26,13 +26,16 @@ First review
        res_high_po, and ``vctrl`` drives their other terminal. Their capacitance on ``vctrl`` is
        counted in C2.
      - VCO bench ``vco`` at tt, ss and ff: Kvco at 0.4, 0.85 and 1.3 V, the local-to-secant ratio,
-       and the capacitance on ``vctrl`` from an AC run.
+       and the capacitance on ``vctrl`` from an AC run (0.49 pF at tt, taken into C2). The ratio
+       is 0.98 to 1.02 at tt but reaches 1.07 at ss and 1.06 at ff, so the linearity budget is
+       still open (pending: ``vco_linearity``).
    * - DR-02
      - In fractional mode the modulator moves each feedback edge by up to 833 ps, so a 0.5 ns late
        window never sees 64 clean cycles and lock never asserts.
      - high
      - The late window is 1.25 ns and counts may differ by one while ``frac_en`` is set.
-     - PFD window: PFD bench (``bench/pfd.sp``). Lock detector: not built yet.
+     - PFD window: PFD bench (``bench/pfd.sp``), where a 1 ns offset reads not late and 2 ns reads
+       late with ``win`` high at tt, ss and ff. Lock detector: not built yet.
    * - DR-03
      - Modulator quantization leaves 15 to 18 ps rms on CK, so a per-cycle 20 ps test can never pass
        in fractional mode.
@@ -54,8 +57,9 @@ First review
      - A reset synchronizer in the gated count domain swallows 32 counts.
      - high
      - The count domain has no synchronizer and is cleared from the reference while ``en`` is low.
-     - Counter clear and gating: calibration counter bench (``bench/calcnt.sp``). Logic: not built
-       yet.
+     - Counter clear and gating: calibration counter bench (``bench/calcnt.sp``), which counts
+       every clock edge of three windows exactly at tt, ss and ff with the clear released 20 ns
+       before ``en``. Logic: not built yet.
    * - DR-07
      - The bandwidth budget missed count quantization, the RC corner shift and the varactor share
        of C2, and reached 27.5%.
@@ -77,7 +81,8 @@ First review
      - Fractional ripple sends ``vctrl`` to 1.5 V at ss, where the up source collapses.
      - medium
      - The pump keeps its matching over 0.3 to 1.4 V.
-     - Pump bench (``bench/cp.sp``) at ss over 0.3 to 1.4 V.
+     - Pump bench (``bench/cp.sp``): up/down mismatch of 0.21% at tt, 0.33% at ss and 0.17% at ff
+       over 0.3 to 1.4 V at trim 16. The comparison run is not built yet.
 
 Second review
 -------------
@@ -101,7 +106,8 @@ is given here, and the case stands on the pending list until the part and its te
      - high
      - The PFD also samples ``up`` or ``dn`` the same window after each feedback edge, and a high
        at either sample sets ``late``.
-     - PFD bench (``bench/pfd.sp``): ``late`` with feedback 1 ns early and 1 ns late.
+     - PFD bench (``bench/pfd.sp``): ``late`` is set with feedback 1 ns early and 1 ns late and
+       stays low in lock, at tt, ss and ff.
    * - R2-2
      - A FRAC write from N = 12.0 to 12.3 needs +60 MHz, about three band steps, but the logic moves
        only to the neighbouring band, so ``vctrl`` would need 1.8 V and the loop never locks.
@@ -116,7 +122,9 @@ is given here, and the case stands on the pending list until the part and its te
      - The drift of a frozen band over -40 to 125 C and over ``vbias_var`` is budgeted, and the
        accepted lock window is narrowed or the band overlap raised to hold it. A VCO bench case
        holds band and ``vbias_var`` from -40 to 125 C.
-     - Not built yet (VCO drift case and band search window).
+     - VCO drift bench (``bench/vco_drift.sp``, tt process, band 8, 0.5 V): the oscillator falls
+       by 12.2 MHz from -40 to 125 C with the bias held, about 0.27 V of control. The case holds,
+       and the window or overlap change is still open (pending: ``vco_drift_budget``).
    * - R2-4
      - NINT and FRAC are two writes, so a step from 12.0 to 11.94 passes through N = 12.94 or 11.0
        and each write starts its own band decision.

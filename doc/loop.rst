@@ -18,7 +18,7 @@ The bench works in three steps, each a plain ngspice deck written into the run f
    feedback edge. Nothing in the loop acts before that edge, so the same edge comes at the same
    time in the next step.
 3. The closed loop runs from that preset (integer mode, N = 12, trim 16, ``vctrl`` set by
-   ``.ic``) for 1.5 us. The first reference edge comes 1 ns after the first feedback edge, so the
+   ``.ic``) for 2.2 us. The first reference edge comes 1 ns after the first feedback edge, so the
    loop starts 1 ns (plus the receiver's delay) from lock. The reference is a 0 to VDD pulse with
    100 ps edges behind 50 ohm, and CK and CK90 each drive 100 fF.
 
@@ -42,7 +42,9 @@ The figures are taken over the last ten reference cycles:
      - phase error at the first reference edge, for the record
 
 A run fails when ngspice fails, when the preset is lost at the start (``vctrl`` more than 10 mV
-from its preset), or when one of the last ten reference edges has no feedback edge.
+from its preset), or when one of the last ten reference edges has no feedback edge. At ff the
+operating point of the whole loop sometimes fails to converge with both tank nodes kicked, so the
+bench then repeats steps 2 and 3 with only ``outp`` kicked.
 
 Stages
 ------
@@ -50,7 +52,8 @@ Stages
 The loop was first closed with a behavioural oscillator and dividers around the transistor
 detector, pump, filter, bias and receiver, and the blocks were then swapped for transistors one at
 a time. Each stage is a mode of the same bench (``--behavioural``, ``--stage vco``, ``--stage
-div2``, and the whole loop). These runs were made at tt on the schematic, outside CI.
+div2``, and the whole loop). These runs were made at tt on the schematic, outside CI, with the
+cells as they stood at the time of each run.
 
 .. list-table::
    :header-rows: 1
@@ -75,15 +78,22 @@ div2``, and the whole loop). These runs were made at tt on the schematic, outsid
      - 34.7 ps, a static offset
      - 4.5 ppm
      - 54.7 min
-   * - whole loop
+   * - whole loop, first offset fix
      - 1.5 us
+     - 51.3 ps, settling to about 55 ps with the feedback early
+     - 22.6 ppm
+     - 48.2 min
+   * - whole loop, final detector (the CI run)
+     - 2.2 us
      - WHOLE_ERR
      - WHOLE_FREQ
      - WHOLE_CPU
 
 Both middle stages settled but held a static phase offset of 35 to 40 ps with the feedback late.
-The pump pulse bench traced it to the pump's short-pulse charge, which was fixed in the detector
-(see the design failure note on the static phase offset). In the oscillator stage the CK edges
+The pump pulse bench traced it to the pump's short-pulse charge. The first fix in the detector
+overcorrected, and the final one was sized in the loop (see the design failure note on the static
+phase offset). The runs of 1.5 us also left the frequency 20 to 35 ppm off on the filter zero's
+slow tail, so the bench now runs 2.2 us (see the note on the loop run length). In the oscillator stage the CK edges
 come from an XSPICE divider, whose output events fall on simulator time points, so the frequency
 figure there reflects event timing and not the oscillator.
 

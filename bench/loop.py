@@ -20,8 +20,9 @@ CK_LOAD = "100f"
 VCO_STEPS = 50
 # a few mA of coil current imbalance starts the tank, like a 0.1 pC kick
 KICK_V = 0.003
-# tank nodes to kick, tried in turn where the operating point fails
-KICKS = (("outp", "outn"), ("outp",))
+# tank nodes to kick, tried in turn where the operating point fails; the last also holds the
+# divider output low, because at ff the divider, detector and pump found no operating point together
+KICKS = (("outp", "outn"), ("outp",), ("outp", "fb"))
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
 
 
@@ -81,8 +82,8 @@ class Bench:
         return "\n".join(lines)
 
     def kick(self, nodes):
-        signs = {"outp": 1, "outn": -1}
-        return " ".join(f"v({self.node(name)})={self.vdd + signs[name] * KICK_V:.4f}" for name in nodes)
+        levels = {"outp": self.vdd + KICK_V, "outn": self.vdd - KICK_V, "fb": 0.0}
+        return " ".join(f"v({'fb' if name == 'fb' else self.node(name)})={levels[name]:.4f}" for name in nodes)
 
     def node(self, name):
         return f"xdut.{name}" if self.stage == "full" else name
@@ -179,7 +180,7 @@ class Bench:
             except OperatingPointError:
                 if index == len(KICKS) - 1:
                     raise
-                print(f"loop: no operating point at band {band}, {vctrl} V; kicking {nodes[0]} alone", flush=True)
+                print(f"loop: no operating point at band {band}, {vctrl} V; trying {KICKS[index + 1]}", flush=True)
 
     def ck_frequency_once(self, band, vctrl, nodes):
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
@@ -211,7 +212,7 @@ class Bench:
         lines += [
             self.controls(band, TRIM, N_INT - 8),
             f"vtune vctrl 0 {vctrl}",
-            f".ic {self.kick(nodes)}",
+            f".ic {self.kick([name for name in nodes if name != 'fb'])}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -415,7 +416,7 @@ def main():
             except OperatingPointError as error:
                 if index == len(KICKS) - 1:
                     raise
-                print(f"loop: {error}; starting again with {KICKS[index + 1][0]} kicked alone", flush=True)
+                print(f"loop: {error}; starting again with .ic on {KICKS[index + 1]}", flush=True)
         values = figures(columns, vdd)
     except measure.MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)

@@ -6,7 +6,7 @@ into a 100 fF clock-tree input. An NMOS cross-coupled LC VCO with AC-coupled MOS
 4-bit switched MIM bank runs at 2.4 GHz, a CML master-slave divide-by-two gives I and Q, and a
 three-cell TSPC multi-modulus divider (N = 8 to 15) closes the loop at the reference rate. A MASH 1-1
 modulator in SystemVerilog moves N for the fractional settings. Every analog block is a hand-written
-SPICE subcircuit on the PDK's own devices; the coil is the only element that is not a kit device.
+SPICE subcircuit on the PDK's own devices, and the coil is the only element that is not a kit device.
 
 ```
 ref_in ─▶ refbuf ─▶ pfd ─up/dn─▶ cp ─▶ lpf ─vctrl─▶ vco + coil ─▶ div2_cml ─I─▶ cml2cmos ─▶ ck
@@ -17,6 +17,11 @@ ref_in ─▶ refbuf ─▶ pfd ─up/dn─▶ cp ─▶ lpf ─vctrl─▶ vco 
                              ▲ p[2:0] from mash11 (rtl/)
             bias (constant-gm, V_ref ladder vtap0..vtap4, vbias_var) feeds every block
 ```
+
+The analog top, `cells/pll_top.spice`, brings out the control pins that the logic will drive (band,
+trim, force, tap, p, win, the bias enable and the counter's enable and clear) and the detector's
+`late` flag. The calibration and lock logic, the register bus, the loop model and the layout are
+not built yet, and each stands on the pending list.
 
 ## Results
 

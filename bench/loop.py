@@ -21,8 +21,10 @@ VCO_STEPS = 50
 # a few mA of coil current imbalance starts the tank, like a 0.1 pC kick
 KICK_V = 0.003
 # tank nodes to kick, tried in turn where the operating point fails; the last also holds the
-# divider output low, because at ff the divider, detector and pump found no operating point together
+# divider output low and feeds the reference as a current into 50 ohm, because at ff the divider,
+# detector and pump found no operating point behind the series 50 ohm source
 KICKS = (("outp", "outn"), ("outp",), ("outp", "fb"))
+NORTON = (False, False, True)
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
 
 
@@ -80,6 +82,13 @@ class Bench:
         levels.update(force=force, win=0, bias_en=1, cal_en=0, cal_clr=1)
         lines = [f"v{name} {name} 0 {self.vdd * bit}" for name, bit in levels.items()]
         return "\n".join(lines)
+
+    def reference(self, delay, norton):
+        period = 1.0 / F_REF
+        shape = f"{delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e}"
+        if norton:
+            return [f"iref 0 ref_in pulse(0 {self.vdd / 50:.6e} {shape})", "rref ref_in 0 50"]
+        return [f"vref source 0 pulse(0 {self.vdd} {shape})", "rref source ref_in 50"]
 
     def kick(self, nodes):
         levels = {"outp": self.vdd + KICK_V, "outn": self.vdd - KICK_V, "fb": 0.0}
@@ -259,14 +268,14 @@ class Bench:
         return band, vlock
 
     # first feedback edge with the reference held low
-    def first_feedback(self, band, vlock, nodes):
+    def first_feedback(self, band, vlock, nodes, norton=False):
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
         deck = "\n".join([
             "* loop start",
             self.includes(),
             self.top(),
             self.controls(band, TRIM, N_INT - 8),
-            "vref ref_in 0 0",
+            *(self.reference(1e-6, True) if norton else ["vref ref_in 0 0"]),
             f".ic v(vctrl)={vlock} {self.kick(nodes)}",
             ".options method=trap",
             ".control",
@@ -284,17 +293,15 @@ class Bench:
             raise measure.MeasureError("the feedback divider gave no edge in 25 ns")
         return float(edges[0])
 
-    def closed_loop(self, band, vlock, first_fb, stop_ns, nodes, phase_ns=1.0):
+    def closed_loop(self, band, vlock, first_fb, stop_ns, nodes, norton=False, phase_ns=1.0):
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
         delay = first_fb + phase_ns * 1e-9
-        period = 1.0 / F_REF
         deck = "\n".join([
             "* closed loop",
             self.includes(),
             self.top(),
             self.controls(band, TRIM, N_INT - 8),
-            f"vref source 0 pulse(0 {self.vdd} {delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
-            "rref source ref_in 50",
+            *self.reference(delay, norton),
             f".ic v(vctrl)={vlock} {self.kick(nodes)}",
             ".options method=trap",
             ".control",
@@ -408,10 +415,10 @@ def main():
         band, vlock = bench.tune()
         for index, nodes in enumerate(KICKS):
             try:
-                first_fb = bench.first_feedback(band, vlock, nodes)
+                first_fb = bench.first_feedback(band, vlock, nodes, NORTON[index])
                 print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, "
                       f"closing the loop for {args.stop_ns:.0f} ns", flush=True)
-                columns = bench.closed_loop(band, vlock, first_fb, args.stop_ns, nodes)
+                columns = bench.closed_loop(band, vlock, first_fb, args.stop_ns, nodes, NORTON[index])
                 break
             except OperatingPointError as error:
                 if index == len(KICKS) - 1:

@@ -16,7 +16,7 @@ import measure  # noqa: E402
 import vco  # noqa: E402
 
 
-def tuning(folder, out):
+def tuning(folder, out, corner):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for code in range(vco.CODES):
         volts, freqs = [], []
@@ -30,7 +30,7 @@ def tuning(folder, out):
     axis.axhspan(2.34, 2.46, color="0.9", label="required range")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("VCO frequency (GHz)")
-    axis.set_title("Tuning curves, 16 band codes")
+    axis.set_title(f"Tuning curves, 16 band codes (VCO bench, {corner}, schematic)")
     axis.legend(loc="upper right")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -38,7 +38,7 @@ def tuning(folder, out):
     print(f"plots: wrote {out}")
 
 
-def lock(path, vdd, out):
+def lock(path, vdd, out, corner):
     columns = measure.read_columns(path, ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
     ref = measure.crossings(columns["time"], columns["refclk"], vdd / 2)
     fb = measure.crossings(columns["time"], columns["fb"], vdd / 2)
@@ -54,7 +54,7 @@ def lock(path, vdd, out):
     bottom.set_ylabel("feedback minus reference (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, linewidth=0.3)
-    top.set_title("Lock transient, whole loop on transistors")
+    top.set_title(f"Lock transient, whole loop on transistors (loop bench, {corner}, schematic)")
     figure.tight_layout()
     figure.savefig(out)
     print(f"plots: wrote {out}")
@@ -68,9 +68,9 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     if args.vco:
-        tuning(args.vco, ROOT / "doc" / f"tuning_{args.corner}.png")
+        tuning(args.vco, ROOT / "doc" / f"tuning_{args.corner}.png", args.corner)
     if args.loop:
-        lock(args.loop, args.vdd, ROOT / "doc" / f"lock_{args.corner}.png")
+        lock(args.loop, args.vdd, ROOT / "doc" / f"lock_{args.corner}.png", args.corner)
     return 0
 
 

@@ -83,11 +83,11 @@ cells as they stood at the time of each run.
      - 51.3 ps, settling to about 55 ps with the feedback early
      - 22.6 ppm
      - 48.2 min
-   * - whole loop, final detector (the CI run)
+   * - whole loop, final detector (sign-off run)
      - 2.2 us
-     - WHOLE_ERR
-     - WHOLE_FREQ
-     - WHOLE_CPU
+     - 1.87 ps
+     - 2.81 ppm
+     - 40.5 min
 
 Both middle stages settled but held a static phase offset of 35 to 40 ps with the feedback late.
 The pump pulse bench traced it to the pump's short-pulse charge. The first fix in the detector
@@ -100,4 +100,55 @@ figure there reflects event timing and not the oscillator.
 CPU time
 --------
 
-CPU_TEXT
+Results at every corner
+-----------------------
+
+These figures come from ``signoff run signoff/pll.toml`` on a clean clone (bench ``loop``, whole
+loop on transistors, schematic with estimated wire loads, 2.2 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - ``vctrl`` preset, final
+     - Phase error
+     - Frequency error
+     - Power
+     - CPU time
+   * - tt
+     - 7
+     - 0.911 V, 0.959 V
+     - 1.87 ps
+     - 2.81 ppm
+     - 19.31 mW
+     - 40.5 min
+   * - ss
+     - 2
+     - 0.715 V, 0.756 V
+     - 8.46 ps
+     - 8.67 ppm
+     - 17.75 mW
+     - 38.7 min
+   * - ff
+     - 12
+     - FF_VCTRL
+     - FF_ERR
+     - FF_FREQ
+     - FF_POWER
+     - FF_CPU
+
+The preset misses the final ``vctrl`` by 40 to 50 mV, because the tuning run has neither the
+divider's load on fbclk nor the pump's dump current, and the loop pulls that in during the first
+microsecond.
+
+CPU time
+--------
+
+The whole transistor loop at tt takes 40.5 minutes of CPU on one ngspice thread (tuning, start
+and 2.2 us of loop), and 38.7 minutes at ss. That is more than the 25 minutes a corner that the
+plan aims at, and more than the 30 minutes past which the specification lets a behavioural
+settling run and ten transistor cycles stand in its place. The whole loop is still run at every
+corner, because the sign-off tool runs the corners in parallel and CI stays within its time. The
+run holds about 860 transistors and needs 8.3 ps steps for 2.2 us. The pump (211 devices), the
+detector (140) and the idle calibration counter (103) cost as much as the oscillator and dividers.

@@ -103,8 +103,10 @@ CPU time
 Results at every corner
 -----------------------
 
-These figures come from ``signoff run signoff/pll.toml`` on a clean clone (bench ``loop``, whole
-loop on transistors, schematic with estimated wire loads, 2.2 us).
+These figures come from bench ``loop`` (whole loop on transistors, schematic with estimated wire
+loads, 2.2 us). The tt and ss rows were printed by ``signoff run signoff/pll.toml`` on a clean
+clone. In that run the ff operating point failed, and the ff row comes from the same bench run
+outside the sign-off tool after the bench gained its last operating-point retry.
 
 .. list-table::
    :header-rows: 1
@@ -132,11 +134,11 @@ loop on transistors, schematic with estimated wire loads, 2.2 us).
      - 38.7 min
    * - ff
      - 12
-     - FF_VCTRL
-     - FF_ERR
-     - FF_FREQ
-     - FF_POWER
-     - FF_CPU
+     - 0.591 V, 0.650 V
+     - 9.68 ps
+     - 1.20 ppm
+     - 21.46 mW
+     - 43.4 min
 
 The preset misses the final ``vctrl`` by 40 to 50 mV, because the tuning run has neither the
 divider's load on fbclk nor the pump's dump current, and the loop pulls that in during the first
@@ -146,7 +148,7 @@ CPU time
 --------
 
 The whole transistor loop at tt takes 40.5 minutes of CPU on one ngspice thread (tuning, start
-and 2.2 us of loop), and 38.7 minutes at ss. That is more than the 25 minutes a corner that the
+and 2.2 us of loop), 38.7 minutes at ss and 43.4 minutes at ff. That is more than the 25 minutes a corner that the
 plan aims at, and more than the 30 minutes past which the specification lets a behavioural
 settling run and ten transistor cycles stand in its place. The whole loop is still run at every
 corner, because the sign-off tool runs the corners in parallel and CI stays within its time. The

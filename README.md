@@ -47,8 +47,8 @@ figures are from schematics with estimated wire loads; no block is drawn yet.
 | duty_low, duty_high | 48 to 52% | 49.75 to 49.82% (tt, no mismatch); 49.36 to 50.24% over 8 seeds at tt | `make sim BENCH=divq` | transistors | pending: as iq_phase |
 | lock_tt | ≤ 20 ps at tt | 1.87 ps | bench `loop` at tt, 2.2 us | transistors | met |
 | lock_tt_freq | ≤ 10 ppm at tt | 2.81 ppm | bench `loop` at tt, 2.2 us | transistors | met |
-| lock_all | ≤ 20 ps | LOCK_ALL_ERR | bench `loop` | transistors | LOCK_ALL_STATUS |
-| lock_all_freq | ≤ 10 ppm | LOCK_ALL_FREQ | bench `loop` | transistors | LOCK_ALL_FREQ_STATUS |
+| lock_all | ≤ 20 ps | 1.87 (tt), 8.46 (ss), 9.68 (ff) ps | bench `loop`, 2.2 us | transistors | met |
+| lock_all_freq | ≤ 10 ppm | 2.81 (tt), 8.67 (ss), 1.20 (ff) ppm | bench `loop`, 2.2 us | transistors | met |
 | power | ≤ 50 mW at tt | 21.31 mW (19.31 mW of transistors in lock plus the plan's 2 mW budget for the logic, which is not built) | bench `loop` at tt | transistors and a budget | met |
 | agree_peak, agree_settle | ≤ 20% | none | bench `loop` | model against transistors | pending: the comparison run is not built yet |
 | logic_bench | 0 failures | none | logic bench | model | pending: the logic is not built yet |

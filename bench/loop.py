@@ -27,6 +27,15 @@ KICKS = (("outp", "outn"), ("outp",), ("outp", "fb"))
 NORTON = (False, False, True)
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
 
+# divide-by-two and its four buffers, as in pll_top
+QUADRATURE = (
+    "xdiv2 outp outn ip in qp qn ibias_div vdd 0 div2_cml",
+    "xbufck ip in ck ibias_ck vdd 0 cml2cmos",
+    "xbuffb ip in fbclk ibias_fb vdd 0 cml2cmos",
+    "xbufck90 qp qn ck90 ibias_ck90 vdd 0 cml2cmos",
+    "xbufdmy qp qn dmy ibias_dmy vdd 0 cml2cmos",
+)
+
 
 class OperatingPointError(measure.MeasureError):
     pass
@@ -125,11 +134,7 @@ class Bench:
             ]
         else:
             lines += [
-                "xdiv2 outp outn ip in qp qn ibias_div vdd 0 div2_cml",
-                "xbufck ip in ck ibias_ck vdd 0 cml2cmos",
-                "xbuffb ip in fbclk ibias_fb vdd 0 cml2cmos",
-                "xbufck90 qp qn ck90 ibias_ck90 vdd 0 cml2cmos",
-                "xbufdmy qp qn dmy ibias_dmy vdd 0 cml2cmos",
+                *QUADRATURE,
                 "cfbclk fbclk 0 20f",
                 "aslice [fbclk] [fbclk_d] edge",
                 f".model feedback d_fdiv(div_factor={N_INT} high_cycles={N_INT // 2} rise_delay=10p fall_delay=10p)",
@@ -206,11 +211,7 @@ class Bench:
         ]
         if self.stage != "vco":
             lines += [
-                "xdiv2 outp outn ip in qp qn ibias_div vdd 0 div2_cml",
-                "xbufck ip in ck ibias_ck vdd 0 cml2cmos",
-                "xbuffb ip in fbclk ibias_fb vdd 0 cml2cmos",
-                "xbufck90 qp qn ck90 ibias_ck90 vdd 0 cml2cmos",
-                "xbufdmy qp qn dmy ibias_dmy vdd 0 cml2cmos",
+                *QUADRATURE,
                 f"cck ck 0 {CK_LOAD}",
                 f"cck90 ck90 0 {CK_LOAD}",
                 "cfbclk fbclk 0 20f",

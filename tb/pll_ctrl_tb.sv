@@ -1,0 +1,820 @@
+// Calibration logic around the loop model
+`timescale 1ns / 1fs
+
+`ifndef CTRL
+`define CTRL dut.ctrl
+`endif
+`ifndef COUNT
+`define COUNT `CTRL.window.count
+`endif
+`ifndef COUNT_DONE
+`define COUNT_DONE `CTRL.window.done
+`endif
+
+module pll_ctrl_tb;
+
+    localparam real F_REF_HZ = 100e6;
+    localparam real LOCK_US = 50.0;
+    localparam int  FRAC_ONE = 65536;
+
+    // CTRL bits
+    localparam logic [15:0] ENABLE     = 16'h0001;
+    localparam logic [15:0] START      = 16'h0002;
+    localparam logic [15:0] FRAC_EN    = 16'h0004;
+    localparam logic [15:0] BAND_OVR   = 16'h0008;
+    localparam logic [15:0] TRIM_OVR   = 16'h0010;
+    localparam logic [15:0] AUTO_RECAL = 16'h0020;
+
+    // Register addresses
+    localparam logic [3:0] CTRL_REG   = 4'd0;
+    localparam logic [3:0] NINT_REG   = 4'd1;
+    localparam logic [3:0] FRAC_REG   = 4'd2;
+    localparam logic [3:0] BAND_REG   = 4'd3;
+    localparam logic [3:0] TRIM_REG   = 4'd4;
+    localparam logic [3:0] STATUS_REG = 4'd5;
+    localparam logic [3:0] KVCO_REG   = 4'd6;
+
+    logic        ref_in = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [3:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        ck, ck90, lock, cal_err;
+
+    pll_model dut (
+        .ref_in(ref_in),
+        .rst_n(rst_n),
+        .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata),
+        .reg_we(reg_we),
+        .ck(ck),
+        .ck90(ck90),
+        .lock(lock),
+        .cal_err(cal_err),
+        .reg_rdata(reg_rdata)
+    );
+
+    // Reference source
+    real ref_period = 1e9 / F_REF_HZ;
+    real ref_shift = 0.0;
+    bit  ref_run = 1'b1;
+
+    initial begin
+        forever begin
+            if (!ref_run) begin
+                ref_in = 1'b0;
+                wait (ref_run);
+            end
+            ref_in = 1'b1;
+            #(ref_period / 2.0);
+            ref_in = 1'b0;
+            #(ref_period / 2.0 + ref_shift);
+            ref_shift = 0.0;
+        end
+    end
+
+    // Calibration and lock monitors
+    int  calibrations = 0;
+    int  lock_rises = 0;
+    int  lock_falls = 0;
+    int  search_windows = 0;
+    int  kvco_windows = 0;
+    real lock_rise_ns = 0.0;
+    real lock_fall_ns = 0.0;
+    real kvco_start_ns = -1.0;
+
+    always @(posedge lock) begin
+        lock_rises++;
+        lock_rise_ns = $realtime;
+    end
+
+    always @(negedge lock) begin
+        lock_falls++;
+        lock_fall_ns = $realtime;
+    end
+
+    // Band frequencies at the middle tap, as seen by the search windows
+    real band_hz [16];
+    bit  band_seen [16];
+    real window_open_ns = 0.0;
+
+    // Counts of every window against frequency times duration
+    int  window_index = 0;
+    int  window_misses = 0;
+    int  window_worst = 0;
+    int  first_window_seen = 0;
+    int  first_window_error = 0;
+    int  first_window_count = 0;
+    real first_window_expected = 0.0;
+
+    // Count a calibration at a search window after a Kvco window or a pause
+    real window_close_ns = -1.0e9;
+    bit  last_was_kvco = 1'b1;
+
+    always @(posedge `CTRL.cal_en) begin
+        window_open_ns = $realtime;
+        if (`CTRL.tap == 3'd2) begin
+            search_windows++;
+            if (last_was_kvco || $realtime - window_close_ns > 500.0) calibrations++;
+            last_was_kvco = 1'b0;
+        end else begin
+            kvco_windows++;
+            last_was_kvco = 1'b1;
+            if (kvco_start_ns < 0.0) kvco_start_ns = $realtime;
+        end
+    end
+
+    // Count CK edges inside each window as the calcnt model does
+    int window_edges = 0;
+
+    always @(posedge ck)
+        if (`CTRL.cal_en === 1'b1 && `CTRL.cal_clr === 1'b0) window_edges++;
+
+    int  closed_edges = 0;
+    real closed_expected = 0.0;
+
+    always @(negedge `CTRL.cal_en) begin
+        window_close_ns = $realtime;
+        closed_edges = window_edges;
+        window_edges = 0;
+        closed_expected = dut.f_ck_hz * ($realtime - window_open_ns) * 1e-9;
+        if (`CTRL.tap == 3'd2 && `CTRL.force_on && !$isunknown(`CTRL.band)) begin
+            band_hz[`CTRL.band] = dut.f_ck_hz;
+            band_seen[`CTRL.band] = 1'b1;
+        end
+    end
+
+    // Compare the logic's count when the window hands it over
+    always @(posedge `COUNT_DONE) begin
+        int error;
+        #0.001;
+        error = int'(`COUNT) - closed_edges;
+        if (error > window_worst || -error > window_worst) window_worst = error < 0 ? -error : error;
+        if (error > 1 || error < -1) window_misses++;
+        if (window_index == 0) begin
+            first_window_seen = 1;
+            first_window_error = error;
+            first_window_expected = closed_expected;
+            first_window_count = `COUNT;
+        end
+        window_index++;
+    end
+
+    // Register bus
+    logic [15:0] ctrl_value = ENABLE;
+
+    task automatic write_reg(input logic [3:0] address, input logic [15:0] data);
+        @(negedge ref_in);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge ref_in);
+        reg_we = 1'b0;
+        if (address == CTRL_REG) ctrl_value = data & ~START;
+    endtask
+
+    task automatic read_reg(input logic [3:0] address, output logic [15:0] data);
+        @(negedge ref_in);
+        reg_addr = address;
+        #1;
+        data = reg_rdata;
+    endtask
+
+    task automatic set_n(input int nint, input int frac);
+        write_reg(NINT_REG, 16'(nint));
+        write_reg(FRAC_REG, 16'(frac));
+    endtask
+
+    // Checks and case bookkeeping
+    int    failures = 0;
+    int    case_failures = 0;
+    string case_name;
+    string figures;
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            case_failures++;
+            $display("    miss: %s", what);
+        end
+    endtask
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_failures = 0;
+        figures = "";
+        $display("  %s (t %.1f us)", name, $realtime / 1000.0);
+    endtask
+
+    task automatic note(input string text);
+        figures = (figures == "") ? text : {figures, ", ", text};
+    endtask
+
+    task automatic end_case;
+        $display("%s %s: %s", case_failures == 0 ? "PASS" : "FAIL", case_name, figures);
+    endtask
+
+    // Reset the logic with the reference running
+    task automatic cold_reset;
+        ref_period = 1e9 / F_REF_HZ;
+        ref_run = 1'b1;
+        rst_n = 1'b0;
+        repeat (10) @(posedge ref_in);
+        rst_n = 1'b1;
+        ctrl_value = ENABLE;
+    endtask
+
+    // Wait for lock or a calibration error, at most the time given
+    task automatic wait_outcome(input real limit_us, output real waited_us);
+        real start_ns;
+        start_ns = $realtime;
+        while (lock !== 1'b1 && cal_err !== 1'b1 && $realtime - start_ns < limit_us * 1000.0) #10;
+        waited_us = ($realtime - start_ns) / 1000.0;
+    endtask
+
+    task automatic wait_lock(input real limit_us, output real waited_us);
+        real start_ns;
+        start_ns = $realtime;
+        while (lock !== 1'b1 && $realtime - start_ns < limit_us * 1000.0) #10;
+        waited_us = ($realtime - start_ns) / 1000.0;
+    endtask
+
+    task automatic wait_unlock(input real limit_us, output real waited_us);
+        real start_ns;
+        start_ns = $realtime;
+        while (lock !== 1'b0 && $realtime - start_ns < limit_us * 1000.0) #1;
+        waited_us = ($realtime - start_ns) / 1000.0;
+    endtask
+
+    // Count CK edges over whole reference cycles and compare with N
+    task automatic check_ratio(input real n, input int cycles, input string what);
+        int  edges;
+        real expected;
+        edges = 0;
+        @(posedge ref_in);
+        fork
+            begin
+                repeat (cycles) @(posedge ref_in);
+            end
+            begin
+                forever @(posedge ck) edges++;
+            end
+        join_any
+        disable fork;
+        expected = n * cycles * (1e9 / F_REF_HZ) / ref_period;
+        note($sformatf("CK %.3f of %.3f MHz", edges / (cycles * ref_period * 1e-3),
+                       expected / (cycles * ref_period * 1e-3)));
+        check(edges - expected <= 3.0 && expected - edges <= 3.0,
+              $sformatf("%s: %0d CK edges in %0d reference cycles, %.1f expected",
+                        what, edges, cycles, expected));
+    endtask
+
+    // Split a division ratio into NINT and FRAC
+    function automatic int nint_of(input real n);
+        return $rtoi(n);
+    endfunction
+
+    function automatic int frac_of(input real n);
+        return $rtoi((n - $rtoi(n)) * FRAC_ONE + 0.5);
+    endfunction
+
+    function automatic real ratio_of(input int nint, input int frac);
+        return nint + real'(frac) / FRAC_ONE;
+    endfunction
+
+    // Cold start at a ratio and wait for lock
+    task automatic start_at(input real n, input logic [15:0] flags, output real lock_us);
+        bit fractional;
+        fractional = (frac_of(n) != 0);
+        cold_reset();
+        if (fractional || nint_of(n) != 12 || flags != 16'h0) begin
+            write_reg(NINT_REG, 16'(nint_of(n)));
+            write_reg(FRAC_REG, 16'(frac_of(n)));
+            write_reg(CTRL_REG, ENABLE | START | flags | (fractional ? FRAC_EN : 16'h0));
+        end
+        wait_outcome(LOCK_US, lock_us);
+    endtask
+
+    // Cases
+    integer band_ref;
+    integer trim_ref;
+    integer kvco_ref;
+    logic [15:0] word;
+    real elapsed;
+    real wait_us;
+    int  seen;
+
+    task automatic case_cold(input real n, input string name);
+        begin_case(name);
+        start_at(n, 16'h0, elapsed);
+        note($sformatf("lock %.2f us", elapsed));
+        check(lock === 1'b1 && elapsed <= LOCK_US, $sformatf("no lock within %.0f us", LOCK_US));
+        check(cal_err === 1'b0, "cal_err set");
+        read_reg(STATUS_REG, word);
+        check(word[0] === lock && word[1] === cal_err,
+              $sformatf("STATUS 0x%04h disagrees with the lock and cal_err pins", word));
+        read_reg(BAND_REG, word);
+        note($sformatf("band %0d", word[3:0]));
+        read_reg(TRIM_REG, word);
+        note($sformatf("trim %0d", word[4:0]));
+        note($sformatf("vctrl %.3f V", dut.vctrl));
+        if (lock === 1'b1) check_ratio(n, 1024, "CK in lock");
+        end_case();
+    endtask
+
+    task automatic case_first_window;
+        begin_case("first_window");
+        cold_reset();
+        window_index = 0;
+        window_misses = 0;
+        window_worst = 0.0;
+        first_window_seen = 0;
+        wait_outcome(LOCK_US, elapsed);
+        note($sformatf("%0d windows, first %0d counts for f*T %.1f, worst %0d from the CK edges",
+                       window_index, first_window_count, first_window_expected, window_worst));
+        check(first_window_seen == 1, "no count window after reset");
+        check(first_window_error <= 1 && first_window_error >= -1,
+              $sformatf("first window off by %0d counts", first_window_error));
+        check(first_window_count - first_window_expected <= 1.0
+              && first_window_expected - first_window_count <= 1.0,
+              "first window more than one count from f*T");
+        check(window_misses == 0, $sformatf("%0d windows off by more than one count", window_misses));
+        check(lock === 1'b1 && cal_err === 1'b0, "no clean lock after the windows");
+        end_case();
+    endtask
+
+    task automatic case_ref_lost_lock;
+        int calibrations_before;
+        logic [15:0] band_before, trim_before;
+        begin_case("ref_lost_lock");
+        start_at(12.0, AUTO_RECAL, elapsed);
+        check(lock === 1'b1, "no lock before the reference stops");
+        #(5000);
+        read_reg(BAND_REG, band_before);
+        read_reg(TRIM_REG, trim_before);
+        calibrations_before = calibrations;
+
+        // Stop the reference for 5 us
+        @(posedge ref_in);
+        ref_run = 1'b0;
+        wait_unlock(1.0, wait_us);
+        note($sformatf("lock fell %.3f us after the last edge", wait_us));
+        check(lock === 1'b0 && wait_us <= 0.2, "lock did not fall within 0.2 us");
+        #(5000 - wait_us * 1000.0);
+        ref_run = 1'b1;
+
+        wait_lock(20.0, wait_us);
+        note($sformatf("back %.2f us after the reference", wait_us));
+        check(lock === 1'b1 && wait_us <= 10.0, "lock not back within 10 us of the reference");
+        check(calibrations == calibrations_before,
+              $sformatf("%0d recalibrations", calibrations - calibrations_before));
+        read_reg(BAND_REG, word);
+        check(word == band_before, $sformatf("band moved from %0d to %0d", band_before, word));
+        read_reg(TRIM_REG, word);
+        check(word == trim_before, $sformatf("trim moved from %0d to %0d", trim_before, word));
+        check(cal_err === 1'b0, "cal_err set");
+        end_case();
+    endtask
+
+    task automatic case_ref_lost_kvco;
+        int searches_before;
+        real stop_ns;
+        begin_case("ref_lost_kvco");
+        cold_reset();
+        kvco_start_ns = -1.0;
+        while (kvco_start_ns < 0.0 && $realtime < 60000.0 + window_open_ns) #100;
+        check(kvco_start_ns >= 0.0, "no Kvco window");
+
+        // Stop the reference 2 us into the Kvco window
+        #(2000);
+        ref_run = 1'b0;
+        stop_ns = $realtime;
+        check(lock === 1'b0, "lock high during calibration");
+        #(5000);
+        searches_before = search_windows;
+        ref_run = 1'b1;
+
+        wait_outcome(LOCK_US, elapsed);
+        note($sformatf("lock %.2f us after the reference", elapsed));
+        note($sformatf("%0d search windows after it", search_windows - searches_before));
+        check(search_windows - searches_before >= 4, "calibration did not restart from the band search");
+        check(lock === 1'b1 && elapsed <= LOCK_US, "no lock within 50 us of the reference");
+        check(cal_err === 1'b0, "cal_err set");
+        read_reg(BAND_REG, word);
+        note($sformatf("band %0d of %0d", word[3:0], band_ref));
+        check(word[3:0] == band_ref[3:0], "band differs from the undisturbed run");
+        read_reg(TRIM_REG, word);
+        note($sformatf("trim %0d of %0d", word[4:0], trim_ref));
+        check(word[4:0] == trim_ref[4:0], "trim differs from the undisturbed run");
+        end_case();
+    endtask
+
+    task automatic case_out_of_range(input int nint, input string name);
+        int calibrations_after;
+        begin_case(name);
+        start_at(real'(nint), AUTO_RECAL, elapsed);
+        note($sformatf("cal_err %.2f us", elapsed));
+        check(cal_err === 1'b1, "cal_err not set within 50 us");
+        check(lock === 1'b0, "lock asserted at an unreachable ratio");
+        calibrations_after = calibrations;
+
+        // Watch for a recalibration loop
+        #(60000);
+        note($sformatf("%0d calibrations in the next 60 us", calibrations - calibrations_after));
+        check(calibrations == calibrations_after, "recalibrated after cal_err");
+        check(cal_err === 1'b1, "cal_err cleared by itself");
+        check(lock_rise_ns < $realtime - 60000.0 || lock_rises == 0, "lock asserted after cal_err");
+        read_reg(STATUS_REG, word);
+        check(word[1] === 1'b1 && word[0] === 1'b0, $sformatf("STATUS 0x%04h", word));
+        end_case();
+    endtask
+
+    // Band sweep by the reference frequency, 1 MHz of VCO a step
+    int  sweep_band [$];
+    real sweep_hz [$];
+    int  sweep_errors;
+
+    task automatic case_band_sweep;
+        real target_hz;
+        int  edges;
+        int  direction_misses;
+        int  choice_misses;
+        int  unmeasured;
+        begin_case("band_sweep");
+        sweep_band.delete();
+        sweep_hz.delete();
+        sweep_errors = 0;
+        for (int step = -30; step <= 30; step++) begin
+            target_hz = (2.4e9 + step * 1e6) / 2.0;
+            rst_n = 1'b0;
+            ref_period = 12.0e9 / target_hz;
+            repeat (10) @(posedge ref_in);
+            rst_n = 1'b1;
+            kvco_start_ns = -1.0;
+            window_open_ns = $realtime;
+
+            // End each point when the search hands over to Kvco or fails
+            while (kvco_start_ns < 0.0 && cal_err !== 1'b1 && $realtime - window_open_ns < 20000.0)
+                #100;
+            if (cal_err === 1'b1) sweep_errors++;
+            sweep_band.push_back(`CTRL.band);
+            sweep_hz.push_back(target_hz);
+        end
+        ref_period = 1e9 / F_REF_HZ;
+
+        // Judge each choice against the measured band frequencies
+        edges = 0;
+        direction_misses = 0;
+        choice_misses = 0;
+        unmeasured = 0;
+        for (int k = 0; k < sweep_band.size(); k++) begin
+            int c;
+            real miss;
+            c = sweep_band[k];
+            if (k > 0 && c != sweep_band[k - 1]) begin
+                edges++;
+                if (c > sweep_band[k - 1]) direction_misses++;
+            end
+            if (!band_seen[c]) begin
+                unmeasured++;
+                continue;
+            end
+            miss = band_hz[c] - sweep_hz[k];
+            if (miss < 0.0) miss = -miss;
+            for (int other = c - 1; other <= c + 1; other += 2) begin
+                real other_miss;
+                if (other < 0 || other > 15) continue;
+                if (!band_seen[other]) continue;
+                other_miss = band_hz[other] - sweep_hz[k];
+                if (other_miss < 0.0) other_miss = -other_miss;
+                // Allow one count of the 128-cycle window, about 0.8 MHz of CK.
+                if (miss > other_miss + 1.0 / (128 * ref_period * 1e-9)) begin
+                    choice_misses++;
+                    $display("    band %0d at %.2f MHz chosen for %.2f MHz, band %0d is at %.2f MHz",
+                             c, band_hz[c] / 1e6, sweep_hz[k] / 1e6, other, band_hz[other] / 1e6);
+                end
+            end
+        end
+        note($sformatf("%0d points, bands %0d to %0d, %0d edges crossed",
+                       sweep_band.size(), sweep_band[0], sweep_band[sweep_band.size() - 1], edges));
+        note($sformatf("%0d not nearest, %0d cal_err", choice_misses, sweep_errors));
+        check(edges >= 2, "fewer than two band edges crossed");
+        check(direction_misses == 0, $sformatf("%0d steps moved to a slower band as the target rose",
+                                               direction_misses));
+        check(choice_misses == 0, $sformatf("%0d choices not the nearer band", choice_misses));
+        check(unmeasured == 0, $sformatf("%0d chosen bands never counted", unmeasured));
+        check(sweep_errors == 0, $sformatf("cal_err at %0d reachable targets", sweep_errors));
+        end_case();
+    endtask
+
+    task automatic case_frac_hold(input real n, input string name);
+        int rises_before, falls_before, calibrations_before;
+        begin_case(name);
+        start_at(n, AUTO_RECAL, elapsed);
+        note($sformatf("lock %.2f us", elapsed));
+        check(lock === 1'b1 && elapsed <= LOCK_US, "no lock within 50 us");
+        check(cal_err === 1'b0, "cal_err set");
+        rises_before = lock_rises;
+        falls_before = lock_falls;
+        calibrations_before = calibrations;
+
+        // Hold for 200 us and count CK over the whole time
+        check_ratio(real'(nint_of(n)) + real'(frac_of(n)) / FRAC_ONE, 20000, "CK over 200 us");
+        note($sformatf("%0d drops, %0d calibrations", lock_falls - falls_before,
+                       calibrations - calibrations_before));
+        check(lock_falls == falls_before && lock === 1'b1, "lock dropped");
+        check(lock_rises == rises_before, "lock asserted again");
+        check(calibrations == calibrations_before, "recalibrated");
+        end_case();
+    endtask
+
+    // Fraction step of 0.5% from next to a band edge
+    task automatic case_edge_step(input bit upward, input string name);
+        int  slow, fast, first, expected_band;
+        int  calibrations_before;
+        real edge_hz, n0, n1;
+        logic [15:0] trim_before;
+        begin_case(name);
+
+        // Find the band edge nearest 1.2 GHz among the counted bands
+        slow = -1;
+        for (int b = 1; b < 16; b++) begin
+            if (band_seen[b] && band_seen[b - 1]) begin
+                edge_hz = (band_hz[b] + band_hz[b - 1]) / 2.0;
+                if (slow < 0 || (edge_hz - 1.2e9) ** 2 < ((band_hz[slow] + band_hz[slow - 1]) / 2.0 - 1.2e9) ** 2)
+                    slow = b;
+            end
+        end
+        if (slow < 0) begin
+            check(1'b0, "no two neighbouring bands counted");
+            end_case();
+            return;
+        end
+        fast = slow - 1;
+        edge_hz = (band_hz[slow] + band_hz[fast]) / 2.0;
+
+        // Start 0.3 MHz inside the edge and step away across it
+        n0 = (upward ? edge_hz - 0.3e6 : edge_hz + 0.3e6) / F_REF_HZ;
+        n1 = upward ? n0 * 1.005 : n0 / 1.005;
+        first = upward ? slow : fast;
+        expected_band = upward ? fast : slow;
+        start_at(n0, 16'h0, elapsed);
+        check(lock === 1'b1, "no lock before the step");
+        read_reg(BAND_REG, word);
+        note($sformatf("N %.4f to %.4f, band %0d", n0, n1, word[3:0]));
+        check(word[3:0] == first[3:0], $sformatf("started in band %0d, not %0d", word[3:0], first));
+        read_reg(TRIM_REG, trim_before);
+        note($sformatf("vctrl %.3f V", dut.vctrl));
+        calibrations_before = calibrations;
+
+        set_n(nint_of(n1), frac_of(n1));
+        #(10000);
+        read_reg(BAND_REG, word);
+        note($sformatf("band %0d, vctrl %.3f V after 10 us", word[3:0], dut.vctrl));
+        check(word[3:0] == expected_band[3:0], $sformatf("band %0d after the step, %0d expected",
+                                                         word[3:0], expected_band));
+        check(lock === 1'b1, "not locked 10 us after the step");
+        check(dut.vctrl >= 0.5 && dut.vctrl <= 1.2, "vctrl outside 0.5 to 1.2 V");
+        read_reg(TRIM_REG, word);
+        check(word == trim_before, "trim changed");
+        check(calibrations == calibrations_before, "full calibration for a one-band step");
+        end_case();
+    endtask
+
+    // Write sequence from lock, then expect lock at the final ratio
+    task automatic case_sequence(input real n0, input logic [15:0] flags, input real n1,
+                                 input string order, input string name, input bit full_calibration);
+        int calibrations_before;
+        begin_case(name);
+        start_at(n0, flags, elapsed);
+        check(lock === 1'b1, "no lock before the writes");
+        calibrations_before = calibrations;
+
+        // Write NINT, FRAC and CTRL in the order given
+        for (int k = 0; k < order.len(); k++) begin
+            case (order[k])
+                "n": write_reg(NINT_REG, 16'(nint_of(n1)));
+                "f": write_reg(FRAC_REG, 16'(frac_of(n1)));
+                default: write_reg(CTRL_REG, ENABLE | (frac_of(n1) != 0 ? FRAC_EN : 16'h0));
+            endcase
+        end
+        #(200);
+
+        wait_outcome(LOCK_US, elapsed);
+        note($sformatf("lock %.2f us after the last write, %0d calibrations", elapsed,
+                       calibrations - calibrations_before));
+        check(lock === 1'b1 && elapsed <= LOCK_US, "no lock within 50 us of the last write");
+        check(cal_err === 1'b0, "cal_err set");
+        if (full_calibration)
+            check(calibrations > calibrations_before, "no full calibration");
+        if (lock === 1'b1) check_ratio(n1, 1024, "CK after the writes");
+        note($sformatf("vctrl %.3f V", dut.vctrl));
+        check(dut.vctrl >= 0.5 && dut.vctrl <= 1.2, "vctrl outside 0.5 to 1.2 V");
+        end_case();
+    endtask
+
+    task automatic case_writes_in_calibration(input bit in_kvco, input string name);
+        begin_case(name);
+        cold_reset();
+        kvco_start_ns = -1.0;
+        if (in_kvco) while (kvco_start_ns < 0.0 && $realtime - window_open_ns < 60000.0) #100;
+        else wait (search_windows > 0 && `CTRL.cal_en);
+
+        // Write every register that must leave the calibration alone
+        write_reg(BAND_REG, 16'd0);
+        write_reg(TRIM_REG, 16'd31);
+        write_reg(STATUS_REG, 16'hffff);
+        write_reg(KVCO_REG, 16'h0000);
+        write_reg(CTRL_REG, ENABLE);
+        wait_outcome(LOCK_US, elapsed);
+        note($sformatf("lock %.2f us after the writes", elapsed));
+        check(lock === 1'b1 && cal_err === 1'b0, "no clean lock after the writes");
+        read_reg(BAND_REG, word);
+        note($sformatf("band %0d of %0d", word[3:0], band_ref));
+        check(word[3:0] == band_ref[3:0], "band differs from the undisturbed run");
+        read_reg(TRIM_REG, word);
+        note($sformatf("trim %0d of %0d", word[4:0], trim_ref));
+        check(word[4:0] == trim_ref[4:0], "trim differs from the undisturbed run");
+
+        // Commit a new ratio in the middle of the next calibration
+        write_reg(CTRL_REG, ENABLE | START);
+        wait (`CTRL.cal_en);
+        #(1000);
+        set_n(12, 6554);
+        write_reg(CTRL_REG, ENABLE | FRAC_EN);
+        wait_outcome(LOCK_US, elapsed);
+        note($sformatf("lock %.2f us after the ratio write", elapsed));
+        check(lock === 1'b1 && cal_err === 1'b0, "no clean lock after the ratio write");
+        if (lock === 1'b1) check_ratio(ratio_of(12, 6554), 1024, "CK after the ratio write");
+        end_case();
+    endtask
+
+    task automatic case_mode_switch;
+        int falls_before, calibrations_before;
+        begin_case("mode_switch");
+        start_at(12.0, 16'h0, elapsed);
+        check(lock === 1'b1, "no lock in integer mode");
+        falls_before = lock_falls;
+        calibrations_before = calibrations;
+
+        // Switch to fractional mode at the same ratio and back
+        write_reg(FRAC_REG, 16'd0);
+        write_reg(CTRL_REG, ENABLE | FRAC_EN);
+        #(200);
+        check(`CTRL.win === 1'b1, "late window not widened in fractional mode");
+        check_ratio(12.0, 512, "CK in fractional mode");
+        write_reg(CTRL_REG, ENABLE);
+        #(200);
+        check(`CTRL.win === 1'b0, "late window not narrowed in integer mode");
+        check_ratio(12.0, 512, "CK back in integer mode");
+        note($sformatf("%0d drops", lock_falls - falls_before));
+        check(lock_falls == falls_before, "lock dropped at a switch that keeps the ratio");
+
+        // Switch to 12.06 from integer mode
+        write_reg(FRAC_REG, 16'(frac_of(12.06)));
+        write_reg(CTRL_REG, ENABLE | FRAC_EN);
+        #(200);
+        wait_lock(10.0, elapsed);
+        note($sformatf("lock %.2f us after 12.06", elapsed));
+        check(lock === 1'b1, "no lock within 10 us of the switch to 12.06");
+        check(calibrations == calibrations_before, "calibration for a 0.5% switch");
+        if (lock === 1'b1) check_ratio(ratio_of(12, frac_of(12.06)), 1024, "CK at 12.06");
+
+        // Back to integer 12
+        write_reg(CTRL_REG, ENABLE);
+        #(200);
+        wait_lock(10.0, elapsed);
+        note($sformatf("lock %.2f us after integer 12", elapsed));
+        check(lock === 1'b1, "no lock within 10 us of the switch back");
+        end_case();
+    endtask
+
+    task automatic case_phase_step(input real shift_ns, input string name);
+        int calibrations_before;
+        begin_case(name);
+        start_at(12.0, 16'h0, elapsed);
+        check(lock === 1'b1, "no lock before the step");
+        #(2000);
+        calibrations_before = calibrations;
+        @(posedge ref_in);
+        ref_shift = shift_ns;
+        @(posedge ref_in);
+        wait_unlock(2.0, wait_us);
+        note($sformatf("lock fell %.3f us after the step", wait_us));
+        check(lock === 1'b0, "lock held through a 2 ns phase step");
+        wait_lock(20.0, elapsed);
+        note($sformatf("back %.2f us later", elapsed));
+        check(lock === 1'b1, "lock not back within 20 us");
+        check(calibrations == calibrations_before, "recalibrated");
+        end_case();
+    endtask
+
+    task automatic case_band_override;
+        logic [15:0] chosen;
+        int calibrations_before;
+        begin_case("band_override_fast");
+        start_at(12.0, 16'h0, elapsed);
+        check(lock === 1'b1, "no lock before the override");
+        read_reg(BAND_REG, chosen);
+        calibrations_before = calibrations;
+        if (chosen < 4) begin
+            check(1'b0, $sformatf("band %0d has no code four faster", chosen));
+            end_case();
+            return;
+        end
+        write_reg(BAND_REG, chosen - 4);
+        write_reg(CTRL_REG, ENABLE | BAND_OVR);
+        wait_unlock(2.0, wait_us);
+        note($sformatf("band %0d to %0d, lock fell %.3f us after", chosen, chosen - 4, wait_us));
+        check(lock === 1'b0, "lock held with the band four codes fast");
+        check(`CTRL.band == chosen - 4, "override not applied");
+        #(5000);
+        check(lock === 1'b0, "lock asserted with the band four codes fast");
+
+        // Release the override
+        write_reg(CTRL_REG, ENABLE);
+        wait_lock(20.0, elapsed);
+        note($sformatf("lock %.2f us after release", elapsed));
+        check(lock === 1'b1, "no lock after the override was released");
+        check(calibrations == calibrations_before, "recalibrated");
+        end_case();
+    endtask
+
+    // Sequence of cases
+    string params;
+    string only;
+    string orders [6] = '{"nfc", "ncf", "fnc", "fcn", "cnf", "cfn"};
+
+    function automatic bit selected(input string name);
+        return only == "" || only == name;
+    endfunction
+
+    initial begin
+        if (!$value$plusargs("params=%s", params)) begin
+            $display("error: no +params=FILE");
+            $display("failures = 1");
+            $finish;
+        end
+        if (!$value$plusargs("case=%s", only)) only = "";
+        $display("logic bench with %s", params);
+
+        if (selected("cold")) begin
+            case_cold(11.7, "cold_11p7");
+            case_cold(12.3, "cold_12p3");
+            case_cold(12.0, "cold_12");
+            read_reg(BAND_REG, word);
+            band_ref = word[3:0];
+            read_reg(TRIM_REG, word);
+            trim_ref = word[4:0];
+            read_reg(KVCO_REG, word);
+            kvco_ref = word;
+        end
+        if (selected("first_window")) case_first_window();
+        if (selected("ref_lost")) begin
+            case_ref_lost_lock();
+            case_ref_lost_kvco();
+        end
+        if (selected("range")) begin
+            case_out_of_range(8, "range_n8");
+            case_out_of_range(15, "range_n15");
+        end
+        if (selected("sweep")) case_band_sweep();
+        if (selected("frac")) begin
+            case_frac_hold(11.7, "frac_11p7");
+            case_frac_hold(11.94, "frac_11p94");
+            case_frac_hold(12.06, "frac_12p06");
+            case_frac_hold(12.3, "frac_12p3");
+        end
+        if (selected("edge")) begin
+            case_edge_step(1'b1, "edge_step_up");
+            case_edge_step(1'b0, "edge_step_down");
+        end
+        if (selected("steps")) begin
+            case_sequence(12.0, 16'h0, 12.3, "fc", "step_12_to_12p3", 1'b1);
+            case_sequence(12.3, 16'h0, 11.7, "nf", "step_12p3_to_11p7", 1'b1);
+            case_sequence(12.0, FRAC_EN, 11.94, "nf", "nint_first_11p94", 1'b0);
+            case_sequence(12.0, FRAC_EN, 11.94, "fn", "frac_first_11p94", 1'b0);
+        end
+        if (selected("leave")) begin
+            foreach (orders[k]) begin
+                case_sequence(11.7, 16'h0, 12.0, orders[k], {"leave_11p7_", orders[k]}, 1'b0);
+                case_sequence(12.3, 16'h0, 12.0, orders[k], {"leave_12p3_", orders[k]}, 1'b0);
+            end
+        end
+        if (selected("writes")) begin
+            case_writes_in_calibration(1'b0, "writes_in_search");
+            case_writes_in_calibration(1'b1, "writes_in_kvco");
+        end
+        if (selected("switch")) case_mode_switch();
+        if (selected("phase")) begin
+            case_phase_step(-2.0, "phase_step_late");
+            case_phase_step(2.0, "phase_step_early");
+        end
+        if (selected("override")) case_band_override();
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,131 @@
+// VCO band search
+`timescale 1ns / 1ps
+
+module band_search (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        clear,
+    input  logic        start,
+    input  logic        settle,
+    input  logic [19:0] n_eff,
+
+    output logic        window_start,
+    output logic        window_settle,
+    input  logic        window_done,
+    input  logic [15:0] window_count,
+
+    output logic [3:0]  band,
+    output logic [11:0] best_count,
+    output logic [11:0] band_step,
+    output logic        done
+);
+
+    localparam logic [1:0] IDLE    = 2'd0;
+    localparam logic [1:0] MEASURE = 2'd1;
+    localparam logic [1:0] FIFTH   = 2'd2;
+    localparam logic [1:0] SELECT  = 2'd3;
+
+    logic [1:0]  phase;
+    logic [1:0]  bit_index;
+    logic [3:0]  result;
+    logic        any_pass;
+
+    logic [11:0] kept [16];
+    logic [11:0] count_clipped;
+    logic        trial_pass;
+
+    logic [3:0]  upper_code, step_code;
+    logic [21:0] target, scaled_result, scaled_upper;
+    logic [21:0] distance_result, distance_upper;
+    logic        take_upper;
+
+    // Clip the window count, because 128 cycles never need more than 12 bits
+    assign count_clipped = |window_count[15:12] ? 12'hfff : window_count[11:0];
+
+    // Compare with 128 * N in units of 1/512 count
+    assign target     = {2'd0, n_eff};
+    assign trial_pass = {1'b0, count_clipped, 9'd0} >= target;
+
+    // Pick the nearer of the two bracketing codes
+    assign upper_code      = result + 4'd1;
+    assign scaled_result   = {1'b0, kept[result], 9'd0};
+    assign scaled_upper    = {1'b0, kept[upper_code], 9'd0};
+    assign distance_result = scaled_result >= target ? scaled_result - target : target - scaled_result;
+    assign distance_upper  = scaled_upper >= target ? scaled_upper - target : target - scaled_upper;
+    assign take_upper      = result != 4'd15 && distance_upper < distance_result;
+
+    // Take the band step from two adjacent codes that were both counted
+    assign step_code = result == 4'd15 ? 4'd14 : result;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase         <= IDLE;
+            bit_index     <= '0;
+            result        <= '0;
+            any_pass      <= 1'b0;
+            band          <= 4'd8;
+            best_count    <= '0;
+            band_step     <= '0;
+            done          <= 1'b0;
+            window_start  <= 1'b0;
+            window_settle <= 1'b0;
+            for (int i = 0; i < 16; i++) kept[i] <= '0;
+        end else begin
+            done          <= 1'b0;
+            window_start  <= 1'b0;
+            window_settle <= 1'b0;
+
+            if (start) begin
+                // Try the top bit first
+                phase         <= MEASURE;
+                bit_index     <= 2'd3;
+                result        <= '0;
+                any_pass      <= 1'b0;
+                band          <= 4'd8;
+                window_start  <= 1'b1;
+                window_settle <= settle;
+            end else if (clear) begin
+                phase <= IDLE;
+            end else begin
+                case (phase)
+                    MEASURE: if (window_done) begin
+                        kept[band] <= count_clipped;
+                        if (trial_pass) begin
+                            result   <= band;
+                            any_pass <= 1'b1;
+                        end
+
+                        if (bit_index != 2'd0) begin
+                            bit_index    <= bit_index - 2'd1;
+                            band         <= (trial_pass ? band : result) | (4'd1 << (bit_index - 2'd1));
+                            window_start <= 1'b1;
+                        end else if (!trial_pass && !any_pass) begin
+                            // Count code 0 in a fifth window, since no trial has measured it
+                            phase        <= FIFTH;
+                            band         <= 4'd0;
+                            window_start <= 1'b1;
+                        end else begin
+                            phase <= SELECT;
+                        end
+                    end
+
+                    FIFTH: if (window_done) begin
+                        kept[0] <= count_clipped;
+                        phase   <= SELECT;
+                    end
+
+                    SELECT: begin
+                        band       <= take_upper ? upper_code : result;
+                        best_count <= take_upper ? kept[upper_code] : kept[result];
+                        band_step  <= kept[step_code] - kept[step_code + 4'd1];
+                        phase      <= IDLE;
+                        done       <= 1'b1;
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -68,7 +68,9 @@ module pll_model_tb;
         #100 rst_n = 1'b1;
         $display("tb: reset released at %.3f us", $realtime / 1000.0);
         $display("tb: sequencer start at %.3f us", $realtime / 1000.0);
+        // The logic's reset synchronizer holds the registers for two more reference cycles
         if (nint != 12 || frac_en != 0) begin
+            repeat (4) @(posedge dut.refclk);
             write_register(4'd1, nint);
             write_register(4'd2, frac);
             write_register(4'd0, 16'h0003 | (frac_en << 2));

@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Loop and noise budget"""
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+F_REF = 100.0e6
+T_REF = 1.0 / F_REF
+COUNT_WINDOW_S = 1024 * T_REF
+TAPS = (0.55, 0.70, 0.85, 1.00, 1.15)
+SELECTION_WINDOW = (0.56, 1.15)
+JITTER_BAND = (10.0e3, 50.0e6)
+BANDWIDTH_TARGET = 2.0e6
+
+
+class BudgetError(Exception):
+    pass
+
+
+# Oscillator formulas
+
+def leeson(offset, f0, q, power_w, noise_factor=1.0, flicker_corner=0.0, kvco=0.0, r_ohm=0.0, temp_k=300.0):
+    """Modified Leeson equation in dBc/Hz, with the control-line term 2kTR Kvco^2 / fm^2"""
+    offset = np.asarray(offset, dtype=float)
+    tank = 2.0 * noise_factor * BOLTZMANN * temp_k / power_w
+    tank = tank * (1.0 + (f0 / (2.0 * q * offset)) ** 2) * (1.0 + flicker_corner / offset)
+    control = 2.0 * BOLTZMANN * temp_k * r_ohm * kvco**2 / offset**2
+    return 10.0 * np.log10(tank + control)
+
+
+def figure_of_merit(phase_noise_dbc, offset, f0, power_w):
+    """Oscillator figure of merit in dB"""
+    return phase_noise_dbc - 20.0 * math.log10(f0 / offset) + 10.0 * math.log10(power_w / 1.0e-3)
+
+
+def hajimiri_lee(offset, isf_rms, noise_a2_per_hz, qmax):
+    """Single-sideband phase noise in dBc/Hz from the impulse sensitivity"""
+    offset = np.asarray(offset, dtype=float)
+    ratio = isf_rms**2 * np.asarray(noise_a2_per_hz) / (2.0 * qmax**2 * (2.0 * math.pi * offset) ** 2)
+    return 10.0 * np.log10(ratio)
+
+
+# Loop
+
+class Loop:
+    """Type-II pump loop referred to CK, with vctrl's own capacitance in C2"""
+
+    def __init__(self, icp, rz, c1, c2, kvco_tank, n, feedback_delay=0.0):
+        self.icp = icp
+        self.rz = rz
+        self.c1 = c1
+        self.c2 = c2
+        self.kv = 2.0 * math.pi * kvco_tank / 2.0
+        self.n = n
+        self.delay = T_REF / 2.0 + feedback_delay
+
+    def impedance(self, f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        branch = self.rz + 1.0 / (s * self.c1)
+        return branch / (1.0 + s * self.c2 * branch)
+
+    def open_loop(self, f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        return (self.icp / (2.0 * math.pi)) * self.impedance(f) * self.kv / (s * self.n) * np.exp(-s * self.delay)
+
+    def crossover(self):
+        low, high = 1.0e3, 1.0e9
+        if abs(self.open_loop(low)) < 1.0 or abs(self.open_loop(high)) > 1.0:
+            raise BudgetError("the open-loop gain does not cross unity between 1 kHz and 1 GHz")
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if abs(self.open_loop(middle)) > 1.0:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high)
+
+    def phase_margin(self):
+        return 180.0 + math.degrees(np.angle(self.open_loop(self.crossover())))
+
+    def vco_shaping(self, f):
+        return np.abs(1.0 / (1.0 + self.open_loop(f))) ** 2
+
+    def pump_shaping(self, f):
+        """CK phase in rad per A of pump noise, squared"""
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        return np.abs(self.impedance(f) * self.kv / s / (1.0 + self.open_loop(f))) ** 2
+
+    def resistor_shaping(self, f):
+        """CK phase in rad per V of Rz noise, squared"""
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        to_vctrl = (1.0 / (s * self.c2)) / (self.rz + 1.0 / (s * self.c1) + 1.0 / (s * self.c2))
+        return np.abs(to_vctrl * self.kv / s / (1.0 + self.open_loop(f))) ** 2
+
+    def reference_shaping(self, f):
+        loop = self.open_loop(f)
+        return np.abs(loop / (1.0 + loop)) ** 2
+
+
+def rms_jitter(frequency, phase_psd, f_carrier):
+    """rms jitter in s from a one-sided phase noise density in rad^2/Hz"""
+    variance = np.trapezoid(phase_psd, frequency)
+    return math.sqrt(variance) / (2.0 * math.pi * f_carrier)
+
+
+def mash_jitter(loop, step_s, frequency):
+    """CK jitter from MASH 1-1 quantization of feedback edges in steps of step_s"""
+    timing = 2.0 * step_s**2 / 12.0 / F_REF * (2.0 * np.sin(math.pi * frequency / F_REF)) ** 2
+    variance = np.trapezoid(timing * loop.reference_shaping(frequency), frequency)
+    return math.sqrt(variance)
+
+
+# Trim as the logic sets it
+
+def trim_gain():
+    source = ROOT / "rtl" / "trim_calc.sv"
+    try:
+        text = source.read_text()
+    except OSError:
+        raise BudgetError("rtl/trim_calc.sv is missing, so the trim rule is unknown") from None
+    match = re.search(r"parameter\s+int\s+unsigned\s+TRIM_GAIN\s*=\s*(\d+)", text)
+    if not match:
+        raise BudgetError("rtl/trim_calc.sv gives no TRIM_GAIN")
+    return int(match.group(1))
+
+
+def chosen_trim(difference, n, gain):
+    if difference <= 0:
+        raise BudgetError("the Kvco count difference is not positive")
+    return min(31, max(0, int(math.floor(gain * n / difference + 0.5)) - 16))
+
+
+# Parameters of one corner
+
+class Corner:
+    def __init__(self, path):
+        self.params = fit.read_params(path)
+        self.name = self.params["corner"]
+        needed = ("vco_vctrl", "cp_icp_up", "cp_icp_dn", "cp_vctrl", "rz", "c1", "c2", "vctrl_cap")
+        missing = [key for key in needed if key not in self.params]
+        if missing:
+            raise BudgetError(f"{path} lacks {', '.join(missing)}")
+        self.vctrl = self.params["vco_vctrl"]
+        self.bands = sorted(int(key.split("_")[-1]) for key in self.params if key.startswith("vco_band_"))
+        if not self.bands:
+            raise BudgetError(f"{path} has no tuning fit")
+        self.rz = float(self.params["rz"][0])
+        self.c1 = float(self.params["c1"][0])
+        self.c2 = float(self.params["c2"][0]) + float(self.params["vctrl_cap"][0])
+        self.delay = sum(float(self.params[key][0]) for key in ("delay_div2", "delay_ckbuf", "delay_mmd")
+                         if key in self.params)
+
+    def tank(self, band, v):
+        return fit.hermite(self.vctrl, self.params[f"vco_band_{band}"], self.params[f"vco_slope_{band}"], v)
+
+    def pump(self, trim, v):
+        up = self.params["cp_icp_up"][trim] * np.interp(v, self.params["cp_vctrl"], self.params["cp_up_shape"])
+        down = self.params["cp_icp_dn"][trim] * np.interp(v, self.params["cp_vctrl"], self.params["cp_dn_shape"])
+        return 0.5 * (up + down)
+
+    def count_difference(self, band, lock_v):
+        """Kvco count over 1024 reference cycles at the taps that straddle the lock point"""
+        low, high = (TAPS[1], TAPS[4]) if lock_v > TAPS[2] else (TAPS[0], TAPS[3])
+        counts = [math.floor(self.tank(band, v)[0] / 2.0 * COUNT_WINDOW_S) for v in (low, high)]
+        return counts[1] - counts[0]
+
+    def lock_point(self, band, target_tank):
+        low, high = 0.0, 1.8
+        for _ in range(100):
+            middle = 0.5 * (low + high)
+            if self.tank(band, middle)[0] < target_tank:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+def bandwidth_rows(corner, gain):
+    rows = []
+    for band in corner.bands:
+        for lock_v in SELECTION_WINDOW:
+            f_tank, kvco = corner.tank(band, lock_v)
+            n = f_tank / 2.0 / F_REF
+            difference = corner.count_difference(band, lock_v)
+            trim = chosen_trim(difference, n, gain)
+            icp = corner.pump(trim, lock_v)
+            loop = Loop(icp, corner.rz, corner.c1, corner.c2, kvco, n, corner.delay)
+            rows.append({"band": band, "vctrl": lock_v, "n": n, "kvco": kvco, "difference": difference,
+                         "trim": trim, "icp": icp, "bw": loop.crossover(), "pm": loop.phase_margin()})
+    return rows
+
+
+def temperature_rows(trimmed, running, gain):
+    """Trim at one temperature extreme, run at the other, for each band and selection point"""
+    rows = []
+    for band in sorted(set(trimmed.bands) & set(running.bands)):
+        for lock_v in SELECTION_WINDOW:
+            f_tank, _ = trimmed.tank(band, lock_v)
+            n = f_tank / 2.0 / F_REF
+            trim = chosen_trim(trimmed.count_difference(band, lock_v), n, gain)
+            run_v = running.lock_point(band, f_tank)
+            _, kvco = running.tank(band, run_v)
+            loop = Loop(running.pump(trim, run_v), running.rz, running.c1, running.c2, kvco, n, running.delay)
+            rows.append({"band": band, "vctrl": lock_v, "run_vctrl": run_v, "trim": trim, "bw": loop.crossover()})
+    return rows
+
+
+def noise_sources(corner, loop, frequency):
+    params = corner.params
+    needed = ("noise_f_osc", "noise_isf", "noise_qmax", "noise_tank_f", "noise_tank_a2",
+              "noise_cp_f", "noise_cp_a2", "noise_cp_on", "noise_rz", "noise_temp")
+    missing = [key for key in needed if key not in params]
+    if missing:
+        raise BudgetError(f"the noise section lacks {', '.join(missing)}")
+
+    def density(name):
+        return np.exp(np.interp(np.log(frequency), np.log(params[f"noise_{name}_f"]), np.log(params[f"noise_{name}_a2"])))
+
+    f_tank = float(params["noise_f_osc"][0])
+    tank_dbc = hajimiri_lee(frequency, float(params["noise_isf"][0]), density("tank"), float(params["noise_qmax"][0]))
+    vco_ck = 2.0 * 10.0 ** (tank_dbc / 10.0) / 4.0
+    duty = float(params["noise_cp_on"][0]) / T_REF
+    resistor = 4.0 * BOLTZMANN * float(params["noise_temp"][0]) * float(params["noise_rz"][0])
+    f_ck = f_tank / 2.0
+    return {
+        "vco": rms_jitter(frequency, vco_ck * loop.vco_shaping(frequency), f_ck),
+        "pump": rms_jitter(frequency, density("cp") * duty * loop.pump_shaping(frequency), f_ck),
+        "filter_resistor": rms_jitter(frequency, resistor * loop.resistor_shaping(frequency), f_ck),
+    }, tank_dbc
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop bandwidth, phase margin and jitter estimate")
+    parser.add_argument("params", help="parameter file from model/fit.py")
+    parser.add_argument("--trimmed-at", help="parameter file of the temperature extreme where the trim is chosen")
+    parser.add_argument("--run-at", help="parameter file of the other temperature extreme")
+    args = parser.parse_args(argv)
+    try:
+        print(f"budget: reading {args.params}", flush=True)
+        corner = Corner(args.params)
+        gain = trim_gain()
+        print(f"budget: corner {corner.name}, bands {corner.bands}, trim gain {gain}", flush=True)
+
+        # Bandwidth and margin over every band after trim
+        rows = bandwidth_rows(corner, gain)
+        print("band  vctrl_V  N        Kvco_MHz/V  count  trim  Icp_uA  bw_MHz  pm_deg")
+        for row in rows:
+            print(f"{row['band']:4d}  {row['vctrl']:.2f}     {row['n']:.4f}  {row['kvco'] / 1e6:9.2f}  "
+                  f"{row['difference']:5d}  {row['trim']:4d}  {row['icp'] * 1e6:6.1f}  {row['bw'] / 1e6:6.3f}  {row['pm']:6.2f}")
+        worst_low = min(rows, key=lambda row: row["bw"])
+        worst_high = max(rows, key=lambda row: row["bw"])
+        worst_pm = min(rows, key=lambda row: row["pm"])
+
+        # Jitter at the nominal lock point, band nearest 2.4 GHz at 0.85 V
+        frequency = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 2000)
+        band = min(corner.bands, key=lambda b: abs(corner.tank(b, 0.85)[0] - 2.4e9))
+        lock_v = corner.lock_point(band, 2.4e9)
+        _, kvco = corner.tank(band, lock_v)
+        trim = chosen_trim(corner.count_difference(band, lock_v), 12.0, gain)
+        loop = Loop(corner.pump(trim, lock_v), corner.rz, corner.c1, corner.c2, kvco, 12.0, corner.delay)
+        print(f"budget: jitter at band {band}, vctrl {lock_v:.3f} V, trim {trim}, "
+              f"bw {loop.crossover() / 1e6:.3f} MHz", flush=True)
+        jitter, tank_dbc = noise_sources(corner, loop, frequency)
+        total = math.sqrt(sum(value**2 for value in jitter.values()))
+        quantization = mash_jitter(loop, 1.0 / 1.2e9, frequency)
+        tank_at_1mhz = float(np.interp(6.0, np.log10(frequency), tank_dbc))
+        fom = figure_of_merit(tank_at_1mhz, 1.0e6, float(corner.params["noise_f_osc"][0]),
+                              float(corner.params.get("vco_power", [float("nan")])[0]))
+
+        print("budget: figures from the model, estimated from simulated sensitivities and device noise")
+        print(f"bw_low_mhz = {worst_low['bw'] / 1e6:.4f}")
+        print(f"bw_high_mhz = {worst_high['bw'] / 1e6:.4f}")
+        print(f"pm_min_deg = {worst_pm['pm']:.3f}")
+        print(f"vco_phase_noise_1mhz_dbc = {tank_at_1mhz:.2f}")
+        print(f"vco_fom_db = {fom:.2f}")
+        for name, value in jitter.items():
+            print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+        print(f"jitter_int_ps = {total * 1e12:.4f}")
+        print(f"jitter_quantization_ps = {quantization * 1e12:.3f}")
+        print(f"jitter_frac_ps = {math.sqrt(total**2 + quantization**2) * 1e12:.3f}")
+
+        # Trim at one temperature extreme and run at the other
+        if args.trimmed_at and args.run_at:
+            hot_cold = temperature_rows(Corner(args.trimmed_at), Corner(args.run_at), gain)
+            print(f"bw_temperature_low_mhz = {min(row['bw'] for row in hot_cold) / 1e6:.4f}")
+            print(f"bw_temperature_high_mhz = {max(row['bw'] for row in hot_cold) / 1e6:.4f}")
+        else:
+            print("budget: trim at one temperature extreme and run at the other was not run, "
+                  "because it needs the parameters of both extremes")
+    except (BudgetError, fit.FitError) as error:
+        print(f"budget: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -214,6 +214,13 @@ def temperature_rows(trimmed, running, gain):
     return rows
 
 
+def summary(rows):
+    """Lowest and highest bandwidth and the lowest margin of a set of rows"""
+    if not rows:
+        raise BudgetError("no bandwidth rows")
+    return min(row["bw"] for row in rows), max(row["bw"] for row in rows), min(row["pm"] for row in rows)
+
+
 def noise_sources(corner, loop, frequency):
     params = corner.params
     needed = ("noise_f_osc", "noise_isf", "noise_qmax", "noise_tank_f", "noise_tank_a2",
@@ -256,9 +263,7 @@ def main(argv=None):
         for row in rows:
             print(f"{row['band']:4d}  {row['vctrl']:.2f}     {row['n']:.4f}  {row['kvco'] / 1e6:9.2f}  "
                   f"{row['difference']:5d}  {row['trim']:4d}  {row['icp'] * 1e6:6.1f}  {row['bw'] / 1e6:6.3f}  {row['pm']:6.2f}")
-        worst_low = min(rows, key=lambda row: row["bw"])
-        worst_high = max(rows, key=lambda row: row["bw"])
-        worst_pm = min(rows, key=lambda row: row["pm"])
+        bw_low, bw_high, pm_min = summary(rows)
 
         # Jitter at the nominal lock point, band nearest 2.4 GHz at 0.85 V
         frequency = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 2000)
@@ -277,9 +282,9 @@ def main(argv=None):
                               float(corner.params.get("vco_power", [float("nan")])[0]))
 
         print("budget: figures from the model, estimated from simulated sensitivities and device noise")
-        print(f"bw_low_mhz = {worst_low['bw'] / 1e6:.4f}")
-        print(f"bw_high_mhz = {worst_high['bw'] / 1e6:.4f}")
-        print(f"pm_min_deg = {worst_pm['pm']:.3f}")
+        print(f"bw_low_mhz = {bw_low / 1e6:.4f}")
+        print(f"bw_high_mhz = {bw_high / 1e6:.4f}")
+        print(f"pm_min_deg = {pm_min:.3f}")
         print(f"vco_phase_noise_1mhz_dbc = {tank_at_1mhz:.2f}")
         print(f"vco_fom_db = {fom:.2f}")
         for name, value in jitter.items():

@@ -1,0 +1,106 @@
+"""Loop and noise budget tests"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import budget  # noqa: E402
+import fit  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "blocks_tt.json"
+
+
+def nominal_loop(icp=280e-6):
+    return budget.Loop(icp, 23e3, 20e-12, 0.69e-12, 46e6, 12.0)
+
+
+def test_figure_of_merit_formula():
+    assert budget.figure_of_merit(-128.68, 1.0e6, 2.4e9, 18e-3) == pytest.approx(-183.73, abs=0.01)
+
+
+def test_leeson_thermal_region_and_kvco_term():
+    offset, f0, q, power = 1.0e6, 2.4e9, 10.0, 1.0e-3
+    expected = 10 * math.log10(2 * budget.BOLTZMANN * 300 / power * (1 + (f0 / (2 * q * offset)) ** 2))
+    assert budget.leeson(offset, f0, q, power) == pytest.approx(expected, abs=1e-9)
+    control = 2 * budget.BOLTZMANN * 300 * 1e3 * 46e6**2 / offset**2
+    with_control = budget.leeson(offset, f0, q, power, kvco=46e6, r_ohm=1e3)
+    assert with_control == pytest.approx(10 * math.log10(10 ** (expected / 10) + control), abs=1e-9)
+    assert with_control > expected + 0.5
+
+
+def test_hajimiri_lee_known_value():
+    value = budget.hajimiri_lee(1.0e6, 0.2, 2.0e-22, 1.0e-12)
+    expected = 10 * math.log10(0.04 * 2.0e-22 / (2 * 1e-24 * (2 * math.pi * 1e6) ** 2))
+    assert value == pytest.approx(expected, abs=1e-9)
+    assert budget.hajimiri_lee(2.0e6, 0.2, 2.0e-22, 1.0e-12) == pytest.approx(expected - 6.0206, abs=1e-3)
+
+
+def test_second_order_loop_crossover_and_margin():
+    icp, rz, c1, kvco, n = 300e-6, 20e3, 20e-12, 40e6, 12.0
+    loop = budget.Loop(icp, rz, c1, 1e-20, kvco, n)
+    gain = icp * (2 * math.pi * kvco / 2) / (2 * math.pi * n)
+    omega = math.sqrt((gain**2 * rz**2 + math.sqrt(gain**4 * rz**4 + 4 * gain**2 / c1**2)) / 2)
+    assert loop.crossover() == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    margin = math.degrees(math.atan(omega * rz * c1)) - math.degrees(omega * budget.T_REF / 2)
+    assert loop.phase_margin() == pytest.approx(margin, abs=1e-4)
+
+
+def test_bandwidth_follows_pump_current():
+    assert nominal_loop(560e-6).crossover() > 1.8 * nominal_loop(280e-6).crossover()
+
+
+def test_white_phase_noise_integrates_to_its_jitter():
+    frequency = np.logspace(4, math.log10(50e6), 4000)
+    jitter = budget.rms_jitter(frequency, np.full_like(frequency, 1e-12), 1.2e9)
+    expected = math.sqrt(1e-12 * (50e6 - 1e4)) / (2 * math.pi * 1.2e9)
+    assert jitter == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(0.938e-12, rel=1e-3)
+
+
+def test_mash_quantization_scales_with_the_step():
+    frequency = np.logspace(4, math.log10(50e6), 4000)
+    loop = nominal_loop()
+    full = budget.mash_jitter(loop, 833e-12, frequency)
+    half = budget.mash_jitter(loop, 417e-12, frequency)
+    assert 12e-12 < full < 19e-12
+    assert half / full == pytest.approx(417 / 833, rel=1e-6)
+
+
+def test_trim_rule_and_its_limits():
+    assert budget.chosen_trim(108, 12.0, 244) == 11
+    assert budget.chosen_trim(40, 12.0, 244) == 31
+    assert budget.chosen_trim(400, 12.0, 244) == 0
+    with pytest.raises(budget.BudgetError):
+        budget.chosen_trim(0, 12.0, 244)
+
+
+def test_summary_picks_the_worst_in_either_order():
+    rows = [{"bw": 1.7e6, "pm": 66.0}, {"bw": 2.3e6, "pm": 58.0}, {"bw": 2.0e6, "pm": 61.0}]
+    for ordered in (rows, rows[::-1]):
+        assert budget.summary(ordered) == (1.7e6, 2.3e6, 58.0)
+
+
+def test_test_case_bandwidth_after_trim(tmp_path):
+    params = tmp_path / "tt.txt"
+    assert fit.main([str(CASE), str(params)]) == 0
+    corner = budget.Corner(params)
+    rows = budget.bandwidth_rows(corner, 244)
+    low, high, margin = budget.summary(rows)
+    assert 1.6e6 < low <= high < 2.4e6
+    assert margin > 55.0
+
+
+def test_missing_or_garbled_parameters_fail(tmp_path):
+    with pytest.raises(fit.FitError):
+        budget.Corner(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("corner 1 tt\nrz 1 twenty\n")
+    with pytest.raises(fit.FitError):
+        budget.Corner(garbled)
+    partial = tmp_path / "partial.txt"
+    partial.write_text("corner 1 tt\nrz 1 23000\n")
+    with pytest.raises(budget.BudgetError):
+        budget.Corner(partial)

@@ -105,7 +105,6 @@ def run_icarus(out, name, plusargs, params):
     csv = out / f"{name}.csv"
     arguments = ["vvp", "-n", str(build), f"+params={params}", f"+csv={csv}"] + plusargs
     print("sim: running " + " ".join(arguments[3:]), flush=True)
-    started = time.process_time()
     wall = time.time()
     log_lines = []
     with subprocess.Popen(arguments, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:

@@ -10,6 +10,7 @@ import numpy as np
 
 BANDS = 16
 TRIMS = 32
+MODEL_POINTS = 16
 VCTRL_REFERENCE = 0.85
 
 
@@ -28,6 +29,8 @@ def number_list(value, name, length=None, minimum=2):
         raise FitError(f"{name} holds a value that is not finite")
     if length is not None and len(array) != length:
         raise FitError(f"{name} has {len(array)} values where {length} are needed")
+    if length is None and len(array) > MODEL_POINTS:
+        raise FitError(f"{name} has more than the model's {MODEL_POINTS} points")
     return array
 
 

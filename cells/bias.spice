@@ -46,17 +46,54 @@ xm_fb_p cas_fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3
 xm_fb_c ibias_fb pc cas_fb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit cascode
 xm_dmy_p cas_dmy pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit mirror device
 xm_dmy_c ibias_dmy pc cas_dmy vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit cascode
-xm_cp_p cas_cp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit mirror device
-xm_cp_c ibias_cp pc cas_cp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit cascode
+
+* reference core
+* The amplifier holds ref_a and ref_b equal, so each branch carries delta-Vbe over
+* xr_ptat plus Vbe over xr_ctat. V_ref and Iu then have a flat numerator over a
+* res_high_po denominator, the same kind as the ladder and the loop filter.
+xq_ref_a vss vss ref_a sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit emitter
+xr_ctat_a ref_a vss vss sky130_fd_pr__res_high_po_0p35 l=148.1 $ Vbe over it, cancels the PTAT slope
+xr_ptat ref_b ref_q vss sky130_fd_pr__res_high_po_0p35 l=12.48 $ delta-Vbe of ln 8 over it
+xq_ref_b1 vss vss ref_q sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight unit emitters
+xq_ref_b2 vss vss ref_q sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight unit emitters
+xq_ref_b3 vss vss ref_q sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight unit emitters
+xq_ref_b4 vss vss ref_q sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight unit emitters
+xq_ref_b5 vss vss ref_q sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight unit emitters
+xq_ref_b6 vss vss ref_q sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight unit emitters
+xq_ref_b7 vss vss ref_q sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight unit emitters
+xq_ref_b8 vss vss ref_q sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight unit emitters
+* Make xr_ctat_b 10% shorter than xr_ctat_a. With both emitters off the amplifier then
+* sees ref_b low and raises the current, so the core leaves the zero state by itself.
+xr_ctat_b ref_b vss vss sky130_fd_pr__res_high_po_0p35 l=133.3 $ 10% below xr_ctat_a
+xm_ref_pa ref_a ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ reference unit, 10 uA
+xm_ref_pb ref_b ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ reference unit
+
+* reference amplifier
+* The amplifier drives xm_amp_drive, which pulls the current through the diode
+* xm_ref_diode, so ref_p keeps a diode's level and the amplifier output stays low
+* and inside its range at every corner.
+xm_amp_tail amp_tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of a core unit, about 12 uA
+xm_amp_a amp_mirror ref_a amp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ pmos input for a common mode down to 0.5 V hot
+xm_amp_b amp_out ref_b amp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches xm_amp_a
+xm_amp_load amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long load for gain and low offset
+xm_amp_out amp_out amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm_amp_load
+xc_amp amp_out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, dominant pole of the core loop
+xm_amp_drive ref_p amp_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks one reference unit
+xm_ref_diode ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ reference unit, diode
+
+* reference disable
+xm_off_ref_p ref_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the reference mirror gates to vdd
+
+* pump unit current
+xm_cp ibias_cp ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=51.3 l=2 nf=10 ad=7.44 as=8.927 pd=53.76 ps=64.51 $ 5.13 reference units, 49 uA at 27 C
 
 * ladder feed
-* The ladder top is V_ref (vtap4), 100 uA into 23 units, so the taps follow the
-* sheet resistance while their ratios stay fixed.
-xm_ladder_a vtap4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit without cascode to keep headroom at ss
-xm_ladder_b vtap4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ second unit, 100 uA into the ladder
+* The ladder top is V_ref (vtap4), twelve reference units into 23 resistor units, so the
+* taps keep the core's flat numerator and fixed ratios.
+xm_ladder vtap4 ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ twelve reference units, 117 uA into 9.85 kOhm
 
-* ladder, 23 units of 500 Ohm
-xr_ladder_1 ladder_1 vss vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit, 50 mV at 100 uA
+* ladder, 23 units of 428 Ohm
+xr_ladder_1 ladder_1 vss vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit, 50 mV at 117 uA
 xr_ladder_2 ladder_2 ladder_1 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 xr_ladder_3 ladder_3 ladder_2 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 xr_ladder_4 ladder_4 ladder_3 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
@@ -77,9 +114,22 @@ xr_ladder_18 ladder_18 vtap2 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 xr_ladder_19 ladder_19 ladder_18 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 xr_ladder_20 vtap3 ladder_19 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 xr_ladder_21 ladder_21 vtap3 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
-xr_ladder_22 vbias_var ladder_21 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
-xr_ladder_23 vtap4 vbias_var vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
+xr_ladder_22 ladder_22 ladder_21 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
+xr_ladder_23 vtap4 ladder_22 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
+
+* varactor bias current
+* vbias_var is a current into the varactor string of the oscillator, whose PNP at the
+* bottom sets the falling slope. Mirror it again through a wide diode so that xm_var
+* keeps its current with 0.15 V across it, cold at 1.71 V.
+xm_var_copy var_n ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ reference unit
+xm_var_n var_n var_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching
+xm_var_sink var_p var_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm_var_n
+xm_var_diode var_p var_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ W/L of 40 keeps it in weak inversion
 
 * varactor bias filter
-xc_var vbias_var vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, with the ladder puts the noise corner near 5 MHz
+* The string in the oscillator has no series resistor, so filter the mirror gate here.
+xr_var_filter var_p var_gate vss sky130_fd_pr__res_high_po_0p35 l=215 $ 200 kOhm
+xc_var_filter var_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdd, corner near 440 kHz
+xm_var vbias_var var_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches xm_var_diode, 10 uA
+xm_off_var var_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shuts the varactor current while disabled
 .ends bias

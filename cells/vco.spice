@@ -14,17 +14,20 @@ xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11
 * fixed tank capacitance
 xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.38 l=28.38 $ 1.63 pF, puts the band set 2.20 to 2.62 GHz at tt
 
-* varactor bias ladders
-xr_ladder_top vdd var_bias4 vss sky130_fd_pr__res_high_po_0p35 l=36.5 $ 34 kOhm, var_bias4 near 1.65 V
-xr_ladder_upper var_bias4 var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=67 $ 62 kOhm, 4.4 uA, 0.275 V a step
-xr_ladder_middle var_bias3 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=67 $ matches xr_ladder_upper
-xr_ladder_high vbias_var var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=67 $ matches xr_ladder_upper, takes the upper ladder current back out of vbias_var
-xr_ladder_low var_bias1 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=67 $ matches xr_ladder_upper
-xr_ladder_bottom var_bias0 vss vss sky130_fd_pr__res_high_po_0p35 l=134 $ var_bias0 at half of vbias_var
+* varactor bias string
+* vbias_var arrives as a current, so every group sits a fixed number of resistor drops
+* above the PNP at the bottom and takes its whole temperature slope, with no path from
+* vdd. The top group stays 0.15 V below vdd cold at 1.71 V, which limits the spacing.
+xr_string_4 vbias_var var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ 16.5 kOhm, 0.165 V a step at 10 uA
+xr_string_3 var_bias3 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ matches xr_string_4
+xr_string_2 var_bias2 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ matches xr_string_4
+xr_string_1 var_bias1 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ matches xr_string_4
+xq_string_a vss vss var_bias0 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 5 uA each, about -1.8 mV/C and 0.73 V at 27 C
+xq_string_b vss vss var_bias0 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ matches xq_string_a
+xc_string var_bias2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the middle node while the band drivers switch
 
 * varactor groups, AC-coupled
-* Five groups biased 0.275 V apart spread the C-V step over the whole control range, so
-* local Kvco stays within 2% of the secant. vm counts cells inside the kit model and keeps
+* Five groups biased 0.165 V apart spread the C-V step over the control range. vm counts cells inside the kit model and keeps
 * one instance a group, because every varactor instance costs as much CPU as a transistor.
 xc_couple_p0 outp var_p0 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ 0.35 pF, 3.4 times the group maximum
 xr_var_p0 var_p0 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
@@ -34,39 +37,39 @@ xr_var_n0 var_n0 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches x
 xv_n0 var_n0 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=4 $ matches xv_p0
 xc_couple_p1 outp var_p1 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ 0.26 pF, 3.4 times the group maximum
 xr_var_p1 var_p1 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
-xv_p1 var_p1 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ 3 cells, inner group
+xv_p1 var_p1 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=2 $ 2 cells, inner group, fewer than the ends because the close spacing stacks their slopes
 xc_couple_n1 outn var_n1 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ matches xc_couple_p1
 xr_var_n1 var_n1 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p1
-xv_n1 var_n1 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ matches xv_p1
+xv_n1 var_n1 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=2 $ matches xv_p1
 xc_couple_p2 outp var_p2 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ 0.26 pF, 3.4 times the group maximum
-xr_var_p2 var_p2 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
-xv_p2 var_p2 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ 3 cells, inner group
+xr_var_p2 var_p2 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
+xv_p2 var_p2 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=2 $ 2 cells, inner group, fewer than the ends because the close spacing stacks their slopes
 xc_couple_n2 outn var_n2 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ matches xc_couple_p2
-xr_var_n2 var_n2 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p2
-xv_n2 var_n2 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ matches xv_p2
+xr_var_n2 var_n2 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p2
+xv_n2 var_n2 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=2 $ matches xv_p2
 xc_couple_p3 outp var_p3 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ 0.26 pF, 3.4 times the group maximum
 xr_var_p3 var_p3 var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
-xv_p3 var_p3 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ 3 cells, inner group
+xv_p3 var_p3 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=2 $ 2 cells, inner group, fewer than the ends because the close spacing stacks their slopes
 xc_couple_n3 outn var_n3 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ matches xc_couple_p3
 xr_var_n3 var_n3 var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p3
-xv_n3 var_n3 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ matches xv_p3
+xv_n3 var_n3 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=2 $ matches xv_p3
 xc_couple_p4 outp var_p4 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ 0.35 pF, 3.4 times the group maximum
-xr_var_p4 var_p4 var_bias4 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
+xr_var_p4 var_p4 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
 xv_p4 var_p4 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=4 $ 4 cells, end group
 xc_couple_n4 outn var_n4 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ matches xc_couple_p4
-xr_var_n4 var_n4 var_bias4 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p4
+xr_var_n4 var_n4 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p4
 xv_n4 var_n4 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=4 $ matches xv_p4
 
-* band switch bias from vbias_var
+* band switch bias from the string
 * A set band bit closes its switch and adds capacitance, so code 0 is the highest frequency.
-* Open switches sit at vbias_var rather than vdd to keep their drain-gate peak near 1.8 V.
-xm_drive_p0 drive0 band0 vbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at vbias_var, no static current
+* Open switches sit at the middle group bias rather than vdd to keep their drain-gate peak near 1.8 V.
+xm_drive_p0 drive0 band0 var_bias2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at the middle group bias, no static current
 xm_drive_n0 drive0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds closed switches
-xm_drive_p1 drive1 band1 vbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at vbias_var, no static current
+xm_drive_p1 drive1 band1 var_bias2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at the middle group bias, no static current
 xm_drive_n1 drive1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds closed switches
-xm_drive_p2 drive2 band2 vbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at vbias_var, no static current
+xm_drive_p2 drive2 band2 var_bias2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at the middle group bias, no static current
 xm_drive_n2 drive2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds closed switches
-xm_drive_p3 drive3 band3 vbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at vbias_var, no static current
+xm_drive_p3 drive3 band3 var_bias2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds open switches at the middle group bias, no static current
 xm_drive_n3 drive3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds closed switches
 
 * band bit 0

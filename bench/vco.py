@@ -21,9 +21,6 @@ COARSE_VCTRL = [round(VCTRL_LOW + 0.15 * index, 3) for index in range(7)]
 FINE_VCTRL = [round(0.35 + 0.05 * index, 3) for index in range(21)]
 LOCK_POINTS = [round(0.60 + 0.05 * index, 3) for index in range(11)]
 SECANT_HALF = 0.225
-VBIAS_VAR = 1.1
-VBIAS_SOURCE_OHM = 5e3
-IBIAS = 50e-6
 
 # Transient timing by count of cycles
 F_NOMINAL = 2.4e9
@@ -160,12 +157,21 @@ def point_name(code, vctrl):
 
 def circuit(vdd, with_divider):
     lines = [
-        "* supplies and bias",
+        "* supplies and bias cell",
         f"vsupply vdd 0 {vdd}",
         f"vload vdd_load 0 {vdd}",
-        f"ibias vdd_load ibias dc {IBIAS}",
-        f"vbias_src bias_src 0 {VBIAS_VAR}",
-        f"rbias_src bias_src vbias_var {VBIAS_SOURCE_OHM}",
+        "xbias vdd_load ibias ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
+        "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd_load 0 bias",
+        "",
+        "* receiving diodes of the buffers and the pump",
+        *[f"xm_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 "
+          "ad=0.58 as=1.16 pd=4.58 ps=9.16" for name in ("ck", "ck90", "fb", "dmy")],
+        "xm_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74",
+        "",
+        "* tail switch, closed only for the tank loss point",
+        "vtail_off tail_off 0 0",
+        "xm_tail_off ibias tail_off 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16",
+        "",
         "vctl vctrl 0 dc 0.85 ac 0",
         "vband0 band0 0 0",
         "vband1 band1 0 0",
@@ -178,14 +184,14 @@ def circuit(vdd, with_divider):
     ]
     if with_divider:
         lines += [
-            f"ibias_div vdd_load ibias_div dc {IBIAS}",
             "xdiv outp outn ip in qp qn ibias_div vdd_load 0 div2_cml",
         ]
     else:
         lines += [
-            "* divider clock input estimate",
+            "* divider clock input estimate and bias diode",
             "cdiv_p outp 0 30f",
             "cdiv_n outn 0 30f",
+            "xm_div ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16",
         ]
     lines += [
         "* wire estimate, tank to divider clock inputs",
@@ -224,17 +230,17 @@ def control():
         "echo \"ac_imag = $&ictrl_im\"",
         "alter vctl ac = 0",
         "",
-        "* start-up gm and tank loss with the pair off",
+        "* start-up gm, then tank loss with the tail switched off",
         "op",
         f"let pair_gm = {pair}",
         "echo \"pair_gm = $&pair_gm\"",
-        "alter ibias dc = 0",
+        "alter vtail_off dc = 1.8",
         "alter itank ac = 1",
         "ac lin 601 1.8e9 3.0e9",
         "let tank_re = real(v(outp) - v(outn))",
         "meas ac tank_rp max tank_re",
         "echo \"tank_rp = $&tank_rp\"",
-        f"alter ibias dc = {IBIAS}",
+        "alter vtail_off dc = 0",
         "alter itank ac = 0",
         "destroy all",
         "",

@@ -1,14 +1,17 @@
 * VCO transient at one band and control voltage
-*cells: coil vco div2_cml
-.param band=8 vctrl=0.85 vbias=1.1
+*cells: coil vco div2_cml bias
+.param band=8 vctrl=0.85
 
-* supplies and bias
+* supplies and bias cell
 vsupply vdd 0 {vdd}
 vload vdd_load 0 {vdd}
-ibias vdd_load ibias dc 50u
-ibias_div vdd_load ibias_div dc 50u
-vbias_src bias_src 0 {vbias}
-rbias_src bias_src vbias_var 5k
+xbias vdd_load ibias ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp
++ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd_load 0 bias
+xm_ck ibias_ck ibias_ck 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm_ck90 ibias_ck90 ibias_ck90 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm_fb ibias_fb ibias_fb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm_dmy ibias_dmy ibias_dmy 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74
 vctrl_src ctrl_src 0 {vctrl}
 rctrl_src ctrl_src vctrl 1k
 

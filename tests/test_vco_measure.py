@@ -198,3 +198,50 @@ def test_read_point_rejects_missing_and_short_files(tmp_path):
     short.write_text("0 0 0\n1e-12 1 0\n")
     with pytest.raises(vco.MeasureError):
         vco.read_point(short)
+
+
+# Frozen band drift
+
+import drift  # noqa: E402
+
+
+def line(slope_hz_per_v, offset_hz, shift_v=0.0):
+    vctrl = np.round(np.arange(0.25, 1.46, 0.1), 3)
+    return vctrl, offset_hz + slope_hz_per_v * (vctrl - shift_v)
+
+
+def test_control_for_a_known_line():
+    print("a 40 MHz/V line reaches 2.404 GHz at 0.85 V")
+    vctrl, freq = line(40e6, 2.37e9)
+    assert drift.control_for(vctrl, freq, 2.37e9 + 40e6 * 0.85) == pytest.approx(0.85, abs=1e-9)
+
+
+def test_control_for_rejects_bad_curves():
+    print("falling, short, garbled and out-of-range curves fail")
+    vctrl, freq = line(40e6, 2.37e9)
+    with pytest.raises(drift.MeasureError):
+        drift.control_for(vctrl, freq[::-1], 2.39e9)
+    with pytest.raises(drift.MeasureError):
+        drift.control_for(vctrl[:1], freq[:1], 2.39e9)
+    with pytest.raises(drift.MeasureError):
+        drift.control_for(vctrl, np.where(vctrl > 0.8, np.nan, freq), 2.39e9)
+    with pytest.raises(drift.MeasureError):
+        drift.control_for(vctrl, freq, 2.5e9)
+
+
+def test_movement_follows_a_shifted_curve_with_its_sign():
+    print("a curve shifted 0.1 V right needs 0.1 V more control, and the reverse needs 0.1 V less")
+    cold = line(40e6, 2.37e9)
+    hot = line(40e6, 2.37e9, shift_v=0.1)
+    cases = drift.movements({"cold": cold, "hot": hot}, [0.56, 1.15])
+    assert cases[("cold", 0.56, "hot")] == pytest.approx(0.1, abs=1e-9)
+    assert cases[("hot", 1.15, "cold")] == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_worst_picks_the_largest_movement_in_either_order():
+    print("the worst case is the largest magnitude, whichever comes first")
+    assert drift.worst({"a": 0.05, "b": -0.09})[1] == pytest.approx(-0.09)
+    assert drift.worst({"b": -0.09, "a": 0.05})[1] == pytest.approx(-0.09)
+    assert drift.worst({"a": 0.09, "b": -0.05})[1] == pytest.approx(0.09)
+    with pytest.raises(drift.MeasureError):
+        drift.worst({})

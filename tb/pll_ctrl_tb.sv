@@ -208,11 +208,13 @@ module pll_ctrl_tb;
     endtask
 
     task automatic note(input string text);
-        figures = (figures == "") ? text : {figures, ", ", text};
+        if (figures.len() == 0) figures = text;
+        else figures = {figures, ", ", text};
     endtask
 
     task automatic end_case;
         $display("%s %s: %s", case_failures == 0 ? "PASS" : "FAIL", case_name, figures);
+        $fflush();
     endtask
 
     // Reset the logic with the reference running
@@ -223,6 +225,9 @@ module pll_ctrl_tb;
         repeat (10) @(posedge ref_in);
         rst_n = 1'b1;
         ctrl_value = ENABLE;
+
+        // Let the reset synchronizer release before any write
+        repeat (4) @(posedge ref_in);
     endtask
 
     // Wait for lock or a calibration error, at most the time given
@@ -247,6 +252,18 @@ module pll_ctrl_tb;
         waited_us = ($realtime - start_ns) / 1000.0;
     endtask
 
+    task automatic wait_kvco(input real limit_us);
+        real start_ns;
+        start_ns = $realtime;
+        while (kvco_start_ns < 0.0 && $realtime - start_ns < limit_us * 1000.0) #100;
+    endtask
+
+    task automatic wait_window(input real limit_us);
+        real start_ns;
+        start_ns = $realtime;
+        while (`CTRL.cal_en !== 1'b1 && $realtime - start_ns < limit_us * 1000.0) #10;
+    endtask
+
     // Count CK edges over whole reference cycles and compare with N
     task automatic check_ratio(input real n, input int cycles, input string what);
         int  edges;
@@ -263,8 +280,7 @@ module pll_ctrl_tb;
         join_any
         disable fork;
         expected = n * cycles * (1e9 / F_REF_HZ) / ref_period;
-        note($sformatf("CK %.3f of %.3f MHz", edges / (cycles * ref_period * 1e-3),
-                       expected / (cycles * ref_period * 1e-3)));
+        note($sformatf("CK %.1f ppm over %0d cycles", (edges / expected - 1.0) * 1e6, cycles));
         check(edges - expected <= 3.0 && expected - edges <= 3.0,
               $sformatf("%s: %0d CK edges in %0d reference cycles, %.1f expected",
                         what, edges, cycles, expected));
@@ -383,7 +399,7 @@ module pll_ctrl_tb;
         begin_case("ref_lost_kvco");
         cold_reset();
         kvco_start_ns = -1.0;
-        while (kvco_start_ns < 0.0 && $realtime < 60000.0 + window_open_ns) #100;
+        wait_kvco(60.0);
         check(kvco_start_ns >= 0.0, "no Kvco window");
 
         // Stop the reference 2 us into the Kvco window
@@ -419,12 +435,12 @@ module pll_ctrl_tb;
         check(lock === 1'b0, "lock asserted at an unreachable ratio");
         calibrations_after = calibrations;
 
-        // Watch for a recalibration loop
-        #(60000);
-        note($sformatf("%0d calibrations in the next 60 us", calibrations - calibrations_after));
+        // Watch for a recalibration loop for longer than the 20 us of auto_recal
+        #(30000);
+        note($sformatf("%0d calibrations in the next 30 us", calibrations - calibrations_after));
         check(calibrations == calibrations_after, "recalibrated after cal_err");
         check(cal_err === 1'b1, "cal_err cleared by itself");
-        check(lock_rise_ns < $realtime - 60000.0 || lock_rises == 0, "lock asserted after cal_err");
+        check(lock_rise_ns < $realtime - 30000.0 || lock_rises == 0, "lock asserted after cal_err");
         read_reg(STATUS_REG, word);
         check(word[1] === 1'b1 && word[0] === 1'b0, $sformatf("STATUS 0x%04h", word));
         end_case();
@@ -437,6 +453,7 @@ module pll_ctrl_tb;
 
     task automatic case_band_sweep;
         real target_hz;
+        real point_ns;
         int  edges;
         int  direction_misses;
         int  choice_misses;
@@ -452,11 +469,12 @@ module pll_ctrl_tb;
             repeat (10) @(posedge ref_in);
             rst_n = 1'b1;
             kvco_start_ns = -1.0;
-            window_open_ns = $realtime;
 
             // End each point when the search hands over to Kvco or fails
-            while (kvco_start_ns < 0.0 && cal_err !== 1'b1 && $realtime - window_open_ns < 20000.0)
-                #100;
+            point_ns = $realtime;
+            while (kvco_start_ns < 0.0 && cal_err !== 1'b1 && $realtime - point_ns < 20000.0) #100;
+            check(kvco_start_ns >= 0.0 || cal_err === 1'b1,
+                  $sformatf("search at %.1f MHz did not end within 20 us", target_hz / 1e6));
             if (cal_err === 1'b1) sweep_errors++;
             sweep_band.push_back(`CTRL.band);
             sweep_hz.push_back(target_hz);
@@ -618,8 +636,9 @@ module pll_ctrl_tb;
         begin_case(name);
         cold_reset();
         kvco_start_ns = -1.0;
-        if (in_kvco) while (kvco_start_ns < 0.0 && $realtime - window_open_ns < 60000.0) #100;
-        else wait (search_windows > 0 && `CTRL.cal_en);
+        if (in_kvco) wait_kvco(60.0);
+        else wait_window(60.0);
+        check(`CTRL.cal_en === 1'b1, "no window open");
 
         // Write every register that must leave the calibration alone
         write_reg(BAND_REG, 16'd0);
@@ -639,7 +658,7 @@ module pll_ctrl_tb;
 
         // Commit a new ratio in the middle of the next calibration
         write_reg(CTRL_REG, ENABLE | START);
-        wait (`CTRL.cal_en);
+        wait_window(10.0);
         #(1000);
         set_n(12, 6554);
         write_reg(CTRL_REG, ENABLE | FRAC_EN);
@@ -746,6 +765,17 @@ module pll_ctrl_tb;
     string only;
     string orders [6] = '{"nfc", "ncf", "fnc", "fcn", "cnf", "cfn"};
 
+    // Stop a run that hangs, and count it
+    real limit_us;
+
+    initial begin
+        #1;
+        #(limit_us * 1000.0);
+        $display("FAIL watchdog: the run passed %.0f us in case %s", limit_us, case_name);
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
     function automatic bit selected(input string name);
         return only == "" || only == name;
     endfunction
@@ -757,6 +787,7 @@ module pll_ctrl_tb;
             $finish;
         end
         if (!$value$plusargs("case=%s", only)) only = "";
+        if (!$value$plusargs("limit_us=%f", limit_us)) limit_us = 30000.0;
         $display("logic bench with %s", params);
 
         if (selected("cold")) begin
@@ -770,7 +801,10 @@ module pll_ctrl_tb;
             read_reg(KVCO_REG, word);
             kvco_ref = word;
         end
-        if (selected("first_window")) case_first_window();
+        if (selected("first_window")) begin
+            case_first_window();
+            case_cold(11.8, "cold_11p8");
+        end
         if (selected("ref_lost")) begin
             case_ref_lost_lock();
             case_ref_lost_kvco();

@@ -48,6 +48,7 @@ KICK_WIDTH = 10e-12
 # Noise sweeps
 NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e10
+OFFSET_STOP_HZ = 1e9
 NOISE_POINTS_PER_DECADE = 5
 BIAS_ANGLES = [0.0, math.pi / 8, math.pi / 4, 3 * math.pi / 8, math.pi / 2]
 
@@ -390,6 +391,29 @@ def isf_moments(phase, gamma):
     mean = np.sum(0.5 * (values[1:] + values[:-1]) * gaps) / (2 * math.pi)
     square = np.sum(0.5 * (values[1:] ** 2 + values[:-1] ** 2) * gaps) / (2 * math.pi)
     return math.sqrt(square), mean
+
+
+def folded_tank_noise(freq_hz, density, f_osc, isf_rms, isf_dc, offsets):
+    """Tank noise current that reaches each offset, for use with the RMS impulse sensitivity.
+
+    White noise near the carrier folds to every offset. Noise at the offset itself (mostly flicker)
+    folds through the mean of the impulse sensitivity, so it is scaled by (isf_dc / isf_rms)^2.
+    """
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    density = np.asarray(density, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if freq_hz.shape != density.shape or freq_hz.size < 2 or np.any(np.diff(freq_hz) <= 0):
+        raise MeasureError("the tank noise needs a rising frequency list of equal length")
+    if np.any(density <= 0) or not isf_rms > 0:
+        raise MeasureError("the tank noise and the impulse sensitivity must be positive")
+    if not (freq_hz[0] <= offsets.min() and offsets.max() <= freq_hz[-1] and f_osc <= freq_hz[-1]):
+        raise MeasureError("the tank noise sweep does not reach the carrier and every offset")
+
+    def at(points):
+        return np.exp(np.interp(np.log(points), np.log(freq_hz), np.log(density)))
+
+    carrier = float(at(np.array([f_osc]))[0])
+    return carrier + (isf_dc / isf_rms) ** 2 * at(offsets), carrier
 
 
 def weighted_average(rows, weights):
@@ -826,8 +850,9 @@ def read_noise(path):
     return data[:, 0], density
 
 
-def measure_noise(ctx, band, vctrl, swing):
+def measure_noise(ctx, band, vctrl, isf):
     """Tank noise current over bias points of the cycle, and the pump's output noise with its legs on."""
+    swing = isf["swing_v"]
     say(f"noise of the tank at {len(BIAS_ANGLES)} bias points and of the pump")
     half = 0.5 * swing
     tank = [
@@ -874,12 +899,17 @@ def measure_noise(ctx, band, vctrl, swing):
     weights[0] = weights[-1] = 0.5
     tank_density = weighted_average([row[1] for row in rows], weights)
     pump_freq, pump_density = read_noise(ctx.workdir / "pump_noise" / "pump.txt")
-    at = int(np.argmin(np.abs(rows[0][0] - 1e6)))
-    say(f"at 1 MHz: tank {math.sqrt(tank_density[at]) * 1e12:.2f} pA/rtHz, "
-        f"pump {math.sqrt(np.interp(1e6, pump_freq, pump_density)) * 1e12:.2f} pA/rtHz")
+    tank_freq = rows[0][0]
+    offsets = tank_freq[tank_freq <= OFFSET_STOP_HZ]
+    folded, carrier = folded_tank_noise(tank_freq, tank_density, isf["f_osc_hz"], isf["isf_rms"], isf["isf_dc"], offsets)
+    keep = pump_freq <= OFFSET_STOP_HZ
+    say(f"tank noise near the carrier {math.sqrt(carrier) * 1e12:.2f} pA/rtHz, folded to 10 kHz "
+        f"{math.sqrt(np.interp(1e4, offsets, folded)) * 1e12:.2f} pA/rtHz; "
+        f"pump at 1 MHz {math.sqrt(np.interp(1e6, pump_freq, pump_density)) * 1e12:.2f} pA/rtHz")
     return {
-        "tank_in2": {"f_hz": rows[0][0].tolist(), "a2_per_hz": tank_density.tolist()},
-        "cp_in2": {"f_hz": pump_freq.tolist(), "a2_per_hz": pump_density.tolist()},
+        "tank_in2": {"f_hz": offsets.tolist(), "a2_per_hz": folded.tolist()},
+        "tank_in2_raw": {"f_hz": tank_freq.tolist(), "a2_per_hz": tank_density.tolist()},
+        "cp_in2": {"f_hz": pump_freq[keep].tolist(), "a2_per_hz": pump_density[keep].tolist()},
     }
 
 
@@ -958,7 +988,7 @@ def measure_all(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
     detector = measure_detector(ctx)
     delays = measure_delays(ctx, band, vctrl)
     isf = measure_isf(ctx, band, vctrl, f_lock)
-    noise = measure_noise(ctx, band, vctrl, isf["swing_v"])
+    noise = measure_noise(ctx, band, vctrl, isf)
     filt = measure_filter(ctx)
     force = measure_force(ctx, vco["vctrl_cap_f"])
     blocks = {
@@ -971,7 +1001,8 @@ def measure_all(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
         "delay": {"refbuf_s": detector["refbuf_s"], **delays},
         "noise": {
             "f_osc_hz": isf["f_osc_hz"], "isf_rms": isf["isf_rms"], "isf_dc": isf["isf_dc"],
-            "qmax_c": isf["qmax_c"], **noise, "cp_on_s": detector["cp_on_s"],
+            "qmax_c": isf["qmax_c"], "swing_v": isf["swing_v"], "tank_cap_f": isf["tank_cap_f"],
+            **noise, "cp_on_s": detector["cp_on_s"],
             "rz_ohm": filt["rz_ohm"], "temp_k": ctx.temp + 273.15,
             "lock_band": band, "lock_vctrl_v": vctrl, "isf": isf["isf"],
         },

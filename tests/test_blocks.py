@@ -138,6 +138,17 @@ def test_isf_moments_fails_on_a_gap_in_the_cycle():
         blocks.isf_moments(phase, np.cos(phase))
 
 
+def test_folded_tank_noise_adds_white_carrier_noise_and_scaled_flicker():
+    freq = np.logspace(3, 10, 36)
+    density = 1e-21 + 1e-13 / freq
+    offsets = freq[freq <= 1e8]
+    folded, carrier = blocks.folded_tank_noise(freq, density, 2.4e9, 0.7, 0.07, offsets)
+    assert carrier == pytest.approx(1e-21 + 1e-13 / 2.4e9, rel=1e-2)
+    assert folded == pytest.approx(carrier + 0.01 * density[: offsets.size], rel=1e-6)
+    with pytest.raises(MeasureError):
+        blocks.folded_tank_noise(freq[:20], density[:20], 2.4e9, 0.7, 0.07, offsets[:5])
+
+
 # Filter, force and files
 
 def test_filter_values_recover_rz_c1_and_c2():

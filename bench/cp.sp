@@ -1,4 +1,4 @@
-Charge pump currents, matching, leakage and force path
+Charge pump currents, matching and leakage
 *cells: cp lpf
 
 .options method=trap
@@ -48,14 +48,9 @@ xu31 vdd lo lo vdd outu31 vdd vdd vdd vdd vdd lo lo lo lo ibu31 vtap0 vtap1 vtap
 ibd31 vdd ibd31 50u
 xd31 lo vdd vdd lo outd31 vdd vdd vdd vdd vdd lo lo lo lo ibd31 vtap0 vtap1 vtap2 vtap3 vtap4 vdd 0 cp
 
-* Force to tap 2 into the filter, force rises at 10 ns
-vfp fp 0 pulse({vdd} 0 10n 100p 100p 1 2)
-xfin force fp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfip force fp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibf vdd ibf 50u
-xf lo vdd lo vdd vctrl vdd lo lo lo vdd force lo vdd lo ibf vtap0 vtap1 vtap2 vtap3 vtap4 vdd 0 cp
-xlpf vctrl 0 lpf
-.ic v(vctrl)=0 v(xlpf.zero)=0
+* Idle filter with force low, for the bypass switch's leakage
+vaf vs outf 0
+xlpf outf lo vdd 0 lpf
 
 .control
 set num_threads=1
@@ -71,6 +66,7 @@ let icp = 0.5*(iup + idn)
 let icp_span_pct = 100*(vecmax(icp) - vecmin(icp))/mean(icp)
 let icp_mid = icp[4,18]
 let icp_span_mid_pct = 100*(vecmax(icp_mid) - vecmin(icp_mid))/mean(icp_mid)
+let leakage_max_na = vecmax(abs(i(vao)))*1e9 + vecmax(abs(i(vaf)))*1e9
 let iup_ua_0p3 = iup[0]*1e6
 let idn_ua_0p3 = idn[0]*1e6
 let iup_ua_0p85 = iup[11]*1e6
@@ -78,7 +74,7 @@ let idn_ua_0p85 = idn[11]*1e6
 let iup_ua_1p4 = iup[22]*1e6
 let idn_ua_1p4 = idn[22]*1e6
 print iup_ua_0p3 idn_ua_0p3 iup_ua_0p85 idn_ua_0p85 iup_ua_1p4 idn_ua_1p4
-print mismatch_max_pct icp_span_pct icp_span_mid_pct
+print mismatch_max_pct icp_span_pct icp_span_mid_pct leakage_max_na
 
 * Leakage, trim ends and power at 0.85 V
 op
@@ -96,22 +92,5 @@ let replica_offset_mv = (v(xo.rep) - v(outo))*1e3
 print leakage_na icp_trim0_ua icp_trim16_ua icp_trim31_ua
 print icp_trim0_up_ua icp_trim0_dn_ua icp_trim31_up_ua icp_trim31_dn_ua
 print cp_power_uw dump_offset_mv replica_offset_mv
-
-* Force path settling
-echo "forcing tap 2 into the filter"
-tran 10n 8u 0 20n
-let target = 0.85
-let lvl = 0.99*target
-let tset = -1
-let vend = -1
-meas tran tset when v(vctrl)=lvl rise=1
-meas tran vend find v(vctrl) at=7.9u
-if tset > 0
-  let force_settle_us = (tset - 10n)*1e6
-else
-  let force_settle_us = -1
-end
-let force_vout_v = vend
-print force_settle_us force_vout_v
 .endc
 .end

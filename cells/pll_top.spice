@@ -12,7 +12,7 @@ xrefbuf ref_in refclk vdd vss refbuf
 xpfd refclk fb win up upb dn dnb late vdd vss pfd
 xcp up upb dn dnb vctrl trim0 trim1 trim2 trim3 trim4 force tap0 tap1 tap2 ibias_cp
 + vtap0 vtap1 vtap2 vtap3 vtap4 vdd vss cp
-xlpf vctrl vss lpf
+xlpf vctrl force vdd vss lpf
 
 * oscillator
 xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd vss vco

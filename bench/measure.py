@@ -115,3 +115,193 @@ def finite(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number: {value}")
     return value
+
+
+def pchip(x, y, points):
+    """Monotone piecewise cubic through (x, y), evaluated at points (Fritsch and Carlson slopes)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 3:
+        raise MeasureError("pchip needs two equal one-dimensional arrays of at least three points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("pchip got a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("pchip needs strictly increasing x")
+    points = np.asarray(points, dtype=float)
+    if np.any(points < x[0]) or np.any(points > x[-1]):
+        raise MeasureError("pchip does not extrapolate")
+
+    # interior slopes by the weighted harmonic mean, zero where the secants change sign
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    slope = np.zeros_like(x)
+    for k in range(1, x.size - 1):
+        if delta[k - 1] * delta[k] > 0:
+            w1 = 2 * h[k] + h[k - 1]
+            w2 = h[k] + 2 * h[k - 1]
+            slope[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+
+    # end slopes by the three-point formula, kept monotone
+    for end, (d0, d1, h0, h1) in ((0, (delta[0], delta[1], h[0], h[1])),
+                                  (-1, (delta[-1], delta[-2], h[-1], h[-2]))):
+        value = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+        if np.sign(value) != np.sign(d0):
+            value = 0.0
+        elif np.sign(d0) != np.sign(d1) and abs(value) > abs(3 * d0):
+            value = 3 * d0
+        slope[end] = value
+
+    # Hermite cubic on each interval
+    index = np.clip(np.searchsorted(x, points, side="right") - 1, 0, x.size - 2)
+    t = (points - x[index]) / h[index]
+    h00 = (1 + 2 * t) * (1 - t) ** 2
+    h10 = t * (1 - t) ** 2
+    h01 = t * t * (3 - 2 * t)
+    h11 = t * t * (t - 1)
+    return (h00 * y[index] + h10 * h[index] * slope[index]
+            + h01 * y[index + 1] + h11 * h[index] * slope[index + 1])
+
+
+def solve_curve(x, y, target, steps=2001):
+    """The x at which the pchip curve through (x, y) meets target, for a rising curve."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 3 or np.any(np.diff(y) <= 0):
+        raise MeasureError("solve_curve needs a rising curve of three points or more")
+    if not y[0] <= target <= y[-1]:
+        raise MeasureError(f"{target:.6g} lies outside the curve's range {y[0]:.6g} to {y[-1]:.6g}")
+    grid = np.linspace(x[0], x[-1], steps)
+    values = pchip(x, y, grid)
+    k = int(np.clip(np.searchsorted(values, target), 1, steps - 1))
+    low, high = grid[k - 1], grid[k]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if pchip(x, y, [middle])[0] < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def trailing_average(values, width):
+    """Average of each value with the width - 1 before it; the first width - 1 values have none."""
+    values = np.asarray(values, dtype=float)
+    if width < 1 or values.size < width:
+        raise MeasureError(f"an average over {width} needs at least {width} values, got {values.size}")
+    total = np.cumsum(np.concatenate(([0.0], values)))
+    return (total[width:] - total[:-width]) / width
+
+
+def phase_rate_ppm(time, phase, start, stop, target_hz):
+    """Frequency of a phase record (cycles) between start and stop, against a target, in ppm."""
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if time.size < 2 or time.shape != phase.shape or not stop > start:
+        raise MeasureError("phase_rate_ppm needs a record and a window that rises")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the window lies outside the record")
+    if not target_hz > 0:
+        raise MeasureError("the target frequency must be positive")
+    cycles = np.interp(stop, time, phase) - np.interp(start, time, phase)
+    return (cycles / (stop - start) / target_hz - 1.0) * 1e6
+
+
+def settled(errors, rate_ppm, cycles=10, phase_limit=20e-12, ppm_limit=10.0, window=64, drift_limit=1e-12):
+    """Settling criterion on per-cycle phase errors (s) and the frequency error of the last cycles.
+
+    Settled means that the last cycles errors lie within phase_limit, the frequency error within
+    ppm_limit, and the mean of the last window errors differs from the mean of the window before by
+    less than drift_limit.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * window or errors.size < cycles:
+        return False
+    if not (np.all(np.isfinite(errors[-2 * window:])) and math.isfinite(rate_ppm)):
+        raise MeasureError("the settling check got a value that is not finite")
+    recent = np.max(np.abs(errors[-cycles:])) <= phase_limit
+    drift = abs(np.mean(errors[-window:]) - np.mean(errors[-2 * window:-window]))
+    return bool(recent and abs(rate_ppm) <= ppm_limit and drift < drift_limit)
+
+
+def step_response(times, errors, step_time, window=64, band=20e-12):
+    """Peaks and settling time of a phase error record after a step.
+
+    errors are per reference cycle (s) at times (s). The mean of the cycles before the step is taken
+    off, the record is averaged over window cycles, and settling is the first time after which the
+    averaged error stays within band, counted from the step.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise MeasureError("step_response needs equal one-dimensional arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasureError("step_response got a value that is not finite")
+    before = times < step_time
+    if not np.any(before):
+        raise MeasureError("no cycle before the step")
+    after = np.count_nonzero(~before)
+    if after < 2 * window:
+        raise MeasureError(f"only {after} cycles after the step, {2 * window} needed")
+    deviation = errors - np.mean(errors[before][-window:])
+    averaged = trailing_average(deviation, window)
+    averaged_times = times[window - 1:]
+    keep = averaged_times >= step_time
+    raw_after = deviation[~before]
+    averaged_after = averaged[keep]
+    outside = np.nonzero(np.abs(averaged_after) > band)[0]
+    if outside.size == 0:
+        settle = 0.0
+    elif outside[-1] == averaged_after.size - 1:
+        raise MeasureError("the averaged phase error has not settled by the end of the record")
+    else:
+        settle = averaged_times[keep][outside[-1] + 1] - step_time
+    return {
+        "peak_raw_s": float(raw_after[np.argmax(np.abs(raw_after))]),
+        "peak_avg_s": float(averaged_after[np.argmax(np.abs(averaged_after))]),
+        "settle_s": float(settle),
+    }
+
+
+def percent_of(value, reference):
+    """Difference of value from reference in percent of the reference."""
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference == 0:
+        raise MeasureError(f"cannot compare {value} with {reference}")
+    return 100.0 * abs(value - reference) / abs(reference)
+
+
+def count_error(ref_edges, fb_edges, start, stop):
+    """Feedback edges less reference edges between start and stop."""
+    if not stop > start:
+        raise MeasureError("the counting window is empty")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    ref = np.count_nonzero((ref_edges >= start) & (ref_edges < stop))
+    if ref == 0:
+        raise MeasureError("no reference edge in the counting window")
+    return int(np.count_nonzero((fb_edges >= start) & (fb_edges < stop)) - ref)
+
+
+def filter_rc(frequencies, admittances):
+    """Rz, C1 and C2 of a series Rz-C1 branch beside C2, from its admittance at rising frequencies.
+
+    The branch gives Re(Y)/w^2 = C1 tau / (1 + w^2 tau^2) with tau = Rz C1, so two frequencies give
+    tau and C1, and the highest frequency's susceptance less the branch's gives C2.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if frequencies.size != 3 or frequencies.shape != admittances.shape or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("filter_rc needs admittances at three rising frequencies")
+    if not np.all(np.isfinite(admittances)) or np.any(admittances.imag <= 0) or np.any(admittances.real <= 0):
+        raise MeasureError("the filter's admittance is not a lossy capacitor")
+    omega = 2 * np.pi * frequencies
+    p1, p2 = admittances.real[:2] / omega[:2] ** 2
+    denominator = p2 * omega[1] ** 2 - p1 * omega[0] ** 2
+    if not denominator > 0 or not p1 > p2:
+        raise MeasureError("the filter's conductance does not rise like a series RC")
+    tau = np.sqrt((p1 - p2) / denominator)
+    c1 = p1 * (1 + (omega[0] * tau) ** 2) / tau
+    c2 = admittances.imag[2] / omega[2] - c1 / (1 + (omega[2] * tau) ** 2)
+    rz = tau / c1
+    if not (rz > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError(f"the filter fit gave Rz {rz:.3g}, C1 {c1:.3g}, C2 {c2:.3g}")
+    return {"rz_ohm": float(rz), "c1_f": float(c1), "c2_f": float(c2)}

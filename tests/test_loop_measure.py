@@ -123,3 +123,132 @@ def test_finite_guard():
         measure.finite("x", math.nan)
     with pytest.raises(measure.MeasureError):
         measure.finite("x", None)
+
+
+def test_pchip_passes_its_points_and_follows_a_line():
+    x = np.array([0.40, 0.55, 0.70, 0.85, 1.00])
+    line = 2.3e9 + 40e6 * x
+    assert measure.pchip(x, line, x) == pytest.approx(line)
+    assert measure.pchip(x, line, [0.62])[0] == pytest.approx(2.3e9 + 40e6 * 0.62)
+    with pytest.raises(measure.MeasureError):
+        measure.pchip(x, line, [1.2])
+    with pytest.raises(measure.MeasureError):
+        measure.pchip(x[::-1], line, [0.6])
+
+
+def test_solve_curve_finds_the_lock_voltage():
+    x = np.array([0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30])
+    curve = 2.36e9 + 50e6 * x
+    assert measure.solve_curve(x, curve, 2.4e9) == pytest.approx(0.8, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.solve_curve(x, curve, 2.5e9)
+    with pytest.raises(measure.MeasureError):
+        measure.solve_curve(x, curve[::-1], 2.4e9)
+
+
+def test_trailing_average():
+    assert measure.trailing_average([1.0, 2.0, 3.0, 6.0], 2) == pytest.approx([1.5, 2.5, 4.5])
+    with pytest.raises(measure.MeasureError):
+        measure.trailing_average([1.0], 2)
+
+
+def test_phase_rate_of_a_known_offset():
+    time = np.linspace(0.0, 1e-6, 101)
+    phase = 2.4e9 * (1 + 20e-6) * time
+    assert measure.phase_rate_ppm(time, phase, 0.1e-6, 0.9e-6, 2.4e9) == pytest.approx(20.0, rel=1e-6)
+    assert measure.phase_rate_ppm(time, phase, 0.1e-6, 0.9e-6, 1.2e9) == pytest.approx(1e6 + 40.0, rel=1e-6)
+    slow = 2.4e9 * (1 - 20e-6) * time
+    assert measure.phase_rate_ppm(time, slow, 0.1e-6, 0.9e-6, 2.4e9) == pytest.approx(-20.0, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_rate_ppm(time, phase, 0.9e-6, 0.1e-6, 2.4e9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_rate_ppm(time, phase, 0.5e-6, 2e-6, 2.4e9)
+
+
+def test_settled_needs_every_part_of_the_criterion():
+    quiet = np.full(200, 3e-12)
+    assert measure.settled(quiet, 2.0)
+    assert not measure.settled(quiet, 12.0)
+    assert not measure.settled(quiet, -12.0)
+    late = quiet.copy()
+    late[-4] = 25e-12
+    assert not measure.settled(late, 2.0)
+    early = quiet.copy()
+    early[-4] = -25e-12
+    assert not measure.settled(early, 2.0)
+    drifting = np.concatenate([np.full(136, 3e-12), np.full(64, 6e-12)])
+    assert not measure.settled(drifting, 2.0)
+    assert not measure.settled(quiet[:100], 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(np.concatenate([quiet[:-1], [np.nan]]), 2.0)
+
+
+def decaying_step(peak, tau, cycles=600, step_cycle=100, period=10e-9):
+    times = np.arange(cycles) * period
+    k = np.arange(cycles) - step_cycle
+    errors = np.where(k < 0, 0.0, peak * (k * period / tau) * np.exp(1 - k * period / tau))
+    return times, errors, step_cycle * period
+
+
+def test_step_response_peak_and_settling():
+    times, errors, step = decaying_step(-400e-12, 0.3e-6)
+    result = measure.step_response(times, errors, step, window=1, band=20e-12)
+    assert result["peak_raw_s"] == pytest.approx(-400e-12, rel=1e-3)
+    assert result["peak_avg_s"] == pytest.approx(-400e-12, rel=1e-3)
+    # x e^(1-x) falls to 0.05 at x = 5.75, 1.73 us after the step
+    assert result["settle_s"] == pytest.approx(1.73e-6, abs=0.02e-6)
+    slower = measure.step_response(*decaying_step(-400e-12, 0.6e-6, cycles=900), window=1, band=20e-12)
+    assert slower["settle_s"] == pytest.approx(2 * result["settle_s"], rel=0.03)
+
+
+def test_step_response_averages_and_keeps_the_sign():
+    times, errors, step = decaying_step(300e-12, 0.3e-6)
+    averaged = measure.step_response(times, errors, step, window=64, band=20e-12)
+    assert 0 < averaged["peak_avg_s"] < averaged["peak_raw_s"]
+    assert averaged["peak_raw_s"] == pytest.approx(300e-12, rel=1e-3)
+
+
+def test_step_response_refuses_a_record_that_has_not_settled():
+    times, errors, step = decaying_step(-400e-12, 3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(times, errors, step, window=1)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(times, errors, times[0], window=1)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(times, errors[:-1], step)
+
+
+def test_percent_of():
+    assert measure.percent_of(110.0, 100.0) == pytest.approx(10.0)
+    assert measure.percent_of(90.0, 100.0) == pytest.approx(10.0)
+    assert measure.percent_of(-100.0, 100.0) == pytest.approx(200.0)
+    assert measure.percent_of(50.0, 100.0) != measure.percent_of(100.0, 50.0)
+    with pytest.raises(measure.MeasureError):
+        measure.percent_of(1.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.percent_of(math.nan, 1.0)
+
+
+def test_count_error_sees_a_missing_or_extra_edge():
+    ref = np.arange(11) * 10e-9
+    assert measure.count_error(ref, ref + 20e-12, -5e-9, 105e-9) == 0
+    assert measure.count_error(ref, np.delete(ref, 4), -5e-9, 105e-9) == -1
+    assert measure.count_error(ref, np.sort(np.append(ref, 42e-9)), -5e-9, 105e-9) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.count_error(ref, ref, 105e-9, -5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.count_error(ref, ref, 200e-9, 300e-9)
+
+
+def test_filter_rc_of_a_known_network():
+    frequency = np.array([1e6, 1e7, 1e8])
+    omega = 2 * np.pi * frequency
+    admittance = 1j * omega * 0.7e-12 + 1 / (23e3 + 1 / (1j * omega * 20e-12))
+    values = measure.filter_rc(frequency, admittance)
+    assert values["rz_ohm"] == pytest.approx(23e3, rel=1e-6)
+    assert values["c1_f"] == pytest.approx(20e-12, rel=1e-6)
+    assert values["c2_f"] == pytest.approx(0.7e-12, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.filter_rc(frequency, 1j * omega * 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.filter_rc(frequency[:2], admittance[:2])

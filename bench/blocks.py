@@ -84,6 +84,7 @@ class Context:
         self.corner = corner
         self.temp = float(temp)
         self.cpu = {}
+        self.folders = {}
         self.workdir.mkdir(parents=True, exist_ok=True)
         text = Path(netlist).read_text(errors="replace")
         match = re.search(r"^\s*\.subckt\s+lpf\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
@@ -98,6 +99,9 @@ class Context:
         if self.lpf_ports == 2:
             return f"xlpf {node} 0 lpf"
         return f"xlpf {node} {force} vdd_aux 0 lpf"
+
+    def path(self, run, name):
+        return self.folders.get(run, self.workdir / run) / name
 
     def book(self, part, seconds):
         self.cpu[part] = self.cpu.get(part, 0.0) + seconds
@@ -127,30 +131,60 @@ def check_log(name, text, returncode):
         raise MeasureError(f"ngspice failed on {name} (exit {returncode}): {bad[:3]}")
 
 
+def shorter_steps(deck, factor=0.9):
+    """Deck with the print and largest step of every tran line scaled by factor."""
+    lines = []
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "tran" and len(fields) == 5:
+            fields[1] = f"{float(fields[1]) * factor:.4e}"
+            fields[4] = f"{float(fields[4]) * factor:.4e}"
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def run_decks(ctx, part, decks):
     """Run (name, text) decks, each in its own folder, at most MAX_PARALLEL at a time."""
     pending = list(decks)
     running = []
     results = {}
     before = os.times()
-    while pending or running:
-        while pending and len(running) < MAX_PARALLEL:
-            name, text = pending.pop(0)
-            folder = ctx.workdir / name
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
-            (folder / "deck.sp").write_text(text)
-            log = open(folder / "run.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            running.append((name, process, log))
-        name, process, log = running[0]
-        process.wait()
-        log.close()
-        running.pop(0)
-        text = (ctx.workdir / name / "run.log").read_text(errors="replace")
-        check_log(name, text, process.returncode)
-        results[name] = text
+    try:
+        while pending or running:
+            while pending and len(running) < MAX_PARALLEL:
+                name, text = pending.pop(0)
+                folder = ctx.workdir / name
+                folder.mkdir(parents=True, exist_ok=True)
+                for old in folder.glob("*.txt"):
+                    old.unlink()
+                (folder / ".spiceinit").write_text(SPICEINIT)
+                (folder / "deck.sp").write_text(text)
+                log = open(folder / "run.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT)
+                running.append((name, process, log))
+            name, process, log = running[0]
+            process.wait()
+            log.close()
+            running.pop(0)
+            text = (ctx.workdir / name / "run.log").read_text(errors="replace")
+            if "timestep too small" in text.lower() and not name.endswith("_retry"):
+                # Retry once with a 10% shorter largest step, because an edge that meets a source
+                # breakpoint can stall the trap step on the pump's OTA body nodes
+                say(f"note: {name} stalled on a small time step, running it again with shorter steps")
+                deck = (ctx.workdir / name / "deck.sp").read_text()
+                pending.insert(0, (f"{name}_retry", shorter_steps(deck)))
+                continue
+            check_log(name, text, process.returncode)
+            results[name.removesuffix("_retry")] = text
+            ctx.folders[name.removesuffix("_retry")] = ctx.workdir / name
+    finally:
+        # Stop the other deck of a pair when one fails
+        for _, process, log in running:
+            process.kill()
+            process.wait()
+            log.close()
     after = os.times()
     ctx.book(part, (after.children_user + after.children_system) - (before.children_user + before.children_system))
     return results
@@ -558,7 +592,7 @@ def measure_vco(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
         for band in half:
             row = []
             for vctrl in vctrl_points:
-                data = read_table(ctx.workdir / f"tune{index}" / tuning_file(band, vctrl), 3, 100)
+                data = read_table(ctx.path(f"tune{index}", tuning_file(band, vctrl)), 3, 100)
                 row.append(tank_frequency(data[:, 0], data[:, 1], SETTLE_CYCLES, WINDOW_CYCLES))
                 if band == power_band and abs(vctrl - VCTRL_PREFERRED) < 0.076 and power is None:
                     edges = crossings(data[:, 0], data[:, 1])
@@ -633,7 +667,7 @@ def measure_pump(ctx, trims=TRIMS, vctrl_points=PUMP_VCTRL):
               "icp_up_a": [figure(text, f"i_up_{trim}") for trim in trims],
               "icp_dn_a": [figure(text, f"i_dn_{trim}") for trim in trims]}
     for leg in ("up", "dn"):
-        data = read_table(ctx.workdir / "pump" / f"sweep_{leg}.txt", 3, 100)
+        data = read_table(ctx.path("pump", f"sweep_{leg}.txt"), 3, 100)
         ramp_part = data[:, 0] >= RAMP_HOLD
         result[f"{leg}_a"] = np.interp(vctrl_points, data[ramp_part, 1], data[ramp_part, 2]).tolist()
     result["vctrl_v"] = vctrl_points
@@ -691,7 +725,7 @@ def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED):
         ".endc", ".end", "",
     ]
     run_decks(ctx, "detector", [("detector", "\n".join(lines))])
-    data = read_table(ctx.workdir / "detector" / "detector.txt", 7, 1000)
+    data = read_table(ctx.path("detector", "detector.txt"), 7, 1000)
     t = data[:, 0]
     half = ctx.vdd / 2
     ref_in = crossings(t, data[:, 1], half)
@@ -749,7 +783,7 @@ def measure_delays(ctx, band, vctrl):
         ".endc", ".end", "",
     ]
     run_decks(ctx, "delays", [("delays", "\n".join(lines))])
-    data = read_table(ctx.workdir / "delays" / "delays.txt", 6, 1000)
+    data = read_table(ctx.path("delays", "delays.txt"), 6, 1000)
     t = data[:, 0]
     late = t > 4e-9
     half = ctx.vdd / 2
@@ -803,7 +837,7 @@ def measure_isf(ctx, band, vctrl, f_estimate, kicks=ISF_KICKS):
         ".endc", ".end", "",
     ]
     run_decks(ctx, "isf", [("isf", "\n".join(lines))])
-    data = read_table(ctx.workdir / "isf" / "isf.txt", 3, 1000)
+    data = read_table(ctx.path("isf", "isf.txt"), 3, 1000)
     t, ref, kicked = data[:, 0], data[:, 1], data[:, 2]
 
     # Skip the first cycles, where both copies cross zero on rounding noise before the start kick
@@ -891,14 +925,14 @@ def measure_noise(ctx, band, vctrl, isf):
 
     rows = []
     for index in range(len(BIAS_ANGLES)):
-        freq, density = read_noise(ctx.workdir / "tank_noise" / f"tank_{index}.txt")
+        freq, density = read_noise(ctx.path("tank_noise", f"tank_{index}.txt"))
         if rows and freq.size != rows[0][0].size:
             raise MeasureError("the tank noise sweeps differ in length")
         rows.append((freq, density))
     weights = np.full(len(BIAS_ANGLES), 1.0)
     weights[0] = weights[-1] = 0.5
     tank_density = weighted_average([row[1] for row in rows], weights)
-    pump_freq, pump_density = read_noise(ctx.workdir / "pump_noise" / "pump.txt")
+    pump_freq, pump_density = read_noise(ctx.path("pump_noise", "pump.txt"))
     tank_freq = rows[0][0]
     offsets = tank_freq[tank_freq <= OFFSET_STOP_HZ]
     folded, carrier = folded_tank_noise(tank_freq, tank_density, isf["f_osc_hz"], isf["isf_rms"], isf["isf_dc"], offsets)
@@ -922,7 +956,7 @@ def measure_filter(ctx):
              "ac dec 10 10 1e9", "let yre = real(-i(vac))", "let yim = imag(-i(vac))",
              "wrdata filter.txt yre yim", ".endc", ".end", ""]
     run_decks(ctx, "filter", [("filter", "\n".join(lines))])
-    data = read_table(ctx.workdir / "filter" / "filter.txt", 3, 50)
+    data = read_table(ctx.path("filter", "filter.txt"), 3, 50)
     freq = data[:, 0]
     admittance = data[:, 1] + 1j * data[:, 2]
     keep = freq <= 1e8
@@ -963,7 +997,7 @@ def measure_force(ctx, vctrl_cap):
         ".endc", ".end", "",
     ]
     run_decks(ctx, "force", [("force", "\n".join(lines))])
-    data = read_table(ctx.workdir / "force" / "force.txt", 3, 100)
+    data = read_table(ctx.path("force", "force.txt"), 3, 100)
     t = data[:, 0]
     late = t > stop - 0.2e-6
     target = float(np.mean(data[late, 1]))

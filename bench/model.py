@@ -71,26 +71,33 @@ def run_cases(cases, params, workdir, cpu):
     pending = list(cases)
     running = []
     started = {}
-    while pending or running:
-        while pending and len(running) < 2:
-            case = pending.pop(0)
-            out = workdir / case
-            out.mkdir(parents=True, exist_ok=True)
-            command = [sys.executable, "model/sim.py", "--params", params, "--case", case, "--out", out]
-            say(f"{case}: {' '.join(str(part) for part in command)}")
-            log = open(workdir / f"{case}.log", "w")
-            running.append((case, subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=log,
-                                                   stderr=subprocess.STDOUT), log))
-            started[case] = time.time()
-        case, process, log = running.pop(0)
-        process.wait()
-        log.close()
-        text = (workdir / f"{case}.log").read_text(errors="replace")
-        if process.returncode != 0:
-            tail = text.strip().splitlines()[-5:]
-            raise StepError(f"{case} failed (exit {process.returncode}): {' | '.join(tail)}")
-        say(f"{case}: done in {time.time() - started[case]:.0f} s")
-        outputs[case] = text
+    try:
+        while pending or running:
+            while pending and len(running) < 2:
+                case = pending.pop(0)
+                out = workdir / case
+                out.mkdir(parents=True, exist_ok=True)
+                command = [sys.executable, "model/sim.py", "--params", params, "--case", case, "--out", out]
+                say(f"{case}: {' '.join(str(part) for part in command)}")
+                log = open(workdir / f"{case}.log", "w")
+                running.append((case, subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=log,
+                                                       stderr=subprocess.STDOUT), log))
+                started[case] = time.time()
+            case, process, log = running.pop(0)
+            process.wait()
+            log.close()
+            text = (workdir / f"{case}.log").read_text(errors="replace")
+            if process.returncode != 0:
+                tail = text.strip().splitlines()[-5:]
+                raise StepError(f"{case} failed (exit {process.returncode}): {' | '.join(tail)}")
+            say(f"{case}: done in {time.time() - started[case]:.0f} s")
+            outputs[case] = text
+    finally:
+        # Stop the other case of a pair when one fails
+        for _, process, log in running:
+            process.kill()
+            process.wait()
+            log.close()
     return outputs
 
 
@@ -125,6 +132,7 @@ def shift_pct(fresh, committed):
 
 def main():
     cpu = {}
+    rows = []
     try:
         ctx = blocks.context_from_env()
         workdir = ctx.workdir
@@ -157,14 +165,7 @@ def main():
         for case in COLD_CASES:
             say(f"{case}: lock in {cold[case]:.2f} us")
 
-        # Fresh fit against the committed one
-        committed_path = ROOT / "model" / "params" / f"{ctx.corner}.txt"
-        if not committed_path.exists():
-            raise StepError(f"no committed fit {committed_path.relative_to(ROOT)} to compare with")
-        name, shift = shift_pct(fit.read_params(params), fit.read_params(committed_path))
-        say(f"largest shift from {committed_path.relative_to(ROOT)}: {name}, {shift:.2f}%")
-
-        rows = [
+        rows += [
             ("bw_min_mhz", needed(budget, "bw_low_mhz", "budget")),
             ("bw_max_mhz", needed(budget, "bw_high_mhz", "budget")),
             ("pm_min_deg", needed(budget, "pm_min_deg", "budget")),
@@ -175,15 +176,24 @@ def main():
         rows += [
             ("rj_int_ps", needed(budget, "jitter_int_ps", "budget")),
             ("rj_frac_ps", needed(budget, "jitter_frac_ps", "budget")),
-            ("fit_shift_pct", shift),
         ]
+        say("random jitter is an estimate from simulated sensitivities (charge kicks) and .noise of the "
+            "VCO, pump and filter, not a transient noise run")
+
+        # Compare the fresh fit with the committed one
+        committed_path = ROOT / "model" / "params" / f"{ctx.corner}.txt"
+        if not committed_path.exists():
+            raise StepError(f"no committed fit {committed_path.relative_to(ROOT)} to compare with")
+        name, shift = shift_pct(fit.read_params(params), fit.read_params(committed_path))
+        say(f"largest shift from {committed_path.relative_to(ROOT)}: {name}, {shift:.2f}%")
+        rows.append(("fit_shift_pct", shift))
     except (MeasureError, StepError, fit.FitError, OSError) as error:
+        for name, value in rows:
+            print(f"{name} = {value:.6g}")
         say(f"failed: {error}")
         say("CPU so far: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in cpu.items()))
         return 1
 
-    say("random jitter is an estimate from simulated sensitivities (charge kicks) and .noise of the "
-        "VCO, pump and filter, not a transient noise run")
     say("CPU: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in cpu.items()))
     for name, value in rows:
         print(f"{name} = {value:.6g}")

@@ -207,3 +207,10 @@ def test_check_log_fails_on_an_ngspice_error():
     with pytest.raises(MeasureError):
         blocks.check_log("deck", "", 1)
     blocks.check_log("deck", "Warning: vds out of range for model\n", 0)
+
+
+def test_shorter_steps_scales_only_the_tran_steps():
+    deck = "* title\ntran 8.0e-12 1e-8 0 8.0e-12\nwrdata a.txt v(x)\n"
+    lines = blocks.shorter_steps(deck).splitlines()
+    assert lines[1].split() == ["tran", "7.2000e-12", "1e-8", "0", "7.2000e-12"]
+    assert lines[2] == "wrdata a.txt v(x)"

@@ -2,9 +2,12 @@
 .subckt div23_tspc fin modin p fo modout vdd vss
 
 * divide-by-two state, next a = nor(a, s)
-xa_1pc a_pu fin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ charges the first node within half a clock
-xa_1pa a_first a_bar a_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the clock pfet
-xa_1ps a_first s_bar a_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the clock pfet
+* Place each clock pfet next to its first node, with the data pfets above it. With the data pfet
+* next to the node, a_bar falling while fin is high shared the stack node's charge into a_first
+* and lifted it to 0.6 V, which at ff drained a_second before the next edge.
+xa_1pc a_first fin a_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ charges the first node within half a clock
+xa_1pa a_pu a_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the clock pfet
+xa_1ps a_pu s_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the clock pfet
 xa_1na a_first a_bar a_pd1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair
 xa_1ns a_pd1 s_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair
 xa_2pc a_second fin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge in the low phase
@@ -19,10 +22,10 @@ xfo_inv_n fo a_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 a
 xfo_inv_p fo a_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for a balanced edge
 
 * swallow, next s = a and modin and p
-xs_1pc s_pu fin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ charges the first node within half a clock
-xs_1pa s_first fo s_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
-xs_1pm s_first modin s_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
-xs_1pp s_first p s_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
+xs_1pc s_first fin s_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ charges the first node within half a clock
+xs_1pa s_pu fo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
+xs_1pm s_pu modin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
+xs_1pp s_pu p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
 xs_1nm s_first modin s_pd1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ late modin at the top of the stack of three
 xs_1na s_pd1 fo s_pd1b vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of three
 xs_1np s_pd1b p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of three
@@ -36,9 +39,9 @@ xs_3nd s_pd3 s_second vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=
 * modulus out, next m = a and modin
 * Evaluate the modulus with nfets, which may fall in either clock phase, because modin
 * arrives through the next cell late in the fin cycle at 1.5 GHz.
-xm_1pc m_pu fin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ charges the first node within half a clock
-xm_1pa m_first fo m_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
-xm_1pm m_first modin m_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
+xm_1pc m_first fin m_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ charges the first node within half a clock
+xm_1pa m_pu fo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
+xm_1pm m_pu modin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
 xm_1nm m_first modin m_pd1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ late modin at the top of the stack
 xm_1na m_pd1 fo vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair
 xm_2pc m_second fin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge in the low phase

@@ -43,8 +43,9 @@ xr_string_4 vbias_var string_3 0 sky130_fd_pr__res_high_po_0p35 l=17.8
 xr_string_3 string_3 string_2 0 sky130_fd_pr__res_high_po_0p35 l=17.8
 xr_string_2 string_2 string_1 0 sky130_fd_pr__res_high_po_0p35 l=17.8
 xr_string_1 string_1 string_0 0 sky130_fd_pr__res_high_po_0p35 l=17.8
-xq_string_a 0 0 string_0 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq_string_b 0 0 string_0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr_foot string_0 0 0 sky130_fd_pr__res_high_po_0p35 l=79
+xr_foot_diode string_0 foot 0 sky130_fd_pr__res_high_po_0p35 l=200
+xq_foot 0 0 foot sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 .control
 set num_threads=1

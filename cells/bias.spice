@@ -118,18 +118,20 @@ xr_ladder_22 ladder_22 ladder_21 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ uni
 xr_ladder_23 vtap4 ladder_22 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 
 * varactor bias current
-* vbias_var is a current into the varactor string of the oscillator, whose PNP at the
-* bottom sets the falling slope. Mirror it again through a wide diode so that xm_var
-* keeps its current with 0.15 V across it, cold at 1.71 V.
-xm_var_copy var_n ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ reference unit
-xm_var_n var_n var_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching
-xm_var_sink var_p var_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm_var_n
-xm_var_diode var_p var_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ W/L of 40 keeps it in weak inversion
+* vbias_var is a current into the varactor string of the oscillator. Mirror it again
+* through a wide diode so that xm_var keeps its current with 0.2 V across it, cold at
+* 1.71 V, and cascode the sink to keep the supply out of the copy.
+xm_var_copy var_cas ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ reference unit
+xm_var_cas_diode var_cas var_cas var_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ stacked diode sets the cascode gate one gate drive up
+xm_var_n var_n var_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt and wide for a low gate drive under the stack
+xm_var_sink var_sink var_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matches xm_var_n
+xm_var_cas var_p var_cas var_sink vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matches xm_var_cas_diode
+xm_var_diode var_p var_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=8 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ W/L of 40 keeps it in weak inversion, long against the supply
 
 * varactor bias filter
 * The string in the oscillator has no series resistor, so filter the mirror gate here.
 xr_var_filter var_p var_gate vss sky130_fd_pr__res_high_po_0p35 l=215 $ 200 kOhm
 xc_var_filter var_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdd, corner near 440 kHz
-xm_var vbias_var var_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches xm_var_diode, 10 uA
+xm_var vbias_var var_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=8 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ matches xm_var_diode, 10 uA
 xm_off_var var_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shuts the varactor current while disabled
 .ends bias

@@ -16,14 +16,20 @@ xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.38 l=28.38 $ 1.63 pF, puts th
 
 * varactor bias string
 * vbias_var arrives as a current, so every group sits a fixed number of resistor drops
-* above the PNP at the bottom and takes its whole temperature slope, with no path from
-* vdd. The top group stays 0.15 V below vdd cold at 1.71 V, which limits the spacing.
-xr_string_4 vbias_var var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ 16.5 kOhm, 0.165 V a step at 10 uA
+* above var_bias0, with no path from vdd, and takes the same temperature slope. The top
+* group stays 0.25 V below vdd cold at 1.71 V, which limits the spacing.
+xr_string_4 vbias_var var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ 16.5 kOhm, 0.17 V a step at 10 uA
 xr_string_3 var_bias3 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ matches xr_string_4
 xr_string_2 var_bias2 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ matches xr_string_4
 xr_string_1 var_bias1 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=17.8 $ matches xr_string_4
-xq_string_a vss vss var_bias0 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 5 uA each, about -1.8 mV/C and 0.73 V at 27 C
-xq_string_b vss vss var_bias0 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ matches xq_string_a
+
+* string foot
+* The foot is mostly a resistor, so var_bias0 stays near 0.73 V. The PNP branch takes a
+* share of the current once Vbe falls below var_bias0 above about 0 C, which gives the
+* groups about -0.25 mV/C on the hot side, where the tank's own drift needs it.
+xr_foot var_bias0 vss vss sky130_fd_pr__res_high_po_0p35 l=79 $ 73 kOhm, 0.73 V at 10 uA
+xr_foot_diode var_bias0 var_foot vss sky130_fd_pr__res_high_po_0p35 l=200 $ 186 kOhm, sets the PNP share
+xq_foot vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit emitter
 xc_string var_bias2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the middle node while the band drivers switch
 
 * varactor groups, AC-coupled

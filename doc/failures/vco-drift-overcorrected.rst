@@ -22,7 +22,13 @@ groups 0.275 V apart. The slope of -1.6 mV/C was sized for the old drift and the
 Fix
 ---
 
-Not fixed yet. The slope must come down to roughly half, for example by feeding the PNPs from a
-partly PTAT current or by tapping the string so that only part of the diode's slope reaches the
-groups while the offsets stay flat. You should size it from the cold and hot tuning curves of this
-bench at tt, then confirm at ss and ff.
+The measured curves showed that the tank alone drifts by only +1.5 MHz at 0.55 V and -6 MHz at
+1.15 V from -40 to 125 C once V_ref and the string current are flat, so the groups need about
+-0.25 mV/C rather than -1.6 mV/C. The foot of the string is now mostly a 73 kOhm resistor, which
+holds var_bias0 near 0.73 V, with a PNP behind 186 kOhm that takes a share of the current when
+hot. vbias_var falls from 1.415 to 1.383 V over -40 to 125 C at 1.71 V (bench ``bias_temp``,
+tt). The drift bench at tt then gives drift_max_v = 0.099 V, calibrated at -40 C and 1.71 V
+with the lock point at 1.15 V and run at 125 C and 1.89 V.
+
+The PNP only conducts above about 0 C, so the slope is a knee rather than a line. You should
+check intermediate temperatures before relying on the budget between the two extremes.

@@ -18,7 +18,7 @@ The five groups 0.165 V apart stack their C-V slopes in the middle of the range.
 Fix
 ---
 
-The diodes are now two PNP_W3p40, about 0.05 V lower, the feeding mirror is twice as wide, and
-the three inner groups have two cells instead of three. The string still moves with the supply.
-vbias_var is 1.511 V at 1.71 V and 1.551 V at 1.89 V at -40 C (bench ``bias_temp``, tt), because
-the current mirror that feeds the string changes its current by about 5% over the supply range.
+The three inner groups have two cells instead of three. The string foot is now mostly a
+resistor at about 0.73 V, so the top group sits at 1.415 V cold at 1.71 V. The mirror that feeds
+the string has a cascoded sink and an l=8 output device, and vbias_var now differs by 24 mV
+between 1.71 and 1.89 V at -40 C (bench ``bias_temp``, tt), against 55 mV before.

@@ -131,14 +131,24 @@ def check_log(name, text, returncode):
         raise MeasureError(f"ngspice failed on {name} (exit {returncode}): {bad[:3]}")
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise MeasureError(f"{text} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
 def shorter_steps(deck, factor=0.9):
     """Deck with the print and largest step of every tran line scaled by factor."""
     lines = []
     for line in deck.splitlines():
         fields = line.split()
         if fields and fields[0] == "tran" and len(fields) == 5:
-            fields[1] = f"{float(fields[1]) * factor:.4e}"
-            fields[4] = f"{float(fields[4]) * factor:.4e}"
+            fields[1] = f"{spice_number(fields[1]) * factor:.4e}"
+            fields[4] = f"{spice_number(fields[4]) * factor:.4e}"
             line = " ".join(fields)
         lines.append(line)
     return "\n".join(lines) + "\n"
@@ -681,7 +691,7 @@ def measure_pump(ctx, trims=TRIMS, vctrl_points=PUMP_VCTRL):
     return result
 
 
-def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED):
+def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED, vctrl_cap=5e-13):
     """Net pump charge per reference cycle against feedback-minus-reference time, receiver delay and pulse width."""
     phases = sorted(float(p) for p in phases)
     if len(phases) < 3:
@@ -715,13 +725,23 @@ def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED):
         "cw_fb fb 0 8f",
         "vwin win 0 0",
         "xpfd refclk fb win up upb dn dnb late vdd_aux 0 pfd",
-        f"vhold out 0 {vctrl}",
         *[line for line in pump_lines(ctx) if not line.startswith(("vup ", "vupb ", "vdn ", "vdnb "))],
-        ".options method=trap",
+        "* Load the pump with the filter and the VCO's varactors, because vctrl steps on C2 during",
+        "* each pulse pair and a held output overstates the up and down difference.",
+        "vsense out vctrl 0",
+        ctx.lpf(),
+        f"xcvco vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={mim_side_um(vctrl_cap):.2f} l={mim_side_um(vctrl_cap):.2f}",
+        "* wire estimate, 100 um of met2 from filter to pump and varactors",
+        "cw_vctrl vctrl 0 10f",
+        "vforce_off force_off 0 0",
+        f".ic v(vctrl)={vctrl}",
+        "* Tighten the truncation error rather than the largest step, so the edges get steps of a few",
+        "* picoseconds and the quiet rest of each cycle does not. A 10 ps step costs three times the CPU.",
+        ".options method=trap trtol=1",
         "",
         ".control", "set num_threads=1", "set wr_singlescale",
-        f"tran 2p {stop:.6e} 0 10p",
-        "wrdata detector.txt v(ref_in) v(refclk) v(fb) v(up) v(dn) i(vhold)",
+        f"tran 2e-12 {stop:.6e} 0 5e-11",
+        "wrdata detector.txt v(ref_in) v(refclk) v(fb) v(up) v(dn) i(vsense)",
         ".endc", ".end", "",
     ]
     run_decks(ctx, "detector", [("detector", "\n".join(lines))])
@@ -1019,7 +1039,7 @@ def measure_all(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
     f_lock = float(np.interp(vctrl, vco["vctrl_v"], row))
     say(f"lock bias: band {band} at {vctrl:.3f} V")
     cp = measure_pump(ctx)
-    detector = measure_detector(ctx)
+    detector = measure_detector(ctx, vctrl=vctrl, vctrl_cap=vco["vctrl_cap_f"])
     delays = measure_delays(ctx, band, vctrl)
     isf = measure_isf(ctx, band, vctrl, f_lock)
     noise = measure_noise(ctx, band, vctrl, isf)

@@ -214,3 +214,7 @@ def test_shorter_steps_scales_only_the_tran_steps():
     lines = blocks.shorter_steps(deck).splitlines()
     assert lines[1].split() == ["tran", "7.2000e-12", "1e-8", "0", "7.2000e-12"]
     assert lines[2] == "wrdata a.txt v(x)"
+    assert blocks.shorter_steps("tran 2p 7e-8 0 10p\n").split() == ["tran", "1.8000e-12", "7e-8", "0", "9.0000e-12"]
+    assert blocks.spice_number("1meg") == pytest.approx(1e6)
+    with pytest.raises(MeasureError):
+        blocks.spice_number("ten")

@@ -32,8 +32,8 @@ xn out in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends driver
 
-* Force rises at 0.2 us with tap 3 selected, then the tap steps every 1.2 us: 3, 0, 3, 1, 4, 1
-vfp forcein 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0)
+* Force rises at 0.2 us with tap 3 selected, the tap steps every 1.2 us (3, 0, 3, 1, 4, 1) and force falls at 7.45 us
+vfp forcein 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0 7.45u 0 7.4501u {vdd})
 vtp0 tapin0 0 pwl(0u 0 1.4u 0 1.4001u {vdd} 2.6u {vdd} 2.6001u 0 5u 0 5.0001u {vdd} 6.2u {vdd} 6.2001u 0)
 vtp1 tapin1 0 pwl(0u 0 1.4u 0 1.4001u {vdd} 2.6u {vdd} 2.6001u 0 3.8u 0 3.8001u {vdd})
 vtp2 tapin2 0 pwl(0u {vdd} 5u {vdd} 5.0001u 0 6.2u 0 6.2001u {vdd})
@@ -62,8 +62,8 @@ cchk_dn chk_dn 0 20p
 .control
 set num_threads=1
 
-echo "force: transient, force rises at 0.2 us, tap steps every 1.2 us"
-tran 2n 7.4u 0 2n
+echo "force: transient, force rises at 0.2 us, tap steps every 1.2 us, force falls at 7.45 us"
+tran 2n 7.75u 0 2n
 
 * Windows, the last two are the known-answer check
 set names = ( force_rise tap3_to_0 tap0_to_3 tap3_to_1 tap1_to_4 tap4_to_1 check_up check_dn )
@@ -150,6 +150,12 @@ while w < count
   echo "force: $name settle_us $&s, err_1us_mv $&e, offset_mv $&o, tau_us $&tc, overshoot_mv $&over"
   let w = w + 1
 end
+
+* Measure the step on vctrl when force falls
+let before = vecmax((time le 7.44u)*index)
+let after = vecmax((time le 7.75u)*index)
+let force_release_step_mv = (v(vctrl)[after] - v(vctrl)[before])*1e3
+print force_release_step_mv
 
 * Check the measurement against the RC answers
 let checks_failed = 0

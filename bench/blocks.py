@@ -274,7 +274,7 @@ def admittance_rc(freq_hz, current):
 
 
 def filter_values(freq_hz, admittance):
-    """Rz, C1 and C2 of a series Rz-C1 branch beside C2, from its admittance over frequency."""
+    """Rz, C1, C2 and leakage conductance of a series Rz-C1 branch beside C2, from its admittance."""
     freq_hz = np.asarray(freq_hz, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if freq_hz.size < 5 or freq_hz.shape != admittance.shape or np.any(freq_hz <= 0):
@@ -286,6 +286,17 @@ def filter_values(freq_hz, admittance):
     if not total > 0:
         raise MeasureError("the filter shows no capacitance at its lowest frequency")
 
+    # Take the conductance at the lowest frequency as leakage beside the filter, since the Rz branch
+    # adds only (omega C1)^2 Rz there
+    leak = max(admittance[0].real, 0.0)
+    admittance = admittance - leak
+
+    # Fit where the branch conductance stands well clear of the leakage
+    clear = admittance.real > 50 * leak
+    if np.count_nonzero(clear) < 5:
+        raise MeasureError("the filter leaks too much to fit")
+    admittance, omega = admittance[clear], omega[clear]
+
     # Search C2 so that the remaining branch is one resistor in series with one capacitor
     def spread(c2):
         branch = 1.0 / (admittance - 1j * omega * c2)
@@ -294,7 +305,7 @@ def filter_values(freq_hz, admittance):
         rz = branch.real
         c1 = -1.0 / (omega * branch.imag)
         error = np.std(rz) / abs(np.mean(rz)) + np.std(c1) / abs(np.mean(c1)) + abs(np.median(c1) + c2 - total) / total
-        return float(error), float(np.median(rz)), float(np.median(c1)), float(c2)
+        return float(error), float(np.median(rz)), float(np.median(c1)), float(c2), leak
 
     best = None
     low, high = 0.0, 0.5 * total
@@ -310,7 +321,7 @@ def filter_values(freq_hz, admittance):
         low, high = max(0.0, best[3] - width), best[3] + width
     if best is None or best[0] > 0.05 or best[1] <= 0:
         raise MeasureError("the filter admittance does not fit Rz, C1 and C2")
-    return best[1], best[2], best[3]
+    return tuple(float(value) for value in best[1:])
 
 
 def cycle_charge(time_s, current, starts, period):
@@ -980,9 +991,9 @@ def measure_filter(ctx):
     freq = data[:, 0]
     admittance = data[:, 1] + 1j * data[:, 2]
     keep = freq <= 1e8
-    rz, c1, c2 = filter_values(freq[keep], admittance[keep])
-    say(f"Rz {rz / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
-    return {"rz_ohm": rz, "c1_f": c1, "c2_f": c2}
+    rz, c1, c2, leak = filter_values(freq[keep], admittance[keep])
+    say(f"Rz {rz / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, leakage {leak:.2e} S")
+    return {"rz_ohm": rz, "c1_f": c1, "c2_f": c2, "leak_s": leak}
 
 
 def mim_side_um(capacitance):

@@ -133,6 +133,7 @@ def shift_pct(fresh, committed):
 def main():
     cpu = {}
     rows = []
+    ctx = None
     try:
         ctx = blocks.context_from_env()
         workdir = ctx.workdir
@@ -190,6 +191,8 @@ def main():
     except (MeasureError, StepError, fit.FitError, OSError) as error:
         for name, value in rows:
             print(f"{name} = {value:.6g}")
+        if ctx is not None:
+            cpu.update({f"block {part}": seconds for part, seconds in ctx.cpu.items()})
         say(f"failed: {error}")
         say("CPU so far: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in cpu.items()))
         return 1

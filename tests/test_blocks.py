@@ -155,10 +155,15 @@ def test_filter_values_recover_rz_c1_and_c2():
     freq = np.logspace(1, 8, 71)
     s = 2j * math.pi * freq
     admittance = s * 0.2e-12 + 1 / (23e3 + 1 / (s * 20e-12))
-    rz, c1, c2 = blocks.filter_values(freq, admittance)
+    rz, c1, c2, leak = blocks.filter_values(freq, admittance)
     assert rz == pytest.approx(23e3, rel=1e-2)
     assert c1 == pytest.approx(20e-12, rel=1e-2)
     assert c2 == pytest.approx(0.2e-12, rel=2e-2)
+    assert leak < 1e-12
+    rz, c1, c2, leak = blocks.filter_values(freq, admittance + 4e-12)
+    assert rz == pytest.approx(23e3, rel=1e-2)
+    assert c2 == pytest.approx(0.2e-12, rel=2e-2)
+    assert leak == pytest.approx(4e-12, rel=2e-2)
 
 
 def test_filter_values_fail_on_a_plain_resistor():

@@ -20,6 +20,9 @@ falling edges moved 3 ns after their rising edges.
 Fix
 ---
 
-Every block run that stops on a small time step is run once more, in a folder of its own, with
-its print and largest steps 10% shorter. A second stall fails the block set. The retry is printed
-in the bench log, so you can see which figures came from it.
+The run now holds the trap step by its truncation error (``trtol=1``) with a largest step of 50 ps,
+which gives the edges steps of a few picoseconds and ran through at tt in 21 s of CPU, against
+121 s for the 10 ps step with its stall. Its charges lie within 0.3 fC of the 9 ps run. As a guard,
+every block run that still stops on a small time step is run once more, in a folder of its own,
+with its print and largest steps 10% shorter, and a second stall fails the block set. The retry
+is printed in the bench log, so you can see which figures came from it.

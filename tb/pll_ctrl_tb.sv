@@ -104,6 +104,7 @@ module pll_ctrl_tb;
     int  window_misses = 0;
     int  window_worst = 0;
     int  first_window_seen = 0;
+    bit  first_of_reset = 1'b0;
     int  first_window_error = 0;
     int  first_window_count = 0;
     real first_window_expected = 0.0;
@@ -152,7 +153,8 @@ module pll_ctrl_tb;
         error = int'(`COUNT) - closed_edges;
         if (error > window_worst || -error > window_worst) window_worst = error < 0 ? -error : error;
         if (error > 1 || error < -1) window_misses++;
-        if (window_index == 0) begin
+        if (first_of_reset) begin
+            first_of_reset = 1'b0;
             first_window_seen = 1;
             first_window_error = error;
             first_window_expected = closed_expected;
@@ -313,7 +315,7 @@ module pll_ctrl_tb;
     endtask
 
     // Cases
-    integer band_ref;
+    integer band_ref = -1;
     integer trim_ref;
     integer kvco_ref;
     logic [15:0] word;
@@ -342,10 +344,8 @@ module pll_ctrl_tb;
     task automatic case_first_window;
         begin_case("first_window");
         cold_reset();
-        window_index = 0;
-        window_misses = 0;
-        window_worst = 0.0;
         first_window_seen = 0;
+        first_of_reset = 1'b1;
         wait_outcome(LOCK_US, elapsed);
         note($sformatf("%0d windows, first %0d counts for f*T %.1f, worst %0d from the CK edges",
                        window_index, first_window_count, first_window_expected, window_worst));
@@ -451,9 +451,34 @@ module pll_ctrl_tb;
     real sweep_hz [$];
     int  sweep_errors;
 
+    // Span both edges of the band chosen at N = 12, 3 MHz beyond each
+    task automatic sweep_limits(output int low_mhz, output int high_mhz);
+        real spacing, fast_hz, slow_hz;
+        int  c, pairs;
+        c = band_ref;
+        if (c < 0 || c > 15 || !band_seen[c]) begin
+            low_mhz = 2370;
+            high_mhz = 2430;
+            return;
+        end
+        spacing = 0.0;
+        pairs = 0;
+        for (int b = 1; b < 16; b++)
+            if (band_seen[b] && band_seen[b - 1]) begin
+                spacing += band_hz[b - 1] - band_hz[b];
+                pairs++;
+            end
+        spacing = pairs > 0 ? spacing / pairs : 13.0e6;
+        fast_hz = (c > 0 && band_seen[c - 1]) ? band_hz[c - 1] : band_hz[c] + spacing;
+        slow_hz = (c < 15 && band_seen[c + 1]) ? band_hz[c + 1] : band_hz[c] - spacing;
+        low_mhz = $rtoi((band_hz[c] + slow_hz) / 1e6) - 3;
+        high_mhz = $rtoi((band_hz[c] + fast_hz) / 1e6) + 4;
+    endtask
+
     task automatic case_band_sweep;
         real target_hz;
         real point_ns;
+        int  low_mhz, high_mhz;
         int  edges;
         int  direction_misses;
         int  choice_misses;
@@ -462,8 +487,10 @@ module pll_ctrl_tb;
         sweep_band.delete();
         sweep_hz.delete();
         sweep_errors = 0;
-        for (int step = -30; step <= 30; step++) begin
-            target_hz = (2.4e9 + step * 1e6) / 2.0;
+        sweep_limits(low_mhz, high_mhz);
+        note($sformatf("VCO %0d to %0d MHz", low_mhz, high_mhz));
+        for (int vco_mhz = low_mhz; vco_mhz <= high_mhz; vco_mhz++) begin
+            target_hz = vco_mhz * 1e6 / 2.0;
             rst_n = 1'b0;
             ref_period = 12.0e9 / target_hz;
             repeat (10) @(posedge ref_in);
@@ -765,6 +792,16 @@ module pll_ctrl_tb;
     string only;
     string orders [6] = '{"nfc", "ncf", "fnc", "fcn", "cnf", "cfn"};
 
+    // Print time and vctrl every microsecond with +heartbeat
+    initial
+        if ($test$plusargs("heartbeat"))
+            forever begin
+                #(1000);
+                $display("    t %.1f us, vctrl %.3f V, lock %b, cal_err %b", $realtime / 1000.0,
+                         dut.vctrl, lock, cal_err);
+                $fflush();
+            end
+
     // Stop a run that hangs, and count it
     real limit_us;
 
@@ -776,8 +813,14 @@ module pll_ctrl_tb;
         $finish;
     end
 
+    // Match a group against the comma-separated +case list
     function automatic bit selected(input string name);
-        return only == "" || only == name;
+        string list;
+        if (only == "") return 1'b1;
+        list = {",", only, ","};
+        for (int k = 0; k + name.len() + 2 <= list.len(); k++)
+            if (list.substr(k, k + name.len() + 1) == {",", name, ","}) return 1'b1;
+        return 1'b0;
     endfunction
 
     initial begin
@@ -790,6 +833,10 @@ module pll_ctrl_tb;
         if (!$value$plusargs("limit_us=%f", limit_us)) limit_us = 30000.0;
         $display("logic bench with %s", params);
 
+        if (selected("first_window")) begin
+            case_first_window();
+            case_cold(11.8, "cold_11p8");
+        end
         if (selected("cold")) begin
             case_cold(11.7, "cold_11p7");
             case_cold(12.3, "cold_12p3");
@@ -800,10 +847,6 @@ module pll_ctrl_tb;
             trim_ref = word[4:0];
             read_reg(KVCO_REG, word);
             kvco_ref = word;
-        end
-        if (selected("first_window")) begin
-            case_first_window();
-            case_cold(11.8, "cold_11p8");
         end
         if (selected("ref_lost")) begin
             case_ref_lost_lock();
@@ -846,6 +889,13 @@ module pll_ctrl_tb;
             case_phase_step(2.0, "phase_step_early");
         end
         if (selected("override")) case_band_override();
+
+        // Judge every count window of the run
+        begin_case("count_windows");
+        note($sformatf("%0d windows, worst %0d counts from the CK edges", window_index, window_worst));
+        check(window_index > 0, "no count window in the run");
+        check(window_misses == 0, $sformatf("%0d windows off by more than one count", window_misses));
+        end_case();
 
         $display("failures = %0d", failures);
         $finish;

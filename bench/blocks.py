@@ -24,7 +24,9 @@ VCTRL_POINTS = [round(0.40 + 0.15 * index, 2) for index in range(7)]
 VCTRL_PREFERRED = 0.85
 TRIMS = [0, 8, 16, 24, 31]
 TRIM_NOMINAL = 16
-PUMP_VCTRL = [round(0.30 + 0.05 * index, 2) for index in range(23)]
+# The loop model holds tables of 16 points or fewer
+MODEL_POINTS = 16
+PUMP_VCTRL = [0.30, 0.40, 0.50, 0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10, 1.20, 1.30, 1.40]
 PHASES_S = [-50e-12, -15e-12, 0.0, 15e-12, 50e-12]
 MAX_PARALLEL = 2
 RAMP_HOLD = 1e-6
@@ -34,11 +36,11 @@ RAMP_TIME = 11e-6
 STEPS_PER_CYCLE = 50
 F_NOMINAL = 2.4e9
 F_SLOWEST = 2.05e9
-SETTLE_CYCLES = 6
-WINDOW_CYCLES = 10
+SETTLE_CYCLES = 5
+WINDOW_CYCLES = 8
 
 # Impulse sensitivity run
-ISF_KICKS = 24
+ISF_KICKS = 20
 ISF_SPACING = 4
 ISF_SETTLE = 10
 ISF_STEPS_PER_CYCLE = 200
@@ -915,6 +917,15 @@ def read_noise(path):
     return data[:, 0], density
 
 
+def thin(values, limit=MODEL_POINTS):
+    """Every other point, or fewer, so that at most limit remain with both ends kept."""
+    values = np.asarray(values)
+    if values.size <= limit:
+        return values
+    index = np.unique(np.round(np.linspace(0, values.size - 1, limit)).astype(int))
+    return values[index]
+
+
 def measure_noise(ctx, band, vctrl, isf):
     """Tank noise current over bias points of the cycle, and the pump's output noise with its legs on."""
     swing = isf["swing_v"]
@@ -965,9 +976,9 @@ def measure_noise(ctx, band, vctrl, isf):
     tank_density = weighted_average([row[1] for row in rows], weights)
     pump_freq, pump_density = read_noise(ctx.path("pump_noise", "pump.txt"))
     tank_freq = rows[0][0]
-    offsets = tank_freq[tank_freq <= OFFSET_STOP_HZ]
+    offsets = thin(tank_freq[tank_freq <= OFFSET_STOP_HZ])
     folded, carrier = folded_tank_noise(tank_freq, tank_density, isf["f_osc_hz"], isf["isf_rms"], isf["isf_dc"], offsets)
-    keep = pump_freq <= OFFSET_STOP_HZ
+    keep = np.isin(pump_freq, thin(pump_freq[pump_freq <= OFFSET_STOP_HZ]))
     say(f"tank noise near the carrier {math.sqrt(carrier) * 1e12:.2f} pA/rtHz, folded to 10 kHz "
         f"{math.sqrt(np.interp(1e4, offsets, folded)) * 1e12:.2f} pA/rtHz; "
         f"pump at 1 MHz {math.sqrt(np.interp(1e6, pump_freq, pump_density)) * 1e12:.2f} pA/rtHz")
@@ -1004,8 +1015,8 @@ def mim_side_um(capacitance):
 def measure_force(ctx, vctrl_cap):
     """Force follower settling into the filter and the VCO's vctrl load after a 0.45 V tap step."""
     say("force path settling")
-    step_time = 2e-6
-    stop = 14e-6
+    step_time = 0.5e-6
+    stop = 3.5e-6
     side = mim_side_um(vctrl_cap)
     lines = [
         "* Force settling", *ctx.includes(), "", *supplies(ctx),
@@ -1023,7 +1034,7 @@ def measure_force(ctx, vctrl_cap):
         "cw_vctrl vctrl 0 10f",
         ".options method=trap",
         "", ".control", "set num_threads=1", "set wr_singlescale",
-        f"tran 1n {stop:.3e} 0 5n",
+        f"tran 1n {stop:.3e} 0 2n",
         "wrdata force.txt v(vctrl) v(vtap4)",
         ".endc", ".end", "",
     ]

@@ -63,7 +63,7 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# bench pieces shared by the decks
+# Bench pieces shared by the decks
 BIAS = ("xbias vdd_aux ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp"
         " vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd_aux 0 bias")
 QUADRATURE = (
@@ -666,7 +666,7 @@ def measure_pump(ctx, trims=TRIMS, vctrl_points=PUMP_VCTRL):
     lines = ["* Pump current", *ctx.includes(), "", *supplies(ctx), f"vhold out 0 {VCTRL_PREFERRED}",
              *pump_lines(ctx), "", ".control", "set num_threads=1", "set wr_singlescale"]
 
-    # Source current flows into vhold, sink current out of it
+    # Measure each leg alone, with the source current into vhold counted positive
     for trim in trims:
         for leg, up, down, sign in (("up", True, False, ""), ("dn", False, True, "-")):
             lines += [*pump_alters(ctx, trim, up, down), "op", f"let i_{leg}_{trim} = {sign}i(vhold)",
@@ -882,7 +882,7 @@ def measure_isf(ctx, band, vctrl, f_estimate, kicks=ISF_KICKS):
     kicked_all = np.sort(np.concatenate([crossings(t, kicked), crossings(t, kicked, rising=False)]))
     centres = np.array(kick_times) + 0.5 * KICK_WIDTH
     levels = lag_levels(ref_all, kicked_all, centres, measured_period)
-    shifts = -2 * math.pi * np.diff(levels) / measured_period
+    shifts = phase_shifts(ref_all, kicked_all, centres, measured_period)
     phase = rising_phase(ref_rising, centres, measured_period)
 
     # Read the differential capacitance from the voltage step of each kick

@@ -30,13 +30,14 @@ module band_search (
     logic [3:0]  result;
     logic        any_pass;
 
-    logic [11:0] kept [16];
+    // Counts of the last passing trial (code result), the one before it, and the last failing
+    // trial, which is always code result + 1
+    logic [11:0] pass_count, earlier_pass_count, fail_count;
     logic [11:0] count_clipped;
     logic        trial_pass;
 
-    logic [3:0]  upper_code, step_code;
-    logic [21:0] target, scaled_result, scaled_upper;
-    logic [21:0] distance_result, distance_upper;
+    logic [21:0] target, scaled_pass, scaled_fail;
+    logic [21:0] distance_pass, distance_fail;
     logic        take_upper;
 
     // Clip the window count, because 128 cycles never need more than 12 bits
@@ -47,29 +48,27 @@ module band_search (
     assign trial_pass = {1'b0, count_clipped, 9'd0} >= target;
 
     // Pick the nearer of the two bracketing codes
-    assign upper_code      = result + 4'd1;
-    assign scaled_result   = {1'b0, kept[result], 9'd0};
-    assign scaled_upper    = {1'b0, kept[upper_code], 9'd0};
-    assign distance_result = scaled_result >= target ? scaled_result - target : target - scaled_result;
-    assign distance_upper  = scaled_upper >= target ? scaled_upper - target : target - scaled_upper;
-    assign take_upper      = result != 4'd15 && distance_upper < distance_result;
-
-    // Take the band step from two adjacent codes that were both counted
-    assign step_code = result == 4'd15 ? 4'd14 : result;
+    assign scaled_pass   = {1'b0, pass_count, 9'd0};
+    assign scaled_fail   = {1'b0, fail_count, 9'd0};
+    assign distance_pass = scaled_pass >= target ? scaled_pass - target : target - scaled_pass;
+    assign distance_fail = scaled_fail >= target ? scaled_fail - target : target - scaled_fail;
+    assign take_upper    = result != 4'd15 && distance_fail < distance_pass;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase         <= IDLE;
-            bit_index     <= '0;
-            result        <= '0;
-            any_pass      <= 1'b0;
-            band          <= 4'd8;
-            best_count    <= '0;
-            band_step     <= '0;
-            done          <= 1'b0;
-            window_start  <= 1'b0;
-            window_settle <= 1'b0;
-            for (int i = 0; i < 16; i++) kept[i] <= '0;
+            phase              <= IDLE;
+            bit_index          <= '0;
+            result             <= '0;
+            any_pass           <= 1'b0;
+            pass_count         <= '0;
+            earlier_pass_count <= '0;
+            fail_count         <= '0;
+            band               <= 4'd8;
+            best_count         <= '0;
+            band_step          <= '0;
+            done               <= 1'b0;
+            window_start       <= 1'b0;
+            window_settle      <= 1'b0;
         end else begin
             done          <= 1'b0;
             window_start  <= 1'b0;
@@ -89,10 +88,13 @@ module band_search (
             end else begin
                 case (phase)
                     MEASURE: if (window_done) begin
-                        kept[band] <= count_clipped;
                         if (trial_pass) begin
-                            result   <= band;
-                            any_pass <= 1'b1;
+                            result             <= band;
+                            any_pass           <= 1'b1;
+                            pass_count         <= count_clipped;
+                            earlier_pass_count <= pass_count;
+                        end else begin
+                            fail_count <= count_clipped;
                         end
 
                         if (bit_index != 2'd0) begin
@@ -110,14 +112,15 @@ module band_search (
                     end
 
                     FIFTH: if (window_done) begin
-                        kept[0] <= count_clipped;
-                        phase   <= SELECT;
+                        pass_count <= count_clipped;
+                        phase      <= SELECT;
                     end
 
+                    // Take the band step from two adjacent codes that were both counted
                     SELECT: begin
-                        band       <= take_upper ? upper_code : result;
-                        best_count <= take_upper ? kept[upper_code] : kept[result];
-                        band_step  <= kept[step_code] - kept[step_code + 4'd1];
+                        band       <= take_upper ? result + 4'd1 : result;
+                        best_count <= take_upper ? fail_count : pass_count;
+                        band_step  <= result == 4'd15 ? earlier_pass_count - pass_count : pass_count - fail_count;
                         phase      <= IDLE;
                         done       <= 1'b1;
                     end

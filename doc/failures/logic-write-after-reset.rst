@@ -4,8 +4,8 @@ Register writes lost after reset
 What failed
 -----------
 
-In the logic bench around the loop model (tt parameters fitted from the block summary
-in tests/cases, model), the cold starts at N = 11.7 and 11.8 locked with CK at 12.7 and
+In the logic bench around the loop model (tt parameters fitted from the hand-made block
+summary, model), the cold starts at N = 11.7 and 11.8 locked with CK at 12.7 and
 12.8 times the reference. Both cases write NINT on the first reference cycle after rst_n
 rises, then FRAC, then CTRL with start and frac_en.
 

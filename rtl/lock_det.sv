@@ -26,7 +26,7 @@ module lock_det (
     logic [4:0]  late_count;
     logic        count_match;
 
-    // Count fbclk division edges in Gray code
+    // Count fb edges in Gray code
     always_ff @(posedge fb or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
             fb_count <= '0;

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -9,7 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
+import settle  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 100e6
@@ -46,6 +49,36 @@ TUNE_NS = 30
 TUNE_WINDOW_NS = 10
 PRESET_LOW = 0.75
 PRESET_HIGH = 0.95
+
+# Fit set
+SEARCH_VCTRL = [0.80, 0.90]
+FIT_NS = 30
+FIT_WINDOW_NS = 15
+
+# The model starts in lock and steps after this long
+MODEL_STEP = 1e-6
+MODEL_TABLE = 16
+
+# Ten transistor cycles
+TEN_CYCLES = 10
+NUDGE = 50e-12
+NUDGE_AFTER = 1e-9
+
+# feedback divider and counter on fbclk, with pll_top's wire estimates
+FEEDBACK = (
+    "xmmd fbclk p0 p1 p2 fb vdd 0 mmd",
+    "xcalcnt fbclk cal_en cal_clr calq0 calq1 calq2 calq3 vdd 0 calcnt",
+    "cw_outp outp 0 8f",
+    "cw_outn outn 0 8f",
+    "cw_vctrl vctrl 0 10f",
+    "cw_fbclk fbclk 0 12f",
+    "cw_fb fb 0 8f",
+    "cw_ip ip 0 4f",
+    "cw_in in 0 4f",
+    "cw_qp qp 0 4f",
+    "cw_qn qn 0 4f",
+    "cfb fb 0 25f",
+)
 
 
 def env(name, default=None):
@@ -94,10 +127,26 @@ class Bench:
 
     def reference(self, delay, norton):
         period = 1.0 / F_REF
+        if isinstance(delay, (list, tuple)):
+            return self.reference_edges(delay, norton)
         shape = f"{delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e}"
         if norton:
             return [f"iref 0 ref_in pulse(0 {self.vdd / 50:.6e} {shape})", "rref ref_in 0 50"]
         return [f"vref source 0 pulse(0 {self.vdd} {shape})", "rref source ref_in 50"]
+
+    # reference pulses of half a period from a list of rising edge times
+    def reference_edges(self, rises, norton):
+        period = 1.0 / F_REF
+        high = self.vdd / 50 if norton else self.vdd
+        points = ["0 0"]
+        for rise in rises:
+            fall = rise + period / 2
+            points += [f"{rise:.6e} 0", f"{rise + 100e-12:.6e} {high:.6e}", f"{fall:.6e} {high:.6e}",
+                       f"{fall + 100e-12:.6e} 0"]
+        shape = "pwl(" + " ".join(points) + ")"
+        if norton:
+            return [f"iref 0 ref_in {shape}", "rref ref_in 0 50"]
+        return [f"vref source 0 {shape}", "rref source ref_in 50"]
 
     def kick(self, nodes):
         levels = {"outp": self.vdd + KICK_V, "outn": self.vdd - KICK_V, "fb": 0.0}
@@ -152,7 +201,7 @@ class Bench:
             "xpfd refclk fb win up upb dn dnb late vdd 0 pfd",
             "xcp up upb dn dnb vctrl trim0 trim1 trim2 trim3 trim4 force tap0 tap1 tap2 ibias_cp",
             "+ vtap0 vtap1 vtap2 vtap3 vtap4 vdd 0 cp",
-            "xlpf vctrl 0 lpf",
+            "xlpf vctrl force vdd 0 lpf",
         ]
 
     def full_top(self, vctrl_node="vctrl"):
@@ -282,21 +331,28 @@ class Bench:
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
+            "stop when v(fb) > {half}",
             f"tran {step:.3e} 25n 0 {step:.3e}",
             "wrdata start.txt v(fb)",
             ".endc",
             ".end",
         ])
-        self.run("start", deck)
-        columns = measure.read_columns(self.workdir / "start.txt", ["fb"])
-        edges = measure.crossings(columns["time"], columns["fb"], self.vdd / 2)
-        if edges.size == 0:
-            raise measure.MeasureError("the feedback divider gave no edge in 25 ns")
-        return float(edges[0])
 
-    def closed_loop(self, band, vlock, first_fb, stop_ns, nodes, norton=False, phase_ns=1.0):
+        # stop at the first edge, unless the divider starts high
+        for stop in (f"{self.vdd / 2:.3f}", f"{self.vdd * 2:.3f}"):
+            self.run("start", deck.replace("{half}", stop))
+            columns = measure.read_columns(self.workdir / "start.txt", ["fb"])
+            edges = measure.crossings(columns["time"], columns["fb"], self.vdd / 2)
+            if edges.size:
+                return float(edges[0])
+        raise measure.MeasureError("the feedback divider gave no edge in 25 ns")
+
+    def closed_loop(self, band, vlock, first_fb, stop_ns, nodes, norton=False, phase_ns=1.0, name="loop"):
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
-        delay = first_fb + phase_ns * 1e-9
+        if isinstance(phase_ns, (list, tuple)):
+            delay = [first_fb + index / F_REF + shift * 1e-9 for index, shift in enumerate(phase_ns)]
+        else:
+            delay = first_fb + phase_ns * 1e-9
         deck = "\n".join([
             "* closed loop",
             self.includes(),
@@ -314,52 +370,177 @@ class Bench:
             ".endc",
             ".end",
         ])
-        self.run("loop", deck)
-        columns = measure.read_columns(self.workdir / "loop.txt", ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
+        self.run(name, deck.replace("wrdata loop.txt", f"wrdata {name}.txt"))
+        columns = measure.read_columns(self.workdir / f"{name}.txt", ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
         # a failed operating point drops the preset without an error
         if abs(columns["vctrl"][0] - vlock) > 0.01:
             raise measure.MeasureError(f"vctrl starts at {columns['vctrl'][0]:.3f} V, not at the preset {vlock:.3f} V")
         return columns
 
 
-    # detector, pump, filter, bias and receiver on transistors around a fitted oscillator
-    def behavioural_loop(self, f0, kvco, vmid, stop_ns, phase_ns=1.0, cvar="0.3p"):
-        period = 1.0 / F_REF
-        ratio = 2 * N_INT
-        first_ref = 5e-9
-        # the receiver delays the reference by about 0.18 ns at tt
-        start_phase = ratio - f0 * (first_ref + 0.18e-9 - phase_ns * 1e-9)
-        deck = "\n".join([
-            "* closed loop, fitted oscillator and dividers",
+    # CK frequency of one band at one vctrl with the whole feedback path as its load
+    def fit_point(self, band, vctrl):
+        for index, nodes in enumerate(KICKS[:2]):
+            try:
+                return self.fit_point_once(band, vctrl, nodes)
+            except OperatingPointError:
+                if index == 1:
+                    raise
+                print(f"loop: no operating point at band {band}, {vctrl} V; kicking outp alone", flush=True)
+
+    def fit_point_once(self, band, vctrl, nodes):
+        step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
+        name = f"fit_b{band}_v{int(round(vctrl * 10000))}"
+        lines = [
+            f"* whole feedback path, band {band}, vctrl {vctrl:.4f}",
             f".include {self.header}",
             f".include {self.netlist}",
-            ".subckt osc_div vctrl fb ck vdd vss",
-            f"bphase vss phase i = {f0:.6e} + {kvco:.6e}*(v(vctrl)-{vmid:.4f})",
-            "cphase phase vss 1",
-            f"cvar vctrl vss {cvar}",
-            f"bfb fb vss v = {self.vdd}/2*(1+tanh(40*sin(2*pi*v(phase)/{ratio})))",
-            f"bck ck vss v = {self.vdd}/2*(1+tanh(40*sin(pi*v(phase))))",
-            ".ends osc_div",
-            *self.core(),
-            "xosc vctrl fb ck vdd 0 osc_div",
-            self.controls(0, TRIM, N_INT - 8),
-            f"vref source 0 pulse(0 {self.vdd} {first_ref:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
-            "rref source ref_in 50",
-            f".ic v(vctrl)={vmid} v(xosc.phase)={start_phase:.6f}",
+            f".include {ROOT / 'cells' / 'mmd.spice'}",
+            f"vsupply vdd 0 {self.vdd}",
+            "xbias bias_en ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
+            "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias",
+            "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
+            "xcoil outp outn vdd 0 coil",
+            "rcp ibias_cp 0 10k",
+            *QUADRATURE,
+            *FEEDBACK,
+            f"cck ck 0 {CK_LOAD}",
+            f"cck90 ck90 0 {CK_LOAD}",
+            self.controls(band, TRIM, N_INT - 8),
+            f"vtune vctrl 0 {vctrl:.5f}",
+            f".ic {self.kick(nodes)}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
-            "save v(refclk) v(fb) v(ck) v(vctrl) i(vsupply)",
-            f"tran 5p {stop_ns}n 0 20p",
-            "wrdata behavioural.txt v(refclk) v(fb) v(ck) v(ck) v(vctrl) i(vsupply)",
+            f"tran {step:.3e} {FIT_NS}n {FIT_NS - FIT_WINDOW_NS}n {step:.3e}",
+            f"wrdata {name}.txt v(ck)",
+            ".endc",
+            ".end",
+        ]
+        self.run(name, "\n".join(lines))
+        columns = measure.read_columns(self.workdir / f"{name}.txt", ["ck"])
+        return {"f_ck_hz": measure.frequency(measure.crossings(columns["time"], columns["ck"], self.vdd / 2))}
+
+    # fit set: band nearest 1.2 GHz at 0.85 V, its tuning and delays, and the pump and filter for the model
+    def fit_set(self):
+        context = blocks.Context(self.header, self.netlist, self.workdir / "blocks", self.vdd, self.corner,
+                                 os.environ.get("SIGNOFF_TEMP", "27"))
+        target = 2 * N_INT * F_REF
+        at_middle = {}
+
+        # one band a deck, so that the band search runs one ngspice at a time
+        def measure_band(code):
+            row = blocks.measure_vco(context, [code], SEARCH_VCTRL)["f_vco_hz"][0]
+            at_middle[code] = float(np.mean(row))
+            print(f"loop: band {code} gives {at_middle[code] / 1e9:.5f} GHz at 0.85 V", flush=True)
+
+        for code in (7, 8):
+            measure_band(code)
+        spacing = at_middle[7] - at_middle[8]
+        if spacing <= 0:
+            raise measure.MeasureError("band 8 is not slower than band 7")
+
+        # step by the measured band spacing until the nearest band is measured
+        for _ in range(16):
+            band = min(at_middle, key=lambda code: abs(at_middle[code] - target))
+            guess = int(min(15, max(0, round(band + (at_middle[band] - target) / spacing))))
+            if guess in at_middle:
+                break
+            measure_band(guess)
+        band = min(at_middle, key=lambda code: abs(at_middle[code] - target))
+
+        vco = blocks.measure_vco(context, [band], blocks.VCTRL_POINTS)
+        vctrl = np.array(vco["vctrl_v"])
+        f_vco = np.array(vco["f_vco_hz"][0])
+        vlock = measure.solve_curve(vctrl, f_vco, target)
+        delays = blocks.measure_delays(context, band, vlock)
+        pump = blocks.measure_pump(context)
+
+        # one whole-path point at the lock voltage corrects the preset of the ten transistor cycles
+        check = self.fit_point(band, vlock)
+        slope = (measure.pchip(vctrl, f_vco, [vlock + 0.005])[0] - measure.pchip(vctrl, f_vco, [vlock - 0.005])[0]) / 0.01
+        vlock_whole = vlock + (target - 2 * check["f_ck_hz"]) / slope
+        print(f"loop: band {band} locks at {vlock:.4f} V on its fitted curve, and at {vlock_whole:.4f} V "
+              f"with the whole feedback path", flush=True)
+        if not vctrl[0] <= vlock_whole <= vctrl[-1]:
+            raise measure.MeasureError(f"the lock point {vlock_whole:.3f} V of band {band} is outside the control range")
+        return {
+            "band": band,
+            "vco": vco,
+            "vctrl_v": vctrl,
+            "f_vco_hz": f_vco,
+            "vlock": vlock,
+            "vlock_whole": vlock_whole,
+            "delay": delays,
+            "pump": pump,
+            "filter": self.filter_values(),
+        }
+
+    # fit set: Rz, C1 and C2 of the filter from its admittance at three frequencies
+    def filter_values(self):
+        frequencies = (1e6, 1e7, 1e8)
+        deck = "\n".join([
+            "* filter admittance",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f"vsupply vdd 0 {self.vdd}",
+            "xlpf vctrl force vdd 0 lpf",
+            "vforce force 0 0",
+            "vtune vctrl 0 dc 0.85 ac 1",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "ac dec 1 1e4 1e8",
+            "wrdata filter.txt real(i(vtune)) imag(i(vtune))",
             ".endc",
             ".end",
         ])
-        self.run("behavioural", deck)
-        return measure.read_columns(self.workdir / "behavioural.txt",
-                                    ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
+        self.run("filter", deck)
+        data = np.loadtxt(self.workdir / "filter.txt", ndmin=2)
+        if data.shape[0] != 5:
+            raise measure.MeasureError(f"filter sweep gave {data.shape[0]} points, 5 expected")
+        admittance = {round(row[0]): -(row[1] + 1j * row[2]) for row in data}
+        return measure.filter_rc(frequencies, [admittance[round(f)] for f in frequencies])
 
+    # ten reference cycles of the whole IP from lock, and the sign of the correction either way
+    def ten_cycles(self, band, vlock, ref_lag):
+        for index, nodes in enumerate(KICKS):
+            try:
+                first_fb = self.first_feedback(band, vlock, nodes, NORTON[index])
+                break
+            except OperatingPointError as error:
+                if index == len(KICKS) - 1:
+                    raise
+                print(f"loop: {error}; starting again with .ic on {KICKS[index + 1]}", flush=True)
+        norton = NORTON[index]
+        period = 1.0 / F_REF
+        aligned = -ref_lag
+        print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, ten cycles from lock", flush=True)
+        stop = first_fb + TEN_CYCLES * period + period / 2
+        columns = self.closed_loop(band, vlock, first_fb, stop * 1e9, nodes, norton, aligned * 1e9, "tencycle")
+        ref = measure.crossings(columns["time"], columns["refclk"], self.vdd / 2)
+        fb = measure.crossings(columns["time"], columns["fb"], self.vdd / 2)
+        if ref.size != TEN_CYCLES + 1:
+            raise measure.MeasureError(f"the ten-cycle run has {ref.size} reference edges, {TEN_CYCLES + 1} expected")
+        values = {f"tencycle_{name}": value for name, value in figures(columns, self.vdd, TEN_CYCLES).items()}
+        values["tencycle_count_err"] = measure.count_error(ref, fb, ref[0] - period / 2, ref[-1] + period / 2)
+        values["tencycle_first_err_ps"] = values.pop("tencycle_init_err_ps")
+
+        # lead on the first reference edge and lag on the second, each against the run from lock
+        print(f"loop: reference {NUDGE * 1e12:.0f} ps early, then {NUDGE * 1e12:.0f} ps late", flush=True)
+        stop = first_fb + period + NUDGE + NUDGE_AFTER + 0.5e-9
+        nudged = self.closed_loop(band, vlock, first_fb, stop * 1e9, nodes, norton,
+                                  [(aligned - NUDGE) * 1e9, (aligned + NUDGE) * 1e9], "nudge")
+        for index, (name, shift) in enumerate((("lead", -NUDGE), ("lag", NUDGE))):
+            window = np.array([ref[index] - 0.2e-9, ref[index] + NUDGE_AFTER])
+            baseline = np.diff(np.interp(window, columns["time"], columns["vctrl"]))[0]
+            change = np.diff(np.interp(window + shift, nudged["time"], nudged["vctrl"]))[0] - baseline
+            values[f"tencycle_{name}_dv_mv"] = change * 1e3
+            # a late feedback edge must raise vctrl, because the frequency rises with it
+            right = change > 0 if name == "lead" else change < 0
+            values[f"tencycle_{name}_sign_ok"] = int(right)
+        return values
 
 def figures(columns, vdd, cycles=10):
     ref = measure.crossings(columns["time"], columns["refclk"], vdd / 2)
@@ -383,34 +564,7 @@ def figures(columns, vdd, cycles=10):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser(description="closed loop on transistors")
-    parser.add_argument("--stop-ns", type=float, default=2200.0)
-    parser.add_argument("--stage", choices=("full", "vco", "div2"), default="full",
-                        help="which blocks are transistors: full, or the oscillator alone (vco), "
-                             "or the oscillator with the quadrature divider and buffers (div2)")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="fitted oscillator and dividers around the transistor detector, pump and filter")
-    parser.add_argument("--f0", type=float, default=2.4e9, help="oscillator frequency at --vmid (Hz)")
-    parser.add_argument("--kvco", type=float, default=40e6, help="oscillator gain (Hz/V)")
-    parser.add_argument("--vmid", type=float, default=0.85)
-    args = parser.parse_args()
-
-    vdd = float(env("SIGNOFF_VDD"))
-    bench = Bench(env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), vdd,
-                  env("SIGNOFF_CORNER", "tt"), args.stage)
-    if args.behavioural:
-        try:
-            columns = bench.behavioural_loop(args.f0, args.kvco, args.vmid, args.stop_ns)
-            values = figures(columns, vdd)
-        except measure.MeasureError as error:
-            print(f"loop: {error}", file=sys.stderr)
-            return 1
-        for name in ("lock_err_ps", "freq_err_ppm", "init_err_ps"):
-            print(f"behavioural_{name} = {measure.finite(name, values[name]):.4g}")
-        print(f"cpu_min = {bench.cpu / 60:.2f}")
-        return 0
-
+def whole(bench, stop_ns):
     try:
         print(f"loop: corner {bench.corner}, searching the band", flush=True)
         band, vlock = bench.tune()
@@ -418,14 +572,14 @@ def main():
             try:
                 first_fb = bench.first_feedback(band, vlock, nodes, NORTON[index])
                 print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, "
-                      f"closing the loop for {args.stop_ns:.0f} ns", flush=True)
-                columns = bench.closed_loop(band, vlock, first_fb, args.stop_ns, nodes, NORTON[index])
+                      f"closing the loop for {stop_ns:.0f} ns", flush=True)
+                columns = bench.closed_loop(band, vlock, first_fb, stop_ns, nodes, NORTON[index])
                 break
             except OperatingPointError as error:
                 if index == len(KICKS) - 1:
                     raise
                 print(f"loop: {error}; starting again with .ic on {KICKS[index + 1]}", flush=True)
-        values = figures(columns, vdd)
+        values = figures(columns, bench.vdd)
     except measure.MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -438,6 +592,183 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"cpu_min = {bench.cpu / 60:.2f}")
     return 0
+
+
+def feedback_delay(fit):
+    # the fbclk buffer is a copy of the CK buffer
+    return fit["delay"]["div2_s"] + fit["delay"]["ckbuf_s"] + fit["delay"]["mmd_s"]
+
+
+def plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"cannot write {type(value).__name__} to JSON")
+
+
+def blocks_json(bench, fit, ref_lag):
+    # thin the pump sweep to the model's table length
+    pump = dict(fit["pump"])
+    while len(pump["vctrl_v"]) > MODEL_TABLE:
+        for key in ("vctrl_v", "up_a", "dn_a"):
+            pump[key] = pump[key][::2]
+    return {
+        "corner": bench.corner,
+        "vdd": bench.vdd,
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "vco": fit["vco"],
+        "cp": pump,
+        "filter": fit["filter"],
+        "delay": {"refbuf_s": ref_lag, **fit["delay"]},
+    }
+
+
+def model_step(bench, fit, ref_lag, after):
+    """The same fraction step in the model, fitted from this run's own fit set."""
+    model = ROOT / "model"
+    for script in ("fit.py", "sim.py"):
+        if not (model / script).exists():
+            raise measure.MeasureError(f"model/{script} is missing, so the comparison cannot run")
+
+    # the detector's charge and the force path, which the model reads although the step does not use them
+    context = blocks.Context(bench.header, bench.netlist, bench.workdir / "blocks", bench.vdd, bench.corner,
+                             os.environ.get("SIGNOFF_TEMP", "27"))
+    detector = blocks.measure_detector(context)
+    force = blocks.measure_force(context, fit["vco"]["vctrl_cap_f"])
+    contents = blocks_json(bench, fit, ref_lag)
+    contents.update(pfd=detector["pfd"], force=force)
+    blocks_file = bench.workdir / "blocks.json"
+    blocks_file.write_text(json.dumps(contents, indent=1, default=plain))
+    params = bench.workdir / "model_params.txt"
+    out = bench.workdir / "model"
+    commands = [
+        [sys.executable, str(model / "fit.py"), str(blocks_file), str(params)],
+        [sys.executable, str(model / "sim.py"), "--params", str(params), "--case", "step_from_lock",
+         "--band", str(fit["band"]), "--trim", str(TRIM), "--vctrl0", f"{fit['vlock']:.5f}",
+         "--n0", str(N_INT), "--n1", f"{settle.N_STEP:.7f}", "--step-us", f"{MODEL_STEP * 1e6:.3f}",
+         "--after-us", f"{after * 1e6:.3f}", "--out", str(out)],
+    ]
+    for command in commands:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+        (bench.workdir / f"{Path(command[1]).stem}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise measure.MeasureError(f"{Path(command[1]).name} failed: {result.stderr.strip()[-300:]}")
+    table = np.genfromtxt(out / "step_from_lock.csv", delimiter=",", names=True)
+    if table.size < 2 or "t_s" not in table.dtype.names or "phase_err_s" not in table.dtype.names:
+        raise measure.MeasureError("the model's step_from_lock.csv lacks t_s or phase_err_s")
+    return table["t_s"], table["phase_err_s"]
+
+
+def ci(bench):
+    failures = []
+    values = {}
+    cpu = {}
+    started = settle.cpu_seconds()
+
+    def book(part):
+        nonlocal started
+        now = settle.cpu_seconds()
+        cpu[part] = (now - started) / 60
+        started = now
+        print(f"loop: {part} took {cpu[part]:.2f} CPU minutes", flush=True)
+
+    # fit set
+    try:
+        print(f"loop: corner {bench.corner}, fit set", flush=True)
+        fit = bench.fit_set()
+        kvco = measure.pchip(fit["vctrl_v"], fit["f_vco_hz"], [fit["vlock"] + 0.01])[0] \
+            - measure.pchip(fit["vctrl_v"], fit["f_vco_hz"], [fit["vlock"] - 0.01])[0]
+        values.update(band=fit["band"], vctrl_lock_v=fit["vlock"], kvco_lock_mhz_v=kvco / 0.02 / 1e6,
+                      divider_delay_ps=feedback_delay(fit) * 1e12)
+    except measure.MeasureError as error:
+        print(f"loop: fit set: {error}", file=sys.stderr)
+        return 1
+    book("fit")
+
+    # settling run and the fraction step in one deck
+    ref_lag = None
+    try:
+        tuning = (fit["vctrl_v"], fit["f_vco_hz"])
+        delay = feedback_delay(fit)
+        settled, stepped = settle.run(bench.workdir, bench.header, bench.netlist, bench.vdd, tuning,
+                                      fit["vco"]["vctrl_cap_f"], delay,
+                                      bench.controls(fit["band"], TRIM, N_INT - 8),
+                                      lambda line: print(f"loop: {line}", flush=True))
+        errors = settled["errors"]
+        values.update(settle_lock_err_ps=float(np.max(np.abs(errors[-10:]))) * 1e12,
+                      settle_freq_err_ppm=abs(settled["rate_ppm"]), settle_cycles=settled["cycles"],
+                      settle_init_err_ps=float(errors[0]) * 1e12)
+        edges = settled["edges"]
+        ref_lag = float(np.median(edges - settle.FIRST_REF - np.round((edges - settle.FIRST_REF) * F_REF) / F_REF))
+        values["refbuf_lag_ps"] = ref_lag * 1e12
+        step_edge = stepped["step_edge"]
+        transistor = stepped["response"]
+        values.update(step_peak_raw_ps=transistor["peak_raw_s"] * 1e12, step_peak_avg_ps=transistor["peak_avg_s"] * 1e12,
+                      step_settle_us=transistor["settle_s"] * 1e6)
+    except (measure.MeasureError, subprocess.CalledProcessError) as error:
+        failures.append(f"settling run: {error}")
+        transistor = None
+    book("settle")
+
+    # the same step in the model
+    if transistor is not None:
+        try:
+            after = stepped["ref"][-1] - step_edge
+            times, model_errors = model_step(bench, fit, ref_lag, after)
+            model = measure.step_response(times, model_errors, MODEL_STEP, settle.AVERAGE)
+            values.update(model_peak_raw_ps=model["peak_raw_s"] * 1e12, model_peak_avg_ps=model["peak_avg_s"] * 1e12,
+                          model_settle_us=model["settle_s"] * 1e6,
+                          cmp_peak_pct=measure.percent_of(model["peak_avg_s"], transistor["peak_avg_s"]),
+                          cmp_settle_pct=measure.percent_of(model["settle_s"], transistor["settle_s"]))
+        except measure.MeasureError as error:
+            failures.append(f"comparison: {error}")
+    book("model")
+
+    # ten transistor cycles
+    if ref_lag is not None:
+        try:
+            values.update(bench.ten_cycles(fit["band"], fit["vlock_whole"], ref_lag))
+        except measure.MeasureError as error:
+            failures.append(f"ten cycles: {error}")
+    else:
+        failures.append("ten cycles: not run, because the settling run gave no receiver delay to align the reference")
+    book("tencycle")
+
+    # worst of the two runs
+    if "settle_lock_err_ps" in values and "tencycle_lock_err_ps" in values:
+        values["lock_err_ps"] = max(values["settle_lock_err_ps"], values["tencycle_lock_err_ps"])
+        values["freq_err_ppm"] = max(values["settle_freq_err_ppm"], values["tencycle_freq_err_ppm"])
+    if "tencycle_power_mw" in values:
+        values["power_analog_mw"] = values.pop("tencycle_power_analog_mw")
+        values["power_mw"] = values.pop("tencycle_power_mw")
+
+    for name, value in values.items():
+        measure.finite(name, value)
+        print(f"{name} = {value:.4g}")
+    for part, minutes in cpu.items():
+        print(f"cpu_{part}_min = {minutes:.2f}")
+    print(f"cpu_min = {sum(cpu.values()):.2f}")
+    for failure in failures:
+        print(f"loop: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed loop: fit set, settling run and ten transistor cycles")
+    parser.add_argument("--whole", action="store_true", help="run the whole transistor loop instead")
+    parser.add_argument("--stop-ns", type=float, default=2200.0, help="length of the whole loop run")
+    parser.add_argument("--stage", choices=("full", "vco", "div2"), default="full",
+                        help="with --whole, which blocks are transistors: full, or the oscillator alone (vco), "
+                             "or the oscillator with the quadrature divider and buffers (div2)")
+    args = parser.parse_args()
+
+    vdd = float(env("SIGNOFF_VDD"))
+    bench = Bench(env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), vdd,
+                  env("SIGNOFF_CORNER", "tt"), args.stage)
+    if args.whole:
+        return whole(bench, args.stop_ns)
+    return ci(bench)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Whole transistor loop at every corner"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+FIGURES = ("band", "vctrl_preset_v", "vctrl_final_v", "lock_err_ps", "freq_err_ppm", "power_mw", "cpu_min")
+LIMITS = {"lock_err_ps": 20.0, "freq_err_ppm": 10.0}
+
+
+def netlist_text():
+    with open(ROOT / "signoff" / "pll.toml", "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    return "\n".join((ROOT / library["schematic"].format(cell=cell)).read_text() for cell in library["cells"])
+
+
+def run_corner(name, stop_ns, build):
+    """Run bench loop --whole at one corner in a folder of its own and return its figures or failure."""
+    workdir = build / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    settings = corners.corner(name)
+    (workdir / "header.sp").write_text(corners.header(name))
+    (workdir / "netlist.sp").write_text(netlist_text())
+    environment = dict(os.environ, SIGNOFF_DIR=str(workdir), SIGNOFF_HEADER=str(workdir / "header.sp"),
+                       SIGNOFF_NETLIST=str(workdir / "netlist.sp"), SIGNOFF_CORNER=name,
+                       SIGNOFF_VDD=str(settings["vdd"]), SIGNOFF_TEMP=str(settings["temp"]))
+    command = [sys.executable, str(ROOT / "bench" / "loop.py"), "--whole", "--stop-ns", str(stop_ns)]
+    print(f"loop-full: {name} started in {workdir}", flush=True)
+    started = time.time()
+    with open(workdir / "bench.log", "w") as log:
+        result = subprocess.run(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=log, text=True)
+        log.write(result.stdout)
+    figures = {key: float(value) for key, value in
+               re.findall(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)$", result.stdout, re.MULTILINE)}
+    minutes = (time.time() - started) / 60
+    if result.returncode != 0:
+        lines = (workdir / "bench.log").read_text(errors="replace").strip().splitlines()
+        message = lines[-1] if lines else "no output"
+        print(f"loop-full: {name} failed after {minutes:.0f} minutes: {message}", flush=True)
+        return {"failed": message, **figures}
+    missing = [key for key in FIGURES if key not in figures]
+    if missing:
+        message = f"the bench printed no {', '.join(missing)}"
+        print(f"loop-full: {name} failed: {message}", flush=True)
+        return {"failed": message, **figures}
+    print(f"loop-full: {name} done in {minutes:.0f} minutes: lock error {figures['lock_err_ps']:.2f} ps, "
+          f"{figures['freq_err_ppm']:.2f} ppm", flush=True)
+    return figures
+
+
+def verdict(figures):
+    if "failed" in figures:
+        return "failed"
+    missed = [key for key, limit in LIMITS.items() if figures[key] > limit]
+    return "missed " + ", ".join(missed) if missed else "met"
+
+
+def cell(figures, key, digits):
+    return f"{figures[key]:.{digits}f}" if key in figures else "not printed"
+
+
+def report(results, commit, stop_ns):
+    lines = [
+        "Whole transistor loop at every corner",
+        "=====================================",
+        "",
+        "This page records the last run of ``make loop-full``. It ran bench ``loop`` in its ``--whole`` mode",
+        "at tt, ss and ff on the schematic with estimated wire loads, one thread a corner, with the whole",
+        f"IP on transistors for {stop_ns:.0f} ns from its preset and a 1 ns phase error. The figures are",
+        "taken over the last ten reference cycles.",
+        "",
+        f"The run was made at commit ``{commit}``.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Result",
+        "     - Band",
+        "     - Phase error (ps)",
+        "     - Frequency error (ppm)",
+        "     - Power (mW)",
+        "     - CPU (min)",
+    ]
+    for name, figures in results.items():
+        lines += [
+            f"   * - {name}",
+            f"     - {verdict(figures)}",
+            f"     - {cell(figures, 'band', 0)}",
+            f"     - {cell(figures, 'lock_err_ps', 2)}",
+            f"     - {cell(figures, 'freq_err_ppm', 2)}",
+            f"     - {cell(figures, 'power_mw', 2)}",
+            f"     - {cell(figures, 'cpu_min', 1)}",
+        ]
+    failed = {name: figures["failed"] for name, figures in results.items() if "failed" in figures}
+    if failed:
+        lines += ["", "Failures", "--------", ""]
+        for name, message in failed.items():
+            lines += [f"At {name} the run failed with this message:", "", f"   {message}", ""]
+    lines += ["", "The power includes 2 mW for the logic, which is the plan's estimate.", ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="whole transistor loop at tt, ss and ff in parallel")
+    parser.add_argument("--stop-ns", type=float, default=2200.0, help="loop run length at each corner")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "runs" / "loop-full.rst")
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "loop-full")
+    args = parser.parse_args()
+
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    if not commit:
+        sys.exit("loop-full: git gave no commit")
+    print(f"loop-full: commit {commit}, corners {' '.join(args.corners)}", flush=True)
+    with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+        futures = {name: pool.submit(run_corner, name, args.stop_ns, args.build) for name in args.corners}
+        results = {name: future.result() for name, future in futures.items()}
+
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(report(results, commit, args.stop_ns))
+    print(f"loop-full: wrote {args.out}", flush=True)
+    return 1 if any("failed" in figures for figures in results.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

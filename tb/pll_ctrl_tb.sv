@@ -314,6 +314,13 @@ module pll_ctrl_tb;
         wait_outcome(LOCK_US, lock_us);
     endtask
 
+    // Name what ended a wait for lock
+    function automatic string outcome(input real waited_us);
+        if (lock === 1'b1) return $sformatf("lock %.2f us", waited_us);
+        if (cal_err === 1'b1) return $sformatf("cal_err %.2f us", waited_us);
+        return $sformatf("neither lock nor cal_err in %.0f us", waited_us);
+    endfunction
+
     // Cases
     integer band_ref = -1;
     integer trim_ref;
@@ -326,7 +333,7 @@ module pll_ctrl_tb;
     task automatic case_cold(input real n, input string name);
         begin_case(name);
         start_at(n, 16'h0, elapsed);
-        note($sformatf("lock %.2f us", elapsed));
+        note(outcome(elapsed));
         check(lock === 1'b1 && elapsed <= LOCK_US, $sformatf("no lock within %.0f us", LOCK_US));
         check(cal_err === 1'b0, "cal_err set");
         read_reg(STATUS_REG, word);
@@ -412,7 +419,7 @@ module pll_ctrl_tb;
         ref_run = 1'b1;
 
         wait_outcome(LOCK_US, elapsed);
-        note($sformatf("lock %.2f us after the reference", elapsed));
+        note($sformatf("%s after the reference", outcome(elapsed)));
         note($sformatf("%0d search windows after it", search_windows - searches_before));
         check(search_windows - searches_before >= 4, "calibration did not restart from the band search");
         check(lock === 1'b1 && elapsed <= LOCK_US, "no lock within 50 us of the reference");
@@ -430,7 +437,7 @@ module pll_ctrl_tb;
         int calibrations_after;
         begin_case(name);
         start_at(real'(nint), AUTO_RECAL, elapsed);
-        note($sformatf("cal_err %.2f us", elapsed));
+        note(outcome(elapsed));
         check(cal_err === 1'b1, "cal_err not set within 50 us");
         check(lock === 1'b0, "lock asserted at an unreachable ratio");
         calibrations_after = calibrations;
@@ -557,7 +564,7 @@ module pll_ctrl_tb;
         int rises_before, falls_before, calibrations_before;
         begin_case(name);
         start_at(n, AUTO_RECAL, elapsed);
-        note($sformatf("lock %.2f us", elapsed));
+        note(outcome(elapsed));
         check(lock === 1'b1 && elapsed <= LOCK_US, "no lock within 50 us");
         check(cal_err === 1'b0, "cal_err set");
         rises_before = lock_rises;
@@ -647,7 +654,7 @@ module pll_ctrl_tb;
         #(200);
 
         wait_outcome(LOCK_US, elapsed);
-        note($sformatf("lock %.2f us after the last write, %0d calibrations", elapsed,
+        note($sformatf("%s after the last write, %0d calibrations", outcome(elapsed),
                        calibrations - calibrations_before));
         check(lock === 1'b1 && elapsed <= LOCK_US, "no lock within 50 us of the last write");
         check(cal_err === 1'b0, "cal_err set");
@@ -797,8 +804,8 @@ module pll_ctrl_tb;
         if ($test$plusargs("heartbeat"))
             forever begin
                 #(1000);
-                $display("    t %.1f us, vctrl %.3f V, lock %b, cal_err %b", $realtime / 1000.0,
-                         dut.vctrl, lock, cal_err);
+                $display("    t %.1f us, vctrl %.3f V, band %0d, tap %0d, state %0d, lock %b, cal_err %b",
+                         $realtime / 1000.0, dut.vctrl, `CTRL.band, `CTRL.tap, `CTRL.state, lock, cal_err);
                 $fflush();
             end
 

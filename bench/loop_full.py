@@ -38,15 +38,14 @@ def run_corner(name, stop_ns, build):
     command = [sys.executable, str(ROOT / "bench" / "loop.py"), "--whole", "--stop-ns", str(stop_ns)]
     print(f"loop-full: {name} started in {workdir}", flush=True)
     started = time.time()
-    with open(workdir / "bench.log", "w") as log:
-        result = subprocess.run(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=log, text=True)
-        log.write(result.stdout)
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (workdir / "bench.log").write_text(result.stdout + result.stderr)
     figures = {key: float(value) for key, value in
                re.findall(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)$", result.stdout, re.MULTILINE)}
     minutes = (time.time() - started) / 60
     if result.returncode != 0:
-        lines = (workdir / "bench.log").read_text(errors="replace").strip().splitlines()
-        message = lines[-1] if lines else "no output"
+        lines = result.stderr.strip().splitlines()
+        message = lines[-1] if lines else f"exit {result.returncode} with nothing on stderr"
         print(f"loop-full: {name} failed after {minutes:.0f} minutes: {message}", flush=True)
         return {"failed": message, **figures}
     missing = [key for key in FIGURES if key not in figures]
@@ -71,12 +70,14 @@ def cell(figures, key, digits):
 
 
 def report(results, commit, stop_ns):
+    names = list(results)
+    listed = ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
     lines = [
         "Whole transistor loop at every corner",
         "=====================================",
         "",
         "This page records the last run of ``make loop-full``. It ran bench ``loop`` in its ``--whole`` mode",
-        "at tt, ss and ff on the schematic with estimated wire loads, one thread a corner, with the whole",
+        f"at {listed} on the schematic with estimated wire loads, one thread a corner, with the whole",
         f"IP on transistors for {stop_ns:.0f} ns from its preset and a 1 ns phase error. The figures are",
         "taken over the last ten reference cycles.",
         "",

@@ -504,11 +504,12 @@ module pll_ctrl_tb;
             rst_n = 1'b1;
             kvco_start_ns = -1.0;
 
-            // End each point when the search hands over to Kvco or fails
+            // End each point when calibration releases the force or fails
             point_ns = $realtime;
-            while (kvco_start_ns < 0.0 && cal_err !== 1'b1 && $realtime - point_ns < 20000.0) #100;
-            check(kvco_start_ns >= 0.0 || cal_err === 1'b1,
-                  $sformatf("search at %.1f MHz did not end within 20 us", target_hz / 1e6));
+            while (`CTRL.force_on !== 1'b1 && $realtime - point_ns < 1000.0) #10;
+            while (`CTRL.force_on === 1'b1 && cal_err !== 1'b1 && $realtime - point_ns < 45000.0) #100;
+            check(`CTRL.force_on === 1'b0 || cal_err === 1'b1,
+                  $sformatf("calibration at %.1f MHz did not end within 45 us", target_hz / 1e6));
             if (cal_err === 1'b1) sweep_errors++;
             sweep_band.push_back(`CTRL.band);
             sweep_hz.push_back(target_hz);
@@ -681,7 +682,7 @@ module pll_ctrl_tb;
         write_reg(KVCO_REG, 16'h0000);
         write_reg(CTRL_REG, ENABLE);
         wait_outcome(LOCK_US, elapsed);
-        note($sformatf("lock %.2f us after the writes", elapsed));
+        note($sformatf("%s after the writes", outcome(elapsed)));
         check(lock === 1'b1 && cal_err === 1'b0, "no clean lock after the writes");
         read_reg(BAND_REG, word);
         note($sformatf("band %0d of %0d", word[3:0], band_ref));
@@ -697,7 +698,7 @@ module pll_ctrl_tb;
         set_n(12, 6554);
         write_reg(CTRL_REG, ENABLE | FRAC_EN);
         wait_outcome(LOCK_US, elapsed);
-        note($sformatf("lock %.2f us after the ratio write", elapsed));
+        note($sformatf("%s after the ratio write", outcome(elapsed)));
         check(lock === 1'b1 && cal_err === 1'b0, "no clean lock after the ratio write");
         if (lock === 1'b1) check_ratio(ratio_of(12, 6554), 1024, "CK after the ratio write");
         end_case();
@@ -729,7 +730,7 @@ module pll_ctrl_tb;
         write_reg(CTRL_REG, ENABLE | FRAC_EN);
         #(200);
         wait_lock(10.0, elapsed);
-        note($sformatf("lock %.2f us after 12.06", elapsed));
+        note($sformatf("%s after 12.06", outcome(elapsed)));
         check(lock === 1'b1, "no lock within 10 us of the switch to 12.06");
         check(calibrations == calibrations_before, "calibration for a 0.5% switch");
         if (lock === 1'b1) check_ratio(ratio_of(12, frac_of(12.06)), 1024, "CK at 12.06");
@@ -738,7 +739,7 @@ module pll_ctrl_tb;
         write_reg(CTRL_REG, ENABLE);
         #(200);
         wait_lock(10.0, elapsed);
-        note($sformatf("lock %.2f us after integer 12", elapsed));
+        note($sformatf("%s after integer 12", outcome(elapsed)));
         check(lock === 1'b1, "no lock within 10 us of the switch back");
         end_case();
     endtask
@@ -788,7 +789,7 @@ module pll_ctrl_tb;
         // Release the override
         write_reg(CTRL_REG, ENABLE);
         wait_lock(20.0, elapsed);
-        note($sformatf("lock %.2f us after release", elapsed));
+        note($sformatf("%s after release", outcome(elapsed)));
         check(lock === 1'b1, "no lock after the override was released");
         check(calibrations == calibrations_before, "recalibrated");
         end_case();

@@ -22,7 +22,6 @@ module pll_ctrl_tb;
     localparam logic [15:0] START      = 16'h0002;
     localparam logic [15:0] FRAC_EN    = 16'h0004;
     localparam logic [15:0] BAND_OVR   = 16'h0008;
-    localparam logic [15:0] TRIM_OVR   = 16'h0010;
     localparam logic [15:0] AUTO_RECAL = 16'h0020;
 
     // Register addresses
@@ -164,8 +163,6 @@ module pll_ctrl_tb;
     end
 
     // Register bus
-    logic [15:0] ctrl_value = ENABLE;
-
     task automatic write_reg(input logic [3:0] address, input logic [15:0] data);
         @(negedge ref_in);
         reg_addr = address;
@@ -173,7 +170,6 @@ module pll_ctrl_tb;
         reg_we = 1'b1;
         @(negedge ref_in);
         reg_we = 1'b0;
-        if (address == CTRL_REG) ctrl_value = data & ~START;
     endtask
 
     task automatic read_reg(input logic [3:0] address, output logic [15:0] data);
@@ -226,7 +222,6 @@ module pll_ctrl_tb;
         rst_n = 1'b0;
         repeat (10) @(posedge ref_in);
         rst_n = 1'b1;
-        ctrl_value = ENABLE;
 
         // Let the reset synchronizer release before any write
         repeat (4) @(posedge ref_in);
@@ -324,11 +319,9 @@ module pll_ctrl_tb;
     // Cases
     integer band_ref = -1;
     integer trim_ref;
-    integer kvco_ref;
     logic [15:0] word;
     real elapsed;
     real wait_us;
-    int  seen;
 
     task automatic case_cold(input real n, input string name);
         begin_case(name);
@@ -402,7 +395,6 @@ module pll_ctrl_tb;
 
     task automatic case_ref_lost_kvco;
         int searches_before;
-        real stop_ns;
         begin_case("ref_lost_kvco");
         cold_reset();
         kvco_start_ns = -1.0;
@@ -412,7 +404,6 @@ module pll_ctrl_tb;
         // Stop the reference 2 us into the Kvco window
         #(2000);
         ref_run = 1'b0;
-        stop_ns = $realtime;
         check(lock === 1'b0, "lock high during calibration");
         #(5000);
         searches_before = search_windows;
@@ -853,8 +844,6 @@ module pll_ctrl_tb;
             band_ref = word[3:0];
             read_reg(TRIM_REG, word);
             trim_ref = word[4:0];
-            read_reg(KVCO_REG, word);
-            kvco_ref = word;
         end
         if (selected("ref_lost")) begin
             case_ref_lost_lock();

@@ -2,7 +2,8 @@
 .subckt cp up upb dn dnb out trim0 trim1 trim2 trim3 trim4 force tap0 tap1 tap2 ibias vtap0 vtap1 vtap2 vtap3 vtap4 vdd vss
 
 * Bias diode and OTA tail bias
-xbd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74 $ 50 uA in, 10 uA a finger, wide for a low saturation voltage
+xbd bdk ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74 $ 50 uA in, 10 uA a finger, wide for a low saturation voltage
+xcbk ibias vcas bdk vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36 $ puts the diode's drain at the sinks' level, so the ratio holds over vctrl
 xbpn pb ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one finger, 10 uA
 xbpp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet diode for the OTA tails
 
@@ -94,12 +95,12 @@ xgp4b vbp enb4 gp_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xgp4c gp_4 en4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off
 
 * Sink legs, Iu a finger
-xsnbase nsrc gn_base vss vss sky130_fd_pr__nfet_01v8 w=263.68 l=2 nf=16 ad=38.2336 as=43.0128 pd=268.32 ps=301.86 $ 16 x 10.3 uA, fingers 3% wider than the diode's
-xsn0 nsrc gn_0 vss vss sky130_fd_pr__nfet_01v8 w=16.48 l=2 nf=1 ad=4.7792 as=4.7792 pd=33.54 ps=33.54 $ 1 x 10.3 uA, fingers 3% wider than the diode's
-xsn1 nsrc gn_1 vss vss sky130_fd_pr__nfet_01v8 w=32.96 l=2 nf=2 ad=4.7792 as=9.5584 pd=33.54 ps=67.08 $ 2 x 10.3 uA, fingers 3% wider than the diode's
-xsn2 nsrc gn_2 vss vss sky130_fd_pr__nfet_01v8 w=65.92 l=2 nf=4 ad=9.5584 as=14.3376 pd=67.08 ps=100.62 $ 4 x 10.3 uA, fingers 3% wider than the diode's
-xsn3 nsrc gn_3 vss vss sky130_fd_pr__nfet_01v8 w=131.84 l=2 nf=8 ad=19.1168 as=23.896 pd=134.16 ps=167.7 $ 8 x 10.3 uA, fingers 3% wider than the diode's
-xsn4 nsrc gn_4 vss vss sky130_fd_pr__nfet_01v8 w=263.68 l=2 nf=16 ad=38.2336 as=43.0128 pd=268.32 ps=301.86 $ 16 x 10.3 uA, fingers 3% wider than the diode's
+xsnbase nsink gn_base vss vss sky130_fd_pr__nfet_01v8 w=263.68 l=2 nf=16 ad=38.2336 as=43.0128 pd=268.32 ps=301.86 $ 16 x 10.3 uA, fingers 3% wider than the diode's
+xsn0 nsink gn_0 vss vss sky130_fd_pr__nfet_01v8 w=16.48 l=2 nf=1 ad=4.7792 as=4.7792 pd=33.54 ps=33.54 $ 1 x 10.3 uA, fingers 3% wider than the diode's
+xsn1 nsink gn_1 vss vss sky130_fd_pr__nfet_01v8 w=32.96 l=2 nf=2 ad=4.7792 as=9.5584 pd=33.54 ps=67.08 $ 2 x 10.3 uA, fingers 3% wider than the diode's
+xsn2 nsink gn_2 vss vss sky130_fd_pr__nfet_01v8 w=65.92 l=2 nf=4 ad=9.5584 as=14.3376 pd=67.08 ps=100.62 $ 4 x 10.3 uA, fingers 3% wider than the diode's
+xsn3 nsink gn_3 vss vss sky130_fd_pr__nfet_01v8 w=131.84 l=2 nf=8 ad=19.1168 as=23.896 pd=134.16 ps=167.7 $ 8 x 10.3 uA, fingers 3% wider than the diode's
+xsn4 nsink gn_4 vss vss sky130_fd_pr__nfet_01v8 w=263.68 l=2 nf=16 ad=38.2336 as=43.0128 pd=268.32 ps=301.86 $ 16 x 10.3 uA, fingers 3% wider than the diode's
 
 * Source legs, Iu a finger
 xspbase psrc gp_base vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 x 10.3 uA, set by the replica loop
@@ -108,6 +109,18 @@ xsp1 psrc gp_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 
 xsp2 psrc gp_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 x 10.3 uA, set by the replica loop
 xsp3 psrc gp_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 x 10.3 uA, set by the replica loop
 xsp4 psrc gp_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 x 10.3 uA, set by the replica loop
+
+* Cascode bias
+* The cascodes hold the sink drains near 0.2 V, so Icp no longer follows vctrl. The drop is
+* the unit current over a res_high_po resistor, so it tracks V_ref across the corners.
+xcbp vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the OTA tail bias
+xcbd vcas vcas cbr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same current density as the cascodes
+xcbr cbr vss vss sky130_fd_pr__res_high_po_1p41 l=87 $ 20 kOhm, 0.2 V at 10 uA
+xcvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds vcas against kicks through the cascode's overlap
+
+* Sink cascodes
+xcsn nsrc vcas nsink vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 5.2 uA/um at trim 16, short for a low saturation voltage
+xcsr rns vcas rnk vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one eighth of xcsn, as the replica's four units are of trim 16
 
 * Steering switches
 xswuo out upb psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 30 mV drop at 480 uA
@@ -120,7 +133,7 @@ xswdd dump dnb nsrc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 
 xrpp rps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four source units
 xrps rep vss rps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one eighth of a main switch
 xrns rep vdd rns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one eighth of a main switch
-xrnn rns ibias vss vss sky130_fd_pr__nfet_01v8 w=65.92 l=2 nf=4 ad=9.5584 as=14.3376 pd=67.08 ps=100.62 $ four sink units
+xrnn rnk ibias vss vss sky130_fd_pr__nfet_01v8 w=65.92 l=2 nf=4 ad=9.5584 as=14.3376 pd=67.08 ps=100.62 $ four sink units
 
 * Each OTA has an nfet and a pfet input pair summed by mirrors, so it works over 0.3 to 1.4 V and its output swings near the rails.
 

@@ -25,6 +25,17 @@ The tap gates now feed only the input of a unity-gain follower in ``cp``, a copy
 dump buffer's amplifier with an output stage twice as large. The follower drives vctrl
 while force is high, and a switch in ``lpf`` closes across Rz at the same time, so C1
 charges from the follower directly. While force is low the follower's tails are
-switched off and its output stage hangs from an open header and footer. The tap steps of
-0.45 V now settle within 2 mV in 0.20 us at tt, 0.29 us at ss and 0.13 us at ff (bench
-``force``, schematic).
+switched off and its output stage hangs from an open header and footer. Bench ``force``
+(schematic, bias cell, pump, filter and 0.49 pF for the oscillator) gives these worst cases
+over the force rise from 0 V and the tap steps of 0.3 and 0.45 V:
+
+====== ============= ================ ==================
+corner settle (2 mV) error after 1 us time constant
+====== ============= ================ ==================
+tt     0.20 us       0.48 mV          0.044 us
+ss     0.28 us       0.32 mV          0.059 us
+ff     0.13 us       1.03 mV          0.030 us
+====== ============= ================ ==================
+
+The error after 1 us is the follower's static offset, which is largest at vtap0 (0.55 V).
+Random mismatch was not simulated.

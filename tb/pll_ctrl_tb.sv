@@ -559,6 +559,7 @@ module pll_ctrl_tb;
         note(outcome(elapsed));
         check(lock === 1'b1 && elapsed <= LOCK_US, "no lock within 50 us");
         check(cal_err === 1'b0, "cal_err set");
+        write_reg(STATUS_REG, 16'h0004);
         rises_before = lock_rises;
         falls_before = lock_falls;
         calibrations_before = calibrations;
@@ -570,6 +571,8 @@ module pll_ctrl_tb;
         check(lock_falls == falls_before && lock === 1'b1, "lock dropped");
         check(lock_rises == rises_before, "lock asserted again");
         check(calibrations == calibrations_before, "recalibrated");
+        read_reg(STATUS_REG, word);
+        check(word[2] === 1'b0, "ref_lost seen with the reference running");
         end_case();
     endtask
 

@@ -2,9 +2,9 @@
 .subckt div23_tspc fin modin p fo modout vdd vss
 
 * divide-by-two state, next a = nor(a, s)
-* Place each clock pfet next to its first node, with the data pfets above it. With the data pfet
-* next to the node, a_bar falling while fin is high shared the stack node's charge into a_first
-* and lifted it to 0.6 V, which at ff drained a_second before the next edge.
+* Keep each clock pfet next to its first node and the data pfets above it. A data pfet next to the
+* node shares the stack node's charge into it when its input falls while fin is high, which lifted
+* a_first to 0.6 V and drained a_second at ff before the next edge.
 xa_1pc a_first fin a_pu vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ charges the first node within half a clock
 xa_1pa a_pu a_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the clock pfet
 xa_1ps a_pu s_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the clock pfet

@@ -323,6 +323,22 @@ module pll_ctrl_tb;
     real elapsed;
     real wait_us;
 
+    // Keep the band and trim of an undisturbed start at N = 12
+    task automatic record_reference;
+        read_reg(BAND_REG, word);
+        band_ref = word[3:0];
+        read_reg(TRIM_REG, word);
+        trim_ref = word[4:0];
+    endtask
+
+    task automatic need_reference;
+        if (band_ref < 0) begin
+            start_at(12.0, 16'h0, elapsed);
+            check(lock === 1'b1, "no lock in the undisturbed start at N = 12");
+            record_reference();
+        end
+    endtask
+
     task automatic case_cold(input real n, input string name);
         begin_case(name);
         start_at(n, 16'h0, elapsed);
@@ -396,6 +412,7 @@ module pll_ctrl_tb;
     task automatic case_ref_lost_kvco;
         int searches_before;
         begin_case("ref_lost_kvco");
+        need_reference();
         cold_reset();
         kvco_start_ns = -1.0;
         wait_kvco(60.0);
@@ -663,6 +680,7 @@ module pll_ctrl_tb;
 
     task automatic case_writes_in_calibration(input bit in_kvco, input string name);
         begin_case(name);
+        need_reference();
         cold_reset();
         kvco_start_ns = -1.0;
         if (in_kvco) wait_kvco(60.0);
@@ -843,10 +861,7 @@ module pll_ctrl_tb;
             case_cold(11.7, "cold_11p7");
             case_cold(12.3, "cold_12p3");
             case_cold(12.0, "cold_12");
-            read_reg(BAND_REG, word);
-            band_ref = word[3:0];
-            read_reg(TRIM_REG, word);
-            trim_ref = word[4:0];
+            record_reference();
         end
         if (selected("ref_lost")) begin
             case_ref_lost_lock();

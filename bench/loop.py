@@ -77,6 +77,7 @@ FEEDBACK = (
     "cw_in in 0 4f",
     "cw_qp qp 0 4f",
     "cw_qn qn 0 4f",
+    "* estimate for the detector's fb input and the logic's clock pins",
     "cfb fb 0 25f",
 )
 

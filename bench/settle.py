@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 F_REF = 100e6
 N_INT = 12
 F_NOMINAL = 2 * N_INT * F_REF
+# 3932/65536 is the FRAC word nearest a 0.5% step
 FRAC = 3932
 N_STEP = N_INT + FRAC / 65536
 FIRST_REF = 5e-9
@@ -72,12 +73,27 @@ class Pipe:
         self.log.close()
 
 
-def build_modulator(workdir):
-    """Compile the modulator and its wrapper for d_cosim in the run folder."""
-    image = Path(workdir) / "settle_cosim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tb" / "settle_cosim.sv"),
-                    str(ROOT / "rtl" / "mash11.sv")], check=True)
-    return image.name
+def build_modulator(workdir, cycles):
+    """State table of the modulator's ratios after the step, from the RTL in Icarus."""
+    workdir = Path(workdir)
+    image = workdir / "settle_ratios.vvp"
+    sources = [ROOT / "tb" / "settle_ratios.sv", ROOT / "tb" / "settle_cosim.sv", ROOT / "rtl" / "mash11.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+cycles={cycles}"], check=True, capture_output=True, text=True)
+    ratios = [int(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("p ")]
+    if len(ratios) != cycles or not all(0 <= p <= 7 for p in ratios):
+        raise measure.MeasureError(f"the modulator gave {len(ratios)} ratios, {cycles} expected")
+
+    # state 0 holds N = 12 until the step, then one state a feedback edge, the last held
+    def levels(p):
+        return " ".join("1s" if (p >> bit) & 1 else "0s" for bit in (2, 1, 0))
+
+    lines = [f"0 {levels(4)} 0 -> 0", "1 -> 1"]
+    for index, p in enumerate(ratios, start=1):
+        following = min(index + 1, cycles)
+        lines += [f"{index} {levels(p)} 0 -> {following}", f"1 -> {following}"]
+    (workdir / "settle_states.txt").write_text("\n".join(lines) + "\n")
+    return "settle_states.txt"
 
 
 def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modulator):
@@ -104,7 +120,7 @@ def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modul
         "",
         "* fitted dividers, one edge every 2N oscillator cycles",
         f"bdivided divided 0 v = ({F_NOMINAL / 1e6:.1f} + v(offset)) / (2*(12 + v(ratio))) - 1",
-        "* The modulator's ratio enters once it is out of reset, so the operating point already runs at N = 12.",
+        "* The ratio enters after 100 ps, so the operating point runs at N = 12 whatever the table outputs read there.",
         "bratio ratio 0 v = v(running)*(v(n0) + 2*v(n1) + 4*v(n2) - 4)",
         "vrunning running 0 pwl(0 0 100p 0 110p 1)",
         "aoscillator divided fb_phase feedback",
@@ -116,15 +132,12 @@ def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modul
         "adrive [fb_late] [fb] drive",
         f".model drive dac_bridge(out_low=0 out_high={vdd} t_rise={RAMP:.0e} t_fall={RAMP:.0e})",
         "",
-        "* modulator",
-        "* It is clocked ahead of the divider delay, so a new ratio starts exactly with its cycle.",
-        "* The reset falls and rises again because Icarus sees no edge in a level held from time zero.",
-        f"vreset reset 0 pwl(0 {vdd} 20p {vdd} 30p 0 60p 0 70p {vdd})",
+        "* modulator, as a table of the RTL's ratios stepped by the feedback edge before its delay",
         "vstep step 0 0",
-        "acontrol [reset step] [reset_d step_d] to_logic",
+        "acontrol [step] [step_d] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
-        "amodulator [fb_phase reset_d step_d] [p2 p1 p0] modulator",
-        f'.model modulator d_cosim simulation="ivlng" sim_args=["{modulator}"] delay=1e-12',
+        "amodulator [step_d] fb_phase NULL [p2 p1 p0] modulator",
+        f'.model modulator d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="{modulator}" reset_state=0)',
         "aratio [p2 p1 p0] [n2 n1 n0] to_ratio",
         ".model to_ratio dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)",
         "",
@@ -192,7 +205,7 @@ def cycle_errors(ref, fb, stop):
 def run(workdir, header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, report):
     """Settle from a 1 ns error, step the fraction once settled, and return both records."""
     workdir = Path(workdir)
-    modulator = build_modulator(workdir)
+    modulator = build_modulator(workdir, MOST_AFTER + 16)
     path = workdir / "settle.sp"
     path.write_text(deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modulator))
     pipe = Pipe(workdir, path.name, workdir / "settle.log")

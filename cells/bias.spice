@@ -34,8 +34,6 @@ xm_off_pc pc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xm_off_nb nb en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the diode
 
 * outputs
-xm_vco_p cas_vco pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit mirror device
-xm_vco_c ibias_vco pc cas_vco vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit cascode
 xm_div_p cas_div pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit mirror device
 xm_div_c ibias_div pc cas_div vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit cascode
 xm_ck_p cas_ck pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit mirror device
@@ -83,6 +81,12 @@ xm_ref_diode ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.
 
 * reference disable
 xm_off_ref_p ref_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the reference mirror gates to vdd
+
+* oscillator tail current
+* Take the tail from the reference core rather than the beta multiplier, whose current rises
+* by half from -40 to 125 C. The tank amplitude then stays put and a frozen band drifts by
+* under 3 MHz over temperature.
+xm_vco ibias_vco ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=51.3 l=2 nf=10 ad=7.44 as=8.927 pd=53.76 ps=64.51 $ matches xm_cp, 49 uA at 27 C
 
 * pump unit current
 xm_cp ibias_cp ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=51.3 l=2 nf=10 ad=7.44 as=8.927 pd=53.76 ps=64.51 $ 5.13 reference units, 49 uA at 27 C

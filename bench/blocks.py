@@ -787,6 +787,13 @@ def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED, vctrl_cap=5e-1
     }
 
 
+def mmd_start():
+    nodes = {"a": ("pu", "first", "pd1", "second"), "s": ("pu", "first", "pd1", "pd1b"),
+             "m": ("pu", "first", "pd1", "second")}
+    return ".ic " + " ".join(f"v(xmmd.xcell{cell}.{group}_{name})=0"
+                             for cell in range(3) for group, names in nodes.items() for name in names)
+
+
 def measure_delays(ctx, band, vctrl):
     """Divide-by-two, CK buffer and MMD delays at a lock bias, every block loaded by its next stage."""
     say(f"divider delays at band {band}, {vctrl:.3f} V")
@@ -807,6 +814,9 @@ def measure_delays(ctx, band, vctrl):
         "vwin win 0 0",
         "xpfd refclk fb win up upb dn dnb late vdd_aux 0 pfd",
         start_kick("ikick", "outp", "outn"),
+        "* Start the MMD's dynamic nodes low. At ff the operating point fails on them, and the",
+        "* transient operating point that ngspice falls back to runs for minutes.",
+        mmd_start(),
         ".options method=trap",
         "",
         ".control", "set num_threads=1", "set wr_singlescale",

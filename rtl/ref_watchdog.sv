@@ -11,25 +11,36 @@ module ref_watchdog (
 
     localparam logic [3:0] LOST_CYCLES = 4'd8;
 
-    logic       ref_toggle;
-    logic [2:0] toggle_sync;
+    logic [1:0] ref_count, ref_gray;
+    logic [1:0] gray_sync [3];
     logic [3:0] quiet_cycles;
 
-    // Toggle on every reference edge
+    // Step a two-bit Gray count on every reference edge. A single toggle would alias, because
+    // fb runs near the reference rate and can see the same level for many cycles once its
+    // edges fall alternately before and after the reference edges.
     always_ff @(posedge refclk or negedge ref_rst_n) begin
-        if (!ref_rst_n) ref_toggle <= 1'b0;
-        else ref_toggle <= ~ref_toggle;
+        if (!ref_rst_n) begin
+            ref_count <= '0;
+            ref_gray  <= '0;
+        end else begin
+            ref_count <= ref_count + 2'd1;
+            ref_gray  <= (ref_count + 2'd1) ^ ((ref_count + 2'd1) >> 1);
+        end
     end
 
-    // Count fb cycles without a toggle
+    // Count fb cycles without a change of the count
     always_ff @(posedge fb or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
-            toggle_sync  <= '0;
+            gray_sync[0] <= '0;
+            gray_sync[1] <= '0;
+            gray_sync[2] <= '0;
             quiet_cycles <= '0;
             ref_lost_q   <= 1'b0;
         end else begin
-            toggle_sync <= {toggle_sync[1:0], ref_toggle};
-            if (toggle_sync[2] != toggle_sync[1]) begin
+            gray_sync[0] <= ref_gray;
+            gray_sync[1] <= gray_sync[0];
+            gray_sync[2] <= gray_sync[1];
+            if (gray_sync[2] != gray_sync[1]) begin
                 quiet_cycles <= '0;
                 ref_lost_q   <= 1'b0;
             end else if (quiet_cycles == LOST_CYCLES - 4'd1) begin

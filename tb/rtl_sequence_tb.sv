@@ -95,9 +95,18 @@ module rtl_sequence_tb;
         else if (cal_en) calq <= calq + 4'd1;
     end
 
-    // Feedback follows the reference when settled and runs free otherwise
+    // Feedback follows the reference when settled and runs free otherwise. In fractional mode
+    // its edges fall alternately 0.2 ns after and 0.6 ns before the reference edges, as the
+    // modulator moves them.
     always begin
-        if (settled) begin
+        if (settled && win) begin
+            @(posedge refclk);
+            #0.2 fb = 1'b1;
+            #4 fb = 1'b0;
+            #5.2 fb = 1'b1;
+            @(posedge refclk);
+            #4 fb = 1'b0;
+        end else if (settled) begin
             @(posedge refclk);
             #0.2 fb = 1'b1;
             #5 fb = 1'b0;
@@ -275,6 +284,17 @@ module rtl_sequence_tb;
                   $sformatf("N %.3f: band %0d to %0d, trim %0d, %0d calibrations, lock %.2f us",
                             n_step, band_before, band, trim, calibrations - calibrations_before, waited_us));
             check(win === 1'b1, "wide late window in fractional mode");
+
+            // Hold lock for 50 us with the feedback edges moving
+            begin
+                int drops;
+                drops = 0;
+                repeat (5000) begin
+                    @(posedge refclk);
+                    if (lock !== 1'b1) drops++;
+                end
+                check(drops == 0, $sformatf("lock held for 50 us in fractional mode, %0d cycles without it", drops));
+            end
         end
 
         // Back to integer mode, NINT first

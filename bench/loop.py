@@ -54,6 +54,7 @@ PRESET_HIGH = 0.95
 SEARCH_VCTRL = [0.80, 0.90]
 FIT_NS = 30
 FIT_WINDOW_NS = 15
+FIT_EDGES = 10
 
 # The model starts in lock and steps after this long
 MODEL_STEP = 1e-6
@@ -421,7 +422,11 @@ class Bench:
         ]
         self.run(name, "\n".join(lines))
         columns = measure.read_columns(self.workdir / f"{name}.txt", ["ck"])
-        return {"f_ck_hz": measure.frequency(measure.crossings(columns["time"], columns["ck"], self.vdd / 2))}
+        edges = measure.crossings(columns["time"], columns["ck"], self.vdd / 2)
+        # take the last edges only, because at ss the tank is still starting early in the window
+        if edges.size < FIT_EDGES:
+            raise measure.MeasureError(f"{name}: only {edges.size} CK edges in the last {FIT_WINDOW_NS} ns")
+        return {"f_ck_hz": measure.frequency(edges[-FIT_EDGES:])}
 
     # fit set: band nearest 1.2 GHz at 0.85 V, its tuning and delays, and the pump and filter for the model
     def fit_set(self):

@@ -796,6 +796,7 @@ module pll_ctrl_tb;
         check(lock === 1'b0, "lock held with the band four codes fast");
         check(`CTRL.band == chosen - 4, "override not applied");
         #(5000);
+        note($sformatf("vctrl %.3f V after 5 us", dut.vctrl));
         check(lock === 1'b0, "lock asserted with the band four codes fast");
 
         // Release the override

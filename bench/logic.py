@@ -43,6 +43,8 @@ def summary(text, pattern, what):
 
 def sources(paths):
     missing = [str(path) for path in paths if not (ROOT / path).is_file()]
+    if not paths:
+        raise BenchError("nothing to run")
     if missing:
         raise BenchError("missing " + ", ".join(missing))
     return [str(path) for path in paths]
@@ -58,7 +60,8 @@ def rtl_files():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default=",".join(CORNERS))
-    parser.add_argument("--case", default="", help="run one group of cases (cold, sweep, ...)")
+    parser.add_argument("--case", default="", help="run some groups of cases (cold,sweep,...)")
+    parser.add_argument("--params", default="model/params", help="folder of the CORNER.txt files")
     args = parser.parse_args()
 
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
@@ -70,7 +73,7 @@ def main():
         rtl = rtl_files()
         bench = sources(["tb/pll_ctrl_tb.sv", "model/pll_model.sv"])
         reset = sources(["tb/reset_tb.sv"])
-        params = sources([f"model/params/{corner}.txt" for corner in corners])
+        params = sources([f"{args.params}/{corner}.txt" for corner in corners])
         print(f"logic: compiling {len(rtl)} RTL files with the model and the testbench", flush=True)
         run(["iverilog", "-g2012", "-s", "pll_ctrl_tb", "-o", str(work / "pll_ctrl_tb.vvp")] + bench + rtl,
             work / "compile.log", 300)

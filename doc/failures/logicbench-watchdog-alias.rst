@@ -22,7 +22,7 @@ toggle held 1 for six feedback cycles from 30.18 us and ``ref_lost`` rose at 30.
 Fix
 ---
 
-The toggle must flip on every second or fourth reference edge, so that its sampled value changes
-within a few feedback cycles whenever the reference runs, while eight quiet cycles still mark a
-stopped reference. Until the logic carries that change, the testbench lists the affected cases
-as failures.
+The watchdog now samples a Gray count of reference edges in the feedback domain, whose value
+changes within a few feedback cycles whenever the reference runs, while eight quiet cycles still
+mark a stopped reference. With that change the 200 us fractional hold at N = 11.7 kept lock with
+no drop in the same testbench (loop model, tt, hand-made parameters).

@@ -18,7 +18,9 @@ The five groups 0.165 V apart stack their C-V slopes in the middle of the range.
 Fix
 ---
 
-The three inner groups have two cells instead of three. The string foot is now mostly a
-resistor at about 0.73 V, so the top group sits at 1.415 V cold at 1.71 V. The mirror that feeds
-the string has a cascoded sink and an l=8 output device, and vbias_var now differs by 24 mV
-between 1.71 and 1.89 V at -40 C (bench ``bias_temp``, tt), against 55 mV before.
+Once the slope was cut to the measured tank drift, the top group no longer needed room for a
+0.1 V rise cold, so the string now has 0.21 V steps above a foot at about 0.66 V, and the groups
+have 5, 3, 2, 3 and 5 cells from the bottom up. The mirror that feeds the string has a cascoded
+sink and an l=8 output device. In the drift bench at tt, vbias_var is 1.506 V at -40 C and
+1.71 V and 1.539 V at 1.89 V, so the supply still reaches the string by about 2%, and the lock
+point moves by under 0.02 V between the two supplies.

@@ -23,4 +23,4 @@ Once the slope was cut to the measured tank drift, the top group no longer neede
 have 5, 3, 2, 3 and 5 cells from the bottom up. The mirror that feeds the string has a cascoded
 sink and an l=8 output device. In the drift bench at tt, vbias_var is 1.506 V at -40 C and
 1.71 V and 1.539 V at 1.89 V, so the supply still reaches the string by about 2%, and the lock
-point moves by under 0.02 V between the two supplies.
+point moves by up to 0.029 V between the two supplies.

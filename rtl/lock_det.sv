@@ -99,8 +99,12 @@ module lock_det (
             // Declare and drop lock
             if (!lock_q && window_started && window_match && clean_run == 7'(CLEAN_CYCLES))
                 lock_q <= 1'b1;
-            else if (lock_q && late_count >= 5'(LOSS_SAMPLES))
-                lock_q <= 1'b0;
+            else if (lock_q && late_count >= 5'(LOSS_SAMPLES)) begin
+                // Drop the last count result as well, so that lock can return only on a window that ends after the loss
+                lock_q         <= 1'b0;
+                window_started <= 1'b0;
+                window_match   <= 1'b0;
+            end
         end
     end
 

@@ -42,7 +42,9 @@ node of every cell high, from every node low, and from two alternating patterns 
 high. It checks three output periods after 24 fin cycles at every N from 8 to 15 and prints
 ``mmd_start_failures``. The same transient at ff now holds ``a_first`` at 0 V and ``a_second``
 above 1.9 V through the high phase. The results below are from the MMD testbench on the
-schematic, one run a corner.
+schematic, one run a corner. The last column is the same testbench run at ff with the previous
+cell. It missed 28 of the 40 start cases, with misses at every N, and its power-up cases failed at
+exactly N = 10, 11, 14 and 15.
 
 .. list-table::
    :header-rows: 1
@@ -51,15 +53,19 @@ schematic, one run a corner.
      - tt
      - ss
      - ff
+     - ff, previous cell
    * - ``mmd_start_failures`` (of 40 cases)
      - 0
      - 0
      - 0
-   * - ``ratio_errors_1g2``
+     - 28
+   * - ``ratio_errors_1g2`` (of 24 periods)
      - 0
      - 0
      - 0
-   * - ``ratio_errors_1g5``
+     - 12
+   * - ``ratio_errors_1g5`` (of 24 periods)
+     - 0
      - 0
      - 0
      - 0
@@ -67,15 +73,22 @@ schematic, one run a corner.
      - 0
      - 0
      - 0
+     - 0
    * - ``step_8_15_delay_ns``
      - 3.06
      - 3.08
+     - 3.06
      - 3.06
    * - ``power_mw`` at N = 12
      - 0.491
      - 0.455
      - 0.543
+     - 0.609
    * - CPU of the run
      - 14 min
      - 11.8 min
      - 14.2 min
+     - 16.3 min
+
+The modulator cosimulation at tt on the fixed divider (``make mash``, transistor MMD) still gives
+average ratios of 11.7 and 12.3 with an error of 3.05e-6.

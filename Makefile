@@ -1,16 +1,28 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps loop test unit rtl sim mash blocks signoff pending clean
+.PHONY: all deps model loop loop-full logic drift test unit rtl sim mash blocks signoff pending clean
 
-all: loop
+all: model
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore pytest numpy
 
+model: deps
+	signoff sim signoff/pll.toml model --corner $(CORNER)
+
 loop: deps
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+loop-full: deps
+	$(PYTHON) bench/loop_full.py
+
+logic:
+	$(PYTHON) bench/logic.py
+
+drift:
+	for corner in tt ss ff; do $(PYTHON) bench/drift.py $$corner || exit 1; done
 
 sim:
 	bench/sim.sh $(BENCH) $(CORNER)
@@ -18,7 +30,7 @@ sim:
 mash:
 	bench/sim.sh mash $(CORNER)
 
-BLOCKS = bias bias_dc refbuf pfd cp cp_pulse div2 divq mmd calcnt vco_tran vco_drift
+BLOCKS = bias bias_dc bias_temp refbuf pfd cp cp_pulse force div2 divq mmd calcnt vco_tran
 
 blocks:
 	for bench in $(BLOCKS); do bench/sim.sh $$bench $(CORNER) || exit 1; done
@@ -27,9 +39,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 rtl:
-	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/mash11_tb tb/mash11_tb.sv rtl/mash11.sv
-	vvp -n build/rtl/mash11_tb
+	tb/run_rtl.sh
 
 pending:
 	@echo "signoff/pending:"

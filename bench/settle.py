@@ -22,9 +22,9 @@ MAX_STEP = "1n"
 
 # settling criterion, in reference cycles
 FIRST_CHECK = 128
-CHECK_EVERY = 32
+CHECK_EVERY = 8
 MOST_CYCLES = 768
-FIRST_AFTER = 192
+FIRST_AFTER = 128
 MOST_AFTER = 768
 AVERAGE = 64
 DRIFT = 2e-12
@@ -62,6 +62,11 @@ class Pipe:
         if bad:
             raise measure.MeasureError(f"ngspice failed during '{command}': {bad[:3]}")
         return text
+
+    def cpu_seconds(self):
+        """CPU time of the running ngspice, which os.times only counts once it has ended."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         try:
@@ -133,12 +138,14 @@ def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modul
         f".model drive dac_bridge(out_low=0 out_high={vdd} t_rise={RAMP:.0e} t_fall={RAMP:.0e})",
         "",
         "* modulator, as a table of the RTL's ratios stepped by the feedback edge before its delay",
+        "* Keep its digital nets off the names p0 to p2 of the MMD control sources. With the same names,",
+        "* ngspice resolves every bit that differs from those sources (N = 12) to unknown.",
         "vstep step 0 0",
         "acontrol [step] [step_d] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
-        "amodulator [step_d] fb_phase NULL [p2 p1 p0] modulator",
+        "amodulator [step_d] fb_phase NULL [modulus2 modulus1 modulus0] modulator",
         f'.model modulator d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="{modulator}" reset_state=0)',
-        "aratio [p2 p1 p0] [n2 n1 n0] to_ratio",
+        "aratio [modulus2 modulus1 modulus0] [n2 n1 n0] to_ratio",
         ".model to_ratio dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)",
         "",
         "* transistor blocks",
@@ -171,8 +178,11 @@ def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modul
         controls,
         f".ic v(vctrl)={tuning_lock(tuning):.5f} v(excess)=0",
         ".options method=trap",
+        "* Keep trtol at 7 as in the analog benches, because ngspice drops it to 1 for any A device and that",
+        "* doubles the transistor blocks' time points. The settling error moved by under 1% of the 1 ns start.",
         ".control",
         "set num_threads=1",
+        "set xtrtol=7",
         "set wr_singlescale",
         ".endc",
         ".end",
@@ -184,8 +194,7 @@ def tuning_lock(tuning):
 
 
 def read(workdir, vdd):
-    columns = measure.read_columns(Path(workdir) / "settle.txt",
-                                   ["refclk", "fb", "excess", "vctrl", "ref_in", "isupply"])
+    columns = measure.read_columns(Path(workdir) / "settle.txt", ["refclk", "fb", "excess", "vctrl"])
     ref = measure.crossings(columns["time"], columns["refclk"], vdd / 2)
     fb = measure.crossings(columns["time"], columns["fb"], vdd / 2)
     return columns, ref, fb
@@ -210,7 +219,7 @@ def run(workdir, header, netlist, vdd, tuning, vctrl_cap, divider_delay, control
     path.write_text(deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modulator))
     pipe = Pipe(workdir, path.name, workdir / "settle.log")
     period = 1.0 / F_REF
-    signals = "v(refclk) v(fb) v(excess) v(vctrl) v(ref_in) i(vsupply)"
+    signals = "v(refclk) v(fb) v(excess) v(vctrl)"
     try:
         pipe.send(f"save {signals}")
         pipe.send(f"stop when time > {FIRST_REF + (FIRST_CHECK + 0.5) * period:.6e}")
@@ -240,43 +249,49 @@ def run(workdir, header, netlist, vdd, tuning, vctrl_cap, divider_delay, control
             pipe.send("delete all")
             pipe.send(f"stop when time > {FIRST_REF + (cycles + 0.5) * period:.6e}")
             pipe.send("resume")
-        settled_record = {"columns": columns, "edges": edges, "errors": errors, "rate_ppm": rate, "cycles": cycles}
+        settled_record = {"columns": columns, "edges": edges, "errors": errors, "rate_ppm": rate, "cycles": cycles,
+                          "cpu_s": pipe.cpu_seconds()}
 
         # step the fraction at the next feedback edge, and run on until the averaged error has settled
         step_time = now
         report(f"settle: fraction step to {N_STEP:.5f} at {step_time * 1e9:.1f} ns")
-        pipe.send(f"alter vstep dc={vdd}")
-        cycles = FIRST_AFTER
-        while True:
-            pipe.send("delete all")
-            pipe.send(f"stop when time > {step_time + (cycles + 0.5) * period:.6e}")
-            pipe.send("resume")
-            pipe.send(f"wrdata settle.txt {signals}")
-            columns, ref, fb = read(workdir, vdd)
-            edge, errors = ck_phase_errors(columns, ref, step_time)
-            try:
-                response = measure.step_response(ref, errors, edge, AVERAGE)
-                margin = (ref[-1] - edge - response["settle_s"]) * F_REF
-            except measure.MeasureError:
-                response, margin = None, 0
-            report(f"settle: {cycles} cycles after the step"
-                   + (f", settled {response['settle_s'] * 1e6:.2f} us after it" if response else ""))
-            if response and margin >= AVERAGE:
-                break
-            if cycles >= MOST_AFTER:
-                raise measure.MeasureError(f"the averaged phase error has not settled {cycles} cycles after the step")
-            cycles += CHECK_EVERY
+        stepped = {"step_time": step_time, "response": None}
+        try:
+            pipe.send(f"alter vstep dc={vdd}")
+            cycles = FIRST_AFTER
+            while True:
+                pipe.send("delete all")
+                pipe.send(f"stop when time > {step_time + (cycles + 0.5) * period:.6e}")
+                pipe.send("resume")
+                pipe.send(f"wrdata settle.txt {signals}")
+                columns, ref, fb = read(workdir, vdd)
+                edge, errors = ck_phase_errors(columns, ref, step_time)
+                try:
+                    response = measure.step_response(ref, errors, edge, AVERAGE)
+                    margin = (ref[-1] - edge - response["settle_s"]) * F_REF
+                except measure.MeasureError:
+                    response, margin = None, 0
+                report(f"settle: {cycles} cycles after the step"
+                       + (f", settled {response['settle_s'] * 1e6:.2f} us after it" if response else ""))
+                if response and margin >= AVERAGE:
+                    break
+                if cycles >= MOST_AFTER:
+                    raise measure.MeasureError(f"the averaged phase error has not settled {cycles} cycles after the step")
+                cycles += CHECK_EVERY
+            stepped.update(columns=columns, ref=ref, fb=fb, step_edge=edge, response=response)
+        except measure.MeasureError as error:
+            stepped["error"] = str(error)
     finally:
         pipe.close()
-    return settled_record, {"columns": columns, "ref": ref, "fb": fb, "step_time": step_time,
-                            "step_edge": edge, "response": response}
+    return settled_record, stepped
 
 
 def ck_phase_errors(columns, ref, step_time):
-    """CK phase error (s) at each reference edge against the ideal N times the reference.
+    """CK phase lag (s) at each reference edge behind the ideal N times the reference.
 
     The ideal advances 2N oscillator cycles a reference cycle, with N = 12 up to the first reference
-    edge after the step command and 12 + FRAC/65536 after it.
+    edge after the step command and 12 + FRAC/65536 after it. A lag is positive, as a late feedback
+    edge is in the model's phase error.
     """
     phase = columns["excess"] + F_NOMINAL * columns["time"]
     theta = np.interp(ref, columns["time"], phase)
@@ -285,7 +300,7 @@ def ck_phase_errors(columns, ref, step_time):
         raise measure.MeasureError("no reference edge after the step")
     count = np.arange(ref.size) - k0
     ideal = theta[k0] + np.where(count < 0, 2 * N_INT * count, 2 * N_STEP * count)
-    return ref[k0], (theta - ideal) / F_NOMINAL
+    return ref[k0], (ideal - theta) / F_NOMINAL
 
 
 def cpu_seconds():

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -62,6 +63,8 @@ MODEL_TABLE = 16
 
 # Ten transistor cycles
 TEN_CYCLES = 10
+# reference cycles in lock before the ten, so that the tank has finished starting
+PREROLL = 3
 NUDGE = 50e-12
 NUDGE_AFTER = 1e-9
 
@@ -509,7 +512,7 @@ class Bench:
         admittance = {round(row[0]): -(row[1] + 1j * row[2]) for row in data}
         return measure.filter_rc(frequencies, [admittance[round(f)] for f in frequencies])
 
-    # ten reference cycles of the whole IP from lock, and the sign of the correction either way
+    # ten reference cycles of the whole IP in lock after a pre-roll, then a lead and a lag
     def ten_cycles(self, band, vlock, ref_lag):
         for index, nodes in enumerate(KICKS):
             try:
@@ -522,51 +525,65 @@ class Bench:
         norton = NORTON[index]
         period = 1.0 / F_REF
         aligned = -ref_lag
-        print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, ten cycles from lock", flush=True)
-        stop = first_fb + TEN_CYCLES * period + period / 2
-        columns = self.closed_loop(band, vlock, first_fb, stop * 1e9, nodes, norton, aligned * 1e9, "tencycle")
+        last = PREROLL + TEN_CYCLES
+        print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns; {PREROLL} cycles of pre-roll, ten cycles "
+              f"in lock, then the reference {NUDGE * 1e12:.0f} ps early and {NUDGE * 1e12:.0f} ps late", flush=True)
+
+        # one run: pre-roll, the ten measured cycles, a lead edge and a lag edge
+        shifts = [0.0] * (last + 1) + [-NUDGE, NUDGE]
+        stop = first_fb + (last + 2) * period + NUDGE + NUDGE_AFTER + 0.5e-9
+        columns = self.closed_loop(band, vlock, first_fb, stop * 1e9, nodes, norton,
+                                   [(aligned + shift) * 1e9 for shift in shifts], "tencycle")
         ref = measure.crossings(columns["time"], columns["refclk"], self.vdd / 2)
         fb = measure.crossings(columns["time"], columns["fb"], self.vdd / 2)
-        if ref.size != TEN_CYCLES + 1:
-            raise measure.MeasureError(f"the ten-cycle run has {ref.size} reference edges, {TEN_CYCLES + 1} expected")
-        values = {f"tencycle_{name}": value for name, value in figures(columns, self.vdd, TEN_CYCLES).items()}
-        values["tencycle_count_err"] = measure.count_error(ref, fb, ref[0] - period / 2, ref[-1] + period / 2)
-        values["tencycle_first_err_ps"] = values.pop("tencycle_init_err_ps")
+        if ref.size != len(shifts):
+            raise measure.MeasureError(f"the ten-cycle run has {ref.size} reference edges, {len(shifts)} expected")
+        ck = measure.crossings(columns["time"], columns["ck"], self.vdd / 2)
+        by_cycle = [measure.frequency_error_ppm(ck[(ck >= start) & (ck <= stop)], N_INT * F_REF)
+                    for start, stop in zip(ref[:-1], ref[1:])]
+        print("loop: CK error by reference cycle, ppm: " + " ".join(f"{ppm:.0f}" for ppm in by_cycle), flush=True)
+        values = {f"tencycle_{name}": value for name, value in figures(columns, self.vdd, TEN_CYCLES, PREROLL).items()}
+        values["tencycle_count_err"] = measure.count_error(ref, fb, ref[PREROLL] - period / 2, ref[last] + period / 2)
+        values["tencycle_start_err_ps"] = values.pop("tencycle_init_err_ps")
+        values["tencycle_first_err_ps"] = float(measure.phase_errors(ref[PREROLL:PREROLL + 3], fb)[0]) * 1e12
 
-        # lead on the first reference edge and lag on the second, each against the run from lock
-        print(f"loop: reference {NUDGE * 1e12:.0f} ps early, then {NUDGE * 1e12:.0f} ps late", flush=True)
-        stop = first_fb + period + NUDGE + NUDGE_AFTER + 0.5e-9
-        nudged = self.closed_loop(band, vlock, first_fb, stop * 1e9, nodes, norton,
-                                  [(aligned - NUDGE) * 1e9, (aligned + NUDGE) * 1e9], "nudge")
-        for index, (name, shift) in enumerate((("lead", -NUDGE), ("lag", NUDGE))):
-            window = np.array([ref[index] - 0.2e-9, ref[index] + NUDGE_AFTER])
-            baseline = np.diff(np.interp(window, columns["time"], columns["vctrl"]))[0]
-            change = np.diff(np.interp(window + shift, nudged["time"], nudged["vctrl"]))[0] - baseline
+        # take each nudge's vctrl step against the mean step of the ten cycles in lock
+        def vctrl_step(edge):
+            window = np.array([edge - 0.2e-9, edge + NUDGE_AFTER])
+            return np.diff(np.interp(window, columns["time"], columns["vctrl"]))[0]
+
+        baseline = float(np.mean([vctrl_step(edge) for edge in ref[PREROLL:last + 1]]))
+        for name, edge in (("lead", ref[last + 1]), ("lag", ref[last + 2])):
+            change = vctrl_step(edge) - baseline
             values[f"tencycle_{name}_dv_mv"] = change * 1e3
             # a late feedback edge must raise vctrl, because the frequency rises with it
             right = change > 0 if name == "lead" else change < 0
             values[f"tencycle_{name}_sign_ok"] = int(right)
         return values
 
-def figures(columns, vdd, cycles=10):
+
+def figures(columns, vdd, cycles=10, first=None):
     ref = measure.crossings(columns["time"], columns["refclk"], vdd / 2)
     fb = measure.crossings(columns["time"], columns["fb"], vdd / 2)
-    if ref.size < cycles + 1:
+    if first is None:
+        first = ref.size - cycles - 1
+    if first < 0 or ref.size < first + cycles + 1:
         raise measure.MeasureError(f"only {ref.size} reference edges")
-    start, stop = ref[-cycles - 1], ref[-1]
+    opening = measure.phase_errors(ref[:3], fb)
+    ref = ref[first:first + cycles + 1]
+    start, stop = ref[0], ref[-1]
     lock_err = measure.lock_error(ref, fb, cycles)
     ck = measure.crossings(columns["time"], columns["ck"], vdd / 2)
     ck = ck[(ck >= start) & (ck <= stop)]
     freq_err = measure.frequency_error_ppm(ck, N_INT * F_REF)
     # supply current is negative into the IP from ngspice's source convention
     power = measure.average_power(columns["time"], -columns["isupply"], vdd, start, stop)
-    first = measure.phase_errors(ref[:3], fb)
     return {
         "lock_err_ps": lock_err * 1e12,
         "freq_err_ppm": abs(freq_err),
         "power_analog_mw": power * 1e3,
         "power_mw": power * 1e3 + LOGIC_MW,
-        "init_err_ps": float(first[0]) * 1e12 if first.size else float("nan"),
+        "init_err_ps": float(opening[0]) * 1e12 if opening.size else float("nan"),
     }
 
 
@@ -663,7 +680,15 @@ def model_step(bench, fit, ref_lag, after):
     table = np.genfromtxt(out / "step_from_lock.csv", delimiter=",", names=True)
     if table.size < 2 or "t_s" not in table.dtype.names or "phase_err_s" not in table.dtype.names:
         raise measure.MeasureError("the model's step_from_lock.csv lacks t_s or phase_err_s")
-    return table["t_s"], table["phase_err_s"]
+    return table["t_s"], table["phase_err_s"], step_time(result.stdout)
+
+
+def step_time(text):
+    """Time of the model's N step (s) from its log line."""
+    found = re.findall(r"pll_model: N stepped from \S+ to \S+ at ([0-9.eE+-]+) us", text)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the model log has {len(found)} N step lines, 1 expected")
+    return float(found[0]) * 1e-6
 
 
 def ci(bench):
@@ -708,21 +733,30 @@ def ci(bench):
         edges = settled["edges"]
         ref_lag = float(np.median(edges - settle.FIRST_REF - np.round((edges - settle.FIRST_REF) * F_REF) / F_REF))
         values["refbuf_lag_ps"] = ref_lag * 1e12
-        step_edge = stepped["step_edge"]
         transistor = stepped["response"]
-        values.update(step_peak_raw_ps=transistor["peak_raw_s"] * 1e12, step_peak_avg_ps=transistor["peak_avg_s"] * 1e12,
-                      step_settle_us=transistor["settle_s"] * 1e6)
+        if transistor is None:
+            failures.append(f"fraction step: {stepped['error']}")
+        else:
+            step_edge = stepped["step_edge"]
+            values.update(step_peak_raw_ps=transistor["peak_raw_s"] * 1e12,
+                          step_peak_avg_ps=transistor["peak_avg_s"] * 1e12, step_settle_us=transistor["settle_s"] * 1e6)
     except (measure.MeasureError, subprocess.CalledProcessError) as error:
         failures.append(f"settling run: {error}")
-        transistor = None
+        transistor = settled = None
     book("settle")
+
+    # split the deck's CPU at the fraction step
+    if settled is not None:
+        cpu["step"] = max(0.0, cpu["settle"] - settled["cpu_s"] / 60)
+        cpu["settle"] -= cpu["step"]
+        print(f"loop: {cpu['settle']:.2f} CPU minutes to settle, {cpu['step']:.2f} after the step", flush=True)
 
     # the same step in the model
     if transistor is not None:
         try:
             after = stepped["ref"][-1] - step_edge
-            times, model_errors = model_step(bench, fit, ref_lag, after)
-            model = measure.step_response(times, model_errors, MODEL_STEP, settle.AVERAGE)
+            times, model_errors, model_step_time = model_step(bench, fit, ref_lag, after)
+            model = measure.step_response(times, model_errors, model_step_time, settle.AVERAGE)
             values.update(model_peak_raw_ps=model["peak_raw_s"] * 1e12, model_peak_avg_ps=model["peak_avg_s"] * 1e12,
                           model_settle_us=model["settle_s"] * 1e6,
                           cmp_peak_pct=measure.percent_of(model["peak_avg_s"], transistor["peak_avg_s"]),

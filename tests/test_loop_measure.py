@@ -252,3 +252,55 @@ def test_filter_rc_of_a_known_network():
         measure.filter_rc(frequency, 1j * omega * 1e-12)
     with pytest.raises(measure.MeasureError):
         measure.filter_rc(frequency[:2], admittance[:2])
+
+
+def test_ck_phase_lag_has_the_model_sign():
+    import settle
+    ref = 5e-9 + np.arange(40) * 10e-9
+    time = np.linspace(0.0, 420e-9, 42001)
+    step_time = 200e-9
+
+    # oscillator 2 ps ahead throughout and exactly at 12.06 after the step
+    ahead = 2e-12 * settle.F_NOMINAL
+    after = np.clip(time - ref[np.searchsorted(ref, step_time)], 0.0, None)
+    excess = ahead + 2 * (settle.N_STEP - settle.N_INT) * settle.F_REF * after
+    edge, errors = settle.ck_phase_errors({"time": time, "excess": excess}, ref, step_time)
+    assert edge == pytest.approx(ref[20])
+    assert errors == pytest.approx(np.zeros(ref.size), abs=1e-15)
+
+    # a slow oscillator lags, so its error grows positive by 1/F a cycle
+    slow = -0.5 * settle.F_REF * time
+    _, errors = settle.ck_phase_errors({"time": time, "excess": slow}, ref, ref[-1] - 1e-9)
+    assert np.diff(errors) == pytest.approx(np.full(ref.size - 1, 0.5 / settle.F_NOMINAL), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        settle.ck_phase_errors({"time": time, "excess": slow}, ref, 1.0e-6)
+
+
+def test_model_step_time_is_read_from_its_log_line():
+    import loop
+    text = "  pll_model: N stepped from 12.000000 to 12.059998 at 1.005 us\n  tb: done at 4.100 us\n"
+    assert loop.step_time(text) == pytest.approx(1.005e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.step_time("  tb: done at 4.100 us\n")
+    with pytest.raises(measure.MeasureError):
+        loop.step_time(text + text)
+
+
+def test_figures_judge_only_the_measured_window():
+    import loop
+    period = 10e-9
+    time, refclk = square(100e6, 5e-9 + period / 2, 150e-9)
+    _, early_fb = square(100e6, 5e-9 + period / 2 + 30e-12, 150e-9)
+    _, late_fb = square(100e6, 5e-9 + period / 2 + 5e-12, 150e-9)
+    _, ck = square(1.2e9, 0.0, 150e-9)
+    fb = np.where(time < 40e-9, early_fb, late_fb)
+    columns = {"time": time, "refclk": refclk, "fb": fb, "ck": ck, "isupply": np.full(time.size, -5e-3)}
+
+    # the 30 ps cycles before the window are left out, and the whole record keeps them
+    values = loop.figures(columns, 1.8, 10, first=3)
+    assert values["lock_err_ps"] == pytest.approx(5.0, abs=1.5)
+    assert values["init_err_ps"] == pytest.approx(30.0, abs=1.5)
+    assert loop.figures(columns, 1.8, 10, first=0)["lock_err_ps"] == pytest.approx(30.0, abs=1.5)
+    assert values["power_analog_mw"] == pytest.approx(9.0)
+    with pytest.raises(measure.MeasureError):
+        loop.figures(columns, 1.8, 10, first=6)

@@ -44,27 +44,49 @@ module regs (
     logic [15:0] frac_reg;
     logic        ref_lost_seen;
 
+    // Hold an armed commit until the bus has been quiet for 32 refclk cycles (0.32 us), so that
+    // NINT, FRAC and CTRL written back to back land as one word. The wait is short against the
+    // 10 us relock and long against the spacing of writes in one burst.
+    localparam int QUIET_CYCLES = 32;
+
     logic        write_ctrl, write_nint, write_frac, write_status;
-    logic        next_frac_en;
+    logic        word_write;
     logic        start_command;
+    logic        arm;
+    logic        pending;
+    logic [4:0]  quiet_count;
     logic        commit_now;
-    logic [3:0]  next_n_int;
-    logic [15:0] next_frac;
 
     assign write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
     assign write_nint   = reg_we && reg_addr == ADDR_NINT;
     assign write_frac   = reg_we && reg_addr == ADDR_FRAC;
     assign write_status = reg_we && reg_addr == ADDR_STATUS;
 
-    // Decide whether this write commits N
-    assign next_frac_en  = write_ctrl ? reg_wdata[2] : frac_en_reg;
+    // Decide whether this write arms a commit of N
+    assign word_write    = write_ctrl || write_nint || write_frac;
     assign start_command = write_ctrl && reg_wdata[1];
-    assign next_n_int    = write_nint ? reg_wdata[3:0] : n_int_shadow;
-    assign next_frac     = write_frac ? reg_wdata : frac_reg;
-    assign commit_now    = write_frac
+    assign arm           = write_frac
                         || (write_ctrl && reg_wdata[2] != frac_en_reg)
-                        || (write_nint && !frac_en_reg)
-                        || start_command;
+                        || (write_nint && !frac_en_reg);
+
+    // Time the quiet bus
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pending     <= 1'b0;
+            quiet_count <= '0;
+        end else if (start_command || commit_now) begin
+            pending     <= 1'b0;
+            quiet_count <= '0;
+        end else if (word_write) begin
+            pending     <= pending || arm;
+            quiet_count <= '0;
+        end else if (pending) begin
+            quiet_count <= quiet_count + 5'd1;
+        end
+    end
+
+    // Commit a start command at once, and an armed word once the bus is quiet
+    assign commit_now = start_command || (pending && !word_write && quiet_count == 5'(QUIET_CYCLES - 1));
 
     // Settings
     always_ff @(posedge clk or negedge rst_n) begin
@@ -107,10 +129,14 @@ module regs (
         end else begin
             start  <= start_command;
             commit <= commit_now;
-            if (commit_now) begin
-                n_int   <= next_n_int;
-                frac    <= next_frac_en ? next_frac : 16'd0;
-                frac_en <= next_frac_en;
+            if (start_command) begin
+                n_int   <= n_int_shadow;
+                frac    <= reg_wdata[2] ? frac_reg : 16'd0;
+                frac_en <= reg_wdata[2];
+            end else if (commit_now) begin
+                n_int   <= n_int_shadow;
+                frac    <= frac_en_reg ? frac_reg : 16'd0;
+                frac_en <= frac_en_reg;
             end
         end
     end

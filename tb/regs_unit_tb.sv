@@ -19,8 +19,16 @@ module regs_unit_tb;
     logic        frac_en;
 
     logic        ref_lost = 1'b0;
-    int commits = 0;
+    localparam int QUIET_CYCLES = 32;
+
     int starts = 0;
+    int cycle = 0;
+    int last_write_cycle = 0;
+    int last_commit_cycle = 0;
+    logic [20:0] committed_words[$];
+    string pair_orders[2] = '{"NF", "FN"};
+    string leave_orders[2] = '{"NC", "CN"};
+    string triple_orders[6] = '{"NFC", "NCF", "FNC", "FCN", "CNF", "CFN"};
     int passed = 0;
     int failed = 0;
 
@@ -36,10 +44,7 @@ module regs_unit_tb;
 
     always #5 clk = ~clk;
 
-    always @(posedge clk) begin
-        if (commit) commits++;
-        if (start) starts++;
-    end
+    always @(posedge clk) if (start) starts++;
 
     task automatic check(input bit ok, input string what);
         if (ok) begin
@@ -67,15 +72,69 @@ module regs_unit_tb;
         data = reg_rdata;
     endtask
 
-    // Write and check the committed word and the number of commits
-    task automatic apply(input string name, input logic [3:0] address, input logic [15:0] data,
-                        input int new_commits, input logic [3:0] n, input logic [15:0] f, input logic mode);
-        int commits_before;
-        commits_before = commits;
-        write(address, data);
-        check(commits - commits_before == new_commits && n_int == n && frac == f && frac_en == mode,
-              $sformatf("%s: %0d commit(s), N word %0d + %0d/65536, frac_en %0d",
-                        name, commits - commits_before, n_int, frac, frac_en));
+    // Stamp each write and commit at the edge that samples it
+    // A commit is seen one edge after it is taken, so a start command shows 1 and a quiet commit 33.
+    always @(posedge clk) begin
+        cycle++;
+        if (reg_we) last_write_cycle = cycle;
+        if (commit) begin
+            last_commit_cycle = cycle;
+            committed_words.push_back({n_int, frac, frac_en});
+        end
+    end
+
+    // Write with a chosen spacing in refclk cycles to the next write
+    task automatic write_spaced(input logic [3:0] address, input logic [15:0] data, input int spacing);
+        @(negedge clk);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge clk);
+        reg_we = 1'b0;
+        repeat (spacing - 2) @(negedge clk);
+    endtask
+
+    // Let an armed commit go through
+    task automatic wait_quiet;
+        repeat (QUIET_CYCLES + 8) @(negedge clk);
+    endtask
+
+    // Check the commits since the last check against the word expected at the end
+    task automatic expect_word(input string name, input int new_commits,
+                               input logic [3:0] n, input logic [15:0] f, input logic mode);
+        int odd_words;
+        wait_quiet();
+        odd_words = 0;
+        foreach (committed_words[i]) if (committed_words[i] != {n, f, mode}) odd_words++;
+        check(committed_words.size() == new_commits && odd_words == 0
+              && n_int == n && frac == f && frac_en == mode,
+              $sformatf("%s: %0d commit(s), %0d other word(s), N word %0d + %0d/65536, frac_en %0d",
+                        name, committed_words.size(), odd_words, n_int, frac, frac_en));
+        committed_words.delete();
+    endtask
+
+    // Put the block at a known committed word
+    task automatic set_word(input logic [3:0] n, input logic [15:0] f, input logic mode);
+        write(4'd1, 16'(n));
+        write(4'd2, f);
+        write(4'd0, mode ? 16'h0005 : 16'h0001);
+        wait_quiet();
+        check(n_int == n && frac == (mode ? f : 16'd0) && frac_en == mode,
+              $sformatf("start at N word %0d + %0d/65536, frac_en %0d", n_int, frac, frac_en));
+        committed_words.delete();
+    endtask
+
+    // Write NINT (N), FRAC (F) and CTRL (C) back to back in the order given
+    task automatic write_order(input string order, input logic [3:0] n, input logic [15:0] f,
+                               input logic [15:0] control);
+        for (int i = 0; i < order.len(); i++) begin
+            case (order[i])
+                "N": write(4'd1, 16'(n));
+                "F": write(4'd2, f);
+                "C": write(4'd0, control);
+                default: $fatal(1, "unknown register letter in %s", order);
+            endcase
+        end
     endtask
 
     initial begin
@@ -106,48 +165,125 @@ module regs_unit_tb;
         read(4'd7, value);
         check(value == 16'd0, "unused address reads 0");
 
-        // Integer mode commits a NINT write at once
-        $display("integer mode");
-        apply("NINT 11, frac_en clear", 4'd1, 16'd11, 1, 4'd11, 16'd0, 1'b0);
-        apply("FRAC 45875, frac_en clear", 4'd2, 16'd45875, 1, 4'd11, 16'd0, 1'b0);
-        apply("CTRL sets frac_en", 4'd0, 16'h0005, 1, 4'd11, 16'd45875, 1'b1);
-        apply("CTRL rewrite, frac_en unchanged", 4'd0, 16'h0025, 0, 4'd11, 16'd45875, 1'b1);
+        // One NINT write in integer mode commits on its own after the quiet count
+        $display("single writes");
+        committed_words.delete();
+        write(4'd1, 16'd11);
+        begin
+            int written;
+            written = last_write_cycle;
+            expect_word("NINT 11, frac_en clear", 1, 4'd11, 16'd0, 1'b0);
+            check(last_commit_cycle - written == QUIET_CYCLES + 1,
+                  $sformatf("commit %0d cycles after the write", last_commit_cycle - written));
+        end
+        write(4'd2, 16'd45875);
+        expect_word("FRAC 45875, frac_en clear", 1, 4'd11, 16'd0, 1'b0);
+        write(4'd0, 16'h0005);
+        expect_word("CTRL sets frac_en", 1, 4'd11, 16'd45875, 1'b1);
+        write(4'd0, 16'h0025);
+        expect_word("CTRL rewrite, frac_en unchanged", 0, 4'd11, 16'd45875, 1'b1);
         check(auto_recal && enable, "auto_recal and enable set");
-
-        // Leaving 11.7 for DDR4-2400: NINT is held until frac_en clears
-        $display("from 11.7 back to 12");
-        apply("NINT 12 while frac_en set", 4'd1, 16'd12, 0, 4'd11, 16'd45875, 1'b1);
+        write(4'd1, 16'd12);
+        expect_word("NINT 12 alone while frac_en set", 0, 4'd11, 16'd45875, 1'b1);
         read(4'd1, value);
         check(value == 16'd12, "NINT reads the shadow");
-        apply("CTRL clears frac_en", 4'd0, 16'h0021, 1, 4'd12, 16'd0, 1'b0);
 
-        // Up to 12.3 and back the same way
-        $display("from 12 to 12.3 and back");
-        apply("CTRL sets frac_en at 12", 4'd0, 16'h0025, 1, 4'd12, 16'd45875, 1'b1);
-        apply("FRAC 19661", 4'd2, 16'd19661, 1, 4'd12, 16'd19661, 1'b1);
-        apply("NINT 12 again while frac_en set", 4'd1, 16'd12, 0, 4'd12, 16'd19661, 1'b1);
-        apply("CTRL clears frac_en", 4'd0, 16'h0021, 1, 4'd12, 16'd0, 1'b0);
+        // Any later word write restarts the quiet count
+        $display("quiet count");
+        set_word(4'd12, 16'd0, 1'b0);
+        write_spaced(4'd1, 16'd11, 20);
+        write_spaced(4'd0, 16'h0001, 2);
+        begin
+            int written;
+            written = last_write_cycle;
+            expect_word("NINT 11, then CTRL 20 cycles later", 1, 4'd11, 16'd0, 1'b0);
+            check(last_commit_cycle - written == QUIET_CYCLES + 1,
+                  $sformatf("commit %0d cycles after the CTRL write", last_commit_cycle - written));
+        end
+        write_spaced(4'd1, 16'd12, 20);
+        write_spaced(4'd3, 16'd4, 2);
+        begin
+            int written;
+            written = last_write_cycle;
+            expect_word("NINT 12, then BAND 20 cycles later", 1, 4'd12, 16'd0, 1'b0);
+            check(last_commit_cycle - written == QUIET_CYCLES + 1 - 20,
+                  $sformatf("BAND write leaves the count running, commit %0d cycles after it",
+                            last_commit_cycle - written));
+        end
 
-        // Fractional moves: NINT first, then FRAC carries both
+        // Move 12.0 to 11.94 in fractional mode, both orders
         $display("12.0 to 11.94 in fractional mode");
-        apply("FRAC 0", 4'd2, 16'd0, 1, 4'd12, 16'd0, 1'b0);
-        apply("CTRL sets frac_en", 4'd0, 16'h0025, 1, 4'd12, 16'd0, 1'b1);
-        apply("NINT 11", 4'd1, 16'd11, 0, 4'd12, 16'd0, 1'b1);
-        apply("FRAC 61604", 4'd2, 16'd61604, 1, 4'd11, 16'd61604, 1'b1);
+        foreach (pair_orders[k]) begin
+            set_word(4'd12, 16'd0, 1'b1);
+            write_order(pair_orders[k], 4'd11, 16'd61604, 16'h0005);
+            expect_word({"NINT and FRAC as ", pair_orders[k]}, 1, 4'd11, 16'd61604, 1'b1);
+        end
 
-        // The other order commits the old NINT with the new FRAC
-        $display("12.0 to 11.94, FRAC written first");
-        apply("NINT 12", 4'd1, 16'd12, 0, 4'd11, 16'd61604, 1'b1);
-        apply("FRAC 0", 4'd2, 16'd0, 1, 4'd12, 16'd0, 1'b1);
-        apply("FRAC 61604 before NINT", 4'd2, 16'd61604, 1, 4'd12, 16'd61604, 1'b1);
-        apply("NINT 11 after FRAC", 4'd1, 16'd11, 0, 4'd12, 16'd61604, 1'b1);
+        // Move 12.0 to 11.94 from integer mode, every order
+        $display("12.0 integer to 11.94 fractional");
+        foreach (triple_orders[k]) begin
+            set_word(4'd12, 16'd0, 1'b0);
+            write_order(triple_orders[k], 4'd11, 16'd61604, 16'h0005);
+            expect_word({"NINT, FRAC and CTRL as ", triple_orders[k]}, 1, 4'd11, 16'd61604, 1'b1);
+        end
 
-        // A start command commits whatever is held
+        // Leave fractional mode from 11.7 and 12.3 for 12, every order
+        $display("from 11.7 and 12.3 back to 12");
+        foreach (triple_orders[k]) begin
+            set_word(4'd11, 16'd45875, 1'b1);
+            write_order(triple_orders[k], 4'd12, 16'd0, 16'h0001);
+            expect_word({"11.7 to 12 as ", triple_orders[k]}, 1, 4'd12, 16'd0, 1'b0);
+            set_word(4'd12, 16'd19661, 1'b1);
+            write_order(triple_orders[k], 4'd12, 16'd0, 16'h0001);
+            expect_word({"12.3 to 12 as ", triple_orders[k]}, 1, 4'd12, 16'd0, 1'b0);
+        end
+        foreach (leave_orders[k]) begin
+            set_word(4'd11, 16'd45875, 1'b1);
+            write_order(leave_orders[k], 4'd12, 16'd0, 16'h0001);
+            expect_word({"11.7 to 12 as ", leave_orders[k]}, 1, 4'd12, 16'd0, 1'b0);
+            set_word(4'd12, 16'd19661, 1'b1);
+            write_order(leave_orders[k], 4'd12, 16'd0, 16'h0001);
+            expect_word({"12.3 to 12 as ", leave_orders[k]}, 1, 4'd12, 16'd0, 1'b0);
+        end
+
+        // Writes farther apart than the quiet count commit one by one
+        $display("slow writes");
+        set_word(4'd12, 16'd0, 1'b0);
+        write_spaced(4'd1, 16'd11, QUIET_CYCLES + 1);
+        write_spaced(4'd1, 16'd12, 2);
+        wait_quiet();
+        check(committed_words.size() == 2 && committed_words[0] == {4'd11, 16'd0, 1'b0}
+              && committed_words[1] == {4'd12, 16'd0, 1'b0},
+              $sformatf("NINT 11 and 12, %0d cycles apart: %0d commit(s), 11 then 12",
+                        QUIET_CYCLES + 1, committed_words.size()));
+        committed_words.delete();
+        write_spaced(4'd1, 16'd11, QUIET_CYCLES);
+        write_spaced(4'd1, 16'd12, 2);
+        expect_word($sformatf("NINT 11 and 12, %0d cycles apart", QUIET_CYCLES), 1, 4'd12, 16'd0, 1'b0);
+        set_word(4'd12, 16'd0, 1'b1);
+        write_spaced(4'd2, 16'd61604, QUIET_CYCLES + 1);
+        write_spaced(4'd2, 16'd3932, 2);
+        wait_quiet();
+        check(committed_words.size() == 2 && committed_words[0] == {4'd12, 16'd61604, 1'b1}
+              && committed_words[1] == {4'd12, 16'd3932, 1'b1},
+              $sformatf("FRAC 61604 and 3932, %0d cycles apart: %0d commit(s), in order",
+                        QUIET_CYCLES + 1, committed_words.size()));
+        committed_words.delete();
+
+        // A start command commits at once, with anything armed before it
         $display("start command");
         begin
             int starts_before;
+            set_word(4'd12, 16'd0, 1'b0);
             starts_before = starts;
-            apply("start", 4'd0, 16'h0027, 1, 4'd11, 16'd61604, 1'b1);
+            write(4'd1, 16'd11);
+            write(4'd2, 16'd61604);
+            write(4'd0, 16'h0027);
+            check(committed_words.size() == 1 && last_commit_cycle == last_write_cycle + 1
+                  && n_int == 4'd11 && frac == 16'd61604 && frac_en,
+                  $sformatf("start: %0d commit(s) on the cycle after the write, N word %0d + %0d/65536",
+                            committed_words.size(), n_int, frac));
+            expect_word("nothing left armed after start", 1, 4'd11, 16'd61604, 1'b1);
             check(starts - starts_before == 1, "one start pulse");
             read(4'd0, value);
             check(value == 16'h0025, "start reads back 0");

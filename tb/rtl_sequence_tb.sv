@@ -125,6 +125,8 @@ module rtl_sequence_tb;
         if (dut.state == BAND && state_last != BAND) calibrations++;
         state_last <= dut.state;
     end
+    int evaluations = 0;
+    always @(posedge refclk) if (dut.evaluate) evaluations++;
     always @(negedge cal_clr) clear_fall_ns = $realtime;
     always @(posedge cal_en) if (cal_clr || $realtime - clear_fall_ns < 9.99) clear_misses++;
 
@@ -155,6 +157,11 @@ module rtl_sequence_tb;
 
         // Give the commit, the sequencer and the band decision time to act
         repeat (4) @(posedge refclk);
+    endtask
+
+    // Let the register block take a commit after the bus goes quiet
+    task automatic wait_commit;
+        repeat (40) @(posedge refclk);
     endtask
 
     task automatic read_reg(input logic [3:0] address, output logic [15:0] data);
@@ -279,6 +286,7 @@ module rtl_sequence_tb;
             write_reg(4'd1, 16'd12);
             write_reg(4'd2, frac_word(n_step));
             write_reg(4'd0, 16'h0005);
+            wait_commit();
             wait_lock(20.0, waited_us);
             check(lock === 1'b1 && band == band_before - 1 && trim == trim_before && calibrations == calibrations_before,
                   $sformatf("N %.3f: band %0d to %0d, trim %0d, %0d calibrations, lock %.2f us",
@@ -295,6 +303,27 @@ module rtl_sequence_tb;
                 end
                 check(drops == 0, $sformatf("lock held for 50 us in fractional mode, %0d cycles without it", drops));
             end
+
+            // A burst of word writes runs one prediction, and two writes 0.4 us apart run two
+            $display("register burst and slow writes in lock");
+            evaluations = 0;
+            n_target = n_step - 0.002;
+            write_reg(4'd1, 16'd12);
+            write_reg(4'd2, frac_word(n_target));
+            write_reg(4'd0, 16'h0005);
+            wait_commit();
+            check(evaluations == 1 && dut.n_eff == {4'd12, frac_word(n_target)},
+                  $sformatf("NINT, FRAC and CTRL back to back: %0d prediction(s)", evaluations));
+            evaluations = 0;
+            n_target = n_step;
+            write_reg(4'd2, frac_word(n_step - 0.001));
+            wait_commit();
+            write_reg(4'd2, frac_word(n_step));
+            wait_commit();
+            wait_lock(20.0, waited_us);
+            check(evaluations == 2 && lock === 1'b1 && band == band_before - 1 && calibrations == calibrations_before,
+                  $sformatf("two FRAC writes 0.4 us apart: %0d prediction(s), band %0d, %0d calibrations",
+                            evaluations, band, calibrations - calibrations_before));
         end
 
         // Back to integer mode, NINT first
@@ -303,6 +332,7 @@ module rtl_sequence_tb;
         write_reg(4'd1, 16'd12);
         check(dut.n_eff == {4'd12, dut.frac}, "NINT write waits while frac_en is set");
         write_reg(4'd0, 16'h0001);
+        wait_commit();
         wait_lock(60.0, waited_us);
         check(lock === 1'b1 && win === 1'b0, $sformatf("lock at band %0d", band));
         write_reg(4'd0, 16'h0003);
@@ -315,6 +345,7 @@ module rtl_sequence_tb;
         n_target = 12.3;
         write_reg(4'd2, frac_word(12.3));
         write_reg(4'd0, 16'h0005);
+        wait_commit();
         wait_lock(60.0, waited_us);
         check(lock === 1'b1 && calibrations == calibrations_before + 1 && band == nearest_band(12.3),
               $sformatf("band %0d after %0d calibration(s)", band, calibrations - calibrations_before));
@@ -325,6 +356,7 @@ module rtl_sequence_tb;
         n_target = 12.0;
         write_reg(4'd1, 16'd12);
         write_reg(4'd0, 16'h0001);
+        wait_commit();
         wait_lock(60.0, waited_us);
         check(lock === 1'b1 && win === 1'b0 && band == nearest_band(12.0) && calibrations == calibrations_before + 1,
               $sformatf("lock at band %0d after %0d calibration(s)", band, calibrations - calibrations_before));

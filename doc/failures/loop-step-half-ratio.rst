@@ -13,15 +13,18 @@ settled and the comparison could not be judged.
 Cause
 -----
 
-The cause is not found yet. The same deck run for 150 ns outside the tool, with the step taken by
-a source edge and also by ``alter`` at a pause through the pipe as the bench does, gave 26 and 22
-cycles within 0.005 cycles, with the tool's own ``.spiceinit``. The state table was the same in
-both runs. What differs is the length of the run (2.9 us before the step), the fitted curve of the
-corner and the larger steps that ngspice takes in a settled loop.
+The state machine's three output nets were named p2, p1 and p0, which are also the nets of the MMD
+control sources that the bench writes into every deck for N = 12 (p = 4). With both on the same
+names, ngspice resolved every output bit that differed from its source to unknown, and the ratio
+converter turned an unknown bit into half of its full value. A ratio of 13 became 12.5 and a ratio
+of 11 became 11.5, so every step away from 12 came out at exactly half. Bits equal to the sources
+were untouched, which is why the integer-mode part of the run settled normally.
+
+A short deck with the fitted oscillator and the modulator alone, held at the same control voltage,
+showed the same unknown bits in ``eprint`` and the same 25 and 23 cycles.
 
 Fix
 ---
 
-None yet. The next check is the controlled oscillator's phase against the state machine's output
-near a ratio change in the long run, because a ratio applied half a cycle late would give exactly
-half the step.
+The modulator's nets are now named modulus2, modulus1 and modulus0. The same short deck then gave
+26 and 22 cycles at every ratio change, and the deck's comment warns against the MMD names.

@@ -27,4 +27,4 @@ Fix
 ---
 
 The modulator's nets are now named modulus2, modulus1 and modulus0. The same short deck then gave
-26 and 22 cycles at every ratio change, and the deck's comment warns against the MMD names.
+26 and 22 cycles where the table has 13 and 11, and the deck's comment warns against the MMD names.

@@ -675,7 +675,12 @@ def model_step(bench, fit, ref_lag, after):
     for command in commands:
         result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
         (bench.workdir / f"{Path(command[1]).stem}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
+        # The comparison uses the 64-cycle average of the model's record, so a model run whose own
+        # lock criterion has not passed by the end still counts, and the bench says so.
+        if result.returncode != 0 and result.stderr.strip() == "sim: no value for settle_us":
+            print("loop: the model's own lock criterion did not pass in the run; its record is still compared",
+                  flush=True)
+        elif result.returncode != 0:
             raise measure.MeasureError(f"{Path(command[1]).name} failed: {result.stderr.strip()[-300:]}")
     table = np.genfromtxt(out / "step_from_lock.csv", delimiter=",", names=True)
     if table.size < 2 or "t_s" not in table.dtype.names or "phase_err_s" not in table.dtype.names:
@@ -754,7 +759,8 @@ def ci(bench):
     # the same step in the model
     if transistor is not None:
         try:
-            after = stepped["ref"][-1] - step_edge
+            # run the model 2 us longer, so that a slower settling still ends inside its record
+            after = stepped["ref"][-1] - step_edge + 2e-6
             times, model_errors, model_step_time = model_step(bench, fit, ref_lag, after)
             model = measure.step_response(times, model_errors, model_step_time, settle.AVERAGE)
             values.update(model_peak_raw_ps=model["peak_raw_s"] * 1e12, model_peak_avg_ps=model["peak_avg_s"] * 1e12,

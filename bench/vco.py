@@ -17,17 +17,18 @@ CODES = 16
 MIDDLE_CODE = 8
 VCTRL_LOW = 0.40
 VCTRL_HIGH = 1.30
-COARSE_VCTRL = [round(VCTRL_LOW + 0.15 * index, 3) for index in range(7)]
+COARSE_VCTRL = [VCTRL_LOW, 0.85, VCTRL_HIGH]
 FINE_VCTRL = [round(0.35 + 0.05 * index, 3) for index in range(21)]
-LOCK_POINTS = [round(0.60 + 0.05 * index, 3) for index in range(11)]
-SECANT_HALF = 0.225
+LOCK_POINTS = [0.56] + [round(0.60 + 0.05 * index, 3) for index in range(11)] + [1.15]
+TAP_PAIRS = ((0.55, 1.00), (0.70, 1.15))
+TAP_SPLIT = 0.85
 
 # Transient timing by count of cycles
 F_NOMINAL = 2.4e9
 F_SLOWEST = 2.05e9
 STEPS_PER_CYCLE = 50
-SETTLE_CYCLES = 25
-WINDOW_CYCLES = 20
+SETTLE_CYCLES = 12
+WINDOW_CYCLES = 10
 
 FAILURES = ("error", "aborted", "timestep too small", "fatal", "segmentation")
 
@@ -101,22 +102,33 @@ def local_slope(vctrl, freq, point):
     return float(_cubic_near(vctrl, freq, point, 5).deriv()(0.0))
 
 
-def secant_slope(vctrl, freq, point, half):
-    """Slope of the chord from point - half to point + half."""
-    if half <= 0:
-        raise MeasureError("the secant half width must be positive")
-    return (value_at(vctrl, freq, point + half) - value_at(vctrl, freq, point - half)) / (2 * half)
+def secant_slope(vctrl, freq, low, high):
+    """Slope of the chord from low to high."""
+    if high <= low:
+        raise MeasureError("the secant needs high above low")
+    return (value_at(vctrl, freq, high) - value_at(vctrl, freq, low)) / (high - low)
 
 
-def local_secant_ratios(vctrl, freq, points, half):
-    """Local slope over the secant across each lock point."""
+def tap_pair(point):
+    """Taps that the calibration counts at for a lock point."""
+    return TAP_PAIRS[1] if point > TAP_SPLIT else TAP_PAIRS[0]
+
+
+def local_secant_ratios(vctrl, freq, points):
+    """Local slope at each lock point over the secant between the taps chosen for it."""
     ratios = []
     for point in points:
-        secant = secant_slope(vctrl, freq, point, half)
+        secant = secant_slope(vctrl, freq, *tap_pair(point))
         if secant == 0:
-            raise MeasureError(f"zero secant at {point} V")
+            raise MeasureError(f"zero secant for the lock point {point} V")
         ratios.append(local_slope(vctrl, freq, point) / secant)
     return ratios
+
+
+def rising(name, values):
+    """Fail unless values rise at every step."""
+    if np.any(np.diff(np.asarray(values, dtype=float)) <= 0):
+        raise MeasureError(f"{name} does not rise at every control step")
 
 
 def admittance_rc(freq_hz, current_real, current_imag, volts=1.0):
@@ -199,8 +211,10 @@ def circuit(vdd, with_divider):
         "* wire estimate, tank to divider clock inputs",
         "cwire_n outn 0 20f",
         "",
-        "* start-up kick, 0.1 pC into the tank",
-        "ikick outn outp pulse(0 2m 20p 10p 10p 40p 1)",
+        "* start-up kick",
+        "* Start the tank near the ss corner's full swing with 1.1 pC, so that a dozen cycles",
+        "* settle the amplitude at every corner and the window can stay short.",
+        "ikick outn outp pulse(0 22m 20p 10p 10p 40p 1)",
         ".options method=trap",
     ]
     return lines
@@ -346,7 +360,8 @@ def main():
     spans = []
     in_range = []
     for code in range(CODES):
-        values = [curves[code][v] for v in curves[code] if VCTRL_LOW - 1e-6 <= v <= VCTRL_HIGH + 1e-6]
+        values = [curves[code][v] for v in sorted(curves[code]) if VCTRL_LOW - 1e-6 <= v <= VCTRL_HIGH + 1e-6]
+        rising(f"code {code}", values)
         spans.append((min(values), max(values)))
         in_range += values
         print(f"vco: code {code:2d} spans {min(values) / 1e9:.4f} to {max(values) / 1e9:.4f} GHz",
@@ -357,7 +372,9 @@ def main():
     vctrl = np.array(sorted(middle))
     freq = np.array([middle[v] for v in vctrl])
     kvco = {v: local_slope(vctrl, freq, v) / 1e6 for v in (0.40, 0.85, 1.30)}
-    ratios = local_secant_ratios(vctrl, freq, LOCK_POINTS, SECANT_HALF)
+    ratios = local_secant_ratios(vctrl, freq, LOCK_POINTS)
+    for point, ratio in zip(LOCK_POINTS, ratios):
+        print(f"vco: lock point {point:.2f} V, local over secant {ratio:.4f}", file=sys.stderr, flush=True)
 
     # vctrl node and start-up
     cap, res = admittance_rc(1e6, figure(text, "ac_real"), figure(text, "ac_imag"))

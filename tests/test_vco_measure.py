@@ -107,8 +107,8 @@ def test_slopes_of_a_straight_line():
     print("local and secant slope of a 40 MHz/V line")
     freq = 2.4e9 + 40e6 * (GRID - 0.85)
     assert vco.local_slope(GRID, freq, 0.85) == pytest.approx(40e6, rel=1e-9)
-    assert vco.secant_slope(GRID, freq, 0.85, 0.225) == pytest.approx(40e6, rel=1e-9)
-    ratios = vco.local_secant_ratios(GRID, freq, [0.6, 0.85, 1.1], 0.225)
+    assert vco.secant_slope(GRID, freq, 0.55, 1.00) == pytest.approx(40e6, rel=1e-9)
+    ratios = vco.local_secant_ratios(GRID, freq, [0.56, 0.85, 1.15])
     assert ratios == pytest.approx([1.0, 1.0, 1.0], rel=1e-9)
 
 
@@ -116,26 +116,41 @@ def test_slope_sign_follows_the_curve():
     print("a falling curve gives a negative gain")
     freq = 2.4e9 - 40e6 * (GRID - 0.85)
     assert vco.local_slope(GRID, freq, 0.85) == pytest.approx(-40e6, rel=1e-9)
+    assert vco.secant_slope(GRID, freq, 0.70, 1.15) == pytest.approx(-40e6, rel=1e-9)
 
 
-def test_quadratic_has_equal_local_and_secant_slopes():
-    print("a parabola keeps local equal to secant")
+def test_lock_point_picks_the_taps_of_the_calibration():
+    print("lock points up to 0.85 V use taps 0.55 and 1.00 V, higher ones 0.70 and 1.15 V")
+    assert vco.tap_pair(0.56) == (0.55, 1.00)
+    assert vco.tap_pair(0.85) == (0.55, 1.00)
+    assert vco.tap_pair(0.86) == (0.70, 1.15)
+    assert vco.tap_pair(1.15) == (0.70, 1.15)
+
+
+def test_quadratic_gives_known_edge_ratios():
+    print("a parabola gives known ratios at both window edges")
     freq = 2.4e9 + 40e6 * (GRID - 0.85) + 10e6 * (GRID - 0.85) ** 2
     assert vco.local_slope(GRID, freq, 0.6) == pytest.approx(35e6, rel=1e-9)
-    assert vco.local_secant_ratios(GRID, freq, [0.6, 1.1], 0.225) == pytest.approx([1.0, 1.0], rel=1e-9)
+    # local 40 + 20 (v - 0.85) MHz/V, secant 40 + 10 (high + low - 1.7) MHz/V
+    low_edge = (40.0 - 20.0 * 0.29) / (40.0 - 10.0 * 0.15)
+    high_edge = (40.0 + 20.0 * 0.30) / (40.0 + 10.0 * 0.15)
+    ratios = vco.local_secant_ratios(GRID, freq, [0.56, 0.775, 1.15])
+    assert ratios == pytest.approx([low_edge, 1.0, high_edge], rel=1e-6)
+    assert vco.local_secant_ratios(GRID, freq, [1.15, 0.56]) == pytest.approx([high_edge, low_edge], rel=1e-6)
 
 
-def test_cubic_term_moves_the_ratio():
-    print("a cubic term gives a known local to secant ratio")
-    freq = 2.4e9 + 40e6 * (GRID - 0.85) + 80e6 * (GRID - 0.85) ** 3
-    # local 40 MHz/V at 0.85 V, secant 40 + 80 * 0.225^2 MHz/V
-    expected = 40.0 / (40.0 + 80.0 * 0.225 ** 2)
-    assert vco.local_secant_ratios(GRID, freq, [0.85], 0.225)[0] == pytest.approx(expected, rel=1e-6)
-    ratios = vco.local_secant_ratios(GRID, freq, [0.6, 0.85, 1.1], 0.225)
-    # at 0.6 V: local 40 + 3 * 80 * 0.25^2, secant from 0.375 to 0.825 V
-    edge = (40.0 + 240.0 * 0.0625) / (40.0 + 80.0 * (0.475 ** 3 - 0.025 ** 3) / 0.45)
-    assert min(ratios) == pytest.approx(expected, rel=1e-6)
-    assert max(ratios) == pytest.approx(edge, rel=1e-6)
+def test_secant_needs_rising_taps():
+    print("a secant with its taps swapped fails")
+    freq = 2.4e9 + 40e6 * (GRID - 0.85)
+    with pytest.raises(vco.MeasureError):
+        vco.secant_slope(GRID, freq, 1.00, 0.55)
+
+
+def test_band_that_does_not_rise_fails():
+    print("a band whose frequency falls at a control step fails")
+    vco.rising("code 3", [2.30e9, 2.32e9, 2.34e9])
+    with pytest.raises(vco.MeasureError):
+        vco.rising("code 3", [2.30e9, 2.35e9, 2.34e9])
 
 
 def test_slopes_reject_bad_grids():

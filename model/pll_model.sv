@@ -19,13 +19,23 @@ module pll_model (
     localparam int TRIMS = 32;
     localparam real NS = 1.0e-9;
 
+    // Integration limits
+    localparam real QUIET_STEP_S = 10.0e-9;
+    localparam real TRAPEZOID_STEP_S = 1.0e-9;
+    localparam real PUMP_STEP_V = 0.02;
+    localparam real PRECISE_WINDOW_S = 1.0e-9;
+    localparam real BOUND_MARGIN_V = 0.2;
+
     // Parameters of the corner
     real vco_vctrl [POINTS];
     real vco_freq [BANDS][POINTS];
     real vco_slope [BANDS][POINTS];
+    real tune_c2 [BANDS][POINTS];
+    real tune_c3 [BANDS][POINTS];
+    real band_bound [BANDS];
     bit  band_fitted [BANDS];
     int  vco_points;
-    real vctrl_cap, vctrl_res;
+    real vctrl_cap, vctrl_res, filter_leak;
     real icp_up [TRIMS];
     real icp_dn [TRIMS];
     real cp_vctrl [POINTS];
@@ -41,6 +51,7 @@ module pll_model (
     real rz, c1, c2;
     real force_tau;
     real delay_refbuf, delay_div2, delay_ckbuf, delay_mmd;
+    real supply;
     real vtap [5] = '{0.55, 0.70, 0.85, 1.00, 1.15};
     string corner;
     bit  have_vco, have_cp, have_pfd, have_filter, have_force, have_delay;
@@ -48,12 +59,14 @@ module pll_model (
     bit  started;
     bit  detector_on;
     bit  preset;
+    bit  pins_on, quadrature;
 
     // Figures the testbench reads
     real vctrl;
     real phase_err_s;
     real f_ck_hz;
     real n_effective;
+    real n_previous, n_changed_s;
 
     // Controls from the logic
     logic       refclk, fb, late;
@@ -94,6 +107,13 @@ module pll_model (
     assign force_on = preset ? 1'b0 : ctrl_force;
     assign p = preset ? preset_p : ctrl_p;
 
+    // Configuration that holds until the next event
+    logic up, dn;
+    bit  cfg_up, cfg_dn, cfg_forced;
+    int  cfg_trim, cfg_band;
+    real cfg_target;
+    real pump_slope;
+
     // Read the parameter file
     task automatic store(string name, int index, real value);
         int band_code;
@@ -109,6 +129,9 @@ module pll_model (
         end
         else if (name == "vctrl_cap") vctrl_cap = value;
         else if (name == "vctrl_res") vctrl_res = value;
+        else if (name == "filter_leak") filter_leak = value;
+        else if (name == "vdd") supply = value;
+        else if (name == "vtap" && index < 5) vtap[index] = value;
         else if (name == "cp_icp_up") begin
             icp_up[index] = value;
             have_cp = 1;
@@ -181,92 +204,177 @@ module pll_model (
         if (!(have_vco && have_cp && have_pfd && have_filter && have_force && have_delay))
             $fatal(1, "pll_model: %s lacks a section the loop needs (vco %0d cp %0d pfd %0d filter %0d force %0d delay %0d)",
                    path, have_vco, have_cp, have_pfd, have_filter, have_force, have_delay);
+        if (supply <= 0.0)
+            $fatal(1, "pll_model: %s gives no supply voltage", path);
         $display("pll_model: corner %s from %s", corner, path);
     endtask
 
-    // Straight-line lookup in one of the measured tables
-    typedef enum {UP_SHAPE, DOWN_SHAPE, DETECTOR_EXCESS} table_name;
-
-    function automatic real lookup(input table_name which, input real at);
-        real x0, x1, y0, y1;
-        int n, k;
-        n = (which == DETECTOR_EXCESS) ? pfd_points : cp_points;
+    // Straight-line lookup of the detector's excess charge
+    function real excess_lookup(input real at);
+        int k;
         k = 0;
-        while (k < n - 2 && at > abscissa(which, k + 1)) k++;
-        x0 = abscissa(which, k);
-        x1 = abscissa(which, k + 1);
-        y0 = ordinate(which, k);
-        y1 = ordinate(which, k + 1);
-        if (at <= x0) return y0;
-        if (at >= x1) return y1;
-        return y0 + (y1 - y0) * (at - x0) / (x1 - x0);
-    endfunction
-
-    function automatic real abscissa(input table_name which, input int k);
-        return (which == DETECTOR_EXCESS) ? pfd_phase[k] : cp_vctrl[k];
-    endfunction
-
-    function automatic real ordinate(input table_name which, input int k);
-        case (which)
-            UP_SHAPE:   return cp_up_shape[k];
-            DOWN_SHAPE: return cp_dn_shape[k];
-            default:    return pfd_excess[k];
-        endcase
+        while (k < pfd_points - 2 && at > pfd_phase[k + 1]) k++;
+        if (at <= pfd_phase[k]) return pfd_excess[k];
+        if (at >= pfd_phase[k + 1]) return pfd_excess[k + 1];
+        return pfd_excess[k] + (pfd_excess[k + 1] - pfd_excess[k]) * (at - pfd_phase[k])
+               / (pfd_phase[k + 1] - pfd_phase[k]);
     endfunction
 
     // Tuning curve as a monotone piecewise cubic, straight beyond the end points
-    function automatic real tank_frequency(input int code, input real v);
+    task automatic prepare_tuning();
+        real h, secant;
+        for (int b = 0; b < BANDS; b++) begin
+            if (!band_fitted[b]) continue;
+            for (int k = 0; k < vco_points - 1; k++) begin
+                h = vco_vctrl[k + 1] - vco_vctrl[k];
+                secant = (vco_freq[b][k + 1] - vco_freq[b][k]) / h;
+                tune_c2[b][k] = (3.0 * secant - 2.0 * vco_slope[b][k] - vco_slope[b][k + 1]) / h;
+                tune_c3[b][k] = (vco_slope[b][k] + vco_slope[b][k + 1] - 2.0 * secant) / (h * h);
+            end
+            band_bound[b] = vco_freq[b][vco_points - 1]
+                            + vco_slope[b][vco_points - 1] * (supply + BOUND_MARGIN_V - vco_vctrl[vco_points - 1]);
+        end
+    endtask
+
+    // Keep the present band's segment in scalars, because array reads dominate in Icarus
+    int  segment_band;
+    real segment_low, segment_high, segment_x, segment_f, segment_d, segment_c2, segment_c3;
+
+    function void load_segment(input real v);
         int k, last;
-        real h, t, s, f0, f1, d0, d1;
-        if (!band_fitted[code])
-            $fatal(1, "pll_model: band %0d has no tuning fit at this corner", code);
         last = vco_points - 1;
-        if (v <= vco_vctrl[0])
-            return vco_freq[code][0] + vco_slope[code][0] * (v - vco_vctrl[0]);
-        if (v >= vco_vctrl[last])
-            return vco_freq[code][last] + vco_slope[code][last] * (v - vco_vctrl[last]);
+        segment_band = cfg_band;
+        segment_c2 = 0.0;
+        segment_c3 = 0.0;
+        if (v < vco_vctrl[0]) begin
+            segment_low = -1.0e9;
+            segment_high = vco_vctrl[0];
+            k = 0;
+        end else if (v >= vco_vctrl[last]) begin
+            segment_low = vco_vctrl[last];
+            segment_high = 1.0e9;
+            k = last;
+        end else begin
+            k = 0;
+            while (v >= vco_vctrl[k + 1]) k++;
+            segment_low = vco_vctrl[k];
+            segment_high = vco_vctrl[k + 1];
+            segment_c2 = tune_c2[cfg_band][k];
+            segment_c3 = tune_c3[cfg_band][k];
+        end
+        segment_x = vco_vctrl[k];
+        segment_f = vco_freq[cfg_band][k];
+        segment_d = vco_slope[cfg_band][k];
+    endfunction
+
+    function real tuning(input real v);
+        real u;
+        if (segment_band != cfg_band || v < segment_low || v >= segment_high) load_segment(v);
+        u = v - segment_x;
+        return segment_f + u * (segment_d + u * (segment_c2 + u * segment_c3));
+    endfunction
+
+    // Pump legs from the measured table, rolled off to the rails
+    //
+    // The table covers 0.3 to 1.4 V only. Below its first point the sink falls in a straight line
+    // to zero at 0 V, and above its last point the source falls to zero at the supply, as the
+    // cascoded legs leave saturation. The other leg keeps its end value towards the far rail.
+    real leg_slope;
+
+    function real leg_shape(input bit source, input real v);
+        int k, last;
+        real y0, y1;
+        last = cp_points - 1;
+        if (!source && v < cp_vctrl[0]) begin
+            if (v <= 0.0) begin
+                leg_slope = 0.0;
+                return 0.0;
+            end
+            leg_slope = cp_dn_shape[0] / cp_vctrl[0];
+            return leg_slope * v;
+        end
+        if (source && v >= cp_vctrl[last]) begin
+            if (v >= supply) begin
+                leg_slope = 0.0;
+                return 0.0;
+            end
+            leg_slope = -cp_up_shape[last] / (supply - cp_vctrl[last]);
+            return cp_up_shape[last] * (supply - v) / (supply - cp_vctrl[last]);
+        end
+        if (v < cp_vctrl[0]) begin
+            leg_slope = 0.0;
+            return cp_up_shape[0];
+        end
+        if (v >= cp_vctrl[last]) begin
+            leg_slope = 0.0;
+            return cp_dn_shape[last];
+        end
         k = 0;
-        while (v > vco_vctrl[k + 1]) k++;
-        h = vco_vctrl[k + 1] - vco_vctrl[k];
-        t = (v - vco_vctrl[k]) / h;
-        s = 1.0 - t;
-        f0 = vco_freq[code][k];
-        f1 = vco_freq[code][k + 1];
-        d0 = vco_slope[code][k] * h;
-        d1 = vco_slope[code][k + 1] * h;
-        return s * s * ((1.0 + 2.0 * t) * f0 + t * d0) + t * t * ((3.0 - 2.0 * t) * f1 - s * d1);
+        while (v >= cp_vctrl[k + 1]) k++;
+        y0 = source ? cp_up_shape[k] : cp_dn_shape[k];
+        y1 = source ? cp_up_shape[k + 1] : cp_dn_shape[k + 1];
+        leg_slope = (y1 - y0) / (cp_vctrl[k + 1] - cp_vctrl[k]);
+        return y0 + leg_slope * (v - cp_vctrl[k]);
     endfunction
 
-    // Filter state: vctrl on C2 and the VCO's own capacitance, and the node between Rz and C1
-    real v2, v1;
-    real filter_time;
-    real pump_current;
-    bit  forced;
-    real force_target;
-    real solved_v2, solved_v1;
-    event filter_changed;
+    // Keep the net pump current of the present legs and segment as a straight line
+    int  pump_key;
+    real pump_low, pump_high, pump_offset;
 
-    function automatic real expm1(input real x);
-        if (x > -1.0e-5 && x < 1.0e-5) return x + x * x / 2.0 + x * x * x / 6.0;
-        return $exp(x) - 1.0;
+    function void load_pump(input real v);
+        int k, last;
+        real current;
+        last = cp_points - 1;
+        pump_key = cfg_trim * 4 + cfg_up * 2 + cfg_dn;
+        if (v < 0.0) begin
+            pump_low = -1.0e9;
+            pump_high = 0.0;
+        end else if (v < cp_vctrl[0]) begin
+            pump_low = 0.0;
+            pump_high = cp_vctrl[0];
+        end else if (v >= supply) begin
+            pump_low = supply;
+            pump_high = 1.0e9;
+        end else if (v >= cp_vctrl[last]) begin
+            pump_low = cp_vctrl[last];
+            pump_high = supply;
+        end else begin
+            k = 0;
+            while (v >= cp_vctrl[k + 1]) k++;
+            pump_low = cp_vctrl[k];
+            pump_high = cp_vctrl[k + 1];
+        end
+        current = -cp_leak;
+        pump_slope = 0.0;
+        if (cfg_up) begin
+            current += icp_up[cfg_trim] * leg_shape(1'b1, v);
+            pump_slope += icp_up[cfg_trim] * leg_slope;
+        end
+        if (cfg_dn) begin
+            current -= icp_dn[cfg_trim] * leg_shape(1'b0, v);
+            pump_slope -= icp_dn[cfg_trim] * leg_slope;
+        end
+        pump_offset = current - pump_slope * v;
     endfunction
 
-    // Solve the filter exactly over dt with a constant pump current
-    function automatic void filter_solution(input real dt);
-        real c2_total, a11, a12, a21, a22, trace, det, l1, l2, e1, e2, p1, p2, b1;
-        real m11, m12, m21, m22;
-        if (dt <= 0.0) begin
-            solved_v2 = v2;
-            solved_v1 = v1;
-            return;
-        end
-        if (forced) begin
-            solved_v2 = force_target + (v2 - force_target) * $exp(-dt / force_tau);
-            solved_v1 = solved_v2;
-            return;
-        end
+    function real pump_current(input real v);
+        if (pump_key != cfg_trim * 4 + cfg_up * 2 + cfg_dn || v < pump_low || v >= pump_high) load_pump(v);
+        return pump_offset + pump_slope * v;
+    endfunction
+
+    // Filter in its two modes
+    //
+    // With x = [vctrl, C1 node] and dx/dt = A x + [I / C2, 0], the eigenvectors
+    // [lambda - a22, a21] split the filter into two modes that each decay on their own, so a
+    // sub-step at constant current needs one exponential. The slow mode's exponent stays under
+    // 1e-2 over a reference period and is taken from its series.
+    real c2_total, a11, a12, a21, a22, l1, l2;
+    real mode_k1, mode_k2, mode_gain;
+
+    task automatic prepare_filter();
+        real trace, det;
         c2_total = c2 + vctrl_cap;
-        a11 = -(1.0 / rz + 1.0 / vctrl_res) / c2_total;
+        a11 = -(1.0 / rz + 1.0 / vctrl_res + filter_leak) / c2_total;
         a12 = 1.0 / (rz * c2_total);
         a21 = 1.0 / (rz * c1);
         a22 = -1.0 / (rz * c1);
@@ -274,174 +382,366 @@ module pll_model (
         det = a11 * a22 - a12 * a21;
         l1 = trace / 2.0 - $sqrt(trace * trace / 4.0 - det);
         l2 = det / l1;
-        e1 = $exp(l1 * dt);
-        e2 = $exp(l2 * dt);
-        p1 = expm1(l1 * dt) / l1;
-        p2 = expm1(l2 * dt) / l2;
-        b1 = (pump_current - cp_leak) / c2_total;
-
-        // Sylvester's formula for exp(A dt) and its integral
-        m11 = ((a11 - l2) * e1 - (a11 - l1) * e2) / (l1 - l2);
-        m12 = (a12 * e1 - a12 * e2) / (l1 - l2);
-        m21 = (a21 * e1 - a21 * e2) / (l1 - l2);
-        m22 = ((a22 - l2) * e1 - (a22 - l1) * e2) / (l1 - l2);
-        solved_v2 = m11 * v2 + m12 * v1 + ((a11 - l2) * p1 - (a11 - l1) * p2) / (l1 - l2) * b1;
-        solved_v1 = m21 * v2 + m22 * v1 + (a21 * p1 - a21 * p2) / (l1 - l2) * b1;
-    endfunction
-
-    function automatic real vctrl_at(input real t);
-        filter_solution(t - filter_time);
-        return solved_v2;
-    endfunction
-
-    task automatic filter_commit(input real t);
-        filter_solution(t - filter_time);
-        v2 = solved_v2;
-        v1 = solved_v1;
-        filter_time = t;
-        vctrl = v2;
+        if (l2 * QUIET_STEP_S < -1.0e-2)
+            $fatal(1, "pll_model: the filter's slow mode decays too fast for its series (%g /s)", l2);
+        mode_k1 = l1 - a22;
+        mode_k2 = l2 - a22;
+        mode_gain = 1.0 / (c2_total * (l1 - l2));
     endtask
 
-    // Oscillator phase in tank half periods
-    real half_phase;
-    real vco_time;
-    int  band_used;
-    longint half_periods;
-    logic tank;
+    // Mode amplitudes from the node voltages and back
+    real s_z1, s_z2;
 
-    function automatic real now_s();
+    function void set_modes(input real v2, input real v1);
+        s_z1 = (a21 * v2 - mode_k2 * v1) / (a21 * (l1 - l2));
+        s_z2 = (mode_k1 * v1 - a21 * v2) / (a21 * (l1 - l2));
+    endfunction
+
+    function real c1_node();
+        return a21 * (s_z1 + s_z2);
+    endfunction
+
+    // Step both modes over h at constant current
+    real step_length, step_e1, step_e2, step_p1, step_p2;
+
+    function void set_step(input real h);
+        real x;
+        if (h == step_length) return;
+        step_length = h;
+        x = l1 * h;
+        if (x > -1.0e-3) begin
+            step_e1 = 1.0 + x * (1.0 + x * (0.5 + x / 6.0));
+            step_p1 = h * (1.0 + x * (0.5 + x * (1.0 / 6.0 + x / 24.0)));
+        end else begin
+            step_e1 = $exp(x);
+            step_p1 = (step_e1 - 1.0) / l1;
+        end
+        x = l2 * h;
+        step_e2 = 1.0 + x * (1.0 + x * (0.5 + x * (1.0 / 6.0 + x / 24.0)));
+        step_p2 = h * (1.0 + x * (0.5 + x * (1.0 / 6.0 + x * (1.0 / 24.0 + x / 120.0))));
+    endfunction
+
+    // State: time in s, vctrl, C1 node, CK phase in cycles, tank frequency
+    real s_time, s_v2, s_phase, s_f;
+    real saved_time, saved_v2, saved_z1, saved_z2, saved_phase, saved_f;
+
+    // Advance over dt, with the CK phase by Simpson's rule on each sub-step
+    //
+    // A sub-step is at most one reference period. While a pump leg conducts it moves C2 by at
+    // most 20 mV and stays under half the time constant of the pump's own slope, so the
+    // rolled-off legs at the rails stay stable, and the current is taken at its midpoint.
+    // Sub-steps under 1 ns use the trapezoid rule, whose error stays below 1e-4 cycles even with
+    // a full volt across Rz after a long pump pulse. The filter step and the tuning lookup are
+    // written out in the loop, because function calls dominate the cost in Icarus.
+    function void propagate(input real dt);
+        real left, h, current, rate, f_middle, f_end, decay, u, drive;
+        bit pumping;
+        left = dt;
+        pumping = (cfg_up || cfg_dn) && !cfg_forced;
+        while (left > 0.0) begin
+            h = left < QUIET_STEP_S ? left : QUIET_STEP_S;
+            if (cfg_forced) begin
+                decay = $exp(-0.5 * h / force_tau);
+                s_v2 = cfg_target + (s_v2 - cfg_target) * decay;
+                f_middle = tuning(s_v2);
+                s_v2 = cfg_target + (s_v2 - cfg_target) * decay;
+                set_modes(s_v2, s_v2);
+                f_end = tuning(s_v2);
+                s_phase += h * (s_f + 4.0 * f_middle + f_end) / 12.0;
+            end else begin
+                current = -cp_leak;
+                if (pumping) begin
+                    current = pump_current(s_v2);
+                    rate = current > 0.0 ? current : -current;
+                    if (h * rate > PUMP_STEP_V * c2_total) h = PUMP_STEP_V * c2_total / rate;
+                    if (h * -pump_slope > 0.5 * c2_total) h = 0.5 * c2_total / -pump_slope;
+                    if (h * pump_slope > 0.5 * c2_total) h = 0.5 * c2_total / pump_slope;
+                    current += pump_slope * 0.5 * h * (mode_k1 * l1 * s_z1 + mode_k2 * l2 * s_z2 + current / c2_total);
+                end
+                if (h <= TRAPEZOID_STEP_S) begin
+                    set_step(h);
+                    drive = mode_gain * current;
+                    s_z1 = step_e1 * s_z1 + drive * step_p1;
+                    s_z2 = step_e2 * s_z2 - drive * step_p2;
+                    s_v2 = mode_k1 * s_z1 + mode_k2 * s_z2;
+                    if (segment_band != cfg_band || s_v2 < segment_low || s_v2 >= segment_high) load_segment(s_v2);
+                    u = s_v2 - segment_x;
+                    f_end = segment_f + u * (segment_d + u * (segment_c2 + u * segment_c3));
+                    s_phase += h * (s_f + f_end) / 4.0;
+                end else begin
+                    set_step(0.5 * h);
+                    drive = mode_gain * current;
+                    s_z1 = step_e1 * s_z1 + drive * step_p1;
+                    s_z2 = step_e2 * s_z2 - drive * step_p2;
+                    s_v2 = mode_k1 * s_z1 + mode_k2 * s_z2;
+                    if (segment_band != cfg_band || s_v2 < segment_low || s_v2 >= segment_high) load_segment(s_v2);
+                    u = s_v2 - segment_x;
+                    f_middle = segment_f + u * (segment_d + u * (segment_c2 + u * segment_c3));
+                    s_z1 = step_e1 * s_z1 + drive * step_p1;
+                    s_z2 = step_e2 * s_z2 - drive * step_p2;
+                    s_v2 = mode_k1 * s_z1 + mode_k2 * s_z2;
+                    if (segment_band != cfg_band || s_v2 < segment_low || s_v2 >= segment_high) load_segment(s_v2);
+                    u = s_v2 - segment_x;
+                    f_end = segment_f + u * (segment_d + u * (segment_c2 + u * segment_c3));
+                    s_phase += h * (s_f + 4.0 * f_middle + f_end) / 12.0;
+                end
+            end
+            s_f = f_end;
+            left -= h;
+        end
+        s_time += dt;
+    endfunction
+
+
+    function real now_s();
         return $realtime * NS;
     endfunction
 
-    task automatic vco_advance(input real t);
-        real middle;
-        if (t <= vco_time) return;
-        middle = vctrl_at(0.5 * (vco_time + t));
-        half_phase += 2.0 * (t - vco_time) * tank_frequency(band_used, middle);
-        vco_time = t;
-    endtask
-
-    // Pump current from the measured legs
-    logic up, dn;
-    real  up_extra, dn_extra;
-
-    function automatic real leg_current();
-        real current;
-        if (forced) return 0.0;
-        current = 0.0;
-        if (up) current += icp_up[trim] * lookup(UP_SHAPE, v2);
-        if (dn) current -= icp_dn[trim] * lookup(DOWN_SHAPE, v2);
-        return current;
+    function void advance(input real t);
+        if (t <= s_time) return;
+        propagate(t - s_time);
+        s_time = t;
+        vctrl = s_v2;
     endfunction
 
-    // Apply a change of pump, force or tap at the present time
-    task automatic filter_update();
-        real t;
-        t = now_s();
-        vco_advance(t);
-        filter_commit(t);
-        if (force_on === 1'b1 && !forced) begin
-            v2 = (c1 * v1 + (c2 + vctrl_cap) * v2) / (c1 + c2 + vctrl_cap);
-            v1 = v2;
-            forced = 1;
-        end else if (force_on !== 1'b1 && forced) begin
-            forced = 0;
-        end
-        if (forced) begin
-            if (tap > 3'd4)
-                $fatal(1, "pll_model: tap %0d selects no ladder voltage", tap);
-            force_target = vtap[tap];
-        end
-        pump_current = leg_current();
-        vctrl = v2;
-        -> filter_changed;
+    // Keep the state aside while a crossing is solved ahead of time
+    function void save_state();
+        saved_time = s_time;
+        saved_v2 = s_v2;
+        saved_z1 = s_z1;
+        saved_z2 = s_z2;
+        saved_phase = s_phase;
+        saved_f = s_f;
+    endfunction
+
+    function void restore_state();
+        s_time = saved_time;
+        s_v2 = saved_v2;
+        s_z1 = saved_z1;
+        s_z2 = saved_z2;
+        s_phase = saved_phase;
+        s_f = saved_f;
+    endfunction
+
+    // CK phase at the pins and at fbclk, behind the tank by the divider and CK buffer
+    //
+    // The phase is extrapolated from the last commit at its frequency, which is within 0.02
+    // cycles over a reference period even while the pump slews the control voltage.
+    function real pin_phase(input real t);
+        return s_phase + 0.5 * s_f * (t - s_time - delay_div2 - delay_ckbuf);
+    endfunction
+
+    // Count CK rising edges at the pins from the exact phase, for a bench run with +no_ck
+    function longint ck_count();
+        advance(now_s());
+        return $rtoi($floor(pin_phase(s_time)));
+    endfunction
+
+    // Multi-modulus divider as a count of CK cycles
+    //
+    // The next output edge is due where the CK phase reaches the next boundary, a modulus further
+    // on. A first check is placed where the phase could reach the boundary at the band's top
+    // frequency, so it can never be late, and from within 1 ns of the edge the exact crossing is
+    // solved and the edge scheduled. A change of pump, force or band before the crossing solves
+    // it again.
+    int  modulus, modulus_next;
+    real fb_boundary;
+    int  fb_stage;
+    int  fb_serial, fb_due;
+    real fb_cross_s;
+    bit  first_boundary;
+    logic fb_out;
+
+    localparam int FB_IDLE = 0;
+    localparam int FB_CHECK = 1;
+    localparam int FB_EDGE = 2;
+
+    task fb_schedule(input real at, input int stage);
+        real wait_s;
+        wait_s = at - now_s();
+        if (wait_s < 0.0) wait_s = 0.0;
+        fb_stage = stage;
+        fb_serial++;
+        fb_due <= #(wait_s / NS) fb_serial;
     endtask
 
-    always @(up or dn or force_on or tap or trim)
-        if (started) filter_update();
+    task fb_solve();
+        real delta, error;
+        save_state();
+        delta = (fb_boundary - s_phase) / (0.5 * s_f);
+        if (delta < 0.0) delta = 0.0;
+        propagate(delta);
+        for (int i = 0; i < 4; i++) begin
+            error = (fb_boundary - s_phase) / (0.5 * s_f);
+            if (error <= 1.0e-14) break;
+            propagate(error);
+            delta += error;
+        end
+        error = (fb_boundary - s_phase) / (0.5 * s_f);
+        if (error < 0.0) delta += error;
+        if (delta < 0.0) delta = 0.0;
+        restore_state();
+        fb_cross_s = s_time + delta;
+        fb_schedule(fb_cross_s + delay_div2 + delay_ckbuf + delay_mmd, FB_EDGE);
+    endtask
+
+    task fb_plan();
+        real remaining;
+        remaining = fb_boundary - s_phase;
+        if (remaining <= 0.0 || remaining < 0.5 * s_f * PRECISE_WINDOW_S)
+            fb_solve();
+        else
+            fb_schedule(s_time + remaining / (0.5 * band_bound[cfg_band]), FB_CHECK);
+    endtask
+
+    always @(fb_due)
+        if (fb_due == fb_serial) begin
+            advance(now_s());
+            if (fb_stage == FB_CHECK) begin
+                fb_plan();
+            end else if (fb_stage == FB_EDGE) begin
+                fb_out = 1'b1;
+                // Charge the finished cycle to the N that held at its boundary, which the edge trails
+                if (!first_boundary) divided(modulus, fb_cross_s >= n_changed_s ? n_effective : n_previous);
+                first_boundary = 0;
+                modulus = modulus_next;
+                fb_out <= #((modulus / 2) / (0.5 * s_f) / NS) 1'b0;
+                fb_boundary += modulus;
+                fb_plan();
+                if (pins_on) disable pin_burst;
+            end
+        end
+
+    // Read p at mid-cycle, well after the flops on fb have moved it
+    always @(negedge fb_out)
+        if (^p !== 1'bx) modulus_next = 8 + p;
+
+    assign fb = fb_out;
+
+    // Apply a change of pump, force, tap, trim or band at the present time
+    task configure();
+        advance(now_s());
+        if (force_on === 1'b1 && !cfg_forced) begin
+            s_v2 = (c1 * c1_node() + c2_total * s_v2) / (c1 + c2_total);
+            set_modes(s_v2, s_v2);
+            s_f = tuning(s_v2);
+            cfg_forced = 1;
+        end else if (force_on !== 1'b1 && cfg_forced) begin
+            cfg_forced = 0;
+        end
+        if (cfg_forced) begin
+            if (tap > 3'd4)
+                $fatal(1, "pll_model: tap %0d selects no ladder voltage", tap);
+            cfg_target = vtap[tap];
+        end
+        cfg_up = up === 1'b1;
+        cfg_dn = dn === 1'b1;
+        if (^trim !== 1'bx) cfg_trim = trim;
+        if (^band !== 1'bx && band != cfg_band) begin
+            if (!band_fitted[band])
+                $fatal(1, "pll_model: band %0d has no tuning fit at this corner", band);
+            cfg_band = band;
+            if (fb_stage == FB_CHECK) fb_stage = FB_IDLE;
+            s_f = tuning(s_v2);
+        end
+        vctrl = s_v2;
+        if (started && s_phase < fb_boundary && fb_stage != FB_CHECK) fb_plan();
+    endtask
+
+    always @(up or dn or force_on or tap or trim or band)
+        if (started) configure();
+
+    // CK pins in bursts of edges spaced at the present frequency
+    //
+    // The pins serve edge counting only. Every feedback edge starts a new burst from the exact
+    // phase, and a burst runs on at most two reference periods. Pin edges at 1.2 GHz cost more
+    // than the rest of the model, so with +no_ck the pins stay low and ck_count() gives the count
+    // instead. CK90 follows CK a quarter period later only with +quadrature, because no check
+    // reads it.
+    localparam int PIN_BURST = 48;
+    real ck_first_ns, ck_half_ns;
+
+    function void ck_resync();
+        real phase, target;
+        phase = pin_phase(now_s());
+        if (ck === 1'b1) target = $floor(phase + 0.25) + 0.5;
+        else target = $floor(phase + 0.75);
+        ck_half_ns = 1.0 / s_f / NS;
+        ck_first_ns = 2.0 * (target - phase) * ck_half_ns;
+        if (ck_first_ns < 0.0) ck_first_ns = 0.0;
+    endfunction
 
     initial begin
         wait (started);
-        filter_update();
+        if (pins_on)
+            forever begin : pin_burst
+                ck_resync();
+                #(ck_first_ns) ck = ~ck;
+                repeat (PIN_BURST - 1) #(ck_half_ns) ck = ~ck;
+            end
     end
 
-    // Follow vctrl during a pump pulse, because each leg's current depends on it
-    logic pump_active;
-    assign pump_active = (up | dn) & ~force_on;
+    initial begin
+        wait (started);
+        if (quadrature)
+            forever @(ck) ck90 <= #(0.5 * ck_half_ns) ck;
+    end
 
-    always @(posedge pump_active)
-        while (pump_active) begin
-            #0.02;
-            if (pump_active) filter_update();
-        end
+    // Calibration counter on the CK phase
+    //
+    // While cal_en is high and cal_clr low, q counts fbclk rising edges. Only the edges of q[3]
+    // are emitted as events, every 8 CK cycles, for the count extension. q[2:0] reads zero while
+    // the window is open and holds the exact count from the phase once cal_en falls, which is
+    // when the logic reads it.
+    bit    counting;
+    real   count_base;
+    int    count_toggles;
+    int    calq_serial, calq_due;
 
-    // Oscillator with a toggle per half period
-
-    always @(band)
-        if (started && ^band !== 1'bx) begin
-            vco_advance(now_s());
-            band_used = band;
-            -> filter_changed;
-        end
-
-    // Schedule each toggle and drop the ones that a filter change has overtaken
-    int toggle_number, toggle_due;
-    real tank_now;
-
-    task automatic schedule_toggle();
+    task calq_next();
         real wait_s;
-        wait_s = (1.0 - half_phase) * 0.5 / tank_now;
-        tank_now = tank_frequency(band_used, vctrl_at(now_s() + 0.5 * wait_s));
-        wait_s = (1.0 - half_phase) * 0.5 / tank_now;
+        wait_s = (count_base + 8.0 * (count_toggles + 1) - pin_phase(now_s())) / (0.5 * s_f);
         if (wait_s < 0.0) wait_s = 0.0;
-        toggle_number++;
-        toggle_due <= #(wait_s / NS) toggle_number;
+        calq_serial++;
+        calq_due <= #(wait_s / NS) calq_serial;
     endtask
 
-    always @(filter_changed) schedule_toggle();
-
-    // Take a toggle that no filter change has overtaken as exactly half a period
-    always @(toggle_due)
-        if (toggle_due == toggle_number) begin
-            half_phase = 0.0;
-            vco_time = now_s();
-            tank = ~tank;
-            half_periods++;
-            schedule_toggle();
+    always @(calq_due)
+        if (calq_due == calq_serial && counting) begin
+            count_toggles++;
+            calq = {count_toggles[0], 3'b000};
+            calq_next();
         end
 
-    // Divide by two, CK on the tank's rising edges and CK90 on its falling ones
-    logic fbclk;
+    always @(cal_en or cal_clr)
+        if (cal_clr === 1'b1 || cal_clr === 1'bx) begin
+            counting = 0;
+            calq_serial++;
+            calq = 4'd0;
+        end else if (cal_en === 1'b1 && !counting && started) begin
+            advance(now_s());
+            count_base = $floor(pin_phase(now_s()));
+            count_toggles = 0;
+            counting = 1;
+            calq_next();
+        end else if (cal_en !== 1'b1 && counting) begin : freeze
+            int edges, remainder;
+            advance(now_s());
+            counting = 0;
+            calq_serial++;
+            edges = $rtoi($floor(pin_phase(now_s())) - count_base);
 
-    always @(posedge tank) ck <= #((delay_div2 + delay_ckbuf) / NS) ~ck;
-    always @(negedge tank) ck90 <= #((delay_div2 + delay_ckbuf) / NS) ~ck90;
-    assign fbclk = ck;
-
-    // Multi-modulus divider, p read 3 ns into each output cycle
-    int  mmd_count;
-    int  modulus;
-    int  modulus_next;
-    logic fb_out;
-
-    always @(posedge fbclk) begin
-        mmd_count++;
-        if (mmd_count == 4)
-            if (^p !== 1'bx) modulus_next = 8 + p;
-        if (mmd_count == modulus / 2)
-            fb_out <= #(delay_mmd / NS) 1'b0;
-        if (mmd_count >= modulus) begin
-            mmd_count = 0;
-            fb_out <= #(delay_mmd / NS) 1'b1;
-            divided(modulus);
-            modulus = modulus_next;
+            // Emit the q[3] edges that fell due before cal_en closed
+            while (edges >= 8 * (count_toggles + 1)) begin
+                count_toggles++;
+                calq[3] = count_toggles[0];
+                #0;
+            end
+            remainder = edges - 8 * count_toggles;
+            if (remainder < 0) remainder = 0;
+            if (remainder > 7) remainder = 7;
+            calq = {count_toggles[0], remainder[2:0]};
         end
-    end
-    assign fb = fb_out;
-
-    // Calibration counter, cleared by cal_clr and counting while cal_en
-    always @(posedge fbclk or posedge cal_clr)
-        if (cal_clr) calq <= 4'd0;
-        else if (cal_en) calq <= calq + 4'd1;
 
     // Reference receiver
     always @(ref_in) refclk <= #(delay_refbuf / NS) ref_in;
@@ -449,10 +749,10 @@ module pll_model (
     // Tri-state detector with its reset pulse
     real ref_time, fb_time;
     bit  reset_pending;
+    real up_extra, dn_extra;
 
-    function automatic real excess_charge(input real phase);
-        return lookup(DETECTOR_EXCESS, phase)
-               * 0.5 * (icp_up[trim] + icp_dn[trim]) / pfd_current;
+    function real excess_charge(input real phase);
+        return excess_lookup(phase) * 0.5 * (icp_up[cfg_trim] + icp_dn[cfg_trim]) / pfd_current;
     endfunction
 
     task automatic both_set();
@@ -461,8 +761,8 @@ module pll_model (
         charge = excess_charge(phase);
         up_extra = 0.0;
         dn_extra = 0.0;
-        if (charge > 0.0) up_extra = charge / icp_up[trim];
-        else dn_extra = -charge / icp_dn[trim];
+        if (charge > 0.0) up_extra = charge / icp_up[cfg_trim];
+        else dn_extra = -charge / icp_dn[cfg_trim];
         reset_pending = 1;
         pair_done(ref_time, fb_time);
         up <= #((pfd_reset + up_extra) / NS) 1'b0;
@@ -500,41 +800,13 @@ module pll_model (
 
     assign late = late_ref | late_fb;
 
-    // Effective N committed by the register writes
-    logic [3:0]  nint_shadow;
-    logic [15:0] frac_word;
-    logic        frac_mode;
-
-    always @(posedge refclk or negedge rst_n)
-        if (!rst_n) begin
-            nint_shadow = 4'd12;
-            frac_word = 16'd0;
-            frac_mode = 1'b0;
-            n_effective = 12.0;
-        end else if (reg_we) begin
-            case (reg_addr)
-                4'd0: begin
-                    if (reg_wdata[2] != frac_mode || reg_wdata[1]) begin
-                        frac_mode = reg_wdata[2];
-                        commit();
-                    end
-                    frac_mode = reg_wdata[2];
-                end
-                4'd1: begin
-                    nint_shadow = reg_wdata[3:0];
-                    if (!frac_mode) commit();
-                end
-                4'd2: begin
-                    frac_word = reg_wdata;
-                    commit();
-                end
-                default: ;
-            endcase
+    // Effective N as the logic has committed it, and the value before its last change
+    always @(ctrl.n_int or ctrl.frac or ctrl.frac_en)
+        if (!preset && ^{ctrl.n_int, ctrl.frac, ctrl.frac_en} !== 1'bx) begin
+            n_previous = n_effective;
+            n_changed_s = now_s();
+            n_effective = ctrl.n_int + (ctrl.frac_en ? ctrl.frac / 65536.0 : 0.0);
         end
-
-    function automatic void commit();
-        n_effective = nint_shadow + (frac_mode ? frac_word / 65536.0 : 0.0);
-    endfunction
 
     // Modulator error of each feedback cycle against the committed N
     localparam int HISTORY = 256;
@@ -543,8 +815,8 @@ module pll_model (
     real error_sum;
     int  history_index, history_fill;
 
-    function automatic void divided(input int used);
-        modulator_error += used - n_effective;
+    function void divided(input int used, input real n);
+        modulator_error += used - n;
         error_sum += modulator_error - error_history[history_index];
         error_history[history_index] = modulator_error;
         history_index = (history_index + 1) % HISTORY;
@@ -552,9 +824,9 @@ module pll_model (
     endfunction
 
     // CK phase error of each detector pair with the modulator's share taken out
-    real ref_period, last_ref_time, last_phase_time;
+    real ref_period, last_ref_time, last_phase;
 
-    function automatic void pair_done(input real reference, input real feedback);
+    function void pair_done(input real reference, input real feedback);
         real f_ideal, centred;
         f_ideal = n_effective / ref_period;
         centred = modulator_error - (history_fill > 0 ? error_sum / history_fill : 0.0);
@@ -562,31 +834,39 @@ module pll_model (
     endfunction
 
     // CK frequency over each reference cycle
-    always @(posedge refclk) begin
-        real t, phase;
-        t = now_s();
-        vco_advance(t);
-        phase = (half_periods + half_phase) / 4.0;
-        if (last_ref_time > 0.0) begin
-            ref_period = t - last_ref_time;
-            f_ck_hz = (phase - last_phase_time) / ref_period;
+    //
+    // Publish it on the falling reference edge, so a testbench that samples on the rising edge
+    // reads the last whole cycle whatever the order of the processes.
+    real f_measured;
+
+    always @(posedge refclk)
+        if (started) begin
+            advance(now_s());
+            if (last_ref_time > 0.0) begin
+                ref_period = s_time - last_ref_time;
+                f_measured = (s_phase - last_phase) / ref_period;
+            end
+            last_ref_time = s_time;
+            last_phase = s_phase;
         end
-        last_ref_time = t;
-        last_phase_time = phase;
-    end
+
+    always @(negedge refclk)
+        if (last_ref_time > 0.0) f_ck_hz = f_measured;
 
     // Split a real N into the modulator's integer and fraction
     task automatic preset_divider(input real n);
         preset_nint = $floor(n);
         preset_frac = $rtoi((n - $floor(n)) * 65536.0 + 0.5);
         preset_frac_en = preset_frac != 0;
+        n_previous = n_effective;
+        n_changed_s = now_s();
         n_effective = preset_nint + preset_frac / 65536.0;
     endtask
 
     // Start in lock from preset codes, then step N
     task automatic start_preset();
         int code;
-        real n_start, n_step, step_s, t_ref, f_tank, start_s, delay_s;
+        real n_start, n_step, step_s, t_ref, first_cross;
         if (!$value$plusargs("trim0=%d", code)) $fatal(1, "pll_model: +preset needs +trim0");
         preset_trim = code;
         if (!$value$plusargs("n0=%f", n_start)) $fatal(1, "pll_model: +preset needs +n0");
@@ -600,13 +880,14 @@ module pll_model (
         // Place the first feedback edge on the second reference edge
         @(posedge refclk);
         t_ref = now_s();
-        f_tank = tank_frequency(band_used, vctrl);
-        delay_s = delay_div2 + delay_ckbuf + delay_mmd;
-        start_s = t_ref + 2.0 * ref_period - 0.5 / f_tank - (modulus - 1) * 2.0 / f_tank - delay_s;
-        #((start_s - now_s()) / NS);
-        vco_time = now_s();
-        filter_time = now_s();
+        first_cross = t_ref + 2.0 * ref_period - (delay_div2 + delay_ckbuf + delay_mmd);
+        cfg_trim = preset_trim;
+        s_time = t_ref;
+        s_phase = -0.5 * s_f * (first_cross - t_ref);
+        fb_boundary = 0.0;
+        first_boundary = 1;
         started = 1;
+        configure();
         #((t_ref + 1.5 * ref_period - now_s()) / NS);
         detector_on = 1;
 
@@ -623,34 +904,48 @@ module pll_model (
         real start_vctrl;
         ck = 0;
         ck90 = 0;
-        tank = 0;
         up = 0;
         dn = 0;
         late_ref = 0;
         late_fb = 0;
         fb_out = 0;
         refclk = 0;
-        mmd_count = 0;
+        calq = 4'd0;
         modulus = 12;
         modulus_next = 12;
         ref_period = 10.0e-9;
         n_effective = 12.0;
+        n_previous = 12.0;
+        step_length = -1.0;
+        segment_band = -1;
+        pump_key = -1;
         preset = $test$plusargs("preset");
+        pins_on = !$test$plusargs("no_ck");
+        quadrature = $test$plusargs("quadrature");
         read_params();
+        prepare_tuning();
+        prepare_filter();
         if (!$value$plusargs("vctrl0=%f", start_vctrl)) start_vctrl = 0.85;
         if (!$value$plusargs("band0=%d", start_band)) start_band = 8;
+        if (start_band < 0 || start_band >= BANDS || !band_fitted[start_band])
+            $fatal(1, "pll_model: band %0d has no tuning fit at this corner", start_band);
         preset_band = start_band;
-        v2 = start_vctrl;
-        v1 = start_vctrl;
+        cfg_band = start_band;
+        cfg_trim = 16;
+        s_v2 = start_vctrl;
+        set_modes(start_vctrl, start_vctrl);
+        s_time = 0.0;
+        s_phase = 0.0;
+        s_f = tuning(s_v2);
         vctrl = start_vctrl;
-        band_used = start_band;
-        tank_now = tank_frequency(band_used, vctrl);
-        f_ck_hz = tank_now / 2.0;
+        f_ck_hz = s_f / 2.0;
         if (preset) begin
             start_preset();
         end else begin
+            fb_boundary = modulus;
             started = 1;
             detector_on = 1;
+            configure();
         end
     end
 

@@ -103,7 +103,7 @@ def run_icarus(out, name, plusargs, params):
     if result.returncode != 0:
         raise SimError("iverilog failed:\n" + result.stderr)
     csv = out / f"{name}.csv"
-    arguments = ["vvp", "-n", str(build), f"+params={params}", f"+csv={csv}"] + plusargs
+    arguments = ["vvp", "-n", str(build), f"+params={params}", f"+csv={csv}", "+no_ck"] + plusargs
     print("sim: running " + " ".join(arguments[3:]), flush=True)
     wall = time.time()
     log_lines = []

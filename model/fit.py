@@ -195,11 +195,14 @@ def fit_pfd(pfd, cp):
 
 
 def fit_filter(filt):
-    return [
+    lines = [
         ("rz", [number(filt, "rz_ohm", "filter.rz_ohm")]),
         ("c1", [number(filt, "c1_f", "filter.c1_f")]),
         ("c2", [number(filt, "c2_f", "filter.c2_f")]),
     ]
+    if "leak_s" in filt:
+        lines.append(("filter_leak", [number(filt, "leak_s", "filter.leak_s", positive=False)]))
+    return lines
 
 
 def fit_force(force):
@@ -234,6 +237,12 @@ def fit_noise(noise):
     return lines
 
 
+def fit_bias(bias):
+    taps = number_list(bias.get("vtap_v"), "bias.vtap_v", length=5)
+    rising(taps, "bias.vtap_v")
+    return [("vtap", taps)]
+
+
 def fit(blocks):
     """Turn a parsed blocks.json into (name, values) pairs"""
     if not isinstance(blocks, dict):
@@ -250,6 +259,7 @@ def fit(blocks):
         "force": fit_force,
         "delay": fit_delay,
         "noise": fit_noise,
+        "bias": fit_bias,
     }
     for name, function in sections.items():
         if name in blocks:

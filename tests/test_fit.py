@@ -90,3 +90,18 @@ def test_missing_or_garbled_blocks_fail(tmp_path):
         fit.fit(text)
     with pytest.raises(fit.FitError):
         fit.fit({"vco": blocks["vco"]})
+
+
+def test_filter_leak_and_tap_voltages_are_carried(tmp_path):
+    blocks = json.loads(CASE.read_text())
+    blocks["filter"]["leak_s"] = 4.0e-12
+    blocks["bias"] = {"vtap_v": [0.56, 0.71, 0.86, 1.01, 1.16]}
+    table = dict(fit.fit(blocks)[1])
+    assert table["filter_leak"][0] == pytest.approx(4.0e-12)
+    assert list(table["vtap"]) == pytest.approx([0.56, 0.71, 0.86, 1.01, 1.16])
+    blocks["bias"]["vtap_v"] = [0.56, 0.71, 0.86, 1.01]
+    with pytest.raises(fit.FitError):
+        fit.fit(blocks)
+    blocks["bias"]["vtap_v"] = [0.56, 0.86, 0.71, 1.01, 1.16]
+    with pytest.raises(fit.FitError):
+        fit.fit(blocks)

@@ -16,7 +16,9 @@ BOLTZMANN = 1.380649e-23
 F_REF = 100.0e6
 T_REF = 1.0 / F_REF
 COUNT_WINDOW_S = 1024 * T_REF
+SEARCH_WINDOW_S = 128 * T_REF
 TAPS = (0.55, 0.70, 0.85, 1.00, 1.15)
+TAP_SPAN_V = TAPS[3] - TAPS[0]
 SELECTION_WINDOW = (0.56, 1.15)
 JITTER_BAND = (10.0e3, 50.0e6)
 BANDWIDTH_TARGET = 2.0e6
@@ -158,6 +160,10 @@ class Corner:
         self.c2 = float(self.params["c2"][0]) + float(self.params["vctrl_cap"][0])
         self.delay = sum(float(self.params[key][0]) for key in ("delay_div2", "delay_ckbuf", "delay_mmd")
                          if key in self.params)
+        self.temp = float(self.params["temp"][0]) if "temp" in self.params else float("nan")
+        self.taps = tuple(self.params["vtap"]) if "vtap" in self.params else TAPS
+        if len(self.taps) != len(TAPS):
+            raise BudgetError(f"{path} gives {len(self.taps)} tap voltages, {len(TAPS)} expected")
 
     def tank(self, band, v):
         return fit.hermite(self.vctrl, self.params[f"vco_band_{band}"], self.params[f"vco_slope_{band}"], v)
@@ -167,9 +173,14 @@ class Corner:
         down = self.params["cp_icp_dn"][trim] * np.interp(v, self.params["cp_vctrl"], self.params["cp_dn_shape"])
         return 0.5 * (up + down)
 
-    def count_difference(self, band, lock_v):
+    def upper_taps(self, band, n):
+        """Tap pair as the logic picks it, from the 128-cycle search count at the middle tap"""
+        count = math.floor(self.tank(band, self.taps[2])[0] / 2.0 * SEARCH_WINDOW_S)
+        return n * 128.0 > count
+
+    def count_difference(self, band, n):
         """Kvco count over 1024 reference cycles at the taps that straddle the lock point"""
-        low, high = (TAPS[1], TAPS[4]) if lock_v > TAPS[2] else (TAPS[0], TAPS[3])
+        low, high = (self.taps[1], self.taps[4]) if self.upper_taps(band, n) else (self.taps[0], self.taps[3])
         counts = [math.floor(self.tank(band, v)[0] / 2.0 * COUNT_WINDOW_S) for v in (low, high)]
         return counts[1] - counts[0]
 
@@ -184,18 +195,24 @@ class Corner:
         return 0.5 * (low + high)
 
 
+def secant_kvco(difference):
+    """Tank Kvco in Hz/V that the logic reads from a count difference of CK edges"""
+    return 2.0 * difference / (TAP_SPAN_V * COUNT_WINDOW_S)
+
+
 def bandwidth_rows(corner, gain):
     rows = []
     for band in corner.bands:
         for lock_v in SELECTION_WINDOW:
             f_tank, kvco = corner.tank(band, lock_v)
             n = f_tank / 2.0 / F_REF
-            difference = corner.count_difference(band, lock_v)
+            difference = corner.count_difference(band, n)
             trim = chosen_trim(difference, n, gain)
             icp = corner.pump(trim, lock_v)
             loop = Loop(icp, corner.rz, corner.c1, corner.c2, kvco, n, corner.delay)
-            rows.append({"band": band, "vctrl": lock_v, "n": n, "kvco": kvco, "difference": difference,
-                         "trim": trim, "icp": icp, "bw": loop.crossover(), "pm": loop.phase_margin()})
+            rows.append({"band": band, "vctrl": lock_v, "n": n, "kvco": kvco, "secant": secant_kvco(difference),
+                         "difference": difference, "trim": trim, "icp": icp, "bw": loop.crossover(),
+                         "pm": loop.phase_margin()})
     return rows
 
 
@@ -206,12 +223,21 @@ def temperature_rows(trimmed, running, gain):
         for lock_v in SELECTION_WINDOW:
             f_tank, _ = trimmed.tank(band, lock_v)
             n = f_tank / 2.0 / F_REF
-            trim = chosen_trim(trimmed.count_difference(band, lock_v), n, gain)
+            trim = chosen_trim(trimmed.count_difference(band, n), n, gain)
             run_v = running.lock_point(band, f_tank)
             _, kvco = running.tank(band, run_v)
             loop = Loop(running.pump(trim, run_v), running.rz, running.c1, running.c2, kvco, n, running.delay)
-            rows.append({"band": band, "vctrl": lock_v, "run_vctrl": run_v, "trim": trim, "bw": loop.crossover()})
+            rows.append({"band": band, "vctrl": lock_v, "run_vctrl": run_v, "trim": trim, "kvco": kvco,
+                         "bw": loop.crossover(), "pm": loop.phase_margin()})
     return rows
+
+
+def print_temperature(label, rows):
+    print(f"budget: {label}")
+    print("band  trim_vctrl_V  run_vctrl_V  trim  Kvco_MHz/V  bw_MHz  pm_deg")
+    for row in rows:
+        print(f"{row['band']:4d}  {row['vctrl']:12.2f}  {row['run_vctrl']:11.3f}  {row['trim']:4d}  "
+              f"{row['kvco'] / 1e6:10.2f}  {row['bw'] / 1e6:6.3f}  {row['pm']:6.2f}")
 
 
 def summary(rows):
@@ -248,8 +274,8 @@ def noise_sources(corner, loop, frequency):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop bandwidth, phase margin and jitter estimate")
     parser.add_argument("params", help="parameter file from model/fit.py")
-    parser.add_argument("--trimmed-at", help="parameter file of the temperature extreme where the trim is chosen")
-    parser.add_argument("--run-at", help="parameter file of the other temperature extreme")
+    parser.add_argument("--cold", help="parameter file at the cold extreme, same process and supply as --hot")
+    parser.add_argument("--hot", help="parameter file at the hot extreme")
     args = parser.parse_args(argv)
     try:
         print(f"budget: reading {args.params}", flush=True)
@@ -259,18 +285,24 @@ def main(argv=None):
 
         # Bandwidth and margin over every band after trim
         rows = bandwidth_rows(corner, gain)
-        print("band  vctrl_V  N        Kvco_MHz/V  count  trim  Icp_uA  bw_MHz  pm_deg")
+        print("budget: secant Kvco from the count difference (one count is "
+              f"{secant_kvco(1) / 1e6:.3f} MHz/V), local Kvco of the fit at the lock point")
+        print("band  vctrl_V  N        count  secant_MHz/V  local_MHz/V  ratio  trim  Icp_uA  bw_MHz  pm_deg")
         for row in rows:
-            print(f"{row['band']:4d}  {row['vctrl']:.2f}     {row['n']:.4f}  {row['kvco'] / 1e6:9.2f}  "
-                  f"{row['difference']:5d}  {row['trim']:4d}  {row['icp'] * 1e6:6.1f}  {row['bw'] / 1e6:6.3f}  {row['pm']:6.2f}")
+            print(f"{row['band']:4d}  {row['vctrl']:.2f}     {row['n']:.4f}  {row['difference']:5d}  "
+                  f"{row['secant'] / 1e6:12.2f}  {row['kvco'] / 1e6:11.2f}  {row['kvco'] / row['secant']:5.3f}  "
+                  f"{row['trim']:4d}  {row['icp'] * 1e6:6.1f}  {row['bw'] / 1e6:6.3f}  {row['pm']:6.2f}")
         bw_low, bw_high, pm_min = summary(rows)
+        worst = min(rows, key=lambda row: row["bw"])
+        print(f"budget: lowest bandwidth at band {worst['band']}, {worst['vctrl']:.2f} V, "
+              f"local Kvco {worst['kvco'] / worst['secant']:.3f} of the secant", flush=True)
 
         # Jitter at the nominal lock point, band nearest 2.4 GHz at 0.85 V
         frequency = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 2000)
         band = min(corner.bands, key=lambda b: abs(corner.tank(b, 0.85)[0] - 2.4e9))
         lock_v = corner.lock_point(band, 2.4e9)
         _, kvco = corner.tank(band, lock_v)
-        trim = chosen_trim(corner.count_difference(band, lock_v), 12.0, gain)
+        trim = chosen_trim(corner.count_difference(band, 12.0), 12.0, gain)
         loop = Loop(corner.pump(trim, lock_v), corner.rz, corner.c1, corner.c2, kvco, 12.0, corner.delay)
         print(f"budget: jitter at band {band}, vctrl {lock_v:.3f} V, trim {trim}, "
               f"bw {loop.crossover() / 1e6:.3f} MHz", flush=True)
@@ -294,13 +326,20 @@ def main(argv=None):
         print(f"jitter_frac_ps = {math.sqrt(total**2 + quantization**2) * 1e12:.3f}")
 
         # Trim at one temperature extreme and run at the other
-        if args.trimmed_at and args.run_at:
-            hot_cold = temperature_rows(Corner(args.trimmed_at), Corner(args.run_at), gain)
-            print(f"bw_temperature_low_mhz = {min(row['bw'] for row in hot_cold) / 1e6:.4f}")
-            print(f"bw_temperature_high_mhz = {max(row['bw'] for row in hot_cold) / 1e6:.4f}")
+        if args.cold and args.hot:
+            cold, hot = Corner(args.cold), Corner(args.hot)
+            if not cold.temp < hot.temp:
+                raise BudgetError(f"--cold is at {cold.temp} C and --hot at {hot.temp} C")
+            for name, trimmed, running in (("cold_trim_hot_run", cold, hot), ("hot_trim_cold_run", hot, cold)):
+                extreme = temperature_rows(trimmed, running, gain)
+                print_temperature(f"trimmed at {trimmed.temp:g} C, run at {running.temp:g} C", extreme)
+                low, high, margin = summary(extreme)
+                print(f"bw_{name}_low_mhz = {low / 1e6:.4f}")
+                print(f"bw_{name}_high_mhz = {high / 1e6:.4f}")
+                print(f"pm_{name}_min_deg = {margin:.3f}")
         else:
             print("budget: trim at one temperature extreme and run at the other was not run, "
-                  "because it needs the parameters of both extremes")
+                  "because it needs the parameters of both extremes (--cold and --hot)")
     except (BudgetError, fit.FitError) as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 1

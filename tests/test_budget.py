@@ -1,4 +1,5 @@
 """Loop and noise budget tests"""
+import json
 import math
 import sys
 from pathlib import Path
@@ -75,6 +76,85 @@ def test_trim_rule_and_its_limits():
     assert budget.chosen_trim(400, 12.0, 244) == 0
     with pytest.raises(budget.BudgetError):
         budget.chosen_trim(0, 12.0, 244)
+
+
+def test_secant_kvco_from_a_count_difference():
+    # 104 CK edges more over 10.24 us across 0.45 V is 45.14 MHz/V of tank frequency
+    assert budget.secant_kvco(104) == pytest.approx(45.139e6, rel=1e-4)
+    assert budget.secant_kvco(52) == pytest.approx(budget.secant_kvco(104) / 2, rel=1e-12)
+
+
+def test_tap_pair_follows_the_search_count(tmp_path):
+    params = tmp_path / "tt.txt"
+    assert fit.main([str(CASE), str(params)]) == 0
+    corner = budget.Corner(params)
+    count = math.floor(corner.tank(7, 0.85)[0] / 2 * budget.SEARCH_WINDOW_S)
+    assert corner.upper_taps(7, (count + 1) / 128.0)
+    assert not corner.upper_taps(7, (count - 1) / 128.0)
+
+
+def test_count_difference_counts_the_straddling_taps(tmp_path):
+    params = tmp_path / "tt.txt"
+    assert fit.main([str(CASE), str(params)]) == 0
+    corner = budget.Corner(params)
+    high_n = corner.tank(7, 1.10)[0] / 2 / budget.F_REF
+    low_n = corner.tank(7, 0.60)[0] / 2 / budget.F_REF
+    window = budget.COUNT_WINDOW_S / 2
+    upper = math.floor(corner.tank(7, 1.15)[0] * window) - math.floor(corner.tank(7, 0.70)[0] * window)
+    lower = math.floor(corner.tank(7, 1.00)[0] * window) - math.floor(corner.tank(7, 0.55)[0] * window)
+    assert corner.count_difference(7, high_n) == upper
+    assert corner.count_difference(7, low_n) == lower
+    assert upper != lower
+
+
+def shifted_params(tmp_path, name, temp, shift_hz, kvco_scale):
+    blocks = json.loads(CASE.read_text())
+    blocks["temp"] = temp
+    rows = []
+    for row in blocks["vco"]["f_vco_hz"]:
+        middle = row[3]
+        rows.append([middle + shift_hz + kvco_scale * (f - middle) for f in row])
+    blocks["vco"]["f_vco_hz"] = rows
+    source = tmp_path / f"{name}.json"
+    source.write_text(json.dumps(blocks))
+    out = tmp_path / f"{name}.txt"
+    assert fit.main([str(source), str(out)]) == 0
+    return budget.Corner(out)
+
+
+def test_trim_at_one_extreme_and_run_at_the_other(tmp_path):
+    cold = shifted_params(tmp_path, "cold", -40, 0.0, 1.0)
+    hot = shifted_params(tmp_path, "hot", 125, 0.0, 0.8)
+    same = budget.summary(budget.temperature_rows(cold, cold, 244))
+    cold_trim = budget.summary(budget.temperature_rows(cold, hot, 244))
+    hot_trim = budget.summary(budget.temperature_rows(hot, cold, 244))
+
+    # A Kvco 20% lower when hot lowers the bandwidth when trimmed cold and raises it when trimmed hot
+    assert cold_trim[0] == pytest.approx(same[0] * 0.8, rel=0.08)
+    assert hot_trim[1] == pytest.approx(same[1] / 0.8, rel=0.08)
+    assert cold_trim[1] < same[0] and hot_trim[0] > same[1]
+
+
+def test_temperature_run_moves_the_lock_point(tmp_path):
+    cold = shifted_params(tmp_path, "cold", -40, 0.0, 1.0)
+    hot = shifted_params(tmp_path, "hot", 125, -10.0e6, 1.0)
+    rows = budget.temperature_rows(cold, hot, 244)
+    assert all(row["run_vctrl"] > row["vctrl"] + 0.05 for row in rows)
+    rows = budget.temperature_rows(hot, cold, 244)
+    assert all(row["run_vctrl"] < row["vctrl"] - 0.05 for row in rows)
+
+
+def test_temperature_pair_in_the_wrong_order_fails(tmp_path, capsys):
+    cold = tmp_path / "cold.txt"
+    hot = tmp_path / "hot.txt"
+    for path, temp in ((cold, -40), (hot, 125)):
+        blocks = json.loads(CASE.read_text())
+        blocks["temp"] = temp
+        source = tmp_path / f"{path.stem}.json"
+        source.write_text(json.dumps(blocks))
+        assert fit.main([str(source), str(path)]) == 0
+    assert budget.main([str(cold), "--cold", str(hot), "--hot", str(cold)]) == 1
+    assert "--cold is at 125" in capsys.readouterr().err
 
 
 def test_summary_picks_the_worst_in_either_order():

@@ -1,0 +1,28 @@
+Pump current held beyond the rails
+==================================
+
+What failed
+-----------
+
+With the reference stopped, or with the band overridden four codes fast, one pump leg stays on
+for microseconds. The loop model kept that leg at its end-of-table current, so ``vctrl`` ran to
+-46.7 V, and the tuning fit was extrapolated far beyond its measured range.
+
+Cause
+-----
+
+The pump table covers 0.3 to 1.4 V only, and the model held the end value of the table at any
+control voltage beyond it. Nothing tied the current to the rails.
+
+Fix
+---
+
+The model uses the measured table inside 0.3 to 1.4 V. Below the first point the sink falls in a
+straight line to zero at 0 V, and above the last point the source falls to zero at the supply,
+as the cascoded legs leave saturation. The other leg keeps its end value towards the far rail.
+The filter sub-step stays under half the time constant of that roll-off, so the control voltage
+settles at the rail. In the logic testbench at tt the reference-loss and band-override cases
+now keep ``vctrl`` between 0.000 and 1.326 V.
+
+Note that the roll-off is an assumption about the legs, not a measurement. If the pump bench
+adds points near the rails to the block summary, the table will cover them.

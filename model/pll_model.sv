@@ -421,7 +421,7 @@ module pll_model (
         step_p2 = h * (1.0 + x * (0.5 + x * (1.0 / 6.0 + x * (1.0 / 24.0 + x / 120.0))));
     endfunction
 
-    // State: time in s, vctrl, C1 node, CK phase in cycles, tank frequency
+    // State: time in s, vctrl, CK phase in cycles and tank frequency, beside the filter modes
     real s_time, s_v2, s_phase, s_f;
     real saved_time, saved_v2, saved_z1, saved_z2, saved_phase, saved_f;
 
@@ -492,7 +492,6 @@ module pll_model (
         s_time += dt;
     endfunction
 
-
     function real now_s();
         return $realtime * NS;
     endfunction
@@ -525,8 +524,10 @@ module pll_model (
 
     // CK phase at the pins and at fbclk, behind the tank by the divider and CK buffer
     //
-    // The phase is extrapolated from the last commit at its frequency, which is within 0.02
-    // cycles over a reference period even while the pump slews the control voltage.
+    // The phase is extrapolated from the last commit at its frequency. Counts advance the state
+    // first, so they extrapolate only over the buffer delay. The pin bursts extrapolate over up
+    // to two reference periods, which is exact to well under a cycle in lock, and during
+    // acquisition a pin edge can be a fraction of a cycle off until the next feedback edge.
     function real pin_phase(input real t);
         return s_phase + 0.5 * s_f * (t - s_time - delay_div2 - delay_ckbuf);
     endfunction
@@ -654,10 +655,10 @@ module pll_model (
     // CK pins in bursts of edges spaced at the present frequency
     //
     // The pins serve edge counting only. Every feedback edge starts a new burst from the exact
-    // phase, and a burst runs on at most two reference periods. Pin edges at 1.2 GHz cost more
-    // than the rest of the model, so with +no_ck the pins stay low and ck_count() gives the count
-    // instead. CK90 follows CK a quarter period later only with +quadrature, because no check
-    // reads it.
+    // phase, and a burst runs on at most two reference periods. The pin edges and a testbench's
+    // counters on them take about a sixth of a logic bench run, so with +no_ck the pins stay low
+    // and ck_count() gives the count instead. CK90 follows CK a quarter period later only with
+    // +quadrature, because no check reads it.
     localparam int PIN_BURST = 48;
     real ck_first_ns, ck_half_ns;
 

@@ -744,7 +744,8 @@ def ci(bench):
         else:
             step_edge = stepped["step_edge"]
             values.update(step_peak_raw_ps=transistor["peak_raw_s"] * 1e12,
-                          step_peak_avg_ps=transistor["peak_avg_s"] * 1e12, step_settle_us=transistor["settle_s"] * 1e6)
+                          step_peak_avg_ps=transistor["peak_avg_s"] * 1e12, step_final_ps=transistor["final_s"] * 1e12,
+                          step_settle_us=transistor["settle_s"] * 1e6)
     except (measure.MeasureError, subprocess.CalledProcessError) as error:
         failures.append(f"settling run: {error}")
         transistor = settled = None
@@ -762,9 +763,15 @@ def ci(bench):
             # run the model 2 us longer, so that a slower settling still ends inside its record
             after = stepped["ref"][-1] - step_edge + 2e-6
             times, model_errors, model_step_time = model_step(bench, fit, ref_lag, after)
-            model = measure.step_response(times, model_errors, model_step_time, settle.AVERAGE)
+
+            # judge the model on the transistor record's length, or on its whole record if it is still moving
+            same = times <= model_step_time + (stepped["ref"][-1] - step_edge)
+            try:
+                model = measure.step_response(times[same], model_errors[same], model_step_time, settle.AVERAGE)
+            except measure.MeasureError:
+                model = measure.step_response(times, model_errors, model_step_time, settle.AVERAGE)
             values.update(model_peak_raw_ps=model["peak_raw_s"] * 1e12, model_peak_avg_ps=model["peak_avg_s"] * 1e12,
-                          model_settle_us=model["settle_s"] * 1e6,
+                          model_final_ps=model["final_s"] * 1e12, model_settle_us=model["settle_s"] * 1e6,
                           cmp_peak_pct=measure.percent_of(model["peak_avg_s"], transistor["peak_avg_s"]),
                           cmp_settle_pct=measure.percent_of(model["settle_s"], transistor["settle_s"]))
         except measure.MeasureError as error:

@@ -223,12 +223,13 @@ def settled(errors, rate_ppm, cycles=10, phase_limit=20e-12, ppm_limit=10.0, win
     return bool(recent and abs(rate_ppm) <= ppm_limit and drift < drift_limit)
 
 
-def step_response(times, errors, step_time, window=64, band=20e-12):
-    """Peaks and settling time of a phase error record after a step.
+def step_response(times, errors, step_time, window=64, band=20e-12, hold=64):
+    """Peaks, final offset and settling time of a phase error record after a step.
 
     errors are per reference cycle (s) at times (s). The mean of the cycles before the step is taken
     off, the record is averaged over window cycles, and settling is the first time after which the
-    averaged error stays within band, counted from the step.
+    averaged error stays within band of its final value, counted from the step. The final value is
+    the last averaged error, and the record must stay within band for hold cycles at its end.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -248,17 +249,17 @@ def step_response(times, errors, step_time, window=64, band=20e-12):
     keep = averaged_times >= step_time
     raw_after = deviation[~before]
     averaged_after = averaged[keep]
-    outside = np.nonzero(np.abs(averaged_after) > band)[0]
-    if outside.size == 0:
-        settle = 0.0
-    elif outside[-1] == averaged_after.size - 1:
-        raise MeasureError("the averaged phase error has not settled by the end of the record")
-    else:
-        settle = averaged_times[keep][outside[-1] + 1] - step_time
+    final = averaged_after[-1]
+    outside = np.nonzero(np.abs(averaged_after - final) > band)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if averaged_after.size - first < hold:
+        raise MeasureError(f"the averaged phase error has held its final value for {averaged_after.size - first} "
+                           f"cycles, {hold} needed")
     return {
         "peak_raw_s": float(raw_after[np.argmax(np.abs(raw_after))]),
         "peak_avg_s": float(averaged_after[np.argmax(np.abs(averaged_after))]),
-        "settle_s": float(settle),
+        "final_s": float(final),
+        "settle_s": float(averaged_times[keep][first] - step_time),
     }
 
 

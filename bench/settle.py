@@ -28,6 +28,8 @@ FIRST_AFTER = 128
 MOST_AFTER = 768
 AVERAGE = 64
 DRIFT = 2e-12
+# cycles over which the model centres its modulator share
+HISTORY = 256
 
 FAILURES = ("Error", "error:", "aborted", "Timestep too small", "fatal", "singular")
 
@@ -98,7 +100,7 @@ def build_modulator(workdir, cycles):
         following = min(index + 1, cycles)
         lines += [f"{index} {levels(p)} 0 -> {following}", f"1 -> {following}"]
     (workdir / "settle_states.txt").write_text("\n".join(lines) + "\n")
-    return "settle_states.txt"
+    return "settle_states.txt", ratios
 
 
 def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modulator):
@@ -213,7 +215,7 @@ def cycle_errors(ref, fb, stop):
 def run(workdir, header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, report):
     """Settle from a 1 ns error, step the fraction once settled, and return both records."""
     workdir = Path(workdir)
-    modulator = build_modulator(workdir, MOST_AFTER + 16)
+    modulator, ratios = build_modulator(workdir, MOST_AFTER + 16)
     path = workdir / "settle.sp"
     path.write_text(deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modulator))
     pipe = Pipe(workdir, path.name, workdir / "settle.log")
@@ -264,7 +266,7 @@ def run(workdir, header, netlist, vdd, tuning, vctrl_cap, divider_delay, control
                 pipe.send("resume")
                 pipe.send(f"wrdata settle.txt {signals}")
                 columns, ref, fb = read(workdir, vdd)
-                edge, errors = ck_phase_errors(columns, ref, step_time)
+                edge, errors = feedback_phase_errors(ref, fb, step_time, ratios)
                 try:
                     response = measure.step_response(ref, errors, edge, AVERAGE)
                     margin = (ref[-1] - edge - response["settle_s"]) * F_REF
@@ -285,21 +287,31 @@ def run(workdir, header, netlist, vdd, tuning, vctrl_cap, divider_delay, control
     return settled_record, stepped
 
 
-def ck_phase_errors(columns, ref, step_time):
-    """CK phase lag (s) at each reference edge behind the ideal N times the reference.
+def feedback_phase_errors(ref, fb, step_time, ratios):
+    """Feedback lag (s) at each reference edge with the modulator's share taken out, as the model reads it.
 
-    The ideal advances 2N oscillator cycles a reference cycle, with N = 12 up to the first reference
-    edge after the step command and 12 + FRAC/65536 after it. A lag is positive, as a late feedback
-    edge is in the model's phase error.
+    ratios[m] is the MMD control p of the m-th feedback cycle from the first feedback edge after the
+    step command. Each count that the modulator has used beyond 12 + FRAC/65536 delays the feedback
+    edge by one fbclk period, and that share is centred on its mean over the last HISTORY cycles.
     """
-    phase = columns["excess"] + F_NOMINAL * columns["time"]
-    theta = np.interp(ref, columns["time"], phase)
-    k0 = int(np.searchsorted(ref, step_time))
-    if k0 >= ref.size:
+    edges, errors = cycle_errors(ref, fb, np.inf)
+    if edges.size < 2 or np.any(np.isnan(errors)):
+        raise measure.MeasureError("a reference edge has no feedback edge within half a period")
+    k0 = int(np.searchsorted(edges, step_time))
+    if k0 >= edges.size:
         raise measure.MeasureError("no reference edge after the step")
-    count = np.arange(ref.size) - k0
-    ideal = theta[k0] + np.where(count < 0, 2 * N_INT * count, 2 * N_STEP * count)
-    return ref[k0], (ideal - theta) / F_NOMINAL
+    count = np.arange(edges.size) - k0
+    if count[-1] > len(ratios):
+        raise measure.MeasureError(f"the record has {count[-1]} cycles after the step, the modulator table {len(ratios)}")
+
+    # count surplus at each edge, then its running mean over the last HISTORY cycles
+    surplus = np.concatenate([[0.0], np.cumsum(8 + np.asarray(ratios, dtype=float) - N_STEP)])
+    share = np.where(count > 0, surplus[np.clip(count, 0, None)], 0.0)
+    total = np.concatenate([[0.0], np.cumsum(share)])
+    index = np.arange(share.size)
+    start = np.maximum(0, index + 1 - HISTORY)
+    centred = share - (total[index + 1] - total[start]) / (index + 1 - start)
+    return edges[k0], errors - centred * 2 / F_NOMINAL
 
 
 def cpu_seconds():

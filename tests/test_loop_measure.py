@@ -208,6 +208,17 @@ def test_step_response_averages_and_keeps_the_sign():
     assert averaged["peak_raw_s"] == pytest.approx(300e-12, rel=1e-3)
 
 
+def test_step_response_settles_to_a_final_offset():
+    times, errors, step = decaying_step(-400e-12, 0.3e-6)
+    offset = np.where(times >= step, 50e-12, 0.0)
+    result = measure.step_response(times, errors + offset, step, window=1, band=20e-12)
+    assert result["final_s"] == pytest.approx(50e-12, abs=1e-12)
+    assert result["settle_s"] == pytest.approx(1.73e-6, abs=0.02e-6)
+    flipped = measure.step_response(times, -errors - offset, step, window=1, band=20e-12)
+    assert flipped["final_s"] == pytest.approx(-50e-12, abs=1e-12)
+    assert flipped["peak_raw_s"] == pytest.approx(350e-12, rel=1e-3)
+
+
 def test_step_response_refuses_a_record_that_has_not_settled():
     times, errors, step = decaying_step(-400e-12, 3e-6)
     with pytest.raises(measure.MeasureError):
@@ -254,26 +265,34 @@ def test_filter_rc_of_a_known_network():
         measure.filter_rc(frequency[:2], admittance[:2])
 
 
-def test_ck_phase_lag_has_the_model_sign():
+def test_feedback_phase_errors_take_out_the_modulator_share():
     import settle
-    ref = 5e-9 + np.arange(40) * 10e-9
-    time = np.linspace(0.0, 420e-9, 42001)
-    step_time = 200e-9
+    period = 1.0 / settle.F_REF
+    count = 2.0 / settle.F_NOMINAL
+    ref = 5e-9 + np.arange(300) * period
+    step_time = ref[40] - period / 2
 
-    # oscillator 2 ps ahead throughout and exactly at 12.06 after the step
-    ahead = 2e-12 * settle.F_NOMINAL
-    after = np.clip(time - ref[np.searchsorted(ref, step_time)], 0.0, None)
-    excess = ahead + 2 * (settle.N_STEP - settle.N_INT) * settle.F_REF * after
-    edge, errors = settle.ck_phase_errors({"time": time, "excess": excess}, ref, step_time)
-    assert edge == pytest.approx(ref[20])
-    assert errors == pytest.approx(np.zeros(ref.size), abs=1e-15)
+    # first-order ratios with the step's mean, and feedback edges that follow them exactly
+    accumulator, ratios = 0.0, []
+    for _ in range(400):
+        accumulator += settle.FRAC / 65536
+        ratios.append(4 + int(accumulator >= 1.0))
+        accumulator -= int(accumulator >= 1.0)
+    surplus = np.concatenate([[0.0], np.cumsum(8 + np.array(ratios) - settle.N_STEP)])
+    fb = ref + np.where(np.arange(300) > 40, surplus[np.clip(np.arange(300) - 40, 0, None)], 0.0) * count
+    edge, errors = settle.feedback_phase_errors(ref, fb, step_time, ratios)
+    assert edge == pytest.approx(ref[40])
+    assert np.max(np.abs(np.diff(errors))) < 0.02 * count
 
-    # a slow oscillator lags, so its error grows positive by 1/F a cycle
-    slow = -0.5 * settle.F_REF * time
-    _, errors = settle.ck_phase_errors({"time": time, "excess": slow}, ref, ref[-1] - 1e-9)
-    assert np.diff(errors) == pytest.approx(np.full(ref.size - 1, 0.5 / settle.F_NOMINAL), rel=1e-6)
+    # a late feedback edge reads as a positive lag of the same size
+    _, late = settle.feedback_phase_errors(ref, fb + 5e-12, step_time, ratios)
+    assert late - errors == pytest.approx(np.full(ref.size, 5e-12), abs=1e-15)
+
+    # a short table or a missing edge must fail
     with pytest.raises(measure.MeasureError):
-        settle.ck_phase_errors({"time": time, "excess": slow}, ref, 1.0e-6)
+        settle.feedback_phase_errors(ref, fb, step_time, ratios[:100])
+    with pytest.raises(measure.MeasureError):
+        settle.feedback_phase_errors(ref, np.delete(fb, 120), step_time, ratios)
 
 
 def test_model_step_time_is_read_from_its_log_line():

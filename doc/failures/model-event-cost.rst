@@ -28,4 +28,6 @@ edges and takes the final count from the phase. The CK pins run in bursts that r
 phase at each feedback edge, and ``+no_ck`` turns them off where no check counts them.
 
 After the change the same case took 2.1 s (loop model, tt), and the whole logic testbench at tt
-took 118 s of CPU with the CK pins running, against the earlier estimate of 30 minutes.
+took 118 s of CPU with the CK pins running, against the earlier estimate of 30 minutes. A copy
+of the testbench that counts CK with ``ck_count()`` under ``+no_ck`` took 89, 92 and 90 s at tt,
+ss and ff, with the same checks missed as the committed testbench.

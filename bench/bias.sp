@@ -1,5 +1,5 @@
 * Bias generator testbench
-*cells: bias
+*cells: bias vco coil
 
 .options method=trap
 
@@ -38,14 +38,11 @@ c_wire3 vtap3 0 50f
 c_wire4 vtap4 0 50f
 c_wire_var vbias_var 0 50f
 
-* varactor string of the oscillator on vbias_var
-xr_string_4 vbias_var string_3 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_string_3 string_3 string_2 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_string_2 string_2 string_1 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_string_1 string_1 string_0 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_foot string_0 0 0 sky130_fd_pr__res_high_po_0p35 l=71.4
-xr_foot_diode string_0 foot 0 sky130_fd_pr__res_high_po_0p35 l=200
-xq_foot 0 0 foot sky130_fd_pr__pnp_05v5_W3p40L3p40
+* oscillator on vbias_var, tail held off so that only its varactor string loads the bias
+xvco outp outn vosc_ctrl 0 0 0 vdd vosc_tail vbias_var vdd 0 vco
+xcoil outp outn vdd 0 coil
+vosc_ctrl vosc_ctrl 0 0.85
+vosc_tail vosc_tail 0 0
 
 .control
 set num_threads=1
@@ -98,6 +95,11 @@ end
 let outside = abs(v(vtap2) / v(vtap2)[last] - 1) gt 0.01
 let vtap2_settle_us = (vecmax(outside * time) - 100n) * 1e6
 echo "vtap2_settle_us = $&vtap2_settle_us"
+let outside = abs(v(vbias_var) / v(vbias_var)[last] - 1) gt 0.01
+let vbias_var_settle_us = (vecmax(outside * time) - 100n) * 1e6
+echo "vbias_var_settle_us = $&vbias_var_settle_us"
+let peak = vecmax(v(vbias_var))
+echo "vbias_var_peak = $&peak"
 
 * report supply power without the outputs, which the blocks count
 let idd = -i(vdd)[last]

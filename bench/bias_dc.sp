@@ -1,5 +1,5 @@
 * Bias generator DC testbench
-*cells: bias
+*cells: bias vco coil
 
 * supply, en held high
 vdd vdd 0 {vdd}
@@ -19,14 +19,11 @@ xr_ck90 ibias_ck90 receiver
 xr_fb ibias_fb receiver
 xr_dmy ibias_dmy receiver
 
-* varactor string of the oscillator on vbias_var
-xr_string_4 vbias_var string_3 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_string_3 string_3 string_2 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_string_2 string_2 string_1 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_string_1 string_1 string_0 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_foot string_0 0 0 sky130_fd_pr__res_high_po_0p35 l=71.4
-xr_foot_diode string_0 foot 0 sky130_fd_pr__res_high_po_0p35 l=200
-xq_foot 0 0 foot sky130_fd_pr__pnp_05v5_W3p40L3p40
+* oscillator on vbias_var, tail held off so that only its varactor string loads the bias
+xvco outp outn vosc_ctrl 0 0 0 vdd vosc_tail vbias_var vdd 0 vco
+xcoil outp outn vdd 0 coil
+vosc_ctrl vosc_ctrl 0 0.85
+vosc_tail vosc_tail 0 0
 
 * pump output forced for the compliance sweep
 vforce ibias_cp 0 0.9

@@ -1,5 +1,5 @@
 * Bias generator temperature and supply sweep
-*cells: bias
+*cells: bias vco coil
 
 * supply, en held high
 vdd vdd 0 {vdd}
@@ -21,14 +21,11 @@ xr_dmy ibias_dmy receiver
 vm_cp ibias_cp gate_cp 0
 xm_cp gate_cp gate_cp 0 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74
 
-* varactor string of the oscillator on vbias_var
-xr_string_4 vbias_var string_3 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_string_3 string_3 string_2 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_string_2 string_2 string_1 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_string_1 string_1 string_0 0 sky130_fd_pr__res_high_po_0p35 l=22.6
-xr_foot string_0 0 0 sky130_fd_pr__res_high_po_0p35 l=71.4
-xr_foot_diode string_0 foot 0 sky130_fd_pr__res_high_po_0p35 l=200
-xq_foot 0 0 foot sky130_fd_pr__pnp_05v5_W3p40L3p40
+* oscillator on vbias_var, tail held off so that only its varactor string loads the bias
+xvco outp outn vosc_ctrl 0 0 0 vdd vosc_tail vbias_var vdd 0 vco
+xcoil outp outn vdd 0 coil
+vosc_ctrl vosc_ctrl 0 0.85
+vosc_tail vosc_tail 0 0
 
 .control
 set num_threads=1
@@ -46,11 +43,11 @@ foreach supply 1.71 1.89
   let icp_spread_pct = (vecmax(icp) - vecmin(icp)) / mean(icp) * 100
   let icp_cold_ua = icp[0] * 1e6
   let icp_hot_ua = icp[last] * 1e6
-  let vbias_slope_mv_per_c = (v(string_2)[last] - v(string_2)[0]) / 165 * 1e3
+  let vbias_slope_mv_per_c = (v(xvco.var_bias2)[last] - v(xvco.var_bias2)[0]) / 165 * 1e3
   let top_cold = v(vbias_var)[0]
   let top_hot = v(vbias_var)[last]
-  let step_cold = v(string_3)[0] - v(string_2)[0]
-  let step_hot = v(string_3)[last] - v(string_2)[last]
+  let step_cold = v(xvco.var_bias3)[0] - v(xvco.var_bias2)[0]
+  let step_hot = v(xvco.var_bias3)[last] - v(xvco.var_bias2)[last]
   echo "icp_spread_pct = $&icp_spread_pct"
   echo "icp_cold_ua = $&icp_cold_ua"
   echo "icp_hot_ua = $&icp_hot_ua"

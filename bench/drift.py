@@ -28,8 +28,8 @@ BUDGET_V = 0.12
 F_NOMINAL = 2.4e9
 F_SLOWEST = 2.05e9
 STEPS_PER_CYCLE = 50
-SETTLE_CYCLES = 25
-WINDOW_CYCLES = 20
+SETTLE_CYCLES = 12
+WINDOW_CYCLES = 10
 
 
 def condition_name(temp, vdd):
@@ -68,8 +68,8 @@ def circuit():
         "* wire estimate, tank to divider clock inputs",
         "cwire_n outn 0 20f",
         "",
-        "* start-up kick, 0.1 pC into the tank",
-        "ikick outn outp pulse(0 2m 20p 10p 10p 40p 1)",
+        "* start-up kick, 1.1 pC, near the full swing",
+        "ikick outn outp pulse(0 22m 20p 10p 10p 40p 1)",
         ".options method=trap",
     ]
 

@@ -124,18 +124,27 @@ xr_ladder_23 vtap4 ladder_22 vss sky130_fd_pr__res_high_po_5p73 l=6.45 $ unit
 * varactor bias current
 * vbias_var is a current into the varactor string of the oscillator. Mirror it again
 * through a wide diode so that xm_var keeps its current with 0.2 V across it, cold at
-* 1.71 V, and cascode the sink to keep the supply out of the copy.
-xm_var_copy var_cas ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ reference unit
-xm_var_cas_diode var_cas var_cas var_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ stacked diode sets the cascode gate one gate drive up
-xm_var_n var_n var_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt and wide for a low gate drive under the stack
-xm_var_sink var_sink var_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matches xm_var_n
-xm_var_cas var_p var_cas var_sink vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matches xm_var_cas_diode
-xm_var_diode var_p var_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=8 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ W/L of 40 keeps it in weak inversion, long against the supply
+* 1.71 V, and cascode the sink to keep the supply out of the copy. The string carries
+* four reference units, because its own RC sets how fast vbias_var settles after enable.
+xm_var_copy var_cas ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ four reference units, 40 uA
+xm_var_cas_diode var_cas var_cas var_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ stacked diode sets the cascode gate one gate drive up
+xm_var_n var_n var_n vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ lvt and wide for a low gate drive under the stack
+xm_var_sink var_sink var_n vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches xm_var_n
+xm_var_cas var_p var_cas var_sink vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches xm_var_cas_diode
+xm_var_diode var_p var_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=8 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 $ W/L of 80 holds it near weak inversion at 40 uA, long against the supply
 
-* varactor bias filter
-* The string in the oscillator has no series resistor, so filter the mirror gate here.
-xr_var_filter var_p var_gate vss sky130_fd_pr__res_high_po_0p35 l=215 $ 200 kOhm
-xc_var_filter var_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF to vdd, corner near 440 kHz
-xm_var vbias_var var_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=8 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ matches xm_var_diode, 10 uA
-xm_off_var var_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shuts the varactor current while disabled
+* varactor bias mirror
+* Tie the output gate straight to the diode. A series filter resistor on this gate held
+* vbias_var about 5 us from its final value after enable, and the mirror pole near 1 MHz
+* already filters the current of the diode side.
+xm_var vbias_var var_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=8 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 $ matches xm_var_diode, 40 uA
+xm_off_var var_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shuts the varactor current while disabled
+
+* varactor bias start-up
+* Sink extra current from the mirror gate until vbias_var passes the sense inverter's
+* threshold, because the cascoded 40 uA alone needs over 1 us to slew the 90 pF of gate.
+xm_var_sense_p var_fast vbias_var vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up puts the threshold near 1 V
+xm_var_sense_n var_fast vbias_var vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
+xm_var_fast var_p var_fast var_fast_en vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 uA, the diode limits the pull
+xm_var_fast_en var_fast_en en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no start-up current while disabled
 .ends bias

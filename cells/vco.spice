@@ -12,59 +12,67 @@ xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11
 xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches xm_pair_p
 
 * fixed tank capacitance
-xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.38 l=28.38 $ 1.63 pF, puts the band set 2.20 to 2.62 GHz at tt
+xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.03 l=28.03 $ 1.59 pF, puts the band set 2.20 to 2.62 GHz at tt
 
 * varactor bias string
 * vbias_var arrives as a current, so every group sits a fixed number of resistor drops
-* above var_bias0, with no path from vdd, and takes the same temperature slope. The top
-* group stays 0.15 V below vdd cold at 1.71 V, which limits the spacing.
-xr_string_4 vbias_var var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=22.6 $ 21 kOhm, 0.21 V a step at 10 uA
-xr_string_3 var_bias3 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=22.6 $ matches xr_string_4
-xr_string_2 var_bias2 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=22.6 $ matches xr_string_4
-xr_string_1 var_bias1 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=22.6 $ matches xr_string_4
+* above var_bias0, with no path from vdd. The top group stays 0.2 V below vdd cold at
+* 1.71 V, which limits the spacing.
+xr_string_4 vbias_var var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=5.78 $ 6.25 kOhm, 0.25 V a step at 40 uA
+xr_string_3 var_bias3 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=5.78 $ matches xr_string_4
+xr_string_2 var_bias2 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=5.78 $ matches xr_string_4
+xr_string_1 var_bias1 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=5.78 $ matches xr_string_4
 
 * string foot
-* The foot is mostly a resistor, so var_bias0 stays near 0.66 V. The PNP branch takes a
-* share of the current once Vbe falls below var_bias0 above about 0 C, which gives the
-* groups about -0.25 mV/C on the hot side, where the tank's own drift needs it.
-xr_foot var_bias0 vss vss sky130_fd_pr__res_high_po_0p35 l=71.4 $ 66 kOhm, 0.66 V at 10 uA
-xr_foot_diode var_bias0 var_foot vss sky130_fd_pr__res_high_po_0p35 l=200 $ 186 kOhm, sets the PNP share
-xq_foot vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit emitter
+* The foot is mostly a resistor, so var_bias0 stays near 0.52 V. The PNPs draw a share of
+* the string current from var_bias1, which grows as Vbe falls, so every group above the foot
+* falls by about 0.4 mV/C and the foot by about two thirds of that. The tank needs this slope
+* to hold a frozen band's lock point over temperature.
+xr_foot var_bias0 vss vss sky130_fd_pr__res_high_po_0p35 l=13.7 $ 13.1 kOhm, 0.52 V at 27 C
+xr_foot_diode var_bias1 var_foot vss sky130_fd_pr__res_high_po_0p35 l=40 $ 36.5 kOhm, sets the PNP share and the slope
+xq_foot_1 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters, a few uA at 27 C
+xq_foot_2 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters
+xq_foot_3 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters
+xq_foot_4 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters
 xc_string var_bias2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the middle node while the band drivers switch
 
 * varactor groups, AC-coupled
-* Five groups biased 0.21 V apart spread the C-V step over the control range. vm counts cells inside the kit model and keeps
-* one instance a group, because every varactor instance costs as much CPU as a transistor.
-xc_couple_p0 outp var_p0 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ 0.35 pF, 2.7 times the group maximum
+* Five groups biased 0.25 V apart spread the C-V step over the control range. The hvt
+* varactor is used because its transition moves by 0.07 V at the ss and ff corners,
+* against 0.11 V for the lvt one. The end groups are heavier to hold the slope out to the
+* window edges, and the second and fourth are light because they overlap their neighbours.
+* vm counts cells inside the kit model and keeps one instance a group, because every
+* varactor instance costs as much CPU as a transistor.
+xc_couple_p0 outp var_p0 sky130_fd_pr__cap_mim_m3_1 w=16.23 l=16.23 $ 0.53 pF, three times the group maximum
 xr_var_p0 var_p0 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
-xv_p0 var_p0 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=5 $ 5 cells, end group
-xc_couple_n0 outn var_n0 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ matches xc_couple_p0
+xv_p0 var_p0 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=7 $ 7 cells, bottom group, one more for the ff corner
+xc_couple_n0 outn var_n0 sky130_fd_pr__cap_mim_m3_1 w=16.23 l=16.23 $ matches xc_couple_p0
 xr_var_n0 var_n0 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p0
-xv_n0 var_n0 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=5 $ matches xv_p0
-xc_couple_p1 outp var_p1 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ 0.26 pF, 3.4 times the group maximum
+xv_n0 var_n0 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=7 $ matches xv_p0
+xc_couple_p1 outp var_p1 sky130_fd_pr__cap_mim_m3_1 w=10.63 l=10.63 $ 0.23 pF, three times the group maximum
 xr_var_p1 var_p1 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
-xv_p1 var_p1 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ 3 cells, inner group
-xc_couple_n1 outn var_n1 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ matches xc_couple_p1
+xv_p1 var_p1 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=3 $ 3 cells, light inner group
+xc_couple_n1 outn var_n1 sky130_fd_pr__cap_mim_m3_1 w=10.63 l=10.63 $ matches xc_couple_p1
 xr_var_n1 var_n1 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p1
-xv_n1 var_n1 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ matches xv_p1
-xc_couple_p2 outp var_p2 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ 0.26 pF, 5 times the group maximum
+xv_n1 var_n1 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=3 $ matches xv_p1
+xc_couple_p2 outp var_p2 sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72 $ 0.38 pF, three times the group maximum
 xr_var_p2 var_p2 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
-xv_p2 var_p2 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=2 $ 2 cells, fewer than its neighbours because it overlaps both of them
-xc_couple_n2 outn var_n2 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ matches xc_couple_p2
+xv_p2 var_p2 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=5 $ 5 cells, middle group
+xc_couple_n2 outn var_n2 sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72 $ matches xc_couple_p2
 xr_var_n2 var_n2 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p2
-xv_n2 var_n2 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=2 $ matches xv_p2
-xc_couple_p3 outp var_p3 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ 0.26 pF, 3.4 times the group maximum
+xv_n2 var_n2 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=5 $ matches xv_p2
+xc_couple_p3 outp var_p3 sky130_fd_pr__cap_mim_m3_1 w=10.63 l=10.63 $ 0.23 pF, three times the group maximum
 xr_var_p3 var_p3 var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
-xv_p3 var_p3 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ 3 cells, inner group
-xc_couple_n3 outn var_n3 sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30 $ matches xc_couple_p3
+xv_p3 var_p3 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=3 $ 3 cells, light inner group
+xc_couple_n3 outn var_n3 sky130_fd_pr__cap_mim_m3_1 w=10.63 l=10.63 $ matches xc_couple_p3
 xr_var_n3 var_n3 var_bias3 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p3
-xv_n3 var_n3 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=3 $ matches xv_p3
-xc_couple_p4 outp var_p4 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ 0.35 pF, 2.7 times the group maximum
+xv_n3 var_n3 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=3 $ matches xv_p3
+xc_couple_p4 outp var_p4 sky130_fd_pr__cap_mim_m3_1 w=15.03 l=15.03 $ 0.45 pF, three times the group maximum
 xr_var_p4 var_p4 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kOhm, 6 ns bias settling, 2% of the tank loss
-xv_p4 var_p4 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=5 $ 5 cells, end group
-xc_couple_n4 outn var_n4 sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 $ matches xc_couple_p4
+xv_p4 var_p4 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=6 $ 6 cells, end group
+xc_couple_n4 outn var_n4 sky130_fd_pr__cap_mim_m3_1 w=15.03 l=15.03 $ matches xc_couple_p4
 xr_var_n4 var_n4 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p4
-xv_n4 var_n4 vctrl vss sky130_fd_pr__cap_var_lvt w=5.8 l=0.5 vm=5 $ matches xv_p4
+xv_n4 var_n4 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=6 $ matches xv_p4
 
 * band switch bias from the string
 * A set band bit closes its switch and adds capacitance, so code 0 is the highest frequency.

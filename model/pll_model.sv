@@ -277,9 +277,11 @@ module pll_model (
     // Pump legs from the measured table, rolled off to the rails
     //
     // The table covers 0.3 to 1.4 V only. Below its first point the sink falls in a straight line
-    // to zero at 0 V, and above its last point the source falls to zero at the supply, as the
-    // cascoded legs leave saturation. The other leg keeps its end value towards the far rail.
-    real leg_slope;
+    // to zero at 0 V, as its cascode leaves saturation. The source is taken to leave saturation
+    // at the same headroom, so it keeps its end value up to that far below the supply and then
+    // falls in a straight line to zero at the supply. Each leg keeps its end value towards the
+    // far rail.
+    real leg_slope, source_knee;
 
     function real leg_shape(input bit source, input real v);
         int k, last;
@@ -293,13 +295,13 @@ module pll_model (
             leg_slope = cp_dn_shape[0] / cp_vctrl[0];
             return leg_slope * v;
         end
-        if (source && v >= cp_vctrl[last]) begin
+        if (source && v >= source_knee) begin
             if (v >= supply) begin
                 leg_slope = 0.0;
                 return 0.0;
             end
-            leg_slope = -cp_up_shape[last] / (supply - cp_vctrl[last]);
-            return cp_up_shape[last] * (supply - v) / (supply - cp_vctrl[last]);
+            leg_slope = -cp_up_shape[last] / (supply - source_knee);
+            return cp_up_shape[last] * (supply - v) / (supply - source_knee);
         end
         if (v < cp_vctrl[0]) begin
             leg_slope = 0.0;
@@ -307,7 +309,7 @@ module pll_model (
         end
         if (v >= cp_vctrl[last]) begin
             leg_slope = 0.0;
-            return cp_dn_shape[last];
+            return source ? cp_up_shape[last] : cp_dn_shape[last];
         end
         k = 0;
         while (v >= cp_vctrl[k + 1]) k++;
@@ -335,9 +337,12 @@ module pll_model (
         end else if (v >= supply) begin
             pump_low = supply;
             pump_high = 1.0e9;
+        end else if (v >= source_knee) begin
+            pump_low = source_knee;
+            pump_high = supply;
         end else if (v >= cp_vctrl[last]) begin
             pump_low = cp_vctrl[last];
-            pump_high = supply;
+            pump_high = source_knee;
         end else begin
             k = 0;
             while (v >= cp_vctrl[k + 1]) k++;
@@ -926,6 +931,8 @@ module pll_model (
         read_params();
         prepare_tuning();
         prepare_filter();
+        source_knee = supply - cp_vctrl[0];
+        if (source_knee < cp_vctrl[cp_points - 1]) source_knee = cp_vctrl[cp_points - 1];
         if (!$value$plusargs("vctrl0=%f", start_vctrl)) start_vctrl = 0.85;
         if (!$value$plusargs("band0=%d", start_band)) start_band = 8;
         if (start_band < 0 || start_band >= BANDS || !band_fitted[start_band])

@@ -90,7 +90,7 @@ def main():
         failures = 0
         for corner, path in zip(corners, params):
             print(f"logic: {corner} from {path}", flush=True)
-            command = ["vvp", "-n", str(work / "pll_ctrl_tb.vvp"), f"+params={path}"]
+            command = ["vvp", "-n", str(work / "pll_ctrl_tb.vvp"), f"+params={path}", "+no_ck"]
             if args.case:
                 command.append(f"+case={args.case}")
             text = run(command, work / f"{corner}.log", RUN_LIMIT_S)

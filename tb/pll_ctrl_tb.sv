@@ -125,19 +125,17 @@ module pll_ctrl_tb;
         end
     end
 
-    // Count CK edges inside each window as the calcnt model does
-    int window_edges = 0;
+    // Count CK edges inside each window from the model's phase
+    longint window_start_edges = 0;
 
-    always @(posedge ck)
-        if (`CTRL.cal_en === 1'b1 && `CTRL.cal_clr === 1'b0) window_edges++;
+    always @(posedge `CTRL.cal_en) window_start_edges = dut.ck_count();
 
     int  closed_edges = 0;
     real closed_expected = 0.0;
 
     always @(negedge `CTRL.cal_en) begin
         window_close_ns = $realtime;
-        closed_edges = window_edges;
-        window_edges = 0;
+        closed_edges = dut.ck_count() - window_start_edges;
         closed_expected = dut.f_ck_hz * ($realtime - window_open_ns) * 1e-9;
         if (`CTRL.tap == 3'd2 && `CTRL.force_on && !$isunknown(`CTRL.band)) begin
             band_hz[`CTRL.band] = dut.f_ck_hz;
@@ -263,19 +261,13 @@ module pll_ctrl_tb;
 
     // Count CK edges over whole reference cycles and compare with N
     task automatic check_ratio(input real n, input int cycles, input string what);
+        longint start_edges;
         int  edges;
         real expected;
-        edges = 0;
         @(posedge ref_in);
-        fork
-            begin
-                repeat (cycles) @(posedge ref_in);
-            end
-            begin
-                forever @(posedge ck) edges++;
-            end
-        join_any
-        disable fork;
+        start_edges = dut.ck_count();
+        repeat (cycles) @(posedge ref_in);
+        edges = dut.ck_count() - start_edges;
         expected = n * cycles * (1e9 / F_REF_HZ) / ref_period;
         note($sformatf("CK %.1f ppm over %0d cycles", (edges / expected - 1.0) * 1e6, cycles));
         check(edges - expected <= 3.0 && expected - edges <= 3.0,
@@ -663,7 +655,8 @@ module pll_ctrl_tb;
                 default: write_reg(CTRL_REG, ENABLE | (frac_of(n1) != 0 ? FRAC_EN : 16'h0));
             endcase
         end
-        #(200);
+        // Wait past the 0.32 us quiet count that commits the word
+        #(500);
 
         wait_outcome(LOCK_US, elapsed);
         note($sformatf("%s after the last write, %0d calibrations", outcome(elapsed),
@@ -727,11 +720,13 @@ module pll_ctrl_tb;
         // Switch to fractional mode at the same ratio and back
         write_reg(FRAC_REG, 16'd0);
         write_reg(CTRL_REG, ENABLE | FRAC_EN);
-        #(200);
+        // Wait past the 0.32 us quiet count that commits the word
+        #(500);
         check(`CTRL.win === 1'b1, "late window not widened in fractional mode");
         check_ratio(12.0, 512, "CK in fractional mode");
         write_reg(CTRL_REG, ENABLE);
-        #(200);
+        // Wait past the 0.32 us quiet count that commits the word
+        #(500);
         check(`CTRL.win === 1'b0, "late window not narrowed in integer mode");
         check_ratio(12.0, 512, "CK back in integer mode");
         note($sformatf("%0d drops", lock_falls - falls_before));
@@ -740,7 +735,8 @@ module pll_ctrl_tb;
         // Switch to 12.06 from integer mode
         write_reg(FRAC_REG, 16'(frac_of(12.06)));
         write_reg(CTRL_REG, ENABLE | FRAC_EN);
-        #(200);
+        // Wait past the 0.32 us quiet count that commits the word
+        #(500);
         wait_lock(10.0, elapsed);
         note($sformatf("%s after 12.06", outcome(elapsed)));
         check(lock === 1'b1, "no lock within 10 us of the switch to 12.06");
@@ -749,7 +745,8 @@ module pll_ctrl_tb;
 
         // Back to integer 12
         write_reg(CTRL_REG, ENABLE);
-        #(200);
+        // Wait past the 0.32 us quiet count that commits the word
+        #(500);
         wait_lock(10.0, elapsed);
         note($sformatf("%s after integer 12", outcome(elapsed)));
         check(lock === 1'b1, "no lock within 10 us of the switch back");

@@ -32,3 +32,10 @@ Gaussian width of about 0.2 V, checked against corner shifts of 0.03 V. The fixe
 ``vco`` circuit and timing), the ratio runs from 0.977 to 1.019 at tt, 0.961 to 1.047 at ss and
 0.979 to 1.024 at ff. The hvt varactor has a smaller capacitance ratio, so the groups hold 24
 cells a side against 18 before.
+
+The lvt varactor's transition also rose by about 0.2 mV/C, which the old string slope had
+counted on. With the hvt groups on the old foot (about -0.25 mV/C, hot side only), the drift
+bench gave drift_max_v = 0.100 V at tt, 0.115 V at ss and 0.116 V at ff (schematic), inside the
+budget by 4 mV at worst. The PNPs of the foot now draw their share from var_bias1 through
+36.5 kOhm, so the groups fall by about 0.4 mV/C over the whole range (bench ``bias_temp``, tt),
+and drift_max_v is 0.052 V at tt, 0.066 V at ss and 0.066 V at ff.

@@ -12,8 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 RUN_LIMIT_S = 1200
 SUMMARY = re.compile(r"^failures = (\d+)\s*$")
+MISS_SUMMARY = re.compile(r"^misses = (\d+)\s*$")
 RESET_SUMMARY = re.compile(r"^reset_x = (\d+)\s*$")
-CASE = re.compile(r"^(PASS|FAIL) (\S+): (.*)$")
+CASE = re.compile(r"^(PASS|FAIL|MISS) (\S+): (.*)$")
+DETAIL = re.compile(r"^    (failed|missed|figures): ")
 
 
 class BenchError(Exception):
@@ -88,6 +90,8 @@ def main():
 
         # Run the testbench at each corner's fitted parameters
         failures = 0
+        misses = 0
+        listed = []
         for corner, path in zip(corners, params):
             print(f"logic: {corner} from {path}", flush=True)
             command = ["vvp", "-n", str(work / "pll_ctrl_tb.vvp"), f"+params={path}", "+no_ck"]
@@ -98,18 +102,25 @@ def main():
                 match = CASE.match(line)
                 if match:
                     print(f"  {corner} {match.group(1)} {match.group(2)}: {match.group(3)}", flush=True)
-                elif line.startswith("    miss:"):
+                    if match.group(1) == "MISS":
+                        listed.append(f"{corner} {match.group(2)}: {match.group(3)}")
+                elif DETAIL.match(line):
                     print(f"  {corner}   {line.strip()}", flush=True)
             count = summary(text, SUMMARY, f"the {corner} run")
-            print(f"logic: {count} failed checks at {corner}", flush=True)
+            missed = summary(text, MISS_SUMMARY, f"the {corner} run")
+            print(f"logic: {count} failed checks and {missed} listed misses at {corner}", flush=True)
             failures += count
+            misses += missed
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic: {cpu.ru_utime + cpu.ru_stime:.1f} s of CPU in the simulations")
+    for line in listed:
+        print(f"MISS {line}")
     print(f"failures = {failures}")
+    print(f"misses = {misses}")
     print(f"reset_x = {reset_x}")
     return 0
 

@@ -20,13 +20,18 @@ F_REF = 100e6
 N_INT = 12
 F_TARGET = 2 * N_INT * F_REF
 BANDS = list(range(16))
-VCTRL_POINTS = [round(0.40 + 0.15 * index, 2) for index in range(7)]
+# Halve the spacing beside both ends of the selection window (0.56 and 1.15 V). On a 0.15 V grid the
+# fit read the local slope at 1.15 V 4.5% low against a 0.025 V sweep of band 0 at ss, and 1.4% low
+# with these points.
+VCTRL_POINTS = [0.40, 0.475, 0.55, 0.70, 0.85, 1.00, 1.15, 1.225, 1.30]
 VCTRL_PREFERRED = 0.85
 TRIMS = [0, 8, 16, 24, 31]
 TRIM_NOMINAL = 16
 # The loop model holds tables of 16 points or fewer
 MODEL_POINTS = 16
-PUMP_VCTRL = [0.30, 0.40, 0.50, 0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10, 1.20, 1.30, 1.40]
+# Crowd the pump points towards the rails, where the cascoded legs leave saturation
+PUMP_VCTRL = [0.05, 0.10, 0.20, 0.30, 0.45, 0.60, 0.75, 0.85, 1.00, 1.15, 1.30, 1.45, 1.55, 1.65, 1.70, 1.75]
+TAPS = 5
 PHASES_S = [-50e-12, -15e-12, 0.0, 15e-12, 50e-12]
 MAX_PARALLEL = 2
 RAMP_HOLD = 1e-6
@@ -78,13 +83,14 @@ QUADRATURE = (
 # Run context
 
 class Context:
-    def __init__(self, header, netlist, workdir, vdd, corner, temp):
+    def __init__(self, header, netlist, workdir, vdd, corner, temp, temp_override=False):
         self.header = str(Path(header).resolve())
         self.netlist = str(Path(netlist).resolve())
         self.workdir = Path(workdir).resolve()
         self.vdd = float(vdd)
         self.corner = corner
         self.temp = float(temp)
+        self.temp_override = temp_override
         self.cpu = {}
         self.folders = {}
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -95,7 +101,15 @@ class Context:
         self.lpf_ports = len(match.group(1).split())
 
     def includes(self):
-        return [f".include {self.header}", f".include {self.netlist}"]
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if self.temp_override:
+            # Set the temperature after the header, whose own .temp would otherwise stand
+            lines.append(f".temp {self.temp:g}")
+        return lines
+
+    def at_temperature(self, temp, workdir):
+        """Copy of this context that runs its decks at temp in workdir."""
+        return Context(self.header, self.netlist, workdir, self.vdd, self.corner, temp, temp_override=True)
 
     def lpf(self, node="vctrl", force="force_off"):
         if self.lpf_ports == 2:
@@ -131,6 +145,19 @@ def check_log(name, text, returncode):
            and not line.lower().startswith("warning") and "out of range for" not in line]
     if returncode != 0 or bad:
         raise MeasureError(f"ngspice failed on {name} (exit {returncode}): {bad[:3]}")
+
+
+def check_temperature(name, text, temp):
+    """Fail unless every analysis in an ngspice log ran at temp (C)."""
+    found = re.findall(r"Doing analysis at TEMP = (\S+)", text)
+    if not found:
+        raise MeasureError(f"the log of {name} shows no analysis temperature")
+    try:
+        used = {float(value) for value in found}
+    except ValueError:
+        raise MeasureError(f"the log of {name} gives a temperature that is not a number") from None
+    if any(abs(value - temp) > 0.01 for value in used):
+        raise MeasureError(f"{name} ran at {sorted(used)} C, {temp:g} C expected")
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -189,6 +216,7 @@ def run_decks(ctx, part, decks):
                 pending.insert(0, (f"{name}_retry", shorter_steps(deck)))
                 continue
             check_log(name, text, process.returncode)
+            check_temperature(name, text, ctx.temp)
             results[name.removesuffix("_retry")] = text
             ctx.folders[name.removesuffix("_retry")] = ctx.workdir / name
     finally:
@@ -658,8 +686,19 @@ def pump_alters(ctx, trim=None, up=None, down=None):
     return lines
 
 
-def measure_pump(ctx, trims=TRIMS, vctrl_points=PUMP_VCTRL):
-    """Pump current against trim at 0.85 V and against vctrl at trim 16, up and down apart, and leakage."""
+def read_taps(text):
+    """Ladder tap voltages vtap0 to vtap4 from a log, rising."""
+    taps = [figure(text, f"vtap_{index}") for index in range(TAPS)]
+    if any(high <= low for low, high in zip(taps, taps[1:])):
+        raise MeasureError(f"the taps {taps} do not rise")
+    return taps
+
+
+def measure_pump(ctx, trims=TRIMS, vctrl_points=PUMP_VCTRL, bias=None):
+    """Pump current against trim at 0.85 V and against vctrl at trim 16, up and down apart, and leakage.
+
+    The ladder taps, loaded by the pump, are read in the same run and put in bias when it is given.
+    """
     trims = list(trims)
     vctrl_points = sorted(float(v) for v in vctrl_points)
     say(f"pump current at {len(trims)} trims and over {vctrl_points[0]} to {vctrl_points[-1]} V")
@@ -672,7 +711,10 @@ def measure_pump(ctx, trims=TRIMS, vctrl_points=PUMP_VCTRL):
             lines += [*pump_alters(ctx, trim, up, down), "op", f"let i_{leg}_{trim} = {sign}i(vhold)",
                       f"echo \"i_{leg}_{trim} = $&i_{leg}_{trim}\"", "destroy all"]
     lines += [*pump_alters(ctx, TRIM_NOMINAL, False, False), "op", "let leak = i(vhold)",
-              "echo \"leak = $&leak\"", "destroy all"]
+              "echo \"leak = $&leak\""]
+    for index in range(TAPS):
+        lines += [f"let tap_{index} = v(vtap{index})", f"echo \"vtap_{index} = $&tap_{index}\""]
+    lines += ["destroy all"]
 
     # Sweep vctrl as a slow ramp, because every point of a DC sweep falls back to gmin stepping
     start, stop = vctrl_points[0], vctrl_points[-1]
@@ -701,6 +743,11 @@ def measure_pump(ctx, trims=TRIMS, vctrl_points=PUMP_VCTRL):
     middle = trims.index(TRIM_NOMINAL) if TRIM_NOMINAL in trims else 0
     say(f"pump at trim {trims[middle]}: up {result['icp_up_a'][middle] * 1e6:.1f} uA, "
         f"down {result['icp_dn_a'][middle] * 1e6:.1f} uA, leakage {result['leak_a'] * 1e9:.2f} nA")
+    say(f"pump legs at {vctrl_points[0]:.2f} V: up {result['up_a'][0] * 1e6:.1f} uA, down {result['dn_a'][0] * 1e6:.1f} uA; "
+        f"at {vctrl_points[-1]:.2f} V: up {result['up_a'][-1] * 1e6:.1f} uA, down {result['dn_a'][-1] * 1e6:.1f} uA")
+    if bias is not None:
+        bias["vtap_v"] = read_taps(text)
+        say("taps " + ", ".join(f"{value:.4f}" for value in bias["vtap_v"]) + " V")
     return result
 
 
@@ -785,6 +832,40 @@ def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED, vctrl_cap=5e-1
         "refbuf_s": receiver,
         "cp_on_s": 0.5 * (width_up + width_dn),
     }
+
+
+def measure_receiver(ctx):
+    """Reference receiver delay from a 50 ohm source into the detector's input."""
+    say("reference receiver delay")
+    period = 1.0 / F_REF
+    first = 5e-9
+    rise = 100e-12
+    stop = first + 2.6 * period
+    lines = [
+        "* Reference receiver delay", *ctx.includes(), "", *supplies(ctx),
+        f"vref source 0 pulse(0 {ctx.vdd} {first:.6e} {rise} {rise} {period / 2 - rise:.6e} {period:.6e})",
+        "rref source ref_in 50",
+        "xrefbuf ref_in refclk vdd_aux 0 refbuf",
+        "* wire estimate, 80 um of met2 into the detector",
+        "cw_refclk refclk 0 8f",
+        "vfb fb 0 0",
+        "vwin win 0 0",
+        "xpfd refclk fb win up upb dn dnb late vdd_aux 0 pfd",
+        "* the pump's switch gates on the detector outputs",
+        *[f"c{name} {name} 0 10f" for name in ("up", "upb", "dn", "dnb")],
+        ".options method=trap trtol=1",
+        "",
+        ".control", "set num_threads=1", "set wr_singlescale",
+        f"tran 2e-12 {stop:.6e} 0 5e-11",
+        "wrdata receiver.txt v(ref_in) v(refclk)",
+        ".endc", ".end", "",
+    ]
+    run_decks(ctx, "receiver", [("receiver", "\n".join(lines))])
+    data = read_table(ctx.path("receiver", "receiver.txt"), 3, 100)
+    half = ctx.vdd / 2
+    receiver = edge_delay(crossings(data[:, 0], data[:, 1], half), crossings(data[:, 0], data[:, 2], half), period / 2)
+    say(f"receiver {receiver * 1e12:.0f} ps")
+    return receiver
 
 
 def mmd_start():
@@ -1070,7 +1151,8 @@ def measure_all(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
     row = vco["f_vco_hz"][vco["bands"].index(band)]
     f_lock = float(np.interp(vctrl, vco["vctrl_v"], row))
     say(f"lock bias: band {band} at {vctrl:.3f} V")
-    cp = measure_pump(ctx)
+    bias = {}
+    cp = measure_pump(ctx, bias=bias)
     detector = measure_detector(ctx, vctrl=vctrl, vctrl_cap=vco["vctrl_cap_f"])
     delays = measure_delays(ctx, band, vctrl)
     isf = measure_isf(ctx, band, vctrl, f_lock)
@@ -1081,6 +1163,7 @@ def measure_all(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
         "corner": ctx.corner, "vdd": ctx.vdd, "temp": ctx.temp,
         "vco": vco,
         "cp": cp,
+        "bias": bias,
         "pfd": detector["pfd"],
         "filter": filt,
         "force": force,
@@ -1094,6 +1177,28 @@ def measure_all(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
         },
     }
     say(f"block set done in {time.time() - started:.0f} s, "
+        + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in ctx.cpu.items()) + " of CPU")
+    return blocks
+
+
+def measure_temperature(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
+    """Blocks that set the loop bandwidth, at the context's temperature."""
+    started = time.time()
+    say(f"blocks for the bandwidth at {ctx.temp:g} C")
+    vco = measure_vco(ctx, bands, vctrl_points)
+    band, vctrl = choose_band(vco["bands"], vco["vctrl_v"], vco["f_vco_hz"])
+    say(f"lock bias: band {band} at {vctrl:.3f} V")
+    bias = {}
+    cp = measure_pump(ctx, bias=bias)
+    receiver = measure_receiver(ctx)
+    delays = measure_delays(ctx, band, vctrl)
+    filt = measure_filter(ctx)
+    blocks = {
+        "corner": ctx.corner, "vdd": ctx.vdd, "temp": ctx.temp,
+        "vco": vco, "cp": cp, "bias": bias, "filter": filt,
+        "delay": {"refbuf_s": receiver, **delays},
+    }
+    say(f"blocks at {ctx.temp:g} C done in {time.time() - started:.0f} s, "
         + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in ctx.cpu.items()) + " of CPU")
     return blocks
 

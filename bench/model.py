@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Loop model bench"""
+import argparse
 import math
 import os
 import re
@@ -18,6 +19,8 @@ from measure import MeasureError  # noqa: E402
 COLD_CASES = ("cold_11p7", "cold_12", "cold_12p3")
 RELOCK_CASE = "relock_step"
 JITTER_SOURCES = ("vco", "pump", "filter_resistor")
+TEMPERATURES = (("cold", -40.0), ("hot", 125.0))
+CROSS_ORDERS = ("cold_trim_hot_run", "hot_trim_cold_run")
 
 # parameters compared with the committed fit, by name or name prefix
 KEY_PARAMETERS = ("vco_band_", "vco_slope_", "cp_icp_up", "cp_icp_dn", "cp_up_shape", "cp_dn_shape",
@@ -130,7 +133,73 @@ def shift_pct(fresh, committed):
     return worst
 
 
+def cross_figures(values):
+    """Lowest and highest bandwidth and lowest margin over both orders of trim and run temperature."""
+    low = [needed(values, f"bw_{order}_low_mhz", "budget") for order in CROSS_ORDERS]
+    high = [needed(values, f"bw_{order}_high_mhz", "budget") for order in CROSS_ORDERS]
+    margin = [needed(values, f"pm_{order}_min_deg", "budget") for order in CROSS_ORDERS]
+    return [("bw_cross_min_mhz", min(low)), ("bw_cross_max_mhz", max(high)), ("pm_cross_min_deg", min(margin))]
+
+
+def temperatures():
+    cpu = {}
+    rows = []
+    try:
+        ctx = blocks.context_from_env()
+        if ctx.corner != "tt" or abs(ctx.vdd - 1.8) > 1e-9:
+            raise StepError(f"the temperature run is defined at tt and 1.8 V, not {ctx.corner} and {ctx.vdd} V")
+        committed = ROOT / "model" / "params" / "tt.txt"
+        if not committed.exists():
+            raise StepError("no committed tt fit for the budget")
+
+        # Measure and fit at each extreme
+        params = {}
+        for label, temp in TEMPERATURES:
+            part = ctx.at_temperature(temp, ctx.workdir / label)
+            say(f"{label}: tt, {part.vdd} V, {temp:g} C")
+            summary = blocks.measure_temperature(part)
+            cpu.update({f"{label} {name}": seconds for name, seconds in part.cpu.items()})
+            path = part.workdir / "blocks.json"
+            blocks.write_blocks(path, summary)
+            params[label] = part.workdir / "params.txt"
+            run_step(f"fit_{label}", [sys.executable, "model/fit.py", path, params[label]], ctx.workdir, cpu)
+            rows.append((f"vtap4_{label}_v", summary["bias"]["vtap_v"][-1]))
+            rows.append((f"vtap0_{label}_v", summary["bias"]["vtap_v"][0]))
+
+        # Trim at one extreme and run at the other
+        budget_text = run_step("budget", [sys.executable, "model/budget.py", committed,
+                                          "--cold", params["cold"], "--hot", params["hot"]], ctx.workdir, cpu)
+        printing = False
+        for line in budget_text.splitlines():
+            printing = printing or line.startswith("budget: trimmed at")
+            if printing and not re.match(r"^[A-Za-z_][A-Za-z0-9_]* = ", line):
+                say(f"budget | {line}")
+        budget = figures(budget_text)
+        for order in CROSS_ORDERS:
+            rows += [(f"bw_{order}_low_mhz", needed(budget, f"bw_{order}_low_mhz", "budget")),
+                     (f"bw_{order}_high_mhz", needed(budget, f"bw_{order}_high_mhz", "budget")),
+                     (f"pm_{order}_min_deg", needed(budget, f"pm_{order}_min_deg", "budget"))]
+        rows += cross_figures(budget)
+    except (MeasureError, StepError, OSError) as error:
+        for name, value in rows:
+            print(f"{name} = {value:.6g}")
+        say(f"failed: {error}")
+        say("CPU so far: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in cpu.items()))
+        return 1
+
+    say("CPU: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in cpu.items()))
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_min = {sum(cpu.values()) / 60:.2f}")
+    return 0
+
+
 def main():
+    parser = argparse.ArgumentParser(description="block set, fit and loop model")
+    parser.add_argument("--temperatures", action="store_true",
+                        help="trim at -40 C and run at 125 C and the reverse, at tt and 1.8 V")
+    if parser.parse_args().temperatures:
+        return temperatures()
     cpu = {}
     rows = []
     ctx = None

@@ -30,7 +30,7 @@ TRIM_NOMINAL = 16
 # The loop model holds tables of 16 points or fewer
 MODEL_POINTS = 16
 # Crowd the pump points towards the rails, where the cascoded legs leave saturation
-PUMP_VCTRL = [0.05, 0.10, 0.20, 0.30, 0.45, 0.60, 0.75, 0.85, 1.00, 1.15, 1.30, 1.45, 1.55, 1.65, 1.70, 1.75]
+PUMP_VCTRL = [0.05, 0.075, 0.10, 0.15, 0.20, 0.30, 0.50, 0.85, 1.20, 1.45, 1.55, 1.60, 1.65, 1.70, 1.725, 1.75]
 TAPS = 5
 PHASES_S = [-50e-12, -15e-12, 0.0, 15e-12, 50e-12]
 MAX_PARALLEL = 2

@@ -53,9 +53,11 @@ PRESET_HIGH = 0.95
 
 # Fit set
 SEARCH_VCTRL = [0.80, 0.90]
-FIT_NS = 30
-FIT_WINDOW_NS = 15
-FIT_EDGES = 10
+# At tt the CK frequency still moves by about 70 ppm between 20 and 50 ns after the tank's kick,
+# so the whole-path point that sets the ten-cycle preset is read from 50 to 70 ns.
+FIT_NS = 70
+FIT_WINDOW_NS = 20
+FIT_EDGES = 24
 
 # The model starts in lock and steps after this long
 MODEL_STEP = 1e-6
@@ -64,9 +66,11 @@ MODEL_TABLE = 16
 # Ten transistor cycles
 TEN_CYCLES = 10
 # reference cycles in lock before the ten, so that the tank has finished starting
-PREROLL = 3
+PREROLL = 4
 NUDGE = 50e-12
-NUDGE_AFTER = 1e-9
+# CK is read from 0.5 to 9.5 ns after each edge, clear of the pump pulse and the next edge
+READ_FROM = 0.5e-9
+READ_TO = 9.5e-9
 
 # feedback divider and counter on fbclk, with pll_top's wire estimates
 FEEDBACK = (
@@ -531,7 +535,7 @@ class Bench:
 
         # one run: pre-roll, the ten measured cycles, a lead edge and a lag edge
         shifts = [0.0] * (last + 1) + [-NUDGE, NUDGE]
-        stop = first_fb + (last + 2) * period + NUDGE + NUDGE_AFTER + 0.5e-9
+        stop = first_fb + (last + 2) * period + NUDGE + READ_TO + 0.2e-9
         columns = self.closed_loop(band, vlock, first_fb, stop * 1e9, nodes, norton,
                                    [(aligned + shift) * 1e9 for shift in shifts], "tencycle")
         ref = measure.crossings(columns["time"], columns["refclk"], self.vdd / 2)
@@ -547,16 +551,14 @@ class Bench:
         values["tencycle_start_err_ps"] = values.pop("tencycle_init_err_ps")
         values["tencycle_first_err_ps"] = float(measure.phase_errors(ref[PREROLL:PREROLL + 3], fb)[0]) * 1e12
 
-        # take each nudge's vctrl step against the mean step of the ten cycles in lock
-        def vctrl_step(edge):
-            window = np.array([edge - 0.2e-9, edge + NUDGE_AFTER])
-            return np.diff(np.interp(window, columns["time"], columns["vctrl"]))[0]
+        # take each nudge's change of CK frequency against the cycle before it
+        def after(edge):
+            return measure.frequency_error_ppm(ck[(ck >= edge + READ_FROM) & (ck <= edge + READ_TO)], N_INT * F_REF)
 
-        baseline = float(np.mean([vctrl_step(edge) for edge in ref[PREROLL:last + 1]]))
-        for name, edge in (("lead", ref[last + 1]), ("lag", ref[last + 2])):
-            change = vctrl_step(edge) - baseline
-            values[f"tencycle_{name}_dv_mv"] = change * 1e3
-            # a late feedback edge must raise vctrl, because the frequency rises with it
+        for name, index in (("lead", last + 1), ("lag", last + 2)):
+            change = after(ref[index]) - after(ref[index - 1])
+            values[f"tencycle_{name}_dppm"] = change
+            # a late feedback edge must speed CK up
             right = change > 0 if name == "lead" else change < 0
             values[f"tencycle_{name}_sign_ok"] = int(right)
         return values

@@ -678,7 +678,8 @@ module pll_ctrl_tb;
         end
         note($sformatf("%0d points, bands %0d to %0d, %0d edges crossed",
                        sweep_band.size(), sweep_band[0], sweep_band[sweep_band.size() - 1], edges));
-        note($sformatf("lock points %.3f to %.3f V", lowest_v, highest_v));
+        if (lowest_v <= highest_v) note($sformatf("lock points %.3f to %.3f V", lowest_v, highest_v));
+        else note("no lock point predicted");
         note($sformatf("%0d not nearest, %0d beyond two counts, %0d cal_err",
                        choice_misses, tie_misses, sweep_errors));
         check(edges >= 2, "fewer than two band edges crossed");

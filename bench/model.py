@@ -69,8 +69,9 @@ def run_step(name, command, workdir, cpu):
 
 
 def run_cases(cases, params, workdir, cpu):
-    """Run the model cases, two at a time."""
+    """Run the model cases, two at a time, and fail after the last one if any failed."""
     outputs = {}
+    failures = []
     pending = list(cases)
     running = []
     started = {}
@@ -92,7 +93,9 @@ def run_cases(cases, params, workdir, cpu):
             text = (workdir / f"{case}.log").read_text(errors="replace")
             if process.returncode != 0:
                 tail = text.strip().splitlines()[-5:]
-                raise StepError(f"{case} failed (exit {process.returncode}): {' | '.join(tail)}")
+                failures.append(f"{case} failed (exit {process.returncode}): {' | '.join(tail)}")
+                say(failures[-1])
+                continue
             say(f"{case}: done in {time.time() - started[case]:.0f} s")
             outputs[case] = text
     finally:
@@ -101,6 +104,8 @@ def run_cases(cases, params, workdir, cpu):
             process.kill()
             process.wait()
             log.close()
+    if failures:
+        raise StepError("; ".join(failures))
     return outputs
 
 
@@ -219,28 +224,15 @@ def main():
         # Fit, model cases and budget
         params = workdir / "params.txt"
         run_step("fit", [sys.executable, "model/fit.py", blocks_path, params], workdir, cpu)
-        before = os.times()
-        cases = run_cases(COLD_CASES + (RELOCK_CASE,), params, workdir, cpu)
-        after = os.times()
-        cpu["model cases"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
         budget_text = run_step("budget", [sys.executable, "model/budget.py", params], workdir, cpu)
         for line in budget_text.splitlines():
             if not re.match(r"^[A-Za-z_][A-Za-z0-9_]* = ", line):
                 say(f"budget | {line}")
         budget = figures(budget_text)
-
-        # Lock and relock
-        cold = {case: needed(figures(cases[case]), "lock_us", case) for case in COLD_CASES}
-        relock = needed(figures(cases[RELOCK_CASE]), "relock_us", RELOCK_CASE)
-        for case in COLD_CASES:
-            say(f"{case}: lock in {cold[case]:.2f} us")
-
         rows += [
             ("bw_min_mhz", needed(budget, "bw_low_mhz", "budget")),
             ("bw_max_mhz", needed(budget, "bw_high_mhz", "budget")),
             ("pm_min_deg", needed(budget, "pm_min_deg", "budget")),
-            ("lock_us", max(cold.values())),
-            ("relock_us", relock),
         ]
         rows += [(f"rj_{source}_ps", needed(budget, f"jitter_{source}_ps", "budget")) for source in JITTER_SOURCES]
         rows += [
@@ -249,6 +241,19 @@ def main():
         ]
         say("random jitter is an estimate from simulated sensitivities (charge kicks) and .noise of the "
             "VCO, pump and filter, not a transient noise run")
+
+        # Lock and relock
+        before = os.times()
+        try:
+            cases = run_cases(COLD_CASES + (RELOCK_CASE,), params, workdir, cpu)
+        finally:
+            after = os.times()
+            cpu["model cases"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+        cold = {case: needed(figures(cases[case]), "lock_us", case) for case in COLD_CASES}
+        relock = needed(figures(cases[RELOCK_CASE]), "relock_us", RELOCK_CASE)
+        for case in COLD_CASES:
+            say(f"{case}: lock in {cold[case]:.2f} us")
+        rows += [("lock_us", max(cold.values())), ("relock_us", relock)]
 
         # Compare the fresh fit with the committed one
         committed_path = ROOT / "model" / "params" / f"{ctx.corner}.txt"

@@ -157,9 +157,11 @@ class Bench:
             return [f"iref 0 ref_in {shape}", "rref ref_in 0 50"]
         return [f"vref source 0 {shape}", "rref source ref_in 50"]
 
-    def kick(self, nodes):
+    # tank kick, on the IP's own tank or on one placed at the deck's top level
+    def kick(self, nodes, top_level=False):
         levels = {"outp": self.vdd + KICK_V, "outn": self.vdd - KICK_V, "fb": 0.0}
-        return " ".join(f"v({'fb' if name == 'fb' else self.node(name)})={levels[name]:.4f}" for name in nodes)
+        return " ".join(f"v({name if name == 'fb' or top_level else self.node(name)})={levels[name]:.4f}"
+                        for name in nodes)
 
     def node(self, name):
         return f"xdut.{name}" if self.stage == "full" else name
@@ -280,7 +282,7 @@ class Bench:
         lines += [
             self.controls(band, TRIM, N_INT - 8),
             f"vtune vctrl 0 {vctrl}",
-            f".ic {self.kick([name for name in nodes if name != 'fb'])}",
+            f".ic {self.kick([name for name in nodes if name != 'fb'], top_level=True)}",
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -417,7 +419,7 @@ class Bench:
             f"cck90 ck90 0 {CK_LOAD}",
             self.controls(band, TRIM, N_INT - 8),
             f"vtune vctrl 0 {vctrl:.5f}",
-            f".ic {self.kick(nodes)}",
+            f".ic {self.kick(nodes, top_level=True)}",
             ".options method=trap",
             ".control",
             "set num_threads=1",

@@ -14,8 +14,8 @@ Cause
 The deck places the oscillator at its top level, but its ``.ic`` line named the tank nodes as
 they are inside pll_top (xdut.outp and xdut.outn). ngspice warned that it could not find those
 nodes and dropped the kick, so the operating point started from a balanced tank, and the
-varactor model's cosh overflowed through gmin and source stepping. The band search decks of the whole mode
-carried the same names.
+varactor model's cosh overflowed through gmin and source stepping. The band search decks of the
+whole mode carried the same names.
 
 Fix
 ---

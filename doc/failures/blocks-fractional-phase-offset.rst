@@ -24,7 +24,7 @@ comes from the excess charge, which is -4.2 to -4.6 fC with the feedback late an
 with it early (-50 to 50 ps).
 
 The excess charge is measured only from -50 to 50 ps, and the model holds its end values beyond.
-A detector run at tt that stepped the feedback to 1 ns late gave 261 fC against the 329 fC that
+A detector run at tt (schematic) that stepped the feedback to 1 ns late gave 261 fC against the 329 fC that
 the trim-16 current would give, and to 1 ns early -289 fC. The pump had not recovered two cycles
 after such a step (12 fC against -1.7 fC at zero phase), so a table of charge against phase
 cannot describe those steps, and the wide points were not added to the block set.

@@ -30,7 +30,9 @@ TRIM_NOMINAL = 16
 # The loop model holds tables of 16 points or fewer
 MODEL_POINTS = 16
 # Crowd the pump points towards the rails, where the cascoded legs leave saturation
-PUMP_VCTRL = [0.05, 0.075, 0.10, 0.15, 0.20, 0.30, 0.50, 0.85, 1.20, 1.45, 1.55, 1.60, 1.65, 1.70, 1.725, 1.75]
+# The upper points keep their headroom below the supply, so ss at 1.71 V still ends 50 mV under it
+PUMP_VCTRL = [0.05, 0.075, 0.10, 0.15, 0.20, 0.30, 0.50, 0.85]
+PUMP_HEADROOM = [0.60, 0.35, 0.25, 0.20, 0.15, 0.10, 0.075, 0.05]
 TAPS = 5
 PHASES_S = [-50e-12, -15e-12, 0.0, 15e-12, 50e-12]
 MAX_PARALLEL = 2
@@ -694,13 +696,21 @@ def read_taps(text):
     return taps
 
 
-def measure_pump(ctx, trims=TRIMS, vctrl_points=PUMP_VCTRL, bias=None):
+def pump_points(vdd):
+    """Pump table voltages, absolute near ground and below the supply near the top."""
+    points = PUMP_VCTRL + [round(vdd - headroom, 4) for headroom in PUMP_HEADROOM]
+    if any(high <= low for low, high in zip(points, points[1:])) or len(points) > MODEL_POINTS:
+        raise MeasureError(f"the pump points at {vdd} V do not rise or exceed {MODEL_POINTS}")
+    return points
+
+
+def measure_pump(ctx, trims=TRIMS, vctrl_points=None, bias=None):
     """Pump current against trim at 0.85 V and against vctrl at trim 16, up and down apart, and leakage.
 
     The ladder taps, loaded by the pump, are read in the same run and put in bias when it is given.
     """
     trims = list(trims)
-    vctrl_points = sorted(float(v) for v in vctrl_points)
+    vctrl_points = sorted(float(v) for v in (vctrl_points or pump_points(ctx.vdd)))
     say(f"pump current at {len(trims)} trims and over {vctrl_points[0]} to {vctrl_points[-1]} V")
     lines = ["* Pump current", *ctx.includes(), "", *supplies(ctx), f"vhold out 0 {VCTRL_PREFERRED}",
              *pump_lines(ctx), "", ".control", "set num_threads=1", "set wr_singlescale"]

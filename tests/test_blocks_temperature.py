@@ -104,7 +104,16 @@ def test_temperature_run_refuses_a_corner_other_than_tt(tmp_path, monkeypatch):
 # Tables
 
 def test_tables_fit_the_model_and_reach_the_window_and_the_rails():
-    assert len(blocks.VCTRL_POINTS) <= blocks.MODEL_POINTS and len(blocks.PUMP_VCTRL) <= blocks.MODEL_POINTS
+    assert len(blocks.VCTRL_POINTS) <= blocks.MODEL_POINTS
     assert max(high - low for low, high in zip(blocks.VCTRL_POINTS, blocks.VCTRL_POINTS[1:])) <= 0.15 + 1e-9
     assert {0.55, 0.70, 0.85, 1.00, 1.15} <= set(blocks.VCTRL_POINTS)
-    assert blocks.PUMP_VCTRL[0] <= 0.05 and blocks.PUMP_VCTRL[-1] >= 1.75 and 0.85 in blocks.PUMP_VCTRL
+    for vdd in (1.71, 1.8, 1.89):
+        points = blocks.pump_points(vdd)
+        assert len(points) <= blocks.MODEL_POINTS and 0.85 in points
+        assert points[0] == pytest.approx(0.05) and points[-1] == pytest.approx(vdd - 0.05)
+    assert blocks.pump_points(1.8)[-1] == pytest.approx(1.75)
+
+
+def test_pump_points_fail_on_a_supply_that_folds_them():
+    with pytest.raises(MeasureError):
+        blocks.pump_points(1.3)

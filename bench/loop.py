@@ -163,6 +163,12 @@ class Bench:
         return " ".join(f"v({name if name == 'fb' or top_level else self.node(name)})={levels[name]:.4f}"
                         for name in nodes)
 
+    # MMD's dynamic nodes low at the start, where the deck holds the transistor MMD
+    def mmd_start(self):
+        if self.stage != "full":
+            return ""
+        return blocks.mmd_start().replace("v(xmmd.", "v(xdut.xmmd.")
+
     def node(self, name):
         return f"xdut.{name}" if self.stage == "full" else name
 
@@ -338,6 +344,7 @@ class Bench:
             self.controls(band, TRIM, N_INT - 8),
             *(self.reference(1e-6, True) if norton else ["vref ref_in 0 0"]),
             f".ic v(vctrl)={vlock} {self.kick(nodes)}",
+            self.mmd_start(),
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -371,6 +378,7 @@ class Bench:
             self.controls(band, TRIM, N_INT - 8),
             *self.reference(delay, norton),
             f".ic v(vctrl)={vlock} {self.kick(nodes)}",
+            self.mmd_start(),
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -420,6 +428,8 @@ class Bench:
             self.controls(band, TRIM, N_INT - 8),
             f"vtune vctrl 0 {vctrl:.5f}",
             f".ic {self.kick(nodes, top_level=True)}",
+            "* Start the MMD's dynamic nodes low, because at ff the operating point fails on them.",
+            blocks.mmd_start(),
             ".options method=trap",
             ".control",
             "set num_threads=1",

@@ -21,4 +21,6 @@ Fix
 ---
 
 The kick now takes the node names of the deck it is written into, so both decks kick the tank
-at outp and outn as intended.
+at outp and outn as intended. That alone did not help at ff, where the operating point then
+failed on the MMD's dynamic nodes, as the divider delay run of the block benches had found. The
+fit point and the whole-IP decks now start those nodes low with the same ``.ic`` list.

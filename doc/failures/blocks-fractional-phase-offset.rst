@@ -9,7 +9,9 @@ gave no lock time for the fractional cases. In ``cold_12p3`` the loop locked to 
 and held 3.7 ppm, but the moving average of the phase error stayed at 18 to 20 ps and crossed the
 20 ps limit every few microseconds, so the case never counted as locked. ``relock_step`` ended at
 22 ps after the 0.5% fraction step. The integer cases locked in 32.7 and 33.6 us. With the
-parameters fitted from the earlier oscillator, the same cases settled at 9 to 13 ps.
+parameters fitted from the earlier oscillator, the same cases settled at 9 to 13 ps. At ff the
+offsets were 16 to 24 ps, so ``cold_11p7`` and ``relock_step`` gave no time and ``cold_12p3``
+locked in 50.8 us. At ss every case locked, with offsets of -4 to 2 ps.
 
 Cause
 -----

@@ -20,7 +20,10 @@ Total                   26.49       27.45
 ======================  ==========  ==========
 
 The figures in brackets are the reference cycles that the settling criterion needed. The fraction
-step ran 256 cycles at tt and 288 at ss before its settling time was decided.
+step ran 256 cycles at tt and 288 at ss before its settling time was decided. A later tt run with
+the 70 ns fit point and the four-cycle pre-roll took 38.1 minutes (fit 2.45, settling 8.04, step
+10.60, model 0.71, ten cycles 16.33), because the ten-cycle run's operating point fell back to gmin
+and source stepping.
 
 Cause
 -----

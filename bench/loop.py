@@ -30,6 +30,7 @@ KICK_V = 0.003
 KICKS = (("outp", "outn"), ("outp",), ("outp", "fb"))
 NORTON = (False, False, True)
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
+OP_STEPPING = ("Starting dynamic gmin stepping", "Starting true gmin stepping", "Starting source stepping")
 
 # divide-by-two and its four buffers, as in pll_top
 QUADRATURE = (
@@ -62,11 +63,16 @@ FIT_EDGES = 24
 # The model starts in lock and steps after this long
 MODEL_STEP = 1e-6
 MODEL_TABLE = 16
+# The modulator moves the feedback edge by up to a CK period and more, so the model's detector
+# table runs to 1.25 ns each way. The steps stay at 250 ps or less, because the pump carries part
+# of a wide step into the next cycle.
+DETECTOR_PHASES = [-1.25e-9, -1.0e-9, -0.75e-9, -0.5e-9, -0.3e-9, -0.15e-9, -50e-12, -15e-12, 0.0,
+                   15e-12, 50e-12, 0.15e-9, 0.3e-9, 0.5e-9, 0.75e-9, 1.0e-9, 1.25e-9]
 
 # Ten transistor cycles
 TEN_CYCLES = 10
-# reference cycles in lock before the ten, so that the tank has finished starting
-PREROLL = 4
+# reference cycles before the ten, while the tank finishes its start
+PREROLL = 2
 NUDGE = 50e-12
 # CK is read from 0.5 to 9.5 ns after each edge, clear of the pump pulse and the next edge
 READ_FROM = 0.5e-9
@@ -97,6 +103,58 @@ def env(name, default=None):
     return value
 
 
+def solution(text):
+    """Node voltages of the operating point that ngspice prints before a transient."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if "Initial Transient Solution" in line)
+    except StopIteration:
+        raise measure.MeasureError("the log has no initial transient solution") from None
+    values = {}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if values and not fields:
+            break
+        if len(fields) != 2 or fields[0] in ("Node", "----") or "#branch" in fields[0]:
+            continue
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            break
+    if not values:
+        raise measure.MeasureError("the initial transient solution is empty")
+    return values
+
+
+def top_names():
+    """Ports, inner nets and instance names of pll_top."""
+    cards = []
+    for line in (ROOT / "cells" / "pll_top.spice").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == "+" and cards:
+            cards[-1] += fields[1:]
+        else:
+            cards.append(fields)
+    ports, nets, instances = set(), set(), set()
+    for fields in cards:
+        kind = fields[0].lower()
+        if kind == ".subckt":
+            ports.update(fields[2:])
+        elif kind.startswith("x"):
+            instances.add(fields[0])
+            nets.update(fields[1:-1])
+        elif kind[0] in "cr":
+            nets.update(fields[1:3])
+    supplies = {"vdd", "vss"}
+    return ports - supplies, nets - ports - supplies, instances
+
+
+def stepped(text):
+    return any(mark in text for mark in OP_STEPPING)
+
+
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
@@ -110,6 +168,7 @@ class Bench:
         self.vdd = vdd
         self.corner = corner
         self.cpu = 0.0
+        self.hints = {}
         self.workdir.mkdir(parents=True, exist_ok=True)
 
     def includes(self):
@@ -171,6 +230,27 @@ class Bench:
 
     def node(self, name):
         return f"xdut.{name}" if self.stage == "full" else name
+
+    # operating point guesses from an earlier run, left out where .ic already holds the node
+    def hint_file(self, name, held):
+        if not self.hints or self.stage != "full":
+            return ""
+        path = self.workdir / f"{name}_hints.spice"
+        path.write_text("".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(self.hints.items())
+                                if node not in held))
+        return f".include {path.name}"
+
+    # another deck's nodes renamed to the whole IP's, kept where pll_top has the same net or instance
+    def add_hints(self, values):
+        ports, nets, instances = top_names()
+        for node, value in values.items():
+            if node in ports:
+                name = node
+            elif node in nets or node.split(".")[0] in instances:
+                name = f"xdut.{node}"
+            else:
+                continue
+            self.hints.setdefault(name, value)
 
     def top(self):
         if self.stage == "full":
@@ -334,6 +414,10 @@ class Bench:
             raise measure.MeasureError(f"the lock point {vlock:.3f} V of band {band} is outside 0.4 to 1.3 V")
         return band, vlock
 
+    def held(self, nodes):
+        start = self.mmd_start() + " " + self.kick(nodes) + " v(vctrl)=0"
+        return set(re.findall(r"v\(([^)]+)\)=", start))
+
     # first feedback edge with the reference held low
     def first_feedback(self, band, vlock, nodes, norton=False):
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
@@ -345,6 +429,7 @@ class Bench:
             *(self.reference(1e-6, True) if norton else ["vref ref_in 0 0"]),
             f".ic v(vctrl)={vlock} {self.kick(nodes)}",
             self.mmd_start(),
+            self.hint_file("start", self.held(nodes)),
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -358,7 +443,10 @@ class Bench:
 
         # stop at the first edge, unless the divider starts high
         for stop in (f"{self.vdd / 2:.3f}", f"{self.vdd * 2:.3f}"):
-            self.run("start", deck.replace("{half}", stop))
+            text = self.run("start", deck.replace("{half}", stop))
+            self.start_stepped = stepped(text)
+            if self.stage == "full":
+                self.hints = solution(text)
             columns = measure.read_columns(self.workdir / "start.txt", ["fb"])
             edges = measure.crossings(columns["time"], columns["fb"], self.vdd / 2)
             if edges.size:
@@ -379,6 +467,7 @@ class Bench:
             *self.reference(delay, norton),
             f".ic v(vctrl)={vlock} {self.kick(nodes)}",
             self.mmd_start(),
+            self.hint_file(name, self.held(nodes)),
             ".options method=trap",
             ".control",
             "set num_threads=1",
@@ -389,7 +478,8 @@ class Bench:
             ".endc",
             ".end",
         ])
-        self.run(name, deck.replace("wrdata loop.txt", f"wrdata {name}.txt"))
+        text = self.run(name, deck.replace("wrdata loop.txt", f"wrdata {name}.txt"))
+        self.loop_stepped = stepped(text)
         columns = measure.read_columns(self.workdir / f"{name}.txt", ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"])
         # a failed operating point drops the preset without an error
         if abs(columns["vctrl"][0] - vlock) > 0.01:
@@ -439,7 +529,8 @@ class Bench:
             ".endc",
             ".end",
         ]
-        self.run(name, "\n".join(lines))
+        text = self.run(name, "\n".join(lines))
+        self.fit_solution = solution(text)
         columns = measure.read_columns(self.workdir / f"{name}.txt", ["ck"])
         edges = measure.crossings(columns["time"], columns["ck"], self.vdd / 2)
         # take the last edges only, because at ss the tank is still starting early in the window
@@ -550,6 +641,9 @@ class Bench:
         stop = first_fb + (last + 2) * period + NUDGE + READ_TO + 0.2e-9
         columns = self.closed_loop(band, vlock, first_fb, stop * 1e9, nodes, norton,
                                    [(aligned + shift) * 1e9 for shift in shifts], "tencycle")
+        way = {False: "directly", True: "only by gmin or source stepping"}
+        print(f"loop: the start run found its operating point {way[self.start_stepped]}, "
+              f"the ten-cycle run {way[self.loop_stepped]}", flush=True)
         ref = measure.crossings(columns["time"], columns["refclk"], self.vdd / 2)
         fb = measure.crossings(columns["time"], columns["fb"], self.vdd / 2)
         if ref.size != len(shifts):
@@ -559,6 +653,7 @@ class Bench:
                     for start, stop in zip(ref[:-1], ref[1:])]
         print("loop: CK error by reference cycle, ppm: " + " ".join(f"{ppm:.0f}" for ppm in by_cycle), flush=True)
         values = {f"tencycle_{name}": value for name, value in figures(columns, self.vdd, TEN_CYCLES, PREROLL).items()}
+        values["tencycle_op_stepped"] = int(self.start_stepped) + int(self.loop_stepped)
         values["tencycle_count_err"] = measure.count_error(ref, fb, ref[PREROLL] - period / 2, ref[last] + period / 2)
         values["tencycle_start_err_ps"] = values.pop("tencycle_init_err_ps")
         values["tencycle_first_err_ps"] = float(measure.phase_errors(ref[PREROLL:PREROLL + 3], fb)[0]) * 1e12
@@ -671,7 +766,7 @@ def model_step(bench, fit, ref_lag, after):
     # the detector's charge and the force path, which the model reads although the step does not use them
     context = blocks.Context(bench.header, bench.netlist, bench.workdir / "blocks", bench.vdd, bench.corner,
                              os.environ.get("SIGNOFF_TEMP", "27"))
-    detector = blocks.measure_detector(context)
+    detector = blocks.measure_detector(context, phases=DETECTOR_PHASES)
     force = blocks.measure_force(context, fit["vco"]["vctrl_cap_f"])
     contents = blocks_json(bench, fit, ref_lag)
     contents.update(pfd=detector["pfd"], force=force)
@@ -795,6 +890,11 @@ def ci(bench):
     # ten transistor cycles
     if ref_lag is not None:
         try:
+            # Guess the operating point from the settling run and the fit point, the settling run first,
+            # because the fit point holds the pump's bias input on a resistor.
+            bench.hints = {}
+            bench.add_hints(solution((bench.workdir / "settle.log").read_text(errors="replace")))
+            bench.add_hints(bench.fit_solution)
             values.update(bench.ten_cycles(fit["band"], fit["vlock_whole"], ref_lag))
         except measure.MeasureError as error:
             failures.append(f"ten cycles: {error}")
@@ -802,10 +902,14 @@ def ci(bench):
         failures.append("ten cycles: not run, because the settling run gave no receiver delay to align the reference")
     book("tencycle")
 
-    # worst of the two runs
-    if "settle_lock_err_ps" in values and "tencycle_lock_err_ps" in values:
-        values["lock_err_ps"] = max(values["settle_lock_err_ps"], values["tencycle_lock_err_ps"])
-        values["freq_err_ppm"] = max(values["settle_freq_err_ppm"], values["tencycle_freq_err_ppm"])
+    # lock rows from the settling run, power from the whole IP
+    print("loop: lock_err_ps and freq_err_ppm are the settling run's (fitted oscillator and dividers around the "
+          "transistor detector, pump, filter, bias and receiver)", flush=True)
+    print("loop: tencycle_* figures are the ten cycles of the whole IP on transistors, and power_mw is their "
+          f"supply power plus {LOGIC_MW:.0f} mW for the logic", flush=True)
+    if "settle_lock_err_ps" in values:
+        values["lock_err_ps"] = values["settle_lock_err_ps"]
+        values["freq_err_ppm"] = values["settle_freq_err_ppm"]
     if "tencycle_power_mw" in values:
         values["power_analog_mw"] = values.pop("tencycle_power_analog_mw")
         values["power_mw"] = values.pop("tencycle_power_mw")

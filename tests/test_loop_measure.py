@@ -323,3 +323,47 @@ def test_figures_judge_only_the_measured_window():
     assert values["power_analog_mw"] == pytest.approx(9.0)
     with pytest.raises(measure.MeasureError):
         loop.figures(columns, 1.8, 10, first=6)
+
+
+def test_operating_point_is_read_from_the_log():
+    import loop
+    text = "\n".join([
+        "Note: Starting dynamic gmin stepping",
+        "Initial Transient Solution",
+        "--------------------------",
+        "",
+        "Node                                   Voltage",
+        "----                                   -------",
+        "vdd                                        1.8",
+        "xbias.nb                               0.81052",
+        "outp                                   1.803",
+        "l.xvco.xv_n4.lcg#branch            6.49996e-14",
+        "",
+        "No. of Data Rows : 19",
+    ])
+    values = loop.solution(text)
+    assert values == {"vdd": 1.8, "xbias.nb": 0.81052, "outp": 1.803}
+    assert loop.stepped(text)
+    assert not loop.stepped(text.replace("Starting dynamic gmin stepping", ""))
+
+    # a log without the table, or with an empty one, must fail
+    with pytest.raises(measure.MeasureError):
+        loop.solution("Note: Simulation executed from .control section\n")
+    with pytest.raises(measure.MeasureError):
+        loop.solution("Initial Transient Solution\n\nNode Voltage\n---- -------\n\n")
+
+
+def test_hints_are_renamed_into_the_whole_ip(tmp_path):
+    import loop
+    bench = loop.Bench(tmp_path, "header.spice", "cells.spice", 1.8, "tt")
+    bench.add_hints({"xbias.nb": 0.81, "ibias_cp": 0.64, "vctrl": 0.94, "excess": 0.0, "vdd": 1.8})
+    bench.add_hints({"ibias_cp": 0.50, "outp": 1.8, "xmmd.fo0": 1.8})
+    assert bench.hints == {"xdut.xbias.nb": 0.81, "xdut.ibias_cp": 0.64, "vctrl": 0.94, "xdut.outp": 1.8,
+                           "xdut.xmmd.fo0": 1.8}
+
+    # nodes that .ic holds are left out of the guesses
+    line = bench.hint_file("start", bench.held(("outp", "outn")))
+    text = (tmp_path / "start_hints.spice").read_text()
+    assert line == ".include start_hints.spice"
+    assert ".nodeset v(xdut.xbias.nb)=0.81" in text
+    assert "xdut.outp" not in text and "v(vctrl)" not in text and "xmmd.fo0" in text

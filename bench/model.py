@@ -242,6 +242,14 @@ def main():
         say("random jitter is an estimate from simulated sensitivities (charge kicks) and .noise of the "
             "VCO, pump and filter, not a transient noise run")
 
+        # Compare the fresh fit with the committed one
+        committed_path = ROOT / "model" / "params" / f"{ctx.corner}.txt"
+        if not committed_path.exists():
+            raise StepError(f"no committed fit {committed_path.relative_to(ROOT)} to compare with")
+        name, shift = shift_pct(fit.read_params(params), fit.read_params(committed_path))
+        say(f"largest shift from {committed_path.relative_to(ROOT)}: {name}, {shift:.2f}%")
+        rows.append(("fit_shift_pct", shift))
+
         # Lock and relock
         before = os.times()
         try:
@@ -254,14 +262,6 @@ def main():
         for case in COLD_CASES:
             say(f"{case}: lock in {cold[case]:.2f} us")
         rows += [("lock_us", max(cold.values())), ("relock_us", relock)]
-
-        # Compare the fresh fit with the committed one
-        committed_path = ROOT / "model" / "params" / f"{ctx.corner}.txt"
-        if not committed_path.exists():
-            raise StepError(f"no committed fit {committed_path.relative_to(ROOT)} to compare with")
-        name, shift = shift_pct(fit.read_params(params), fit.read_params(committed_path))
-        say(f"largest shift from {committed_path.relative_to(ROOT)}: {name}, {shift:.2f}%")
-        rows.append(("fit_shift_pct", shift))
     except (MeasureError, StepError, fit.FitError, OSError) as error:
         for name, value in rows:
             print(f"{name} = {value:.6g}")

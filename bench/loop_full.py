@@ -18,6 +18,14 @@ CORNERS = ("tt", "ss", "ff")
 FIGURES = ("band", "vctrl_preset_v", "vctrl_final_v", "lock_err_ps", "freq_err_ppm", "power_mw", "cpu_min")
 LIMITS = {"lock_err_ps": 20.0, "freq_err_ppm": 10.0}
 
+# The same start-up settings as the sign-off tool and bench/sim.sh give ngspice
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
 
 def netlist_text():
     with open(ROOT / "signoff" / "pll.toml", "rb") as handle:
@@ -32,6 +40,7 @@ def run_corner(name, stop_ns, build):
     settings = corners.corner(name)
     (workdir / "header.sp").write_text(corners.header(name))
     (workdir / "netlist.sp").write_text(netlist_text())
+    (workdir / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SIGNOFF_DIR=str(workdir), SIGNOFF_HEADER=str(workdir / "header.sp"),
                        SIGNOFF_NETLIST=str(workdir / "netlist.sp"), SIGNOFF_CORNER=name,
                        SIGNOFF_VDD=str(settings["vdd"]), SIGNOFF_TEMP=str(settings["temp"]))

@@ -1,7 +1,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps model model-params loop loop-full logic drift test unit rtl sim mash blocks signoff pending clean
+.PHONY: all deps model model-params model-temperatures loop loop-full logic drift test unit rtl sim mash blocks signoff pending clean
 
 all: model
 
@@ -15,6 +15,9 @@ model: deps
 # Refit the committed model parameters from the block summaries that bench model wrote
 model-params:
 	for corner in tt ss ff; do $(PYTHON) model/fit.py build/blocks/$$corner/blocks.json model/params/$$corner.txt || exit 1; done
+
+model-temperatures: deps
+	$(PYTHON) bench/model_temperatures.py
 
 loop: deps
 	signoff sim signoff/pll.toml loop --corner $(CORNER)

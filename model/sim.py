@@ -158,10 +158,10 @@ def cold_or_relock(name, case, args):
         before = times < step_time
         passing, judged, _ = lock_criteria(data["phase_err_s"], data["f_ck_hz"], n, fractional)
         settled = first_settled(times[before], passing[before], start)
-        figures["lock_us"] = (settled - start) * 1.0e6 if settled is not None else float("nan")
+        figures["lock_us"], figures["lock_reached"] = span_us(settled, start, step_time, "lock")
         passing, judged, ppm = lock_criteria(data["phase_err_s"], data["f_ck_hz"], case["step_to"], True)
         relocked = first_settled(times, passing, step_time)
-        figures["relock_us"] = (relocked - step_time) * 1.0e6 if relocked is not None else float("nan")
+        figures["relock_us"], figures["relock_reached"] = span_us(relocked, step_time, times[-1], "relock")
         after = times >= step_time
         figures["relock_peak_avg_ps"] = float(np.nanmax(np.abs(judged[after]))) * 1.0e12
         figures["relock_peak_raw_ps"] = float(np.max(np.abs(data["phase_err_s"][after]))) * 1.0e12
@@ -169,7 +169,7 @@ def cold_or_relock(name, case, args):
     else:
         passing, judged, ppm = lock_criteria(data["phase_err_s"], data["f_ck_hz"], n, fractional)
         settled = first_settled(times, passing, start)
-        figures["lock_us"] = (settled - start) * 1.0e6 if settled is not None else float("nan")
+        figures["lock_us"], figures["lock_reached"] = span_us(settled, start, times[-1], "lock")
         n_final = n
 
     lock_pin = event_time(log_lines, "tb: lock asserted")
@@ -183,6 +183,16 @@ def cold_or_relock(name, case, args):
     figures["final_vctrl_v"] = float(data["vctrl_v"][-1])
     figures["cal_err"] = int(any(line.startswith("tb: cal_err asserted") for line in log_lines))
     return figures
+
+
+def span_us(reached, start, end, what):
+    """Time from start to reached in us, or the judged span when the criterion was never met."""
+    if reached is not None:
+        return (reached - start) * 1.0e6, 1
+    # Print the span as a lower bound, so that the row fails on its figure and the other rows are still judged
+    print(f"sim: no {what} within the {(end - start) * 1.0e6:.2f} us judged; {what}_us is that span, a lower bound",
+          file=sys.stderr)
+    return (end - start) * 1.0e6, 0
 
 
 def step_from_lock(name, args):

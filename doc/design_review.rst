@@ -26,69 +26,86 @@ First review
        res_high_po, and ``vctrl`` drives their other terminal. Their capacitance on ``vctrl`` is
        counted in C2.
      - VCO bench ``vco`` at tt, ss and ff: Kvco at 0.4, 0.85 and 1.3 V, the local-to-secant ratio,
-       and the capacitance on ``vctrl`` from an AC run (0.49 pF at tt, taken into C2). The ratio
-       is 0.98 to 1.02 at tt but reaches 1.07 at ss and 1.06 at ff, so the linearity budget is
-       still open (pending: ``vco_linearity``).
+       and the capacitance on ``vctrl`` from an AC run (0.49 pF at tt, taken into C2). With hvt
+       varactor groups 0.25 V apart the ratio against the calibration's tap secant is 0.981 to
+       1.023 at tt, 0.961 to 1.047 at ss and 0.975 to 1.027 at ff
+       (``doc/failures/vco-varactor-corner-shift.rst``).
    * - DR-02
      - In fractional mode the modulator moves each feedback edge by up to 833 ps, so a 0.5 ns late
        window never sees 64 clean cycles and lock never asserts.
      - high
      - The late window is 1.25 ns and counts may differ by one while ``frac_en`` is set.
      - PFD window: PFD bench (``bench/pfd.sp``), where a 1 ns offset reads not late and 2 ns reads
-       late with ``win`` high at tt, ss and ff. Lock detector: not built yet.
+       late with ``win`` high at tt, ss and ff. Logic bench (``make logic``): fractional lock at
+       11.7, 11.94, 12.06 and 12.3 held 200 us with ``auto_recal`` asserts once and never drops at
+       the tt, ss and ff fits, and a 2 ns phase step in integer mode drops lock.
    * - DR-03
      - Modulator quantization leaves 15 to 18 ps rms on CK, so a per-cycle 20 ps test can never pass
        in fractional mode.
      - high
      - Fractional lock is judged on the phase error averaged over 64 reference cycles.
-     - Not built yet (model and noise budget).
+     - The model judges fractional lock on the 64-cycle average and its change over 256 cycles,
+       and prints the raw figures beside them (``model/sim.py``). The budget gives 14.2 to 15.1 ps
+       of quantization jitter over corners (bench ``model``, stretch row ``jitter_frac_stretch``).
    * - DR-04
      - A four-step binary search can end a whole band step from the target and set ``cal_err``.
      - high
      - Every trial count is kept and the nearer of the two bracketing codes is chosen.
-     - Not built yet (band search and logic bench).
+     - Band search unit testbench (``make rtl``, 401 targets from N = 11 to 13). Logic bench:
+       a sweep in 1 MHz steps across two band edges at each corner's fit, and N = 8 and 15 set
+       ``cal_err`` with no recalibration. A choice inside the two windows' count resolution
+       (1.56 MHz of CK) is a listed miss of the strict check.
    * - DR-05
      - With the reference stopped, lock stays high and a Kvco window can end on a garbage count.
      - high
      - ``ref_lost`` from a watchdog in the feedback domain clears the lock pin and aborts the
        sequencer.
-     - Not built yet (logic bench).
+     - Logic bench: the reference stopped for 5 us in lock and during a Kvco window, at the tt,
+       ss and ff fits.
    * - DR-06
      - A reset synchronizer in the gated count domain swallows 32 counts.
      - high
      - The count domain has no synchronizer and is cleared from the reference while ``en`` is low.
      - Counter clear and gating: calibration counter bench (``bench/calcnt.sp``), which counts
        every clock edge of three windows exactly at tt, ss and ff with the clear released 20 ns
-       before ``en``. Logic: not built yet.
+       before ``en``. Logic bench: every count window of every case, the first after reset
+       included, matches the CK edges counted from the model's phase (505 to 557 windows a
+       corner), and N = 11.8 locks without ``cal_err``.
    * - DR-07
      - The bandwidth budget missed count quantization, the RC corner shift and the varactor share
        of C2, and reached 27.5%.
      - high
      - Each Kvco point is counted over 1024 reference cycles across the predicted lock point.
-     - Not built yet (Kvco calibration and model bandwidth rows).
+     - Kvco unit testbench (differences of 28 +-2 in both orders) and the bandwidth rows of bench
+       ``model``, which take the trim from the counts and the local Kvco at both ends of every
+       band's window.
    * - DR-08
      - At ss the phase margin fell to 52.5 degrees.
      - medium
      - The pole is placed five times above crossover and the zero six times below (Icp 330 uA,
        Rz 23 kOhm, C1 20 pF, C2 0.7 pF).
-     - Filter values: ``cells/lpf.spice``. Phase margin rows: not built yet (model).
+     - Filter values: ``cells/lpf.spice``. Phase margin row of bench ``model``: at least 62.7,
+       63.4 and 60.6 degrees at tt, ss and ff.
    * - DR-09
      - A 0.5% fraction step near a band edge drives ``vctrl`` out of range.
      - medium
      - A FRAC or NINT write predicts the new lock point and moves to the neighbouring band.
-     - Not built yet (logic and model relock runs).
+     - Logic bench: steps from both edges of a band's window at each corner's fit move one band
+       and keep the trim.
    * - DR-10
      - Fractional ripple sends ``vctrl`` to 1.5 V at ss, where the up source collapses.
      - medium
      - The pump keeps its matching over 0.3 to 1.4 V.
      - Pump bench (``bench/cp.sp``): up/down mismatch of 0.21% at tt, 0.33% at ss and 0.17% at ff
-       over 0.3 to 1.4 V at trim 16. The comparison run is not built yet.
+       over 0.3 to 1.4 V at trim 16 (0.41% at ss after the sink cascodes). The model takes the
+       pump's measured current against ``vctrl`` from 0.05 V to 50 mV below the supply, and the
+       comparison run of bench ``loop`` steps the fraction by 0.5% (rows ``agree_peak`` and
+       ``agree_settle``).
 
 Second review
 -------------
 
-A second reading of the plan found four more cases. The rule for each part that is not built yet
-is given here, and the case stands on the pending list until the part and its test exist.
+A second reading of the plan found four more cases.
 
 .. list-table::
    :header-rows: 1
@@ -107,14 +124,16 @@ is given here, and the case stands on the pending list until the part and its te
      - The PFD also samples ``up`` or ``dn`` the same window after each feedback edge, and a high
        at either sample sets ``late``.
      - PFD bench (``bench/pfd.sp``): ``late`` is set with feedback 1 ns early and 1 ns late and
-       stays low in lock, at tt, ss and ff.
+       stays low in lock, at tt, ss and ff. Logic bench: with the band overridden four codes fast,
+       lock falls at the tt, ss and ff fits.
    * - R2-2
      - A FRAC write from N = 12.0 to 12.3 needs +60 MHz, about three band steps, but the logic moves
        only to the neighbouring band, so ``vctrl`` would need 1.8 V and the loop never locks.
      - high
      - When the predicted lock point lies outside 0.5 to 1.2 V in the neighbouring band too, the
        logic starts a full calibration. The logic bench steps 12.0 to 12.3 and 12.3 to 11.7.
-     - Not built yet (logic).
+     - Logic bench: 12.0 to 12.3 and 12.3 to 11.7 start a full calibration and lock at the new
+       ratio at the tt, ss and ff fits.
    * - R2-3
      - After calibration at -40 C with the lock point at 0.5 V, heating to 125 C leaves 0.1 V of
        control range, about 4 MHz, which oscillator drift alone can exceed.
@@ -122,13 +141,121 @@ is given here, and the case stands on the pending list until the part and its te
      - The drift of a frozen band over -40 to 125 C and over ``vbias_var`` is budgeted, and the
        accepted lock window is narrowed or the band overlap raised to hold it. A VCO bench case
        holds band and ``vbias_var`` from -40 to 125 C.
-     - VCO drift bench (``bench/vco_drift.sp``, tt process, band 8, 0.5 V): the oscillator falls
-       by 12.2 MHz from -40 to 125 C with the bias held, about 0.27 V of control. The case holds,
-       and the window or overlap change is still open (pending: ``vco_drift_budget``).
+     - The first VCO drift bench (tt process, band 8, 0.5 V) showed the oscillator falling by
+       12.2 MHz from -40 to 125 C with the bias held, about 0.27 V of control. The fix is FL-2 in
+       the third table, whose drift bench holds the movement under 0.12 V.
    * - R2-4
      - NINT and FRAC are two writes, so a step from 12.0 to 11.94 passes through N = 12.94 or 11.0
        and each write starts its own band decision.
      - medium
-     - NINT is held in a shadow register and applied with FRAC on the FRAC write, as one word to
-       the modulator and the band prediction.
-     - Not built yet (register block).
+     - NINT is held in a shadow register, and the effective N is committed as one word to the
+       modulator and the band prediction once the bus has been quiet for 32 reference cycles (see
+       FL-8).
+     - Register unit testbench (``make rtl``) and logic bench: 12.0 to 11.94 in both write orders,
+       from fractional and from integer mode, at the tt, ss and ff fits.
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was read again with its measured figures, and ten more cases
+were found. Each row names the bench that covers the fix, with its figures (schematic, estimated
+wire loads, unless a row says the model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL-1
+     - At ff with ``p1`` high from power-up the MMD gives no output, and it has no reset.
+     - high
+     - The last 2/3 cell fell into a divide-by-one loop: with the clock pfet at vdd and the data
+       pfets beside the first node, a falling ``a_bar`` shared the stack node's charge into the
+       floating first node while ``fo1`` was high. Every first stage now has its clock pfet next
+       to the first node (``doc/failures/mmd-ff-start.rst``).
+     - Bench ``mmd`` (``make sim BENCH=mmd``): every N from 8 to 15 from the operating point, every
+       dynamic node high, every node low and two alternating patterns, ``mmd_start_failures = 0``
+       of 40 at tt, ss and ff (28 of 40 at ff before the fix). The bench costs 12 to 14 minutes
+       of CPU a corner, so it runs outside CI.
+   * - FL-2
+     - A frozen band drifts 0.27 V of control over -40 to 125 C, more than the range left beside
+       the selection window.
+     - high
+     - ``vbias_var`` is a current of its own into a resistor string in the VCO, whose foot gives
+       the group bias a falling temperature slope.
+     - Drift bench (``make drift``, bias cell live, band 8, calibrated at each extreme with the lock
+       point at 0.56 and 1.15 V): the worst movement is 0.052 V at tt, 0.066 V at ss and 0.066 V at ff against the
+       0.12 V budget. The bench costs about 5 minutes of CPU a corner, so it runs outside CI.
+   * - FL-3
+     - The force path settles in 4.3 us at tt and 5.7 us at ss against the 2 us start-up step, and
+       bypassing Rz alone is not enough.
+     - high
+     - A unity-gain follower, a copy of the dump buffer, drives ``vctrl`` from the selected tap, and
+       a switch across Rz closes while ``force`` is high.
+     - Bench ``force`` (in CI, row ``force_settle``): settled within 2 mV in 0.20, 0.28 and 0.13 us
+       and 0.48, 0.32 and 1.03 mV off 1 us after each force rise and 0.45 V tap step, at tt, ss and
+       ff.
+   * - FL-4
+     - The whole transistor loop costs 40.5 minutes of CPU a corner, so CI can't finish on two
+       cores.
+     - high
+     - CI runs the two runs of the specification (bench ``loop``), and ``make loop-full`` runs the
+       whole transistor loop and writes ``doc/runs/loop-full.rst``.
+     - Bench ``loop`` in CI; ``doc/runs/loop-full.rst`` at tt, ss and ff.
+   * - FL-5
+     - Three tuning points 0.45 V apart can't resolve the local Kvco, which reached 1.072 of the
+       secant at ss.
+     - medium
+     - The model fits the tuning from seven points 0.15 V apart and judges the bandwidth rows on
+       the local Kvco and pump current at both ends of every band's selection window.
+     - Bench ``model`` rows ``bw_low``, ``bw_high`` and ``phase_margin``: 1.82 to 2.00 MHz at tt, 1.71 to 2.10 MHz at ss and 1.83 to 1.93 MHz at ff, margin at
+       least 60.6 degrees (model on the block set of each corner). The tuning fit uses nine
+       points, 0.075 V apart at the window ends, because seven points 0.15 V apart read the slope
+       at 1.15 V 4.5% low (``doc/failures/blocks-tuning-window-ends.rst``). The local Kvco is
+       within 0.961 to 1.047 of the tap secant at every corner (bench ``vco``).
+   * - FL-6
+     - With the slope taken from the V_ref ladder, a part trimmed cold and run hot keeps 0.79 of
+       its Icp·Rz.
+     - high
+     - V_ref, the taps and the pump's unit current come from a temperature-flat reference core,
+       and ``vbias_var`` has a branch of its own.
+     - Bias bench (``bench/bias_temp.sp``): the taps move 0.36% at tt and 0.41 to 0.49% at ss over
+       -40 to 125 C; ``ibias_cp`` moves 6.3%, as the resistor does, so Icp·Rz holds.
+       The model trimmed at -40 C and run at 125 C, and the reverse, keeps 1.72 to 2.00 MHz with at
+       least 62.6 degrees (``make model-temperatures``, recorded in
+       ``doc/runs/model-temperatures.rst``); it costs 16 minutes of CPU, so it runs outside CI.
+   * - FL-7
+     - The varactor groups were biased from a ladder between vdd and ground, so vdd reached the
+       upper groups and only part of the slope reached any group.
+     - high
+     - Each group sits a fixed resistor drop above the string's foot, fed by the ``vbias_var``
+       current, with no path from vdd.
+     - Drift bench at 1.71 and 1.89 V (see FL-2): the supply alone moves the lock point by up to
+       0.03 V.
+   * - FL-8
+     - Leaving fractional mode by writing NINT and clearing ``frac_en`` changes N without a
+       prediction.
+     - high
+     - The effective N is committed as one word on a FRAC write, a CTRL write that changes
+       ``frac_en``, a NINT write while ``frac_en`` is clear and a start command. A commit is taken
+       once the bus has been quiet for 32 reference cycles, so words written together land as one
+       in any order (``doc/failures/logic-commit-order.rst``).
+     - Register unit testbench (``make rtl``): 85 cases, both orders of 12.0 to 11.94 and every
+       order of leaving 11.7 and 12.3. Logic bench: every order of leaving 11.7 and 12.3 back to 12 and both orders of 12.0 to 11.94
+       lock at the new ratio at tt, ss and ff.
+   * - FL-9
+     - The benches were not booked, and a 1.2 GHz fitted waveform set the settling run's time step.
+     - high
+     - The settling run's oscillator is a phase state that emits only the feedback edge, the
+       fraction step runs in the same deck, and every bench is booked.
+     - CPU by bench in ``doc/runs/ci-cpu.rst``.
+   * - FL-10
+     - Bench ``vco`` held the tail and ``vbias_var`` on ideal sources.
+     - medium
+     - Bench ``vco`` takes both from the bias cell, live.
+     - Bench ``vco`` rows ``range_low``, ``range_high`` and ``band_overlap``: f_min 2.194, 2.087 and 2.312 GHz, f_max 2.616, 2.491 and 2.745 GHz, overlap 49.8,
+       40.0 and 54.4% at tt, ss and ff with the bias cell live.

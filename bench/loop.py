@@ -65,9 +65,9 @@ MODEL_STEP = 1e-6
 MODEL_TABLE = 16
 # The modulator moves the feedback edge by up to a CK period and more, so the model's detector
 # table runs to 1.25 ns each way. The steps stay at 250 ps or less, because the pump carries part
-# of a wide step into the next cycle.
-DETECTOR_PHASES = [-1.25e-9, -1.0e-9, -0.75e-9, -0.5e-9, -0.3e-9, -0.15e-9, -50e-12, -15e-12, 0.0,
-                   15e-12, 50e-12, 0.15e-9, 0.3e-9, 0.5e-9, 0.75e-9, 1.0e-9, 1.25e-9]
+# of a wide step into the next cycle, and the table keeps within the model's 16 points.
+DETECTOR_PHASES = [-1.25e-9, -1.0e-9, -0.75e-9, -0.5e-9, -0.3e-9, -0.15e-9, -50e-12, 0.0,
+                   50e-12, 0.15e-9, 0.3e-9, 0.5e-9, 0.75e-9, 1.0e-9, 1.25e-9]
 
 # Ten transistor cycles
 TEN_CYCLES = 10

@@ -367,3 +367,13 @@ def test_hints_are_renamed_into_the_whole_ip(tmp_path):
     assert line == ".include start_hints.spice"
     assert ".nodeset v(xdut.xbias.nb)=0.81" in text
     assert "xdut.outp" not in text and "v(vctrl)" not in text and "xmmd.fo0" in text
+
+
+def test_detector_phases_fit_the_model_table():
+    import loop
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import fit
+    phases = loop.DETECTOR_PHASES
+    assert 3 <= len(phases) <= fit.MODEL_POINTS
+    assert phases == sorted(phases) and phases[0] <= -1.25e-9 and phases[-1] >= 1.25e-9
+    assert max(np.diff(phases)) <= 250e-12 + 1e-15

@@ -64,10 +64,17 @@ FIT_EDGES = 24
 MODEL_STEP = 1e-6
 MODEL_TABLE = 16
 # The modulator moves the feedback edge by up to a CK period and more, so the model's detector
-# table runs to 1.25 ns each way. The steps stay at 250 ps or less, because the pump carries part
-# of a wide step into the next cycle, and the table keeps within the model's 16 points.
-DETECTOR_PHASES = [-1.25e-9, -1.0e-9, -0.75e-9, -0.5e-9, -0.3e-9, -0.15e-9, -50e-12, 0.0,
-                   50e-12, 0.15e-9, 0.3e-9, 0.5e-9, 0.75e-9, 1.0e-9, 1.25e-9]
+# table runs to 1.25 ns each way, within the model's 16 points. Each group is a run of its own
+# from the lock voltage, because in one sweep the charge of the wide phases moved vctrl by 50 mV
+# and shifted the charge near zero phase by 15 fC.
+DETECTOR_GROUPS = [
+    [-1.25e-9, -1.0e-9, -0.75e-9],
+    [-0.5e-9, -0.3e-9, -0.15e-9],
+    [-50e-12, 0.0, 50e-12],
+    [0.15e-9, 0.3e-9, 0.5e-9],
+    [0.75e-9, 1.0e-9, 1.25e-9],
+]
+DETECTOR_PHASES = [phase for group in DETECTOR_GROUPS for phase in group]
 
 # Ten transistor cycles
 TEN_CYCLES = 10
@@ -764,12 +771,12 @@ def model_step(bench, fit, ref_lag, after):
             raise measure.MeasureError(f"model/{script} is missing, so the comparison cannot run")
 
     # the detector's charge and the force path, which the model reads although the step does not use them
-    context = blocks.Context(bench.header, bench.netlist, bench.workdir / "blocks", bench.vdd, bench.corner,
-                             os.environ.get("SIGNOFF_TEMP", "27"))
-    detector = blocks.measure_detector(context, phases=DETECTOR_PHASES)
+    temp = os.environ.get("SIGNOFF_TEMP", "27")
+    context = blocks.Context(bench.header, bench.netlist, bench.workdir / "blocks", bench.vdd, bench.corner, temp)
+    pfd = detector_table(bench, temp, fit["vlock"])
     force = blocks.measure_force(context, fit["vco"]["vctrl_cap_f"])
     contents = blocks_json(bench, fit, ref_lag)
-    contents.update(pfd=detector["pfd"], force=force)
+    contents.update(pfd=pfd, force=force)
     blocks_file = bench.workdir / "blocks.json"
     blocks_file.write_text(json.dumps(contents, indent=1, default=plain))
     params = bench.workdir / "model_params.txt"
@@ -795,6 +802,22 @@ def model_step(bench, fit, ref_lag, after):
     if table.size < 2 or "t_s" not in table.dtype.names or "phase_err_s" not in table.dtype.names:
         raise measure.MeasureError("the model's step_from_lock.csv lacks t_s or phase_err_s")
     return table["t_s"], table["phase_err_s"], step_time(result.stdout)
+
+
+def detector_table(bench, temp, vlock):
+    """Detector charge over the model's phase range, one run a group of phases from the lock voltage."""
+    phase, charge, reset = [], [], None
+    for index, group in enumerate(DETECTOR_GROUPS):
+        context = blocks.Context(bench.header, bench.netlist, bench.workdir / f"detector{index}", bench.vdd,
+                                 bench.corner, temp)
+        table = blocks.measure_detector(context, phases=group, vctrl=vlock)["pfd"]
+        phase += table["phase_s"]
+        charge += table["charge_c"]
+        if 0.0 in group:
+            reset = table["reset_s"]
+    if reset is None:
+        raise measure.MeasureError("no detector group holds zero phase")
+    return {"phase_s": phase, "charge_c": charge, "reset_s": reset}
 
 
 def step_time(text):

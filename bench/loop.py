@@ -64,15 +64,15 @@ FIT_EDGES = 24
 MODEL_STEP = 1e-6
 MODEL_TABLE = 16
 # The modulator moves the feedback edge by up to a CK period and more, so the model's detector
-# table runs to 1.25 ns each way, within the model's 16 points. Each group is a run of its own
-# from the lock voltage, because in one sweep the charge of the wide phases moved vctrl by 50 mV
-# and shifted the charge near zero phase by 15 fC.
+# table runs to 1 ns each way. Beyond 1 ns late the transistor charge falls again (285 fC at 1 ns,
+# 264 fC at 1.25 ns at tt), which the model's rising table cannot hold, so it holds the end values.
+# Each group is a run of its own from the lock voltage, because in one sweep the charge of the
+# wide phases moved vctrl by 50 mV and shifted the charge near zero phase by 15 fC.
 DETECTOR_GROUPS = [
-    [-1.25e-9, -1.0e-9, -0.75e-9],
-    [-0.5e-9, -0.3e-9, -0.15e-9],
-    [-50e-12, 0.0, 50e-12],
-    [0.15e-9, 0.3e-9, 0.5e-9],
-    [0.75e-9, 1.0e-9, 1.25e-9],
+    [-1.0e-9, -0.75e-9, -0.5e-9],
+    [-0.3e-9, -0.15e-9, -50e-12],
+    [0.0, 50e-12, 0.15e-9],
+    [0.3e-9, 0.5e-9, 0.75e-9, 1.0e-9],
 ]
 DETECTOR_PHASES = [phase for group in DETECTOR_GROUPS for phase in group]
 

@@ -375,5 +375,5 @@ def test_detector_phases_fit_the_model_table():
     import fit
     phases = loop.DETECTOR_PHASES
     assert 3 <= len(phases) <= fit.MODEL_POINTS
-    assert phases == sorted(phases) and phases[0] <= -1.25e-9 and phases[-1] >= 1.25e-9
+    assert phases == sorted(phases) and phases[0] <= -1e-9 and phases[-1] >= 1e-9
     assert max(np.diff(phases)) <= 250e-12 + 1e-15

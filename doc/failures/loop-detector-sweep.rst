@@ -21,6 +21,8 @@ the points near zero were read on a shifted pump and carried part of the wide st
 Fix
 ---
 
-The table now has 15 phases, read in five runs of three adjacent phases. Each run starts from
-the lock voltage with one warm-up cycle at its first phase, so no point follows a step of more
-than 250 ps and vctrl moves by at most three cycles' charge.
+The table is now read in four runs of three or four adjacent phases from -1 to 1 ns. Each run
+starts from the lock voltage with one warm-up cycle at its first phase, so no point follows a
+step of more than 250 ps and vctrl moves by at most four cycles' charge. Read this way at tt, the
+charge rose to 285.5 fC at 1 ns late and fell to 264.0 fC at 1.25 ns. The model's fit takes only
+a rising table, so the table ends at 1 ns each way and the model holds its end values beyond.

@@ -27,9 +27,8 @@ Cause
 
 The miss is in the model. The settling time counts until the 64-cycle average stays within
 20 ps of its final value, so it depends on where the record ends. On transistors the average
-ends 25 ps (tt) and 37 ps (ff) from its level in integer mode, and in the model it ends
--3.5 ps and -20 ps from it. The model
-reads a static table of charge against phase, and the wider table moved its final offset only
+ends 25 ps (tt) and 37 ps (ff) from its level in integer mode, and in the model
+it ends at -3.5 ps and -20 ps. The model reads a static table of charge against phase, and the wider table moved its final offset only
 from 8.5 to -3.5 ps. The likely cause, not yet tested by its own run, is that the pump carries part
 of each wide step into the next cycle, as the detector runs show after steps of 0.5 ns and more,
 while the model's charge has no memory from one cycle to the next.

@@ -1,14 +1,38 @@
 Closed loop on transistors
 ==========================
 
-The loop bench (``bench/loop.py``, bench ``loop``) runs the whole IP as transistors in ngspice at
-one corner. It is the bench that the sign-off tool runs for the rows ``lock_tt``,
-``lock_tt_freq``, ``lock_all``, ``lock_all_freq`` and ``power``.
+The loop bench (``bench/loop.py``, bench ``loop``) closes the loop in ngspice at one corner. The
+whole IP on transistors costs about 40 minutes of CPU a corner, so CI runs the two runs that the
+specification lets stand in its place, and the whole loop is ``make loop-full``.
 
-How the bench runs
-------------------
+Two runs in CI
+--------------
 
-The bench works in three steps, each a plain ngspice deck written into the run folder.
+1. The fit set measures this corner's oscillator at the preset band (nine control voltages from
+   0.40 to 1.30 V with the bias cell live and the divider as its load), the divider delays, and
+   the pump and detector for the model.
+2. The settling run puts a fitted oscillator and dividers around the transistor detector, pump,
+   filter, bias and receiver. The oscillator is a phase node whose rate follows the fitted tuning
+   curve, and only the feedback edge leaves it, so the time step follows the pump's edges. The loop
+   starts in integer mode at N = 12 from the preset band, trim 16 and the preset ``vctrl``, with
+   the reference 1 ns late, and runs in ngspice's pipe mode until it has settled: from cycle 128,
+   every 8 cycles, the last ten cycles must lie within 20 ps and 10 ppm and the mean of the last
+   64 cycles must differ from the 64 before by less than 2 ps. Its figures are the rows
+   ``lock_tt``, ``lock_tt_freq``, ``lock_all`` and ``lock_all_freq``.
+3. In the same deck the fraction then steps by 0.5% (12 to 12.06, the modulator's own ratio
+   sequence), and the model (``model/sim.py``, case ``step_from_lock``) takes the same step with
+   parameters fitted from the fit set. Peak error and settling time are compared on the 64-cycle
+   average (rows ``agree_peak`` and ``agree_settle``).
+4. Ten reference cycles of the whole IP on transistors start in lock (the lock voltage found on
+   the whole feedback path, operating points seeded from the settling run) after a two-cycle
+   pre-roll. The run prints the count of feedback edges against reference edges and the sign of the
+   correction after a reference edge moved 50 ps early and 50 ps late (rows ``tencycle_count``,
+   ``tencycle_lead`` and ``tencycle_lag``), and its supply power is the ``power`` row.
+
+Whole transistor loop
+---------------------
+
+The ``--whole`` mode works in three steps, each a plain ngspice deck written into the run folder.
 
 1. The preset is found on the oscillator with its real loads (VCO, coil, divide-by-two, the four
    buffers and the bias) and ``vctrl`` forced by a bench source. Bands 7 and 8 are measured at
@@ -97,15 +121,12 @@ slow tail, so the bench now runs 2.2 us (see the note on the loop run length). I
 come from an XSPICE divider, whose output events fall on simulator time points, so the frequency
 figure there reflects event timing and not the oscillator.
 
-CPU time
---------
-
 Results at every corner
 -----------------------
 
-These figures come from bench ``loop`` (whole loop on transistors, schematic with estimated wire
-loads, 2.2 us). The tt and ss rows were printed by ``signoff run signoff/pll.toml`` on a clean
-clone. In that run the ff operating point failed, and the ff row comes from the same bench run
+These figures come from the first landing's bench ``loop`` (whole loop on transistors, schematic
+with estimated wire loads, 2.2 us), before the bias, VCO, pump and divider changes of the second.
+The tt and ss rows were printed by ``signoff run signoff/pll.toml`` on a clean clone. In that run the ff operating point failed, and the ff row comes from the same bench run
 outside the sign-off tool after the bench gained its last operating-point retry.
 
 .. list-table::

@@ -18,67 +18,120 @@ ref_in ─▶ refbuf ─▶ pfd ─up/dn─▶ cp ─▶ lpf ─vctrl─▶ vco 
             bias (constant-gm, V_ref ladder vtap0..vtap4, vbias_var) feeds every block
 ```
 
-The analog top, `cells/pll_top.spice`, brings out the control pins that the logic will drive (band,
+The analog top, `cells/pll_top.spice`, brings out the control pins that the logic drives (band,
 trim, force, tap, p, win, the bias enable and the counter's enable and clear) and the detector's
-`late` flag. The calibration and lock logic, the register bus, the loop model and the layout are
-not built yet, and each stands on the pending list.
+`late` flag. The logic, `rtl/pll_ctrl.sv`, stands beside it: a register block, reset synchronizers,
+the start-up sequencer, the counter-based band search, the Kvco measurement and pump trim, lock and
+loss-of-lock detection, the reference watchdog and the MASH 1-1 modulator. The loop model,
+`model/pll_model.sv`, runs that RTL around real-number blocks fitted to each corner's block
+benches. The IP's single top with the register bus pins, the layout and the stock flow are not
+built yet, and each stands on the pending list.
+
+## Calibration
+
+After `rst_n` rises with `enable` set, the sequencer holds `vctrl` at vtap2 (0.85 V) through the
+pump's force follower for 2 us, searches the band over four 128-cycle counts of CK, measures Kvco
+over two 1024-cycle counts at the taps that straddle the predicted lock point, sets the pump trim
+from the count difference, and releases the loop. The loop model locks from sequencer start in
+about 32 to 34 us in integer mode (bench `model`).
+
+| addr | register | bits | reset |
+|---|---|---|---|
+| 0 | CTRL | enable [0], start [1] (self-clearing), frac_en [2], band_ovr_en [3], trim_ovr_en [4], auto_recal [5] | 0x0001 |
+| 1 | NINT | n_int [3:0] | 12 |
+| 2 | FRAC | frac [15:0], fraction = frac/65536 | 0 |
+| 3 | BAND | band_ovr [3:0] written, calibrated band read | 0 / 8 |
+| 4 | TRIM | trim_ovr [4:0] written, calibrated trim read | 0 / 16 |
+| 5 | STATUS | lock [0], cal_err [1], ref_lost [2] (write 1 to clear), state [7:4] | 0 |
+| 6 | KVCO | last Kvco count difference | 0 |
+
+The register bus is synchronous to the buffered reference, so it needs the reference to run. Wait
+four reference cycles after `rst_n` rises before the first write. NINT, FRAC and CTRL written within
+32 reference cycles of each other are committed as one word, 32 reference cycles after the last of
+them, and every commit predicts the new lock point: a point outside 0.5 to 1.2 V moves to the
+neighbouring band, and one that the neighbour can't hold starts a full calibration.
 
 ## Results
 
-The table holds every row of the specification as locked in `signoff/pll.limits.toml`. Each
-figure names the run that made it and whether it comes from transistors (schematic) or the model.
-"Pending" rows stand on the pending list (`signoff/pending`) with the reason. All transistor
-figures are from schematics with estimated wire loads; no block is drawn yet.
+The table holds every row of the specification as locked in `signoff/pll.limits.toml`, and the
+project's own rows below it. Each figure names the run that made it and whether it comes from the
+schematic (transistors with estimated wire loads) or the model. "Pending" rows stand on the pending
+list (`signoff/pending`) with the reason. No block is drawn yet.
 
-| row | limit | figure | run | from | status |
+| row | limit | figure (tt, ss, ff) | run | from | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.34 GHz | 2.199 (tt), 2.088 (ss), 2.321 (ff) GHz | bench `vco` | transistors | met |
-| range_high | ≥ 2.46 GHz | 2.614 (tt), 2.487 (ss), 2.749 (ff) GHz | bench `vco` | transistors | met |
-| band_overlap | ≥ 25% | 39.4 (tt), 30.2 (ss), 42.2 (ff) % | bench `vco` | transistors | met |
-| bw_low, bw_high | 1.6 to 2.4 MHz | none | bench `model` | model | pending: the loop model is not built yet |
-| phase_margin | ≥ 55 deg | none | bench `model` | model | pending: the loop model is not built yet |
-| lock_time | ≤ 50 us | none | bench `model` | model | pending: the model and the logic are not built yet |
-| relock_time | ≤ 10 us | none | bench `model` | model | pending: the model and the logic are not built yet |
-| jitter_int | ≤ 2 ps | none | bench `model` | model | pending: the noise estimate is not built yet |
-| jitter_int_stretch | ≤ 1.5 ps (stretch) | none | bench `model` | model | not measured yet, gates nothing |
-| jitter_frac_stretch | ≤ 8 ps (stretch) | none | bench `model` | model | not measured yet, gates nothing |
-| ref_spur | ≤ -40 dBc at ss | none | bench `spur` | transistors | pending: the spur bench is not built yet |
-| iq_phase | ≤ 3 deg, 16 samples | 0.075 deg (tt, no mismatch); 1.80 deg worst of 8 seeds at tt | `make sim BENCH=divq` | transistors | pending: judged on the extracted layout, which is not drawn yet |
-| duty_low, duty_high | 48 to 52% | 49.75 to 49.82% (tt, no mismatch); 49.36 to 50.24% over 8 seeds at tt | `make sim BENCH=divq` | transistors | pending: as iq_phase |
-| lock_tt | ≤ 20 ps at tt | 1.87 ps | bench `loop` at tt, 2.2 us | transistors | met |
-| lock_tt_freq | ≤ 10 ppm at tt | 2.81 ppm | bench `loop` at tt, 2.2 us | transistors | met |
-| lock_all | ≤ 20 ps | 1.87 (tt), 8.46 (ss), 9.68 (ff) ps | bench `loop`, 2.2 us | transistors | met |
-| lock_all_freq | ≤ 10 ppm | 2.81 (tt), 8.67 (ss), 1.20 (ff) ppm | bench `loop`, 2.2 us | transistors | met |
-| power | ≤ 50 mW at tt | 21.31 mW (19.31 mW of transistors in lock plus the plan's 2 mW budget for the logic, which is not built) | bench `loop` at tt | transistors and a budget | met |
-| agree_peak, agree_settle | ≤ 20% | none | bench `loop` | model against transistors | pending: the comparison run is not built yet |
-| logic_bench | 0 failures | none | logic bench | model | pending: the logic is not built yet |
-| logic_reset | 0 unknown outputs | none (the modulator alone passes its reset check in `make rtl`) | logic reset test | logic | pending: the logic is not built yet |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | none | stock flow | logic | pending: the logic does not go through the flow yet |
+| range_low | ≤ 2.34 GHz | 2.194, 2.087, 2.312 GHz | bench `vco`, bias live | schematic | met |
+| range_high | ≥ 2.46 GHz | 2.616, 2.491, 2.745 GHz | bench `vco`, bias live | schematic | met |
+| band_overlap | ≥ 25% | 49.8, 40.0, 54.4% | bench `vco`, bias live | schematic | met |
+| bw_low | ≥ 1.6 MHz | 1.816, 1.710, 1.831 MHz | bench `model` | model on the corner's block set | met |
+| bw_high | ≤ 2.4 MHz | 1.998, 2.100, 1.933 MHz | bench `model` | model | met |
+| phase_margin | ≥ 55 deg | 62.7, 63.4, 60.6 deg | bench `model` | model | met |
+| lock_time | ≤ 50 us | 34.0 us at ss; at tt and ff a fractional start holds a 19 to 24 ps mean offset and is not counted as locked | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | pending |
+| relock_time | ≤ 10 us | 5.57 us at ss; the same fractional offset at tt and ff | bench `model`, 0.5% step | model with the real RTL | pending |
+| jitter_int | ≤ 2 ps | 0.97, 1.59, 0.75 ps (pump 0.95, 1.57, 0.74 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
+| jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.59 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
+| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.9, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
+| ref_spur | ≤ -40 dBc at ss | none | bench `spur` | schematic | pending: not built yet |
+| iq_phase | ≤ 3 deg, 16 samples | 0.075 deg (tt, no mismatch); 1.80 deg worst of 8 seeds at tt | `make sim BENCH=divq` | schematic | pending: judged on the extracted layout |
+| duty_low, duty_high | 48 to 52% | 49.36 to 50.24% over 8 seeds at tt | `make sim BENCH=divq` | schematic | pending: as iq_phase |
+| lock_tt, lock_all | ≤ 20 ps | 6.41, 0.72, 3.64 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
+| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 0.75, 1.04, 1.02 ppm | bench `loop`, settling run | as above | met |
+| power | ≤ 50 mW at tt | 21.2 mW (19.2 mW of transistors plus 2 mW for the logic) | bench `loop`, ten cycles of the whole IP | schematic and an estimate | met |
+| agree_peak | ≤ 20% | 2.9% at tt, 5.8% at ff | bench `loop`, comparison run | model against the settling run | met at tt and ff |
+| agree_settle | ≤ 20% | 30.0% at tt, 74.5% at ff | bench `loop`, comparison run | model against the settling run | pending |
+| logic_bench | 0 failures | 0 (39 cases at each corner's fit) | bench `logic` | RTL around the model | met |
+| logic_reset | 0 unknown outputs | 0 | `tb/reset_tb.sv` in bench `logic` | RTL | met |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | none | stock flow | logic | pending: not built yet |
 
-The modulator cosimulation (`make mash`, tt and ss, transistor MMD driven by `rtl/mash11.sv` in
-Icarus) gives an average ratio of 11.700000 and 12.300000 over 200 reference cycles, an error of
-3.05e-6 against the 1e-3 that the design needs.
+| project row | limit | figure (tt, ss, ff) | run | from |
+|---|---|---|---|---|
+| bias_start | ≤ 2 us | 0.87 us at ss | bench `bias` | schematic |
+| vbias_var_settle | ≤ 2 us | 0.91, 1.12, 0.82 us | bench `bias` | schematic |
+| force_settle | ≤ 2 mV 1 us after force or a 0.45 V tap step | 0.48, 0.32, 1.03 mV | bench `force` | schematic |
+| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.816 to 1.998 MHz at tt | bench `trim`, the committed fit with the corner's measured pump | model |
+| model_fit_shift | ≤ 5% | 0.00% at tt | bench `model` against `model/params/` | model |
+| tencycle_count, tencycle_lead, tencycle_lag | 0, 1, 1 | 0, 1, 1 at every corner | bench `loop`, ten cycles of the whole IP | schematic |
+
+Outside CI, because they cost more CPU than it has:
+
+| run | figure | record |
+|---|---|---|
+| MMD start from every dynamic node high, low and alternating, N = 8 to 15 | 0 failures of 40 at tt, ss and ff | `doc/failures/mmd-ff-start.rst` |
+| frozen band drift, -40 to 125 C and 1.71 to 1.89 V | 0.052, 0.066, 0.066 V against 0.12 V | `make drift` |
+| trim at one temperature extreme, run at the other | 1.72 to 2.00 MHz, 62.6 deg | `doc/runs/model-temperatures.rst` |
+| whole transistor loop at tt, ss and ff | see the record | `doc/runs/loop-full.rst` |
+
+The lock and frequency rows on transistors come from the settling run, as the specification allows
+where the whole loop would take over 30 minutes a corner. The ten-cycle run of the whole IP shows the
+count and the sign of the correction, and prints its own phase and frequency error for information
+(3.6, 15.1 and 5.3 ps, and 41, 86 and 50 ppm from a preset that is not exactly the lock point).
 
 ![tuning curves](doc/tuning_tt.png)
 ![lock transient](doc/lock_tt.png)
 
-Both plots are generated by `doc/plots.py` from the outputs of the VCO and loop benches at tt.
-The whole transistor loop takes about 40 minutes of CPU a corner on one ngspice thread, which is
-more than the 25 minutes that the plan aims at (see `doc/loop.rst`).
+Both plots are generated by `doc/plots.py` from the outputs of the VCO and whole-loop benches of the
+first landing at tt, before the bias and VCO changes of this one.
 
 ## Getting started
 
-You need the tools that this machine has on its path: ngspice 45, Icarus Verilog, Python 3.11 with
-NumPy, and the sign-off command `signoff`. The project's sign-off is `signoff run` on each
-configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+You need the tools that this machine has on its path: ngspice 45, Icarus Verilog 13, Yosys with
+read_slang, Python 3.11 with NumPy, and the sign-off command `signoff`, which the project needs and
+does not contain. The project's sign-off is `signoff run` on each configuration in `signoff/`, and
+only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list, `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | runs the whole transistor loop at tt (`signoff sim signoff/pll.toml loop --corner tt`) and prints its lock figures |
-| `make test` | what CI runs: unit tests, the modulator testbench, the pending list and `signoff run signoff/pll.toml` |
+| `make` | runs bench `model` at tt: the block set on transistors, the fit, cold starts and relock in the loop model with the real RTL, and the loop and jitter budget (about 8 minutes of CPU) |
+| `make test` | what CI runs: unit tests, the logic testbenches and synthesis check, the pending list and `signoff run signoff/pll.toml` |
+| `make loop CORNER=ss` | runs bench `loop` at one corner: the settling run, the fraction step with its model comparison, and ten cycles of the whole IP on transistors |
+| `make loop-full` | runs the whole transistor loop at tt, ss and ff (about 40 minutes of CPU a corner) and writes `doc/runs/loop-full.rst` |
+| `make logic` | runs the logic bench around the model at every corner's committed fit, and the reset test |
+| `make model-temperatures` | trims at one temperature extreme and runs the loop model at the other, and writes `doc/runs/model-temperatures.rst` |
+| `make model-params` | refits `model/params/` from the block summaries that bench `model` left in `build/blocks/` |
+| `make drift` | runs the frozen band drift bench at tt, ss and ff |
 | `make sim BENCH=div2 CORNER=ss` | runs one block testbench from `bench/` at one corner in `build/sim/` |
-| `make mash` | cosimulates the modulator in Icarus with the transistor divider at 11.7 and 12.3 (about 13 minutes) |
+| `make mash` | cosimulates the modulator in Icarus with the transistor divider at 11.7 and 12.3 (about 15 minutes) |
 | `make blocks CORNER=tt` | runs every block testbench at one corner |
 
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, and Debian packages where a tool
@@ -89,8 +142,10 @@ is missing) and calls `make test`.
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a block, with the reason for each size beside the device |
-| `bench/` | block testbenches (plain ngspice decks), the VCO and loop command benches and their measurements |
-| `rtl/`, `tb/` | the MASH 1-1 modulator and its testbenches |
+| `bench/` | block testbenches (plain ngspice decks), the command benches and their measurements |
+| `rtl/` | the calibration and control logic, one module a file, with `pll_ctrl` on top |
+| `tb/` | unit testbenches, the reset test and the logic testbench around the model |
+| `model/` | the real-number loop model, its fit, the loop and noise budget, and the committed fits of each corner (generated) |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | pytest tests of the measurement code |
-| `doc/` | the design review table, design failure notes and run records |
+| `tests/` | pytest tests of the measurement code, hand-made test inputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | the design review table, design failure notes, run records (`runs/`) and plots |

@@ -24,8 +24,9 @@ module band_decision (
     logic        neighbour_exists;
 
     logic signed [23:0] error, neighbour_error;
-    logic        [23:0] error_size, neighbour_error_size;
-    logic        [27:0] window_limit, range_limit;
+    logic        [23:0] error_size;
+    logic        [31:0] high_limit, low_limit;
+    logic        [27:0] range_limit;
     logic               in_window, neighbour_fits;
 
     // Error of the lock point from vtap2 in units of 1/512 count of a 128-cycle window.
@@ -34,10 +35,21 @@ module band_decision (
     assign error_size = error < 0 ? 24'(-error) : 24'(error);
     assign faster     = error > 0;
 
-    // Bound the point to 0.5..1.2 V for a band and to the 0.4..1.3 V control range
-    assign window_limit = 28'(difference) * 28'd448;
+    // Keep a band while its predicted point lies within the band search's selection window,
+    // 0.56 to 1.15 V (0.29 V below and 0.30 V above vtap2): the prediction is a straight line
+    // through the measured taps, and the tuning curve bends by up to 24 mV over the 0.05 V left
+    // to 0.5..1.2 V (tuning fits at tt, ss and ff). 45 * error <= 1920 * difference is 0.30 V.
+    assign high_limit   = 32'(difference) * 32'd1920;
+    assign low_limit    = 32'(difference) * 32'd1856;
+    function automatic logic fits(input logic signed [23:0] point_error,
+                                  input logic [31:0] low, input logic [31:0] high);
+        logic [23:0] size;
+        size = point_error < 0 ? 24'(-point_error) : 24'(point_error);
+        return 32'(size) * 32'd45 <= (point_error < 0 ? low : high);
+    endfunction
+    assign in_window    = fits(error, low_limit, high_limit);
+    // Bound the point to the 0.4..1.3 V control range
     assign range_limit  = 28'(difference) << 6;
-    assign in_window    = 28'(error_size) * 28'd9 <= window_limit;
     assign in_range     = 28'(error_size) <= range_limit;
 
     // Try the neighbouring band, a band step away in count
@@ -45,8 +57,7 @@ module band_decision (
     assign neighbour_band       = faster ? band - 4'd1 : band + 4'd1;
     assign neighbour_count      = faster ? band_count + band_step : band_count - band_step;
     assign neighbour_error      = $signed({4'd0, n_eff}) - $signed({3'd0, neighbour_count, 9'd0});
-    assign neighbour_error_size = neighbour_error < 0 ? 24'(-neighbour_error) : 24'(neighbour_error);
-    assign neighbour_fits       = neighbour_exists && 28'(neighbour_error_size) * 28'd9 <= window_limit;
+    assign neighbour_fits       = neighbour_exists && fits(neighbour_error, low_limit, high_limit);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

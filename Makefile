@@ -1,7 +1,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps model model-params model-temperatures loop loop-full logic drift test unit rtl sim mash blocks signoff pending clean
+.PHONY: all deps model model-params model-temperatures loop loop-full logic drift test unit rtl sim mash blocks layout signoff pending clean
 
 all: model
 
@@ -47,6 +47,17 @@ unit: deps
 
 rtl:
 	tb/run_rtl.sh
+
+# Draw the quadrature divider from its script
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+
+layout: build/layout/divq.gds
+
+build/layout/divq.gds: layout/divq.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $(CURDIR)/layout/divq.tcl < /dev/null
+	test -s $@
 
 pending:
 	@echo "signoff/pending:"

@@ -130,8 +130,10 @@ A second reading of the plan found four more cases.
      - A FRAC write from N = 12.0 to 12.3 needs +60 MHz, about three band steps, but the logic moves
        only to the neighbouring band, so ``vctrl`` would need 1.8 V and the loop never locks.
      - high
-     - When the predicted lock point lies outside 0.5 to 1.2 V in the neighbouring band too, the
-       logic starts a full calibration. The logic bench steps 12.0 to 12.3 and 12.3 to 11.7.
+     - When the predicted lock point lies outside the selection window (0.56 to 1.15 V) in the
+       neighbouring band too, the logic starts a full calibration. The plan's 0.5 to 1.2 V on the
+       prediction let the bend of the ss tuning curve leave ``vctrl`` at 1.216 V (logic bench, ss
+       fit), so the prediction keeps the band search's window and the real point 0.5 to 1.2 V. The logic bench steps 12.0 to 12.3 and 12.3 to 11.7.
      - Logic bench: 12.0 to 12.3 and 12.3 to 11.7 start a full calibration and lock at the new
        ratio at the tt, ss and ff fits.
    * - R2-3

@@ -48,8 +48,10 @@ about 32 to 34 us in integer mode (bench `model`).
 The register bus is synchronous to the buffered reference, so it needs the reference to run. Wait
 four reference cycles after `rst_n` rises before the first write. NINT, FRAC and CTRL written within
 32 reference cycles of each other are committed as one word, 32 reference cycles after the last of
-them, and every commit predicts the new lock point: a point outside 0.5 to 1.2 V moves to the
-neighbouring band, and one that the neighbour can't hold starts a full calibration.
+them, and every commit predicts the new lock point on a straight line through the last Kvco
+measurement. A point outside the selection window (0.56 to 1.15 V) moves to the neighbouring band,
+and one that the neighbour can't hold either starts a full calibration. The margin to 0.5 and 1.2 V
+covers the bend of the tuning curve that the straight line misses.
 
 ## Results
 

@@ -1,41 +1,52 @@
-quadrature outputs, div2_cml and four cml2cmos
-*cells: div2_cml cml2cmos
-.param fin=2.4e9 amp=0.5 settle=24 cycles=8
+Quadrature divider divq
+*cells: divq div2_cml cml2cmos
+.param fin=2.4e9 amp=0.265 rtank=128 settle=24 cycles=8
 .csparam fin={fin}
 .csparam vsupply={vdd}
 .csparam settle={settle}
 .csparam cycles={cycles}
 
 * supplies
-vdd_div vdd_div 0 {vdd}
-vdd_buf vdd_buf 0 {vdd}
+vdd_divq vdd_divq 0 {vdd}
+vdd_load vdd_load 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
 
 * bias currents
-i_div vdd_bias bias_div 50u
-i_ck vdd_bias bias_ck 50u
-i_ck90 vdd_bias bias_ck90 50u
-i_fb vdd_bias bias_fb 50u
-i_dummy vdd_bias bias_dummy 50u
+i_div vdd_bias ibias_div 50u
+i_ck vdd_bias ibias_ck 50u
+i_ck90 vdd_bias ibias_ck90 50u
+i_fb vdd_bias ibias_fb 50u
+i_dummy vdd_bias ibias_dummy 50u
 
-* tank stand-in, 50 Ohm a side
-v_clkp source_p 0 sin({vdd} {amp} {fin} 0 0 0)
-v_clkn source_n 0 sin({vdd} {amp} {fin} 0 0 180)
-r_clkp source_p clkp 50
-r_clkn source_n clkn 50
+* The sources stand for the oscillating tank: each side swings 0.265 V peak about vdd at the coil's
+* centre tap, the smallest tank swing of the three corners (ss), behind half of the 255 Ohm
+* differential loss resistance that the VCO bench measures at tt.
+v_tankp tank_p 0 sin({vdd} {amp} {fin} 0 0 0)
+v_tankn tank_n 0 sin({vdd} {amp} {fin} 0 0 180)
+r_tankp tank_p clkp {rtank}
+r_tankn tank_n clkn {rtank}
 
-* divider and buffers
-xdiv clkp clkn ip in qp qn bias_div vdd_div 0 div2_cml
-xck ip in ck bias_ck vdd_buf 0 cml2cmos
-xfb ip in fbclk bias_fb vdd_buf 0 cml2cmos
-xck90 qp qn ck90 bias_ck90 vdd_buf 0 cml2cmos
-xdummy qp qn dummy bias_dummy vdd_buf 0 cml2cmos
+* block under test
+xdivq clkp clkn ck ck90 ip in qp qn ibias_div ibias_ck ibias_ck90 vdd_divq 0 divq
 
-* loads
+* feedback and dummy buffers outside the block
+xfb ip in fbclk ibias_fb vdd_load 0 cml2cmos
+xdummy qp qn dummy ibias_dummy vdd_load 0 cml2cmos
+
+* output loads
 c_ck ck 0 100f
 c_ck90 ck90 0 100f
-* MMD input estimate
-c_fb fbclk 0 15f
+* MMD first cell and calcnt clock pins, 6 um2 of gate and 23 um of gate edge
+c_fbclk fbclk 0 45f
+
+* wire estimates as in pll_top
+c_wire_clkp clkp 0 8f
+c_wire_clkn clkn 0 8f
+c_wire_fbclk fbclk 0 12f
+c_wire_ip ip 0 3f
+c_wire_in in 0 3f
+c_wire_qp qp 0 3f
+c_wire_qn qn 0 3f
 
 * Kick the divider once at start, because a noiseless symmetric ring stays metastable. Keep the kick
 * small, since it leaves an offset on the I buffers' coupling caps that decays over about 10 ns.
@@ -45,10 +56,14 @@ i_kick ip 0 pulse(0 10u 0 20p 20p 100p 1)
 .control
 set num_threads=1
 
+* run length by cycle count, 50 steps an input cycle
 let half_input = 1/(2*fin)
 let tstop = (settle + cycles + 2)*4*half_input
-let step = half_input/100
+let step = half_input/25
 tran $&step $&tstop
+echo "divq: transient done, $&settle CK cycles settled, $&cycles measured"
+
+* thresholds
 let mid = vsupply/2
 let low = 0.2*vsupply
 let high = 0.8*vsupply
@@ -64,12 +79,13 @@ let a = 0
 let b = 0
 let t_first = 0
 let t_last = 0
-let i_div = 1
-let i_buf = 1
+let i_divq = 1
+let i_load = 1
 let last_rise = 0
 
 * measure each CK cycle after the settling count
 let worst_iq = 0
+let mean_iq = 0
 let duty_min = 100
 let duty_max = 0
 let rise_max = 0
@@ -92,6 +108,7 @@ while k < cycles
   let iq_rise = (q_rise - ck_rise)/period*360 - 90
   let iq_fall = (q_fall - ck_fall)/period*360 - 90
   let worst_iq = max(worst_iq, max(abs(iq_rise), abs(iq_fall)))
+  let mean_iq = mean_iq + (iq_rise + iq_fall)/(2*cycles)
 
   * duty of both outputs
   let duty_ck = (ck_fall - ck_rise)/period*100
@@ -137,10 +154,10 @@ let first = settle + 1
 let last = settle + cycles + 1
 meas tran t_first when v(ck)=$&mid rise=$&first >> measure.log
 meas tran t_last when v(ck)=$&mid rise=$&last >> measure.log
-meas tran i_div avg i(vdd_div) from=$&t_first to=$&t_last >> measure.log
-meas tran i_buf avg i(vdd_buf) from=$&t_first to=$&t_last >> measure.log
+meas tran i_divq avg i(vdd_divq) from=$&t_first to=$&t_last >> measure.log
+meas tran i_load avg i(vdd_load) from=$&t_first to=$&t_last >> measure.log
 let f_out = cycles/(t_last - t_first)
-if t_first <= 0 | abs(f_out*2/fin - 1) > 0.01 | i_div >= 0 | i_buf >= 0
+if t_first <= 0 | abs(f_out*2/fin - 1) > 0.01 | i_divq >= 0 | i_load >= 0
   let ok = 0
 end
 
@@ -148,21 +165,20 @@ end
 if ok = 1
   let rise_ps = rise_max*1e12
   let fall_ps = fall_max*1e12
-  let div_mw = -i_div*vsupply*1e3
-  let buffers_mw = -i_buf*vsupply*1e3
-  let power_mw = div_mw + buffers_mw
+  let divq_mw = -i_divq*vsupply*1e3
+  let load_mw = -i_load*vsupply*1e3
   let f_out_ghz = f_out/1e9
   echo "f_out_ghz = $&f_out_ghz"
   echo "iq_err_deg = $&worst_iq"
+  echo "iq_mean_deg = $&mean_iq"
   echo "duty_min_pct = $&duty_min"
   echo "duty_max_pct = $&duty_max"
   echo "rise_ps = $&rise_ps"
   echo "fall_ps = $&fall_ps"
-  echo "div_mw = $&div_mw"
-  echo "buffers_mw = $&buffers_mw"
-  echo "power_mw = $&power_mw"
+  echo "divq_mw = $&divq_mw"
+  echo "load_buffers_mw = $&load_mw"
 else
-  echo "divq: a measurement failed, no figures printed"
+  echo "Error: divq measurement failed, no figures printed"
 end
 .endc
 .end

@@ -18,11 +18,9 @@ xlpf vctrl force vdd vss lpf
 xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd vss vco
 xcoil outp outn vdd vss coil
 
-* quadrature divider and buffers
-xdiv2 outp outn ip in qp qn ibias_div vdd vss div2_cml
-xbufck ip in ck ibias_ck vdd vss cml2cmos
+* quadrature divider with the fbclk buffer on I and its dummy on Q
+xdivq outp outn ck ck90 ip in qp qn ibias_div ibias_ck ibias_ck90 vdd vss divq
 xbuffb ip in fbclk ibias_fb vdd vss cml2cmos
-xbufck90 qp qn ck90 ibias_ck90 vdd vss cml2cmos
 xbufdmy qp qn dmy ibias_dmy vdd vss cml2cmos
 
 * feedback divider and calibration counter
@@ -36,8 +34,10 @@ cw_vctrl vctrl vss 10f $ wire estimate, 100 um of met2 from filter to pump and v
 cw_fbclk fbclk vss 12f $ wire estimate, 120 um of met2 to the divider and counter
 cw_fb fb vss 8f $ wire estimate, 80 um of met2 from the divider to the detector
 cw_refclk refclk vss 8f $ wire estimate, 80 um of met2 from the receiver to the detector
-cw_ip ip vss 4f $ wire estimate, 40 um of met2 to two buffers
-cw_in in vss 4f $ wire estimate, 40 um of met2 to two buffers
-cw_qp qp vss 4f $ wire estimate, 40 um of met2 to two buffers
-cw_qn qn vss 4f $ wire estimate, 40 um of met2 to two buffers
+* The I and Q wires inside divq come with its layout, so these estimates cover only the run
+* from the divq pins out to the fbclk and dummy buffers.
+cw_ip ip vss 3f $ wire estimate, 30 um of met2 from divq to the fbclk buffer
+cw_in in vss 3f $ wire estimate, 30 um of met2 from divq to the fbclk buffer
+cw_qp qp vss 3f $ wire estimate, 30 um of met2 from divq to the dummy buffer
+cw_qn qn vss 3f $ wire estimate, 30 um of met2 from divq to the dummy buffer
 .ends pll_top

@@ -1,6 +1,6 @@
 Quadrature divider divq
 *cells: divq div2_cml cml2cmos
-.param fin=2.4e9 amp=0.265 rtank=128 settle=24 cycles=8
+.param fin=2.4e9 amp=0.265 rtank=128 settle=60 cycles=8
 .csparam fin={fin}
 .csparam vsupply={vdd}
 .csparam settle={settle}

@@ -56,9 +56,11 @@ i_kick ip 0 pulse(0 10u 0 20p 20p 100p 1)
 .control
 set num_threads=1
 
-* run length by cycle count, 50 steps an input cycle
+* Run four CK cycles past the measured ones, because with two a 0.2 V clock at ss left CK90's
+* last edge outside the run.
 let half_input = 1/(2*fin)
-let tstop = (settle + cycles + 2)*4*half_input
+let tstop = (settle + cycles + 4)*4*half_input
+* 50 steps an input cycle
 let step = half_input/25
 tran $&step $&tstop
 echo "divq: transient done, $&settle CK cycles settled, $&cycles measured"

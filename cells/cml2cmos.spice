@@ -1,5 +1,15 @@
 * CML to CMOS clock buffer
 .subckt cml2cmos inp inn out ibias vdd vss
+xcore inp inn out ibias bias_p bias_n vdd vss cml2cmos_core
+* wire estimate, MIM bottom plate to substrate
+c_plate_p bias_p vss 2f
+* wire estimate, MIM bottom plate to substrate
+c_plate_n bias_n vss 2f
+.ends cml2cmos
+
+* The drawn devices sit in a core of their own, so that the layout is checked against them without
+* the estimated wire loads.
+.subckt cml2cmos_core inp inn out ibias bias_p bias_n vdd vss
 
 * bias termination
 xm_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sinks the 50 uA, no current is mirrored
@@ -7,10 +17,6 @@ xm_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.
 * input coupling
 xc_inp inp bias_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 288 fF, over 90% of the CML swing reaches the inverter
 xc_inn inn bias_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matches xc_inp
-* wire estimate, MIM bottom plate to substrate
-c_plate_p bias_p vss 2f
-* wire estimate, MIM bottom plate to substrate
-c_plate_n bias_n vss 2f
 
 * self-biased inverters
 xm_first_pn first_p bias_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um for matching, the offset sets the CK to CK90 skew
@@ -41,4 +47,4 @@ xm_third_np third_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad
 * output driver
 xm_out_n out third_p vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 100 fF in 50 ps 20-80% at ss
 xm_out_p out third_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ twice the nfet
-.ends cml2cmos
+.ends cml2cmos_core

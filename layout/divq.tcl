@@ -1,0 +1,551 @@
+# Quadrature divider layout
+
+set design divq
+snap internal
+cellname create $design
+load $design
+box 0 0 0 0
+
+# Grid and shapes
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set left [expr {round(min($x0, $x1) * 200.0)}]
+    set right [expr {round(max($x0, $x1) * 200.0)}]
+    set bottom [expr {round(min($y0, $y1) * 200.0)}]
+    set top [expr {round(max($y0, $y1) * 200.0)}]
+    box values $left $bottom $right $top
+    paint $layer
+}
+
+proc hwire {layer y x0 x1 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+# Vias, each with its own metal enclosure
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    rect m4 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+}
+
+# Stack from first metal to third
+proc stack13 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc stack14 {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
+proc stack24 {x y} {
+    via2 $x $y
+    via3 $x $y
+}
+
+# Kit devices
+
+proc place {generator params x y flip} {
+    set cell [magic::gencell_makecell sky130::$generator {*}$params]
+    box 0 0 0 0
+    if {$flip < 0} {
+        getcell $cell h child 0 0 parent [grid $x]um [grid $y]um
+    } else {
+        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    }
+}
+
+# Draw a transistor and return where its columns, gate pads and ring lie.
+# With l under 0.26 um the kit alternates the gate contacts, even fingers at
+# the bottom and odd fingers at the top.
+proc mos {type nf wf l x y flip {ring viagb}} {
+    set generator [dict get {
+        n sky130_fd_pr__nfet_01v8 lvt sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8
+    } $type]
+    place $generator [list w $wf l $l nf $nf $ring 100] $x $y $flip
+    if {$nf == 1} {
+        set pitch [expr {$l < 0.26 ? 0.44 : $l + 0.29}]
+    } else {
+        set pitch [expr {$l < 0.26 ? 0.48 : $l + 0.29}]
+    }
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$x + $flip * ($k - $nf / 2.0) * $pitch}]
+    }
+    set gap [expr {$type eq "p" ? 0.205 : 0.16}]
+    set halfpad [expr {$l < 0.26 ? 0.145 : 0.23}]
+    set top {}
+    set bottom {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set fx [expr {$x + $flip * ($j + 0.5 - $nf / 2.0) * $pitch}]
+        if {$l >= 0.26 || $nf == 1 || $j % 2 == 1} {lappend top $fx}
+        if {$l >= 0.26 || $nf == 1 || $j % 2 == 0} {lappend bottom $fx}
+    }
+    set ringy [expr {$wf / 2.0 + ($type eq "p" ? 0.83 : 0.785)}]
+    set ringx [expr {$nf / 2.0 * $pitch + 0.57}]
+    return [dict create x $x y $y flip $flip nf $nf wf $wf l $l pitch $pitch \
+        columns $columns top $top bottom $bottom halfpad $halfpad \
+        padlow [expr {$wf / 2.0 + $gap}] padhigh [expr {$wf / 2.0 + $gap + 0.23}] \
+        ringx $ringx ringy $ringy \
+        ringbottom [expr {$y - $ringy}] ringtop [expr {$y + $ringy}] \
+        join [expr {$x + $flip * ($nf / 2.0 * $pitch + 0.40)}]]
+}
+
+# Strap the gate pads in first metal and return the x where the gate is reached
+proc gates {device} {
+    dict with device {}
+    set ytop0 [expr {$y + $padlow}]
+    set ytop1 [expr {$y + $padhigh}]
+    set ybot0 [expr {$y - $padhigh}]
+    set ybot1 [expr {$y - $padlow}]
+    set left [expr {min([tcl::mathfunc::min {*}$top], [tcl::mathfunc::min {*}$bottom]) - $halfpad}]
+    set right [expr {max([tcl::mathfunc::max {*}$top], [tcl::mathfunc::max {*}$bottom]) + $halfpad}]
+    if {$l < 0.26 && $nf > 1} {
+        set left [expr {min($left, $join - 0.115)}]
+        set right [expr {max($right, $join + 0.115)}]
+        rect m1 $left $ytop0 $right $ytop1
+        rect m1 $left $ybot0 $right $ybot1
+        vwire m1 $join $ybot0 $ytop1 0.23
+        return $join
+    }
+    if {$nf == 1} {
+        set left [expr {$left - 0.1}]
+        set right [expr {$right + 0.1}]
+    }
+    rect m1 $left $ytop0 $right $ytop1
+    rect m1 $left $ybot0 $right $ybot1
+    return [lindex $top end]
+}
+
+# Put a first via on every listed column at height y and join them in second metal
+proc strap {device indices y {left {}} {right {}}} {
+    set xs {}
+    foreach k $indices {
+        set cx [lindex [dict get $device columns] $k]
+        via1 $cx $y
+        lappend xs $cx
+    }
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
+    if {$left ne ""} {set x0 [expr {min($x0, $left)}]}
+    if {$right ne ""} {set x1 [expr {max($x1, $right)}]}
+    hwire m2 $y $x0 $x1 0.26
+}
+
+proc evens {nf} {
+    set result {}
+    for {set k 0} {$k <= $nf} {incr k 2} {lappend result $k}
+    return $result
+}
+
+proc odds {nf} {
+    set result {}
+    for {set k 1} {$k <= $nf} {incr k 2} {lappend result $k}
+    return $result
+}
+
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
+# Draw one row of transistor units side by side, each strapped in second metal
+# at the heights of its nets. Returns the gate join x of every unit.
+proc row {type nf l units u0 pitch ybottom s levels} {
+    set wf 2.0
+    set yc [expr {$ybottom + $wf / 2.0 + 0.785}]
+    set joins {}
+    set i 0
+    foreach role $units {
+        set u [expr {$u0 + ($i - ([llength $units] - 1) / 2.0) * $pitch}]
+        set device [mos $type $nf $wf $l [expr {$s * $u}] $yc $s]
+        lappend joins [gates $device]
+        strap $device [evens $nf] [expr {$yc + [dict get $levels S]}]
+        strap $device [odds $nf] [expr {$yc + [dict get $levels $role]}]
+        incr i
+    }
+    return [list $yc $joins]
+}
+
+# Connect a trunk in third metal to a strap or bus in second metal
+proc tap {x y} {
+    via2 $x $y
+}
+
+# Lift every unit's gate to its bus above the ring
+proc lift {joins roles ytop buses} {
+    foreach x $joins role $roles {
+        set y [expr {$ytop + [dict get $buses $role]}]
+        vwire m1 $x [expr {$ytop - 0.6}] [expr {$y + 0.18}] 0.23
+        via1 $x $y
+    }
+}
+
+# Latch, one half of the divider
+
+set pairs {S -0.6 A 0.0 B 0.6}
+set tails {S -0.5 D 0.5}
+set latchu 16.5
+
+proc latch {s outa outb dataa datab clocka clockb lines} {
+    global pairs tails latchu
+    set u $latchu
+    puts "divq: latch for $outa and $outb"
+
+    # Draw the two tail rows
+    foreach ybottom {0.0 5.47} {
+        lassign [row n 30 0.5 {D} $u 0 $ybottom $s $tails] yc joins
+        hwire m2 [expr {$yc - 0.5}] [expr {$s * ($u - 12.03)}] [expr {$s * ($u + 12.03)}] 0.26
+        lift $joins {D} [expr {$yc + 1.785}] {D 0.5}
+    }
+
+    # Draw the clock, data and hold pairs as A B B A units
+    set y(clock) 10.94
+    set y(data) 16.41
+    set y(hold) 21.88
+    foreach {name nf pitch} {clock 3 3.78 data 4 4.26 hold 5 4.74} {
+        lassign [row lvt $nf 0.15 {A B B A} $u $pitch $y($name) $s $pairs] yc joins
+        set half [expr {1.5 * $pitch + $nf * 0.24 + 0.18}]
+        foreach level {-0.6 0.0 0.6} {
+            hwire m2 [expr {$yc + $level}] [expr {$s * ($u - $half)}] [expr {$s * ($u + $half)}] 0.26
+        }
+        set top [expr {$yc + 1.785}]
+        lift $joins {A B B A} $top {A 0.5 B 1.1}
+        set xa [list [lindex $joins 0] [lindex $joins 3]]
+        set xb [list [lindex $joins 1] [lindex $joins 2]]
+        set bus($name,A) [list [expr {$top + 0.5}] $xa]
+        set bus($name,B) [list [expr {$top + 1.1}] $xb]
+        set center($name) $yc
+        hwire m1 $y($name) [expr {$s * ($u - 9.65)}] [expr {$s * ($u + 9.65)}] 0.23
+    }
+
+    # Run each gate bus over its units and out to its trunk
+    foreach {key reach} {clock,A 5.6 clock,B 0.5 data,A 6.6 data,B 2.6 hold,A 1.5 hold,B -1.5} {
+        lassign $bus($key) ybus xs
+        set xs [concat $xs [expr {$s * ($u + $reach)}]]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
+        hwire m2 $ybus $x0 $x1 0.26
+        set ygate($key) $ybus
+    }
+
+    # Draw the load resistors, A nearer the axis
+    place sky130_fd_pr__res_high_po_2p85 {l 2.25 nx 2 viagb 100} [expr {$s * $u}] 31.57 $s
+    hwire m1 33.7 [expr {$s * ($u - 3.07)}] [expr {$s * ($u + 3.07)}] 1.0
+    hwire m1 27.8 [expr {$s * ($u - 9.65)}] [expr {$s * ($u + 9.65)}] 0.23
+
+    # Tie the rails and tail sources to ground
+    set yt1 [expr {0.0 + 1.785}]
+    set yt2 [expr {5.47 + 1.785}]
+    foreach side {-9.5 9.5} {
+        set x [expr {$s * ($u + $side)}]
+        set ytop [expr {$side < 0 ? 44.2 : 27.8}]
+        vwire m3 $x -0.1 $ytop 0.3
+        stack13 $x -0.1
+        foreach yrail {5.47 10.94 16.41 21.88 27.8} {stack13 $x $yrail}
+        tap $x [expr {$yt1 - 0.5}]
+        tap $x [expr {$yt2 - 0.5}]
+    }
+
+    # Join tail, track and hold
+    set x [expr {$s * ($u - 5.4)}]
+    vwire m3 $x [expr {$yt1 + 0.5}] [expr {$center(clock) - 0.6}] 0.3
+    foreach yy [list [expr {$yt1 + 0.5}] [expr {$yt2 + 0.5}] [expr {$center(clock) - 0.6}]] {tap $x $yy}
+    set x [expr {$s * ($u - 4.5)}]
+    vwire m3 $x $center(clock) [expr {$center(data) - 0.6}] 0.3
+    tap $x $center(clock)
+    tap $x [expr {$center(data) - 0.6}]
+    set x [expr {$s * ($u + 4.5)}]
+    vwire m3 $x [expr {$center(clock) + 0.6}] [expr {$center(hold) - 0.6}] 0.3
+    tap $x [expr {$center(clock) + 0.6}]
+    tap $x [expr {$center(hold) - 0.6}]
+
+    # Collect the outputs from both pairs and their loads
+    set xa [expr {$s * ($u - 1.5)}]
+    set xb [expr {$s * ($u + 1.5)}]
+    vwire m3 $xa [dict get $lines $outa] 30.5 0.3
+    vwire m3 $xb [dict get $lines $outb] 29.6 0.3
+    foreach name {data hold} {
+        tap $xa $center($name)
+        tap $xb [expr {$center($name) + 0.6}]
+    }
+    tap $xa $ygate(hold,B)
+    tap $xb $ygate(hold,A)
+    stack13 $xa 29.45
+    stack13 $xb 29.45
+    via3 $xa [dict get $lines $outa]
+    via3 $xb [dict get $lines $outb]
+
+    # Drop the clock and data gates to the crossing lines
+    foreach {key reach net} [list clock,A 5.6 $clocka clock,B 0.5 $clockb data,A 6.6 $dataa data,B 2.6 $datab] {
+        set x [expr {$s * ($u + $reach)}]
+        set yline [dict get $lines $net]
+        vwire m3 $x $yline $ygate($key) 0.3
+        tap $x $ygate($key)
+        via3 $x $yline
+    }
+
+    # Lift the load supply to the supply line
+    set x [expr {$s * ($u - 2.5)}]
+    vwire m1 $x 33.7 37.18 0.26
+    via1 $x 37.0
+}
+
+# Centre column: tail bias, clock bias resistors and capacitors
+
+proc centre {} {
+    puts "divq: clock bias and tail bias"
+
+    # Draw the tail bias diode with drain and gate joined on the bus
+    set diode [mos n 2 2.0 0.5 0.0 1.785 1]
+    gates $diode
+    strap $diode {0 2} 1.285
+    strap $diode {1} 2.285
+    vwire m1 0.0 2.95 4.25 0.23
+    via1 0.0 4.07
+    vwire m2 0.0 2.285 4.07 0.26
+    foreach x {-0.79 0.79} {
+        vwire m2 $x -0.1 1.285 0.26
+        via1 $x -0.1
+    }
+    vwire m2 0.0 4.07 9.54 0.26
+
+    # Draw the five 22 um resistor units: b1 gate_p top gate_n b2
+    place sky130_fd_pr__res_high_po_0p35 {l 22 nx 5 viagb 100} 0.0 24.585 1
+    hwire m1 10.94 -6.9 6.9 0.23
+    rect m1 -0.955 12.6 1.785 13.3
+    vwire m1 -1.66 10.94 11.8 0.25
+    via1 -1.66 35.885
+    via1 1.66 35.885
+    hwire m2 35.885 -1.66 1.66 0.26
+    via1 0.0 37.0
+    stack13 0.0 12.95
+
+    # Carry the clock gates from their resistors to the crossing lines and capacitors
+    foreach {x line} {-0.83 5.5 0.83 6.5} {
+        set side [expr {$x < 0 ? -1 : 1}]
+        set outer [expr {$side * 20.2}]
+        stack13 $x 36.4
+        vwire m3 $x $line 37.6 0.3
+        via3 $x $line
+        via2 $x 37.6
+        hwire m2 37.6 $x $outer 0.26
+        via2 $outer 37.6
+        vwire m3 $outer 37.6 43.2 0.3
+        via3 $outer 43.2
+        rect m4 [expr {$side * 18.9}] 42.7 [expr {$side * 20.425}] 43.7
+    }
+
+    # Draw the clock coupling capacitors and the bias capacitor
+    # Reach every bottom plate through the kit's contact strip in fourth metal, because no other
+    # third metal may come within 1.34 um of a capacitor.
+    place sky130_fd_pr__cap_mim_m3_1 {w 8 l 8} -14.5 43.2 -1
+    place sky130_fd_pr__cap_mim_m3_1 {w 8 l 8} 14.5 43.2 1
+    place sky130_fd_pr__cap_mim_m3_1 {w 10 l 10} 0.23 44.2 1
+    vwire m3 0.0 12.95 37.5 0.3
+    via3 0.0 37.5
+    vwire m4 0.0 37.3 39.8 0.4
+    rect m4 5.6 42.0 7.225 46.0
+    via3 7.0 44.0
+}
+
+# Clock buffer, one inverter column per stage
+
+proc column {u s nmos pmos} {
+    lassign $nmos nfn wfn
+    lassign $pmos nfp wfp
+    set x [expr {$s * $u}]
+    set yn [expr {0.785 + $wfn / 2.0}]
+    set yp [expr {14.5 - 0.83 - $wfp / 2.0}]
+    set n [mos n $nfn $wfn 0.15 $x $yn $s viagb]
+    set p [mos p $nfp $wfp 0.15 $x $yp $s viagt]
+    gates $n
+    gates $p
+    set dn [expr {$wfn > 2 ? 0.6 : 0.3}]
+    set dp [expr {$wfp > 2 ? 0.6 : 0.3}]
+    foreach device [list $n $p] yd [list [expr {$yn + $dn}] [expr {$yp - $dp}]] ys [list [expr {$yn - $dn}] [expr {$yp + $dp}]] yrail {-0.1 14.6} {
+        set nf [dict get $device nf]
+        set sources [expr {$nf == 1 ? {0} : [evens $nf]}]
+        set drains [expr {$nf == 1 ? {1} : [odds $nf]}]
+        strap $device $sources $ys
+        strap $device $drains $yd [expr {$x - 0.3}] [expr {$x + 0.3}]
+        foreach k $sources {
+            set xs [lindex [dict get $device columns] $k]
+            vwire m2 $xs $yrail $ys 0.26
+            via1 $xs $yrail
+        }
+    }
+
+    # Join gates in first metal and drains in third metal
+    set ygn [expr {$yn + $wfn / 2.0 + 0.3}]
+    set ygp [expr {$yp - $wfp / 2.0 - 0.3}]
+    vwire m1 $x $ygn $ygp 0.23
+    vwire m3 $x [expr {$yn + $dn}] [expr {$yp - $dp}] 0.3
+    tap $x [expr {$yn + $dn}]
+    tap $x [expr {$yp - $dp}]
+    return $x
+}
+
+set channel {bias_p 5.3 bias_n 5.9 first_p 6.5 first_n 7.1 second_p 7.7 second_n 8.3 third_p 8.9}
+
+proc buffer {s inp inn out ibias yinp yinn} {
+    global channel
+    puts "divq: buffer $out"
+
+    # Place the nine inverter columns
+    set stages {
+        32.55 {1 3.0} {2 3.0} bias_p first_p
+        36.65 {1 3.0} {2 3.0} bias_n first_n
+        40.75 {1 3.0} {2 3.0} first_p second_p
+        44.85 {1 3.0} {2 3.0} first_n second_n
+        47.89 {1 1.26} {1 2.52} second_p second_n
+        50.67 {1 1.26} {1 2.52} second_n second_p
+        54.19 {2 3.0} {4 3.0} second_p third_p
+        58.45 {2 3.0} {4 3.0} second_n third_n
+        63.67 {4 3.0} {8 3.0} third_p out
+    }
+    set reach {}
+    foreach {u nmos pmos gate drain} $stages {
+        set x [column $u $s $nmos $pmos]
+        if {[dict exists $channel $gate]} {
+            via1 $x [dict get $channel $gate]
+            dict lappend reach $gate $x
+        }
+        if {[dict exists $channel $drain]} {
+            tap $x [dict get $channel $drain]
+            dict lappend reach $drain $x
+        }
+        if {$drain eq "out"} {set xout $x}
+    }
+    rect nwell [expr {$s * 31.2}] 9.5 [expr {$s * 66.5}] 14.8
+    hwire m1 14.6 [expr {$s * 29.4}] [expr {$s * 66.5}] 0.4
+
+    # Draw the two 100 kOhm resistors as four 25 um units each
+    set ur 34.6
+    place sky130_fd_pr__res_high_po_0p35 {l 25 nx 8 viagb 100} [expr {$s * $ur}] 31.555 $s
+    hwire m1 16.41 [expr {$s * 26.0}] [expr {$s * ($ur + 3.6)}] 0.23
+    set pad(low) 17.6
+    set pad(high) 45.5
+    foreach {i j end} {0 1 high 1 2 low 2 3 high 4 5 high 5 6 low 6 7 high} {
+        set x0 [expr {$s * ($ur + ($i - 3.5) * 0.83)}]
+        set x1 [expr {$s * ($ur + ($j - 3.5) * 0.83)}]
+        hwire m1 $pad($end) $x0 $x1 0.5
+    }
+    foreach {i net} {0 first_p 3 bias_p 4 bias_n 7 first_n} {
+        set x [expr {$s * ($ur + ($i - 3.5) * 0.83)}]
+        stack13 $x 17.6
+        vwire m3 $x [dict get $channel $net] 17.6 0.3
+        tap $x [dict get $channel $net]
+        dict lappend reach $net $x
+    }
+
+    # Draw the input coupling capacitors and bring their bottom plates down
+    place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} [expr {$s * 46.0}] 23.5 $s
+    place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} [expr {$s * 61.2}] 23.5 $s
+    foreach {u net} {52.67 bias_p 67.87 bias_n} {
+        set x [expr {$s * $u}]
+        set ybus [dict get $channel $net]
+        vwire m4 $x 15.4 17.5 0.4
+        via3 $x 15.6
+        vwire m3 $x $ybus 15.6 0.3
+        tap $x $ybus
+        dict lappend reach $net $x
+    }
+
+    # Run the channel buses
+    dict for {net xs} $reach {
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
+        hwire m2 [dict get $channel $net] $x0 $x1 0.26
+    }
+
+    # Draw the bias diode
+    set diode [mos n 2 2.0 0.5 [expr {$s * 68.72}] 1.785 $s]
+    gates $diode
+    set xd [expr {$s * 68.72}]
+    strap $diode {0 2} 1.285
+    strap $diode {1} 2.285
+    vwire m1 $xd 2.95 4.25 0.23
+    via1 $xd 4.07
+    vwire m2 $xd 2.285 4.07 0.26
+    foreach k {0 2} {
+        set xs [lindex [dict get $diode columns] $k]
+        vwire m2 $xs -0.1 1.285 0.26
+        via1 $xs -0.1
+    }
+    pin $ibias m2 $xd 3.5
+
+    # Bring the latch outputs to the capacitor top plates
+    hwire m4 $yinp [expr {$s * ($::latchu + 1.5)}] [expr {$s * 40.0}] 0.4
+    via3 [expr {$s * ($::latchu + 1.5)}] $yinp
+    hwire m4 $yinn [expr {$s * ($::latchu - 1.5)}] [expr {$s * 61.2}] 0.4
+    via3 [expr {$s * ($::latchu - 1.5)}] $yinn
+    vwire m4 [expr {$s * 61.0}] 28.5 [expr {$yinn + 0.2}] 0.4
+
+    # Join the buffer supply to the supply line
+    vwire m3 [expr {$s * 29.4}] 14.6 37.0 0.3
+    stack13 [expr {$s * 29.4}] 14.6
+    stack13 [expr {$s * 29.4}] 37.0
+    pin $out m3 $xout 7.0
+    pin $inp m4 [expr {$s * 35.0}] $yinp
+    pin $inn m4 [expr {$s * 35.0}] $yinn
+}
+
+# Whole block
+
+set lines {qn 1.5 ip 2.5 qp 3.5 in 4.5 gate_p 5.5 gate_n 6.5}
+
+latch 1 qn qp ip in gate_n gate_p $lines
+latch -1 in ip qn qp gate_p gate_n $lines
+centre
+buffer 1 qp qn ck90 ibias_ck90 25.0 30.5
+buffer -1 ip in ck ibias_ck 25.0 30.5
+
+# Draw the shared rails, buses and crossing lines
+hwire m1 -0.1 -70.2 70.2 0.4
+hwire m2 4.07 -28.9 28.9 0.26
+hwire m2 9.54 -28.9 28.9 0.26
+hwire m2 37.0 -29.4 29.4 0.26
+dict for {net y} $lines {
+    hwire m4 $y -26.5 26.5 0.4
+}
+
+# Label the ports
+pin clkp m4 -13.77 43.2
+pin clkn m4 13.77 43.2
+pin ibias_div m2 0.0 6.0
+pin vdd m2 -20.0 37.0
+pin vss m1 0.0 -0.1
+
+puts "divq: writing $design.gds"
+select top cell
+expand
+gds write $design.gds
+save $design.mag
+quit -noprompt

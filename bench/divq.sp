@@ -6,6 +6,8 @@ Quadrature divider divq
 .csparam settle={settle}
 .csparam cycles={cycles}
 
+* Each run supplies the models' mismatch switch and seed, so the deck sets neither.
+
 * supplies
 vdd_divq vdd_divq 0 {vdd}
 vdd_load vdd_load 0 {vdd}
@@ -18,9 +20,9 @@ i_ck90 vdd_bias ibias_ck90 50u
 i_fb vdd_bias ibias_fb 50u
 i_dummy vdd_bias ibias_dummy 50u
 
-* The sources stand for the oscillating tank: each side swings 0.265 V peak about vdd at the coil's
-* centre tap, the smallest tank swing of the three corners (ss), behind half of the 255 Ohm
-* differential loss resistance that the VCO bench measures at tt.
+* The sources stand for the oscillating tank. Each side swings 0.265 V peak about vdd, the coil's
+* centre tap, which is the smallest tank swing of the three corners (ss). Each series resistor is half
+* of the 255 Ohm differential loss resistance that the VCO bench measures at tt.
 v_tankp tank_p 0 sin({vdd} {amp} {fin} 0 0 0)
 v_tankn tank_n 0 sin({vdd} {amp} {fin} 0 0 180)
 r_tankp tank_p clkp {rtank}

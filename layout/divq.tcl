@@ -246,9 +246,12 @@ proc latch {s outa outb dataa datab clocka clockb lines} {
     }
 
     # Run each gate bus over its units and out to its trunk
-    foreach {key reach} {clock,A 5.6 clock,B 0.5 data,A 6.6 data,B 2.6 hold,A 1.5 hold,B -1.5} {
+    # Keep each crossing drop as far from its own latch output as the other, so that I and Q see
+    # the same coupling.
+    set reach {clock,A 5.6 clock,B 0.0 data,A -2.6 data,B 2.6 hold,A 1.5 hold,B -1.5}
+    dict for {key offset} $reach {
         lassign $bus($key) ybus xs
-        set xs [concat $xs [expr {$s * ($u + $reach)}]]
+        set xs [concat $xs [expr {$s * ($u + $offset)}]]
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
         hwire m2 $ybus $x0 $x1 0.26
@@ -289,8 +292,8 @@ proc latch {s outa outb dataa datab clocka clockb lines} {
     # Collect the outputs from both pairs and their loads
     set xa [expr {$s * ($u - 1.5)}]
     set xb [expr {$s * ($u + 1.5)}]
-    vwire m3 $xa [dict get $lines $outa] 30.5 0.3
-    vwire m3 $xb [dict get $lines $outb] 29.6 0.3
+    vwire m3 $xa $::floor 30.5 0.3
+    vwire m3 $xb $::floor 29.6 0.3
     foreach name {data hold} {
         tap $xa $center($name)
         tap $xb [expr {$center($name) + 0.6}]
@@ -303,10 +306,10 @@ proc latch {s outa outb dataa datab clocka clockb lines} {
     via3 $xb [dict get $lines $outb]
 
     # Drop the clock and data gates to the crossing lines
-    foreach {key reach net} [list clock,A 5.6 $clocka clock,B 0.5 $clockb data,A 6.6 $dataa data,B 2.6 $datab] {
-        set x [expr {$s * ($u + $reach)}]
+    foreach {key net} [list clock,A $clocka clock,B $clockb data,A $dataa data,B $datab] {
+        set x [expr {$s * ($u + [dict get $reach $key])}]
         set yline [dict get $lines $net]
-        vwire m3 $x $yline $ygate($key) 0.3
+        vwire m3 $x $::floor $ygate($key) 0.3
         tap $x $ygate($key)
         via3 $x $yline
     }
@@ -348,11 +351,12 @@ proc centre {} {
     stack13 0.0 12.95
 
     # Carry the clock gates from their resistors to the crossing lines and capacitors
-    foreach {x line} {-0.83 5.5 0.83 6.5} {
+    foreach {x net} {-0.83 gate_p 0.83 gate_n} {
+        set line [dict get $::lines $net]
         set side [expr {$x < 0 ? -1 : 1}]
         set outer [expr {$side * 20.2}]
         stack13 $x 36.4
-        vwire m3 $x $line 37.6 0.3
+        vwire m3 $x $::floor 37.6 0.3
         via3 $x $line
         via2 $x 37.6
         hwire m2 37.6 $x $outer 0.26
@@ -519,7 +523,12 @@ proc buffer {s inp inn out ibias yinp yinn} {
 
 # Whole block
 
-set lines {qn 1.5 ip 2.5 qp 3.5 in 4.5 gate_p 5.5 gate_n 6.5}
+set lines {qn 2.1 ip 3.5 qp 4.9 in 6.3 gate_p 7.7 gate_n 9.1}
+set shields {1.4 2.8 4.2 5.6 7.0 8.4 9.8}
+
+# Run every trunk that meets a crossing line down to the lowest shield, so that each pair of
+# neighbouring trunks runs side by side for the same length on both halves.
+set floor 1.4
 
 latch 1 qn qp ip in gate_n gate_p $lines
 latch -1 in ip qn qp gate_p gate_n $lines
@@ -533,7 +542,14 @@ hwire m2 4.07 -28.9 28.9 0.26
 hwire m2 9.54 -28.9 28.9 0.26
 hwire m2 37.0 -29.4 29.4 0.26
 dict for {net y} $lines {
-    hwire m4 $y -26.5 26.5 0.4
+    hwire m4 $y -26.5 26.5 0.3
+}
+
+# Shield every crossing line from its neighbours, since the I and Q lines would otherwise couple
+# unequally and skew CK90 against CK.
+foreach y $shields {
+    hwire m4 $y -26.5 26.5 0.3
+    foreach x {-26.0 -7.0 7.0 26.0} {via3 $x $y}
 }
 
 # Label the ports

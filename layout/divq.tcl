@@ -57,17 +57,6 @@ proc stack13 {x y} {
     via2 $x $y
 }
 
-proc stack14 {x y} {
-    via1 $x $y
-    via2 $x $y
-    via3 $x $y
-}
-
-proc stack24 {x y} {
-    via2 $x $y
-    via3 $x $y
-}
-
 # Kit devices
 
 proc place {generator params x y flip} {
@@ -80,7 +69,7 @@ proc place {generator params x y flip} {
     }
 }
 
-# Draw a transistor and return where its columns, gate pads and ring lie.
+# Draw a transistor and return where its columns and gate pads lie.
 # With l under 0.26 um the kit alternates the gate contacts, even fingers at
 # the bottom and odd fingers at the top.
 proc mos {type nf wf l x y flip {ring viagb}} {
@@ -106,13 +95,9 @@ proc mos {type nf wf l x y flip {ring viagb}} {
         if {$l >= 0.26 || $nf == 1 || $j % 2 == 1} {lappend top $fx}
         if {$l >= 0.26 || $nf == 1 || $j % 2 == 0} {lappend bottom $fx}
     }
-    set ringy [expr {$wf / 2.0 + ($type eq "p" ? 0.83 : 0.785)}]
-    set ringx [expr {$nf / 2.0 * $pitch + 0.57}]
-    return [dict create x $x y $y flip $flip nf $nf wf $wf l $l pitch $pitch \
+    return [dict create x $x y $y nf $nf wf $wf l $l \
         columns $columns top $top bottom $bottom halfpad $halfpad \
         padlow [expr {$wf / 2.0 + $gap}] padhigh [expr {$wf / 2.0 + $gap + 0.23}] \
-        ringx $ringx ringy $ringy \
-        ringbottom [expr {$y - $ringy}] ringtop [expr {$y + $ringy}] \
         join [expr {$x + $flip * ($nf / 2.0 * $pitch + 0.40)}]]
 }
 
@@ -169,6 +154,7 @@ proc odds {nf} {
     return $result
 }
 
+# Label a port on a square of its own metal in the top cell
 proc pin {name layer x y} {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
@@ -563,5 +549,4 @@ puts "divq: writing $design.gds"
 select top cell
 expand
 gds write $design.gds
-save $design.mag
 quit -noprompt

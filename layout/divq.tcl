@@ -195,12 +195,16 @@ proc lift {joins roles ytop buses} {
 
 # Latch, one half of the divider
 
-set pairs {S -0.6 A 0.0 B 0.6}
+# Put the common source between the two drains, so that it shields them from each other
+set pairs {A -0.6 S 0.0 B 0.6}
 set tails {S -0.5 D 0.5}
+set buses {A 0.5 B 1.7}
+set rows {clock 10.94 data 17.01 hold 23.08}
+set loadring 29.2
 set latchu 16.5
 
 proc latch {s outa outb dataa datab clocka clockb lines} {
-    global pairs tails latchu
+    global pairs tails buses rows loadring latchu
     set u $latchu
     puts "divq: latch for $outa and $outb"
 
@@ -209,26 +213,24 @@ proc latch {s outa outb dataa datab clocka clockb lines} {
         lassign [row n 30 0.5 {D} $u 0 $ybottom $s $tails] yc joins
         hwire m2 [expr {$yc - 0.5}] [expr {$s * ($u - 12.03)}] [expr {$s * ($u + 12.03)}] 0.26
         lift $joins {D} [expr {$yc + 1.785}] {D 0.5}
+        lappend tail(S) [expr {$yc + [dict get $tails S]}]
+        lappend tail(D) [expr {$yc + [dict get $tails D]}]
     }
 
     # Draw the clock, data and hold pairs as A B B A units
-    set y(clock) 10.94
-    set y(data) 16.41
-    set y(hold) 21.88
     foreach {name nf pitch} {clock 3 3.78 data 4 4.26 hold 5 4.74} {
-        lassign [row lvt $nf 0.15 {A B B A} $u $pitch $y($name) $s $pairs] yc joins
+        set ybottom [dict get $rows $name]
+        lassign [row lvt $nf 0.15 {A B B A} $u $pitch $ybottom $s $pairs] yc joins
         set half [expr {1.5 * $pitch + $nf * 0.24 + 0.18}]
-        foreach level {-0.6 0.0 0.6} {
-            hwire m2 [expr {$yc + $level}] [expr {$s * ($u - $half)}] [expr {$s * ($u + $half)}] 0.26
+        dict for {role level} $pairs {
+            set at($name,$role) [expr {$yc + $level}]
+            hwire m2 $at($name,$role) [expr {$s * ($u - $half)}] [expr {$s * ($u + $half)}] 0.26
         }
         set top [expr {$yc + 1.785}]
-        lift $joins {A B B A} $top {A 0.5 B 1.1}
-        set xa [list [lindex $joins 0] [lindex $joins 3]]
-        set xb [list [lindex $joins 1] [lindex $joins 2]]
-        set bus($name,A) [list [expr {$top + 0.5}] $xa]
-        set bus($name,B) [list [expr {$top + 1.1}] $xb]
-        set center($name) $yc
-        hwire m1 $y($name) [expr {$s * ($u - 9.65)}] [expr {$s * ($u + 9.65)}] 0.23
+        lift $joins {A B B A} $top $buses
+        set bus($name,A) [list [expr {$top + [dict get $buses A]}] [list [lindex $joins 0] [lindex $joins 3]]]
+        set bus($name,B) [list [expr {$top + [dict get $buses B]}] [list [lindex $joins 1] [lindex $joins 2]]]
+        hwire m1 $ybottom [expr {$s * ($u - 9.65)}] [expr {$s * ($u + 9.65)}] 0.23
     }
 
     # Run each gate bus over its units and out to its trunk
@@ -245,49 +247,49 @@ proc latch {s outa outb dataa datab clocka clockb lines} {
     }
 
     # Draw the load resistors, A nearer the axis
-    place sky130_fd_pr__res_high_po_2p85 {l 2.25 nx 2 viagb 100} [expr {$s * $u}] 31.57 $s
-    hwire m1 33.7 [expr {$s * ($u - 3.07)}] [expr {$s * ($u + 3.07)}] 1.0
-    hwire m1 27.8 [expr {$s * ($u - 9.65)}] [expr {$s * ($u + 9.65)}] 0.23
+    set yload [expr {$loadring + 3.77}]
+    set ypad [expr {$yload - 2.12}]
+    set yvdd [expr {$yload + 2.12}]
+    place sky130_fd_pr__res_high_po_2p85 {l 2.25 nx 2 viagb 100} [expr {$s * $u}] $yload $s
+    hwire m1 $yvdd [expr {$s * ($u - 3.07)}] [expr {$s * ($u + 3.07)}] 1.0
+    hwire m1 $loadring [expr {$s * ($u - 9.65)}] [expr {$s * ($u + 9.65)}] 0.23
 
     # Tie the rails and tail sources to ground
-    set yt1 [expr {0.0 + 1.785}]
-    set yt2 [expr {5.47 + 1.785}]
     foreach side {-9.5 9.5} {
         set x [expr {$s * ($u + $side)}]
-        set ytop [expr {$side < 0 ? 44.2 : 27.8}]
+        set ytop [expr {$side < 0 ? 44.2 : $loadring}]
         vwire m3 $x -0.1 $ytop 0.3
         stack13 $x -0.1
-        foreach yrail {5.47 10.94 16.41 21.88 27.8} {stack13 $x $yrail}
-        tap $x [expr {$yt1 - 0.5}]
-        tap $x [expr {$yt2 - 0.5}]
+        foreach yrail [concat 5.47 [dict values $rows] $loadring] {stack13 $x $yrail}
+        foreach y $tail(S) {tap $x $y}
     }
 
     # Join tail, track and hold
     set x [expr {$s * ($u - 5.4)}]
-    vwire m3 $x [expr {$yt1 + 0.5}] [expr {$center(clock) - 0.6}] 0.3
-    foreach yy [list [expr {$yt1 + 0.5}] [expr {$yt2 + 0.5}] [expr {$center(clock) - 0.6}]] {tap $x $yy}
+    vwire m3 $x [lindex $tail(D) 0] $at(clock,S) 0.3
+    foreach y [concat $tail(D) $at(clock,S)] {tap $x $y}
     set x [expr {$s * ($u - 4.5)}]
-    vwire m3 $x $center(clock) [expr {$center(data) - 0.6}] 0.3
-    tap $x $center(clock)
-    tap $x [expr {$center(data) - 0.6}]
+    vwire m3 $x $at(clock,A) $at(data,S) 0.3
+    tap $x $at(clock,A)
+    tap $x $at(data,S)
     set x [expr {$s * ($u + 4.5)}]
-    vwire m3 $x [expr {$center(clock) + 0.6}] [expr {$center(hold) - 0.6}] 0.3
-    tap $x [expr {$center(clock) + 0.6}]
-    tap $x [expr {$center(hold) - 0.6}]
+    vwire m3 $x $at(clock,B) $at(hold,S) 0.3
+    tap $x $at(clock,B)
+    tap $x $at(hold,S)
 
     # Collect the outputs from both pairs and their loads
     set xa [expr {$s * ($u - 1.5)}]
     set xb [expr {$s * ($u + 1.5)}]
-    vwire m3 $xa $::floor 30.5 0.3
-    vwire m3 $xb $::floor 29.6 0.3
+    vwire m3 $xa $at(data,A) $::yinn 0.3
+    vwire m3 $xb $at(data,B) $::ceiling 0.3
     foreach name {data hold} {
-        tap $xa $center($name)
-        tap $xb [expr {$center($name) + 0.6}]
+        tap $xa $at($name,A)
+        tap $xb $at($name,B)
     }
     tap $xa $ygate(hold,B)
     tap $xb $ygate(hold,A)
-    stack13 $xa 29.45
-    stack13 $xb 29.45
+    stack13 $xa $ypad
+    stack13 $xb $ypad
     via3 $xa [dict get $lines $outa]
     via3 $xb [dict get $lines $outb]
 
@@ -295,14 +297,14 @@ proc latch {s outa outb dataa datab clocka clockb lines} {
     foreach {key net} [list clock,A $clocka clock,B $clockb data,A $dataa data,B $datab] {
         set x [expr {$s * ($u + [dict get $reach $key])}]
         set yline [dict get $lines $net]
-        vwire m3 $x $::floor $ygate($key) 0.3
+        vwire m3 $x $ygate($key) $::ceiling 0.3
         tap $x $ygate($key)
         via3 $x $yline
     }
 
     # Lift the load supply to the supply line
     set x [expr {$s * ($u - 2.5)}]
-    vwire m1 $x 33.7 37.18 0.26
+    vwire m1 $x $yvdd 37.18 0.26
     via1 $x 37.0
 }
 
@@ -342,7 +344,7 @@ proc centre {} {
         set side [expr {$x < 0 ? -1 : 1}]
         set outer [expr {$side * 20.2}]
         stack13 $x 36.4
-        vwire m3 $x $::floor 37.6 0.3
+        vwire m3 $x $line 37.6 0.3
         via3 $x $line
         via2 $x 37.6
         hwire m2 37.6 $x $outer 0.26
@@ -438,10 +440,12 @@ proc buffer {s inp inn out ibias yinp yinn} {
 
     # Draw the two 100 kOhm resistors as four 25 um units each
     set ur 34.6
-    place sky130_fd_pr__res_high_po_0p35 {l 25 nx 8 viagb 100} [expr {$s * $ur}] 31.555 $s
-    hwire m1 16.41 [expr {$s * 26.0}] [expr {$s * ($ur + 3.6)}] 0.23
-    set pad(low) 17.6
-    set pad(high) 45.5
+    set ring [dict get $::rows data]
+    set yr [expr {$ring + 15.145}]
+    place sky130_fd_pr__res_high_po_0p35 {l 25 nx 8 viagb 100} [expr {$s * $ur}] $yr $s
+    hwire m1 $ring [expr {$s * 26.0}] [expr {$s * ($ur + 3.6)}] 0.23
+    set pad(low) [expr {$yr - 13.5}]
+    set pad(high) [expr {$yr + 13.5}]
     foreach {i j end} {0 1 high 1 2 low 2 3 high 4 5 high 5 6 low 6 7 high} {
         set x0 [expr {$s * ($ur + ($i - 3.5) * 0.83)}]
         set x1 [expr {$s * ($ur + ($j - 3.5) * 0.83)}]
@@ -449,8 +453,8 @@ proc buffer {s inp inn out ibias yinp yinn} {
     }
     foreach {i net} {0 first_p 3 bias_p 4 bias_n 7 first_n} {
         set x [expr {$s * ($ur + ($i - 3.5) * 0.83)}]
-        stack13 $x 17.6
-        vwire m3 $x [dict get $channel $net] 17.6 0.3
+        stack13 $x $pad(low)
+        vwire m3 $x [dict get $channel $net] $pad(low) 0.3
         tap $x [dict get $channel $net]
         dict lappend reach $net $x
     }
@@ -509,18 +513,20 @@ proc buffer {s inp inn out ibias yinp yinn} {
 
 # Whole block
 
-set lines {qn 2.1 ip 3.5 qp 4.9 in 6.3 gate_p 7.7 gate_n 9.1}
-set shields {1.4 2.8 4.2 5.6 7.0 8.4 9.8}
+set lines {qn 28.5 ip 29.9 gate_p 31.3 gate_n 32.7 qp 34.1 in 35.5}
+set shields {27.8 29.2 30.6 32.0 33.4 34.8 36.2}
 
-# Run every trunk that meets a crossing line down to the lowest shield, so that each pair of
+# Run every trunk that meets a crossing line up to the highest shield, so that each pair of
 # neighbouring trunks runs side by side for the same length on both halves.
-set floor 1.4
+set ceiling 36.2
+set yinp 24.5
+set yinn 37.0
 
 latch 1 qn qp ip in gate_n gate_p $lines
 latch -1 in ip qn qp gate_p gate_n $lines
 centre
-buffer 1 qp qn ck90 ibias_ck90 25.0 30.5
-buffer -1 ip in ck ibias_ck 25.0 30.5
+buffer 1 qp qn ck90 ibias_ck90 $yinp $yinn
+buffer -1 ip in ck ibias_ck $yinp $yinn
 
 # Draw the shared rails, buses and crossing lines
 hwire m1 -0.1 -70.2 70.2 0.4
@@ -528,14 +534,14 @@ hwire m2 4.07 -28.9 28.9 0.26
 hwire m2 9.54 -28.9 28.9 0.26
 hwire m2 37.0 -29.4 29.4 0.26
 dict for {net y} $lines {
-    hwire m4 $y -26.5 26.5 0.3
+    hwire m4 $y -22.5 22.5 0.3
 }
 
 # Shield every crossing line from its neighbours, since the I and Q lines would otherwise couple
 # unequally and skew CK90 against CK.
 foreach y $shields {
-    hwire m4 $y -26.5 26.5 0.3
-    foreach x {-26.0 -7.0 7.0 26.0} {via3 $x $y}
+    hwire m4 $y -22.5 22.5 0.3
+    foreach x {-7.0 7.0} {via3 $x $y}
 }
 
 # Label the ports

@@ -179,12 +179,18 @@ class Bench:
         self.workdir.mkdir(parents=True, exist_ok=True)
 
     def includes(self):
-        return "\n".join([
+        lines = [
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'mmd.spice'}",
-            f".include {ROOT / 'cells' / 'pll_top.spice'}",
-        ])
+        ]
+
+        # add the quadrature divider that pll_top places, unless the sign-off netlist already holds it
+        if not re.search(r"^\s*\.subckt\s+divq\s", Path(self.netlist).read_text(errors="replace"),
+                         re.IGNORECASE | re.MULTILINE):
+            lines.append(f".include {ROOT / 'cells' / 'divq.spice'}")
+        lines.append(f".include {ROOT / 'cells' / 'pll_top.spice'}")
+        return "\n".join(lines)
 
     def controls(self, band, trim, p, force=0, tap=2):
         levels = {}

@@ -1,0 +1,33 @@
+CI CPU by bench
+===============
+
+This is the CPU that one CI run took, bench by bench, against the 150 minutes that CI's benches
+may sum to. The run is `.ci/run` on a clean clone of commit e5372d7 with an empty HOME, on the
+8-core machine while other simulations kept it at a load of 9 to 13. It ended SIGNOFF OPEN after
+73.8 minutes, with 218.7 minutes of user CPU and 1.0 of system CPU in all. The figures are what
+each bench printed of its own CPU (schematic netlists, no layout extracted). The two deck benches
+print none, so their wall time is given, which bounds their CPU.
+
+=============================  =======  =======  =======  ============
+Bench                          tt       ss       ff       total (min)
+=============================  =======  =======  =======  ============
+loop                           49.50    49.53    47.62    146.65
+model                          12.07    11.58    14.72    38.37
+vco                            5.58     5.58     6.77     17.93
+logic (all corners, one run)                              7.19
+trim                           0.34     0.36     0.39     1.09
+force (wall)                   0.65     0.60     1.00     2.25
+bias (wall)                    0.08     0.13     0.18     0.40
+fault runs (wall, 271 s)                                  4.52
+unit tests and RTL tests                                  about 1
+total                                                     about 219
+=============================  =======  =======  =======  ============
+
+Bench loop books 75 minutes a corner in the configuration and the plan's table books it at 13. Of
+its 47 to 50 minutes, the ten whole-IP cycles took 11.8 to 13.1. The rest is the fit set, the
+settling run with its fraction step in the same deck, and the model comparison. The loaded
+machine inflates every figure somewhat against an idle one: the same bench took 30 to 44 minutes
+a corner on a less loaded machine (doc/failures/loop-ci-cpu.rst). Bench model spends 7.6 to 10.2
+minutes of its 11.6 to 14.7 in the 16-band tuning sweep.
+
+The excess over 150 minutes stands in the pending list as loop_cpu.

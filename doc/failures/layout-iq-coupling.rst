@@ -26,8 +26,24 @@ extracted netlist without mismatch reads 0.10 degrees at tt.
 
 The shields did not bring every sample under the limit. The 16 samples at tt read 0.20 to 3.28
 degrees with the shields alone, and 0.39 to 3.99 degrees after the crossing lines moved next to
-the load resistors and each pair's source strap moved between its drain straps. Each output still
-carries about 45 fF of wiring to ground and to the other nets, against the 3 fF that the schematic
-estimates. That slows the latch edges at the buffer inputs, so each buffer's threshold offset turns
-into more skew than on the schematic, whose worst of 8 samples is 1.80 degrees. The row stays open
-until the divider or its buffers gain margin.
+the load resistors and each pair's source strap moved between its drain straps (0.48 to 4.19 at
+ss, 0.21 to 3.57 at ff). The schematic bench, whose mismatch draws differ, reads at most 1.80
+degrees over 8 samples at tt.
+
+To find the wiring that matters, Magic's capacitors were taken out of the extracted netlist of tt
+sample 10 (3.99 degrees) and the sample was run again:
+
+=============================================  ===========
+capacitors taken out                           I/Q error
+=============================================  ===========
+none                                           3.99 deg
+those on ip, in, qp and qn                     3.81 deg
+those on first_p and first_n of both buffers   2.93 deg
+those on every inner node of both buffers      2.80 deg
+all of them                                    2.31 deg
+=============================================  ===========
+
+The first inverter's output carries 9.4 fF of wiring, 1.2 fF of it back onto its own input, and
+that sets most of the extra skew. The latch outputs matter little. The row stays open until the
+first stage of cml2cmos gains margin against that load, or the buffer is drawn with much shorter
+first-stage wiring.

@@ -293,7 +293,7 @@ proc latch {s outa outb dataa datab clocka clockb lines} {
     via3 $xa [dict get $lines $outa]
     via3 $xb [dict get $lines $outb]
 
-    # Drop the clock and data gates to the crossing lines
+    # Carry the clock and data gates up to the crossing lines
     foreach {key net} [list clock,A $clocka clock,B $clockb data,A $dataa data,B $datab] {
         set x [expr {$s * ($u + [dict get $reach $key])}]
         set yline [dict get $lines $net]

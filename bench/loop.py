@@ -136,9 +136,11 @@ def solution(text):
 
 
 def solver_header(workdir, header):
-    """Copy of the corner header that selects the KLU solver."""
-    # KLU reaches the same solution as ngspice's default Sparse solver with about a quarter less CPU.
-    # Keep it out of noise analyses, which it breaks.
+    """Copy of the corner header that selects the KLU solver, for the settling run."""
+    # KLU gives the settling run the same figures as ngspice's default Sparse solver with about a
+    # quarter less CPU. Keep it off the transistor oscillator and the whole IP, where it stopped on a
+    # time step too small (a varactor node, the detector's up output) and moved a band's frequency by
+    # 240 ppm.
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "header_klu.spice"
@@ -184,7 +186,6 @@ class Bench:
         self.stage = stage
         self.workdir = Path(workdir)
         self.header = header
-        self.klu_header = header
         self.netlist = netlist
         self.vdd = vdd
         self.corner = corner
@@ -192,8 +193,6 @@ class Bench:
         self.hints = {}
         self.workdir.mkdir(parents=True, exist_ok=True)
 
-    # The whole IP stays on the default Sparse solver, because with KLU its ten-cycle run stopped on a
-    # time step too small at the detector's up output.
     def includes(self):
         lines = [
             f".include {self.header}",
@@ -377,7 +376,7 @@ class Bench:
         step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
         lines = [
             f"* tune band {band} vctrl {vctrl}",
-            f".include {self.klu_header}",
+            f".include {self.header}",
             f".include {self.netlist}",
             f"vsupply vdd 0 {self.vdd}",
             "xbias bias_en ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
@@ -533,7 +532,7 @@ class Bench:
         name = f"fit_b{band}_v{int(round(vctrl * 10000))}"
         lines = [
             f"* whole feedback path, band {band}, vctrl {vctrl:.4f}",
-            f".include {self.klu_header}",
+            f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'mmd.spice'}",
             f"vsupply vdd 0 {self.vdd}",
@@ -571,7 +570,7 @@ class Bench:
 
     # fit set: band nearest 1.2 GHz at 0.85 V, its tuning and delays, and the pump and filter for the model
     def fit_set(self):
-        context = blocks.Context(self.klu_header, self.netlist, self.workdir / "blocks", self.vdd, self.corner,
+        context = blocks.Context(self.header, self.netlist, self.workdir / "blocks", self.vdd, self.corner,
                                  os.environ.get("SIGNOFF_TEMP", "27"))
         target = 2 * N_INT * F_REF
         at_middle = {}
@@ -631,7 +630,7 @@ class Bench:
         frequencies = (1e6, 1e7, 1e8)
         deck = "\n".join([
             "* filter admittance",
-            f".include {self.klu_header}",
+            f".include {self.header}",
             f".include {self.netlist}",
             f"vsupply vdd 0 {self.vdd}",
             "xlpf vctrl force vdd 0 lpf",
@@ -798,7 +797,7 @@ def model_step(bench, fit, ref_lag, after):
 
     # the detector's charge and the force path, which the model reads although the step does not use them
     temp = os.environ.get("SIGNOFF_TEMP", "27")
-    context = blocks.Context(bench.klu_header, bench.netlist, bench.workdir / "blocks", bench.vdd, bench.corner, temp)
+    context = blocks.Context(bench.header, bench.netlist, bench.workdir / "blocks", bench.vdd, bench.corner, temp)
     pfd = detector_table(bench, temp, fit["vlock"])
     force = blocks.measure_force(context, fit["vco"]["vctrl_cap_f"])
     contents = blocks_json(bench, fit, ref_lag)
@@ -834,7 +833,7 @@ def detector_table(bench, temp, vlock):
     """Detector charge over the model's phase range, one run a group of phases from the lock voltage."""
     phase, charge, reset = [], [], None
     for index, group in enumerate(DETECTOR_GROUPS):
-        context = blocks.Context(bench.klu_header, bench.netlist, bench.workdir / f"detector{index}", bench.vdd,
+        context = blocks.Context(bench.header, bench.netlist, bench.workdir / f"detector{index}", bench.vdd,
                                  bench.corner, temp)
         table = blocks.measure_detector(context, phases=group, vctrl=vlock)["pfd"]
         phase += table["phase_s"]
@@ -885,7 +884,8 @@ def ci(bench):
     try:
         tuning = (fit["vctrl_v"], fit["f_vco_hz"])
         delay = feedback_delay(fit)
-        settled, stepped = settle.run(bench.workdir, bench.klu_header, bench.netlist, bench.vdd, tuning,
+        header = solver_header(bench.workdir, bench.header)
+        settled, stepped = settle.run(bench.workdir, header, bench.netlist, bench.vdd, tuning,
                                       fit["vco"]["vctrl_cap_f"], delay,
                                       bench.controls(fit["band"], TRIM, N_INT - 8),
                                       lambda line: print(f"loop: {line}", flush=True))
@@ -986,7 +986,6 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     bench = Bench(env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), vdd,
                   env("SIGNOFF_CORNER", "tt"), args.stage)
-    bench.klu_header = solver_header(env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"))
     if args.whole:
         return whole(bench, args.stop_ns)
     return ci(bench)

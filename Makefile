@@ -63,7 +63,8 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff:
+signoff: layout
+	signoff run signoff/divq.toml
 	signoff run signoff/pll.toml
 
 test: unit rtl pending signoff

@@ -54,3 +54,8 @@ Bench model was not run at ff or ss with attempt 2, and the parameters were not 
 fresh fit moved ``cp_up_shape`` by 35.5% from the committed parameters, which fails the fit shift
 row. The up leg's sweep over vctrl runs as an 11 us ramp, and the 0.5 us gate RC may lag it near
 the rails. This must be checked with bench ``cp`` before the parameters are refitted.
+
+The cells were returned to the committed design after these runs, because attempt 2 fails the fit
+shift row and the pump and detector benches were not rerun on it. Attempt 2 is the starting point
+of the next attempt, which also needs bench ``cp``, ``pfd``, ``cp_pulse`` and ``force`` at every
+corner, bench model at every corner, refitted parameters and the logic bench.

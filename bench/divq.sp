@@ -31,7 +31,8 @@ r_tankn tank_n clkn {rtank}
 * block under test
 xdivq clkp clkn ck ck90 ip in qp qn ibias_div ibias_ck ibias_ck90 vdd_divq 0 divq
 
-* feedback and dummy buffers outside the block
+* feedback and dummy buffers outside the block, from their schematic
+.include $ROOT/cells/cml2cmos.spice
 xfb ip in fbclk ibias_fb vdd_load 0 cml2cmos
 xdummy qp qn dummy ibias_dummy vdd_load 0 cml2cmos
 

@@ -32,12 +32,11 @@ NORTON = (False, False, True)
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
 OP_STEPPING = ("Starting dynamic gmin stepping", "Starting true gmin stepping", "Starting source stepping")
 
-# divide-by-two and its four buffers, as in pll_top
+# the drawn divider with its CK and CK90 buffers, and the fbclk and dummy buffers beside it, as in
+# pll_top, so that the fits see the same divq (extracted where the configuration holds its layout)
 QUADRATURE = (
-    "xdiv2 outp outn ip in qp qn ibias_div vdd 0 div2_cml",
-    "xbufck ip in ck ibias_ck vdd 0 cml2cmos",
+    "xdivq outp outn ck ck90 ip in qp qn ibias_div ibias_ck ibias_ck90 vdd 0 divq",
     "xbuffb ip in fbclk ibias_fb vdd 0 cml2cmos",
-    "xbufck90 qp qn ck90 ibias_ck90 vdd 0 cml2cmos",
     "xbufdmy qp qn dmy ibias_dmy vdd 0 cml2cmos",
 )
 
@@ -96,10 +95,10 @@ FEEDBACK = (
     "cw_vctrl vctrl 0 10f",
     "cw_fbclk fbclk 0 12f",
     "cw_fb fb 0 8f",
-    "cw_ip ip 0 4f",
-    "cw_in in 0 4f",
-    "cw_qp qp 0 4f",
-    "cw_qn qn 0 4f",
+    "cw_ip ip 0 3f",
+    "cw_in in 0 3f",
+    "cw_qp qp 0 3f",
+    "cw_qn qn 0 3f",
     "* estimate for the detector's fb input and the logic's clock pins",
     "cfb fb 0 25f",
 )
@@ -200,12 +199,16 @@ class Bench:
             f".include {ROOT / 'cells' / 'mmd.spice'}",
         ]
 
-        # add the quadrature divider that pll_top places, unless the sign-off netlist already holds it
-        if not re.search(r"^\s*\.subckt\s+divq\s", Path(self.netlist).read_text(errors="replace"),
-                         re.IGNORECASE | re.MULTILINE):
-            lines.append(f".include {ROOT / 'cells' / 'divq.spice'}")
+        lines += self.divq_include()
         lines.append(f".include {ROOT / 'cells' / 'pll_top.spice'}")
         return "\n".join(lines)
+
+    def divq_include(self):
+        """The quadrature divider's schematic, unless the sign-off netlist already holds divq."""
+        if re.search(r"^\s*\.subckt\s+divq\s", Path(self.netlist).read_text(errors="replace"),
+                     re.IGNORECASE | re.MULTILINE):
+            return []
+        return [f".include {ROOT / 'cells' / 'divq.spice'}"]
 
     def controls(self, band, trim, p, force=0, tap=2):
         levels = {}
@@ -308,6 +311,7 @@ class Bench:
             ]
         else:
             lines += [
+                *self.divq_include(),
                 *QUADRATURE,
                 "cfbclk fbclk 0 20f",
                 "aslice [fbclk] [fbclk_d] edge",
@@ -387,6 +391,7 @@ class Bench:
         ]
         if self.stage != "vco":
             lines += [
+                *self.divq_include(),
                 *QUADRATURE,
                 f"cck ck 0 {CK_LOAD}",
                 f"cck90 ck90 0 {CK_LOAD}",
@@ -541,6 +546,7 @@ class Bench:
             "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
             "xcoil outp outn vdd 0 coil",
             "rcp ibias_cp 0 10k",
+            *self.divq_include(),
             *QUADRATURE,
             *FEEDBACK,
             f"cck ck 0 {CK_LOAD}",

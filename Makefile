@@ -22,7 +22,7 @@ model-temperatures: deps
 loop: deps
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
-loop-full: deps
+loop-full: deps layout
 	$(PYTHON) bench/loop_full.py
 
 logic:

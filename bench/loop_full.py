@@ -27,19 +27,39 @@ set ngbehavior=hsa
 """
 
 
-def netlist_text():
+def drawn_cells():
+    with open(ROOT / "signoff" / "pll.toml", "rb") as handle:
+        return [entry["name"] for entry in tomllib.load(handle).get("cell", []) if entry.get("layout")]
+
+
+def extract(build):
+    """Extract every drawn cell once, with the sign-off tool's own extraction, and return the files."""
+    files = {}
+    for name in drawn_cells():
+        print(f"loop-full: extracting {name}", flush=True)
+        result = subprocess.run(["signoff", "extract", "signoff/pll.toml", name, "--to", str(build / "extracted")],
+                                cwd=ROOT, capture_output=True, text=True)
+        path = build / "extracted" / f"{name}.spice"
+        if result.returncode != 0 or not path.exists():
+            sys.exit(f"loop-full: extraction of {name} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+        files[name] = path
+    return files
+
+
+def netlist_text(extracted):
     with open(ROOT / "signoff" / "pll.toml", "rb") as handle:
         library = tomllib.load(handle)["library"]
-    return "\n".join((ROOT / library["schematic"].format(cell=cell)).read_text() for cell in library["cells"])
+    return "\n".join((extracted.get(cell) or ROOT / library["schematic"].format(cell=cell)).read_text()
+                     for cell in library["cells"])
 
 
-def run_corner(name, stop_ns, build):
+def run_corner(name, stop_ns, build, extracted):
     """Run bench loop --whole at one corner in a folder of its own and return its figures or failure."""
     workdir = build / name
     workdir.mkdir(parents=True, exist_ok=True)
     settings = corners.corner(name)
     (workdir / "header.sp").write_text(corners.header(name))
-    (workdir / "netlist.sp").write_text(netlist_text())
+    (workdir / "netlist.sp").write_text(netlist_text(extracted))
     (workdir / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SIGNOFF_DIR=str(workdir), SIGNOFF_HEADER=str(workdir / "header.sp"),
                        SIGNOFF_NETLIST=str(workdir / "netlist.sp"), SIGNOFF_CORNER=name,
@@ -78,17 +98,20 @@ def cell(figures, key, digits):
     return f"{figures[key]:.{digits}f}" if key in figures else "not printed"
 
 
-def report(results, commit, stop_ns):
+def report(results, commit, stop_ns, extracted):
     names = list(results)
     listed = ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
+    drawn = ", ".join(extracted)
+    views = (f"on the schematic with estimated wire loads, with {drawn} from its extracted layout,"
+             if extracted else "on the schematic with estimated wire loads,")
     lines = [
         "Whole transistor loop at every corner",
         "=====================================",
         "",
         "This page records the last run of ``make loop-full``. It ran bench ``loop`` in its ``--whole`` mode",
-        f"at {listed} on the schematic with estimated wire loads, one thread a corner, with the whole",
-        f"IP on transistors for {stop_ns:.0f} ns from its preset and a 1 ns phase error. The figures are",
-        "taken over the last ten reference cycles.",
+        f"at {listed} {views} one thread a corner, with the whole IP on",
+        f"transistors for {stop_ns:.0f} ns from its preset and a 1 ns phase error. The figures are taken",
+        "over the last ten reference cycles.",
         "",
         f"The run was made at commit ``{commit}``.",
         "",
@@ -134,12 +157,13 @@ def main():
     if not commit:
         sys.exit("loop-full: git gave no commit")
     print(f"loop-full: commit {commit}, corners {' '.join(args.corners)}", flush=True)
+    extracted = extract(args.build)
     with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
-        futures = {name: pool.submit(run_corner, name, args.stop_ns, args.build) for name in args.corners}
+        futures = {name: pool.submit(run_corner, name, args.stop_ns, args.build, extracted) for name in args.corners}
         results = {name: future.result() for name, future in futures.items()}
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(report(results, commit, args.stop_ns))
+    args.out.write_text(report(results, commit, args.stop_ns, extracted))
     print(f"loop-full: wrote {args.out}", flush=True)
     return 1 if any("failed" in figures for figures in results.values()) else 0
 

@@ -9,8 +9,10 @@ Two runs in CI
 --------------
 
 1. The fit set measures this corner's oscillator at the preset band (nine control voltages from
-   0.40 to 1.30 V with the bias cell live and the divider as its load), the divider delays, and
-   the pump and detector for the model.
+   0.40 to 1.30 V with the bias cell live and ``divq`` with the fbclk and dummy buffers as its
+   load, as ``pll_top`` places them), the divider delays, and the pump and detector for the model.
+   Where the configuration holds the layout of ``divq``, its extracted netlist is what these runs
+   and the ten cycles below simulate.
 2. The settling run puts a fitted oscillator and dividers around the transistor detector, pump,
    filter, bias and receiver. The oscillator is a phase node whose rate follows the fitted tuning
    curve, and only the feedback edge leaves it, so the time step follows the pump's edges. The loop
@@ -18,7 +20,9 @@ Two runs in CI
    the reference 1 ns late, and runs in ngspice's pipe mode until it has settled: from cycle 128,
    every 8 cycles, the last ten cycles must lie within 20 ps and 10 ppm and the mean of the last
    64 cycles must differ from the 64 before by less than 2 ps. Its figures are the rows
-   ``lock_tt``, ``lock_tt_freq``, ``lock_all`` and ``lock_all_freq``.
+   ``lock_tt``, ``lock_tt_freq``, ``lock_all`` and ``lock_all_freq``. This deck runs with
+   ngspice's KLU solver, which gives the same figures as the default solver in about two thirds of
+   the CPU time (``doc/failures/loop-ci-cpu.rst``).
 3. In the same deck the fraction then steps by 0.5% (12 to 12.06, the modulator's own ratio
    sequence), and the model (``model/sim.py``, case ``step_from_lock``) takes the same step with
    parameters fitted from the fit set. Peak error and settling time are compared on the 64-cycle

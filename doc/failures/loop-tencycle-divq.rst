@@ -22,3 +22,16 @@ Fix
 The whole-IP decks also include ``cells/divq.spice`` whenever the sign-off netlist has no
 ``divq`` subcircuit of its own. The bench then finds the cell whether or not the sign-off
 configuration lists it.
+
+Fitted oscillator on a different divider
+----------------------------------------
+
+Once bench ``loop`` held ``divq`` from its extracted layout, its ten-cycle run started about
+1900 ppm off and read 119 ps and 786 ppm over its ten cycles at tt. The fit that sets the
+ten-cycle preset still built its feedback path from ``div2_cml`` and four ``cml2cmos`` schematics
+with 4 fF wire estimates, so it tuned a divider that the whole-IP deck no longer held.
+
+The fit decks now place ``divq`` with the fbclk and dummy buffers beside it, as ``pll_top`` does,
+with the same 3 fF estimates on the nets outside the drawn block. With the extracted ``divq`` the
+ten-cycle run at tt reads 4.64 ps and 50.2 ppm from its preset, the count is right and both
+corrections have the right sign (``signoff sim signoff/pll.toml loop --corner tt``).

@@ -15,31 +15,31 @@ c_plate_n bias_n vss 2f
 xm_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sinks the 50 uA, no current is mirrored
 
 * input coupling
-xc_inp inp bias_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 288 fF, over 90% of the CML swing reaches the inverter
+xc_inp inp bias_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 288 fF, 87% of the CML swing reaches the inverter
 xc_inn inn bias_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matches xc_inp
 
 * self-biased inverters
-xm_first_pn first_p bias_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um for matching, the offset sets the CK to CK90 skew
-xm_first_pp first_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ twice the nfet, trip near mid-rail
+xm_first_pn first_p bias_p vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 9 um, keeps first_p steep against its wiring, the slope sets the CK to CK90 skew
+xm_first_pp first_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ twice the nfet, trip near mid-rail
 xr_first_p first_p bias_p vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, high-pass corner below 50 MHz with the 288 fF coupling
-xm_first_nn first_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xm_first_pn
-xm_first_np first_n bias_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches xm_first_pp
+xm_first_nn first_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ matches xm_first_pn
+xm_first_np first_n bias_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ matches xm_first_pp
 xr_first_n first_n bias_n vss sky130_fd_pr__res_high_po_0p35 l=100 $ matches xr_first_p
 
 * second stage
-xm_second_pn second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same size as the first stage, so it trips at the self-bias point
-xm_second_pp second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ twice the nfet
-xm_second_nn second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xm_second_pn
-xm_second_np second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches xm_second_pp
+xm_second_pn second_p first_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 6 um for a smaller threshold offset against the first stage
+xm_second_pp second_p first_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ twice the nfet, same ratio as the first stage
+xm_second_nn second_n first_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches xm_second_pn
+xm_second_np second_n first_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ matches xm_second_pp
 
 * Cross-couple the two halves so that each edge is set by both inputs, which removes the duty error of a single self-bias offset.
-xm_keep_pn second_n second_p vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 0.4 of the second stage, corrects without latching
-xm_keep_pp second_n second_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ twice the nfet
-xm_keep_nn second_p second_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches xm_keep_pn
-xm_keep_np second_p second_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ matches xm_keep_pp
+xm_keep_pn second_n second_p vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.3654 as=0.7308 pd=3.1 ps=6.2 $ 0.4 of the second stage, corrects without latching
+xm_keep_pp second_n second_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24 $ twice the nfet
+xm_keep_nn second_p second_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.3654 as=0.7308 pd=3.1 ps=6.2 $ matches xm_keep_pn
+xm_keep_np second_p second_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24 $ matches xm_keep_pp
 
 * third stage
-xm_third_pn third_p second_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ fanout 2 from the second stage
+xm_third_pn third_p second_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ fanout 1 from the second stage
 xm_third_pp third_p second_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ twice the nfet
 xm_third_nn third_n second_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ dummy, loads second_n like second_p
 xm_third_np third_n second_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ dummy, matches xm_third_pp

@@ -412,15 +412,15 @@ proc buffer {s inp inn out ibias yinp yinn} {
 
     # Place the nine inverter columns
     set stages {
-        32.55 {1 3.0} {2 3.0} bias_p first_p
-        36.65 {1 3.0} {2 3.0} bias_n first_n
-        40.75 {1 3.0} {2 3.0} first_p second_p
-        44.85 {1 3.0} {2 3.0} first_n second_n
-        47.89 {1 1.26} {1 2.52} second_p second_n
-        50.67 {1 1.26} {1 2.52} second_n second_p
-        54.19 {2 3.0} {4 3.0} second_p third_p
-        58.45 {2 3.0} {4 3.0} second_n third_n
-        63.67 {4 3.0} {8 3.0} third_p out
+        33.5 {3 3.0} {6 3.0} bias_p first_p
+        38.8 {3 3.0} {6 3.0} bias_n first_n
+        43.6 {2 3.0} {4 3.0} first_p second_p
+        47.9 {2 3.0} {4 3.0} first_n second_n
+        51.7 {2 1.26} {2 2.52} second_p second_n
+        55.0 {2 1.26} {2 2.52} second_n second_p
+        58.8 {2 3.0} {4 3.0} second_p third_p
+        63.1 {2 3.0} {4 3.0} second_n third_n
+        68.35 {4 3.0} {8 3.0} third_p out
     }
     set reach {}
     foreach {u nmos pmos gate drain} $stages {
@@ -435,8 +435,8 @@ proc buffer {s inp inn out ibias yinp yinn} {
         }
         if {$drain eq "out"} {set xout $x}
     }
-    rect nwell [expr {$s * 31.2}] 9.5 [expr {$s * 66.5}] 14.8
-    hwire m1 14.6 [expr {$s * 29.4}] [expr {$s * 66.5}] 0.4
+    rect nwell [expr {$s * 31.2}] 9.5 [expr {$s * 71.2}] 14.8
+    hwire m1 14.6 [expr {$s * 29.4}] [expr {$s * 71.2}] 0.4
 
     # Draw the two 100 kOhm resistors as four 25 um units each
     set ur 34.6
@@ -460,9 +460,9 @@ proc buffer {s inp inn out ibias yinp yinn} {
     }
 
     # Draw the input coupling capacitors and bring their bottom plates down
-    place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} [expr {$s * 46.0}] 23.5 $s
-    place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} [expr {$s * 61.2}] 23.5 $s
-    foreach {u net} {52.67 bias_p 67.87 bias_n} {
+    place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} [expr {$s * 47.6}] 23.5 $s
+    place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} [expr {$s * 62.8}] 23.5 $s
+    foreach {u net} {54.27 bias_p 69.47 bias_n} {
         set x [expr {$s * $u}]
         set ybus [dict get $channel $net]
         vwire m4 $x 15.4 17.5 0.4
@@ -480,9 +480,9 @@ proc buffer {s inp inn out ibias yinp yinn} {
     }
 
     # Draw the bias diode
-    set diode [mos n 2 2.0 0.5 [expr {$s * 68.72}] 1.785 $s]
+    set diode [mos n 2 2.0 0.5 [expr {$s * 73.4}] 1.785 $s]
     gates $diode
-    set xd [expr {$s * 68.72}]
+    set xd [expr {$s * 73.4}]
     strap $diode {0 2} 1.285
     strap $diode {1} 2.285
     vwire m1 $xd 2.95 4.25 0.23
@@ -496,11 +496,11 @@ proc buffer {s inp inn out ibias yinp yinn} {
     pin $ibias m2 $xd 3.5
 
     # Bring the latch outputs to the capacitor top plates
-    hwire m4 $yinp [expr {$s * ($::latchu + 1.5)}] [expr {$s * 40.0}] 0.4
+    hwire m4 $yinp [expr {$s * ($::latchu + 1.5)}] [expr {$s * 41.6}] 0.4
     via3 [expr {$s * ($::latchu + 1.5)}] $yinp
-    hwire m4 $yinn [expr {$s * ($::latchu - 1.5)}] [expr {$s * 61.2}] 0.4
+    hwire m4 $yinn [expr {$s * ($::latchu - 1.5)}] [expr {$s * 62.8}] 0.4
     via3 [expr {$s * ($::latchu - 1.5)}] $yinn
-    vwire m4 [expr {$s * 61.0}] 28.5 [expr {$yinn + 0.2}] 0.4
+    vwire m4 [expr {$s * 62.6}] 28.5 [expr {$yinn + 0.2}] 0.4
 
     # Join the buffer supply to the supply line
     vwire m3 [expr {$s * 29.4}] 14.6 37.0 0.3
@@ -529,7 +529,7 @@ buffer 1 qp qn ck90 ibias_ck90 $yinp $yinn
 buffer -1 ip in ck ibias_ck $yinp $yinn
 
 # Draw the shared rails, buses and crossing lines
-hwire m1 -0.1 -70.2 70.2 0.4
+hwire m1 -0.1 -74.9 74.9 0.4
 hwire m2 4.07 -28.9 28.9 0.26
 hwire m2 9.54 -28.9 28.9 0.26
 hwire m2 37.0 -29.4 29.4 0.26

@@ -47,3 +47,91 @@ The first inverter's output carries 9.4 fF of wiring, 1.2 fF of it back onto its
 that sets most of the extra skew. The latch outputs matter little. The row stays open until the
 first stage of cml2cmos gains margin against that load, or the buffer is drawn with much shorter
 first-stage wiring.
+
+Attempt 3
+---------
+
+The first two stages of cml2cmos and the keepers were made larger, so that first_p keeps its slope
+against the wiring and the second stage trips closer to the first stage's self-bias point. The
+third stage and the output driver are unchanged, so the second stage now drives the third at a
+fanout of 1. The fbclk and dummy buffers use the same cell and grew with it.
+
+==================  ===================  ===================
+device              before               after
+==================  ===================  ===================
+first stage nfet    3 um, 1 finger       9 um, 3 fingers
+first stage pfet    6 um, 2 fingers      18 um, 6 fingers
+second stage nfet   3 um, 1 finger       6 um, 2 fingers
+second stage pfet   6 um, 2 fingers      12 um, 4 fingers
+keeper nfet         1.26 um, 1 finger    2.52 um, 2 fingers
+keeper pfet         2.52 um, 1 finger    5.04 um, 2 fingers
+==================  ===================  ===================
+
+In layout/divq.tcl the nine columns of each buffer were spaced out to fit the wider devices, the
+coupling capacitors moved 1.6 um and the bias diode 4.7 um outwards, and the I and Q buffers stay
+mirrored. The longer channel buses and the larger devices raise the wiring on first_p from 9.4 fF
+to 16.0 fF in Magic's extraction, 2.45 fF of it onto its own input. DRC in KLayout and Magic, LVS
+and extraction pass (`signoff run signoff/divq.toml --only drawn`), and LVS still refuses the
+layout fault (`--only faults`).
+
+The extracted tt figure comes from `signoff run signoff/divq.toml --only spec`, which draws its
+samples at tt only. The ss and ff figures come from `signoff sim signoff/divq.toml divq --corner ss`
+and `--corner ff`, and the schematic figure from `signoff sim signoff/divq.toml divq --corner tt
+--schematic --samples 16`. Every run has 16 mismatch samples.
+
+==========  ======  ===================  ===================  ========
+netlist     corner  worst                all 16 samples       status
+==========  ======  ===================  ===================  ========
+extracted   tt      2.93 deg, sample 6   0.05 to 2.93 deg     met
+extracted   ss      3.04 deg, sample 6   0.17 to 3.04 deg     missed
+extracted   ff      2.66 deg, sample 6   0.25 to 2.66 deg     met
+schematic   tt      1.87 deg, sample 16  0.37 to 1.87 deg     met
+==========  ======  ===================  ===================  ========
+
+The row is still not met at ss, and the 2 degree budget is not met at any corner. The extracted
+netlist without mismatch reads 0.10 degrees at tt.
+
+To split the error, crossing measures of ip-in and qp-qn were added to a scratch copy of the bench
+deck and run on the extracted netlists at tt with the same 16 samples as the row. The table gives
+rms values over the samples. The divider's own skew and the buffers' share are means over the
+rising and falling edges, and the last column is half the difference between the rising and the
+falling edge errors of CK90 against CK.
+
+==============================  ============  ===============  ===============  ==============
+layout                          I/Q error     divider's skew   buffers' share   rise and fall
+==============================  ============  ===============  ===============  ==============
+before attempt 3                2.27 deg      0.72 deg         1.21 deg         0.86 deg
+attempt 3                       1.54 deg      0.78 deg         0.71 deg         0.48 deg
+first stage twice as large      1.54 deg      0.87 deg         0.42 deg         0.40 deg
+==============================  ============  ===============  ===============  ==============
+
+The buffers' share fell by 40%, and the divider's own skew now carries as much of the error as the
+buffers. Note that each layout draws its own mismatch values, so a sample number names a different
+draw on each layout.
+
+A first stage twice as large again (18 um and 36 um) was drawn and extracted as well. It cut the
+buffers' share to 0.42 deg, but its gate load on the coupling capacitors took the swing on ip from
+0.59 V to 0.50 V peak to peak, so only 75% of it reached the inverter. Its extracted tt
+run read 0.11 to 3.08 deg (sample 12) and its schematic 2.14 deg, for another 1.4 mW in divq and
+1.3 mW in the load buffers, so it was not kept.
+
+The larger first stage also loads the kept design's coupling capacitors, and 87% of the CML swing
+now reaches the inverter instead of 97% (schematic, tt, sample 1). The four buffers draw more
+power, and the edges are slightly faster:
+
+============================  ==================  ==================
+figure at tt                  before attempt 3    attempt 3
+============================  ==================  ==================
+divq_mw, extracted            8.25 to 8.62        9.58 to 9.83
+load_buffers_mw, extracted    2.08 to 2.11        3.13 to 3.20
+rise_ps, extracted            44.4 to 44.7        44.1 to 44.5
+fall_ps, extracted            33.6 to 33.9        33.5 to 33.9
+divq_mw, schematic            7.48 to 8.04        8.49 to 8.98
+rise_ps, schematic            40.4 to 40.7        40.2 to 40.5
+fall_ps, schematic            29.7 to 30.0        29.6 to 29.8
+============================  ==================  ==================
+
+At ss the extracted CK edges take 52.3 to 52.7 ps to rise and 44.2 to 44.6 ps to fall, and the
+duty of both outputs stays between 49.7% and 50.6% at every corner. The remaining skew is shared
+by the divider's own drawn latches and the buffers, and a still larger first stage costs the
+divider its swing, so the next gain has to come from the latches.

@@ -24,8 +24,9 @@ trim, force, tap, p, win, the bias enable and the counter's enable and clear) an
 the start-up sequencer, the counter-based band search, the Kvco measurement and pump trim, lock and
 loss-of-lock detection, the reference watchdog and the MASH 1-1 modulator. The loop model,
 `model/pll_model.sv`, runs that RTL around real-number blocks fitted to each corner's block
-benches. The IP's single top with the register bus pins, the layout and the stock flow are not
-built yet, and each stands on the pending list.
+benches. The divide-by-two and its CK and CK90 buffers form the drawn block `divq`, whose layout
+is built by a Magic script. The IP's single top with the register bus pins and the stock flow are
+not built yet, and each stands on the pending list.
 
 ## Calibration
 
@@ -57,8 +58,10 @@ covers the bend of the tuning curve that the straight line misses.
 
 The table holds every row of the specification as locked in `signoff/pll.limits.toml`, and the
 project's own rows below it. Each figure names the run that made it and whether it comes from the
-schematic (transistors with estimated wire loads) or the model. "Pending" rows stand on the pending
-list (`signoff/pending`) with the reason. No block is drawn yet.
+schematic (transistors with estimated wire loads), the extracted layout of `divq` or the model.
+"Pending" rows stand on the pending list (`signoff/pending`) with the reason. Only `divq` is drawn,
+so every other block is simulated from its schematic, and a bench that holds `divq` simulates its
+extracted netlist.
 
 | row | limit | figure (tt, ss, ff) | run | from | status |
 |---|---|---|---|---|---|
@@ -74,8 +77,9 @@ list (`signoff/pending`) with the reason. No block is drawn yet.
 | jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.59 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
 | jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.9, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
 | ref_spur | ≤ -40 dBc at ss | none | bench `spur` | schematic | pending: not built yet |
-| iq_phase | ≤ 3 deg, 16 samples | 0.075 deg (tt, no mismatch); 1.80 deg worst of 8 seeds at tt | `make sim BENCH=divq` | schematic | pending: judged on the extracted layout |
-| duty_low, duty_high | 48 to 52% | 49.36 to 50.24% over 8 seeds at tt | `make sim BENCH=divq` | schematic | pending: as iq_phase |
+| iq_phase | ≤ 3 deg, 16 samples | 2.93, 3.04, 2.66 deg | bench `divq` | extracted `divq` | pending: ss is 0.04 deg over after three attempts |
+| iq_phase | (same) | 1.87 deg at tt | bench `divq` | schematic | for comparison |
+| duty_low, duty_high | 48 to 52%, 16 samples | 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33% | bench `divq` | extracted `divq` | met |
 | lock_tt, lock_all | ≤ 20 ps | 6.41, 0.72, 3.64 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
 | lock_tt_freq, lock_all_freq | ≤ 10 ppm | 0.75, 1.04, 1.02 ppm | bench `loop`, settling run | as above | met |
 | power | ≤ 50 mW at tt | 21.2 mW (19.2 mW of transistors plus 2 mW for the logic) | bench `loop`, ten cycles of the whole IP | schematic and an estimate | met |
@@ -93,6 +97,7 @@ list (`signoff/pending`) with the reason. No block is drawn yet.
 | trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.816 to 1.998 MHz at tt | bench `trim`, the committed fit with the corner's measured pump | model |
 | model_fit_shift | ≤ 5% | 0.00% at tt | bench `model` against `model/params/` | model |
 | tencycle_count, tencycle_lead, tencycle_lag | 0, 1, 1 | 0, 1, 1 at every corner | bench `loop`, ten cycles of the whole IP | schematic |
+| iq_phase_drawn (`signoff/divq.toml`) | ≤ 3 deg, 16 samples at tt | 2.93 deg | bench `divq` of the block alone | extracted `divq` |
 
 Outside CI, because they cost more CPU than it has:
 
@@ -107,6 +112,22 @@ The lock and frequency rows on transistors come from the settling run, as the sp
 where the whole loop would take over 30 minutes a corner. The ten-cycle run of the whole IP shows the
 count and the sign of the correction, and prints its own phase and frequency error for information
 (3.6, 15.1 and 5.3 ps, and 41, 86 and 50 ppm from a preset that is not exactly the lock point).
+
+## Layout
+
+`layout/divq.tcl` draws `divq` (the divide-by-two and its CK and CK90 buffers) in Magic from the
+PDK's device generators, and `make layout` writes `build/layout/divq.gds`. The I and Q halves and
+the two latches are mirrored, the clock, data and hold pairs are drawn as A B B A units, and each
+device's guard ring ties its well or the substrate inside the block. The block is 149.9 um by 49.7 um (7452 um2), and Magic's extraction puts
+755 fF of wiring capacitance on its nets (`signoff run signoff/divq.toml --only drawn`). The fbclk and
+dummy buffers stay outside it in `pll_top`, so I and Q see equal loads, and their 3 fF wire
+estimates stay in the schematic. `signoff/divq.toml` signs the block off alone, with DRC in KLayout
+and Magic, LVS, extraction and its I/Q row. The design failures met while drawing it are in
+`doc/failures/layout-*.rst`.
+
+![divq layout](doc/divq_layout.png)
+
+`doc/divq_layout.png` is generated by `layout/plot.py` from the built GDS.
 
 ![tuning curves](doc/tuning_tt.png)
 ![lock transient](doc/lock_tt.png)
@@ -125,9 +146,10 @@ that failed is on the pending list, `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | runs bench `model` at tt: the block set on transistors, the fit, cold starts and relock in the loop model with the real RTL, and the loop and jitter budget (about 8 minutes of CPU) |
-| `make test` | what CI runs: unit tests, the logic testbenches and synthesis check, the pending list and `signoff run signoff/pll.toml` |
+| `make test` | what CI runs: unit tests, the logic testbenches and synthesis check, the pending list, the layout, and `signoff run` on `signoff/divq.toml` and `signoff/pll.toml` |
+| `make layout` | draws `divq` in Magic into `build/layout/divq.gds` |
 | `make loop CORNER=ss` | runs bench `loop` at one corner: the settling run, the fraction step with its model comparison, and ten cycles of the whole IP on transistors |
-| `make loop-full` | runs the whole transistor loop at tt, ss and ff (about 40 minutes of CPU a corner) and writes `doc/runs/loop-full.rst` |
+| `make loop-full` | runs the whole transistor loop at tt, ss and ff with `divq` extracted (about 2.5 hours of CPU a corner) and writes `doc/runs/loop-full.rst` |
 | `make logic` | runs the logic bench around the model at every corner's committed fit, and the reset test |
 | `make model-temperatures` | trims at one temperature extreme and runs the loop model at the other, and writes `doc/runs/model-temperatures.rst` |
 | `make model-params` | refits `model/params/` from the block summaries that bench `model` left in `build/blocks/` |
@@ -149,5 +171,6 @@ is missing) and calls `make test`.
 | `tb/` | unit testbenches, the reset test and the logic testbench around the model |
 | `model/` | the real-number loop model, its fit, the loop and noise budget, and the committed fits of each corner (generated) |
 | `signoff/` | the locked limits, the configuration and the pending list |
+| `layout/` | the Magic script that draws `divq` and the script that plots it |
 | `tests/` | pytest tests of the measurement code, hand-made test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | the design review table, design failure notes, run records (`runs/`) and plots |

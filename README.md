@@ -78,8 +78,9 @@ extracted netlist.
 | jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.9, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
 | ref_spur | ≤ -40 dBc at ss | none | bench `spur` | schematic | pending: not built yet |
 | iq_phase | ≤ 3 deg, 16 samples | 2.93, 3.04, 2.66 deg | bench `divq` | extracted `divq` | pending: ss is 0.04 deg over after three attempts |
-| iq_phase | (same) | 1.87 deg at tt | bench `divq` | schematic | for comparison |
+| iq_phase | (same) | 1.87, 2.18, 1.79 deg | bench `divq` | schematic | for comparison |
 | duty_low, duty_high | 48 to 52%, 16 samples | 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33% | bench `divq` | extracted `divq` | met |
+| duty_low, duty_high | (same) | 50.16 to 50.61, 50.05 to 50.58, 50.08 to 50.49% | bench `divq` | schematic | for comparison |
 | lock_tt, lock_all | ≤ 20 ps | 6.41, 0.72, 3.64 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
 | lock_tt_freq, lock_all_freq | ≤ 10 ppm | 0.75, 1.04, 1.02 ppm | bench `loop`, settling run | as above | met |
 | power | ≤ 50 mW at tt | 21.2 mW (19.2 mW of transistors plus 2 mW for the logic) | bench `loop`, ten cycles of the whole IP | schematic and an estimate | met |

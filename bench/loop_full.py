@@ -102,16 +102,16 @@ def report(results, commit, stop_ns, extracted):
     names = list(results)
     listed = ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
     drawn = ", ".join(extracted)
-    views = (f"on the schematic with estimated wire loads, with {drawn} from its extracted layout,"
+    views = (f"on the schematic with estimated wire loads and {drawn} from its extracted layout,"
              if extracted else "on the schematic with estimated wire loads,")
     lines = [
         "Whole transistor loop at every corner",
         "=====================================",
         "",
         "This page records the last run of ``make loop-full``. It ran bench ``loop`` in its ``--whole`` mode",
-        f"at {listed} {views} one thread a corner, with the whole IP on",
-        f"transistors for {stop_ns:.0f} ns from its preset and a 1 ns phase error. The figures are taken",
-        "over the last ten reference cycles.",
+        f"at {listed} {views}",
+        f"one thread a corner, with the whole IP on transistors for {stop_ns:.0f} ns from its preset and a 1 ns",
+        "phase error. The figures are taken over the last ten reference cycles.",
         "",
         f"The run was made at commit ``{commit}``.",
         "",

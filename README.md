@@ -107,7 +107,7 @@ Outside CI, because they cost more CPU than it has:
 | MMD start from every dynamic node high, low and alternating, N = 8 to 15 | 0 failures of 40 at tt, ss and ff | `doc/failures/mmd-ff-start.rst` |
 | frozen band drift, -40 to 125 C and 1.71 to 1.89 V | 0.052, 0.066, 0.066 V against 0.12 V | `make drift` |
 | trim at one temperature extreme, run at the other | 1.72 to 2.00 MHz, 62.6 deg | `doc/runs/model-temperatures.rst` |
-| whole transistor loop at tt, ss and ff | see the record | `doc/runs/loop-full.rst` |
+| whole transistor loop at tt, ss and ff, with `divq` extracted | 2.28, 7.19, 4.50 ps and 3.60, 7.93, 0.61 ppm, met (commit 05024f3, before the cml2cmos first stages grew) | `doc/runs/loop-full.rst` |
 
 The lock and frequency rows on transistors come from the settling run, as the specification allows
 where the whole loop would take over 30 minutes a corner. The ten-cycle run of the whole IP shows the

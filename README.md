@@ -150,7 +150,7 @@ that failed is on the pending list, `signoff/pending`.
 | `make test` | what CI runs: unit tests, the logic testbenches and synthesis check, the pending list, the layout, and `signoff run` on `signoff/divq.toml` and `signoff/pll.toml` |
 | `make layout` | draws `divq` in Magic into `build/layout/divq.gds` |
 | `make loop CORNER=ss` | runs bench `loop` at one corner: the settling run, the fraction step with its model comparison, and ten cycles of the whole IP on transistors |
-| `make loop-full` | runs the whole transistor loop at tt, ss and ff with `divq` extracted (about 2.5 hours of CPU a corner) and writes `doc/runs/loop-full.rst` |
+| `make loop-full` | runs the whole transistor loop at tt, ss and ff with `divq` extracted (100 to 111 minutes of CPU a corner) and writes `doc/runs/loop-full.rst` |
 | `make logic` | runs the logic bench around the model at every corner's committed fit, and the reset test |
 | `make model-temperatures` | trims at one temperature extreme and runs the loop model at the other, and writes `doc/runs/model-temperatures.rst` |
 | `make model-params` | refits `model/params/` from the block summaries that bench `model` left in `build/blocks/` |

@@ -46,7 +46,8 @@ def extract(build):
     return files
 
 
-def netlist_text(extracted):
+def netlist_text(extracted=None):
+    extracted = extracted or {}
     with open(ROOT / "signoff" / "pll.toml", "rb") as handle:
         library = tomllib.load(handle)["library"]
     return "\n".join((extracted.get(cell) or ROOT / library["schematic"].format(cell=cell)).read_text()

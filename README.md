@@ -61,31 +61,32 @@ project's own rows below it. Each figure names the run that made it and whether 
 schematic (transistors with estimated wire loads), the extracted layout of `divq` or the model.
 "Pending" rows stand on the pending list (`signoff/pending`) with the reason. Only `divq` is drawn,
 so every other block is simulated from its schematic, and a bench that holds `divq` simulates its
-extracted netlist.
+extracted netlist. The figures of the benches in `signoff/pll.toml` and `signoff/divq.toml` are from
+the CI run of commit 61d3b60 (`.ci/run` on a clean clone).
 
 | row | limit | figure (tt, ss, ff) | run | from | status |
 |---|---|---|---|---|---|
 | range_low | ≤ 2.34 GHz | 2.194, 2.087, 2.312 GHz | bench `vco`, bias live | schematic | met |
 | range_high | ≥ 2.46 GHz | 2.616, 2.491, 2.745 GHz | bench `vco`, bias live | schematic | met |
 | band_overlap | ≥ 25% | 49.8, 40.0, 54.4% | bench `vco`, bias live | schematic | met |
-| bw_low | ≥ 1.6 MHz | 1.816, 1.710, 1.831 MHz | bench `model` | model on the corner's block set | met |
-| bw_high | ≤ 2.4 MHz | 1.998, 2.100, 1.933 MHz | bench `model` | model | met |
-| phase_margin | ≥ 55 deg | 62.7, 63.4, 60.6 deg | bench `model` | model | met |
-| lock_time | ≤ 50 us | 34.0 us at ss; at tt and ff a fractional start holds a 19 to 24 ps mean offset and is not counted as locked | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | pending |
+| bw_low | ≥ 1.6 MHz | 1.822, 1.727, 1.831 MHz | bench `model` | model on the corner's block set | met |
+| bw_high | ≤ 2.4 MHz | 1.998, 2.047, 1.933 MHz | bench `model` | model | met |
+| phase_margin | ≥ 55 deg | 62.7, 63.7, 60.6 deg | bench `model` | model | met |
+| lock_time | ≤ 50 us | 34.1 us at ss; at tt and ff a fractional start holds a 19 to 24 ps mean offset and is not counted as locked | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | pending |
 | relock_time | ≤ 10 us | 5.57 us at ss; the same fractional offset at tt and ff | bench `model`, 0.5% step | model with the real RTL | pending |
-| jitter_int | ≤ 2 ps | 0.97, 1.59, 0.75 ps (pump 0.95, 1.57, 0.74 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
-| jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.59 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
-| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.9, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
+| jitter_int | ≤ 2 ps | 0.97, 1.56, 0.75 ps (pump 0.95, 1.55, 0.74 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
+| jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.56 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
+| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.6, 15.0 ps | bench `model` | model, estimate | unmet, gates nothing |
 | ref_spur | ≤ -40 dBc at ss | none | bench `spur` | schematic | pending: not built yet |
 | iq_phase | ≤ 3 deg, 16 samples | 2.93, 3.04, 2.66 deg | bench `divq` | extracted `divq` | pending: ss is 0.04 deg over after three attempts |
-| iq_phase | (same) | 1.87, 2.18, 1.79 deg | bench `divq` | schematic | for comparison |
+| iq_phase | (same) | 1.87, 2.18, 1.79 deg | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
 | duty_low, duty_high | 48 to 52%, 16 samples | 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33% | bench `divq` | extracted `divq` | met |
-| duty_low, duty_high | (same) | 50.16 to 50.61, 50.05 to 50.58, 50.08 to 50.49% | bench `divq` | schematic | for comparison |
-| lock_tt, lock_all | ≤ 20 ps | 6.41, 0.72, 3.64 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
-| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 0.75, 1.04, 1.02 ppm | bench `loop`, settling run | as above | met |
-| power | ≤ 50 mW at tt | 21.2 mW (19.2 mW of transistors plus 2 mW for the logic) | bench `loop`, ten cycles of the whole IP | schematic and an estimate | met |
-| agree_peak | ≤ 20% | 2.9% at tt, 5.8% at ff | bench `loop`, comparison run | model against the settling run | met at tt and ff |
-| agree_settle | ≤ 20% | 30.0% at tt, 74.5% at ff | bench `loop`, comparison run | model against the settling run | pending |
+| duty_low, duty_high | (same) | 50.16 to 50.61, 50.05 to 50.58, 50.08 to 50.49% | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
+| lock_tt, lock_all | ≤ 20 ps | 6.73, 0.51, 3.86 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
+| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 0.02, 1.27, 1.17 ppm | bench `loop`, settling run | as above | met |
+| power | ≤ 50 mW at tt | 24.2 mW (22.2 mW of transistors plus 2 mW for the logic) | bench `loop`, ten cycles of the whole IP | schematic, extracted `divq` and an estimate | met |
+| agree_peak | ≤ 20% | 2.95, 15.5, 5.9% | bench `loop`, comparison run | model against the settling run | met |
+| agree_settle | ≤ 20% | 30.0, 15.4, 74.5% | bench `loop`, comparison run | model against the settling run | pending |
 | logic_bench | 0 failures | 0 (39 cases at each corner's fit) | bench `logic` | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | `tb/reset_tb.sv` in bench `logic` | RTL | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | none | stock flow | logic | pending: not built yet |
@@ -95,8 +96,8 @@ extracted netlist.
 | bias_start | ≤ 2 us | 0.87 us at ss | bench `bias` | schematic |
 | vbias_var_settle | ≤ 2 us | 0.91, 1.12, 0.82 us | bench `bias` | schematic |
 | force_settle | ≤ 2 mV 1 us after force or a 0.45 V tap step | 0.48, 0.32, 1.03 mV | bench `force` | schematic |
-| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.816 to 1.998 MHz at tt | bench `trim`, the committed fit with the corner's measured pump | model |
-| model_fit_shift | ≤ 5% | 0.00% at tt | bench `model` against `model/params/` | model |
+| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.822 to 1.998 MHz at tt | bench `trim`, the committed fit with the corner's measured pump | model |
+| model_fit_shift | ≤ 5% | 0.00% at tt, ss and ff | bench `model` against `model/params/` | model |
 | tencycle_count, tencycle_lead, tencycle_lag | 0, 1, 1 | 0, 1, 1 at every corner | bench `loop`, ten cycles of the whole IP | schematic |
 | iq_phase_drawn (`signoff/divq.toml`) | ≤ 3 deg, 16 samples at tt | 2.93 deg | bench `divq` of the block alone | extracted `divq` |
 

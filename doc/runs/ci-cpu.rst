@@ -2,10 +2,10 @@ CI CPU by bench
 ===============
 
 This is the CPU that one CI run took, bench by bench, against the 150 minutes that CI's benches
-may sum to. The last run is `.ci/run` on a clean clone of commit 61d3b60 with an empty HOME, on the
-8-core machine while one long single-thread simulation ran beside it. It ended SIGNOFF PASS for
-`signoff/divq.toml` and SIGNOFF OPEN for `signoff/pll.toml` after 33.1 minutes, with 125.9 minutes
-of user CPU and 0.9 of system CPU in all. Bench `loop`, `model`, `vco` and `logic` print their own CPU. The
+may sum to. The last run is `.ci/run` on a clean clone of commit fbce949 with an empty HOME, on the
+8-core machine with nothing else running. It ended SIGNOFF PASS for `signoff/divq.toml` and
+SIGNOFF OPEN for `signoff/pll.toml` after 30.3 minutes, with 132.0 minutes of user CPU and 1.1 of
+system CPU in all. Bench `loop`, `model`, `vco` and `logic` print their own CPU. The
 runs of bench `divq` (16 samples at tt in `signoff/divq.toml`, 16 at each corner in
 `signoff/pll.toml`) print none, nor do the trim, force and bias benches, the fault runs and the
 tests, so their share is given together as what is left of the total.
@@ -13,20 +13,21 @@ tests, so their share is given together as what is left of the total.
 =================================  =======  =======  =======  ============
 Bench                              tt       ss       ff       total (min)
 =================================  =======  =======  =======  ============
-loop                               20.55    19.08    19.59    59.22
-model                              5.18     5.02     6.76     16.96
-vco                                2.55     2.47     3.22     8.23
-logic (all corners, one run)                                  3.48
-divq (64 runs) and the rest                                   38.0
-total                                                         125.9
+loop                               18.71    18.76    19.05    56.52
+model                              6.27     5.92     7.70     19.89
+vco                                3.02     2.87     3.80     9.68
+logic (all corners, one run)                                  3.65
+divq (64 runs) and the rest                                   42.3
+total                                                         132.0
 =================================  =======  =======  =======  ============
 
-Bench loop still takes 19 to 21 minutes a corner against the 13 that the plan's table books for it,
+Bench loop still takes 19 minutes a corner against the 13 that the plan's table books for it,
 and the total stays under 150 minutes. On a 2-core machine this CPU would take about an hour of
 wall time.
 
-The earlier record below is the run of commit e5372d7, before the settling run used KLU and before
-`divq` was drawn.
+A run of commit 61d3b60 on the same machine, with one long simulation beside it, took 33.1 minutes
+and 125.9 minutes of CPU. The earlier record below is the run of commit e5372d7, before the
+settling run used KLU and before `divq` was drawn.
 
 The earlier run was `.ci/run` on a clean clone of commit e5372d7 with an empty HOME, on the
 8-core machine while other simulations kept it at a load of 9 to 13. It ended SIGNOFF OPEN after

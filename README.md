@@ -34,7 +34,7 @@ After `rst_n` rises with `enable` set, the sequencer holds `vctrl` at vtap2 (0.8
 pump's force follower for 2 us, searches the band over four 128-cycle counts of CK, measures Kvco
 over two 1024-cycle counts at the taps that straddle the predicted lock point, sets the pump trim
 from the count difference, and releases the loop. The loop model locks from sequencer start in
-about 32 to 34 us in integer mode (bench `model`).
+33.6 to 34.1 us in integer and fractional mode (bench `model`).
 
 | addr | register | bits | reset |
 |---|---|---|---|
@@ -62,31 +62,31 @@ schematic (transistors with estimated wire loads), the extracted layout of `divq
 "Pending" rows stand on the pending list (`signoff/pending`) with the reason. Only `divq` is drawn,
 so every other block is simulated from its schematic, and a bench that holds `divq` simulates its
 extracted netlist. The figures of the benches in `signoff/pll.toml` and `signoff/divq.toml` are from
-the CI run of commit 61d3b60 (`.ci/run` on a clean clone).
+the CI run of commit fbce949 (`.ci/run` on a clean clone).
 
 | row | limit | figure (tt, ss, ff) | run | from | status |
 |---|---|---|---|---|---|
 | range_low | ≤ 2.34 GHz | 2.194, 2.087, 2.312 GHz | bench `vco`, bias live | schematic | met |
 | range_high | ≥ 2.46 GHz | 2.616, 2.491, 2.745 GHz | bench `vco`, bias live | schematic | met |
 | band_overlap | ≥ 25% | 49.8, 40.0, 54.4% | bench `vco`, bias live | schematic | met |
-| bw_low | ≥ 1.6 MHz | 1.822, 1.727, 1.831 MHz | bench `model` | model on the corner's block set | met |
-| bw_high | ≤ 2.4 MHz | 1.998, 2.047, 1.933 MHz | bench `model` | model | met |
+| bw_low | ≥ 1.6 MHz | 1.821, 1.722, 1.831 MHz | bench `model` | model on the corner's block set | met |
+| bw_high | ≤ 2.4 MHz | 1.998, 2.046, 1.933 MHz | bench `model` | model | met |
 | phase_margin | ≥ 55 deg | 62.7, 63.7, 60.6 deg | bench `model` | model | met |
-| lock_time | ≤ 50 us | 34.1 us at ss; at tt and ff a fractional start holds a 19 to 24 ps mean offset and is not counted as locked | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | pending |
-| relock_time | ≤ 10 us | 5.57 us at ss; the same fractional offset at tt and ff | bench `model`, 0.5% step | model with the real RTL | pending |
-| jitter_int | ≤ 2 ps | 0.97, 1.56, 0.75 ps (pump 0.95, 1.55, 0.74 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
-| jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.56 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
-| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.6, 15.0 ps | bench `model` | model, estimate | unmet, gates nothing |
+| lock_time | ≤ 50 us | 33.6, 34.1, 33.6 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
+| relock_time | ≤ 10 us | 5.53, 5.65, 5.52 us | bench `model`, 0.5% step | model with the real RTL | met |
+| jitter_int | ≤ 2 ps | 1.36, 1.95, 1.05 ps (pump 1.34, 1.94, 1.04 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
+| jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.95 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
+| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.6, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
 | ref_spur | ≤ -40 dBc at ss | none | bench `spur` | schematic | pending: not built yet |
 | iq_phase | ≤ 3 deg, 16 samples | 2.93, 3.04, 2.66 deg | bench `divq` | extracted `divq` | pending: ss is 0.04 deg over after three attempts |
 | iq_phase | (same) | 1.87, 2.18, 1.79 deg | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
 | duty_low, duty_high | 48 to 52%, 16 samples | 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33% | bench `divq` | extracted `divq` | met |
 | duty_low, duty_high | (same) | 50.16 to 50.61, 50.05 to 50.58, 50.08 to 50.49% | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
-| lock_tt, lock_all | ≤ 20 ps | 6.73, 0.51, 3.86 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
-| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 0.02, 1.27, 1.17 ppm | bench `loop`, settling run | as above | met |
+| lock_tt, lock_all | ≤ 20 ps | 4.25, 13.27, 4.57 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
+| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 2.79, 2.31, 1.98 ppm | bench `loop`, settling run | as above | met |
 | power | ≤ 50 mW at tt | 24.2 mW (22.2 mW of transistors plus 2 mW for the logic) | bench `loop`, ten cycles of the whole IP | schematic, extracted `divq` and an estimate | met |
-| agree_peak | ≤ 20% | 2.95, 15.5, 5.9% | bench `loop`, comparison run | model against the settling run | met |
-| agree_settle | ≤ 20% | 30.0, 15.4, 74.5% | bench `loop`, comparison run | model against the settling run | pending |
+| agree_peak | ≤ 20% | 19.9, 8.2, 11.3% | bench `loop`, comparison run | model against the settling run | met |
+| agree_settle | ≤ 20% | 31.4, 25.4, 73.5% | bench `loop`, comparison run | model against the settling run | pending |
 | logic_bench | 0 failures | 0 (39 cases at each corner's fit) | bench `logic` | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | `tb/reset_tb.sv` in bench `logic` | RTL | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | none | stock flow | logic | pending: not built yet |
@@ -96,7 +96,7 @@ the CI run of commit 61d3b60 (`.ci/run` on a clean clone).
 | bias_start | ≤ 2 us | 0.87 us at ss | bench `bias` | schematic |
 | vbias_var_settle | ≤ 2 us | 0.91, 1.12, 0.82 us | bench `bias` | schematic |
 | force_settle | ≤ 2 mV 1 us after force or a 0.45 V tap step | 0.48, 0.32, 1.03 mV | bench `force` | schematic |
-| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.822 to 1.998 MHz at tt | bench `trim`, the committed fit with the corner's measured pump | model |
+| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.821 to 1.998 MHz at tt | bench `trim`, the committed fit with the corner's measured pump | model |
 | model_fit_shift | ≤ 5% | 0.00% at tt, ss and ff | bench `model` against `model/params/` | model |
 | tencycle_count, tencycle_lead, tencycle_lag | 0, 1, 1 | 0, 1, 1 at every corner | bench `loop`, ten cycles of the whole IP | schematic |
 | iq_phase_drawn (`signoff/divq.toml`) | ≤ 3 deg, 16 samples at tt | 2.93 deg | bench `divq` of the block alone | extracted `divq` |

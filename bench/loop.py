@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
 import argparse
+import functools
 import json
 import os
 import re
@@ -203,12 +204,14 @@ class Bench:
         lines.append(f".include {ROOT / 'cells' / 'pll_top.spice'}")
         return "\n".join(lines)
 
+    @functools.cached_property
+    def holds_divq(self):
+        return bool(re.search(r"^\s*\.subckt\s+divq\s", Path(self.netlist).read_text(errors="replace"),
+                              re.IGNORECASE | re.MULTILINE))
+
     def divq_include(self):
         """The quadrature divider's schematic, unless the sign-off netlist already holds divq."""
-        if re.search(r"^\s*\.subckt\s+divq\s", Path(self.netlist).read_text(errors="replace"),
-                     re.IGNORECASE | re.MULTILINE):
-            return []
-        return [f".include {ROOT / 'cells' / 'divq.spice'}"]
+        return [] if self.holds_divq else [f".include {ROOT / 'cells' / 'divq.spice'}"]
 
     def controls(self, band, trim, p, force=0, tap=2):
         levels = {}

@@ -27,15 +27,15 @@ set ngbehavior=hsa
 """
 
 
-def drawn_cells():
+def configuration():
     with open(ROOT / "signoff" / "pll.toml", "rb") as handle:
-        return [entry["name"] for entry in tomllib.load(handle).get("cell", []) if entry.get("layout")]
+        return tomllib.load(handle)
 
 
 def extract(build):
     """Extract every drawn cell once, with the sign-off tool's own extraction, and return the files."""
     files = {}
-    for name in drawn_cells():
+    for name in [entry["name"] for entry in configuration().get("cell", []) if entry.get("layout")]:
         print(f"loop-full: extracting {name}", flush=True)
         result = subprocess.run(["signoff", "extract", "signoff/pll.toml", name, "--to", str(build / "extracted")],
                                 cwd=ROOT, capture_output=True, text=True)
@@ -48,8 +48,7 @@ def extract(build):
 
 def netlist_text(extracted=None):
     extracted = extracted or {}
-    with open(ROOT / "signoff" / "pll.toml", "rb") as handle:
-        library = tomllib.load(handle)["library"]
+    library = configuration()["library"]
     return "\n".join((extracted.get(cell) or ROOT / library["schematic"].format(cell=cell)).read_text()
                      for cell in library["cells"])
 

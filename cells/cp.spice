@@ -77,7 +77,7 @@ xgn4c gn_4 enb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 * Filter the source gate line
 * The legs take their gates from an RC behind the servo, because the servo's output moved by
 * 3 mV for several cycles after each long dn pulse and left a charge that did not scale with phase.
-xrgf vbp vbpf vss sky130_fd_pr__res_high_po_0p35 l=10.6 $ about 10 kOhm, 50 ns with xcgf; its noise on the legs' gates grows with its value
+xrgf vbp vbpf vss sky130_fd_pr__res_high_po_0p35 l=10.6 $ about 10 kOhm, 50 ns with xcgf, kept small because its noise reaches the legs' gates
 xcgf vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, several times the gates of the trim-16 legs
 
 * Gate switches of the source legs

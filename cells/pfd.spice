@@ -27,7 +27,7 @@ xnrn2 rst b_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 * Delay the reference flop's reset
 * The up pulse is held longer than dn, because the pump's up leg gives less charge than its down
 * leg in the short pulse pair of lock. The first inverter sets the skew and is sensitive to its width,
-* since it also loads rst. At 1.5 times minimum the net charge at zero phase is 1.1 fC at tt.
+* since it also loads rst.
 xrdan rst_mid rst vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 1.5 times minimum, sized on the detector and pump charge bench
 xrdap rst_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 times minimum, sized on the detector and pump charge bench
 xrdbn rst_ref rst_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice minimum, drives the flop's reset pair

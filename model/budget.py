@@ -247,7 +247,8 @@ def summary(rows):
     return min(row["bw"] for row in rows), max(row["bw"] for row in rows), min(row["pm"] for row in rows)
 
 
-def noise_sources(corner, loop, frequency):
+def noise_spectra(corner, loop, frequency):
+    """One-sided CK phase noise of each source in rad^2/Hz, and the tank's own phase noise in dBc/Hz"""
     params = corner.params
     needed = ("noise_f_osc", "noise_isf", "noise_qmax", "noise_tank_f", "noise_tank_a2",
               "noise_cp_f", "noise_cp_a2", "noise_cp_on", "noise_rz", "noise_temp")
@@ -258,17 +259,37 @@ def noise_sources(corner, loop, frequency):
     def density(name):
         return np.exp(np.interp(np.log(frequency), np.log(params[f"noise_{name}_f"]), np.log(params[f"noise_{name}_a2"])))
 
-    f_tank = float(params["noise_f_osc"][0])
     tank_dbc = hajimiri_lee(frequency, float(params["noise_isf"][0]), density("tank"), float(params["noise_qmax"][0]))
     vco_ck = 2.0 * 10.0 ** (tank_dbc / 10.0) / 4.0
     duty = float(params["noise_cp_on"][0]) / T_REF
     resistor = 4.0 * BOLTZMANN * float(params["noise_temp"][0]) * float(params["noise_rz"][0])
-    f_ck = f_tank / 2.0
     return {
-        "vco": rms_jitter(frequency, vco_ck * loop.vco_shaping(frequency), f_ck),
-        "pump": rms_jitter(frequency, density("cp") * duty * loop.pump_shaping(frequency), f_ck),
-        "filter_resistor": rms_jitter(frequency, resistor * loop.resistor_shaping(frequency), f_ck),
+        "vco": vco_ck * loop.vco_shaping(frequency),
+        "pump": density("cp") * duty * loop.pump_shaping(frequency),
+        "filter_resistor": resistor * loop.resistor_shaping(frequency),
     }, tank_dbc
+
+
+def noise_sources(corner, loop, frequency):
+    spectra, tank_dbc = noise_spectra(corner, loop, frequency)
+    f_ck = float(corner.params["noise_f_osc"][0]) / 2.0
+    return {name: rms_jitter(frequency, psd, f_ck) for name, psd in spectra.items()}, tank_dbc
+
+
+def mash_spectrum(loop, step_s, frequency):
+    """One-sided CK phase noise in rad^2/Hz from MASH 1-1 quantization of feedback edges"""
+    timing = 2.0 * step_s**2 / 12.0 / F_REF * (2.0 * np.sin(math.pi * frequency / F_REF)) ** 2
+    return timing * loop.reference_shaping(frequency) * (2.0 * math.pi * 1.2e9) ** 2
+
+
+def nominal_loop(corner, gain):
+    """Loop at the nominal lock point, band nearest 2.4 GHz at 0.85 V, after trim"""
+    band = min(corner.bands, key=lambda b: abs(corner.tank(b, 0.85)[0] - 2.4e9))
+    lock_v = corner.lock_point(band, 2.4e9)
+    _, kvco = corner.tank(band, lock_v)
+    trim = chosen_trim(corner.count_difference(band, 12.0), 12.0, gain)
+    loop = Loop(corner.pump(trim, lock_v), corner.rz, corner.c1, corner.c2, kvco, 12.0, corner.delay)
+    return band, lock_v, trim, loop
 
 
 def main(argv=None):
@@ -299,11 +320,7 @@ def main(argv=None):
 
         # Jitter at the nominal lock point, band nearest 2.4 GHz at 0.85 V
         frequency = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 2000)
-        band = min(corner.bands, key=lambda b: abs(corner.tank(b, 0.85)[0] - 2.4e9))
-        lock_v = corner.lock_point(band, 2.4e9)
-        _, kvco = corner.tank(band, lock_v)
-        trim = chosen_trim(corner.count_difference(band, 12.0), 12.0, gain)
-        loop = Loop(corner.pump(trim, lock_v), corner.rz, corner.c1, corner.c2, kvco, 12.0, corner.delay)
+        band, lock_v, trim, loop = nominal_loop(corner, gain)
         print(f"budget: jitter at band {band}, vctrl {lock_v:.3f} V, trim {trim}, "
               f"bw {loop.crossover() / 1e6:.3f} MHz", flush=True)
         jitter, tank_dbc = noise_sources(corner, loop, frequency)

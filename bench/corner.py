@@ -7,15 +7,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
+CROSSINGS = ROOT / "bench" / "crossings.toml"
 LEVELS = {"high": "high", "low": "low", None: "nom"}
 RESCAP = {"high": "high", "low": "low", None: "typical"}
 
 
 def corner(name):
-    with open(LIMITS, "rb") as handle:
-        corners = {c["name"]: c for c in tomllib.load(handle)["corner"]}
+    corners = {}
+    for path in (CROSSINGS, LIMITS):
+        with open(path, "rb") as handle:
+            corners.update({c["name"]: c for c in tomllib.load(handle)["corner"]})
     if name not in corners:
-        sys.exit(f"corner.py: no corner '{name}' in {LIMITS.name}")
+        sys.exit(f"corner.py: no corner '{name}' in {LIMITS.name} or {CROSSINGS.name}")
     return corners[name]
 
 

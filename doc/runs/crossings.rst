@@ -1,0 +1,329 @@
+Block benches at the crossing corners
+=====================================
+
+The sign-off corners pair slow transistors with the hot end and fast ones with the cold end. The
+specification's ranges also allow the crossings below, where the transistors and the passives
+pull against each other. ``make crossings`` runs each block's shortest bench at both
+crossings and at tt for reference, through ``bench/sim.sh``, three ngspice runs at a time with
+one thread each. The crossings are kept in ``bench/crossings.toml``, where ``bench/corner.py``
+finds them beside the corners of the locked limits file.
+
+=========  =======  ==========  ===============  =========  ==========
+Corner     Process  Supply (V)  Temperature (C)  Resistors  Capacitors
+=========  =======  ==========  ===============  =========  ==========
+tt         tt       1.8         27               typical    typical
+slow_cold  ss       1.71        -40              low        low
+fast_hot   ff       1.71        125              high       high
+=========  =======  ==========  ===============  =========  ==========
+
+Every figure comes from the schematic with estimated wire loads and nominal devices (no mismatch
+sample). Bench ``divq`` runs its schematic here, not the extracted layout, so its rows read only
+as a check that the block still works. The VCO runs bench ``vco_tran`` at band 8 and 0.85 V, and
+again at the two ends of the tuning range (band 15 at 0.40 V and band 0 at 1.30 V), so the range
+rows rest on the tuning being monotonic in band and control. The band overlap is not measured,
+and the tank swing is judged only as proof that the oscillation sustains itself.
+
+A figure passes when it meets its criterion. A figure judged against tt must lie within the
+stated share of the tt run of the same command. Figures marked INFO are reported for comparison
+and judge nothing. A run that fails, or a figure that a bench does not print, fails.
+
+The filter has no bench of its own. Here it is covered only by the bypass switch's leakage in
+bench ``cp``. Its settling is in benches ``force`` and ``loop``, which are longer and not run
+here. Bench ``force`` is not the pump's shortest bench either, so row ``force_settle`` is not
+judged at the crossings.
+
+Run
+---
+
+The record below is from commit ``67bcfd6 + uncommitted changes``, made by ``make crossings``, which took
+14.3 minutes and 41.9 minutes of CPU in all.
+
+==========  ============  ====  =========  ========  ===============
+Block       Bench         tt    slow_cold  fast_hot  CPU (s)
+==========  ============  ====  =========  ========  ===============
+bias        ``bias``      PASS  FAIL       FAIL      4 / 5 / 3
+refbuf      ``refbuf``    PASS  PASS       PASS      1 / 1 / 1
+pfd         ``pfd``       PASS  FAIL       PASS      65 / 67 / 64
+cp          ``cp``        PASS  PASS       FAIL      172 / 162 / 142
+pfd and cp  ``cp_pulse``  PASS  PASS       PASS      27 / 31 / 26
+div2        ``div2``      PASS  PASS       PASS      39 / 37 / 37
+divq        ``divq``      PASS  PASS       PASS      5 / 6 / 5
+mmd         ``mmd``       PASS  PASS       PASS      412 / 428 / 383
+calcnt      ``calcnt``    PASS  PASS       FAIL      113 / 117 / 116
+vco         ``vco_tran``  PASS  PASS       PASS      15 / 17 / 15
+==========  ============  ====  =========  ========  ===============
+
+The CPU column gives tt, slow_cold and fast_hot in that order.
+
+Failures
+--------
+
+======  =========  ===================  ======  ======  ===============================================================
+Block   Corner     Figure               Value   tt      Criterion
+======  =========  ===================  ======  ======  ===============================================================
+bias    slow_cold  ``i_vco_ua``         60.43   49.33   within 15% of tt, the bias cell's corner budget
+bias    slow_cold  ``i_cp_ua``          60.43   49.33   within 15% of tt, the bias cell's corner budget
+bias    fast_hot   ``i_vco_ua``         39.9    49.33   within 15% of tt, the bias cell's corner budget
+bias    fast_hot   ``i_cp_ua``          39.9    49.33   within 15% of tt, the bias cell's corner budget
+bias    fast_hot   ``tap_span_low_v``   0.4341  0.4511  within 3% of tt, vtap3 - vtap0, which the logic takes as 0.45 V
+bias    fast_hot   ``tap_span_high_v``  0.4341  0.4511  within 3% of tt, vtap4 - vtap1, which the logic takes as 0.45 V
+pfd     slow_cold  ``reset_up_ps``      342.6   260.6   150 to 300, the detector's reset budget
+pfd     slow_cold  ``reset_dn_ps``      300.7   225.2   150 to 300, the detector's reset budget
+cp      fast_hot   ``leakage_max_na``   53.14   0.4404  at most 10, idle pump and filter switch
+calcnt  fast_hot   ``count_errors``     3       0       exactly 0
+calcnt  fast_hot   ``count_1``          254     120     exactly 120
+calcnt  fast_hot   ``count_2``          254     120     exactly 120
+calcnt  fast_hot   ``count_3``          254     120     exactly 120
+======  =========  ===================  ======  ======  ===============================================================
+
+Figures
+-------
+
+bias, bench ``bias``
+~~~~~~~~~~~~~~~~~~~~
+
+=======================  ===============================================================  ===========  ============  ===========
+Figure                   Criterion                                                        tt           slow_cold     fast_hot
+=======================  ===============================================================  ===========  ============  ===========
+``startup_us``           at most 2 (row ``bias_start``)                                   0.8497 PASS  1.024 PASS    0.8531 PASS
+``vbias_var_settle_us``  at most 2 (row ``vbias_var_settle``)                             0.9137 PASS  1.038 PASS    0.7331 PASS
+``vtap2_settle_us``      at most 2, the sequencer's 2 us force hold                       0.9677 PASS  1.036 PASS    0.9711 PASS
+``i_vco_ua``             within 15% of tt, the bias cell's corner budget                  49.33 PASS   60.43 FAIL    39.9 FAIL
+``i_div_ua``             within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
+``i_ck_ua``              within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
+``i_ck90_ua``            within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
+``i_fb_ua``              within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
+``i_dmy_ua``             within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
+``i_cp_ua``              within 15% of tt, the bias cell's corner budget                  49.33 PASS   60.43 FAIL    39.9 FAIL
+``tap_span_low_v``       within 3% of tt, vtap3 - vtap0, which the logic takes as 0.45 V  0.4511 PASS  0.4631 PASS   0.4341 FAIL
+``tap_span_high_v``      within 3% of tt, vtap4 - vtap1, which the logic takes as 0.45 V  0.4511 PASS  0.4631 PASS   0.4341 FAIL
+``vtap0``                reported                                                         0.5514 INFO  0.5661 INFO   0.5306 INFO
+``vtap1``                reported                                                         0.7017 INFO  0.7204 INFO   0.6753 INFO
+``vtap2``                reported                                                         0.8521 INFO  0.8748 INFO   0.82 INFO
+``vtap3``                reported                                                         1.002 INFO   1.029 INFO    0.9648 INFO
+``vtap4``                reported                                                         1.153 INFO   1.184 INFO    1.109 INFO
+``vbias_var``            reported, falls with temperature by design                       1.51 INFO    1.491 INFO    1.458 INFO
+``vbias_var_peak``       reported                                                         1.709 INFO   1.525 INFO    1.537 INFO
+``ioff_na``              reported                                                         1.214 INFO   0.07016 INFO  1393 INFO
+``power_mw``             reported                                                         0.6765 INFO  0.7386 INFO   0.556 INFO
+=======================  ===============================================================  ===========  ============  ===========
+
+ngspice printed these warnings and errors, which did not stop the run:
+
+- ``Warning: Dynamic gmin stepping failed``
+- ``Warning: True gmin stepping failed``
+- ``Warning: singular matrix:  check node xvco.xv_p1.p2``
+
+refbuf, bench ``refbuf``
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+=================  ==========================================  ===========  ============  ============
+Figure             Criterion                                   tt           slow_cold     fast_hot
+=================  ==========================================  ===========  ============  ============
+``period_ns``      9.9 to 10.1, toggles at the reference rate  10 PASS      10 PASS       10 PASS
+``delay_rise_ps``  reported                                    128.3 INFO   144.6 INFO    118.9 INFO
+``delay_fall_ps``  reported                                    135.3 INFO   168.3 INFO    133.2 INFO
+``rise_ps``        reported                                    51.33 INFO   62.24 INFO    52.1 INFO
+``fall_ps``        reported                                    46.12 INFO   50.07 INFO    49.46 INFO
+``duty_pct``       reported                                    50.07 INFO   50.24 INFO    50.14 INFO
+``power_mw``       reported                                    0.0259 INFO  0.02304 INFO  0.02511 INFO
+=================  ==========================================  ===========  ============  ============
+
+pfd, bench ``pfd``
+~~~~~~~~~~~~~~~~~~
+
+===========================  =========================================  ==========  ==========  ==========
+Figure                       Criterion                                  tt          slow_cold   fast_hot
+===========================  =========================================  ==========  ==========  ==========
+``reset_up_ps``              150 to 300, the detector's reset budget    260.6 PASS  342.6 FAIL  248.8 PASS
+``reset_dn_ps``              150 to 300, the detector's reset budget    225.2 PASS  300.7 FAIL  209.3 PASS
+``deadzone_ok``              exactly 1, no dead zone from -50 to 50 ps  1 PASS      1 PASS      1 PASS
+``late_lock_winlo``          exactly 0                                  0 PASS      0 PASS      0 PASS
+``late_fb_late_1ns_winlo``   exactly 1                                  1 PASS      1 PASS      1 PASS
+``late_fb_early_1ns_winlo``  exactly 1                                  1 PASS      1 PASS      1 PASS
+``late_lock_winhi``          exactly 0                                  0 PASS      0 PASS      0 PASS
+``late_fb_late_1ns_winhi``   exactly 0                                  0 PASS      0 PASS      0 PASS
+``late_fb_early_1ns_winhi``  exactly 0                                  0 PASS      0 PASS      0 PASS
+``late_fb_late_2ns_winhi``   exactly 1                                  1 PASS      1 PASS      1 PASS
+``late_fb_early_2ns_winhi``  exactly 1                                  1 PASS      1 PASS      1 PASS
+``net_0_ps``                 reported                                   35.35 INFO  41.88 INFO  39.55 INFO
+``window_winlo_ps``          reported                                   478.7 INFO  415.7 INFO  606.2 INFO
+``window_winhi_ps``          reported                                   1484 INFO   1415 INFO   1760 INFO
+``pfd_power_uw``             reported                                   180 INFO    146.5 INFO  209.2 INFO
+===========================  =========================================  ==========  ==========  ==========
+
+cp, bench ``cp``
+~~~~~~~~~~~~~~~~
+
+=====================  ============================================  ============  =============  ============
+Figure                 Criterion                                     tt            slow_cold      fast_hot
+=====================  ============================================  ============  =============  ============
+``icp_trim16_ua``      within 3% of tt                               329.6 PASS    330 PASS       328.4 PASS
+``icp_trim0_ua``       within 3% of tt                               166.4 PASS    167.6 PASS     166 PASS
+``icp_trim31_ua``      within 3% of tt                               479.8 PASS    476.7 PASS     478 PASS
+``mismatch_max_pct``   at most 2, up against down over 0.3 to 1.4 V  0.2046 PASS   0.2332 PASS    0.7615 PASS
+``icp_span_mid_pct``   at most 2, Icp over 0.5 to 1.2 V              0.1264 PASS   0.07627 PASS   0.3058 PASS
+``leakage_max_na``     at most 10, idle pump and filter switch       0.4404 PASS   0.007071 PASS  53.14 FAIL
+``icp_span_pct``       reported                                      1.356 INFO    0.6099 INFO    3.079 INFO
+``replica_offset_mv``  reported                                      1.848 INFO    -0.2946 INFO   2.295 INFO
+``dump_offset_mv``     reported                                      0.06565 INFO  0.4787 INFO    -0.9392 INFO
+``cp_power_uw``        reported                                      1184 INFO     1015 INFO      1163 INFO
+=====================  ============================================  ============  =============  ============
+
+pfd and cp, bench ``cp_pulse``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==================  ===============================================  ===========  ===========  ===========
+Figure              Criterion                                        tt           slow_cold    fast_hot
+==================  ===============================================  ===========  ===========  ===========
+``q_late_1ns_fc``   above 0, within 10% of tt                        314.5 PASS   310.5 PASS   314.7 PASS
+``q_early_1ns_fc``  below 0, within 10% of tt                        -345.5 PASS  -350.7 PASS  -343.4 PASS
+``q_lock_fc``       within 6.6 of tt, 20 ps of lock phase at 330 uA  -15.6 PASS   -20.52 PASS  -15.08 PASS
+``icp_pulsed_ua``   within 3% of tt                                  330 PASS     330.6 PASS   329.1 PASS
+==================  ===============================================  ===========  ===========  ===========
+
+ngspice printed these warnings and errors, which did not stop the run:
+
+- ``Warning: Dynamic gmin stepping failed``
+
+div2, bench ``div2``
+~~~~~~~~~~~~~~~~~~~~
+
+========================  ======================================================  ============  =============  ============
+Figure                    Criterion                                               tt            slow_cold      fast_hot
+========================  ======================================================  ============  =============  ============
+``division_errors``       exactly 0, 1.8 to 3.0 GHz input, weak and strong drive  0 PASS        0 PASS         0 PASS
+``f_out_ghz``             1.194 to 1.206                                          1.2 PASS      1.2 PASS       1.2 PASS
+``f_out_1p8_ghz``         0.8955 to 0.9045                                        0.9 PASS      0.9 PASS       0.9 PASS
+``f_out_1p8_ghz_strong``  0.8955 to 0.9045                                        0.9 PASS      0.9 PASS       0.9 PASS
+``f_out_3p0_ghz``         1.4925 to 1.5075                                        1.5 PASS      1.5 PASS       1.5 PASS
+``f_out_3p0_ghz_strong``  1.4925 to 1.5075                                        1.5 PASS      1.5 PASS       1.5 PASS
+``iq_err_deg``            reported                                                0.00567 INFO  0.005805 INFO  0.02268 INFO
+``swing_mv_pp``           reported                                                607.3 INFO    518.8 INFO     672.9 INFO
+``supply_ma``             reported                                                2.856 INFO    2.8 INFO       2.826 INFO
+``cin_p_ff``              reported                                                25.63 INFO    24.69 INFO     27.21 INFO
+========================  ======================================================  ============  =============  ============
+
+divq, bench ``divq``
+~~~~~~~~~~~~~~~~~~~~
+
+===================  ===============================================  ==============  ============  ==============
+Figure               Criterion                                        tt              slow_cold     fast_hot
+===================  ===============================================  ==============  ============  ==============
+``f_out_ghz``        1.188 to 1.212                                   1.2 PASS        1.2 PASS      1.2 PASS
+``iq_err_deg``       at most 3 (row ``iq_phase``), nominal devices    0.04536 PASS    0.00324 PASS  0.05508 PASS
+``duty_min_pct``     at least 48 (row ``duty_low``), nominal devices  50.34 PASS      50.34 PASS    49.98 PASS
+``duty_max_pct``     at most 52 (row ``duty_high``), nominal devices  50.37 PASS      50.34 PASS    50.01 PASS
+``rise_ps``          at most 60, the buffer's edge budget             40.29 PASS      51.51 PASS    40.06 PASS
+``fall_ps``          at most 60, the buffer's edge budget             29.66 PASS      31.5 PASS     31.98 PASS
+``iq_mean_deg``      reported                                         -0.005264 INFO  0.00027 INFO  -0.000405 INFO
+``divq_mw``          reported                                         8.68 INFO       7.322 INFO    9.071 INFO
+``load_buffers_mw``  reported                                         3.042 INFO      2.161 INFO    3.799 INFO
+===================  ===============================================  ==============  ============  ==============
+
+ngspice printed these warnings and errors, which did not stop the run:
+
+- ``Warning: redefinition of .subckt cml2cmos, ignored``
+- ``Warning: redefinition of .subckt cml2cmos_core, ignored``
+
+mmd, bench ``mmd``
+~~~~~~~~~~~~~~~~~~
+
+=======================  =================================  ===========  ===========  ===========
+Figure                   Criterion                          tt           slow_cold    fast_hot
+=======================  =================================  ===========  ===========  ===========
+``ratio_errors_1g2``     exactly 0, N = 8 to 15 at 1.2 GHz  0 PASS       0 PASS       0 PASS
+``ratio_errors_1g5``     exactly 0, N = 8 to 15 at 1.5 GHz  0 PASS       0 PASS       0 PASS
+``fmax_1g5_ok``          exactly 1                          1 PASS       1 PASS       1 PASS
+``mmd_start_cases``      exactly 40                         40 PASS      40 PASS      40 PASS
+``mmd_start_failures``   exactly 0, every start state       0 PASS       0 PASS       0 PASS
+``step_12_13_errors``    exactly 0                          0 PASS       0 PASS       0 PASS
+``step_8_15_errors``     exactly 0                          0 PASS       0 PASS       0 PASS
+``step_12_13_delay_ns``  reported                           0.8714 INFO  0.8757 INFO  0.867 INFO
+``step_8_15_delay_ns``   reported                           3.064 INFO   3.075 INFO   3.068 INFO
+``power_mw``             reported                           0.4905 INFO  0.3927 INFO  0.5283 INFO
+=======================  =================================  ===========  ===========  ===========
+
+calcnt, bench ``calcnt``
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+===================  ====================================  ========  ==========  ==============
+Figure               Criterion                             tt        slow_cold   fast_hot
+===================  ====================================  ========  ==========  ==============
+``count_errors``     exactly 0                             0 PASS    0 PASS      3 FAIL
+``count_1``          exactly 120                           120 PASS  120 PASS    254 FAIL
+``count_2``          exactly 120                           120 PASS  120 PASS    254 FAIL
+``count_3``          exactly 120                           120 PASS  120 PASS    254 FAIL
+``hold_drift``       exactly 0, state held after en falls  0 PASS    0 PASS      0 PASS
+``idle_current_na``  reported                              199 INFO  48.38 INFO  1.998e+04 INFO
+===================  ====================================  ========  ==========  ==============
+
+vco, bench ``vco_tran``
+~~~~~~~~~~~~~~~~~~~~~~~
+
+=========================  ====================================================  ============  ============  ============
+Figure                     Criterion                                             tt            slow_cold     fast_hot
+=========================  ====================================================  ============  ============  ============
+``band8_f_ghz``            reported, band 8 at 0.85 V                            2.366 INFO    2.516 INFO    2.235 INFO
+``band15_low_f_ghz``       at most 2.34 (row ``range_low``), band 15 at 0.40 V   2.193 PASS    2.337 PASS    2.068 PASS
+``band0_high_f_ghz``       at least 2.46 (row ``range_high``), band 0 at 1.30 V  2.615 PASS    2.767 PASS    2.475 PASS
+``band8_vdiff_peak``       at least 0.1, oscillates                              0.592 PASS    0.8488 PASS   0.3822 PASS
+``band15_low_vdiff_peak``  at least 0.1, oscillates                              0.4953 PASS   0.7242 PASS   0.296 PASS
+``band0_high_vdiff_peak``  at least 0.1, oscillates                              0.7742 PASS   1.061 PASS    0.5332 PASS
+``band8_power_mw``         reported                                              6.38 INFO     7.502 INFO    4.818 INFO
+``band8_vds_pair_peak``    reported                                              0.9263 INFO   1.045 INFO    0.8011 INFO
+``band8_varactor_min``     reported                                              -0.6176 INFO  -0.7432 INFO  -0.5523 INFO
+``band8_bank_vdg_peak``    reported                                              1.294 INFO    1.42 INFO     1.132 INFO
+=========================  ====================================================  ============  ============  ============
+
+ngspice printed these warnings and errors, which did not stop the run:
+
+- ``Warning: Dynamic gmin stepping failed``
+- ``Warning: True gmin stepping failed``
+- ``Warning: singular matrix:  check node xvco.xv_p0.p2``
+
+Runs
+----
+
+Each run's ngspice log is kept in ``build/crossings/``.
+
+=======================  =========  =======  =======
+Run                      Corner     CPU (s)  ngspice
+=======================  =========  =======  =======
+``mmd``                  tt         412.2    done
+``mmd``                  slow_cold  428.0    done
+``mmd``                  fast_hot   382.9    done
+``cp``                   tt         172.2    done
+``cp``                   slow_cold  162.3    done
+``cp``                   fast_hot   141.8    done
+``calcnt``               tt         112.6    done
+``calcnt``               slow_cold  117.5    done
+``calcnt``               fast_hot   116.4    done
+``pfd``                  tt         64.8     done
+``pfd``                  slow_cold  67.1     done
+``pfd``                  fast_hot   63.8     done
+``div2``                 tt         39.1     done
+``div2``                 slow_cold  37.2     done
+``div2``                 fast_hot   36.5     done
+``cp_pulse``             tt         27.4     done
+``cp_pulse``             slow_cold  31.2     done
+``cp_pulse``             fast_hot   26.4     done
+``vco_tran-band8``       tt         4.8      done
+``vco_tran-band15_low``  tt         4.8      done
+``vco_tran-band0_high``  tt         5.1      done
+``vco_tran-band8``       slow_cold  5.9      done
+``vco_tran-band15_low``  slow_cold  5.4      done
+``vco_tran-band0_high``  slow_cold  5.2      done
+``vco_tran-band8``       fast_hot   4.7      done
+``vco_tran-band15_low``  fast_hot   4.9      done
+``vco_tran-band0_high``  fast_hot   5.7      done
+``divq``                 tt         5.1      done
+``divq``                 slow_cold  6.1      done
+``divq``                 fast_hot   5.3      done
+``bias``                 tt         3.5      done
+``bias``                 slow_cold  4.8      done
+``bias``                 fast_hot   2.6      done
+``refbuf``               tt         0.8      done
+``refbuf``               slow_cold  0.7      done
+``refbuf``               fast_hot   0.7      done
+=======================  =========  =======  =======

@@ -28,6 +28,13 @@ loop-full: deps layout
 logic:
 	$(PYTHON) bench/logic.py
 
+# Take the logic through the stock flow and keep its power figure
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) bench/flow.py; status=$$?; \
+	if [ -s build/flow/logic_power.txt ]; then cp build/flow/logic_power.txt flow/logic_power.txt; fi; \
+	exit $$status
+
 drift:
 	for corner in tt ss ff; do $(PYTHON) bench/drift.py $$corner || exit 1; done
 
@@ -41,6 +48,11 @@ BLOCKS = bias bias_dc bias_temp refbuf pfd cp cp_pulse force div2 divq mmd calcn
 
 blocks:
 	for bench in $(BLOCKS); do bench/sim.sh $$bench $(CORNER) || exit 1; done
+
+# Run each block's shortest bench at tt and at the crossing corners
+.PHONY: crossings
+crossings:
+	$(PYTHON) bench/crossings.py
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 F_REF = 100e6
 N_INT = 12
 TRIM = 16
-LOGIC_MW = 2.0
+LOGIC_POWER = ROOT / "flow" / "logic_power.txt"
 CK_LOAD = "100f"
 VCO_STEPS = 50
 # a few mA of coil current imbalance starts the tank, like a 0.1 pC kick
@@ -712,6 +712,14 @@ class Bench:
         return values
 
 
+def logic_power_mw():
+    """The logic's power from the stock flow's report, as make flow keeps it"""
+    found = re.findall(r"^power_mw = (\S+)\s*$", LOGIC_POWER.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{LOGIC_POWER.name} holds {len(found)} power_mw lines, one expected")
+    return float(found[0])
+
+
 def figures(columns, vdd, cycles=10, first=None):
     ref = measure.crossings(columns["time"], columns["refclk"], vdd / 2)
     fb = measure.crossings(columns["time"], columns["fb"], vdd / 2)
@@ -732,7 +740,7 @@ def figures(columns, vdd, cycles=10, first=None):
         "lock_err_ps": lock_err * 1e12,
         "freq_err_ppm": abs(freq_err),
         "power_analog_mw": power * 1e3,
-        "power_mw": power * 1e3 + LOGIC_MW,
+        "power_mw": power * 1e3 + logic_power_mw(),
         "init_err_ps": float(opening[0]) * 1e12 if opening.size else float("nan"),
     }
 
@@ -964,7 +972,8 @@ def ci(bench):
     print("loop: lock_err_ps and freq_err_ppm are the settling run's (fitted oscillator and dividers around the "
           "transistor detector, pump, filter, bias and receiver)", flush=True)
     print("loop: tencycle_* figures are the ten cycles of the whole IP on transistors, and power_mw is their "
-          f"supply power plus {LOGIC_MW:.0f} mW for the logic", flush=True)
+          f"supply power plus {logic_power_mw():.2f} mW for the logic from the stock flow "
+          f"({LOGIC_POWER.name})", flush=True)
     if "settle_lock_err_ps" in values:
         values["lock_err_ps"] = values["settle_lock_err_ps"]
         values["freq_err_ppm"] = values["settle_freq_err_ppm"]

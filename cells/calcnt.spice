@@ -72,6 +72,7 @@ xbit1_keep_n bit1_state bit1_state_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.4
 xbit1_keep_p bit1_state bit1_state_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, the state must hold while the clock is stopped
 xbit1_hold_p bit1_second bit1_state vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper for a long high phase
 xbit1_hold_n bit1_second bit1_state bit1_pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, clocked by the stage-two clock nfet
+xbit1_hold_first bit1_first bit1_second bit1_pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, holds the first node low against the off clock pfet's leakage through a long high phase
 xbit1_clr_out bit1_state clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overrides the weak keeper
 xbit1_clr_first bit1_first clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only fights a stopped clock pfet
 xbit1_clr_second bit1_second clr_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only fights a stopped clock nfet
@@ -94,6 +95,7 @@ xbit2_keep_n bit2_state bit2_state_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.4
 xbit2_keep_p bit2_state bit2_state_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, the state must hold while the clock is stopped
 xbit2_hold_p bit2_second bit2_state vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper for a long high phase
 xbit2_hold_n bit2_second bit2_state bit2_pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, clocked by the stage-two clock nfet
+xbit2_hold_first bit2_first bit2_second bit2_pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, holds the first node low against the off clock pfet's leakage through a long high phase
 xbit2_clr_out bit2_state clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overrides the weak keeper
 xbit2_clr_first bit2_first clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only fights a stopped clock pfet
 xbit2_clr_second bit2_second clr_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only fights a stopped clock nfet
@@ -116,6 +118,7 @@ xbit3_keep_n bit3_state bit3_state_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.4
 xbit3_keep_p bit3_state bit3_state_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, the state must hold while the clock is stopped
 xbit3_hold_p bit3_second bit3_state vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper for a long high phase
 xbit3_hold_n bit3_second bit3_state bit3_pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, clocked by the stage-two clock nfet
+xbit3_hold_first bit3_first bit3_second bit3_pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, holds the first node low against the off clock pfet's leakage through a long high phase
 xbit3_clr_out bit3_state clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overrides the weak keeper
 xbit3_clr_first bit3_first clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only fights a stopped clock pfet
 xbit3_clr_second bit3_second clr_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only fights a stopped clock nfet

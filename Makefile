@@ -1,7 +1,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps model model-params model-temperatures loop loop-full logic drift test unit rtl sim mash blocks layout signoff pending clean
+.PHONY: all deps model model-params model-temperatures model-crossings plots loop loop-full logic drift test unit rtl sim mash blocks layout signoff pending clean
 
 all: model
 
@@ -18,6 +18,18 @@ model-params:
 
 model-temperatures: deps
 	$(PYTHON) bench/model_temperatures.py
+
+model-crossings: deps
+	$(PYTHON) bench/model_crossings.py
+
+# Remake the datasheet's plots from a sign-off run's bench folders
+RUN ?= build/signoff/pll/spec
+RUN_NAME ?= the sign-off run in $(RUN)
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore matplotlib
+	$(PYTHON) doc/plots.py --run "$(RUN_NAME)" --vco $(RUN)/vco/tt --cold $(RUN)/model/tt/cold_12/cold_12.csv \
+	  --settle $(RUN)/loop/tt --params $(RUN)/model/tt/params.txt
 
 loop: deps
 	signoff sim signoff/pll.toml loop --corner $(CORNER)

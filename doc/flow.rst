@@ -176,15 +176,16 @@ corners, and the value of the other corner comes from OpenSTA on the same layout
      - 51 673
      - ``6_report.json``
    * - ``power_mw``
-     - 43.0 at activity ``inputs10``, 6.58 at activity ``global10``
-     - ``power.log``, typical Liberty ``tt_025C_1v80``
+     - 5.92 at activity ``lock10``, 4.35 at activity ``lock0``
+     - ``power.log``, typical Liberty ``tt_025C_1v80``, by ``flow/power.tcl`` on the same layout
 
-Activity ``inputs10`` sets every data input to 0.1 transitions a ``refclk`` cycle and lets OpenSTA
-propagate it, with every clock running at its SDC rate all the time (``fb`` and ``calcnt_msb`` at
-their fastest). The propagation gives the band decision's and the modulator's adders a toggle
-density that their mostly static operands never reach in lock, so the figure is an upper bound.
-Activity ``global10`` sets every net to 0.1 transitions a ``refclk`` cycle instead, and is printed
-for comparison. ``power_shift_pct`` is the shift of the fresh ``inputs10`` figure from
+The power script runs the clocks as they run in integer lock: ``refclk`` and ``fb`` at 100 MHz
+(N = 12) and the counter's clock stopped. Activity ``lock10`` then sets every net to 0.1
+transitions a ``refclk`` cycle, and gives the figure that bench ``loop`` adds to the analog power.
+Activity ``lock0`` holds the data inputs still and is printed for comparison. A first version of the
+script ran every clock at its fastest rate and propagated 0.1 transitions a cycle from the data
+inputs through the adders, which gave 43.0 mW, a figure that the mostly static operands never
+reach. ``power_shift_pct`` is the shift of the fresh ``lock10`` figure from
 ``flow/logic_power.txt``.
 
 Open items

@@ -35,22 +35,22 @@ judged at the crossings.
 Run
 ---
 
-The record below is from commit ``67bcfd6 + uncommitted changes``, made by ``make crossings``, which took
-14.3 minutes and 41.9 minutes of CPU in all.
+The record below is from commit ``e55a3a8 + uncommitted changes``, made by ``make crossings``, which took
+13.5 minutes and 40.3 minutes of CPU in all.
 
 ==========  ============  ====  =========  ========  ===============
 Block       Bench         tt    slow_cold  fast_hot  CPU (s)
 ==========  ============  ====  =========  ========  ===============
-bias        ``bias``      PASS  FAIL       FAIL      4 / 5 / 3
+bias        ``bias``      PASS  FAIL       FAIL      2 / 4 / 3
 refbuf      ``refbuf``    PASS  PASS       PASS      1 / 1 / 1
-pfd         ``pfd``       PASS  FAIL       PASS      65 / 67 / 64
-cp          ``cp``        PASS  PASS       FAIL      172 / 162 / 142
-pfd and cp  ``cp_pulse``  PASS  PASS       PASS      27 / 31 / 26
-div2        ``div2``      PASS  PASS       PASS      39 / 37 / 37
-divq        ``divq``      PASS  PASS       PASS      5 / 6 / 5
-mmd         ``mmd``       PASS  PASS       PASS      412 / 428 / 383
-calcnt      ``calcnt``    PASS  PASS       FAIL      113 / 117 / 116
-vco         ``vco_tran``  PASS  PASS       PASS      15 / 17 / 15
+pfd         ``pfd``       PASS  FAIL       PASS      63 / 68 / 66
+cp          ``cp``        PASS  PASS       FAIL      171 / 148 / 145
+pfd and cp  ``cp_pulse``  PASS  PASS       PASS      31 / 33 / 33
+div2        ``div2``      PASS  PASS       PASS      36 / 35 / 35
+divq        ``divq``      PASS  PASS       PASS      6 / 5 / 5
+mmd         ``mmd``       PASS  PASS       PASS      385 / 400 / 357
+calcnt      ``calcnt``    PASS  PASS       PASS      112 / 113 / 115
+vco         ``vco_tran``  PASS  PASS       PASS      15 / 16 / 14
 ==========  ============  ====  =========  ========  ===============
 
 The CPU column gives tt, slow_cold and fast_hot in that order.
@@ -58,23 +58,19 @@ The CPU column gives tt, slow_cold and fast_hot in that order.
 Failures
 --------
 
-======  =========  ===================  ======  ======  ===============================================================
-Block   Corner     Figure               Value   tt      Criterion
-======  =========  ===================  ======  ======  ===============================================================
-bias    slow_cold  ``i_vco_ua``         60.43   49.33   within 15% of tt, the bias cell's corner budget
-bias    slow_cold  ``i_cp_ua``          60.43   49.33   within 15% of tt, the bias cell's corner budget
-bias    fast_hot   ``i_vco_ua``         39.9    49.33   within 15% of tt, the bias cell's corner budget
-bias    fast_hot   ``i_cp_ua``          39.9    49.33   within 15% of tt, the bias cell's corner budget
-bias    fast_hot   ``tap_span_low_v``   0.4341  0.4511  within 3% of tt, vtap3 - vtap0, which the logic takes as 0.45 V
-bias    fast_hot   ``tap_span_high_v``  0.4341  0.4511  within 3% of tt, vtap4 - vtap1, which the logic takes as 0.45 V
-pfd     slow_cold  ``reset_up_ps``      342.6   260.6   150 to 300, the detector's reset budget
-pfd     slow_cold  ``reset_dn_ps``      300.7   225.2   150 to 300, the detector's reset budget
-cp      fast_hot   ``leakage_max_na``   53.14   0.4404  at most 10, idle pump and filter switch
-calcnt  fast_hot   ``count_errors``     3       0       exactly 0
-calcnt  fast_hot   ``count_1``          254     120     exactly 120
-calcnt  fast_hot   ``count_2``          254     120     exactly 120
-calcnt  fast_hot   ``count_3``          254     120     exactly 120
-======  =========  ===================  ======  ======  ===============================================================
+=====  =========  ===================  ======  ======  ===============================================================
+Block  Corner     Figure               Value   tt      Criterion
+=====  =========  ===================  ======  ======  ===============================================================
+bias   slow_cold  ``i_vco_ua``         60.43   49.33   within 15% of tt, the bias cell's corner budget
+bias   slow_cold  ``i_cp_ua``          60.43   49.33   within 15% of tt, the bias cell's corner budget
+bias   fast_hot   ``i_vco_ua``         39.9    49.33   within 15% of tt, the bias cell's corner budget
+bias   fast_hot   ``i_cp_ua``          39.9    49.33   within 15% of tt, the bias cell's corner budget
+bias   fast_hot   ``tap_span_low_v``   0.4341  0.4511  within 3% of tt, vtap3 - vtap0, which the logic takes as 0.45 V
+bias   fast_hot   ``tap_span_high_v``  0.4341  0.4511  within 3% of tt, vtap4 - vtap1, which the logic takes as 0.45 V
+pfd    slow_cold  ``reset_up_ps``      342.6   260.6   150 to 300, the detector's reset budget
+pfd    slow_cold  ``reset_dn_ps``      300.7   225.2   150 to 300, the detector's reset budget
+cp     fast_hot   ``leakage_max_na``   53.14   0.4404  at most 10, idle pump and filter switch
+=====  =========  ===================  ======  ======  ===============================================================
 
 Figures
 -------
@@ -250,10 +246,10 @@ calcnt, bench ``calcnt``
 ===================  ====================================  ========  ==========  ==============
 Figure               Criterion                             tt        slow_cold   fast_hot
 ===================  ====================================  ========  ==========  ==============
-``count_errors``     exactly 0                             0 PASS    0 PASS      3 FAIL
-``count_1``          exactly 120                           120 PASS  120 PASS    254 FAIL
-``count_2``          exactly 120                           120 PASS  120 PASS    254 FAIL
-``count_3``          exactly 120                           120 PASS  120 PASS    254 FAIL
+``count_errors``     exactly 0                             0 PASS    0 PASS      0 PASS
+``count_1``          exactly 120                           120 PASS  120 PASS    120 PASS
+``count_2``          exactly 120                           120 PASS  120 PASS    120 PASS
+``count_3``          exactly 120                           120 PASS  120 PASS    120 PASS
 ``hold_drift``       exactly 0, state held after en falls  0 PASS    0 PASS      0 PASS
 ``idle_current_na``  reported                              199 INFO  48.38 INFO  1.998e+04 INFO
 ===================  ====================================  ========  ==========  ==============
@@ -290,40 +286,40 @@ Each run's ngspice log is kept in ``build/crossings/``.
 =======================  =========  =======  =======
 Run                      Corner     CPU (s)  ngspice
 =======================  =========  =======  =======
-``mmd``                  tt         412.2    done
-``mmd``                  slow_cold  428.0    done
-``mmd``                  fast_hot   382.9    done
-``cp``                   tt         172.2    done
-``cp``                   slow_cold  162.3    done
-``cp``                   fast_hot   141.8    done
-``calcnt``               tt         112.6    done
-``calcnt``               slow_cold  117.5    done
-``calcnt``               fast_hot   116.4    done
-``pfd``                  tt         64.8     done
-``pfd``                  slow_cold  67.1     done
-``pfd``                  fast_hot   63.8     done
-``div2``                 tt         39.1     done
-``div2``                 slow_cold  37.2     done
-``div2``                 fast_hot   36.5     done
-``cp_pulse``             tt         27.4     done
-``cp_pulse``             slow_cold  31.2     done
-``cp_pulse``             fast_hot   26.4     done
-``vco_tran-band8``       tt         4.8      done
-``vco_tran-band15_low``  tt         4.8      done
-``vco_tran-band0_high``  tt         5.1      done
-``vco_tran-band8``       slow_cold  5.9      done
-``vco_tran-band15_low``  slow_cold  5.4      done
-``vco_tran-band0_high``  slow_cold  5.2      done
+``mmd``                  tt         385.2    done
+``mmd``                  slow_cold  399.9    done
+``mmd``                  fast_hot   357.3    done
+``cp``                   tt         170.9    done
+``cp``                   slow_cold  148.1    done
+``cp``                   fast_hot   144.8    done
+``calcnt``               tt         112.3    done
+``calcnt``               slow_cold  112.7    done
+``calcnt``               fast_hot   114.6    done
+``pfd``                  tt         63.4     done
+``pfd``                  slow_cold  67.7     done
+``pfd``                  fast_hot   66.3     done
+``div2``                 tt         35.6     done
+``div2``                 slow_cold  35.1     done
+``div2``                 fast_hot   35.1     done
+``cp_pulse``             tt         30.6     done
+``cp_pulse``             slow_cold  32.6     done
+``cp_pulse``             fast_hot   32.6     done
+``vco_tran-band8``       tt         5.3      done
+``vco_tran-band15_low``  tt         4.9      done
+``vco_tran-band0_high``  tt         5.0      done
+``vco_tran-band8``       slow_cold  5.8      done
+``vco_tran-band15_low``  slow_cold  5.5      done
+``vco_tran-band0_high``  slow_cold  5.1      done
 ``vco_tran-band8``       fast_hot   4.7      done
-``vco_tran-band15_low``  fast_hot   4.9      done
-``vco_tran-band0_high``  fast_hot   5.7      done
-``divq``                 tt         5.1      done
-``divq``                 slow_cold  6.1      done
+``vco_tran-band15_low``  fast_hot   4.8      done
+``vco_tran-band0_high``  fast_hot   4.5      done
+``divq``                 tt         5.7      done
+``divq``                 slow_cold  4.9      done
 ``divq``                 fast_hot   5.3      done
-``bias``                 tt         3.5      done
-``bias``                 slow_cold  4.8      done
-``bias``                 fast_hot   2.6      done
-``refbuf``               tt         0.8      done
-``refbuf``               slow_cold  0.7      done
+``bias``                 tt         2.5      done
+``bias``                 slow_cold  3.6      done
+``bias``                 fast_hot   2.9      done
+``refbuf``               tt         0.7      done
+``refbuf``               slow_cold  1.2      done
 ``refbuf``               fast_hot   0.7      done
 =======================  =========  =======  =======

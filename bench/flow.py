@@ -50,6 +50,24 @@ def run_flow(work):
     return log_path
 
 
+def gate_netlist(work):
+    """The logic's gate netlist in SPICE, checked against the IP's top"""
+    flow = work / "flow"
+    final = flow / "results" / "sky130hd" / "pll_ctrl" / "base" / "6_final.v"
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    library = cells / "spice" / "sky130_fd_sc_hd.spice"
+    out = work / "pll_ctrl_gates.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "gate_spice.py"), str(final), str(library), str(out),
+                             str(ROOT / "rtl" / "pll_ctrl.sv"), "--top", str(ROOT / "cells" / "sneck_phase.spice"),
+                             "--analog", str(ROOT / "cells" / "pll_top.spice")],
+                            cwd=ROOT, capture_output=True, text=True)
+    for line in (result.stdout + result.stderr).strip().splitlines():
+        say(line)
+    if result.returncode != 0:
+        raise BenchError("the gate netlist does not fit the IP's top")
+    return out
+
+
 def read_text(path):
     if not path.is_file():
         raise BenchError(f"missing {path}")
@@ -187,6 +205,7 @@ def main():
         drc, antenna, drc_path, route_json = route_violations(flow)
         rules, setup, hold, cells, area, report_path, final_json = finish_figures(flow)
         power, lock0, activity, parasitics, power_log = power_figures(work)
+        gate_netlist(work)
         violations = drc + antenna + sum(rules.values())
 
         say(f"routing DRC errors {drc:.0f} from {drc_path.relative_to(work)} and {route_json.relative_to(work)}")

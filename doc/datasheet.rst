@@ -1,0 +1,399 @@
+sneck-phase datasheet
+=====================
+
+sneck-phase is a 2.4 GHz fractional-N LC PLL on SKY130 (sky130A, 1.8 V) for a DDR4-2400 PHY. From
+a 100 MHz reference it makes CK at 1.2 GHz and its 90-degree partner CK90 as CMOS rails, each into
+a 100 fF clock-tree input. An NMOS cross-coupled LC VCO on nfet_01v8_lvt with AC-coupled MOS
+varactors and a 4-bit switched MIM bank runs at 2.4 GHz. A CML master-slave divide-by-two gives I
+and Q, and a three-cell TSPC multi-modulus divider (N = 8 to 15) closes the loop at the reference
+rate. The calibration logic searches the band, measures Kvco and trims the pump current at start,
+detects lock and loss of lock, and runs a MASH 1-1 modulator for fractional settings.
+
+Block diagram
+-------------
+
+::
+
+   ref_in ─▶ refbuf ─▶ pfd ─up/dn─▶ cp ─▶ lpf ─vctrl─▶ vco + coil ─▶ div2_cml ─I─▶ cml2cmos ─▶ ck
+                        ▲   late      ▲ trim, force    ▲ band[3:0]     │       ─Q─▶ cml2cmos ─▶ ck90
+                        │ fb          │ tap            │               ├─I─▶ cml2cmos ─▶ fbclk
+                        │             │                │               └─Q─▶ cml2cmos (dummy)
+                        └──── mmd (3 × div23_tspc) ◀──────── fbclk ─────▶ calcnt ─▶ calq[3:0]
+                                ▲ p[2:0]                                   
+                     pll_ctrl (registers, sequencer, band search, Kvco and trim,
+                               lock detector, reference watchdog, mash11)
+               bias (constant-gm currents, ladder taps vtap0 to vtap4, vbias_var) feeds every block
+
+The analog blocks sit in ``pll_top`` (``cells/pll_top.spice``), and the logic in ``pll_ctrl``
+(``rtl/pll_ctrl.sv``). The divide-by-two and its CK and CK90 buffers form the drawn block ``divq``.
+Every other block is a schematic on the PDK's devices, and the coil is a pi model (2 nH, Q of 10).
+
+Pins
+----
+
+The IP's top is ``sneck_phase`` (``cells/sneck_phase.spice``), which joins ``pll_top`` and the gate
+netlist of ``pll_ctrl`` that the stock flow routes. Its pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Block
+     - Description
+   * - ``ref_in``
+     - input
+     - pll_top
+     - 100 MHz reference, from a 50 Ω source with 100 ps edges
+   * - ``ck``, ``ck90``
+     - output
+     - pll_top
+     - 1.2 GHz clock and its 90-degree partner, CMOS rails into 100 fF each
+   * - ``rst_n``
+     - input
+     - pll_ctrl
+     - asynchronous reset, active low, released synchronously inside
+   * - ``reg_addr[3:0]``, ``reg_wdata[15:0]``, ``reg_we``
+     - input
+     - pll_ctrl
+     - register write bus, sampled on the rising edge of ``refclk``
+   * - ``reg_rdata[15:0]``
+     - output
+     - pll_ctrl
+     - register read data, combinational from ``reg_addr``
+   * - ``lock``
+     - output
+     - pll_ctrl
+     - asserted after 64 clean reference cycles and equal counts over 256
+   * - ``cal_err``
+     - output
+     - pll_ctrl
+     - asserted when calibration cannot reach the target
+   * - ``refclk``
+     - output
+     - pll_top
+     - buffered reference, which also clocks the register bus
+   * - ``vctrl``, ``fbclk``
+     - output
+     - pll_top
+     - control voltage and the divided clock, for test only
+   * - ``vdd``, ``vss``
+     - supply
+     - both
+     - 1.8 V ±5%
+
+``pll_ctrl`` drives ``band[3:0]``, ``trim[4:0]``, ``force``, ``tap[2:0]``, ``p[2:0]``, ``win``,
+``bias_en``, ``cal_en`` and ``cal_clr`` of ``pll_top``, and reads its ``fb``, ``late`` and
+``calq[3:0]``. Buses are written as one SPICE pin a bit (``reg_addr0`` to ``reg_addr3``).
+
+Register map
+------------
+
+Every register is 16 bits wide. Bits not listed read as 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset value
+   * - 0
+     - CTRL
+     - enable [0], start [1] (self-clearing, reads 0), frac_en [2], band_ovr_en [3], trim_ovr_en
+       [4], auto_recal [5]
+     - 0x0001
+   * - 1
+     - NINT
+     - n_int [3:0], 8 to 15
+     - 12
+   * - 2
+     - FRAC
+     - frac [15:0], fraction = frac/65536
+     - 0
+   * - 3
+     - BAND
+     - band_ovr [3:0] written, band in use read
+     - 0 written, 8 read
+   * - 4
+     - TRIM
+     - trim_ovr [4:0] written, trim in use read
+     - 0 written, 16 read
+   * - 5
+     - STATUS
+     - lock [0], cal_err [1], ref_lost [2] (write 1 to clear), sequencer state [7:4] (read only)
+     - 0
+   * - 6
+     - KVCO
+     - count difference of the last Kvco measurement (read only)
+     - 0
+
+The sequencer states are 0 off, 1 start-up, 2 band search, 3 Kvco, 4 trim, 5 acquire, 6 locked,
+7 error and 8 waiting for the reference.
+
+The register bus runs on ``refclk``, so you need the reference running to write. Wait four
+reference cycles after ``rst_n`` rises before the first write. NINT, FRAC and CTRL written within 32
+reference cycles of each other are committed as one word 32 reference cycles after the last of
+them.
+
+Modes
+-----
+
+Integer mode
+   Write NINT and clear frac_en. DDR4-2400 runs at N = 12 with the modulator off.
+
+Fractional mode
+   Write FRAC and NINT and set frac_en. The MASH 1-1 modulator moves N by -1 to +2 each feedback
+   cycle, and the lock detector widens its late window to 1.25 ns and allows counts to differ by
+   one. To margin the data rate by 2.5% either way, N runs from 11.7 to 12.3.
+
+Band and trim override
+   Set band_ovr_en or trim_ovr_en in CTRL and write BAND or TRIM. The override reaches the pins at
+   once, and calibration still runs and reports its own choice.
+
+Automatic recalibration
+   With auto_recal set, a loss of lock that lasts 20 µs starts a new calibration. After a
+   calibration error nothing recalibrates until you write start.
+
+Frequency change without recalibration
+   A write to NINT or FRAC predicts the new lock point from the kept counts. A point outside the
+   selection window (0.56 to 1.15 V) moves to the neighbouring band, and one that the neighbour
+   can't hold either starts a full calibration. A 0.5% fraction step relocks in the loop alone.
+
+Calibration sequence
+--------------------
+
+After ``rst_n`` rises with enable set (its reset value), the sequencer runs the steps below. The
+times are those of the model's cold start at N = 12 at tt in the CI run of f736c07 (bench
+``model``, model with the real RTL), measured from sequencer start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Action
+     - Time
+   * - start-up
+     - bias and VCO amplitude settle with ``vctrl`` forced to vtap2 (0.85 V)
+     - 0 to 2.0 µs
+   * - band search
+     - binary search over 4 bits, 128 reference cycles of CK counted for each code
+     - 2.0 to 7.5 µs
+   * - Kvco
+     - CK counted over 1024 reference cycles at the two taps 0.45 V apart that straddle the
+       predicted lock point, 1 µs of settling before each
+     - 7.5 to 30.1 µs
+   * - trim
+     - pump current code from N·ΔV/Δcount
+     - 30.1 µs
+   * - acquire
+     - force released, loop locks to 10 ppm and 20 ps
+     - 32.6 µs
+   * - lock pin
+     - 64 clean cycles and equal counts over 256
+     - 35.3 µs
+
+.. image:: cold_start_tt.png
+
+The transistor settling run of bench ``loop`` starts from the preset band, trim and ``vctrl`` with
+a 1 ns phase error, settles, and then takes a 0.5% fraction step.
+
+.. image:: settling_tt.png
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff
+(1.89 V, -40 C, low resistance and capacitance). Figures are from the CI run of f736c07 (``.ci/run``
+on a clean clone) unless the run column names another. "Schematic" is transistors with estimated
+wire loads, "extracted" is the drawn ``divq`` from its layout, and "model" is the loop model
+fitted to that corner's block benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 22 20 20
+
+   * - Parameter
+     - Limit
+     - tt, ss, ff
+     - Run
+     - Source
+   * - VCO lowest frequency
+     - ≤ 2.34 GHz
+     - 2.194, 2.087, 2.312 GHz
+     - bench ``vco``
+     - schematic
+   * - VCO highest frequency
+     - ≥ 2.46 GHz
+     - 2.616, 2.491, 2.745 GHz
+     - bench ``vco``
+     - schematic
+   * - adjacent band overlap
+     - ≥ 25%
+     - 49.8, 40.0, 54.4%
+     - bench ``vco``
+     - schematic
+   * - loop bandwidth over bands after trim
+     - 1.6 to 2.4 MHz
+     - 1.821 to 1.998, 1.722 to 2.046, 1.831 to 1.933 MHz
+     - bench ``model``
+     - model
+   * - phase margin
+     - ≥ 55 deg
+     - 62.7, 63.7, 60.6 deg
+     - bench ``model``
+     - model
+   * - lock time from sequencer start
+     - ≤ 50 µs
+     - 33.6, 34.1, 33.6 µs
+     - bench ``model``
+     - model with the real RTL
+   * - relock after a 0.5% fraction step
+     - ≤ 10 µs
+     - 5.53, 5.65, 5.52 µs
+     - bench ``model``
+     - model with the real RTL
+   * - integer-mode random jitter, 10 kHz to 50 MHz
+     - ≤ 2 ps rms
+     - 1.36, 1.95, 1.05 ps
+     - bench ``model``
+     - model, estimate
+   * - fractional-mode jitter with MASH 1-1 quantization
+     - 8 ps (stretch)
+     - 14.2, 14.6, 15.1 ps
+     - bench ``model``
+     - model, estimate
+   * - reference spur at the VCO output
+     - ≤ -40 dBc at ss
+     - SPUR_FIGURES
+     - bench ``spur``
+     - schematic, estimate
+   * - CK to CK90 phase error, 16 mismatch samples
+     - ≤ 3 deg
+     - 2.93, 3.04, 2.66 deg
+     - bench ``divq``
+     - extracted
+   * - CK and CK90 duty cycle, 16 mismatch samples
+     - 48 to 52%
+     - 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33%
+     - bench ``divq``
+     - extracted
+   * - phase error in lock
+     - ≤ 20 ps
+     - 4.25, 13.27, 4.57 ps
+     - bench ``loop``, settling run
+     - schematic detector, pump, filter, bias and receiver, fitted VCO and dividers
+   * - CK frequency error in lock
+     - ≤ 10 ppm
+     - 2.79, 2.31, 1.98 ppm
+     - bench ``loop``, settling run
+     - as above
+   * - supply power in lock at tt
+     - ≤ 50 mW
+     - POWER_FIGURE
+     - bench ``loop``, ten cycles of the whole IP
+     - schematic with extracted ``divq``, and the logic from the stock flow
+
+Power by block
+--------------
+
+The supply power of each instance of ``pll_top`` over the last ten reference cycles of the
+ten-cycle run at tt in the CI run of f736c07, split by ``bench/power_blocks.py`` (schematic with
+extracted ``divq``). The VCO core's current enters through the coil's centre tap. The logic's figure
+comes from the stock flow's power report at its named activity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - VCO core (through the coil)
+     - 6.32
+   * - ``divq`` (divide-by-two, CK and CK90 buffers)
+     - 9.85
+   * - fbclk buffer
+     - 1.63
+   * - dummy buffer on Q
+     - 1.43
+   * - bias
+     - 1.33
+   * - charge pump
+     - 0.99
+   * - MMD
+     - 0.49
+   * - detector
+     - 0.16
+   * - reference receiver
+     - 0.01
+   * - counter (disabled in lock)
+     - 0.00
+   * - analog total
+     - 22.22
+   * - logic
+     - LOGIC_POWER
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (µm²)
+     - Source
+   * - ``divq``
+     - 7452 (149.9 µm by 49.7 µm)
+     - drawn layout (``make layout``)
+   * - ``pll_ctrl``
+     - LOGIC_AREA
+     - the stock flow
+   * - bias
+     - 29 200
+     - estimate
+   * - charge pump
+     - 19 700
+     - estimate
+   * - filter
+     - 20 500
+     - estimate
+   * - VCO without coil
+     - 11 000
+     - estimate
+   * - fbclk and dummy buffers
+     - 2 000
+     - estimate
+   * - detector, receiver, MMD, counter
+     - 1 000
+     - estimate
+   * - coil
+     - 40 000
+     - estimate for a 2 nH differential spiral about 200 µm square
+
+The estimates come from ``doc/area.py``, which takes twice the summed device area (MOS width by
+length plus 0.6 µm, MIM and resistor bodies) of each undrawn block.
+
+.. image:: divq_layout.png
+
+Noise estimates
+---------------
+
+ngspice has no periodic steady-state or periodic noise analysis, so random jitter and phase noise
+are estimates. ``model/budget.py`` takes the VCO's impulse sensitivity from simulated charge kicks
+and the tank's device noise from ``.noise`` at the operating point (Hajimiri and Lee), the pump's
+output noise from ``.noise`` with its on-time per reference cycle, and the filter resistor's
+thermal noise, and shapes each through the loop at the nominal lock point after trim. The pump
+dominates inside the loop bandwidth. The reference's own noise is not included, because the
+specification gives none. The reference spur is estimated from the ripple of ``vctrl`` at the
+reference rate and its harmonics with the corner's Kvco, not from a spectrum of the output.
+
+.. image:: phase_noise_tt.png
+
+.. image:: tuning_tt.png
+
+Open items
+----------
+
+OPEN_ITEMS
+
+The plots are made by ``doc/plots.py`` from the bench outputs of the CI run of f736c07, and the
+layout picture by ``layout/plot.py`` from the built GDS.

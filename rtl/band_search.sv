@@ -20,12 +20,13 @@ module band_search (
     output logic        done
 );
 
-    localparam logic [1:0] IDLE    = 2'd0;
-    localparam logic [1:0] MEASURE = 2'd1;
-    localparam logic [1:0] FIFTH   = 2'd2;
-    localparam logic [1:0] SELECT  = 2'd3;
+    localparam logic [2:0] IDLE     = 3'd0;
+    localparam logic [2:0] MEASURE  = 3'd1;
+    localparam logic [2:0] FIFTH    = 3'd2;
+    localparam logic [2:0] DISTANCE = 3'd3;
+    localparam logic [2:0] SELECT   = 3'd4;
 
-    logic [1:0]  phase;
+    logic [2:0]  phase;
     logic [1:0]  bit_index;
     logic [3:0]  result;
     logic        any_pass;
@@ -38,6 +39,7 @@ module band_search (
 
     logic [21:0] target, scaled_pass, scaled_fail;
     logic [21:0] distance_pass, distance_fail;
+    logic [21:0] distance_pass_q, distance_fail_q;
     logic        take_upper;
 
     // Clip the window count, because 128 cycles never need more than 12 bits
@@ -47,12 +49,12 @@ module band_search (
     assign target     = {2'd0, n_eff};
     assign trial_pass = {1'b0, count_clipped, 9'd0} >= target;
 
-    // Pick the nearer of the two bracketing codes
+    // Pick the nearer of the two bracketing codes, with the distances registered a cycle before
     assign scaled_pass   = {1'b0, pass_count, 9'd0};
     assign scaled_fail   = {1'b0, fail_count, 9'd0};
     assign distance_pass = scaled_pass >= target ? scaled_pass - target : target - scaled_pass;
     assign distance_fail = scaled_fail >= target ? scaled_fail - target : target - scaled_fail;
-    assign take_upper    = result != 4'd15 && distance_fail < distance_pass;
+    assign take_upper    = result != 4'd15 && distance_fail_q < distance_pass_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -63,6 +65,8 @@ module band_search (
             pass_count         <= '0;
             earlier_pass_count <= '0;
             fail_count         <= '0;
+            distance_pass_q    <= '0;
+            distance_fail_q    <= '0;
             band               <= 4'd8;
             best_count         <= '0;
             band_step          <= '0;
@@ -107,13 +111,19 @@ module band_search (
                             band         <= 4'd0;
                             window_start <= 1'b1;
                         end else begin
-                            phase <= SELECT;
+                            phase <= DISTANCE;
                         end
                     end
 
                     FIFTH: if (window_done) begin
                         pass_count <= count_clipped;
-                        phase      <= SELECT;
+                        phase      <= DISTANCE;
+                    end
+
+                    DISTANCE: begin
+                        distance_pass_q <= distance_pass;
+                        distance_fail_q <= distance_fail;
+                        phase           <= SELECT;
                     end
 
                     // Take the band step from two adjacent codes that were both counted

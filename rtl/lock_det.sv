@@ -18,7 +18,7 @@ module lock_det (
 
     logic [9:0]  fb_count, fb_gray;
     logic [9:0]  gray_capture, gray_sync;
-    logic [9:0]  fb_now, fb_previous, fb_edges;
+    logic [9:0]  fb_binary, fb_now, fb_previous, fb_edges;
     logic [7:0]  window_timer;
     logic        window_started, window_match;
     logic [6:0]  clean_run;
@@ -49,21 +49,20 @@ module lock_det (
         else gray_sync <= gray_capture;
     end
 
-    // Convert back to binary
+    // Convert back to binary, and register the result to keep the XOR chain out of the compare
     for (genvar i = 0; i < 10; i++) begin : gray_to_binary
-        assign fb_now[i] = ^gray_sync[9:i];
+        assign fb_binary[i] = ^gray_sync[9:i];
+    end
+
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) fb_now <= '0;
+        else fb_now <= fb_binary;
     end
 
     // Compare fb edges with 256 reference cycles, allowing one either way in fractional mode
     assign fb_edges    = fb_now - fb_previous;
     assign count_match = fb_edges == WINDOW_EDGES
                       || (frac_en && (fb_edges == WINDOW_EDGES - 10'd1 || fb_edges == WINDOW_EDGES + 10'd1));
-
-    // Keep the late samples of the last 16 cycles
-    always_comb begin
-        late_count = '0;
-        for (int i = 0; i < 16; i++) late_count = late_count + 5'(late_history[i]);
-    end
 
     always_ff @(posedge refclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -73,6 +72,7 @@ module lock_det (
             window_match   <= 1'b0;
             clean_run      <= '0;
             late_history   <= '0;
+            late_count     <= '0;
             lock_q         <= 1'b0;
         end else if (!enable) begin
             fb_previous    <= fb_now;
@@ -81,6 +81,7 @@ module lock_det (
             window_match   <= 1'b0;
             clean_run      <= '0;
             late_history   <= '0;
+            late_count     <= '0;
             lock_q         <= 1'b0;
         end else begin
             // Count windows of 256 reference cycles
@@ -91,8 +92,10 @@ module lock_det (
                 window_match   <= count_match;
             end
 
-            // Track clean cycles and recent late samples
+            // Track clean cycles and the late samples of the last 16 cycles, counted as they
+            // enter and leave the history
             late_history <= {late_history[14:0], late};
+            late_count   <= late_count + 5'(late) - 5'(late_history[15]);
             if (late) clean_run <= '0;
             else if (clean_run != 7'(CLEAN_CYCLES)) clean_run <= clean_run + 7'd1;
 

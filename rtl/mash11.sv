@@ -10,43 +10,89 @@ module mash11 (
     output logic [2:0]  p
 );
 
-    logic [15:0] residue1, residue2;
-    logic        carry2_last;
-    logic [16:0] sum1, sum2;
-    logic        carry1, carry2;
-    logic signed [2:0] step;
-    logic signed [5:0] ratio;
-    logic [3:0]  ratio_clamped;
+    // Each accumulator adds its low byte one fb cycle and its high byte the next, and the second
+    // accumulator runs one cycle behind the first, so p follows the word three fb cycles late.
+    // The word travels down the pipeline with its sample. N is clamped for each step a cycle
+    // before the carries pick one.
+    logic [7:0]  residue1_low, residue1_high, residue2_low, residue2_high;
+    logic        carry1_low, carry2_low;
+    logic [8:0]  sum1_low, sum1_high, sum2_low, sum2_high;
 
-    // First stage on the fraction, second on its residue
-    assign sum1   = {1'b0, residue1} + {1'b0, frac};
-    assign carry1 = sum1[16];
-    assign sum2   = {1'b0, residue2} + {1'b0, sum1[15:0]};
-    assign carry2 = sum2[16];
+    logic [7:0]  frac_high_1;
+    logic [3:0]  n_int_1;
+    logic        frac_en_1, frac_en_2;
+    logic        carry1_2;
+    logic        carry2_3;
+    logic [2:0]  p_step_2 [0:3];
+    logic [2:0]  p_without_carry, p_with_carry;
+    logic [1:0]  level;
 
-    // Recombine the carries
-    assign step  = frac_en ? $signed({2'b00, carry1}) + $signed({2'b00, carry2})
-                             - $signed({2'b00, carry2_last}) : 3'sd0;
-    assign ratio = $signed({2'b00, n_int}) + step;
+    // First accumulator, low byte then high byte
+    assign sum1_low  = {1'b0, residue1_low} + {1'b0, frac[7:0]};
+    assign sum1_high = {1'b0, residue1_high} + {1'b0, frac_high_1} + {8'd0, carry1_low};
 
-    // Clamp to the divider range
-    assign ratio_clamped = (ratio < 6'sd8)  ? 4'd8
-                         : (ratio > 6'sd15) ? 4'd15
-                         : ratio[3:0];
+    // Second accumulator on the first one's residue, a cycle later
+    assign sum2_low  = {1'b0, residue2_low} + {1'b0, residue1_low};
+    assign sum2_high = {1'b0, residue2_high} + {1'b0, residue1_high} + {8'd0, carry2_low};
 
-    // Accumulators and output register
+    // Clamp N - 1 + k to the divider range
+    function automatic logic [2:0] clamped(input logic [3:0] n, input logic [1:0] k);
+        logic [4:0] above;
+        above = {1'b0, n} + {3'd0, k};
+        return above < 5'd9 ? 3'd0 : above > 5'd16 ? 3'd7 : 3'(above - 5'd1);
+    endfunction
+
+    // Step of the first carry against the last second carry, which carry2_3 still holds
+    assign level = !frac_en_2 ? 2'd1 : carry1_2 ? (carry2_3 ? 2'd1 : 2'd2) : (carry2_3 ? 2'd0 : 2'd1);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            residue1    <= '0;
-            residue2    <= '0;
-            carry2_last <= 1'b0;
+            residue1_low  <= '0;
+            residue1_high <= '0;
+            residue2_low  <= '0;
+            residue2_high <= '0;
+            carry1_low    <= 1'b0;
+            carry2_low    <= 1'b0;
+            frac_high_1   <= '0;
+            // Start the word pipeline at N = 12 in integer mode, so that p stays at its reset
+            // value until the first sample comes out.
+            n_int_1       <= 4'd12;
+            frac_en_1     <= 1'b0;
+            frac_en_2     <= 1'b0;
+            carry1_2      <= 1'b0;
+            carry2_3      <= 1'b0;
+            p_step_2[0]     <= 3'd3;
+            p_step_2[1]     <= 3'd4;
+            p_step_2[2]     <= 3'd5;
+            p_step_2[3]     <= 3'd6;
+            p_without_carry <= 3'd4;
+            p_with_carry    <= 3'd4;
             // The reset value must be a constant, so p holds N = 12 (integer mode) whatever n_int is.
-            p           <= 3'd4;
+            p             <= 3'd4;
         end else begin
-            residue1    <= frac_en ? sum1[15:0] : '0;
-            residue2    <= frac_en ? sum2[15:0] : '0;
-            carry2_last <= frac_en & carry2;
-            p           <= ratio_clamped[2:0];
+            // Stage 1: low byte of the first accumulator
+            residue1_low <= frac_en ? sum1_low[7:0] : '0;
+            carry1_low   <= frac_en & sum1_low[8];
+            frac_high_1  <= frac[15:8];
+            n_int_1      <= n_int;
+            frac_en_1    <= frac_en;
+
+            // Stage 2: high byte of the first, low byte of the second
+            residue1_high <= frac_en_1 ? sum1_high[7:0] : '0;
+            carry1_2      <= frac_en_1 & sum1_high[8];
+            residue2_low  <= frac_en_1 ? sum2_low[7:0] : '0;
+            carry2_low    <= frac_en_1 & sum2_low[8];
+            frac_en_2     <= frac_en_1;
+            for (int k = 0; k < 4; k++) p_step_2[k] <= clamped(n_int_1, 2'(k));
+
+            // Stage 3: high byte of the second, and the ratio for either carry
+            residue2_high   <= frac_en_2 ? sum2_high[7:0] : '0;
+            carry2_3        <= frac_en_2 & sum2_high[8];
+            p_without_carry <= p_step_2[level];
+            p_with_carry    <= p_step_2[level + 2'd1];
+
+            // Stage 4: pick by the second carry
+            p <= carry2_3 ? p_with_carry : p_without_carry;
         end
     end
 

@@ -51,7 +51,7 @@ module pll_ctrl (
     logic        kvco_start, kvco_done, kvco_error;
     logic        trim_start, trim_done;
     logic        evaluate, recalibrate;
-    logic        in_range, faster;
+    logic        in_range, faster, range_checked;
 
     logic        search_window_start, search_window_settle;
     logic        kvco_window_start;
@@ -113,12 +113,13 @@ module pll_ctrl (
         .p(p)
     );
 
-    // Sequencer
+    // Sequencer, which takes the end of the Kvco measurement from the band decision once the
+    // range test has passed its pipeline
     sequencer control (
         .clk(refclk), .rst_n(ref_rst_n), .hold_n(hold_q),
         .enable(enable), .start(start), .auto_recal(auto_recal), .commit(commit), .lock_q(lock_q),
         .search_start(search_start), .search_settle(search_settle), .search_done(search_done),
-        .kvco_start(kvco_start), .kvco_done(kvco_done), .kvco_error(kvco_error), .in_range(in_range),
+        .kvco_start(kvco_start), .kvco_done(range_checked), .kvco_error(kvco_error), .in_range(in_range),
         .trim_start(trim_start), .trim_done(trim_done),
         .evaluate(evaluate), .recalibrate(recalibrate),
         .state(state), .force_on(force_on), .bias_en(bias_en), .lock_enable(lock_enable),
@@ -166,8 +167,8 @@ module pll_ctrl (
     band_decision decision (
         .clk(refclk), .rst_n(ref_rst_n),
         .load(search_done), .load_band(search_band), .load_count(best_count), .load_step(band_step),
-        .evaluate(evaluate), .n_eff(n_eff), .difference(kvco_difference),
-        .band(decided_band), .faster(faster), .in_range(in_range),
+        .evaluate(evaluate), .check(kvco_done), .n_eff(n_eff), .difference(kvco_difference),
+        .band(decided_band), .faster(faster), .in_range(in_range), .checked(range_checked),
         .recalibrate(recalibrate)
     );
 

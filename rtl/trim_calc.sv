@@ -29,35 +29,66 @@ module trim_calc #(
     logic [QUOTIENT_BITS-1:0] quotient;
     logic        overflow;
 
-    // Round to nearest by adding half the divisor
-    assign numerator       = 39'(TRIM_GAIN) * 39'(n_eff) + ({23'd0, difference} << 15);
-    assign divisor         = {7'd0, difference, 16'd0};
-    assign shifted_divisor = divisor << bit_index;
+    // The division starts two cycles after start, once the numerator has passed two register
+    // stages, with TRIM_GAIN * N split as (TRIM_GAIN - 4) * N + 4 * N
+    logic        start_1, start_2;
+    logic [27:0] product_1;
+    logic [31:0] rest_1;
+    logic [31:0] numerator_2;
+    logic [15:0] difference_1, difference_2;
+
+    // The product and the numerator fit their registers while TRIM_GAIN stays below 256
+    assign numerator = 39'(numerator_2);
+    assign divisor   = {7'd0, difference_2, 16'd0};
+
+    // Numerator pipeline
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_1      <= 1'b0;
+            start_2      <= 1'b0;
+            product_1    <= '0;
+            rest_1       <= '0;
+            numerator_2  <= '0;
+            difference_1 <= '0;
+            difference_2 <= '0;
+        end else begin
+            start_1      <= start;
+            start_2      <= start_1;
+            // Round to nearest by adding half the divisor
+            product_1    <= 28'(TRIM_GAIN - 4) * 28'(n_eff);
+            rest_1       <= (32'(n_eff) << 2) + (32'(difference) << 15);
+            difference_1 <= difference;
+            numerator_2  <= 32'(product_1) + rest_1;
+            difference_2 <= difference_1;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            dividing  <= 1'b0;
-            finishing <= 1'b0;
-            bit_index <= '0;
-            remainder <= '0;
-            quotient  <= '0;
-            overflow  <= 1'b0;
-            trim      <= 5'd16;
-            done      <= 1'b0;
+            dividing        <= 1'b0;
+            finishing       <= 1'b0;
+            bit_index       <= '0;
+            shifted_divisor <= '0;
+            remainder       <= '0;
+            quotient        <= '0;
+            overflow        <= 1'b0;
+            trim            <= 5'd16;
+            done            <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start) begin
-                dividing  <= 1'b1;
-                finishing <= 1'b0;
-                bit_index <= 3'(QUOTIENT_BITS - 1);
-                remainder <= numerator;
-                quotient  <= '0;
-                overflow  <= numerator >= (divisor << QUOTIENT_BITS);
+            if (start_2) begin
+                dividing        <= 1'b1;
+                finishing       <= 1'b0;
+                bit_index       <= 3'(QUOTIENT_BITS - 1);
+                shifted_divisor <= divisor << (QUOTIENT_BITS - 1);
+                remainder       <= numerator;
+                quotient        <= '0;
+                overflow        <= numerator >= (divisor << QUOTIENT_BITS);
             end else if (clear) begin
                 dividing  <= 1'b0;
                 finishing <= 1'b0;
             end else if (dividing) begin
-                // Find one quotient bit a cycle
+                // Find one quotient bit a cycle, shifting the divisor down one bit each time
                 if (remainder >= shifted_divisor) begin
                     remainder           <= remainder - shifted_divisor;
                     quotient[bit_index] <= 1'b1;
@@ -66,7 +97,8 @@ module trim_calc #(
                     dividing  <= 1'b0;
                     finishing <= 1'b1;
                 end else begin
-                    bit_index <= bit_index - 3'd1;
+                    bit_index       <= bit_index - 3'd1;
+                    shifted_divisor <= shifted_divisor >> 1;
                 end
             end else if (finishing) begin
                 // Clamp 16 + trim to the pump's 16 to 47 units

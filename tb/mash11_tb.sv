@@ -1,9 +1,52 @@
 // MASH 1-1 modulator testbench
 `timescale 1ns / 1ps
 
+// Golden copy of the unpipelined modulator
+module mash11_golden (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [3:0]  n_int,
+    input  logic [15:0] frac,
+    input  logic        frac_en,
+    output logic [2:0]  p
+);
+
+    logic [15:0] residue1, residue2;
+    logic        carry2_last;
+    logic [16:0] sum1, sum2;
+    logic signed [2:0] step;
+    logic signed [5:0] ratio;
+    logic [3:0]  ratio_clamped;
+
+    assign sum1  = {1'b0, residue1} + {1'b0, frac};
+    assign sum2  = {1'b0, residue2} + {1'b0, sum1[15:0]};
+    assign step  = frac_en ? $signed({2'b00, sum1[16]}) + $signed({2'b00, sum2[16]})
+                             - $signed({2'b00, carry2_last}) : 3'sd0;
+    assign ratio = $signed({2'b00, n_int}) + step;
+    assign ratio_clamped = (ratio < 6'sd8) ? 4'd8 : (ratio > 6'sd15) ? 4'd15 : ratio[3:0];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            residue1    <= '0;
+            residue2    <= '0;
+            carry2_last <= 1'b0;
+            p           <= 3'd4;
+        end else begin
+            residue1    <= frac_en ? sum1[15:0] : '0;
+            residue2    <= frac_en ? sum2[15:0] : '0;
+            carry2_last <= frac_en & sum2[16];
+            p           <= ratio_clamped[2:0];
+        end
+    end
+
+endmodule
+
 module mash11_tb;
 
     localparam int PERIOD = 65536;
+
+    // fb cycles from the word to p, against the golden copy
+    localparam int LATENCY = 3;
 
     // Cosimulation window on the MMD bench, counted from reset release
     localparam int WINDOW_START = 8;
@@ -15,6 +58,7 @@ module mash11_tb;
     logic [15:0] frac = 16'd0;
     logic        frac_en = 1'b0;
     logic [2:0]  p;
+    logic [2:0]  golden_p;
 
     int passed = 0;
     int failed = 0;
@@ -28,7 +72,34 @@ module mash11_tb;
         .p(p)
     );
 
+    mash11_golden golden (
+        .clk(clk),
+        .rst_n(rst_n),
+        .n_int(n_int),
+        .frac(frac),
+        .frac_en(frac_en),
+        .p(golden_p)
+    );
+
     always #5 clk = ~clk;
+
+    // Keep the golden sequence, newest first
+    logic [2:0] golden_history [0:LATENCY];
+    int         cycles_since_reset = 0;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycles_since_reset <= 0;
+            for (int k = 0; k <= LATENCY; k++) golden_history[k] <= 3'd4;
+        end else begin
+            cycles_since_reset <= cycles_since_reset + 1;
+        end
+    end
+
+    always @(negedge clk) begin
+        for (int k = LATENCY; k > 0; k--) golden_history[k] = golden_history[k - 1];
+        golden_history[0] = golden_p;
+    end
 
     task automatic check(input bit ok, input string what);
         if (ok) begin
@@ -40,7 +111,7 @@ module mash11_tb;
         end
     endtask
 
-    // Reset between cases, so the next negative edge samples N of the first cycle
+    // Reset between cases, and skip the pipeline so the next negative edge samples N of the first cycle
     task automatic restart(input logic [3:0] n, input logic [15:0] f, input logic enable);
         @(negedge clk);
         rst_n = 1'b0;
@@ -49,6 +120,37 @@ module mash11_tb;
         frac_en = enable;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
+        repeat (LATENCY) @(negedge clk);
+    endtask
+
+    // Compare p with the golden sequence LATENCY cycles earlier, and with N = 12 while the pipeline fills
+    task automatic compare_golden(input int cycles, inout int wrong);
+        repeat (cycles) begin
+            @(negedge clk);
+            #1;
+            if (cycles_since_reset < LATENCY ? p !== 3'd4 : p !== golden_history[LATENCY]) begin
+                if (wrong < 5)
+                    $display("p %0d, golden %0d cycles earlier %0d, at cycle %0d after reset",
+                             p, LATENCY, golden_history[LATENCY], cycles_since_reset);
+                wrong++;
+            end
+        end
+    endtask
+
+    // Run from reset against the golden copy
+    task automatic golden_run(input logic [3:0] n, input logic [15:0] f, input logic enable,
+                              input int cycles, input string what);
+        int wrong = 0;
+        @(negedge clk);
+        rst_n = 1'b0;
+        n_int = n;
+        frac = f;
+        frac_en = enable;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        compare_golden(cycles, wrong);
+        check(wrong == 0, $sformatf("%s equals the golden sequence %0d cycles late (%0d wrong)",
+                                    what, LATENCY, wrong));
     endtask
 
     // Mean, range and unknowns of N over one accumulator period
@@ -151,10 +253,40 @@ module mash11_tb;
         restart(4'd12, 16'd19661, 1'b1);
         repeat (1001) @(negedge clk);
         frac_en = 1'b0;
-        @(posedge clk);
+        repeat (LATENCY + 1) @(posedge clk);
         #1;
-        check(8 + p == 12 && dut.residue1 == 0 && dut.residue2 == 0,
-              "frac_en low clears the accumulators on the next edge");
+        check(8 + p == 12 && dut.residue1_low == 0 && dut.residue1_high == 0
+              && dut.residue2_low == 0 && dut.residue2_high == 0,
+              "frac_en low clears the accumulators and gives N = 12 after the pipeline");
+
+        // Sequence equality with the golden copy
+        golden_run(4'd11, 16'd45875, 1'b1, PERIOD + 16, "11.7");
+        golden_run(4'd12, 16'd0, 1'b1, 4096, "12.0 with frac_en");
+        golden_run(4'd12, 16'd0, 1'b0, 4096, "12.0 in integer mode");
+        golden_run(4'd12, 16'd19661, 1'b1, PERIOD + 16, "12.3");
+        golden_run(4'd13, 16'd65535, 1'b1, 4096, "13 + 65535/65536");
+        golden_run(4'd7, 16'd1, 1'b1, 4096, "7 + 1/65536, clamped");
+
+        // Change the word on every phase of the pipeline, as word_sync does on an fb edge
+        begin
+            int wrong;
+            wrong = 0;
+            golden_run(4'd11, 16'd45875, 1'b1, 997, "11.7 before the changes");
+            for (int change = 0; change < 24; change++) begin
+                case (change % 6)
+                    0: begin n_int = 4'd12; frac = 16'd19661; frac_en = 1'b1; end
+                    1: begin n_int = 4'd11; frac = 16'd45875; frac_en = 1'b1; end
+                    2: begin n_int = 4'd12; frac = 16'd0;     frac_en = 1'b0; end
+                    3: begin n_int = 4'd12; frac = 16'd19661; frac_en = 1'b1; end
+                    4: begin n_int = 4'd15; frac = 16'd40000; frac_en = 1'b1; end
+                    default: begin n_int = 4'd8; frac = 16'd3932; frac_en = 1'b1; end
+                endcase
+                compare_golden(1 + (change * 7) % 13, wrong);
+                compare_golden(1000, wrong);
+            end
+            check(wrong == 0, $sformatf("word changes give the golden sequence %0d cycles late (%0d wrong)",
+                                        LATENCY, wrong));
+        end
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "mash11 testbench failed");

@@ -36,7 +36,9 @@ done
 
 run_bench mash11_tb tb/mash11_tb.sv rtl/mash11.sv
 run_bench band_search_unit_tb tb/band_search_unit_tb.sv rtl/band_search.sv
+run_bench band_decision_unit_tb tb/band_decision_unit_tb.sv rtl/band_decision.sv
 run_bench kvco_cal_unit_tb tb/kvco_cal_unit_tb.sv rtl/kvco_cal.sv rtl/trim_calc.sv
+run_bench trim_calc_unit_tb tb/trim_calc_unit_tb.sv rtl/trim_calc.sv
 run_bench regs_unit_tb tb/regs_unit_tb.sv rtl/regs.sv
 run_bench rtl_sequence_tb tb/rtl_sequence_tb.sv rtl/*.sv
 run_bench reset_tb tb/reset_tb.sv rtl/*.sv

@@ -148,11 +148,10 @@ the count domain and 13 out of it) ends under one of these limits.
 Figures
 -------
 
-The figures below come from ``make flow`` with ``NUM_CORES=4`` on the working tree of this change
-(on commit f736c07), and ``signoff sim signoff/pll.toml flow`` gave the same figures to the last
-digit. They come from the extracted layout, since the flow's final timing and the power script read
-the SPEF that OpenRCX extracted from the routed layout. The slack is the worst of the slow and fast
-corners, and the value of the other corner comes from OpenSTA on the same layout and SPEF.
+The figures below come from ``bench/flow.py`` with ``NUM_CORES=3`` on commit 00a17c5, whose RTL is
+pipelined for setup (see the design failure note on the logic's setup slack). They come from the
+extracted layout, since the flow's final timing and the power script read the SPEF that OpenRCX
+extracted from the routed layout. The slack is the worst of the slow and fast corners.
 
 .. list-table::
    :header-rows: 1
@@ -164,19 +163,19 @@ corners, and the value of the other corner comes from OpenSTA on the same layout
      - 0 (routing DRC 0, antenna 0, max slew, capacitance and fanout 0 at both corners)
      - ``5_route_drc.rpt``, ``5_2_route.json``, ``6_finish.rpt``
    * - ``setup_slack_ns``
-     - -14.11 (slow), fast alone +2.02
+     - +0.314 (slow: refclk +0.370, fb +0.314, calcnt_msb +8.50)
      - ``6_report.json``
    * - ``hold_slack_ns``
-     - +0.117 (fast), slow alone +0.27
+     - +0.162 (fast)
      - ``6_report.json``
    * - ``cells``
-     - 5075 without fill and tap cells
+     - 6431 without fill and tap cells
      - ``6_report.json``
    * - ``area_um2``
-     - 51 673
+     - 66 951
      - ``6_report.json``
    * - ``power_mw``
-     - 5.92 at activity ``lock10``, 4.35 at activity ``lock0``
+     - 10.15 at activity ``lock10``, 8.39 at activity ``lock0``
      - ``power.log``, typical Liberty ``tt_025C_1v80``, by ``flow/power.tcl`` on the same layout
 
 The power script runs the clocks as they run in integer lock: ``refclk`` and ``fb`` at 100 MHz
@@ -191,36 +190,15 @@ reach. ``power_shift_pct`` is the shift of the fresh ``lock10`` figure from
 Open items
 ----------
 
-Setup fails at the slow corner on two paths of the RTL, and no flow setting closes either:
+The first run, before the RTL was pipelined, left -14.11 ns of setup slack on the band decision's
+arithmetic and on the modulator's chained accumulators. The fix and its three attempts are in the
+design failure note on the logic's setup slack.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Clock
-     - Worst path
-     - Arrival against required
-     - Slack
-   * - ``refclk``
-     - ``registers.frac`` through the band decision's error, window and neighbour arithmetic into
-       ``decision.band_count``
-     - 25.05 ns against 10.94 ns
-     - -14.11 ns
-   * - ``fb``
-     - the modulator's two chained 16-bit accumulators and the clamp into ``modulator.p``
-     - 12.35 ns against 6.13 ns
-     - -6.23 ns
-
-Both paths need a change of the RTL, such as a band decision spread over several ``refclk``
-cycles and a modulator whose second stage adds the registered first residue. The other adder
-mappings of the flow (without ``-noabc``, without the platform's adder map, with the flow's choice
-of arithmetic operators) moved the worst path between these two blocks but closed neither.
-
-One run costs 8.7 to 9.2 minutes of wall time and 25 to 25.6 minutes of CPU on 4 cores, which is over the plan's
-budget of 10 minutes of CPU. Routing takes 19 of the 25 minutes. Pin access runs three times
-(in global route, in detailed route, and again when detailed route reroutes after its antenna
-repair), 10.7 minutes in all, and the detailed router starts with about 2,000 violations that
-take six iterations and 7.7 minutes to clear. Timing-driven placement cost another 17 minutes of CPU on 8 cores in the
-first run and is off.
+One run of the first RTL took 8.7 to 9.2 minutes of wall time and 25 to 25.6 minutes of CPU on
+4 cores. Routing takes most of it: pin access runs three times (in global route, in detailed route,
+and again when detailed route reroutes after its antenna repair), and the detailed router starts
+with about 2,000 violations that take several iterations to clear. Timing-driven placement cost
+another 17 minutes of CPU on 8 cores in the first run and is off.
 
 The flow names the clock tree of ``calq[3]`` after the port (``clkbuf_0_calq\[3\]_regs``), and the
 SPEF reader does not find these nets, so the flow's final timing and the power script use no

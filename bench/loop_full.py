@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corners  # noqa: E402
+import loop  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -141,7 +142,8 @@ def report(results, commit, stop_ns, extracted):
         lines += ["", "Failures", "--------", ""]
         for name, message in failed.items():
             lines += [f"At {name} the run failed with this message:", "", f"   {message}", ""]
-    lines += ["", "The power includes 2 mW for the logic, which is the plan's estimate.", ""]
+    lines += ["", f"The power includes {loop.logic_power_mw():.2f} mW for the logic from the stock flow "
+              f"({loop.LOGIC_POWER.name}).", ""]
     return "\n".join(lines)
 
 

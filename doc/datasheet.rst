@@ -393,7 +393,35 @@ reference rate and its harmonics with the corner's Kvco, not from a spectrum of 
 Open items
 ----------
 
-OPEN_ITEMS
+These items are not met yet, and each stands on the pending list (``signoff/pending``) with its
+figures and reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - CK to CK90 phase error
+     - 3.04 deg at ss on the extracted ``divq`` (one of 16 samples over 3 deg), after three
+       recorded attempts on the layout. The divider latches' own skew now carries as much of the
+       error as the buffers.
+   * - model against transistors, settling time
+     - after the 0.5% fraction step the model settles 31, 25 and 74% away from the transistor
+       settling run at tt, ss and ff, while the peaks agree within 20%. The model's pump charge has
+       no memory of the previous cycle's wide pulse, which is the likely cause.
+   * - cold start at N = 11.7 at the slow-cold crossing
+     - the lowest band reaches 2.34 GHz only below the bottom ladder tap, so calibration reports
+       ``cal_err``. N = 12 and 12.3 lock there, and every sign-off corner locks at 11.7.
+   * - plan budgets
+     - Kvco spans 28.9 to 66.2 MHz/V against 40 MHz/V ±25%, the pump unit current moves 6.3% over
+       temperature against 3%, the pump leaks 53 nA at fast-hot against 10 nA, the bias currents
+       move +22.5 and -19.1% at the crossings against 15%, and the detector's reset pulse reaches
+       346 ps at ss against 300 ps. The specification's rows that these budgets feed hold at the
+       sign-off corners.
+   * - stretch goals
+     - integer-mode jitter 1.95 ps at ss against the 1.5 ps stretch goal, and fractional-mode
+       jitter 14 to 16 ps against 8 ps. Stretch goals gate nothing.
 
 The plots are made by ``doc/plots.py`` from the bench outputs of the CI run of f736c07, and the
 layout picture by ``layout/plot.py`` from the built GDS.

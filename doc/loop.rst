@@ -64,8 +64,8 @@ The figures are taken over the last ten reference cycles:
    * - ``power_analog_mw``
      - average power from the IP's supply
    * - ``power_mw``
-     - the analog power plus 2 mW for the logic, which is the plan's budget until the flow's power
-       report exists
+     - the analog power plus the logic's power from the stock flow at activity lock10, as
+       ``make flow`` keeps it in ``flow/logic_power.txt``
    * - ``init_err_ps``
      - phase error at the first reference edge, for the record
 

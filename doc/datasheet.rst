@@ -164,7 +164,7 @@ Calibration sequence
 --------------------
 
 After ``rst_n`` rises with enable set (its reset value), the sequencer runs the steps below. The
-times are those of the model's cold start at N = 12 at tt in the CI run of f736c07 (bench
+times are those of the model's cold start at N = 12 at tt in the CI run of 00a17c5 (bench
 ``model``, model with the real RTL), measured from sequencer start.
 
 .. list-table::
@@ -188,10 +188,10 @@ times are those of the model's cold start at N = 12 at tt in the CI run of f736c
      - 30.1 µs
    * - acquire
      - force released, loop locks to 10 ppm and 20 ps
-     - 32.6 µs
+     - 32.7 µs
    * - lock pin
      - 64 clean cycles and equal counts over 256
-     - 35.3 µs
+     - 35.4 µs
 
 .. image:: cold_start_tt.png
 
@@ -204,7 +204,7 @@ Electrical characteristics
 --------------------------
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff
-(1.89 V, -40 C, low resistance and capacitance). Figures are from the CI run of f736c07 (``.ci/run``
+(1.89 V, -40 C, low resistance and capacitance). Figures are from the CI run of 00a17c5 (``.ci/run``
 on a clean clone) unless the run column names another. "Schematic" is transistors with estimated
 wire loads, "extracted" is the drawn ``divq`` from its layout, and "model" is the loop model
 fitted to that corner's block benches.
@@ -245,12 +245,12 @@ fitted to that corner's block benches.
      - model
    * - lock time from sequencer start
      - ≤ 50 µs
-     - 33.6, 34.1, 33.6 µs
+     - 33.6, 35.0, 33.6 µs
      - bench ``model``
      - model with the real RTL
    * - relock after a 0.5% fraction step
      - ≤ 10 µs
-     - 5.53, 5.65, 5.52 µs
+     - 5.67, 5.76, 5.66 µs
      - bench ``model``
      - model with the real RTL
    * - integer-mode random jitter, 10 kHz to 50 MHz
@@ -265,7 +265,7 @@ fitted to that corner's block benches.
      - model, estimate
    * - reference spur at the VCO output
      - ≤ -40 dBc at ss
-     - SPUR_FIGURES
+     - -75.4, -69.0, -88.1 dBc
      - bench ``spur``
      - schematic, estimate
    * - CK to CK90 phase error, 16 mismatch samples
@@ -288,9 +288,19 @@ fitted to that corner's block benches.
      - 2.79, 2.31, 1.98 ppm
      - bench ``loop``, settling run
      - as above
+   * - model against transistors, peak phase error after a 0.5% fraction step
+     - ≤ 20%
+     - 2.5, 8.5, 9.3%
+     - bench ``loop``, comparison run
+     - model against the settling run
+   * - model against transistors, settling time after the step
+     - ≤ 20%
+     - 2.3, 1.1, 2.7%
+     - bench ``loop``, comparison run
+     - model against the settling run
    * - supply power in lock at tt
      - ≤ 50 mW
-     - POWER_FIGURE
+     - 32.4 mW (22.2 mW analog, 10.2 mW logic)
      - bench ``loop``, ten cycles of the whole IP
      - schematic with extracted ``divq``, and the logic from the stock flow
 
@@ -299,7 +309,8 @@ Power by block
 
 The supply power of each instance of ``pll_top`` over the last ten reference cycles of the
 ten-cycle run at tt in the CI run of f736c07, split by ``bench/power_blocks.py`` (schematic with
-extracted ``divq``). The VCO core's current enters through the coil's centre tap. The logic's figure
+extracted ``divq``). The CI run of 00a17c5 gives the same analog total of 22.22 mW. The VCO core's
+current enters through the coil's centre tap. The logic's figure
 comes from the stock flow's power report at its named activity.
 
 .. list-table::
@@ -330,7 +341,7 @@ comes from the stock flow's power report at its named activity.
    * - analog total
      - 22.22
    * - logic
-     - LOGIC_POWER
+     - 10.15
 
 Area
 ----
@@ -345,8 +356,8 @@ Area
      - 7452 (149.9 µm by 49.7 µm)
      - drawn layout (``make layout``)
    * - ``pll_ctrl``
-     - LOGIC_AREA
-     - the stock flow
+     - 66 951 (6431 cells)
+     - the stock flow's placed cells, without tap and fill cells
    * - bias
      - 29 200
      - estimate
@@ -406,10 +417,9 @@ figures and reason.
      - 3.04 deg at ss on the extracted ``divq`` (one of 16 samples over 3 deg), after three
        recorded attempts on the layout. The divider latches' own skew now carries as much of the
        error as the buffers.
-   * - model against transistors, settling time
-     - after the 0.5% fraction step the model settles 31, 25 and 74% away from the transistor
-       settling run at tt, ss and ff, while the peaks agree within 20%. The model's pump charge has
-       no memory of the previous cycle's wide pulse, which is the likely cause.
+   * - planted pump fault
+     - the replica servo with swapped inputs stops the spur bench, which then prints no figure,
+       so sign-off does not count the fault as caught. It is a listed miss.
    * - cold start at N = 11.7 at the slow-cold crossing
      - the lowest band reaches 2.34 GHz only below the bottom ladder tap, so calibration reports
        ``cal_err``. N = 12 and 12.3 lock there, and every sign-off corner locks at 11.7.
@@ -423,5 +433,6 @@ figures and reason.
      - integer-mode jitter 1.95 ps at ss against the 1.5 ps stretch goal, and fractional-mode
        jitter 14 to 16 ps against 8 ps. Stretch goals gate nothing.
 
-The plots are made by ``doc/plots.py`` from the bench outputs of the CI run of f736c07, and the
+The plots are made by ``doc/plots.py`` (``make plots``) from the bench outputs of the CI run of
+00a17c5, and the
 layout picture by ``layout/plot.py`` from the built GDS.

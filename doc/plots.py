@@ -81,7 +81,7 @@ def settling(folder, vdd, out, corner, run):
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     top.set_title(f"Settling from a 1 ns error, then a 0.5% fraction step\n"
-                  f"(settling run of {run}, {corner}: transistor detector, pump, filter, bias, receiver)", fontsize=9)
+                  f"({run}, {corner}: transistor detector, pump, filter, bias and receiver)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     print(f"plots: wrote {out}")

@@ -38,3 +38,12 @@ Fix
 
 None yet. The model needs the pump's charge to depend on the previous cycle's phase as well as
 the present one, fitted from a detector run that steps between pairs of phases.
+
+Later result
+------------
+
+In the CI run of 00a17c5, after the modulator was pipelined for the stock flow (its output is the
+old sequence three feedback cycles later, in the RTL that both the model and the settling run
+use), the comparison run gave 2.5, 8.5 and 9.3% on the peak and 2.3, 1.1 and 2.7% on the settling
+time at tt, ss and ff, and both rows are met. Why the delay brought the two into agreement was not
+analysed, and the memory of the pump charge described above was not added to the model.

@@ -36,7 +36,7 @@ After `rst_n` rises with `enable` set, the sequencer holds `vctrl` at vtap2 (0.8
 pump's force follower for 2 us, searches the band over four 128-cycle counts of CK, measures Kvco
 over two 1024-cycle counts at the taps that straddle the predicted lock point, sets the pump trim
 from the count difference, and releases the loop. The loop model locks from sequencer start in
-33.6 to 34.1 us in integer and fractional mode (bench `model`).
+33.6 to 35.0 us in integer and fractional mode (bench `model`, CI run of 00a17c5).
 
 | addr | register | bits | reset |
 |---|---|---|---|
@@ -64,7 +64,7 @@ schematic (transistors with estimated wire loads), the extracted layout of `divq
 "Pending" rows stand on the pending list (`signoff/pending`) with the reason. Only `divq` is drawn,
 so every other block is simulated from its schematic, and a bench that holds `divq` simulates its
 extracted netlist. The figures of the benches in `signoff/pll.toml` and `signoff/divq.toml` are from
-the CI run of commit fbce949 (`.ci/run` on a clean clone).
+the CI run of commit 00a17c5 (`.ci/run` on a clean clone).
 
 | row | limit | figure (tt, ss, ff) | run | from | status |
 |---|---|---|---|---|---|
@@ -74,26 +74,26 @@ the CI run of commit fbce949 (`.ci/run` on a clean clone).
 | bw_low | ≥ 1.6 MHz | 1.821, 1.722, 1.831 MHz | bench `model` | model on the corner's block set | met |
 | bw_high | ≤ 2.4 MHz | 1.998, 2.046, 1.933 MHz | bench `model` | model | met |
 | phase_margin | ≥ 55 deg | 62.7, 63.7, 60.6 deg | bench `model` | model | met |
-| lock_time | ≤ 50 us | 33.6, 34.1, 33.6 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
-| relock_time | ≤ 10 us | 5.53, 5.65, 5.52 us | bench `model`, 0.5% step | model with the real RTL | met |
+| lock_time | ≤ 50 us | 33.6, 35.0, 33.6 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
+| relock_time | ≤ 10 us | 5.67, 5.76, 5.66 us | bench `model`, 0.5% step | model with the real RTL | met |
 | jitter_int | ≤ 2 ps | 1.36, 1.95, 1.05 ps (pump 1.34, 1.94, 1.04 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
 | jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.95 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
 | jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.6, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
-| ref_spur | ≤ -40 dBc at ss | -75.4, -69.0, -88.1 dBc (tt and ff as project rows) | bench `spur` by `signoff sim` at 1521c9e | schematic, estimate from the ripple on vctrl | met |
+| ref_spur | ≤ -40 dBc at ss | -75.4, -69.0, -88.1 dBc (tt and ff as project rows) | bench `spur` | schematic, estimate from the ripple on vctrl | met |
 | iq_phase | ≤ 3 deg, 16 samples | 2.93, 3.04, 2.66 deg | bench `divq` | extracted `divq` | pending: ss is 0.04 deg over after three attempts |
 | iq_phase | (same) | 1.87, 2.18, 1.79 deg | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
 | duty_low, duty_high | 48 to 52%, 16 samples | 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33% | bench `divq` | extracted `divq` | met |
 | duty_low, duty_high | (same) | 50.16 to 50.61, 50.05 to 50.58, 50.08 to 50.49% | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
 | lock_tt, lock_all | ≤ 20 ps | 4.25, 13.27, 4.57 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
 | lock_tt_freq, lock_all_freq | ≤ 10 ppm | 2.79, 2.31, 1.98 ppm | bench `loop`, settling run | as above | met |
-| power | ≤ 50 mW at tt | 28.1 mW (22.2 mW of transistors plus 5.9 mW for the logic) | bench `loop`, ten cycles of the whole IP, and the stock flow's power report at activity lock10 | schematic, extracted `divq`, and the routed logic | met |
-| agree_peak | ≤ 20% | 19.9, 8.2, 11.3% | bench `loop`, comparison run | model against the settling run | met |
-| agree_settle | ≤ 20% | 31.4, 25.4, 73.5% | bench `loop`, comparison run | model against the settling run | pending |
+| power | ≤ 50 mW at tt | 32.4 mW (22.2 mW of transistors plus 10.2 mW for the logic) | bench `loop`, ten cycles of the whole IP, and the stock flow's power report at activity lock10 | schematic, extracted `divq`, and the routed logic | met |
+| agree_peak | ≤ 20% | 2.5, 8.5, 9.3% | bench `loop`, comparison run | model against the settling run | met |
+| agree_settle | ≤ 20% | 2.3, 1.1, 2.7% | bench `loop`, comparison run | model against the settling run | met |
 | logic_bench | 0 failures | 0 (39 cases at each corner's fit) | bench `logic` | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | `tb/reset_tb.sv` in bench `logic` | RTL | met |
 | flow_violations | 0 | 0 | bench `flow` | logic, routed layout | met |
-| flow_setup | ≥ 0 ns at slow and fast | -14.11 ns at slow (fast +2.02 ns) | bench `flow` | logic, routed layout with extracted wires | pending |
-| flow_hold | ≥ 0 ns at slow and fast | +0.117 ns at fast (slow +0.27 ns) | bench `flow` | logic, routed layout with extracted wires | met |
+| flow_setup | ≥ 0 ns at slow and fast | +0.314 ns | bench `flow` | logic, routed layout with extracted wires | met |
+| flow_hold | ≥ 0 ns at slow and fast | +0.162 ns | bench `flow` | logic, routed layout with extracted wires | met |
 
 | project row | limit | figure (tt, ss, ff) | run | from |
 |---|---|---|---|---|

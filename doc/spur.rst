@@ -158,3 +158,9 @@ cycle to balance it. The runs below are at ss on the schematic.
 The second run shows that the fault raises the spur above the limit even when the edges nearly
 cancel the net charge, as a loop would. Its figures were read by hand from the run's record, because
 the bench itself stops on the 0.10 V distance from the lock point that the start of that run leaves.
+
+In sign-off this is not a catch. ``signoff run`` counts a fault as caught only when an item of its
+row goes from pass to fail, and a bench that prints no figure is an error, not a fail (CI run of
+00a17c5). The fault therefore stands on the pending list as a listed miss. The bench needs a short
+search for the feedback offset of zero net charge, as a loop in lock finds it, before it can print
+the spur of such a pump.

@@ -2,28 +2,33 @@ CI CPU by bench
 ===============
 
 This is the CPU that one CI run took, bench by bench, against the 150 minutes that CI's benches
-may sum to. The last run is `.ci/run` on a clean clone of commit fbce949 with an empty HOME, on the
+may sum to. The last run is `.ci/run` on a clean clone of commit 64d182e with an empty HOME, on the
 8-core machine with nothing else running. It ended SIGNOFF PASS for `signoff/divq.toml` and
-SIGNOFF OPEN for `signoff/pll.toml` after 30.3 minutes, with 132.0 minutes of user CPU and 1.1 of
-system CPU in all. Bench `loop`, `model`, `vco` and `logic` print their own CPU. The
-runs of bench `divq` (16 samples at tt in `signoff/divq.toml`, 16 at each corner in
+SIGNOFF OPEN for `signoff/pll.toml` after 27.2 minutes, with 131.4 minutes of user CPU and 1.1 of
+system CPU in all. Benches `loop`, `model`, `vco`, `logic`, `spur` and `flow` print their own CPU.
+The runs of bench `divq` (16 samples at tt in `signoff/divq.toml`, 16 at each corner in
 `signoff/pll.toml`) print none, nor do the trim, force and bias benches, the fault runs and the
 tests, so their share is given together as what is left of the total.
 
 =================================  =======  =======  =======  ============
 Bench                              tt       ss       ff       total (min)
 =================================  =======  =======  =======  ============
-loop                               18.71    18.76    19.05    56.52
-model                              6.27     5.92     7.70     19.89
-vco                                3.02     2.87     3.80     9.68
+loop                               15.81    15.65    16.85    48.31
+model                              4.90     4.73     6.06     15.69
+vco                                2.35     2.23     2.87     7.45
+spur                               2.13     2.50     2.10     6.73
+flow (one run, 8 cores)                                       14.3
 logic (all corners, one run)                                  3.65
-divq (64 runs) and the rest                                   42.3
-total                                                         132.0
+divq (64 runs) and the rest                                   35.3
+total                                                         131.4
 =================================  =======  =======  =======  ============
 
-Bench loop still takes 19 minutes a corner against the 13 that the plan's table books for it,
-and the total stays under 150 minutes. On a 2-core machine this CPU would take about an hour of
+Bench loop takes 15.7 to 16.9 minutes a corner against the 13 that the plan's table books for it,
+and the total stays under 150 minutes. On a 2-core machine this CPU would take about 70 minutes of
 wall time.
+
+The run of commit fbce949, before the spur and flow benches, took 30.3 minutes and 132.0 minutes
+of CPU, with bench loop at 18.7 to 19.1 minutes a corner.
 
 A run of commit 61d3b60 on the same machine, with one long simulation beside it, took 33.1 minutes
 and 125.9 minutes of CPU. The earlier record below is the run of commit e5372d7, before the

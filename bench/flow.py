@@ -10,6 +10,10 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 STAGE_PATH = Path("sky130hd") / "pll_ctrl" / "base"
 COMMITTED_POWER = ROOT / "flow" / "logic_power.txt"
@@ -179,14 +183,10 @@ def power_figures(work):
 
 
 def committed_power():
-    text = read_text(COMMITTED_POWER)
-    found = re.findall(r"^power_mw = (\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"{COMMITTED_POWER}: {len(found)} power_mw lines, one expected")
     try:
-        return float(found[0])
-    except ValueError:
-        raise BenchError(f"{COMMITTED_POWER}: power_mw = {found[0]} is not a number")
+        return loop.logic_power_mw()
+    except (OSError, ValueError, measure.MeasureError) as error:
+        raise BenchError(f"{COMMITTED_POWER}: {error}")
 
 
 def main():

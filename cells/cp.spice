@@ -298,7 +298,7 @@ xafoc fx afc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 xfon out fx fsn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the dump buffer's, drives 20.7 pF
 xfop out fx fsp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice the dump buffer's, drives 20.7 pF
 xffn fsn force vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ footer, small drop against the output device
-xfhp fsp forceb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ header, small drop against the output device
+xfhp fsp forceb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ header, 0.25 long because at 0.15 it leaked 49 nA at ff and 125 C, 24 wide for the drop of the old 16/0.15
 xcfm fx out sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ Miller cap, holds the loop well below the output pole of 20.7 pF
 
 .ends cp

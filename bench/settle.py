@@ -103,7 +103,7 @@ def build_modulator(workdir, cycles):
     return "settle_states.txt", ratios
 
 
-def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modulator):
+def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modulator, initial_error=INITIAL_ERROR):
     """Transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers."""
     vctrl, f_vco = tuning
     grid = np.round(np.arange(vctrl[0], vctrl[-1] + 1e-9, 0.01), 4)
@@ -111,8 +111,8 @@ def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modul
     curve = ", ".join(f"{v:.4f},{f:.6f}" for v, f in zip(grid, offset_mhz))
     period = 1.0 / F_REF
 
-    # the first feedback edge leads the receiver's output by INITIAL_ERROR
-    first_fb = FIRST_REF + REFBUF_GUESS - INITIAL_ERROR - RAMP / 2
+    # the first feedback edge leads the receiver's output by initial_error
+    first_fb = FIRST_REF + REFBUF_GUESS - initial_error - RAMP / 2
     start = (0.5 - (first_fb - divider_delay) * F_REF) % 1.0
     return "\n".join([
         "* settling run, fitted oscillator and dividers",

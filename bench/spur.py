@@ -19,14 +19,8 @@ F_VCO = 2 * loop.N_INT * F_REF
 TRIM = loop.TRIM
 HARMONICS = 5
 
-# Feedback less reference edge at the detector inputs in lock: lock_err_ps of bench loop's settling
-# run in the CI run of commit fbce949, led by the feedback edge at every corner in the settle log of
-# a later signoff sim of bench loop with the same figures.
-LOCK_OFFSET = {"tt": -4.254e-12, "ss": -13.27e-12, "ff": -4.569e-12}
-
 # Run length in reference cycles
 FIRST_REF = 5e-9
-TRIAL_CYCLES = 4
 SETTLE_CYCLES = 96
 ANALYSE_CYCLES = 64
 MAX_STEP = "0.5n"
@@ -35,12 +29,29 @@ RESAMPLE = 1e-12
 # wire estimate on vctrl in pll_top
 WIRE_CAP = 10e-15
 
-# Checks
-OFFSET_TOLERANCE = 0.5e-12
-VCTRL_TOLERANCE = 0.05
+# Search for the lock offset with vctrl held at the lock point: cycles to settle, then groups of
+# cycles at the offset and a step either side of it, the first cycles of each group left out
+SEARCH_SETTLE = 24
+SEARCH_GROUP = 8
+SEARCH_SKIP = 2
+SEARCH_STEP = 100e-12
+SEARCH_ROUNDS = 3
+
+# Closed run settled: the mean phase error of the analysed cycles within 1% of a period of the
+# cycles before (a loop that slips or rings moves further), and the spur within this of theirs
+LOCK_TOLERANCE = 100e-12
+SPUR_SETTLE_DB = 0.5
 
 # Edge shape into the feedback driver, about the TSPC cell's modulus output
 FB_RAMP = 50e-12
+
+# copy of the MMD's output buffer, two kit lvt inverters from fb_drive to fb
+FB_BUFFER = [
+    "xfbn1 fb_bar fb_drive 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    "xfbp1 fb_bar fb_drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "xfbn2 fb fb_bar 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16",
+    "xfbp2 fb fb_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16",
+]
 
 
 def env(name):
@@ -112,9 +123,31 @@ def controls(vdd):
     return [f"v{name} {name} 0 {vdd * bit}" for name, bit in levels.items()]
 
 
-def deck(header, netlist, vdd, vlock, vctrl_cap, fb_delay, cycles, name):
+def fb_source(vdd, delays):
+    """Feedback drive with one rising edge a cycle, starting at each of delays (s)."""
     period = 1.0 / F_REF
-    stop = FIRST_REF + (cycles + 0.5) * period
+    if len(set(delays)) == 1:
+        return (f"vfb fb_drive 0 pulse(0 {vdd} {delays[0]:.6e} {FB_RAMP:.0e} {FB_RAMP:.0e} "
+                f"{period / 2 - FB_RAMP:.6e} {period:.6e})")
+    points = [(0.0, 0.0)]
+    # one edge more than the cycles, for the reference edge at the end of the run
+    for cycle, delay in enumerate(list(delays) + [delays[-1]]):
+        rise = delay + cycle * period
+        points += [(rise, 0.0), (rise + FB_RAMP, vdd), (rise + period / 2, vdd), (rise + period / 2 + FB_RAMP, 0.0)]
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"vfb fb_drive 0 pwl({text})"
+
+
+def deck(header, netlist, vdd, vlock, vctrl_cap, delays, name, hold=False, start=None):
+    period = 1.0 / F_REF
+    stop = FIRST_REF + (len(delays) + 0.5) * period
+    if hold:
+        initial = ["* vctrl held at the lock point, the pump's net current read in the source",
+                   f"vhold vctrl 0 {vlock:.5f}"]
+        signals = "v(refclk) v(fb) i(vhold)"
+    else:
+        initial = [f".ic v(vctrl)={vlock if start is None else start:.5f}"]
+        signals = "v(refclk) v(fb) v(vctrl)"
     return "\n".join([
         f"* reference spur, {name}",
         f".include {header}",
@@ -146,30 +179,51 @@ def deck(header, netlist, vdd, vlock, vctrl_cap, fb_delay, cycles, name):
         "rref source ref_in 50",
         "",
         "* feedback edge through a copy of the MMD's output buffer, two kit inverters",
-        f"vfb fb_drive 0 pulse(0 {vdd} {fb_delay:.6e} {FB_RAMP:.0e} {FB_RAMP:.0e} "
-        f"{period / 2 - FB_RAMP:.6e} {period:.6e})",
-        "xfbn1 fb_bar fb_drive 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xfbp1 fb_bar fb_drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xfbn2 fb fb_bar 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16",
-        "xfbp2 fb fb_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16",
+        fb_source(vdd, delays),
+        *FB_BUFFER,
         "",
         *controls(vdd),
-        f".ic v(vctrl)={vlock:.5f}",
+        *initial,
         "* The settling run's XSPICE devices set trtol to 1 there, and here it gives edge steps of a few",
         "* picoseconds, which the edge times and pulse widths need.",
         ".options method=trap trtol=1",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "save v(refclk) v(fb) v(vctrl)",
+        f"save {signals}",
         f"tran 10p {stop:.6e} 0 {MAX_STEP}",
-        f"wrdata {name}.txt v(refclk) v(fb) v(vctrl)",
+        f"wrdata {name}.txt {signals}",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def run(workdir, name, text):
+def closed_deck(header, netlist, vdd, params, band, vctrl_cap, offset, skew, modulator, cycles, name):
+    """The loop's settling deck at N = 12, started at the offset, its feedback through the MMD's buffer."""
+    tuning = (np.array(params["vco_vctrl"]), np.array(params[f"vco_band_{band}"]))
+    for key in ("div2", "ckbuf", "mmd"):
+        if f"delay_{key}" not in params:
+            raise measure.MeasureError(f"the committed fit has no delay_{key}")
+    delay = sum(params[f"delay_{key}"][0] for key in ("div2", "ckbuf", "mmd"))
+    # the deck places the first edge into the driver REFBUF_GUESS less the initial error after the
+    # reference source, at the middle of its ramp; skew is the detector's lag behind the sources
+    initial = settle.REFBUF_GUESS - settle.RAMP / 2 - skew - offset
+    text = settle.deck(header, netlist, vdd, tuning, vctrl_cap, delay, "\n".join(controls(vdd)), modulator,
+                       initial_error=initial)
+    drive = "adrive [fb_late] [fb] drive\n"
+    if text.count(drive) != 1 or text.count("set wr_singlescale\n") != 1:
+        raise measure.MeasureError("the settling deck no longer has the lines that the spur run replaces")
+    text = text.replace(drive, "adrive [fb_late] [fb_drive] drive\n" + "\n".join(FB_BUFFER) + "\n")
+    stop = FIRST_REF + (cycles + 0.5) / F_REF
+    return text.replace("set wr_singlescale\n", "\n".join([
+        "set wr_singlescale",
+        "save v(refclk) v(fb) v(vctrl)",
+        f"tran 10p {stop:.6e} 0 {MAX_STEP}",
+        f"wrdata {name}.txt v(refclk) v(fb) v(vctrl)",
+    ]) + "\n")
+
+
+def run(workdir, name, text, names=("refclk", "fb", "vctrl")):
     path = workdir / f"{name}.sp"
     path.write_text(text)
     before = settle.cpu_seconds()
@@ -187,7 +241,7 @@ def run(workdir, name, text):
            if any(mark in line for mark in loop.FAILURES) and "out of range for" not in line]
     if result.returncode != 0 or bad or any(mark in log for mark in loop.OP_FAILURES):
         raise measure.MeasureError(f"ngspice failed on {name} (exit {result.returncode}): {bad[:5]}")
-    columns = measure.read_columns(workdir / f"{name}.txt", ["refclk", "fb", "vctrl"])
+    columns = measure.read_columns(workdir / f"{name}.txt", list(names))
     return columns, spent
 
 
@@ -201,6 +255,63 @@ def edge_offsets(columns, vdd, cycles):
     if np.any(np.isnan(errors)):
         raise measure.MeasureError("a reference edge has no feedback edge within half a period")
     return ref, errors
+
+
+def cycle_charge(time, current, centre):
+    """Charge (C) that the current carries over one reference period centred on an edge."""
+    period = 1.0 / F_REF
+    first, last = centre - period / 2, centre + period / 2
+    inside = (time > first) & (time < last)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("a search cycle holds too few time points")
+    points = np.concatenate(([first], time[inside], [last]))
+    values = np.interp(points, time, current)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def search_round(workdir, header, netlist, vdd, vlock, vctrl_cap, base, skew, number):
+    """Net charge a cycle at the base offset and a step either side, with vctrl held at the lock point."""
+    wanted = [base - SEARCH_STEP, base, base + SEARCH_STEP]
+    delays = [FIRST_REF + base + skew] * SEARCH_SETTLE
+    for offset in wanted:
+        delays += [FIRST_REF + offset + skew] * SEARCH_GROUP
+    name = f"search{number}"
+    text = deck(header, netlist, vdd, vlock, vctrl_cap, delays, name, hold=True)
+    columns, cpu = run(workdir, name, text, ("refclk", "fb", "current"))
+    ref, errors = edge_offsets(columns, vdd, len(delays))
+    points = []
+    for group, offset in enumerate(wanted):
+        cycles = range(SEARCH_SETTLE + group * SEARCH_GROUP + SEARCH_SKIP, SEARCH_SETTLE + (group + 1) * SEARCH_GROUP)
+        charge = np.mean([cycle_charge(columns["time"], columns["current"], ref[cycle]) for cycle in cycles])
+        achieved = float(np.mean(errors[list(cycles)]))
+        points.append((achieved, float(charge), offset + skew - achieved))
+    return points, cpu
+
+
+def find_lock_offset(workdir, header, netlist, vdd, vlock, vctrl_cap):
+    """Feedback less reference edge at which the pump's net charge a cycle is zero, as a loop locks."""
+    base, skew, cpu = 0.0, 0.0, 0.0
+    for number in range(1, SEARCH_ROUNDS + 1):
+        points, spent = search_round(workdir, header, netlist, vdd, vlock, vctrl_cap, base, skew, number)
+        cpu += spent
+        for achieved, charge, _ in points:
+            print(f"spur: search {number}, feedback {achieved * 1e12:+.2f} ps, net charge {charge * 1e15:+.3f} fC "
+                  "a cycle", flush=True)
+        skew = float(np.mean([point[2] for point in points]))
+        (o_low, q_low, _), (o_mid, q_mid, _), (o_high, q_high, _) = points
+        low_slope, high_slope = (q_mid - q_low) / (o_mid - o_low), (q_high - q_mid) / (o_high - o_mid)
+        slope = low_slope if q_mid > 0 else high_slope
+        if slope <= 0:
+            raise measure.MeasureError(f"the net charge falls as the feedback edge lags ({slope * 1e6:.1f} uA), "
+                                       "so no lock offset exists")
+        zero = o_mid - q_mid / slope
+        print(f"spur: search {number}, charge slope {low_slope * 1e6:.1f} and {high_slope * 1e6:.1f} uA, "
+              f"zero net charge at {zero * 1e12:+.2f} ps", flush=True)
+        if abs(zero - o_mid) <= SEARCH_STEP:
+            return zero, skew, number, slope, cpu
+        base = zero
+    raise measure.MeasureError(f"no offset of zero net charge within {SEARCH_STEP * 1e12:.0f} ps of the "
+                               f"search point after {SEARCH_ROUNDS} rounds")
 
 
 def harmonics(time, value, start, stop):
@@ -226,9 +337,7 @@ def spur_dbc(kvco, amplitudes):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="reference spur from the control-voltage ripple in lock")
-    parser.add_argument("--offset-ps", type=float, help="feedback less reference edge in place of the loop's figure")
-    args = parser.parse_args()
+    argparse.ArgumentParser(description="reference spur from the control-voltage ripple in lock").parse_args()
 
     workdir = Path(env("SIGNOFF_DIR"))
     workdir.mkdir(parents=True, exist_ok=True)
@@ -237,55 +346,51 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     period = 1.0 / F_REF
     try:
-        if args.offset_ps is not None:
-            offset = args.offset_ps * 1e-12
-        elif corner in LOCK_OFFSET:
-            offset = LOCK_OFFSET[corner]
-        else:
-            raise measure.MeasureError(f"no lock offset from bench loop for corner {corner}")
         params = read_params(corner)
         band, vlock, kvco, vctrl_cap = lock_point(params)
         capacitance, impedance = filter_network(params, vctrl_cap)
         print(f"spur: corner {corner}, band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e6:.2f} MHz/V "
-              f"from model/params/{corner}.txt, feedback {offset * 1e12:+.2f} ps from the reference", flush=True)
+              f"from model/params/{corner}.txt", flush=True)
         header = loop.solver_header(workdir, header)
 
-        # measure both paths' delays, then place the feedback edge at the lock offset
-        guess = FIRST_REF + offset
-        trial = deck(header, netlist, vdd, vlock, vctrl_cap, guess, TRIAL_CYCLES, "trial")
-        columns, trial_cpu = run(workdir, "trial", trial)
-        _, errors = edge_offsets(columns, vdd, TRIAL_CYCLES)
-        fb_delay = guess + offset - float(np.mean(errors[1:]))
-        print(f"spur: trial run put the feedback {np.mean(errors[1:]) * 1e12:+.2f} ps from the reference, "
-              f"moving its source by {(fb_delay - guess) * 1e12:+.2f} ps", flush=True)
+        # find the offset of zero net charge with vctrl held at the lock point
+        offset, skew, rounds, charge_slope, search_cpu = find_lock_offset(workdir, header, netlist, vdd, vlock, vctrl_cap)
 
+        # close the loop around the fitted oscillator, started at that offset
         cycles = SETTLE_CYCLES + ANALYSE_CYCLES
-        print(f"spur: {SETTLE_CYCLES} cycles to settle, {ANALYSE_CYCLES} analysed", flush=True)
-        columns, cpu = run(workdir, "spur", deck(header, netlist, vdd, vlock, vctrl_cap, fb_delay, cycles, "spur"))
+        print(f"spur: closed loop from {offset * 1e12:+.2f} ps, {SETTLE_CYCLES} cycles to settle, "
+              f"{ANALYSE_CYCLES} analysed", flush=True)
+        modulator, _ = settle.build_modulator(workdir, 4)
+        text = closed_deck(header, netlist, vdd, params, band, vctrl_cap, offset, skew, modulator, cycles,
+                           "spur")
+        columns, cpu = run(workdir, "spur", text)
         ref, errors = edge_offsets(columns, vdd, cycles)
         achieved = float(np.mean(errors[-ANALYSE_CYCLES:]))
-        if abs(achieved - offset) > OFFSET_TOLERANCE:
-            raise measure.MeasureError(f"the feedback edge lies {achieved * 1e12:+.2f} ps from the reference, "
-                                       f"{offset * 1e12:+.2f} ps wanted")
+        moved = achieved - float(np.mean(errors[-2 * ANALYSE_CYCLES:-ANALYSE_CYCLES]))
+        print(f"spur: closed loop locked at {achieved * 1e12:+.2f} ps, {moved * 1e12:+.2f} ps from the "
+              f"{ANALYSE_CYCLES} cycles before", flush=True)
+        if abs(moved) > LOCK_TOLERANCE:
+            raise measure.MeasureError(f"the phase error moved {moved * 1e12:+.2f} ps between the last two "
+                                       f"windows of {ANALYSE_CYCLES} cycles, so the loop has not settled")
 
         # analyse the last cycles, and the same count before them for the settling check
         time, vctrl = columns["time"], columns["vctrl"]
         windows = {}
-        for name, first in (("last", cycles - ANALYSE_CYCLES), ("before", cycles - 2 * ANALYSE_CYCLES)):
-            windows[name] = harmonics(time, vctrl, ref[first], ref[first] + ANALYSE_CYCLES * period)
+        for window, first in (("last", cycles - ANALYSE_CYCLES), ("before", cycles - 2 * ANALYSE_CYCLES)):
+            windows[window] = harmonics(time, vctrl, ref[first], ref[first] + ANALYSE_CYCLES * period)
         slope, amplitudes, mean = windows["last"]
-        if abs(mean - vlock) > VCTRL_TOLERANCE:
-            raise measure.MeasureError(f"vctrl averaged {mean:.4f} V, {abs(mean - vlock) * 1e3:.0f} mV from the "
-                                       "lock point, so the ripple is not the one in lock")
+        net_charge = slope * capacitance * period
         spurs = spur_dbc(kvco, amplitudes)
         earlier = spur_dbc(kvco, windows["before"][1])
         worst = int(np.argmax(spurs))
+        if abs(spurs[worst] - earlier[worst]) > SPUR_SETTLE_DB:
+            raise measure.MeasureError(f"the spur moved {spurs[worst] - earlier[worst]:+.2f} dB between the last two "
+                                       f"windows of {ANALYSE_CYCLES} cycles, so the ripple has not settled")
         for k in range(HARMONICS):
             print(f"spur: harmonic {k + 1}, ripple {amplitudes[k] * 1e6:.1f} uV, {spurs[k]:.1f} dBc "
                   f"({earlier[k]:.1f} dBc over the {ANALYSE_CYCLES} cycles before)", flush=True)
-        # The fixed edges leave a net charge each cycle, which the loop would cancel by moving its
-        # edge. As a pulse train it would alone give this ripple and spur.
-        net_charge = slope * capacitance * period
+        # The drift that is left shows a net charge each cycle, which as a pulse train would alone give
+        # this ripple and spur.
         net_ripple = 2 * abs(net_charge) / period * impedance
         net_spurs = spur_dbc(kvco, np.maximum(net_ripple, 1e-12))
         print(f"spur: net charge {net_charge * 1e15:+.2f} fC a cycle; alone it would give "
@@ -301,9 +406,12 @@ def main():
             "net_charge_spur_dbc": net_spurs[worst],
             "spur_change_db": spurs[worst] - earlier[worst],
             "offset_ps": achieved * 1e12,
+            "search_rounds": rounds,
+            "charge_slope_ua": charge_slope * 1e6,
+            "lock_move_ps": moved * 1e12,
             "vctrl_v": mean,
             "band": band,
-            "cpu_min": (trial_cpu + cpu) / 60,
+            "cpu_min": (search_cpu + cpu) / 60,
         }
         for name, value in values.items():
             measure.finite(name, value)

@@ -417,12 +417,6 @@ figures and reason.
      - 3.04 deg at ss on the extracted ``divq`` (one of 16 samples over 3 deg), after three
        recorded attempts on the layout. The divider latches' own skew now carries as much of the
        error as the buffers.
-   * - planted pump fault
-     - the replica servo with swapped inputs stops the spur bench, which then prints no figure,
-       so sign-off does not count the fault as caught. It is a listed miss.
-   * - cold start at N = 11.7 at the slow-cold crossing
-     - the lowest band reaches 2.34 GHz only below the bottom ladder tap, so calibration reports
-       ``cal_err``. N = 12 and 12.3 lock there, and every sign-off corner locks at 11.7.
    * - plan budgets
      - Kvco spans 28.9 to 66.2 MHz/V against 40 MHz/V ±25%, the pump unit current moves 6.3% over
        temperature against 3%, the pump leaks 53 nA at fast-hot against 10 nA, the bias currents

@@ -3,48 +3,37 @@ Reference spur
 
 The spur bench (``bench/spur.py``, bench ``spur``) estimates the reference spur from the ripple that
 the detector and pump leave on ``vctrl`` in lock. It runs the transistor receiver, detector, pump,
-filter and bias as the loop's settling run places them, with the varactors as the capacitor of the
-committed fit (``vctrl_cap``) and the wire estimates of ``pll_top``. No oscillator or divider is
-simulated, so both edges are fixed:
+filter and bias, with the varactors as the capacitor of the committed fit (``vctrl_cap``) and the
+wire estimates of ``pll_top``:
 
 * The reference is the loop's own, a 0 to VDD pulse with 100 ps edges behind 50 ohm into ``refbuf``.
-* The feedback edge comes from a 50 ps pulse through a copy of the MMD's output buffer (the same two
+* The feedback edge reaches the detector through a copy of the MMD's output buffer (the same two
   lvt inverters as ``mmd``), so the detector sees a real CMOS edge.
-* The feedback edge is placed at the settled phase error of bench ``loop`` at the same corner, as
-  given in the table below. A trial run of four cycles measures the receiver and driver delays and
-  the main run corrects for them, so the edges meet the detector within 0.5 ps of that offset.
-* ``vctrl`` starts at the lock point of the committed fit (``model/params/CORNER.txt``) with trim 16,
-  tap 2 and force low, as in the loop.
+* Trim 16, tap 2 and force low, as in the loop. ``vctrl`` starts at the lock point of the committed
+  fit (``model/params/CORNER.txt``), at the band that the loop's fit set picks.
 
-.. list-table::
-   :header-rows: 1
+The bench finds the lock itself, in two runs, so the edges sit where the pump leaves no net charge,
+as in a loop in lock.
 
-   * - Corner
-     - Feedback less reference edge
-     - Band
-     - Lock point
-   * - tt
-     - -4.254 ps
-     - 7
-     - 0.9366 V
-   * - ss
-     - -13.27 ps
-     - 2
-     - 0.6513 V
-   * - ff
-     - -4.569 ps
-     - 12
-     - 0.8110 V
+1. Search, with ``vctrl`` held at the lock point by a voltage source and the feedback edge driven
+   from a 50 ps source. After 24 cycles to settle, the edge sits for 8 cycles at each of three
+   offsets 100 ps apart, and the charge that the source takes over each of the last 6 cycles of a
+   group is averaged. The zero of the charge lies on the line through the middle point and its
+   neighbour towards zero. If it lies more than 100 ps from the middle point, a new round is centred
+   on it, up to three rounds; a search that does not end in three rounds fails the bench. Each
+   round also measures the driver's lag behind the receiver.
+2. Closed loop: the settling run's deck of bench ``loop`` (``bench/settle.py``), with the fitted
+   oscillator of the lock band at N = 12, its feedback edge through the buffer copy, started at the
+   offset of the search. The loop then sets the lock offset and the ripple itself, with the real
+   ripple on the pump's output. The run covers 96 reference cycles to settle and 64 that are
+   analysed.
 
-The offsets are the ``lock_err_ps`` figures of the settling run in the CI run of commit fbce949.
-Their sign comes from the settle log of a later ``signoff sim`` of bench ``loop`` with the same
-figures, in which the feedback edge led at every corner. The band and lock point are
-found from the committed fit in the way that the loop's fit set finds them, and they equal the
-loop's ``band`` and ``vctrl_lock_v``. If the loop's lock offset moves, you must update
-``LOCK_OFFSET`` in the bench.
+The closed run counts as settled when the mean phase error of the analysed cycles lies within
+100 ps (1% of a period) of the 64 cycles before, and the spur within 0.5 dB of theirs. A loop that
+slips or rings moves further. The bench prints the phase error's move as ``lock_move_ps``, the
+lock offset as ``offset_ps`` and the mean of ``vctrl`` as ``vctrl_v``.
 
-The run covers 96 reference cycles to settle and 64 that are analysed, with ngspice's KLU solver,
-trapezoidal integration, ``trtol=1`` and one thread. It takes 2.1 to 2.3 minutes of CPU a corner.
+Both runs use ngspice's KLU solver, trapezoidal integration, ``trtol=1`` and one thread.
 
 Estimate
 --------
@@ -61,23 +50,22 @@ over those whole cycles, and each is turned into a narrowband FM sideband at the
 The largest of the five is ``ref_spur_dbc``. At CK (1.2 GHz) the spur is 6 dB lower. The figure is an
 estimate from the control-voltage ripple, not a phase-noise analysis.
 
-With fixed edges the pump leaves a small net charge each cycle, which the loop would cancel by moving
-its edge. That charge lands as a pulse on the pole capacitor each cycle, so it adds a ripple that
-falls as 1/k. The bench prints the net charge (``net_charge_fc``, from the drift and the committed
-filter) and the spur that this pulse train would give alone (``net_charge_spur_dbc``), so you can see
-how much of the figure comes from it. It also prints ``spur_change_db``, the change from the 64
-cycles before, as a check that the ripple has settled.
+The bench prints the net charge that the drift over the analysed cycles still shows
+(``net_charge_fc``, from the drift and the committed filter) and the spur that it would give alone
+as a pulse train on the pole capacitor (``net_charge_spur_dbc``). It also prints
+``spur_change_db``, the change from the 64 cycles before.
 
-A run fails when ngspice fails, when an edge is missing, when the edges miss the offset by more than
-0.5 ps, when the analysed ``vctrl`` lies more than 50 mV from the lock point, or when the committed
-fit lacks a value that the bench needs.
+A run fails when ngspice fails, when an edge is missing, when the search finds no zero, when the
+net charge does not rise with the feedback lag, when the closed loop has not settled, or when the
+committed fit lacks a value that the bench needs.
 
 Results
 -------
 
 These figures come from ``signoff sim signoff/pll.toml spur --corner CORNER`` on the schematic
-(transistor receiver, detector, pump, filter and bias with estimated wire loads), on the working tree
-at commit 67bcfd6, before this bench was committed.
+(transistor receiver, detector, pump, filter and bias with estimated wire loads), on commit 1658851
+with this bench, before the pump's header and the VCO's bank step changed. The CI runs give the
+figures of later commits in the README.
 
 .. list-table::
    :header-rows: 1
@@ -87,80 +75,74 @@ at commit 67bcfd6, before this bench was committed.
      - ss
      - ff
    * - ``ref_spur_dbc`` (harmonic)
-     - -75.42 dBc (1)
-     - -68.98 dBc (1)
-     - -88.08 dBc (1)
+     - -83.53 dBc (1)
+     - -79.25 dBc (1)
+     - -88.03 dBc (1)
    * - ``ripple_uv``
-     - 597.2 uV
-     - 1236 uV
-     - 131.1 uV
+     - 234.6 uV
+     - 378.9 uV
+     - 131.7 uV
    * - ``kvco_mhz_per_v``
      - 56.76
      - 57.57
      - 60.21
-   * - ``drift_mv_per_us``
-     - 8.312
-     - 14.26
-     - 0.2276
+   * - ``offset_ps`` (closed loop)
+     - -9.01
+     - -25.36
+     - -5.34
+   * - zero of the search
+     - -8.16 ps
+     - -24.02 ps
+     - -3.39 ps
+   * - ``charge_slope_ua``
+     - 352.3
+     - 306.5
+     - 404.5
+   * - ``lock_move_ps``
+     - +0.03
+     - +0.23
+     - +0.03
    * - ``net_charge_fc``
-     - 1.748
-     - 3.327
-     - 0.0429
-   * - ``net_charge_spur_dbc``
-     - -75.05
-     - -68.37
-     - -107.7
-   * - ``offset_ps``
-     - -4.096
-     - -13.26
-     - -4.600
-   * - ``vctrl_v`` (analysed mean)
-     - 0.9512
-     - 0.6795
-     - 0.8114
+     - 0.034
+     - 0.052
+     - -0.011
+   * - ``spur_change_db``
+     - -0.02
+     - -0.10
+     - -0.05
+   * - ``cpu_min``
+     - 2.90
+     - 2.71
+     - 2.77
 
-The ss figure meets the limit of -40 dBc by 29 dB, and also meets the budget of -60 dBc that the
-architecture sets at ss. At tt and ss the net charge sets most of the figure, so the figure is
-pessimistic. In this bench the detector and pump give zero net charge at ss with the feedback edge
-about 26 ps early, not 13 ps. The difference comes from what the bench has in place of the
-settling run's (a driven feedback edge in place of a 50 ps ramp, and no oscillator), and it was not
-traced further. A run at -26 ps outside sign-off (``bench/spur.py --offset-ps -26`` at ss,
-schematic) left -0.09 fC a cycle and gave -79.15 dBc, with 383 uV at harmonic 1 and nearly the
-same at harmonics 2 to 5.
+The ss figure meets the limit of -40 dBc by 39 dB, and the budget of -60 dBc that the architecture
+sets at ss. The lock offsets differ from the ``lock_err_ps`` of bench ``loop`` (-4.3, -13.3 and
+-4.6 ps in the CI run of fbce949) because the spur bench's feedback edge passes through the buffer
+copy and the loop's does not.
 
-For comparison, the same analysis of ``vctrl`` over the last 64 cycles before the fraction step of
-bench ``loop``'s settling run (closed loop, fitted oscillator, the run whose lock figures are those
-of the CI run of fbce949) gives -83.4, -79.4 and -88.0 dBc at tt, ss and ff. That analysis was
-made by hand and is not part of either bench.
+The bench before this one held the feedback edge at bench ``loop``'s lock offset with no loop
+around it. Its fixed edges left up to 3.3 fC a cycle of net charge, which set most of its figures
+(-75.4, -69.0 and -88.1 dBc), and it could not print a figure for a pump whose lock offset lies far
+from the loop's.
 
 Planted fault
 -------------
 
 ``tests/faults/cp_replica_inputs_swapped.patch`` swaps the inputs of the pump's replica servo, so its
 feedback turns positive and it holds the source gate line (``vbp``) at ground. Each up pulse then
-carries far more charge than the down pulse, and a loop in lock would need a long down pulse every
-cycle to balance it. The runs below are at ss on the schematic.
+carries far more charge than the down pulse, and the loop in lock needs a long down pulse every
+cycle to balance it. The run below is ``signoff sim signoff/pll.toml spur --corner ss`` on a
+patched copy of commit 1658851 with this bench (schematic).
 
-.. list-table::
-   :header-rows: 1
+=========================================  ==========================================
+Step                                       Result
+=========================================  ==========================================
+search, round 1 (around 0 ps)              +360 fC a cycle, zero estimated at -1929 ps
+search, round 2 (around -1929 ps)          -157 fC a cycle, zero estimated at -1372 ps
+search, round 3 (around -1372 ps)          -0.016 fC a cycle, zero at -1371.9 ps
+closed loop                                locked at -1709 ps, moved +23.9 ps between windows
+ripple at harmonic 1                       85.9 mV
+``ref_spur_dbc``                           -32.14 dBc, the row fails (at most -40)
+=========================================  ==========================================
 
-   * - Run
-     - Feedback edge
-     - Result
-   * - ``signoff sim signoff/pll.toml spur --corner ss`` on a patched copy
-     - -13.27 ps (the loop's)
-     - the bench fails, because ``vctrl`` runs up to 1.511 V, and the row is not measured
-   * - ``bench/spur.py --offset-ps -1900``, outside sign-off
-     - -1900 ps
-     - drift -12.3 mV/us (net charge -2.9 fC a cycle), ``vctrl`` 0.55 V, ripple 400 mV peak to peak,
-       95 mV at harmonic 1, -31.3 dBc
-
-The second run shows that the fault raises the spur above the limit even when the edges nearly
-cancel the net charge, as a loop would. Its figures were read by hand from the run's record, because
-the bench itself stops on the 0.10 V distance from the lock point that the start of that run leaves.
-
-In sign-off this is not a catch. ``signoff run`` counts a fault as caught only when an item of its
-row goes from pass to fail, and a bench that prints no figure is an error, not a fail (CI run of
-00a17c5). The fault therefore stands on the pending list as a listed miss. The bench needs a short
-search for the feedback offset of zero net charge, as a loop in lock finds it, before it can print
-the spur of such a pump.
+The run took 2.4 minutes of CPU for the search and 2.9 for the closed loop.

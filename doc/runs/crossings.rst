@@ -35,22 +35,22 @@ judged at the crossings.
 Run
 ---
 
-The record below is from commit ``e55a3a8 + uncommitted changes``, made by ``make crossings``, which took
-13.5 minutes and 40.3 minutes of CPU in all.
+The record below is from commit ``a227dac``, made by ``make crossings``, which took
+12.6 minutes and 37.8 minutes of CPU in all.
 
 ==========  ============  ====  =========  ========  ===============
 Block       Bench         tt    slow_cold  fast_hot  CPU (s)
 ==========  ============  ====  =========  ========  ===============
-bias        ``bias``      PASS  FAIL       FAIL      2 / 4 / 3
+bias        ``bias``      PASS  FAIL       FAIL      3 / 4 / 3
 refbuf      ``refbuf``    PASS  PASS       PASS      1 / 1 / 1
-pfd         ``pfd``       PASS  FAIL       PASS      63 / 68 / 66
-cp          ``cp``        PASS  PASS       FAIL      171 / 148 / 145
-pfd and cp  ``cp_pulse``  PASS  PASS       PASS      31 / 33 / 33
-div2        ``div2``      PASS  PASS       PASS      36 / 35 / 35
-divq        ``divq``      PASS  PASS       PASS      6 / 5 / 5
-mmd         ``mmd``       PASS  PASS       PASS      385 / 400 / 357
-calcnt      ``calcnt``    PASS  PASS       PASS      112 / 113 / 115
-vco         ``vco_tran``  PASS  PASS       PASS      15 / 16 / 14
+pfd         ``pfd``       PASS  FAIL       PASS      60 / 57 / 62
+cp          ``cp``        PASS  PASS       PASS      140 / 128 / 111
+pfd and cp  ``cp_pulse``  PASS  PASS       PASS      25 / 24 / 35
+div2        ``div2``      PASS  PASS       PASS      35 / 35 / 36
+divq        ``divq``      PASS  PASS       PASS      5 / 5 / 5
+mmd         ``mmd``       PASS  PASS       PASS      380 / 398 / 356
+calcnt      ``calcnt``    PASS  PASS       PASS      105 / 106 / 105
+vco         ``vco_tran``  PASS  PASS       PASS      14 / 16 / 15
 ==========  ============  ====  =========  ========  ===============
 
 The CPU column gives tt, slow_cold and fast_hot in that order.
@@ -69,7 +69,6 @@ bias   fast_hot   ``tap_span_low_v``   0.4341  0.4511  within 3% of tt, vtap3 - 
 bias   fast_hot   ``tap_span_high_v``  0.4341  0.4511  within 3% of tt, vtap4 - vtap1, which the logic takes as 0.45 V
 pfd    slow_cold  ``reset_up_ps``      342.6   260.6   150 to 300, the detector's reset budget
 pfd    slow_cold  ``reset_dn_ps``      300.7   225.2   150 to 300, the detector's reset budget
-cp     fast_hot   ``leakage_max_na``   53.14   0.4404  at most 10, idle pump and filter switch
 =====  =========  ===================  ======  ======  ===============================================================
 
 Figures
@@ -81,9 +80,9 @@ bias, bench ``bias``
 =======================  ===============================================================  ===========  ============  ===========
 Figure                   Criterion                                                        tt           slow_cold     fast_hot
 =======================  ===============================================================  ===========  ============  ===========
-``startup_us``           at most 2 (row ``bias_start``)                                   0.8497 PASS  1.024 PASS    0.8531 PASS
-``vbias_var_settle_us``  at most 2 (row ``vbias_var_settle``)                             0.9137 PASS  1.038 PASS    0.7331 PASS
-``vtap2_settle_us``      at most 2, the sequencer's 2 us force hold                       0.9677 PASS  1.036 PASS    0.9711 PASS
+``startup_us``           at most 2 (row ``bias_start``)                                   0.851 PASS   1.024 PASS    0.8531 PASS
+``vbias_var_settle_us``  at most 2 (row ``vbias_var_settle``)                             0.913 PASS   1.042 PASS    0.7411 PASS
+``vtap2_settle_us``      at most 2, the sequencer's 2 us force hold                       0.969 PASS   1.036 PASS    0.9711 PASS
 ``i_vco_ua``             within 15% of tt, the bias cell's corner budget                  49.33 PASS   60.43 FAIL    39.9 FAIL
 ``i_div_ua``             within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
 ``i_ck_ua``              within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
@@ -99,9 +98,9 @@ Figure                   Criterion                                              
 ``vtap3``                reported                                                         1.002 INFO   1.029 INFO    0.9648 INFO
 ``vtap4``                reported                                                         1.153 INFO   1.184 INFO    1.109 INFO
 ``vbias_var``            reported, falls with temperature by design                       1.51 INFO    1.491 INFO    1.458 INFO
-``vbias_var_peak``       reported                                                         1.709 INFO   1.525 INFO    1.537 INFO
+``vbias_var_peak``       reported                                                         1.708 INFO   1.525 INFO    1.536 INFO
 ``ioff_na``              reported                                                         1.214 INFO   0.07016 INFO  1393 INFO
-``power_mw``             reported                                                         0.6765 INFO  0.7386 INFO   0.556 INFO
+``power_mw``             reported                                                         0.6769 INFO  0.7385 INFO   0.556 INFO
 =======================  ===============================================================  ===========  ============  ===========
 
 ngspice printed these warnings and errors, which did not stop the run:
@@ -157,9 +156,9 @@ Figure                 Criterion                                     tt         
 ``icp_trim16_ua``      within 3% of tt                               329.6 PASS    330 PASS       328.4 PASS
 ``icp_trim0_ua``       within 3% of tt                               166.4 PASS    167.6 PASS     166 PASS
 ``icp_trim31_ua``      within 3% of tt                               479.8 PASS    476.7 PASS     478 PASS
-``mismatch_max_pct``   at most 2, up against down over 0.3 to 1.4 V  0.2046 PASS   0.2332 PASS    0.7615 PASS
+``mismatch_max_pct``   at most 2, up against down over 0.3 to 1.4 V  0.2046 PASS   0.2332 PASS    0.7951 PASS
 ``icp_span_mid_pct``   at most 2, Icp over 0.5 to 1.2 V              0.1264 PASS   0.07627 PASS   0.3058 PASS
-``leakage_max_na``     at most 10, idle pump and filter switch       0.4404 PASS   0.007071 PASS  53.14 FAIL
+``leakage_max_na``     at most 10, idle pump and filter switch       0.0119 PASS   0.007067 PASS  1.816 PASS
 ``icp_span_pct``       reported                                      1.356 INFO    0.6099 INFO    3.079 INFO
 ``replica_offset_mv``  reported                                      1.848 INFO    -0.2946 INFO   2.295 INFO
 ``dump_offset_mv``     reported                                      0.06565 INFO  0.4787 INFO    -0.9392 INFO
@@ -172,15 +171,16 @@ pfd and cp, bench ``cp_pulse``
 ==================  ===============================================  ===========  ===========  ===========
 Figure              Criterion                                        tt           slow_cold    fast_hot
 ==================  ===============================================  ===========  ===========  ===========
-``q_late_1ns_fc``   above 0, within 10% of tt                        314.5 PASS   310.5 PASS   314.7 PASS
-``q_early_1ns_fc``  below 0, within 10% of tt                        -345.5 PASS  -350.7 PASS  -343.4 PASS
-``q_lock_fc``       within 6.6 of tt, 20 ps of lock phase at 330 uA  -15.6 PASS   -20.52 PASS  -15.08 PASS
+``q_late_1ns_fc``   above 0, within 10% of tt                        314.5 PASS   310.5 PASS   314.2 PASS
+``q_early_1ns_fc``  below 0, within 10% of tt                        -345.5 PASS  -350.7 PASS  -343.9 PASS
+``q_lock_fc``       within 6.6 of tt, 20 ps of lock phase at 330 uA  -15.6 PASS   -20.52 PASS  -15.57 PASS
 ``icp_pulsed_ua``   within 3% of tt                                  330 PASS     330.6 PASS   329.1 PASS
 ==================  ===============================================  ===========  ===========  ===========
 
 ngspice printed these warnings and errors, which did not stop the run:
 
 - ``Warning: Dynamic gmin stepping failed``
+- ``Warning: True gmin stepping failed``
 
 div2, bench ``div2``
 ~~~~~~~~~~~~~~~~~~~~
@@ -260,16 +260,16 @@ vco, bench ``vco_tran``
 =========================  ====================================================  ============  ============  ============
 Figure                     Criterion                                             tt            slow_cold     fast_hot
 =========================  ====================================================  ============  ============  ============
-``band8_f_ghz``            reported, band 8 at 0.85 V                            2.366 INFO    2.516 INFO    2.235 INFO
-``band15_low_f_ghz``       at most 2.34 (row ``range_low``), band 15 at 0.40 V   2.193 PASS    2.337 PASS    2.068 PASS
+``band8_f_ghz``            reported, band 8 at 0.85 V                            2.356 INFO    2.506 INFO    2.225 INFO
+``band15_low_f_ghz``       at most 2.34 (row ``range_low``), band 15 at 0.40 V   2.178 PASS    2.32 PASS     2.054 PASS
 ``band0_high_f_ghz``       at least 2.46 (row ``range_high``), band 0 at 1.30 V  2.615 PASS    2.767 PASS    2.475 PASS
-``band8_vdiff_peak``       at least 0.1, oscillates                              0.592 PASS    0.8488 PASS   0.3822 PASS
-``band15_low_vdiff_peak``  at least 0.1, oscillates                              0.4953 PASS   0.7242 PASS   0.296 PASS
-``band0_high_vdiff_peak``  at least 0.1, oscillates                              0.7742 PASS   1.061 PASS    0.5332 PASS
-``band8_power_mw``         reported                                              6.38 INFO     7.502 INFO    4.818 INFO
-``band8_vds_pair_peak``    reported                                              0.9263 INFO   1.045 INFO    0.8011 INFO
-``band8_varactor_min``     reported                                              -0.6176 INFO  -0.7432 INFO  -0.5523 INFO
-``band8_bank_vdg_peak``    reported                                              1.294 INFO    1.42 INFO     1.132 INFO
+``band8_vdiff_peak``       at least 0.1, oscillates                              0.5836 PASS   0.8379 PASS   0.3758 PASS
+``band15_low_vdiff_peak``  at least 0.1, oscillates                              0.4855 PASS   0.7109 PASS   0.2872 PASS
+``band0_high_vdiff_peak``  at least 0.1, oscillates                              0.7739 PASS   1.061 PASS    0.5331 PASS
+``band8_power_mw``         reported                                              6.378 INFO    7.498 INFO    4.817 INFO
+``band8_vds_pair_peak``    reported                                              0.9252 INFO   1.043 INFO    0.8 INFO
+``band8_varactor_min``     reported                                              -0.6138 INFO  -0.7374 INFO  -0.5492 INFO
+``band8_bank_vdg_peak``    reported                                              1.291 INFO    1.416 INFO    1.13 INFO
 =========================  ====================================================  ============  ============  ============
 
 ngspice printed these warnings and errors, which did not stop the run:
@@ -286,40 +286,40 @@ Each run's ngspice log is kept in ``build/crossings/``.
 =======================  =========  =======  =======
 Run                      Corner     CPU (s)  ngspice
 =======================  =========  =======  =======
-``mmd``                  tt         385.2    done
-``mmd``                  slow_cold  399.9    done
-``mmd``                  fast_hot   357.3    done
-``cp``                   tt         170.9    done
-``cp``                   slow_cold  148.1    done
-``cp``                   fast_hot   144.8    done
-``calcnt``               tt         112.3    done
-``calcnt``               slow_cold  112.7    done
-``calcnt``               fast_hot   114.6    done
-``pfd``                  tt         63.4     done
-``pfd``                  slow_cold  67.7     done
-``pfd``                  fast_hot   66.3     done
-``div2``                 tt         35.6     done
-``div2``                 slow_cold  35.1     done
-``div2``                 fast_hot   35.1     done
-``cp_pulse``             tt         30.6     done
-``cp_pulse``             slow_cold  32.6     done
-``cp_pulse``             fast_hot   32.6     done
-``vco_tran-band8``       tt         5.3      done
-``vco_tran-band15_low``  tt         4.9      done
-``vco_tran-band0_high``  tt         5.0      done
-``vco_tran-band8``       slow_cold  5.8      done
+``mmd``                  tt         380.1    done
+``mmd``                  slow_cold  398.0    done
+``mmd``                  fast_hot   355.9    done
+``cp``                   tt         140.0    done
+``cp``                   slow_cold  128.1    done
+``cp``                   fast_hot   111.1    done
+``calcnt``               tt         105.3    done
+``calcnt``               slow_cold  105.8    done
+``calcnt``               fast_hot   104.5    done
+``pfd``                  tt         59.9     done
+``pfd``                  slow_cold  56.5     done
+``pfd``                  fast_hot   61.8     done
+``div2``                 tt         34.8     done
+``div2``                 slow_cold  34.8     done
+``div2``                 fast_hot   35.6     done
+``cp_pulse``             tt         25.1     done
+``cp_pulse``             slow_cold  23.5     done
+``cp_pulse``             fast_hot   35.3     done
+``vco_tran-band8``       tt         4.6      done
+``vco_tran-band15_low``  tt         4.6      done
+``vco_tran-band0_high``  tt         4.6      done
+``vco_tran-band8``       slow_cold  5.3      done
 ``vco_tran-band15_low``  slow_cold  5.5      done
-``vco_tran-band0_high``  slow_cold  5.1      done
-``vco_tran-band8``       fast_hot   4.7      done
-``vco_tran-band15_low``  fast_hot   4.8      done
-``vco_tran-band0_high``  fast_hot   4.5      done
-``divq``                 tt         5.7      done
-``divq``                 slow_cold  4.9      done
-``divq``                 fast_hot   5.3      done
-``bias``                 tt         2.5      done
+``vco_tran-band0_high``  slow_cold  5.2      done
+``vco_tran-band8``       fast_hot   4.9      done
+``vco_tran-band15_low``  fast_hot   5.1      done
+``vco_tran-band0_high``  fast_hot   4.6      done
+``divq``                 tt         5.3      done
+``divq``                 slow_cold  5.2      done
+``divq``                 fast_hot   5.0      done
+``bias``                 tt         2.8      done
 ``bias``                 slow_cold  3.6      done
-``bias``                 fast_hot   2.9      done
-``refbuf``               tt         0.7      done
-``refbuf``               slow_cold  1.2      done
-``refbuf``               fast_hot   0.7      done
+``bias``                 fast_hot   2.7      done
+``refbuf``               tt         0.8      done
+``refbuf``               slow_cold  0.8      done
+``refbuf``               fast_hot   0.8      done
 =======================  =========  =======  =======

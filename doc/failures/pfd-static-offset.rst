@@ -33,5 +33,5 @@ The compensation was sized in the loop itself, with the fitted behavioural oscil
 transistor detector, pump and filter (loop bench, ``--behavioural``, tt, 47 MHz/V at 0.946 V). At
 1.5 us the feedback edge sat 25 ps late with no delay, 29 ps early with a minimum inverter pair,
 64 ps early with the loaded pair, and 9 ps early with an inverter pair of twice minimum width,
-which is the one kept. It lengthens the up pulse by about 35 ps. ``cp_pulse`` now reads -18 fC
-with its output held, which is expected, because that bench no longer matches the loop.
+which is the one kept. It lengthens the up pulse by about 35 ps. ``cp_pulse`` read -18 fC
+then (-15.6 fC at tt in ``bench/sim.sh cp_pulse tt`` on commit 1658851) with its output held, which is expected, because that bench no longer matches the loop.

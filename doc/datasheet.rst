@@ -419,10 +419,11 @@ figures and reason.
        error as the buffers.
    * - plan budgets
      - Kvco spans 28.5 to 67.1 MHz/V at band 8 against 40 MHz/V ±25% (bench ``vco``, schematic),
-       the VCO's bias current moves +22.5 and -19.1% and the pump's +18.7 and -16.1% at the
-       crossings against 15% (bench ``bias``, schematic), the detector's reset pulse reaches
+       the pump's unit current moves 6.3% over temperature against 3% (bench ``bias_temp``), the VCO
+       and pump bias currents move +22.5 and -19.1% at the crossings against 15% (bench ``bias``,
+       schematic), the detector's reset pulse reaches
        346 ps at ss against 300 ps (bench ``pfd``, schematic), and bench ``loop`` takes about 16
-       minutes of CPU a corner against 13. Each has three recorded attempts in ``doc/failures``.
+       minutes of CPU a corner against 13. Each has its attempts recorded in ``doc/failures``.
        The specification's rows that these budgets feed hold at the sign-off corners.
    * - stretch goals
      - integer-mode jitter 1.95 ps at ss against the 1.5 ps stretch goal, and fractional-mode

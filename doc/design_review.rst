@@ -225,15 +225,11 @@ wire loads, unless a row says the model).
      - high
      - V_ref, the taps and the pump's unit current come from a temperature-flat reference core,
        and ``vbias_var`` has a branch of its own.
-     - Bias bench (``bench/bias_temp.sp``, schematic): the pump's unit current and the ladder now
-       come from a second reference core of short high_po segments, with Rz cut into the same
-       segments. ``ibias_cp`` moves 2.30 and 2.42% at tt (1.71 and 1.89 V), 2.60 and 2.75% at ss
-       and 1.29 and 1.45% at ff over -40 to 125 C, and the taps 0.68 to 0.78% at tt
-       (``doc/failures/bias-current-spread.rst``). Before, ``ibias_cp`` moved 6.3%. The model
-       trimmed at -40 C and run at 125 C, and the reverse, kept 1.72 to 2.00 MHz with at least
-       62.6 degrees before the change (``make model-temperatures``, recorded in
-       ``doc/runs/model-temperatures.rst``), and 1.70 to 2.02 MHz with 62.6 degrees in a rerun on
-       the new bias cell before the model's refit; it costs 16 minutes of CPU, so it runs outside CI.
+     - Bias bench (``bench/bias_temp.sp``): the taps move 0.36% at tt and 0.41 to 0.49% at ss over
+       -40 to 125 C; ``ibias_cp`` moves 6.3%, as the resistor does, so Icp·Rz holds.
+       The model trimmed at -40 C and run at 125 C, and the reverse, keeps 1.72 to 2.00 MHz with at
+       least 62.6 degrees (``make model-temperatures``, recorded in
+       ``doc/runs/model-temperatures.rst``); it costs 16 minutes of CPU, so it runs outside CI.
    * - FL-7
      - The varactor groups were biased from a ladder between vdd and ground, so vdd reached the
        upper groups and only part of the slope reached any group.

@@ -12,7 +12,7 @@ xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11
 xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches xm_pair_p
 
 * fixed tank capacitance
-xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.03 l=28.03 $ 1.59 pF, puts the band set 2.18 to 2.62 GHz at tt
+xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.03 l=28.03 $ 1.59 pF, puts the band set 2.20 to 2.62 GHz at tt
 
 * varactor bias string
 * vbias_var arrives as a current, so every group sits a fixed number of resistor drops
@@ -87,29 +87,29 @@ xm_drive_p3 drive3 band3 var_bias2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf
 xm_drive_n3 drive3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds closed switches
 
 * band bit 0
-xc_bank_p0 outp bank_p0 sky130_fd_pr__cap_mim_m3_1 w=6.928 l=6.928 $ 100 fF, 1x the bank step, sized for the bottom band at slow-cold
-xc_bank_n0 outn bank_n0 sky130_fd_pr__cap_mim_m3_1 w=6.928 l=6.928 $ matches xc_bank_p0
+xc_bank_p0 outp bank_p0 sky130_fd_pr__cap_mim_m3_1 w=6.750 l=6.750 $ 95 fF, 1x the bank step
+xc_bank_n0 outn bank_n0 sky130_fd_pr__cap_mim_m3_1 w=6.750 l=6.750 $ matches xc_bank_p0
 xm_switch0 bank_p0 band0 bank_n0 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ 1x the bank unit, same Ron x C in every bit
 xr_bank_p0 bank_p0 drive0 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 46 kOhm, light load on an open branch
 xr_bank_n0 bank_n0 drive0 vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xr_bank_p0
 
 * band bit 1
-xc_bank_p1 outp bank_p1 sky130_fd_pr__cap_mim_m3_1 w=9.854 l=9.854 $ 200 fF, 2x the bank step
-xc_bank_n1 outn bank_n1 sky130_fd_pr__cap_mim_m3_1 w=9.854 l=9.854 $ matches xc_bank_p1
+xc_bank_p1 outp bank_p1 sky130_fd_pr__cap_mim_m3_1 w=9.608 l=9.608 $ 190 fF, 2x the bank step
+xc_bank_n1 outn bank_n1 sky130_fd_pr__cap_mim_m3_1 w=9.608 l=9.608 $ matches xc_bank_p1
 xm_switch1 bank_p1 band1 bank_n1 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ 2x the bank unit, same Ron x C in every bit
 xr_bank_p1 bank_p1 drive1 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 46 kOhm, light load on an open branch
 xr_bank_n1 bank_n1 drive1 vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xr_bank_p1
 
 * band bit 2
-xc_bank_p2 outp bank_p2 sky130_fd_pr__cap_mim_m3_1 w=13.991 l=13.991 $ 400 fF, 4x the bank step
-xc_bank_n2 outn bank_n2 sky130_fd_pr__cap_mim_m3_1 w=13.991 l=13.991 $ matches xc_bank_p2
+xc_bank_p2 outp bank_p2 sky130_fd_pr__cap_mim_m3_1 w=13.650 l=13.650 $ 381 fF, 4x the bank step
+xc_bank_n2 outn bank_n2 sky130_fd_pr__cap_mim_m3_1 w=13.650 l=13.650 $ matches xc_bank_p2
 xm_switch2 bank_p2 band2 bank_n2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=16 ad=8.12 as=9.135 pd=60.64 ps=68.22 $ 4x the bank unit, same Ron x C in every bit
 xr_bank_p2 bank_p2 drive2 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 46 kOhm, light load on an open branch
 xr_bank_n2 bank_n2 drive2 vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xr_bank_p2
 
 * band bit 3
-xc_bank_p3 outp bank_p3 sky130_fd_pr__cap_mim_m3_1 w=19.843 l=19.843 $ 800 fF, 8x the bank step
-xc_bank_n3 outn bank_n3 sky130_fd_pr__cap_mim_m3_1 w=19.843 l=19.843 $ matches xc_bank_p3
+xc_bank_p3 outp bank_p3 sky130_fd_pr__cap_mim_m3_1 w=19.366 l=19.366 $ 762 fF, 8x the bank step
+xc_bank_n3 outn bank_n3 sky130_fd_pr__cap_mim_m3_1 w=19.366 l=19.366 $ matches xc_bank_p3
 xm_switch3 bank_p3 band3 bank_n3 vss sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=32 ad=16.24 as=17.25 pd=121.3 ps=128.9 $ 8x the bank unit, same Ron x C in every bit
 xr_bank_p3 bank_p3 drive3 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 46 kOhm, light load on an open branch
 xr_bank_n3 bank_n3 drive3 vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xr_bank_p3

@@ -88,3 +88,14 @@ The five listed misses are the trim's rounding edge (``writes_in_search`` at eve
 ``ref_lost_kvco`` at ss and ff), where one count of Kvco difference moves the trim by one code. The
 old fits gave none, so the new band set puts those counts on the edge. They count as listed limits
 of the testbench, not as failures.
+
+Reverted
+--------
+
+With the 100 fF step, ``.ci/run`` on a clean clone of f04620f failed bench ``bias`` at ff: the
+operating point of its deck (bias, vco and coil) ended in repeated ``out of range for cosh`` errors
+of the kit varactor at ``xvco.xv_n4``, after gmin and source stepping failed, so ``bias_start`` and
+``vbias_var_settle`` gave no value. The same node stopped the loop's whole-path operating point at
+ff in the CI run of 2ee483f. The step is back at 95 fF, with the committed fits of before it, and
+the row is back on the pending list. A second try needs the operating point of every deck that
+holds the VCO found at every corner first, for example with a start value on the varactor nodes.

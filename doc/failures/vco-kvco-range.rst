@@ -115,3 +115,6 @@ None. The cell keeps its groups and coupling capacitors, and the item stays on t
 the measured Kvco, and they hold at every corner. Attempt 3d meets the plan's window only with a
 filter that can absorb another 0.8 pF and the lower shunt resistance on vctrl, which means a new
 filter and pump design, outside this change.
+
+The 100 fF bank step that these attempts started from was reverted (``doc/failures/crossing-tuning-range.rst``),
+so the committed VCO has the 95 fF step and the spread given on the pending list.

@@ -7,7 +7,7 @@ estimated wire loads, fitted the model to it, ran the loop budget and ran the mo
 starts and its relock case with the RTL of the working tree. Every figure below comes from the
 model. You can find each step's output in ``build/model-crossings/CORNER``.
 
-The run was made at commit ``1658851 + uncommitted changes`` with ``make model-crossings`` and took 10.4 minutes of
+The run was made at commit ``1521c9e + uncommitted changes`` with ``make model-crossings`` and took 9.7 minutes of
 CPU in all. The two corners ran side by side, each with one ngspice or simulator process at a
 time.
 
@@ -17,7 +17,7 @@ No fit is committed at these corners, so the comparison of the fresh fit with a 
 slow_cold: ss, 1.71 V, -40 C, resistors low, capacitors low
 -----------------------------------------------------------
 
-The corner took 5.8 minutes of CPU.
+The corner took 5.4 minutes of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -29,24 +29,24 @@ The corner took 5.8 minutes of CPU.
      - Result
    * - ``bw_low``
      - ``bw_min_mhz``
-     - 1.693 MHz
+     - 1.679 MHz
      - at least 1.6 MHz
      - met
    * - ``bw_high``
      - ``bw_max_mhz``
-     - 2.039 MHz
+     - 2.041 MHz
      - at most 2.4 MHz
      - met
    * - ``phase_margin``
      - ``pm_min_deg``
-     - 62.767 deg
+     - 62.741 deg
      - at least 55 deg
      - met
    * - ``lock_time``
      - ``lock_us``
-     - 33.630 us
+     - not measured
      - at most 50 us
-     - met
+     - failed
    * - ``relock_time``
      - ``relock_us``
      - 5.695 us
@@ -54,7 +54,7 @@ The corner took 5.8 minutes of CPU.
      - met
    * - ``jitter_int``
      - ``rj_int_ps``
-     - 1.145 ps
+     - 1.206 ps
      - at most 2 ps
      - met
 
@@ -66,14 +66,11 @@ The lock and relock figures are the worst of these model cases.
    * - Case
      - Time (us)
      - Criterion met in the run
-   * - ``cold_11p7``
-     - 32.88
-     - yes
    * - ``cold_12``
-     - 31.82
+     - 31.95
      - yes
    * - ``cold_12p3``
-     - 33.63
+     - 33.57
      - yes
    * - ``relock_step``
      - 5.70
@@ -88,7 +85,7 @@ The lock and relock figures are the worst of these model cases.
      - Message
    * - blocks
      - passed
-     - 342
+     - 318
      - 
    * - fit
      - passed
@@ -96,12 +93,12 @@ The lock and relock figures are the worst of these model cases.
      - 
    * - budget
      - passed
-     - 1
+     - 0
      - 
    * - cold_11p7
-     - passed
-     - 2
-     - 
+     - failed
+     - 1
+     - exit 1: cal_err = 1 | sim: no lock within the 59.91 us judged; lock_us is that span, a lower bound | sim: no value for lock_pin_us
    * - cold_12
      - passed
      - 2
@@ -118,7 +115,7 @@ The lock and relock figures are the worst of these model cases.
 fast_hot: ff, 1.71 V, 125 C, resistors high, capacitors high
 ------------------------------------------------------------
 
-The corner took 4.5 minutes of CPU.
+The corner took 4.2 minutes of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -130,32 +127,32 @@ The corner took 4.5 minutes of CPU.
      - Result
    * - ``bw_low``
      - ``bw_min_mhz``
-     - 1.644 MHz
+     - 1.705 MHz
      - at least 1.6 MHz
      - met
    * - ``bw_high``
      - ``bw_max_mhz``
-     - 2.006 MHz
+     - 1.992 MHz
      - at most 2.4 MHz
      - met
    * - ``phase_margin``
      - ``pm_min_deg``
-     - 60.625 deg
+     - 60.722 deg
      - at least 55 deg
      - met
    * - ``lock_time``
      - ``lock_us``
-     - 35.750 us
+     - 35.490 us
      - at most 50 us
      - met
    * - ``relock_time``
      - ``relock_us``
-     - 5.555 us
+     - 5.565 us
      - at most 10 us
      - met
    * - ``jitter_int``
      - ``rj_int_ps``
-     - 1.933 ps
+     - 1.981 ps
      - at most 2 ps
      - met
 
@@ -168,16 +165,16 @@ The lock and relock figures are the worst of these model cases.
      - Time (us)
      - Criterion met in the run
    * - ``cold_11p7``
-     - 34.29
+     - 34.27
      - yes
    * - ``cold_12``
-     - 33.32
+     - 33.22
      - yes
    * - ``cold_12p3``
-     - 35.75
+     - 35.49
      - yes
    * - ``relock_step``
-     - 5.55
+     - 5.57
      - yes
 
 .. list-table::
@@ -189,7 +186,7 @@ The lock and relock figures are the worst of these model cases.
      - Message
    * - blocks
      - passed
-     - 262
+     - 245
      - 
    * - fit
      - passed
@@ -197,11 +194,11 @@ The lock and relock figures are the worst of these model cases.
      - 
    * - budget
      - passed
-     - 0
+     - 1
      - 
    * - cold_11p7
      - passed
-     - 2
+     - 3
      - 
    * - cold_12
      - passed

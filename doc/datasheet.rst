@@ -417,8 +417,12 @@ figures and reason.
      - 3.04 deg at ss on the extracted ``divq`` (one of 16 samples over 3 deg), after three
        recorded attempts on the layout. The divider latches' own skew now carries as much of the
        error as the buffers.
+   * - cold start at N = 11.7 at the slow-cold crossing
+     - the lowest band reaches 2.34 GHz only below the bottom ladder tap, so calibration reports
+       ``cal_err``. N = 12 and 12.3 lock there, and every sign-off corner locks at 11.7. A wider
+       bank step fixed it but broke the varactor's operating point at ff, and was reverted.
    * - plan budgets
-     - Kvco spans 28.5 to 67.1 MHz/V at band 8 against 40 MHz/V ±25% (bench ``vco``, schematic),
+     - Kvco spans 28.9 to 66.2 MHz/V against 40 MHz/V ±25% (bench ``vco``, schematic),
        the pump's unit current moves 6.3% over temperature against 3% (bench ``bias_temp``), the VCO
        and pump bias currents move +22.5 and -19.1% at the crossings against 15% (bench ``bias``,
        schematic), the detector's reset pulse reaches

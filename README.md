@@ -79,7 +79,7 @@ the CI run of commit 00a17c5 (`.ci/run` on a clean clone).
 | jitter_int | ≤ 2 ps | 1.36, 1.95, 1.05 ps (pump 1.34, 1.94, 1.04 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
 | jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.95 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
 | jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.6, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
-| ref_spur | ≤ -40 dBc at ss | -75.4, -69.0, -88.1 dBc (tt and ff as project rows) | bench `spur` | schematic, estimate from the ripple on vctrl | met |
+| ref_spur | ≤ -40 dBc at ss | -83.5, -79.3, -88.0 dBc (tt and ff as project rows) | bench `spur` with its lock search and closed loop, `signoff sim` on 1658851 with the new bench (doc/spur.rst) | schematic, estimate from the ripple on vctrl | met |
 | iq_phase | ≤ 3 deg, 16 samples | 2.93, 3.04, 2.66 deg | bench `divq` | extracted `divq` | pending: ss is 0.04 deg over after three attempts |
 | iq_phase | (same) | 1.87, 2.18, 1.79 deg | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
 | duty_low, duty_high | 48 to 52%, 16 samples | 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33% | bench `divq` | extracted `divq` | met |

@@ -126,9 +126,6 @@ def controls(vdd):
 def fb_source(vdd, delays):
     """Feedback drive with one rising edge a cycle, starting at each of delays (s)."""
     period = 1.0 / F_REF
-    if len(set(delays)) == 1:
-        return (f"vfb fb_drive 0 pulse(0 {vdd} {delays[0]:.6e} {FB_RAMP:.0e} {FB_RAMP:.0e} "
-                f"{period / 2 - FB_RAMP:.6e} {period:.6e})")
     points = [(0.0, 0.0)]
     # one edge more than the cycles, for the reference edge at the end of the run
     for cycle, delay in enumerate(list(delays) + [delays[-1]]):
@@ -138,16 +135,12 @@ def fb_source(vdd, delays):
     return f"vfb fb_drive 0 pwl({text})"
 
 
-def deck(header, netlist, vdd, vlock, vctrl_cap, delays, name, hold=False, start=None):
+def held_deck(header, netlist, vdd, vlock, vctrl_cap, delays, name):
+    """Search deck: vctrl held at the lock point, the pump's net current read in the source."""
     period = 1.0 / F_REF
     stop = FIRST_REF + (len(delays) + 0.5) * period
-    if hold:
-        initial = ["* vctrl held at the lock point, the pump's net current read in the source",
-                   f"vhold vctrl 0 {vlock:.5f}"]
-        signals = "v(refclk) v(fb) i(vhold)"
-    else:
-        initial = [f".ic v(vctrl)={vlock if start is None else start:.5f}"]
-        signals = "v(refclk) v(fb) v(vctrl)"
+    initial = ["* vctrl held at the lock point", f"vhold vctrl 0 {vlock:.5f}"]
+    signals = "v(refclk) v(fb) i(vhold)"
     return "\n".join([
         f"* reference spur, {name}",
         f".include {header}",
@@ -276,7 +269,7 @@ def search_round(workdir, header, netlist, vdd, vlock, vctrl_cap, base, skew, nu
     for offset in wanted:
         delays += [FIRST_REF + offset + skew] * SEARCH_GROUP
     name = f"search{number}"
-    text = deck(header, netlist, vdd, vlock, vctrl_cap, delays, name, hold=True)
+    text = held_deck(header, netlist, vdd, vlock, vctrl_cap, delays, name)
     columns, cpu = run(workdir, name, text, ("refclk", "fb", "current"))
     ref, errors = edge_offsets(columns, vdd, len(delays))
     points = []

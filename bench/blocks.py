@@ -60,6 +60,7 @@ NOISE_STOP_HZ = 1e10
 OFFSET_STOP_HZ = 1e9
 NOISE_POINTS_PER_DECADE = 5
 BIAS_ANGLES = [0.0, math.pi / 8, math.pi / 4, 3 * math.pi / 8, math.pi / 2]
+VAR_INJECT_A = 2e-6
 
 FAILURES = ("error", "aborted", "timestep too small", "fatal", "segmentation", "singular matrix",
             "could not find a valid modelname")
@@ -1018,15 +1019,6 @@ def read_noise(path):
     return data[:, 0], density
 
 
-def thin(values, limit=MODEL_POINTS):
-    """Every other point, or fewer, so that at most limit remain with both ends kept."""
-    values = np.asarray(values)
-    if values.size <= limit:
-        return values
-    index = np.unique(np.round(np.linspace(0, values.size - 1, limit)).astype(int))
-    return values[index]
-
-
 def measure_noise(ctx, band, vctrl, isf):
     """Tank noise current over bias points of the cycle, and the pump's output noise with its legs on."""
     swing = isf["swing_v"]
@@ -1077,9 +1069,9 @@ def measure_noise(ctx, band, vctrl, isf):
     tank_density = weighted_average([row[1] for row in rows], weights)
     pump_freq, pump_density = read_noise(ctx.path("pump_noise", "pump.txt"))
     tank_freq = rows[0][0]
-    offsets = thin(tank_freq[tank_freq <= OFFSET_STOP_HZ])
+    offsets = tank_freq[tank_freq <= OFFSET_STOP_HZ]
     folded, carrier = folded_tank_noise(tank_freq, tank_density, isf["f_osc_hz"], isf["isf_rms"], isf["isf_dc"], offsets)
-    keep = np.isin(pump_freq, thin(pump_freq[pump_freq <= OFFSET_STOP_HZ]))
+    keep = pump_freq <= OFFSET_STOP_HZ
     say(f"tank noise near the carrier {math.sqrt(carrier) * 1e12:.2f} pA/rtHz, folded to 10 kHz "
         f"{math.sqrt(np.interp(1e4, offsets, folded)) * 1e12:.2f} pA/rtHz; "
         f"pump at 1 MHz {math.sqrt(np.interp(1e6, pump_freq, pump_density)) * 1e12:.2f} pA/rtHz")
@@ -1088,6 +1080,64 @@ def measure_noise(ctx, band, vctrl, isf):
         "tank_in2_raw": {"f_hz": tank_freq.tolist(), "a2_per_hz": tank_density.tolist()},
         "cp_in2": {"f_hz": pump_freq[keep].tolist(), "a2_per_hz": pump_density[keep].tolist()},
     }
+
+
+def varactor_bias_deck(ctx, band, vctrl, current):
+    """Oscillator with a DC current pushed into the top of the varactor string."""
+    step = 1.0 / (F_NOMINAL * STEPS_PER_CYCLE)
+    stop = (SETTLE_CYCLES + 2 * WINDOW_CYCLES + 2) / F_SLOWEST
+    return "\n".join([
+        "* VCO shift from varactor bias", *ctx.includes(), "", *supplies(ctx), *band_sources(ctx, band),
+        f"vctl vctrl 0 {vctrl:.4f}", "", *oscillator_lines(ctx),
+        start_kick("ikick", "outp", "outn"),
+        f"iinject 0 vbias_var dc {current:.4e}",
+        ".options method=trap", "",
+        ".control", "set num_threads=1", "set wr_singlescale",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        "wrdata shift.txt v(outp)-v(outn) v(vbias_var)",
+        ".endc", ".end", "",
+    ])
+
+
+def measure_varactor_bias(ctx, band, vctrl):
+    """Noise at vbias_var from the bias cell and the string, and the VCO's shift per volt there."""
+    say(f"varactor bias noise and sensitivity at band {band}, {vctrl:.3f} V")
+    noise = [
+        "* Varactor bias noise", *ctx.includes(), "", *supplies(ctx), *band_sources(ctx, band),
+        f"vctl vctrl 0 dc {vctrl:.4f} ac 1",
+        BIAS,
+        "* bench loads on the unused bias outputs",
+        *[f"rload_{name} ibias_{name} 0 10k" for name in ("div", "ck", "ck90", "fb", "dmy", "cp")],
+        "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
+        "* Hold the tank nodes at the supply, where the coil's centre tap holds their common mode",
+        f"vforce_p outp 0 {ctx.vdd}",
+        f"vforce_n outn 0 {ctx.vdd}",
+        "", ".control", "set num_threads=1", "set wr_singlescale",
+        *noise_control("vbias_var", "vctl", "vbias_var.txt"),
+        ".endc", ".end", "",
+    ]
+    decks = [("var_noise", "\n".join(noise))]
+    decks += [(f"var_shift_{name}", varactor_bias_deck(ctx, band, vctrl, sign * VAR_INJECT_A))
+              for name, sign in (("minus", -1), ("plus", 1))]
+    run_decks(ctx, "varactor_bias", decks)
+
+    freq, density = read_noise(ctx.path("var_noise", "vbias_var.txt"))
+    keep = freq <= OFFSET_STOP_HZ
+    points = {}
+    for name in ("minus", "plus"):
+        data = read_table(ctx.path(f"var_shift_{name}", "shift.txt"), 3, 100)
+        points[name] = (tank_frequency(data[:, 0], data[:, 1], SETTLE_CYCLES, 2 * WINDOW_CYCLES),
+                        float(np.mean(data[:, 2])))
+    step_v = points["plus"][1] - points["minus"][1]
+    if not abs(step_v) > 1e-3:
+        raise MeasureError(f"{2 * VAR_INJECT_A * 1e6:.0f} uA into the string moved vbias_var by {step_v * 1e3:.3f} mV")
+    sensitivity = (points["plus"][0] - points["minus"][0]) / step_v
+    say(f"vbias_var {0.5 * (points['plus'][1] + points['minus'][1]):.4f} V, {step_v * 1e3:.1f} mV for "
+        f"{2 * VAR_INJECT_A * 1e6:.0f} uA, VCO {sensitivity / 1e6:.2f} MHz/V; noise at 1 MHz "
+        f"{math.sqrt(np.interp(1e6, freq, density)) * 1e9:.1f} nV/rtHz")
+    return {"var_vn2": {"f_hz": freq[keep].tolist(), "v2_per_hz": density[keep].tolist()},
+            "var_kvco_hz_per_v": sensitivity,
+            "var_v": 0.5 * (points["plus"][1] + points["minus"][1])}
 
 
 def measure_filter(ctx):
@@ -1167,6 +1217,7 @@ def measure_all(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
     delays = measure_delays(ctx, band, vctrl)
     isf = measure_isf(ctx, band, vctrl, f_lock)
     noise = measure_noise(ctx, band, vctrl, isf)
+    varactor_bias = measure_varactor_bias(ctx, band, vctrl)
     filt = measure_filter(ctx)
     force = measure_force(ctx, vco["vctrl_cap_f"])
     blocks = {
@@ -1181,7 +1232,7 @@ def measure_all(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
         "noise": {
             "f_osc_hz": isf["f_osc_hz"], "isf_rms": isf["isf_rms"], "isf_dc": isf["isf_dc"],
             "qmax_c": isf["qmax_c"], "swing_v": isf["swing_v"], "tank_cap_f": isf["tank_cap_f"],
-            **noise, "cp_on_s": detector["cp_on_s"],
+            **noise, **varactor_bias, "cp_on_s": detector["cp_on_s"],
             "rz_ohm": filt["rz_ohm"], "temp_k": ctx.temp + 273.15,
             "lock_band": band, "lock_vctrl_v": vctrl, "isf": isf["isf"],
         },

@@ -18,7 +18,7 @@ from measure import MeasureError  # noqa: E402
 
 COLD_CASES = ("cold_11p7", "cold_12", "cold_12p3")
 RELOCK_CASE = "relock_step"
-JITTER_SOURCES = ("vco", "pump", "filter_resistor")
+JITTER_SOURCES = ("vco", "varactor_bias", "pump", "filter_resistor")
 TEMPERATURES = (("cold", -40.0), ("hot", 125.0))
 CROSS_ORDERS = ("cold_trim_hot_run", "hot_trim_cold_run")
 
@@ -233,14 +233,17 @@ def main():
             ("bw_min_mhz", needed(budget, "bw_low_mhz", "budget")),
             ("bw_max_mhz", needed(budget, "bw_high_mhz", "budget")),
             ("pm_min_deg", needed(budget, "pm_min_deg", "budget")),
+            ("closed_bw_min_mhz", needed(budget, "closed_bw_low_mhz", "budget")),
+            ("closed_bw_max_mhz", needed(budget, "closed_bw_high_mhz", "budget")),
+            ("peaking_max_db", needed(budget, "peaking_max_db", "budget")),
         ]
         rows += [(f"rj_{source}_ps", needed(budget, f"jitter_{source}_ps", "budget")) for source in JITTER_SOURCES]
         rows += [
             ("rj_int_ps", needed(budget, "jitter_int_ps", "budget")),
             ("rj_frac_ps", needed(budget, "jitter_frac_ps", "budget")),
         ]
-        say("random jitter is an estimate from simulated sensitivities (charge kicks) and .noise of the "
-            "VCO, pump and filter, not a transient noise run")
+        say("random jitter is an estimate from simulated sensitivities (charge kicks and a varactor bias "
+            "injection) and .noise of the VCO, varactor bias string, pump and filter, not a transient noise run")
 
         # Compare the fresh fit with the committed one
         committed_path = ROOT / "model" / "params" / f"{ctx.corner}.txt"

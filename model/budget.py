@@ -22,6 +22,7 @@ TAP_SPAN_V = TAPS[3] - TAPS[0]
 SELECTION_WINDOW = (0.56, 1.15)
 JITTER_BAND = (10.0e3, 50.0e6)
 BANDWIDTH_TARGET = 2.0e6
+NOISE_SWEEPS = ("tank", "cp", "var")
 
 
 class BudgetError(Exception):
@@ -88,6 +89,23 @@ class Loop:
 
     def phase_margin(self):
         return 180.0 + math.degrees(np.angle(self.open_loop(self.crossover())))
+
+    def closed_loop(self):
+        """Closed-loop -3 dB bandwidth in Hz and the peaking in dB of the reference-to-output response"""
+        grid = np.logspace(3, 9, 6001)
+        gain = self.reference_shaping(grid)
+        top = int(np.argmax(gain))
+        below = np.nonzero(gain[top:] < 0.5)[0]
+        if below.size == 0:
+            raise BudgetError("the closed-loop response does not fall by 3 dB below 1 GHz")
+        low, high = grid[top + below[0] - 1], grid[top + below[0]]
+        for _ in range(100):
+            middle = math.sqrt(low * high)
+            if self.reference_shaping(middle) >= 0.5:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high), 10.0 * math.log10(float(gain[top]))
 
     def vco_shaping(self, f):
         return np.abs(1.0 / (1.0 + self.open_loop(f))) ** 2
@@ -210,9 +228,10 @@ def bandwidth_rows(corner, gain):
             trim = chosen_trim(difference, n, gain)
             icp = corner.pump(trim, lock_v)
             loop = Loop(icp, corner.rz, corner.c1, corner.c2, kvco, n, corner.delay)
+            closed_bw, peaking = loop.closed_loop()
             rows.append({"band": band, "vctrl": lock_v, "n": n, "kvco": kvco, "secant": secant_kvco(difference),
                          "difference": difference, "trim": trim, "icp": icp, "bw": loop.crossover(),
-                         "pm": loop.phase_margin()})
+                         "pm": loop.phase_margin(), "closed_bw": closed_bw, "peaking": peaking})
     return rows
 
 
@@ -247,25 +266,46 @@ def summary(rows):
     return min(row["bw"] for row in rows), max(row["bw"] for row in rows), min(row["pm"] for row in rows)
 
 
+def interpolated(frequency, table_f, table_density):
+    """Straight lines in log-log between the simulated points"""
+    return np.exp(np.interp(np.log(frequency), np.log(table_f), np.log(table_density)))
+
+
+def jitter_grid(corner, points=2000):
+    """Log grid over the jitter band that holds every simulated point of every noise sweep inside it"""
+    grid = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), points)
+    for name in NOISE_SWEEPS:
+        table = corner.params.get(f"noise_{name}_f")
+        if table is not None:
+            grid = np.concatenate([grid, table[(table > JITTER_BAND[0]) & (table < JITTER_BAND[1])]])
+    return np.unique(grid)
+
+
 def noise_spectra(corner, loop, frequency):
     """One-sided CK phase noise of each source in rad^2/Hz, and the tank's own phase noise in dBc/Hz"""
     params = corner.params
     needed = ("noise_f_osc", "noise_isf", "noise_qmax", "noise_tank_f", "noise_tank_a2",
-              "noise_cp_f", "noise_cp_a2", "noise_cp_on", "noise_rz", "noise_temp")
+              "noise_cp_f", "noise_cp_a2", "noise_cp_on", "noise_rz", "noise_temp",
+              "noise_var_f", "noise_var_v2", "noise_var_kvco")
     missing = [key for key in needed if key not in params]
     if missing:
         raise BudgetError(f"the noise section lacks {', '.join(missing)}")
 
-    def density(name):
-        return np.exp(np.interp(np.log(frequency), np.log(params[f"noise_{name}_f"]), np.log(params[f"noise_{name}_a2"])))
-
-    tank_dbc = hajimiri_lee(frequency, float(params["noise_isf"][0]), density("tank"), float(params["noise_qmax"][0]))
+    tank_dbc = hajimiri_lee(frequency, float(params["noise_isf"][0]),
+                            interpolated(frequency, params["noise_tank_f"], params["noise_tank_a2"]),
+                            float(params["noise_qmax"][0]))
     vco_ck = 2.0 * 10.0 ** (tank_dbc / 10.0) / 4.0
     duty = float(params["noise_cp_on"][0]) / T_REF
+    pump = interpolated(frequency, params["noise_cp_f"], params["noise_cp_a2"])
     resistor = 4.0 * BOLTZMANN * float(params["noise_temp"][0]) * float(params["noise_rz"][0])
+
+    # The string moves both varactors of a group alike, so its noise is frequency noise at the tank
+    string = interpolated(frequency, params["noise_var_f"], params["noise_var_v2"])
+    string_ck = float(params["noise_var_kvco"][0]) ** 2 * string / np.asarray(frequency) ** 2 / 4.0
     return {
         "vco": vco_ck * loop.vco_shaping(frequency),
-        "pump": density("cp") * duty * loop.pump_shaping(frequency),
+        "varactor_bias": string_ck * loop.vco_shaping(frequency),
+        "pump": pump * duty * loop.pump_shaping(frequency),
         "filter_resistor": resistor * loop.resistor_shaping(frequency),
     }, tank_dbc
 
@@ -308,21 +348,28 @@ def main(argv=None):
         rows = bandwidth_rows(corner, gain)
         print("budget: secant Kvco from the count difference (one count is "
               f"{secant_kvco(1) / 1e6:.3f} MHz/V), local Kvco of the fit at the lock point")
-        print("band  vctrl_V  N        count  secant_MHz/V  local_MHz/V  ratio  trim  Icp_uA  bw_MHz  pm_deg")
+        print("budget: bw is the open-loop unity-gain crossover, bw3 the closed-loop -3 dB bandwidth")
+        print("band  vctrl_V  N        count  secant_MHz/V  local_MHz/V  ratio  trim  Icp_uA  bw_MHz  pm_deg  "
+              "bw3_MHz  peak_dB")
         for row in rows:
             print(f"{row['band']:4d}  {row['vctrl']:.2f}     {row['n']:.4f}  {row['difference']:5d}  "
                   f"{row['secant'] / 1e6:12.2f}  {row['kvco'] / 1e6:11.2f}  {row['kvco'] / row['secant']:5.3f}  "
-                  f"{row['trim']:4d}  {row['icp'] * 1e6:6.1f}  {row['bw'] / 1e6:6.3f}  {row['pm']:6.2f}")
+                  f"{row['trim']:4d}  {row['icp'] * 1e6:6.1f}  {row['bw'] / 1e6:6.3f}  {row['pm']:6.2f}  "
+                  f"{row['closed_bw'] / 1e6:7.3f}  {row['peaking']:7.2f}")
         bw_low, bw_high, pm_min = summary(rows)
         worst = min(rows, key=lambda row: row["bw"])
         print(f"budget: lowest bandwidth at band {worst['band']}, {worst['vctrl']:.2f} V, "
               f"local Kvco {worst['kvco'] / worst['secant']:.3f} of the secant", flush=True)
 
         # Jitter at the nominal lock point, band nearest 2.4 GHz at 0.85 V
-        frequency = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 2000)
+        frequency = jitter_grid(corner)
         band, lock_v, trim, loop = nominal_loop(corner, gain)
+        closed_bw, peaking = loop.closed_loop()
         print(f"budget: jitter at band {band}, vctrl {lock_v:.3f} V, trim {trim}, "
-              f"bw {loop.crossover() / 1e6:.3f} MHz", flush=True)
+              f"bw {loop.crossover() / 1e6:.3f} MHz, closed-loop bw {closed_bw / 1e6:.3f} MHz, "
+              f"peaking {peaking:.2f} dB", flush=True)
+        print(f"budget: varactor bias string {float(corner.params['noise_var_kvco'][0]) / 1e6:.2f} MHz/V at the tank, "
+              f"{frequency.size} integration points with every simulated point inside the band")
         jitter, tank_dbc = noise_sources(corner, loop, frequency)
         total = math.sqrt(sum(value**2 for value in jitter.values()))
         quantization = mash_jitter(loop, 1.0 / 1.2e9, frequency)
@@ -334,6 +381,9 @@ def main(argv=None):
         print(f"bw_low_mhz = {bw_low / 1e6:.4f}")
         print(f"bw_high_mhz = {bw_high / 1e6:.4f}")
         print(f"pm_min_deg = {pm_min:.3f}")
+        print(f"closed_bw_low_mhz = {min(row['closed_bw'] for row in rows) / 1e6:.4f}")
+        print(f"closed_bw_high_mhz = {max(row['closed_bw'] for row in rows) / 1e6:.4f}")
+        print(f"peaking_max_db = {max(row['peaking'] for row in rows):.3f}")
         print(f"vco_phase_noise_1mhz_dbc = {tank_at_1mhz:.2f}")
         print(f"vco_fom_db = {fom:.2f}")
         for name, value in jitter.items():

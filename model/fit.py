@@ -11,6 +11,8 @@ import numpy as np
 BANDS = 16
 TRIMS = 32
 MODEL_POINTS = 16
+# The model's reader takes up to 32 values a line, enough for a whole 5-a-decade sweep to 1 GHz
+SWEEP_POINTS = 32
 VCTRL_REFERENCE = 0.85
 
 
@@ -18,7 +20,7 @@ class FitError(Exception):
     pass
 
 
-def number_list(value, name, length=None, minimum=2):
+def number_list(value, name, length=None, minimum=2, limit=MODEL_POINTS):
     if not isinstance(value, list) or len(value) < minimum:
         raise FitError(f"{name} must be a list of at least {minimum} numbers")
     try:
@@ -29,8 +31,8 @@ def number_list(value, name, length=None, minimum=2):
         raise FitError(f"{name} holds a value that is not finite")
     if length is not None and len(array) != length:
         raise FitError(f"{name} has {len(array)} values where {length} are needed")
-    if length is None and len(array) > MODEL_POINTS:
-        raise FitError(f"{name} has more than the model's {MODEL_POINTS} points")
+    if length is None and len(array) > limit:
+        raise FitError(f"{name} has more than the model's {limit} points")
     return array
 
 
@@ -222,18 +224,20 @@ def fit_noise(noise):
         ("noise_cp_on", [number(noise, "cp_on_s", "noise.cp_on_s")]),
         ("noise_rz", [number(noise, "rz_ohm", "noise.rz_ohm")]),
         ("noise_temp", [number(noise, "temp_k", "noise.temp_k")]),
+        ("noise_var_kvco", [number(noise, "var_kvco_hz_per_v", "noise.var_kvco_hz_per_v", positive=False)]),
     ]
-    for key in ("tank_in2", "cp_in2"):
+    for key, unit, name in (("tank_in2", "a2_per_hz", "tank"), ("cp_in2", "a2_per_hz", "cp"),
+                            ("var_vn2", "v2_per_hz", "var")):
         spectrum = noise.get(key)
         if not isinstance(spectrum, dict):
             raise FitError(f"noise.{key} is missing")
-        frequency = number_list(spectrum.get("f_hz"), f"noise.{key}.f_hz")
+        frequency = number_list(spectrum.get("f_hz"), f"noise.{key}.f_hz", limit=SWEEP_POINTS)
         rising(frequency, f"noise.{key}.f_hz")
-        density = number_list(spectrum.get("a2_per_hz"), f"noise.{key}.a2_per_hz", length=len(frequency))
+        density = number_list(spectrum.get(unit), f"noise.{key}.{unit}", length=len(frequency))
         if np.any(frequency <= 0) or np.any(density <= 0):
             raise FitError(f"noise.{key} must be positive")
-        lines.append((f"noise_{key[:-4]}_f", frequency))
-        lines.append((f"noise_{key[:-4]}_a2", density))
+        lines.append((f"noise_{name}_f", frequency))
+        lines.append((f"noise_{name}_{unit[:2]}", density))
     return lines
 
 

@@ -223,12 +223,3 @@ def test_shorter_steps_scales_only_the_tran_steps():
     assert blocks.spice_number("1meg") == pytest.approx(1e6)
     with pytest.raises(MeasureError):
         blocks.spice_number("ten")
-
-
-def test_thin_keeps_both_ends_and_at_most_the_limit():
-    values = np.logspace(3, 9, 31)
-    thinned = blocks.thin(values)
-    assert thinned.size == 16
-    assert thinned[0] == values[0] and thinned[-1] == values[-1]
-    assert np.array_equal(thinned, values[::2])
-    assert np.array_equal(blocks.thin(values[:10]), values[:10])

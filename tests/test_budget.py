@@ -184,3 +184,79 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
     partial.write_text("corner 1 tt\nrz 1 23000\n")
     with pytest.raises(budget.BudgetError):
         budget.Corner(partial)
+
+
+def case_corner(tmp_path, noise=None):
+    blocks = json.loads(CASE.read_text())
+    if noise:
+        blocks["noise"].update(noise)
+    source = tmp_path / "case.json"
+    source.write_text(json.dumps(blocks))
+    params = tmp_path / "case.txt"
+    assert fit.main([str(source), str(params)]) == 0
+    return budget.Corner(params)
+
+
+def test_whole_sweep_keeps_narrow_peak(tmp_path):
+    # A pump spectrum at 5 points a decade with one point 30 times up at 6.31 MHz
+    table_f = np.logspace(3, 9, 31)
+    flat = np.full(table_f.size, 4e-24)
+    peaked = flat.copy()
+    peak = int(np.argmin(abs(table_f - 6.31e6)))
+    peaked[peak] *= 30.0
+    corner = case_corner(tmp_path, {"cp_in2": {"f_hz": table_f.tolist(), "a2_per_hz": peaked.tolist()}})
+    _, _, _, loop = budget.nominal_loop(corner, 244)
+    grid = budget.jitter_grid(corner)
+    stored = corner.params["noise_cp_f"]
+    assert np.all(np.isin(stored[(stored > 1e4) & (stored < 50e6)], grid))
+    jitter, _ = budget.noise_sources(corner, loop, grid)
+
+    # Integrate the same straight log-log segments on a fine grid of their own
+    fine = np.unique(np.concatenate([np.logspace(4, math.log10(50e6), 200001), table_f[(table_f > 1e4) & (table_f < 50e6)]]))
+    density = budget.interpolated(fine, table_f, peaked)
+    duty = float(corner.params["noise_cp_on"][0]) / budget.T_REF
+    expected = budget.rms_jitter(fine, density * duty * loop.pump_shaping(fine), 1.2e9)
+    assert jitter["pump"] == pytest.approx(expected, rel=2e-3)
+
+    # The peak must count, and dropping its point as a 16-point table would lose it
+    flat_corner = case_corner(tmp_path, {"cp_in2": {"f_hz": table_f.tolist(), "a2_per_hz": flat.tolist()}})
+    flat_jitter, _ = budget.noise_sources(flat_corner, loop, budget.jitter_grid(flat_corner))
+    assert jitter["pump"] > 1.2 * flat_jitter["pump"]
+    assert peak % 2 == 1
+
+
+def test_varactor_bias_term_is_frequency_noise_at_the_tank(tmp_path):
+    table_f = np.logspace(3, 9, 31)
+    volts2 = np.full(table_f.size, (100e-9) ** 2)
+    corner = case_corner(tmp_path, {"var_vn2": {"f_hz": table_f.tolist(), "v2_per_hz": volts2.tolist()},
+                                    "var_kvco_hz_per_v": -40e6})
+    _, _, _, loop = budget.nominal_loop(corner, 244)
+    frequency = budget.jitter_grid(corner)
+    spectra, _ = budget.noise_spectra(corner, loop, frequency)
+    far = frequency > 30e6
+    # Above the loop bandwidth the CK phase noise is (Kvb vn / f)^2 / 4
+    expected = (40e6 * 100e-9) ** 2 / frequency[far] ** 2 / 4
+    assert spectra["varactor_bias"][far] == pytest.approx(expected, rel=0.05)
+    twice = case_corner(tmp_path, {"var_vn2": {"f_hz": table_f.tolist(), "v2_per_hz": (4 * volts2).tolist()},
+                                   "var_kvco_hz_per_v": -40e6})
+    one, _ = budget.noise_sources(corner, loop, frequency)
+    two, _ = budget.noise_sources(twice, loop, frequency)
+    assert two["varactor_bias"] == pytest.approx(2 * one["varactor_bias"], rel=1e-9)
+
+
+def test_missing_varactor_bias_noise_fails_the_fit(tmp_path):
+    blocks = json.loads(CASE.read_text())
+    del blocks["noise"]["var_vn2"]
+    source = tmp_path / "case.json"
+    source.write_text(json.dumps(blocks))
+    assert fit.main([str(source), str(tmp_path / "case.txt")]) == 1
+
+
+def test_closed_loop_bandwidth_and_peaking():
+    loop = nominal_loop()
+    closed_bw, peaking = loop.closed_loop()
+    assert abs(loop.reference_shaping(closed_bw) - 0.5) < 1e-6
+    assert closed_bw > loop.crossover()
+    grid = np.logspace(3, 9, 20001)
+    assert peaking == pytest.approx(10 * math.log10(loop.reference_shaping(grid).max()), abs=0.01)
+    assert peaking > 0

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading the requirements and the plan and working
 concrete cases through it. Each finding below has its failing case, its severity, the fix that the
 plan carries, and the test or run that covers it. "Not built yet" means that the part that the test
-needs does not exist yet, and the finding is on the pending list (``signoff/pending``).
+needs does not exist yet, and the row names the later work that builds it. A row of the
+specification that waits for such a part is on the pending list (``signoff/pending``).
 
 First review
 ------------
@@ -261,3 +262,196 @@ wire loads, unless a row says the model).
      - Bench ``vco`` takes both from the bias cell, live.
      - Bench ``vco`` rows ``range_low``, ``range_high`` and ``band_overlap``: f_min 2.194, 2.087 and 2.312 GHz, f_max 2.616, 2.491 and 2.745 GHz, overlap 49.8,
        40.0 and 54.4% at tt, ss and ff with the bias cell live.
+
+Review of the calibrated IP
+---------------------------
+
+The calibrated IP (commit d625a81) was read block by block with the bench outputs of its CI run at
+tt, ss and ff. The loop gain and the noise budget were recomputed from the committed fits, and seven
+register sequences beyond the logic bench's cases were run against ``pll_ctrl`` around the model.
+The loop gain matched bench ``model`` to 0.03% and the register sequences passed. The rows below are
+the faults that were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Covered by
+   * - IR-1
+     - At tt (band 7, ``vctrl`` 0.937 V) the noise at ``vbias_var`` reaches the VCO at -37.9 MHz/V
+       and gives 0.72 ps rms through the loop, against 0.16 ps for the whole VCO term. The tank
+       noise deck cancels it, because a string node biases both varactors of a group alike, and
+       with it the 1.951 ps of ss passes the 2 ps limit.
+     - high
+     - The varactor bias string is filtered in ``cells/bias.spice`` and ``cells/vco.spice``. The
+       budget takes the term as the noise at ``vbias_var`` times the VCO's sensitivity to it, with
+       a line of 0.4 ps in the plan's Budgets section.
+     - Bench ``model`` measures, at its corner and the jitter's lock point, .noise at
+       ``vbias_var`` of the bias cell and the string, and the VCO's sensitivity to it by a 2 uA
+       injection run. ``model/budget.py`` adds the varactor bias term to the integer jitter, and
+       bench ``model`` prints it as ``model.rj_varactor_bias_ps`` at tt, ss and ff. ``jitter_int``
+       holds with it.
+   * - IR-2
+     - At ss the pump gives 1.937 of the 1.951 ps of integer jitter against the plan's 0.6 ps. Its
+       output noise rises from about 87 to 128 pA/√Hz near the 3.2 MHz corner of the source legs'
+       gate filter and is weighted by a 324 ps on-time.
+     - high
+     - The gate filter keeps its time constant with a smaller resistor and a larger capacitor, or
+       the legs are degenerated, and the on-time is shortened (IR-4). With IR-1 the integer jitter
+       is aimed at the 1.5 ps stretch row.
+     - Not built yet: the pump's noise comes with the quieter pump.
+   * - IR-3
+     - The block measurement (``bench/blocks.py``) thinned the pump's 5-a-decade noise sweep to 16
+       points and lost its peak at 6.31 MHz. From the whole sweep the pump term is 1.442 ps at tt where
+       the thinned one gave 1.357 ps, and 1.922 and 1.077 ps at ss and ff.
+     - medium
+     - Each noise sweep is integrated over all its simulated points.
+     - ``model/budget.py`` integrates every noise sweep over all its simulated points, and bench
+       ``model`` keeps the whole 5-a-decade sweeps. Unit test
+       ``tests/test_budget.py::test_whole_sweep_keeps_narrow_peak``.
+   * - IR-4
+     - At ss and N = 12 bench ``spur``, whose feedback edge passes through a transistor copy of the
+       MMD's output buffer, locks at -25.19 ps against the 20 ps lock row. The detector's fixed up
+       extension, which stands in for the pump's short-pulse charge deficit, over-corrects there
+       with a 346 ps up pulse.
+     - high
+     - The pump corrects its short-pulse charge deficit in itself (matched switch-drive edges,
+       dummy switches or cascoded source legs), and the up extension is dropped. Both flops take
+       one reset delay inside 150 to 300 ps at tt, ss, ff and the two crossings.
+     - Not built yet: the pump's charge correction and the tracking reset delay come with the
+       quieter pump. ``pfd_reset_pulse`` stays on the pending list until then.
+   * - IR-5
+     - The settling run drives the detector's ``fb`` pin from an ideal 50 ps ramp and reads 12 ps
+       away from bench ``spur`` at ss. The whole transistor loop on d625a81 was still moving by 0.08 ps
+       a cycle after 2.2 us, and a fit to its last 90 cycles settles at -23.6 ps at ss.
+     - high
+     - The fitted divider drives the detector through a transistor copy of the MMD's output
+       stage, as in bench ``spur``. The settling run and ``make loop-full`` run until the phase
+       error has settled by a criterion in reference cycles, and loop-full is rerun on the release
+       commit.
+     - Not built yet: the real feedback stage and the settling criterion come with the quieter
+       pump, and the loop-full record on the release commit comes with the release.
+   * - IR-6
+     - Bench ``vco`` gives the start-up margin gm·Rp at code 8 and 0.85 V only (1.92 at ss). At ss
+       code 15 swings 0.337 V against 0.429 V at code 8, which puts its margin near 1.5, and near
+       1.2 at 125 C with the coil's metal at +0.35%/K.
+     - medium
+     - The margin is measured at each code and both ends of ``vctrl`` at tt, ss and ff and held at
+       2 or more at the worst with Q = 10. The worst with the coil's temperature coefficient is
+       printed beside it. A code that falls short gets more gm when hot or less bank switch loss.
+     - Not built yet: the start-up margin row over the codes comes with the release.
+   * - IR-7
+     - At ss the bands that reach 2.34 GHz swing 0.235 to 0.257 V a side and code 15 only
+       0.168 V, while bench ``divq`` drives 0.265 V and only at 2.4 GHz.
+     - medium
+     - The least swing at which ``div2_cml`` divides is found against input frequency over the
+       VCO's range and held against the VCO's measured swing at each band, with at least 6 dB of
+       margin at tt, ss and ff.
+     - Not built yet: the drive margin bench and its row come with the quadrature fix.
+   * - IR-8
+     - The bandwidth rows read the open-loop unity-gain crossover (1.82 to 2.00 MHz at tt), while
+       the closed-loop -3 dB bandwidth is 2.9 to 3.2 MHz with 0.9 to 1.6 dB of peaking. The
+       documents did not say which of the two the rows mean.
+     - low
+     - The loop bandwidth is the open-loop unity-gain crossover, as the usual loop design tools
+       define it, and the closed-loop -3 dB bandwidth and the peaking are given beside it. No
+       limit changes.
+     - ``model/budget.py`` prints the closed-loop -3 dB bandwidth and the peaking beside the
+       open-loop crossover. The README and the datasheet say that the bandwidth rows are the
+       open-loop unity-gain crossover.
+   * - IR-9
+     - The datasheet's spur row gives -75.4, -69.0 and -88.1 dBc from a superseded bench against
+       -83.5, -79.3 and -88.0 dBc in the README, and it says that BAND and TRIM read the band and
+       trim in use, while the RTL reads back the calibrated ones. The DR-08 row above places the
+       pole five times above crossover and the zero six times below, where the committed fits give
+       3.7 to 4.8 and 4.0 to 8.0 times.
+     - low
+     - The documents take each figure from the release run, and the register text follows the
+       RTL.
+     - Not built yet: the documents from one run, the register text and the DR-08 ratios come
+       with the release.
+   * - IR-10
+     - The extracted ``divq`` reads 3.04 degrees at ss (sample 6, with a mean of -2.98 degrees),
+       a static skew from mismatch in latch pairs and buffer stages drawn with 0.15 um gates. The
+       three recorded attempts changed wiring and widths but not gate area.
+     - high
+     - The device groups are ranked by their share of the error in runs with mismatch on one group
+       at a time, and gate area is spent where the share is largest (doubling W·L at the same W/L
+       cuts a group's share by √2). A differential stage ahead of the self-biased inverters is the
+       alternative.
+     - Not built yet: the ranking and the larger gates come with the quadrature fix, and
+       ``iq_phase`` stays on the pending list until then.
+   * - IR-11
+     - The flow's power report gives the logic 10.15 mW, a third of the IP's power, with each net
+       at 0.1 transitions a reference cycle. In integer lock the band search, the Kvco counters,
+       the trim and the register block are idle, and the figure's error is unknown.
+     - medium
+     - The activity comes from a gate-level simulation of integer lock on the flow's netlist, and
+       the blocks that are idle in lock are clock-gated.
+     - Not built yet: the simulated activity and the clock gating come with the DDR4-2133 band.
+
+Review of the changes
+---------------------
+
+The plan's changes for IR-1 to IR-11 and for the DDR4-2133 band were then worked through with small
+decks of the landed cells at ss, ff and the crossings, and four more cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IR-12
+     - For ff's code 31 to reach 2.08 GHz, ss's code 31 lands near 1.85 GHz, where the start-up
+       margin gm·Rp/2 with the bias cell live falls to 1.34 (1.06 with the coil at +0.35%/K). The
+       band search visits such codes, code 24 in its second step at N = 10.4.
+     - high
+     - The tail current steps up with the bank's upper bits (about 1.5 times at the lowest codes),
+       booked in the VCO's power line. The VCO starts with a margin of at least 2 at all 32 codes
+       at tt, ss and ff, inside the required range or not.
+     - Not built yet: the stepped tail and the margin row over 32 codes come with the DDR4-2133
+       band.
+   * - IR-13
+     - At ss ``div2_cml`` with its four buffers needs 120 to 130 mV a side at 2.34 to 2.46 GHz
+       against the VCO's 235 to 257 mV (5.1 to 5.8 dB), and near 1.85 GHz more than the 131 mV it
+       gets. A divider that fails to divide toggles at 1.8 to 3 times fin/2, and the band search
+       then counts a false frequency and can end in ``cal_err`` or a wrong band.
+     - high
+     - The divider gets more gain at the low end (a wider clock pair and more tail current) and the
+       VCO the stepped tail of IR-12, for 6 dB of margin at each code at tt, ss and ff. The band
+       search checks each count for plausibility.
+     - Not built yet: the divider's gain and the drive margin row come with the quadrature fix,
+       and the stepped tail, the count check and the margin over 32 codes come with the DDR4-2133
+       band.
+   * - IR-14
+     - At ss the pump term is 1.937 ps, 73% of it between 1.5 and 8 MHz. A plain reset delay
+       spreads 1.75 times over the corners and crossings, which holds ss at 262 ps or more with ff
+       at the 150 ps floor, and the shorter on-time alone leaves 1.74 ps.
+     - high
+     - The reset delay tracks the bias, so that its spread fits 150 to 300 ps. The pump legs are
+       degenerated with their servo and bias lines filtered below the loop bandwidth, or the pump
+       runs twice the current into a filter of half the impedance (about 1 mW more). The pump line
+       is 1.3 ps and the total 1.43 ps, under the 1.5 ps stretch row.
+     - Not built yet: the pump's noise and the tracking reset delay come with the quieter pump.
+   * - IR-15
+     - A bank bit that is off still adds 3.1 to 3.3 fF a unit. With a fifth bit and the fixed
+       capacitor unchanged, the top of ss falls from 2.495 to 2.450 GHz once 20 fF of wiring is
+       added.
+     - medium
+     - The fifth bit's off-state capacitance and wiring (about 60 fF) come off the fixed capacitor
+       (1.59 to 1.53 pF), for about 1% of margin at each end. The 95 fF unit is kept, since a
+       119 fF unit steps 0.74 V at ss and breaks the 0.56 to 1.15 V selection window.
+     - Not built yet: the fifth bit and the smaller fixed capacitor come with the DDR4-2133 band,
+       and ``range_low_2133`` stays on the pending list until then.
+
+The same reading found no fault in the MASH swing at N = 10.4 to 10.933, the late window at ff, the
+trim over a 32-band tank, the 50 us lock budget with a fifth search window, the varactor string's
+pole at 0.45 to 0.55 MHz, or the register fields.

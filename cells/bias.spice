@@ -134,10 +134,18 @@ xm_var_cas var_p var_cas var_sink vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 
 xm_var_diode var_p var_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=8 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 $ W/L of 80 holds it near weak inversion at 40 uA, long against the supply
 
 * varactor bias mirror
-* Tie the output gate straight to the diode. A series filter resistor on this gate held
-* vbias_var about 5 us from its final value after enable, and the mirror pole near 1 MHz
-* already filters the current of the diode side.
-xm_var vbias_var var_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=8 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 $ matches xm_var_diode, 40 uA
+* The reference core and the sink chain put most of the noise on vbias_var, so the output gate
+* sits behind xr_var_filter, a pole near 40 kHz. The bypass pair shorts the filter from enable
+* until the bypass delay ends, because the filter alone would hold vbias_var for several
+* microseconds after enable.
+xm_var vbias_var var_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=8 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 $ matches xm_var_diode, 40 uA
+xr_var_filter var_p var_gate vss sky130_fd_pr__res_high_po_0p35 l=151 $ 140 kOhm, a 40 kHz pole with the gate and xc_var_filter
+xc_var_filter var_gate vdd sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF beside the 19 pF gate, so the switch charge and the drain overlap move the held gate less
+* Split the bypass into two pfets whose drains meet at var_bypass. The solver starts every
+* MOSFET conducting, and a single switch drives that first current through xr_var_filter, which
+* throws xm_var far off and overflows the varactor model in the operating point. The pair cancels it.
+xm_var_bypass_diode var_bypass var_hold var_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 1 kOhm at tt, lvt so that it still conducts with the gates pulled low
+xm_var_bypass_gate var_bypass var_hold var_gate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xm_var_bypass_diode
 xm_off_var var_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shuts the varactor current while disabled
 
 * varactor bias start-up
@@ -147,4 +155,20 @@ xm_var_sense_p var_fast vbias_var vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 xm_var_sense_n var_fast vbias_var vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
 xm_var_fast var_p var_fast var_fast_en vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 uA, the diode limits the pull
 xm_var_fast_en var_fast_en en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no start-up current while disabled
+
+* filter bypass delay
+* var_delay charges from a reference copy once the core runs and the start-up sink is off.
+xm_delay_charge var_delay ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fortieth of a reference unit, about 0.25 uA
+xc_delay var_delay vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, the bypass opens 2 to 5 us after enable
+xm_delay_fast var_delay var_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restarts the delay while the start-up sink runs
+xm_delay_off var_delay en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the bypass closed while disabled
+xm_release_p var_release var_delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long inverter, little current on the slow input
+xm_release_n var_release var_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long inverter
+
+* filter bypass gate
+* Open the bypass pair on a slow ramp rather than an edge. Its gate then crosses the threshold over
+* about 0.3 us, so most of the channel charge drains into the diode side and not onto the filter.
+xm_hold_pull var_hold var_release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the bypass on until the delay ends
+xm_hold_charge var_hold ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xm_delay_charge
+xc_hold var_hold vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, about 1 V/us on the bypass gate
 .ends bias

@@ -219,6 +219,9 @@ module pll_ctrl_tb;
         if (key == "band_sweep nearest")
             return {"near-tie of two bands inside the two counts' resolution (1.56 MHz of CK) ",
                     "of two 128-cycle windows, which the 8 us band search can't resolve"};
+        if (key == "edge_step_up start band" || key == "edge_step_down start band")
+            return {"the start lies 0.3 MHz from the midpoint of two bands, under one count (0.78 MHz of CK) ",
+                    "of a 128-cycle window, so the search may take either band"};
         if (key == "ref_lost_kvco trim" || key == "writes_in_search trim" || key == "writes_in_kvco trim")
             return {"the Kvco count sits on a rounding edge of the trim, ",
                     "so one count of difference moves the trim by one code"};
@@ -720,7 +723,7 @@ module pll_ctrl_tb;
     endtask
 
     // Fraction step of 0.5% from next to a band edge
-    task automatic case_edge_step(input bit upward, input string name);
+    task automatic case_edge_step(input bit upward, input real inside_hz, input string name);
         int  slow, fast, first, expected_band;
         int  calibrations_before;
         real edge_hz, n0, n1;
@@ -744,8 +747,8 @@ module pll_ctrl_tb;
         fast = slow - 1;
         edge_hz = (band_hz[slow] + band_hz[fast]) / 2.0;
 
-        // Start 0.3 MHz inside the edge and step away across it
-        n0 = (upward ? edge_hz - 0.3e6 : edge_hz + 0.3e6) / F_REF_HZ;
+        // Start inside the edge and step away across it
+        n0 = (upward ? edge_hz - inside_hz : edge_hz + inside_hz) / F_REF_HZ;
         n1 = upward ? n0 * 1.005 : n0 / 1.005;
         first = upward ? slow : fast;
         expected_band = upward ? fast : slow;
@@ -753,7 +756,7 @@ module pll_ctrl_tb;
         check(lock === 1'b1, "no lock before the step");
         read_reg(BAND_REG, word);
         note($sformatf("N %.4f to %.4f, band %0d", n0, n1, word[3:0]));
-        check(word[3:0] == first[3:0], $sformatf("started in band %0d, not %0d", word[3:0], first));
+        check_strict(word[3:0] == first[3:0], "start band", $sformatf("started in band %0d, not %0d", word[3:0], first));
         read_reg(TRIM_REG, trim_before);
         mean_vctrl(vctrl_mean);
         note($sformatf("vctrl %.3f V", vctrl_mean));
@@ -1023,8 +1026,10 @@ module pll_ctrl_tb;
             case_frac_hold(12.3, "frac_12p3");
         end
         if (selected("edge")) begin
-            case_edge_step(1'b1, "edge_step_up");
-            case_edge_step(1'b0, "edge_step_down");
+            case_edge_step(1'b1, 0.3e6, "edge_step_up");
+            case_edge_step(1'b0, 0.3e6, "edge_step_down");
+            case_edge_step(1'b1, 1.6e6, "edge_step_up_deep");
+            case_edge_step(1'b0, 1.6e6, "edge_step_down_deep");
         end
         if (selected("steps")) begin
             case_sequence(12.0, 16'h0, 12.3, "fc", "step_12_to_12p3", 1'b1);

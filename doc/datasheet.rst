@@ -359,8 +359,8 @@ Area
      - 66 951 (6431 cells)
      - the stock flow's placed cells, without tap and fill cells
    * - bias
-     - 29 200
-     - estimate
+     - 40 200
+     - estimate, with the 10 pF MIM of the varactor mirror's gate filter
    * - charge pump
      - 19 700
      - estimate
@@ -392,8 +392,12 @@ ngspice has no periodic steady-state or periodic noise analysis, so random jitte
 are estimates. ``model/budget.py`` takes the VCO's impulse sensitivity from simulated charge kicks
 and the tank's device noise from ``.noise`` at the operating point (Hajimiri and Lee), the pump's
 output noise from ``.noise`` with its on-time per reference cycle, and the filter resistor's
-thermal noise, and shapes each through the loop at the nominal lock point after trim. The pump
-dominates inside the loop bandwidth. The reference's own noise is not included, because the
+thermal noise, and shapes each through the loop at the nominal lock point after trim. The
+varactor bias string biases both varactors of a group alike, so its noise cancels in the tank's
+differential noise and moves the frequency instead, as ``vctrl`` does. Its term is the ``.noise``
+at ``vbias_var`` times the VCO's sensitivity to that node, read from a run that pushes 2 µA more
+and less into the string. Every noise sweep is integrated over all its simulated points, 5 a
+decade from 1 kHz to 1 GHz. The pump dominates inside the loop bandwidth. The reference's own noise is not included, because the
 specification gives none. The reference spur is estimated from the ripple of ``vctrl`` at the
 reference rate and its harmonics with the corner's Kvco, not from a spectrum of the output.
 

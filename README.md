@@ -114,6 +114,12 @@ Outside CI, because they cost more CPU than it has:
 | trim at one temperature extreme, run at the other | 1.72 to 2.00 MHz, 62.6 deg | `doc/runs/model-temperatures.rst` |
 | whole transistor loop at tt, ss and ff, with `divq` extracted | 2.28, 7.19, 4.50 ps and 3.60, 7.93, 0.61 ppm, met (commit 05024f3, before the cml2cmos first stages grew) | `doc/runs/loop-full.rst` |
 
+The bandwidth rows (bw_low, bw_high, trim_bw_low and trim_bw_high) are the open-loop unity-gain
+crossover, as loop design tools define it. Bench `model` prints the closed-loop -3 dB bandwidth of
+the reference-to-CK response and its peaking beside them. Over the bands after trim these are
+2.876 to 3.220, 2.652 to 3.307 and 2.924 to 3.121 MHz, with at most 1.25, 1.01 and 1.62 dB of
+peaking at tt, ss and ff (bench `model` by `signoff sim` on 3817a55, model).
+
 The lock and frequency rows on transistors come from the settling run, as the specification allows
 where the whole loop would take over 30 minutes a corner. The ten-cycle run of the whole IP shows the
 count and the sign of the correction, and prints its own phase and frequency error for information

@@ -204,7 +204,7 @@ Electrical characteristics
 --------------------------
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff
-(1.89 V, -40 C, low resistance and capacitance). Figures are from the CI run of 00a17c5 (``.ci/run``
+(1.89 V, -40 C, low resistance and capacitance). Figures are from the CI run of 9c047ee (``.ci/run``
 on a clean clone) unless the run column names another. "Schematic" is transistors with estimated
 wire loads, "extracted" is the drawn ``divq`` from its layout, and "model" is the loop model
 fitted to that corner's block benches.
@@ -220,12 +220,12 @@ fitted to that corner's block benches.
      - Source
    * - VCO lowest frequency
      - ≤ 2.34 GHz
-     - 2.194, 2.087, 2.312 GHz
+     - 2.194, 2.086, 2.312 GHz
      - bench ``vco``
      - schematic
    * - VCO highest frequency
      - ≥ 2.46 GHz
-     - 2.616, 2.491, 2.745 GHz
+     - 2.615, 2.491, 2.745 GHz
      - bench ``vco``
      - schematic
    * - adjacent band overlap
@@ -233,9 +233,19 @@ fitted to that corner's block benches.
      - 49.8, 40.0, 54.4%
      - bench ``vco``
      - schematic
-   * - loop bandwidth over bands after trim
+   * - loop bandwidth (open-loop unity-gain crossover) over bands after trim
      - 1.6 to 2.4 MHz
-     - 1.821 to 1.998, 1.722 to 2.046, 1.831 to 1.933 MHz
+     - 1.816 to 1.995, 1.704 to 2.039, 1.829 to 1.934 MHz
+     - bench ``model``
+     - model
+   * - closed-loop -3 dB bandwidth over bands after trim
+     - none
+     - 2.876 to 3.220, 2.652 to 3.307, 2.924 to 3.121 MHz
+     - bench ``model``
+     - model
+   * - closed-loop peaking, worst band
+     - none
+     - 1.25, 1.01, 1.62 dB
      - bench ``model``
      - model
    * - phase margin
@@ -245,7 +255,7 @@ fitted to that corner's block benches.
      - model
    * - lock time from sequencer start
      - ≤ 50 µs
-     - 33.6, 35.0, 33.6 µs
+     - 33.5, 35.0, 33.6 µs
      - bench ``model``
      - model with the real RTL
    * - relock after a 0.5% fraction step
@@ -255,17 +265,22 @@ fitted to that corner's block benches.
      - model with the real RTL
    * - integer-mode random jitter, 10 kHz to 50 MHz
      - ≤ 2 ps rms
-     - 1.36, 1.95, 1.05 ps
+     - 1.45, 1.91, 1.09 ps
+     - bench ``model``
+     - model, estimate
+   * - jitter terms: VCO tank, varactor bias, pump, filter resistor
+     - none
+     - 0.17, 0.15, 1.43, 0.07 ps at tt; 0.22, 0.13, 1.89, 0.08 ps at ss; 0.13, 0.13, 1.07, 0.06 ps at ff
      - bench ``model``
      - model, estimate
    * - fractional-mode jitter with MASH 1-1 quantization
      - 8 ps (stretch)
-     - 14.2, 14.6, 15.1 ps
+     - 14.2, 14.2, 15.1 ps
      - bench ``model``
      - model, estimate
    * - reference spur at the VCO output
      - ≤ -40 dBc at ss
-     - -75.4, -69.0, -88.1 dBc
+     - -83.6, -79.3, -88.0 dBc
      - bench ``spur``
      - schematic, estimate
    * - CK to CK90 phase error, 16 mismatch samples
@@ -280,17 +295,17 @@ fitted to that corner's block benches.
      - extracted
    * - phase error in lock
      - ≤ 20 ps
-     - 4.25, 13.27, 4.57 ps
+     - 4.28, 13.09, 4.59 ps
      - bench ``loop``, settling run
      - schematic detector, pump, filter, bias and receiver, fitted VCO and dividers
    * - CK frequency error in lock
      - ≤ 10 ppm
-     - 2.79, 2.31, 1.98 ppm
+     - 0.91, 3.94, 0.81 ppm
      - bench ``loop``, settling run
      - as above
    * - model against transistors, peak phase error after a 0.5% fraction step
      - ≤ 20%
-     - 2.5, 8.5, 9.3%
+     - 2.6, 8.4, 9.3%
      - bench ``loop``, comparison run
      - model against the settling run
    * - model against transistors, settling time after the step
@@ -425,6 +440,10 @@ figures and reason.
      - the lowest band reaches 2.34 GHz only below the bottom ladder tap, so calibration reports
        ``cal_err``. N = 12 and 12.3 lock there, and every sign-off corner locks at 11.7. A wider
        bank step fixed it but broke the varactor's operating point at ff, and was reverted.
+   * - DDR4-2133 band
+     - the lowest band reaches 2.194, 2.086 and 2.312 GHz at tt, ss and ff against the 2.08 GHz
+       that the DDR4-2133 band needs with its margin, and no cold start at N = 10.4 to 10.933 is
+       run. Both rows wait for the wider bank.
    * - plan budgets
      - Kvco spans 28.9 to 66.2 MHz/V against 40 MHz/V ±25% (bench ``vco``, schematic),
        the pump's unit current moves 6.3% over temperature against 3% (bench ``bias_temp``), the VCO
@@ -434,9 +453,9 @@ figures and reason.
        minutes of CPU a corner against 13. Each has its attempts recorded in ``doc/failures``.
        The specification's rows that these budgets feed hold at the sign-off corners.
    * - stretch goals
-     - integer-mode jitter 1.95 ps at ss against the 1.5 ps stretch goal, and fractional-mode
+     - integer-mode jitter 1.91 ps at ss against the 1.5 ps stretch goal, and fractional-mode
        jitter 14 to 16 ps against 8 ps. Stretch goals gate nothing.
 
 The plots are made by ``doc/plots.py`` (``make plots``) from the bench outputs of the CI run of
-00a17c5, and the
+9c047ee, and the
 layout picture by ``layout/plot.py`` from the built GDS.

@@ -287,14 +287,20 @@ the faults that were found.
        noise deck cancels it, because a string node biases both varactors of a group alike, and
        with it the 1.951 ps of ss passes the 2 ps limit.
      - high
-     - The varactor bias string is filtered in ``cells/bias.spice`` and ``cells/vco.spice``. The
-       budget takes the term as the noise at ``vbias_var`` times the VCO's sensitivity to it, with
-       a line of 0.4 ps in the plan's Budgets section.
+     - The noise at ``vbias_var`` comes mostly from the reference core and the sink chain, through
+       the output mirror's gate, so that gate is filtered in ``cells/bias.spice`` (140 kOhm and
+       10 pF beside the 19 pF gate, a pole near 40 kHz), with a bypass pair that holds it on the
+       diode until a delay after start-up. The budget takes the term as the noise at
+       ``vbias_var`` times the VCO's sensitivity to it, with a line of 0.4 ps in the plan's Budgets
+       section.
      - Bench ``model`` measures, at its corner and the jitter's lock point, .noise at
        ``vbias_var`` of the bias cell and the string, and the VCO's sensitivity to it by a 2 uA
        injection run. ``model/budget.py`` adds the varactor bias term to the integer jitter, and
-       bench ``model`` prints it as ``model.rj_varactor_bias_ps`` at tt, ss and ff. ``jitter_int``
-       holds with it.
+       bench ``model`` prints it as ``model.rj_varactor_bias_ps`` at tt, ss and ff. In the CI run
+       of 9c047ee the term is 0.155, 0.127 and 0.131 ps (0.754, 0.586 and 0.633 ps before the
+       filter, ``signoff sim`` on 0a39bb2), and ``jitter_int`` holds at 1.45, 1.91 and 1.09 ps. Bench
+       ``bias`` keeps ``bias_start`` at 0.92, 0.88 and 0.82 us and ``vbias_var_settle`` at 1.12,
+       0.72 and 0.97 us, and ``make drift`` reads 0.051, 0.065 and 0.066 V.
    * - IR-2
      - At ss the pump gives 1.937 of the 1.951 ps of integer jitter against the plan's 0.6 ps. Its
        output noise rises from about 87 to 128 pA/√Hz near the 3.2 MHz corner of the source legs'
@@ -312,7 +318,8 @@ the faults that were found.
      - Each noise sweep is integrated over all its simulated points.
      - ``model/budget.py`` integrates every noise sweep over all its simulated points, and bench
        ``model`` keeps the whole 5-a-decade sweeps. Unit test
-       ``tests/test_budget.py::test_whole_sweep_keeps_narrow_peak``.
+       ``tests/test_budget.py::test_whole_sweep_keeps_narrow_peak``. The pump term reads 1.43,
+       1.89 and 1.07 ps in the CI run of 9c047ee.
    * - IR-4
      - At ss and N = 12 bench ``spur``, whose feedback edge passes through a transistor copy of the
        MMD's output buffer, locks at -25.19 ps against the 20 ps lock row. The detector's fixed up
@@ -361,8 +368,9 @@ the faults that were found.
        define it, and the closed-loop -3 dB bandwidth and the peaking are given beside it. No
        limit changes.
      - ``model/budget.py`` prints the closed-loop -3 dB bandwidth and the peaking beside the
-       open-loop crossover. The README and the datasheet say that the bandwidth rows are the
-       open-loop unity-gain crossover.
+       open-loop crossover (2.65 to 3.31 MHz and at most 1.62 dB over the corners in the CI run of
+       9c047ee). The README and the datasheet say that the bandwidth rows are the open-loop
+       unity-gain crossover.
    * - IR-9
      - The datasheet's spur row gives -75.4, -69.0 and -88.1 dBc from a superseded bench against
        -83.5, -79.3 and -88.0 dBc in the README, and it says that BAND and TRIM read the band and

@@ -2,9 +2,9 @@ CI CPU by bench
 ===============
 
 This is the CPU that one CI run took, bench by bench, against the 150 minutes that CI's benches
-may sum to. The last run is `.ci/run` on a clean clone of commit 64d182e with an empty HOME, on the
+may sum to. The last run is `.ci/run` on a clean clone of commit 9c047ee with an empty HOME, on the
 8-core machine with nothing else running. It ended SIGNOFF PASS for `signoff/divq.toml` and
-SIGNOFF OPEN for `signoff/pll.toml` after 27.2 minutes, with 131.4 minutes of user CPU and 1.1 of
+SIGNOFF OPEN for `signoff/pll.toml` after 30.1 minutes, with 130.9 minutes of user CPU and 0.7 of
 system CPU in all. Benches `loop`, `model`, `vco`, `logic`, `spur` and `flow` print their own CPU.
 The runs of bench `divq` (16 samples at tt in `signoff/divq.toml`, 16 at each corner in
 `signoff/pll.toml`) print none, nor do the trim, force and bias benches, the fault runs and the
@@ -13,19 +13,23 @@ tests, so their share is given together as what is left of the total.
 =================================  =======  =======  =======  ============
 Bench                              tt       ss       ff       total (min)
 =================================  =======  =======  =======  ============
-loop                               15.81    15.65    16.85    48.31
-model                              4.90     4.73     6.06     15.69
-vco                                2.35     2.23     2.87     7.45
-spur                               2.13     2.50     2.10     6.73
-flow (one run, 8 cores)                                       14.3
-logic (all corners, one run)                                  3.65
-divq (64 runs) and the rest                                   35.3
-total                                                         131.4
+loop                               16.82    16.39    17.82    51.03
+model                              3.89     3.71     5.05     12.65
+vco                                1.78     1.70     2.28     5.77
+spur                               2.68     2.58     2.80     8.06
+flow (one run, 8 cores)                                       14.1
+logic (all corners, one run)                                  3.42
+divq (64 runs) and the rest                                   35.9
+total                                                         130.9
 =================================  =======  =======  =======  ============
 
-Bench loop takes 15.7 to 16.9 minutes a corner against the 13 that the plan's table books for it,
-and the total stays under 150 minutes. On a 2-core machine this CPU would take about 70 minutes of
-wall time.
+The varactor bias measurement that this commit added to bench `model` takes about 4 s of CPU a
+corner. Bench loop takes 16.4 to 17.8 minutes a corner against the 13 that the plan's table books
+for it, and the total stays under 150 minutes. On a 2-core machine this CPU would take about 70
+minutes of wall time.
+
+The run of commit 64d182e took 27.2 minutes and 131.4 minutes of CPU: loop 48.31, model 15.69,
+vco 7.45, spur 6.73, flow 14.3, logic 3.65, and 35.3 for divq and the rest.
 
 The run of commit fbce949, before the spur and flow benches, took 30.3 minutes and 132.0 minutes
 of CPU, with bench loop at 18.7 to 19.1 minutes a corner.

@@ -36,7 +36,7 @@ After `rst_n` rises with `enable` set, the sequencer holds `vctrl` at vtap2 (0.8
 pump's force follower for 2 us, searches the band over four 128-cycle counts of CK, measures Kvco
 over two 1024-cycle counts at the taps that straddle the predicted lock point, sets the pump trim
 from the count difference, and releases the loop. The loop model locks from sequencer start in
-33.6 to 35.0 us in integer and fractional mode (bench `model`, CI run of 00a17c5).
+33.5 to 35.0 us in integer and fractional mode (bench `model`, CI run of 9c047ee).
 
 | addr | register | bits | reset |
 |---|---|---|---|
@@ -64,32 +64,32 @@ schematic (transistors with estimated wire loads), the extracted layout of `divq
 "Pending" rows stand on the pending list (`signoff/pending`) with the reason. Only `divq` is drawn,
 so every other block is simulated from its schematic, and a bench that holds `divq` simulates its
 extracted netlist. The figures of the benches in `signoff/pll.toml` and `signoff/divq.toml` are from
-the CI run of commit 00a17c5 (`.ci/run` on a clean clone).
+the CI run of commit 9c047ee (`.ci/run` on a clean clone), unless the run column names another.
 
 | row | limit | figure (tt, ss, ff) | run | from | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.34 GHz | 2.194, 2.087, 2.312 GHz | bench `vco`, bias live | schematic | met |
-| range_high | ≥ 2.46 GHz | 2.616, 2.491, 2.745 GHz | bench `vco`, bias live | schematic | met |
+| range_low | ≤ 2.34 GHz | 2.194, 2.086, 2.312 GHz | bench `vco`, bias live | schematic | met |
+| range_high | ≥ 2.46 GHz | 2.615, 2.491, 2.745 GHz | bench `vco`, bias live | schematic | met |
 | band_overlap | ≥ 25% | 49.8, 40.0, 54.4% | bench `vco`, bias live | schematic | met |
-| bw_low | ≥ 1.6 MHz | 1.821, 1.722, 1.831 MHz | bench `model` | model on the corner's block set | met |
-| bw_high | ≤ 2.4 MHz | 1.998, 2.046, 1.933 MHz | bench `model` | model | met |
+| bw_low | ≥ 1.6 MHz | 1.816, 1.704, 1.829 MHz | bench `model` | model on the corner's block set | met |
+| bw_high | ≤ 2.4 MHz | 1.995, 2.039, 1.934 MHz | bench `model` | model | met |
 | phase_margin | ≥ 55 deg | 62.7, 63.7, 60.6 deg | bench `model` | model | met |
-| lock_time | ≤ 50 us | 33.6, 35.0, 33.6 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
+| lock_time | ≤ 50 us | 33.5, 35.0, 33.6 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
 | relock_time | ≤ 10 us | 5.67, 5.76, 5.66 us | bench `model`, 0.5% step | model with the real RTL | met |
-| jitter_int | ≤ 2 ps | 1.36, 1.95, 1.05 ps (pump 1.34, 1.94, 1.04 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
-| jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.95 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
-| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.6, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
-| ref_spur | ≤ -40 dBc at ss | -83.5, -79.3, -88.0 dBc (tt and ff as project rows) | bench `spur` with its lock search and closed loop, `signoff sim` on 1658851 with the new bench (doc/spur.rst) | schematic, estimate from the ripple on vctrl | met |
+| jitter_int | ≤ 2 ps | 1.45, 1.91, 1.09 ps (pump 1.43, 1.89, 1.07; VCO tank 0.17, 0.22, 0.13; varactor bias 0.15, 0.13, 0.13; filter resistor 0.07, 0.08, 0.06 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
+| jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.91 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
+| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.2, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
+| ref_spur | ≤ -40 dBc at ss | -83.6, -79.3, -88.0 dBc (tt and ff as project rows) | bench `spur` with its lock search and closed loop (doc/spur.rst) | schematic, estimate from the ripple on vctrl | met |
 | iq_phase | ≤ 3 deg, 16 samples | 2.93, 3.04, 2.66 deg | bench `divq` | extracted `divq` | pending: ss is 0.04 deg over after three attempts |
 | iq_phase | (same) | 1.87, 2.18, 1.79 deg | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
 | duty_low, duty_high | 48 to 52%, 16 samples | 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33% | bench `divq` | extracted `divq` | met |
 | duty_low, duty_high | (same) | 50.16 to 50.61, 50.05 to 50.58, 50.08 to 50.49% | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
-| lock_tt, lock_all | ≤ 20 ps | 4.25, 13.27, 4.57 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
-| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 2.79, 2.31, 1.98 ppm | bench `loop`, settling run | as above | met |
+| lock_tt, lock_all | ≤ 20 ps | 4.28, 13.09, 4.59 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
+| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 0.91, 3.94, 0.81 ppm | bench `loop`, settling run | as above | met |
 | power | ≤ 50 mW at tt | 32.4 mW (22.2 mW of transistors plus 10.2 mW for the logic) | bench `loop`, ten cycles of the whole IP, and the stock flow's power report at activity lock10 | schematic, extracted `divq`, and the routed logic | met |
-| agree_peak | ≤ 20% | 2.5, 8.5, 9.3% | bench `loop`, comparison run | model against the settling run | met |
+| agree_peak | ≤ 20% | 2.6, 8.4, 9.3% | bench `loop`, comparison run | model against the settling run | met |
 | agree_settle | ≤ 20% | 2.3, 1.1, 2.7% | bench `loop`, comparison run | model against the settling run | met |
-| logic_bench | 0 failures | 0 (39 cases at each corner's fit) | bench `logic` | RTL around the model | met |
+| logic_bench | 0 failures | 0 (41 cases at each corner's fit, 1 listed miss at ff) | bench `logic` | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | `tb/reset_tb.sv` in bench `logic` | RTL | met |
 | flow_violations | 0 | 0 | bench `flow` | logic, routed layout | met |
 | flow_setup | ≥ 0 ns at slow and fast | +0.314 ns | bench `flow` | logic, routed layout with extracted wires | met |
@@ -97,10 +97,10 @@ the CI run of commit 00a17c5 (`.ci/run` on a clean clone).
 
 | project row | limit | figure (tt, ss, ff) | run | from |
 |---|---|---|---|---|
-| bias_start | ≤ 2 us | 0.87 us at ss | bench `bias` | schematic |
-| vbias_var_settle | ≤ 2 us | 0.91, 1.12, 0.82 us | bench `bias` | schematic |
-| force_settle | ≤ 2 mV 1 us after force or a 0.45 V tap step | 0.48, 0.32, 1.03 mV | bench `force` | schematic |
-| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.821 to 1.998 MHz at tt | bench `trim`, the committed fit with the corner's measured pump | model |
+| bias_start | ≤ 2 us | 0.92, 0.88, 0.82 us | bench `bias` | schematic |
+| vbias_var_settle | ≤ 2 us | 1.12, 0.72, 0.97 us | bench `bias` | schematic |
+| force_settle | ≤ 2 mV 1 us after force or a 0.45 V tap step | 0.49, 0.33, 1.05 mV | bench `force` | schematic |
+| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.816 to 1.995, 1.704 to 2.039, 1.829 to 1.934 MHz | bench `trim`, the committed fit with the corner's measured pump | model |
 | model_fit_shift | ≤ 5% | 0.00% at tt, ss and ff | bench `model` against `model/params/` | model |
 | tencycle_count, tencycle_lead, tencycle_lag | 0, 1, 1 | 0, 1, 1 at every corner | bench `loop`, ten cycles of the whole IP | schematic |
 | iq_phase_drawn (`signoff/divq.toml`) | ≤ 3 deg, 16 samples at tt | 2.93 deg | bench `divq` of the block alone | extracted `divq` |
@@ -110,7 +110,7 @@ Outside CI, because they cost more CPU than it has:
 | run | figure | record |
 |---|---|---|
 | MMD start from every dynamic node high, low and alternating, N = 8 to 15 | 0 failures of 40 at tt, ss and ff | `doc/failures/mmd-ff-start.rst` |
-| frozen band drift, -40 to 125 C and 1.71 to 1.89 V | 0.052, 0.066, 0.066 V against 0.12 V | `make drift` |
+| frozen band drift, -40 to 125 C and 1.71 to 1.89 V | 0.051, 0.065, 0.066 V against 0.12 V (on f1a09d1, with the varactor bias filter) | `make drift` |
 | trim at one temperature extreme, run at the other | 1.72 to 2.00 MHz, 62.6 deg | `doc/runs/model-temperatures.rst` |
 | whole transistor loop at tt, ss and ff, with `divq` extracted | 2.28, 7.19, 4.50 ps and 3.60, 7.93, 0.61 ppm, met (commit 05024f3, before the cml2cmos first stages grew) | `doc/runs/loop-full.rst` |
 
@@ -118,12 +118,12 @@ The bandwidth rows (bw_low, bw_high, trim_bw_low and trim_bw_high) are the open-
 crossover, as loop design tools define it. Bench `model` prints the closed-loop -3 dB bandwidth of
 the reference-to-CK response and its peaking beside them. Over the bands after trim these are
 2.876 to 3.220, 2.652 to 3.307 and 2.924 to 3.121 MHz, with at most 1.25, 1.01 and 1.62 dB of
-peaking at tt, ss and ff (bench `model` by `signoff sim` on 3817a55, model).
+peaking at tt, ss and ff (bench `model`, model).
 
 The lock and frequency rows on transistors come from the settling run, as the specification allows
 where the whole loop would take over 30 minutes a corner. The ten-cycle run of the whole IP shows the
 count and the sign of the correction, and prints its own phase and frequency error for information
-(3.6, 15.1 and 5.3 ps, and 41, 86 and 50 ppm from a preset that is not exactly the lock point).
+(11.2, 28.6 and 7.5 ps, and 58, 207 and 2 ppm from a preset that is not exactly the lock point).
 
 ## Layout
 

@@ -1019,18 +1019,25 @@ def read_noise(path):
     return data[:, 0], density
 
 
+def held_vco_lines(ctx, title, band, vctrl):
+    """Bias cell and VCO core for a noise deck whose tank nodes the caller holds."""
+    return [
+        title, *ctx.includes(), "", *supplies(ctx), *band_sources(ctx, band),
+        f"vctl vctrl 0 dc {vctrl:.4f} ac 1",
+        BIAS,
+        "* bench loads on the unused bias outputs",
+        *[f"rload_{name} ibias_{name} 0 10k" for name in ("div", "ck", "ck90", "fb", "dmy", "cp")],
+        "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
+    ]
+
+
 def measure_noise(ctx, band, vctrl, isf):
     """Tank noise current over bias points of the cycle, and the pump's output noise with its legs on."""
     swing = isf["swing_v"]
     say(f"noise of the tank at {len(BIAS_ANGLES)} bias points and of the pump")
     half = 0.5 * swing
     tank = [
-        "* Tank noise current", *ctx.includes(), "", *supplies(ctx), *band_sources(ctx, band),
-        f"vctl vctrl 0 dc {vctrl:.4f} ac 1",
-        BIAS,
-        "* bench loads on the unused bias outputs",
-        *[f"rload_{name} ibias_{name} 0 10k" for name in ("div", "ck", "ck90", "fb", "dmy", "cp")],
-        "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
+        *held_vco_lines(ctx, "* Tank noise current", band, vctrl),
         "* Hold the tank nodes at a point of the cycle, the coil apart at rest, and sum the",
         "* differential short-circuit currents, so the output reads the tank noise current in A/rtHz.",
         f"vforce_p outp 0 {ctx.vdd}",
@@ -1103,12 +1110,7 @@ def measure_varactor_bias(ctx, band, vctrl):
     """Noise at vbias_var from the bias cell and the string, and the VCO's shift per volt there."""
     say(f"varactor bias noise and sensitivity at band {band}, {vctrl:.3f} V")
     noise = [
-        "* Varactor bias noise", *ctx.includes(), "", *supplies(ctx), *band_sources(ctx, band),
-        f"vctl vctrl 0 dc {vctrl:.4f} ac 1",
-        BIAS,
-        "* bench loads on the unused bias outputs",
-        *[f"rload_{name} ibias_{name} 0 10k" for name in ("div", "ck", "ck90", "fb", "dmy", "cp")],
-        "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
+        *held_vco_lines(ctx, "* Varactor bias noise", band, vctrl),
         "* Hold the tank nodes at the supply, where the coil's centre tap holds their common mode",
         f"vforce_p outp 0 {ctx.vdd}",
         f"vforce_n outn 0 {ctx.vdd}",

@@ -95,6 +95,8 @@ class Loop:
         grid = np.logspace(3, 9, 6001)
         gain = self.reference_shaping(grid)
         top = int(np.argmax(gain))
+        if gain[top] < 0.5:
+            raise BudgetError("the closed-loop response stays 3 dB down from 1 kHz")
         below = np.nonzero(gain[top:] < 0.5)[0]
         if below.size == 0:
             raise BudgetError("the closed-loop response does not fall by 3 dB below 1 GHz")
@@ -276,8 +278,9 @@ def jitter_grid(corner, points=2000):
     grid = np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), points)
     for name in NOISE_SWEEPS:
         table = corner.params.get(f"noise_{name}_f")
-        if table is not None:
-            grid = np.concatenate([grid, table[(table > JITTER_BAND[0]) & (table < JITTER_BAND[1])]])
+        if table is None:
+            raise BudgetError(f"the noise section lacks noise_{name}_f")
+        grid = np.concatenate([grid, table[(table > JITTER_BAND[0]) & (table < JITTER_BAND[1])]])
     return np.unique(grid)
 
 

@@ -219,7 +219,7 @@ module pll_ctrl_tb;
         if (key == "band_sweep nearest")
             return {"near-tie of two bands inside the two counts' resolution (1.56 MHz of CK) ",
                     "of two 128-cycle windows, which the 8 us band search can't resolve"};
-        if (key == "edge_step_up start band" || key == "edge_step_down start band")
+        if (key == "edge_step_down start band")
             return {"the start lies 0.3 MHz from the midpoint of two bands, under one count (0.78 MHz of CK) ",
                     "of a 128-cycle window, so the search may take either band"};
         if (key == "ref_lost_kvco trim" || key == "writes_in_search trim" || key == "writes_in_kvco trim")

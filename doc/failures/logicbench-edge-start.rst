@@ -23,9 +23,9 @@ and both bands hold the start point inside the selection window.
 Fix
 ---
 
-The start band check of ``edge_step_up`` and ``edge_step_down`` is a listed limit of the
-measurement, so a start in the other band prints as a miss and does not fail the bench. Both cases
-stay in unchanged. Two cases, ``edge_step_up_deep`` and ``edge_step_down_deep``, start 1.6 MHz
+The start band check of ``edge_step_down``, the case that failed, is a listed limit of the
+measurement, so its start in the other band prints as a miss and does not fail the bench. The case
+stays in unchanged, and ``edge_step_up`` keeps its strict check. Two cases, ``edge_step_up_deep`` and ``edge_step_down_deep``, start 1.6 MHz
 (two counts) inside the edge, where the search can't take the other band, and check the start band
 strictly. With the refit parameters all four cases cross an edge at tt and ss, and at ff the three
 that start in the expected band cross it, ``edge_step_down`` being the listed miss.

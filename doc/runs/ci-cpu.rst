@@ -28,6 +28,14 @@ corner. Bench loop takes 16.4 to 17.8 minutes a corner against the 13 that the p
 for it, and the total stays under 150 minutes. On a 2-core machine this CPU would take about 70
 minutes of wall time.
 
+A second run, `.ci/run` on a clean clone of commit 1c45f4a (a shared noise-deck builder, two
+stricter budget checks and one listed test check after 9c047ee), printed the same figures in every
+row and took 34.6 minutes and 160.3 minutes of user CPU with nothing else of the project running:
+loop 18.87, 18.90 and 19.93, model 6.13, 5.93 and 7.50, vco 2.80, 2.67 and 3.45, spur 3.62, 4.68
+and 3.70, flow 14.8, logic 3.71, and 43.6 for divq and the rest. Every bench took 20 to 60% more
+CPU for the same decks, so the machine, not the change, set the difference. That run is over the
+150 minutes that the plan books, and the loop_cpu row on the pending list stands for it.
+
 The run of commit 64d182e took 27.2 minutes and 131.4 minutes of CPU: loop 48.31, model 15.69,
 vco 7.45, spur 6.73, flow 14.3, logic 3.65, and 35.3 for divq and the rest.
 

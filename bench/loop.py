@@ -80,6 +80,11 @@ DETECTOR_PHASES = [phase for group in DETECTOR_GROUPS for phase in group]
 
 # Ten transistor cycles
 TEN_CYCLES = 10
+
+# whole loop run until settled: checked every WHOLE_CHECK cycles from WHOLE_FIRST, on the settling run's criterion
+WHOLE_FIRST = 220
+WHOLE_CHECK = 16
+WHOLE_MOST = 800
 # reference cycles before the ten, while the tank finishes its start
 PREROLL = 2
 NUDGE = 50e-12
@@ -525,6 +530,67 @@ class Bench:
         return columns
 
 
+    # closed loop run on until the phase error has settled, through ngspice's pipe
+    def closed_loop_settled(self, band, vlock, first_fb, nodes, norton=False, name="loop"):
+        step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
+        delay = first_fb + 1e-9
+        deck = "\n".join([
+            "* closed loop until settled",
+            self.includes(),
+            self.top(),
+            self.controls(band, TRIM, N_INT - 8),
+            *self.reference(delay, norton),
+            f".ic v(vctrl)={vlock} {self.kick(nodes)}",
+            self.mmd_start(),
+            self.hint_file(name, self.held(nodes)),
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            ".endc",
+            ".end",
+        ])
+        (self.workdir / f"{name}.sp").write_text(deck)
+        signals = "v(refclk) v(fb) v(ck) v(ck90) v(vctrl) i(vsupply)"
+        keys = ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"]
+        pipe = settle.Pipe(self.workdir, f"{name}.sp", self.workdir / f"{name}.log")
+        try:
+            pipe.send(f"save {signals}")
+            pipe.send(f"stop when time > {delay + WHOLE_FIRST / F_REF:.6e}")
+            pipe.send(f"tran {step:.3e} {delay + (WHOLE_MOST + 2) / F_REF:.6e} 0 {step:.3e}")
+            cycles = WHOLE_FIRST
+            while True:
+                pipe.send(f"wrdata {name}.txt {signals}")
+                columns = measure.read_columns(self.workdir / f"{name}.txt", keys)
+                if abs(columns["vctrl"][0] - vlock) > 0.01:
+                    raise measure.MeasureError(f"vctrl starts at {columns['vctrl'][0]:.3f} V, not at the preset {vlock:.3f} V")
+                ref = measure.crossings(columns["time"], columns["refclk"], self.vdd / 2)
+                fb = measure.crossings(columns["time"], columns["fb"], self.vdd / 2)
+                edges, errors = settle.cycle_errors(ref, fb, columns["time"][-1])
+                ck = measure.crossings(columns["time"], columns["ck"], self.vdd / 2)
+                ck = ck[ck >= edges[-11]] if edges.size >= 11 else ck
+                rate = measure.frequency_error_ppm(ck, N_INT * F_REF) if ck.size > 2 else float("inf")
+                done = (not np.any(np.isnan(errors))
+                        and measure.settled(errors, rate, phase_limit=None, window=settle.AVERAGE,
+                                            drift_limit=settle.DRIFT))
+                last = errors[-1] * 1e12 if errors.size else float("nan")
+                print(f"loop: cycle {cycles}, error {last:.2f} ps, {rate:.2f} ppm" + (", settled" if done else ""),
+                      flush=True)
+                if done:
+                    break
+                if cycles >= WHOLE_MOST:
+                    raise measure.MeasureError(f"not settled after {cycles} reference cycles: error {last:.2f} ps")
+                cycles += WHOLE_CHECK
+                pipe.send("delete all")
+                pipe.send(f"stop when time > {delay + cycles / F_REF:.6e}")
+                pipe.send("resume")
+        finally:
+            pipe.close()
+            self.cpu = settle.cpu_seconds()
+        self.settled_cycles = cycles
+        self.static_offset_s = float(np.mean(errors[-settle.AVERAGE:]))
+        return columns
+
     # CK frequency of one band at one vctrl with the whole feedback path as its load
     def fit_point(self, band, vctrl):
         for index, nodes in enumerate(KICKS[:2]):
@@ -752,9 +818,15 @@ def whole(bench, stop_ns):
         for index, nodes in enumerate(KICKS):
             try:
                 first_fb = bench.first_feedback(band, vlock, nodes, NORTON[index])
-                print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, "
-                      f"closing the loop for {stop_ns:.0f} ns", flush=True)
-                columns = bench.closed_loop(band, vlock, first_fb, stop_ns, nodes, NORTON[index])
+                if stop_ns:
+                    print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, "
+                          f"closing the loop for {stop_ns:.0f} ns", flush=True)
+                    columns = bench.closed_loop(band, vlock, first_fb, stop_ns, nodes, NORTON[index])
+                else:
+                    print(f"loop: first feedback edge at {first_fb * 1e9:.3f} ns, closing the loop until the "
+                          f"means of two {settle.AVERAGE}-cycle windows agree within {settle.DRIFT * 1e12:.0f} ps, "
+                          f"{WHOLE_MOST} cycles at most", flush=True)
+                    columns = bench.closed_loop_settled(band, vlock, first_fb, nodes, NORTON[index])
                 break
             except OperatingPointError as error:
                 if index == len(KICKS) - 1:
@@ -766,6 +838,9 @@ def whole(bench, stop_ns):
         return 1
 
     print(f"band = {band}")
+    if not stop_ns:
+        print(f"settle_cycles = {bench.settled_cycles}")
+        print(f"static_offset_ps = {bench.static_offset_s * 1e12:.4g}")
     print(f"vctrl_preset_v = {vlock:.4f}")
     print(f"vctrl_final_v = {float(np.mean(columns['vctrl'][-200:])):.4f}")
     for name, value in values.items():
@@ -909,6 +984,7 @@ def ci(bench):
         errors = settled["errors"]
         values.update(settle_lock_err_ps=float(np.max(np.abs(errors[-10:]))) * 1e12,
                       settle_freq_err_ppm=abs(settled["rate_ppm"]), settle_cycles=settled["cycles"],
+                      static_offset_ps=settled["offset_s"] * 1e12,
                       settle_init_err_ps=float(errors[0]) * 1e12)
         edges = settled["edges"]
         ref_lag = float(np.median(edges - settle.FIRST_REF - np.round((edges - settle.FIRST_REF) * F_REF) / F_REF))
@@ -995,7 +1071,8 @@ def ci(bench):
 def main():
     parser = argparse.ArgumentParser(description="closed loop: fit set, settling run and ten transistor cycles")
     parser.add_argument("--whole", action="store_true", help="run the whole transistor loop instead")
-    parser.add_argument("--stop-ns", type=float, default=2200.0, help="length of the whole loop run")
+    parser.add_argument("--stop-ns", type=float, default=0.0,
+                        help="length of the whole loop run; 0 runs it until the phase error has settled")
     parser.add_argument("--stage", choices=("full", "vco", "div2"), default="full",
                         help="with --whole, which blocks are transistors: full, or the oscillator alone (vco), "
                              "or the oscillator with the quadrature divider and buffers (div2)")

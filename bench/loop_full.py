@@ -17,7 +17,9 @@ import loop  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 FIGURES = ("band", "vctrl_preset_v", "vctrl_final_v", "lock_err_ps", "freq_err_ppm", "power_mw", "cpu_min")
+SETTLED_FIGURES = ("settle_cycles", "static_offset_ps")
 LIMITS = {"lock_err_ps": 20.0, "freq_err_ppm": 10.0}
+OFFSET_LIMIT_PS = 10.0
 
 # The same start-up settings as the sign-off tool and bench/sim.sh give ngspice
 SPICEINIT = """set num_threads=1
@@ -78,7 +80,7 @@ def run_corner(name, stop_ns, build, extracted):
         message = lines[-1] if lines else f"exit {result.returncode} with nothing on stderr"
         print(f"loop-full: {name} failed after {minutes:.0f} minutes: {message}", flush=True)
         return {"failed": message, **figures}
-    missing = [key for key in FIGURES if key not in figures]
+    missing = [key for key in FIGURES + (SETTLED_FIGURES if not stop_ns else ()) if key not in figures]
     if missing:
         message = f"the bench printed no {', '.join(missing)}"
         print(f"loop-full: {name} failed: {message}", flush=True)
@@ -92,6 +94,8 @@ def verdict(figures):
     if "failed" in figures:
         return "failed"
     missed = [key for key, limit in LIMITS.items() if figures[key] > limit]
+    if "static_offset_ps" in figures and abs(figures["static_offset_ps"]) > OFFSET_LIMIT_PS:
+        missed.append("static_offset_ps")
     return "missed " + ", ".join(missed) if missed else "met"
 
 
@@ -105,14 +109,18 @@ def report(results, commit, stop_ns, extracted):
     drawn = ", ".join(extracted)
     views = (f"on the schematic with estimated wire loads and {drawn} from its extracted layout,"
              if extracted else "on the schematic with estimated wire loads,")
+    length = (f"for {stop_ns:.0f} ns" if stop_ns else
+              f"until the means of two {loop.settle.AVERAGE}-cycle windows of phase error agreed within "
+              f"{loop.settle.DRIFT * 1e12:.0f} ps ({loop.WHOLE_MOST} cycles at most)")
     lines = [
         "Whole transistor loop at every corner",
         "=====================================",
         "",
         "This page records the last run of ``make loop-full``. It ran bench ``loop`` in its ``--whole`` mode",
         f"at {listed} {views}",
-        f"one thread a corner, with the whole IP on transistors for {stop_ns:.0f} ns from its preset and a 1 ns",
-        "phase error. The figures are taken over the last ten reference cycles.",
+        "one thread a corner, with the whole IP on transistors from its preset and a 1 ns phase error,",
+        f"{length}. The phase and frequency errors are taken over the last ten reference cycles, and the",
+        f"static offset is the mean phase error of the last {loop.settle.AVERAGE} cycles.",
         "",
         f"The run was made at commit ``{commit}``.",
         "",
@@ -124,6 +132,8 @@ def report(results, commit, stop_ns, extracted):
         "     - Band",
         "     - Phase error (ps)",
         "     - Frequency error (ppm)",
+        "     - Static offset (ps)",
+        "     - Cycles",
         "     - Power (mW)",
         "     - CPU (min)",
     ]
@@ -134,6 +144,8 @@ def report(results, commit, stop_ns, extracted):
             f"     - {cell(figures, 'band', 0)}",
             f"     - {cell(figures, 'lock_err_ps', 2)}",
             f"     - {cell(figures, 'freq_err_ppm', 2)}",
+            f"     - {cell(figures, 'static_offset_ps', 2)}",
+            f"     - {cell(figures, 'settle_cycles', 0)}",
             f"     - {cell(figures, 'power_mw', 2)}",
             f"     - {cell(figures, 'cpu_min', 1)}",
         ]
@@ -149,7 +161,8 @@ def report(results, commit, stop_ns, extracted):
 
 def main():
     parser = argparse.ArgumentParser(description="whole transistor loop at tt, ss and ff in parallel")
-    parser.add_argument("--stop-ns", type=float, default=2200.0, help="loop run length at each corner")
+    parser.add_argument("--stop-ns", type=float, default=0.0,
+                        help="loop run length at each corner; 0 runs each until its phase error has settled")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "runs" / "loop-full.rst")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "loop-full")

@@ -209,16 +209,16 @@ def phase_rate_ppm(time, phase, start, stop, target_hz):
 def settled(errors, rate_ppm, cycles=10, phase_limit=20e-12, ppm_limit=10.0, window=64, drift_limit=1e-12):
     """Settling criterion on per-cycle phase errors (s) and the frequency error of the last cycles.
 
-    Settled means that the last cycles errors lie within phase_limit, the frequency error within
-    ppm_limit, and the mean of the last window errors differs from the mean of the window before by
-    less than drift_limit.
+    Settled means that the last cycles errors lie within phase_limit (unless it is None), the
+    frequency error within ppm_limit, and the mean of the last window errors differs from the mean
+    of the window before by less than drift_limit.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.size < 2 * window or errors.size < cycles:
         return False
     if not (np.all(np.isfinite(errors[-2 * window:])) and math.isfinite(rate_ppm)):
         raise MeasureError("the settling check got a value that is not finite")
-    recent = np.max(np.abs(errors[-cycles:])) <= phase_limit
+    recent = phase_limit is None or np.max(np.abs(errors[-cycles:])) <= phase_limit
     drift = abs(np.mean(errors[-window:]) - np.mean(errors[-2 * window:-window]))
     return bool(recent and abs(rate_ppm) <= ppm_limit and drift < drift_limit)
 

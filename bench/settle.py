@@ -20,6 +20,14 @@ RAMP = 50e-12
 INITIAL_ERROR = 1e-9
 MAX_STEP = "1n"
 
+# copy of the MMD's output buffer, two kit lvt inverters from fb_drive to fb
+FB_BUFFER = [
+    "xfbn1 fb_bar fb_drive 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    "xfbp1 fb_bar fb_drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "xfbn2 fb fb_bar 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16",
+    "xfbp2 fb fb_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16",
+]
+
 # settling criterion, in reference cycles
 FIRST_CHECK = 128
 CHECK_EVERY = 8
@@ -136,8 +144,11 @@ def deck(header, netlist, vdd, tuning, vctrl_cap, divider_delay, controls, modul
         " rise_delay=1e-13 fall_delay=1e-13)",
         "adelay fb_phase fb_late divider",
         f".model divider d_buffer(rise_delay={divider_delay:.4e} fall_delay={divider_delay:.4e})",
-        "adrive [fb_late] [fb] drive",
+        "* The edge reaches the detector through the MMD's output stage, whose shape and kick-back set",
+        "* the static offset.",
+        "adrive [fb_late] [fb_drive] drive",
         f".model drive dac_bridge(out_low=0 out_high={vdd} t_rise={RAMP:.0e} t_fall={RAMP:.0e})",
+        *FB_BUFFER,
         "",
         "* modulator, as a table of the RTL's ratios stepped by the feedback edge before its delay",
         "* Keep its digital nets off the names p0 to p2 of the MMD control sources. With the same names,",
@@ -238,7 +249,9 @@ def run(workdir, header, netlist, vdd, tuning, vctrl_cap, divider_delay, control
                 raise measure.MeasureError(f"only {edges.size} reference edges by {now * 1e9:.0f} ns")
             phase = columns["excess"] + F_NOMINAL * columns["time"]
             rate = measure.phase_rate_ppm(columns["time"], phase, edges[-11], edges[-1], F_NOMINAL)
-            done = not np.any(np.isnan(errors)) and measure.settled(errors, rate, window=AVERAGE, drift_limit=DRIFT)
+            # settled on drift and frequency alone, so that an offset past the lock row is measured, not a time-out
+            done = not np.any(np.isnan(errors)) and measure.settled(errors, rate, phase_limit=None, window=AVERAGE,
+                                                                    drift_limit=DRIFT)
             report(f"settle: cycle {cycles}, error {errors[-1] * 1e12:.2f} ps, {rate:.2f} ppm"
                    + (", settled" if done else ""))
             if done:
@@ -251,7 +264,7 @@ def run(workdir, header, netlist, vdd, tuning, vctrl_cap, divider_delay, control
             pipe.send(f"stop when time > {FIRST_REF + (cycles + 0.5) * period:.6e}")
             pipe.send("resume")
         settled_record = {"columns": columns, "edges": edges, "errors": errors, "rate_ppm": rate, "cycles": cycles,
-                          "cpu_s": pipe.cpu_seconds()}
+                          "offset_s": float(np.mean(errors[-AVERAGE:])), "cpu_s": pipe.cpu_seconds()}
 
         # step the fraction at the next feedback edge, and run on until the averaged error has settled
         step_time = now

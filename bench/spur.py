@@ -45,13 +45,8 @@ SPUR_SETTLE_DB = 0.5
 # Edge shape into the feedback driver, about the TSPC cell's modulus output
 FB_RAMP = 50e-12
 
-# copy of the MMD's output buffer, two kit lvt inverters from fb_drive to fb
-FB_BUFFER = [
-    "xfbn1 fb_bar fb_drive 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-    "xfbp1 fb_bar fb_drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    "xfbn2 fb fb_bar 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16",
-    "xfbp2 fb fb_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16",
-]
+# copy of the MMD's output buffer, shared with the settling run
+FB_BUFFER = settle.FB_BUFFER
 
 
 def env(name):
@@ -203,10 +198,8 @@ def closed_deck(header, netlist, vdd, params, band, vctrl_cap, offset, skew, mod
     initial = settle.REFBUF_GUESS - settle.RAMP / 2 - skew - offset
     text = settle.deck(header, netlist, vdd, tuning, vctrl_cap, delay, "\n".join(controls(vdd)), modulator,
                        initial_error=initial)
-    drive = "adrive [fb_late] [fb] drive\n"
-    if text.count(drive) != 1 or text.count("set wr_singlescale\n") != 1:
+    if text.count("adrive [fb_late] [fb_drive] drive\n") != 1 or text.count("set wr_singlescale\n") != 1:
         raise measure.MeasureError("the settling deck no longer has the lines that the spur run replaces")
-    text = text.replace(drive, "adrive [fb_late] [fb_drive] drive\n" + "\n".join(FB_BUFFER) + "\n")
     stop = FIRST_REF + (cycles + 0.5) / F_REF
     return text.replace("set wr_singlescale\n", "\n".join([
         "set wr_singlescale",

@@ -110,6 +110,16 @@ module trim_calc_unit_tb;
 
     always #5 clk = ~clk;
 
+    // The rule itself in real numbers, which a division bug shared by both copies cannot pass
+    function automatic logic [4:0] rounded_trim(input logic [19:0] n_word, input logic [15:0] divisor_word);
+        real units;
+        if (divisor_word == 16'd0) return 5'd31;
+        units = $floor(real'(dut.TRIM_GAIN) * real'(n_word) / 65536.0 / real'(divisor_word) + 0.5);
+        if (units > 47.0) return 5'd31;
+        if (units < 16.0) return 5'd0;
+        return 5'($rtoi(units) - 16);
+    endfunction
+
     task automatic check_that(input bit ok, input string what);
         if (ok) begin
             passed++;
@@ -119,42 +129,64 @@ module trim_calc_unit_tb;
         end
     endtask
 
-    initial begin
+    // Start one division, then check its timing, the golden copy and the rule
+    task automatic run_pair(input logic [19:0] n_word, input logic [15:0] divisor_word);
         int golden_cycles;
         int cycles;
-        logic [19:0] n_start;
-        logic [15:0] difference_start;
+        n_eff = n_word;
+        difference = divisor_word;
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
 
-        $display("trim_calc: %0d trials against the golden copy", TRIALS);
+        // Move N away at once, so that only the registered numerator gives the answer
+        n_eff = ~n_eff;
+        golden_cycles = -1;
+        cycles = -1;
+        for (int k = 1; k <= 20; k++) begin
+            @(negedge clk);
+            if (golden_done) golden_cycles = k;
+            if (done) cycles = k;
+        end
+        check_that(golden_cycles > 0 && cycles - golden_cycles == LATENCY,
+                   $sformatf("done %0d cycles after the golden copy", cycles - golden_cycles));
+        check_that(trim === golden_trim,
+                   $sformatf("trim %0d against %0d at N %0d, difference %0d", trim, golden_trim,
+                             n_word, divisor_word));
+        check_that(trim === rounded_trim(n_word, divisor_word),
+                   $sformatf("trim %0d against the rule's %0d at N %0d, difference %0d", trim,
+                             rounded_trim(n_word, divisor_word), n_word, divisor_word));
+        if (golden_trim == 5'd0) clamped_low++;
+        if (golden_trim == 5'd31) clamped_high++;
+    endtask
+
+    initial begin
+        $display("trim_calc: %0d trials against the golden copy and the rounded rule", TRIALS);
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
 
+        // Draw operand pairs near lock most of the time
         for (int trial = 0; trial < TRIALS; trial++) begin
-            // Start on an operand pair near lock most of the time
-            n_eff      = $urandom_range(3) == 0 ? 20'($urandom) : 20'((11 << 16) + $urandom_range(5 << 16));
-            difference = $urandom_range(3) == 0 ? 16'($urandom) : 16'(20 + $urandom_range(300));
-            n_start = n_eff;
-            difference_start = difference;
-            start = 1'b1;
-            @(negedge clk);
-            start = 1'b0;
+            run_pair($urandom_range(3) == 0 ? 20'($urandom) : 20'((11 << 16) + $urandom_range(5 << 16)),
+                     $urandom_range(3) == 0 ? 16'($urandom) : 16'(20 + $urandom_range(300)));
+        end
 
-            // Move N away at once, so that only the registered numerator gives the answer
-            n_eff = ~n_eff;
-            golden_cycles = -1;
-            cycles = -1;
-            for (int k = 1; k <= 20; k++) begin
-                @(negedge clk);
-                if (golden_done) golden_cycles = k;
-                if (done) cycles = k;
+        // Run exact ties, where a rounding or compare slip shows at once. With TRIM_GAIN = 4 * 61 and
+        // the difference 61 * t, N = t * odd / 8 gives 16 + trim = odd / 2 exactly.
+        if (dut.TRIM_GAIN == 244) begin
+            int ties;
+            ties = 0;
+            for (int t = 1; t <= 3; t++) begin
+                for (int odd = 29; odd <= 97; odd += 2) begin
+                    if (t * odd * 8192 < (1 << 20)) begin
+                        run_pair(20'(t * odd * 8192), 16'(61 * t));
+                        ties++;
+                    end
+                end
             end
-            check_that(golden_cycles > 0 && cycles - golden_cycles == LATENCY,
-                       $sformatf("done %0d cycles after the golden copy", cycles - golden_cycles));
-            check_that(trim === golden_trim,
-                       $sformatf("trim %0d against %0d at N %0d, difference %0d", trim, golden_trim,
-                                 n_start, difference_start));
-            if (golden_trim == 5'd0) clamped_low++;
-            if (golden_trim == 5'd31) clamped_high++;
+            $display("trim_calc: %0d exact ties", ties);
+        end else begin
+            check_that(1'b0, "the exact ties are written for TRIM_GAIN = 244");
         end
 
         $display("trim_calc: %0d trims clamped to 0, %0d to 31", clamped_low, clamped_high);

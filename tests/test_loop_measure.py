@@ -183,6 +183,14 @@ def test_settled_needs_every_part_of_the_criterion():
         measure.settled(np.concatenate([quiet[:-1], [np.nan]]), 2.0)
 
 
+def test_settled_without_phase_limit_accepts_a_steady_offset():
+    offset = np.full(200, -25e-12)
+    assert not measure.settled(offset, 2.0)
+    assert measure.settled(offset, 2.0, phase_limit=None)
+    drifting = np.concatenate([np.full(136, -25e-12), np.full(64, -28e-12)])
+    assert not measure.settled(drifting, 2.0, phase_limit=None, drift_limit=2e-12)
+
+
 def decaying_step(peak, tau, cycles=600, step_cycle=100, period=10e-9):
     times = np.arange(cycles) * period
     k = np.arange(cycles) - step_cycle

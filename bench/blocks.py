@@ -27,6 +27,8 @@ VCTRL_POINTS = [0.40, 0.475, 0.55, 0.70, 0.85, 1.00, 1.15, 1.225, 1.30]
 VCTRL_PREFERRED = 0.85
 TRIMS = [0, 8, 16, 24, 31]
 TRIM_NOMINAL = 16
+# the pump's noise at both ends of the trim and at its middle, so the budget reads it at the lock trim
+NOISE_TRIMS = [0, TRIM_NOMINAL, 31]
 # The loop model holds tables of 16 points or fewer
 MODEL_POINTS = 16
 # Crowd the pump points towards the rails, where the cascoded legs leave saturation
@@ -1061,8 +1063,10 @@ def measure_noise(ctx, band, vctrl, isf):
             f"vhold out 0 dc {vctrl:.4f} ac 1", *pump_lines(ctx, up=True, down=True),
             "* read the current into the held output as a voltage",
             "hsense sense 0 vhold 1",
-            "", ".control", "set num_threads=1", "set wr_singlescale",
-            *noise_control("sense", "vhold", "pump.txt"), ".endc", ".end", ""]
+            "", ".control", "set num_threads=1", "set wr_singlescale"]
+    for trim in NOISE_TRIMS:
+        pump += [*pump_alters(ctx, trim=trim), *noise_control("sense", "vhold", f"pump_{trim}.txt")]
+    pump += [".endc", ".end", ""]
     run_decks(ctx, "noise", [("tank_noise", "\n".join(tank)), ("pump_noise", "\n".join(pump))])
 
     rows = []
@@ -1074,18 +1078,23 @@ def measure_noise(ctx, band, vctrl, isf):
     weights = np.full(len(BIAS_ANGLES), 1.0)
     weights[0] = weights[-1] = 0.5
     tank_density = weighted_average([row[1] for row in rows], weights)
-    pump_freq, pump_density = read_noise(ctx.path("pump_noise", "pump.txt"))
+    pump = {trim: read_noise(ctx.path("pump_noise", f"pump_{trim}.txt")) for trim in NOISE_TRIMS}
+    pump_freq, pump_density = pump[TRIM_NOMINAL]
+    if any(freq.shape != pump_freq.shape or np.any(freq != pump_freq) for freq, _ in pump.values()):
+        raise MeasureError("the pump noise sweeps at the trims differ in frequency")
     tank_freq = rows[0][0]
     offsets = tank_freq[tank_freq <= OFFSET_STOP_HZ]
     folded, carrier = folded_tank_noise(tank_freq, tank_density, isf["f_osc_hz"], isf["isf_rms"], isf["isf_dc"], offsets)
     keep = pump_freq <= OFFSET_STOP_HZ
     say(f"tank noise near the carrier {math.sqrt(carrier) * 1e12:.2f} pA/rtHz, folded to 10 kHz "
         f"{math.sqrt(np.interp(1e4, offsets, folded)) * 1e12:.2f} pA/rtHz; "
-        f"pump at 1 MHz {math.sqrt(np.interp(1e6, pump_freq, pump_density)) * 1e12:.2f} pA/rtHz")
+        "pump at 1 MHz " + ", ".join(f"{math.sqrt(np.interp(1e6, *pump[trim])) * 1e12:.2f}" for trim in NOISE_TRIMS)
+        + f" pA/rtHz at trims {', '.join(map(str, NOISE_TRIMS))}")
     return {
         "tank_in2": {"f_hz": offsets.tolist(), "a2_per_hz": folded.tolist()},
         "tank_in2_raw": {"f_hz": tank_freq.tolist(), "a2_per_hz": tank_density.tolist()},
         "cp_in2": {"f_hz": pump_freq[keep].tolist(), "a2_per_hz": pump_density[keep].tolist()},
+        "cp_in2_trims": {"trim": NOISE_TRIMS, "a2_per_hz": [pump[trim][1][keep].tolist() for trim in NOISE_TRIMS]},
     }
 
 

@@ -91,7 +91,7 @@ def phase_noise(params, out, corner, run):
     frequency = np.logspace(4, np.log10(50e6), 400)
     grid = budget.Corner(params)
     band, lock_v, trim, loop = budget.nominal_loop(grid, budget.trim_gain())
-    spectra, _ = budget.noise_spectra(grid, loop, frequency)
+    spectra, _ = budget.noise_spectra(grid, loop, frequency, trim)
     total = sum(spectra.values())
     quantization = budget.mash_spectrum(loop, 1.0 / 1.2e9, frequency)
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)

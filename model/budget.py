@@ -284,11 +284,26 @@ def jitter_grid(corner, points=2000):
     return np.unique(grid)
 
 
-def noise_spectra(corner, loop, frequency):
+def pump_noise(params, trim):
+    """Pump output noise in A^2/Hz at a trim, linear in trim between the measured ones"""
+    trims = np.asarray(params["noise_cp_trims"], dtype=float)
+    if not trims[0] <= trim <= trims[-1]:
+        raise BudgetError(f"trim {trim} is outside the pump noise trims {trims[0]:g} to {trims[-1]:g}")
+    missing = [f"noise_cp_a2_trim{code:g}" for code in trims if f"noise_cp_a2_trim{code:g}" not in params]
+    if missing:
+        raise BudgetError(f"the noise section lacks {', '.join(missing)}")
+    sweeps = np.array([params[f"noise_cp_a2_trim{code:g}"] for code in trims], dtype=float)
+    upper = min(int(np.searchsorted(trims, trim, side="right")), trims.size - 1)
+    lower = upper - 1
+    share = (trim - trims[lower]) / (trims[upper] - trims[lower])
+    return (1.0 - share) * sweeps[lower] + share * sweeps[upper]
+
+
+def noise_spectra(corner, loop, frequency, trim):
     """One-sided CK phase noise of each source in rad^2/Hz, and the tank's own phase noise in dBc/Hz"""
     params = corner.params
     needed = ("noise_f_osc", "noise_isf", "noise_qmax", "noise_tank_f", "noise_tank_a2",
-              "noise_cp_f", "noise_cp_a2", "noise_cp_on", "noise_rz", "noise_temp",
+              "noise_cp_f", "noise_cp_trims", "noise_cp_on", "noise_rz", "noise_temp",
               "noise_var_f", "noise_var_v2", "noise_var_kvco")
     missing = [key for key in needed if key not in params]
     if missing:
@@ -299,7 +314,7 @@ def noise_spectra(corner, loop, frequency):
                             float(params["noise_qmax"][0]))
     vco_ck = 2.0 * 10.0 ** (tank_dbc / 10.0) / 4.0
     duty = float(params["noise_cp_on"][0]) / T_REF
-    pump = interpolated(frequency, params["noise_cp_f"], params["noise_cp_a2"])
+    pump = interpolated(frequency, params["noise_cp_f"], pump_noise(params, trim))
     resistor = 4.0 * BOLTZMANN * float(params["noise_temp"][0]) * float(params["noise_rz"][0])
 
     # The string moves both varactors of a group alike, so its noise is frequency noise at the tank
@@ -313,8 +328,8 @@ def noise_spectra(corner, loop, frequency):
     }, tank_dbc
 
 
-def noise_sources(corner, loop, frequency):
-    spectra, tank_dbc = noise_spectra(corner, loop, frequency)
+def noise_sources(corner, loop, frequency, trim):
+    spectra, tank_dbc = noise_spectra(corner, loop, frequency, trim)
     f_ck = float(corner.params["noise_f_osc"][0]) / 2.0
     return {name: rms_jitter(frequency, psd, f_ck) for name, psd in spectra.items()}, tank_dbc
 
@@ -373,7 +388,7 @@ def main(argv=None):
               f"peaking {peaking:.2f} dB", flush=True)
         print(f"budget: varactor bias string {float(corner.params['noise_var_kvco'][0]) / 1e6:.2f} MHz/V at the tank, "
               f"{frequency.size} integration points with every simulated point inside the band")
-        jitter, tank_dbc = noise_sources(corner, loop, frequency)
+        jitter, tank_dbc = noise_sources(corner, loop, frequency, trim)
         total = math.sqrt(sum(value**2 for value in jitter.values()))
         quantization = mash_jitter(loop, 1.0 / 1.2e9, frequency)
         tank_at_1mhz = float(np.interp(6.0, np.log10(frequency), tank_dbc))

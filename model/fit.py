@@ -237,7 +237,27 @@ def fit_noise(noise):
         if np.any(frequency <= 0) or np.any(density <= 0):
             raise FitError(f"noise.{key} must be positive")
         lines.append((f"noise_{name}_f", frequency))
-        lines.append((f"noise_{name}_{unit[:2]}", density))
+        if name != "cp":
+            lines.append((f"noise_{name}_{unit[:2]}", density))
+
+    # pump noise at the ends and the middle of the trim, on the trim-16 sweep's frequencies
+    trims = noise.get("cp_in2_trims")
+    if not isinstance(trims, dict):
+        raise FitError("noise.cp_in2_trims is missing")
+    codes = number_list(trims.get("trim"), "noise.cp_in2_trims.trim", minimum=2)
+    rising(codes, "noise.cp_in2_trims.trim")
+    if codes[0] != 0 or codes[-1] != 31:
+        raise FitError("noise.cp_in2_trims must span trims 0 to 31")
+    sweeps = trims.get("a2_per_hz")
+    if not isinstance(sweeps, list) or len(sweeps) != len(codes):
+        raise FitError("noise.cp_in2_trims.a2_per_hz needs one sweep a trim")
+    lines.append(("noise_cp_trims", codes))
+    for code, sweep in zip(codes, sweeps):
+        density = number_list(sweep, f"noise.cp_in2_trims.a2_per_hz[{code:g}]",
+                              length=len(noise["cp_in2"]["f_hz"]), limit=SWEEP_POINTS)
+        if np.any(density <= 0):
+            raise FitError("noise.cp_in2_trims must be positive")
+        lines.append((f"noise_cp_a2_trim{code:g}", density))
     return lines
 
 

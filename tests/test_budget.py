@@ -197,6 +197,12 @@ def case_corner(tmp_path, noise=None):
     return budget.Corner(params)
 
 
+def pump_section(table_f, density):
+    """Pump noise that is the same at every trim"""
+    return {"cp_in2": {"f_hz": table_f.tolist(), "a2_per_hz": density.tolist()},
+            "cp_in2_trims": {"trim": [0, 16, 31], "a2_per_hz": [density.tolist()] * 3}}
+
+
 def test_whole_sweep_keeps_narrow_peak(tmp_path):
     # A pump spectrum at 5 points a decade with one point 30 times up at 6.31 MHz
     table_f = np.logspace(3, 9, 31)
@@ -204,12 +210,12 @@ def test_whole_sweep_keeps_narrow_peak(tmp_path):
     peaked = flat.copy()
     peak = int(np.argmin(abs(table_f - 6.31e6)))
     peaked[peak] *= 30.0
-    corner = case_corner(tmp_path, {"cp_in2": {"f_hz": table_f.tolist(), "a2_per_hz": peaked.tolist()}})
-    _, _, _, loop = budget.nominal_loop(corner, 244)
+    corner = case_corner(tmp_path, pump_section(table_f, peaked))
+    _, _, trim, loop = budget.nominal_loop(corner, 244)
     grid = budget.jitter_grid(corner)
     stored = corner.params["noise_cp_f"]
     assert np.all(np.isin(stored[(stored > 1e4) & (stored < 50e6)], grid))
-    jitter, _ = budget.noise_sources(corner, loop, grid)
+    jitter, _ = budget.noise_sources(corner, loop, grid, trim)
 
     # Integrate the same straight log-log segments on a fine grid of their own
     fine = np.unique(np.concatenate([np.logspace(4, math.log10(50e6), 200001), table_f[(table_f > 1e4) & (table_f < 50e6)]]))
@@ -219,8 +225,8 @@ def test_whole_sweep_keeps_narrow_peak(tmp_path):
     assert jitter["pump"] == pytest.approx(expected, rel=2e-3)
 
     # The peak must count, and dropping its point as a 16-point table would lose it
-    flat_corner = case_corner(tmp_path, {"cp_in2": {"f_hz": table_f.tolist(), "a2_per_hz": flat.tolist()}})
-    flat_jitter, _ = budget.noise_sources(flat_corner, loop, budget.jitter_grid(flat_corner))
+    flat_corner = case_corner(tmp_path, pump_section(table_f, flat))
+    flat_jitter, _ = budget.noise_sources(flat_corner, loop, budget.jitter_grid(flat_corner), trim)
     assert jitter["pump"] > 1.2 * flat_jitter["pump"]
     assert peak % 2 == 1
 
@@ -230,18 +236,48 @@ def test_varactor_bias_term_is_frequency_noise_at_the_tank(tmp_path):
     volts2 = np.full(table_f.size, (100e-9) ** 2)
     corner = case_corner(tmp_path, {"var_vn2": {"f_hz": table_f.tolist(), "v2_per_hz": volts2.tolist()},
                                     "var_kvco_hz_per_v": -40e6})
-    _, _, _, loop = budget.nominal_loop(corner, 244)
+    _, _, trim, loop = budget.nominal_loop(corner, 244)
     frequency = budget.jitter_grid(corner)
-    spectra, _ = budget.noise_spectra(corner, loop, frequency)
+    spectra, _ = budget.noise_spectra(corner, loop, frequency, trim)
     far = frequency > 30e6
     # Above the loop bandwidth the CK phase noise is (Kvb vn / f)^2 / 4
     expected = (40e6 * 100e-9) ** 2 / frequency[far] ** 2 / 4
     assert spectra["varactor_bias"][far] == pytest.approx(expected, rel=0.05)
     twice = case_corner(tmp_path, {"var_vn2": {"f_hz": table_f.tolist(), "v2_per_hz": (4 * volts2).tolist()},
                                    "var_kvco_hz_per_v": -40e6})
-    one, _ = budget.noise_sources(corner, loop, frequency)
-    two, _ = budget.noise_sources(twice, loop, frequency)
+    one, _ = budget.noise_sources(corner, loop, frequency, trim)
+    two, _ = budget.noise_sources(twice, loop, frequency, trim)
     assert two["varactor_bias"] == pytest.approx(2 * one["varactor_bias"], rel=1e-9)
+
+
+def test_pump_noise_is_read_at_the_lock_trim(tmp_path):
+    table_f = np.logspace(3, 9, 31)
+    low, middle, high = np.full(table_f.size, 1e-24), np.full(table_f.size, 4e-24), np.full(table_f.size, 9e-24)
+    section = {"cp_in2": {"f_hz": table_f.tolist(), "a2_per_hz": middle.tolist()},
+               "cp_in2_trims": {"trim": [0, 16, 31], "a2_per_hz": [low.tolist(), middle.tolist(), high.tolist()]}}
+    corner = case_corner(tmp_path, section)
+    assert budget.pump_noise(corner.params, 6) == pytest.approx(np.full(table_f.size, 1e-24 + 6 / 16 * 3e-24))
+    assert budget.pump_noise(corner.params, 16) == pytest.approx(middle)
+    assert budget.pump_noise(corner.params, 31) == pytest.approx(high)
+    with pytest.raises(budget.BudgetError):
+        budget.pump_noise(corner.params, 32)
+
+    # The pump term follows the noise at the trim, as the root of its power
+    _, _, trim, loop = budget.nominal_loop(corner, 244)
+    frequency = budget.jitter_grid(corner)
+    jitter, _ = budget.noise_sources(corner, loop, frequency, trim)
+    flat = case_corner(tmp_path, pump_section(table_f, middle))
+    reference, _ = budget.noise_sources(flat, loop, frequency, trim)
+    ratio = math.sqrt(float(budget.pump_noise(corner.params, trim)[0]) / 4e-24)
+    assert jitter["pump"] == pytest.approx(ratio * reference["pump"], rel=1e-9)
+
+
+def test_missing_pump_noise_trims_fail_the_fit(tmp_path):
+    blocks = json.loads(CASE.read_text())
+    del blocks["noise"]["cp_in2_trims"]
+    source = tmp_path / "case.json"
+    source.write_text(json.dumps(blocks))
+    assert fit.main([str(source), str(tmp_path / "case.txt")]) == 1
 
 
 def test_missing_varactor_bias_noise_fails_the_fit(tmp_path):

@@ -54,51 +54,87 @@ xen4n2 enn4 forceb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xei4n en4 enb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 xei4p en4 enb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 
+* Filter the sink gate line
+* The reference core's noise reaches ibias through xm_cp, so the sink legs take their gates from
+* vbnf, a pole near 100 kHz behind the diode, and the replica sink alone stays on ibias.
+xrgn ibias vbnf vss sky130_fd_pr__res_high_po_0p35 l=34 $ 35 kOhm, 100 kHz with xcgn and the trim-16 gates, its own noise is kT/C on 45 pF
+* The capacitor is an lvt nfet, 3.5 times denser than MIM. Its gate sits at the sinks' own Vgs,
+* which keeps it in inversion at every corner.
+xcgn vss vbnf vss vss sky130_fd_pr__nfet_01v8_lvt w=560 l=10 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 $ 39 pF, 6.8 to 7.3 fF/um2 at 0.56 to 0.71 V
+
 * Gate switches of the sink legs
-xgnbasea ibias en_base gn_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgnbaseb ibias enb_base gn_base vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
+xgnbasea vbnf en_base gn_base vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20 um for 16 units, 175 Ohm at ss against the leg's 2 mS
+xgnbaseb vbnf enb_base gn_base vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
 xgnbasec gn_base enb_base vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an idle leg off
-xgn0a ibias en0 gn_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgn0b ibias enb0 gn_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
+xgn0a vbnf en0 gn_0 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ scaled to 1 unit
+xgn0b vbnf enb0 gn_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
 xgn0c gn_0 enb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an idle leg off
-xgn1a ibias en1 gn_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgn1b ibias enb1 gn_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
+xgn1a vbnf en1 gn_1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ scaled to 2 units
+xgn1b vbnf enb1 gn_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
 xgn1c gn_1 enb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an idle leg off
-xgn2a ibias en2 gn_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgn2b ibias enb2 gn_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
+xgn2a vbnf en2 gn_2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ scaled to 4 units
+xgn2b vbnf enb2 gn_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
 xgn2c gn_2 enb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an idle leg off
-xgn3a ibias en3 gn_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgn3b ibias enb3 gn_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
+xgn3a vbnf en3 gn_3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ scaled to 8 units
+xgn3b vbnf enb3 gn_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
 xgn3c gn_3 enb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an idle leg off
-xgn4a ibias en4 gn_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgn4b ibias enb4 gn_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
+xgn4a vbnf en4 gn_4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20 um for 16 units, 175 Ohm at ss against the leg's 2 mS
+xgn4b vbnf enb4 gn_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
 xgn4c gn_4 enb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds an idle leg off
 
 * Filter the source gate line
 * The legs take their gates from an RC behind the servo, because the servo's output moved by
 * 3 mV for several cycles after each long dn pulse and left a charge that did not scale with phase.
-xrgf vbp vbpf vss sky130_fd_pr__res_high_po_0p35 l=10.6 $ about 10 kOhm, 50 ns with xcgf, kept small because its noise reaches the legs' gates
-xcgf vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, several times the gates of the trim-16 legs
+* The pole sits near 100 kHz, well below the loop bandwidth, to keep the replica sink's and the
+* servo's noise off the legs.
+xrgf vbp vbpf vss sky130_fd_pr__res_high_po_0p35 l=59 $ 60 kOhm, 100 kHz with xcgf and the trim-16 gates
+* The capacitor is an lvt pfet to vdd. Its gate sits at the source legs' own Vsg, which keeps it in
+* inversion at every corner.
+xcgf vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=10 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 25 pF, 6.1 to 6.6 fF/um2 at 0.51 to 0.96 V below vdd
 
 * Gate switches of the source legs
-xgpbasea vbpf en_base gp_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgpbaseb vbpf enb_base gp_base vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
-xgpbasec gp_base en_base vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off
-xgp0a vbpf en0 gp_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgp0b vbpf enb0 gp_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
-xgp0c gp_0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off
-xgp1a vbpf en1 gp_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgp1b vbpf enb1 gp_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
-xgp1c gp_1 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off
-xgp2a vbpf en2 gp_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgp2b vbpf enb2 gp_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
-xgp2c gp_2 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off
-xgp3a vbpf en3 gp_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgp3b vbpf enb3 gp_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
-xgp3c gp_3 en3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off
-xgp4a vbpf en4 gp_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no current
-xgp4b vbpf enb4 gp_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no current
-xgp4c gp_4 en4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off
+* vbpf runs from 0.75 V at slow-cold to 1.38 V at fast-hot, so both halves of each pass gate are
+* sized. The pfets are 0.25 long, because at 0.15 they leaked 14 nA/um into vbpf at fast-hot.
+xgpbasea vbpf en_base gp_base vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ lvt for the low vbpf of slow-cold, 24 um for 16 units
+xgpbaseb vbpf enb_base gp_base vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 24 um for 16 units, under 1 kOhm with the nfet at every corner
+xgpbasec gp_base en_base vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off, 0.25 long against leakage into vbpf
+xgp0a vbpf en0 gp_0 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ scaled to 1 unit
+xgp0b vbpf enb0 gp_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ scaled to 1 unit
+xgp0c gp_0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off, 0.25 long against leakage into vbpf
+xgp1a vbpf en1 gp_1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ scaled to 2 units
+xgp1b vbpf enb1 gp_1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ scaled to 2 units
+xgp1c gp_1 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off, 0.25 long against leakage into vbpf
+xgp2a vbpf en2 gp_2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled to 4 units
+xgp2b vbpf enb2 gp_2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled to 4 units
+xgp2c gp_2 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off, 0.25 long against leakage into vbpf
+xgp3a vbpf en3 gp_3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ scaled to 8 units
+xgp3b vbpf enb3 gp_3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ scaled to 8 units
+xgp3c gp_3 en3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off, 0.25 long against leakage into vbpf
+xgp4a vbpf en4 gp_4 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ lvt for the low vbpf of slow-cold, 24 um for 16 units
+xgp4b vbpf enb4 gp_4 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 24 um for 16 units, under 1 kOhm with the nfet at every corner
+xgp4c gp_4 en4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off, 0.25 long against leakage into vbpf
+
+* Filter bypass delay
+* The bypass closes as soon as force rises and opens 0.6 to 1.35 us after it falls, when
+* release_ramp crosses the inverter's threshold.
+xrmc release_ramp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 uA, long rather than narrow, so the copy holds across the corners
+xrmr release_ramp force vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restarts the delay while force is high
+xcrm release_ramp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, about 1 V/us
+xrip bypass release_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long inverter, little current on the slow input
+xrin bypass release_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long inverter
+xrbp bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xrbn bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+
+* Filter bypass switches
+* When force falls, the enabled legs' gates take their charge from the filter capacitors and move
+* both lines by up to 80 mV. The bypass lets the diode and the servo restore them in about 0.5 us,
+* where the filters alone would take several microseconds.
+xbgn ibias bypass vbnf vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 440 Ohm at ss, 20 ns on the line
+* Damp the servo through xbgr while the bypass is closed, because with xcgf straight on vbp it
+* rang for several cycles after force fell.
+xbgr vbp bypass_damp vss sky130_fd_pr__res_high_po_0p35 l=1 $ about 2 kOhm, a zero near 3 MHz with xcgf
+xbgp bypass_damp bypassb vbpf vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the high vbpf of the fast corners, 0.25 long against leakage
+xbgq bypass_damp bypass vbpf vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the low vbpf of slow-cold
 
 * Sink legs, Iu a finger
 xsnbase nsink gn_base vss vss sky130_fd_pr__nfet_01v8 w=263.68 l=2 nf=16 ad=38.2336 as=43.0128 pd=268.32 ps=301.86 $ 16 x 10.3 uA, fingers 3% wider than the diode's
@@ -122,7 +158,7 @@ xsp4 psrc gp_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.
 xcbp vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the OTA tail bias
 xcbd vcas vcas cbr vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same current density as the cascodes
 xcbr cbr vss vss sky130_fd_pr__res_high_po_1p41 l=87 $ 20 kOhm, 0.2 V at 10 uA
-xcvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds vcas against kicks through the cascode's overlap
+xcvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds vcas against kicks and filters the reference noise that xbpn carries to it, a pole near 1 MHz
 
 * Sink cascodes
 xcsn nsrc vcas nsink vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 5.2 uA/um at trim 16, short for a low saturation voltage

@@ -134,6 +134,20 @@ xswud dump up psrc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 p
 xswdo out dn nsrc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 30 mV drop at 480 uA
 xswdd dump dnb nsrc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ same as the out side
 
+* Hold each gate pair complementary
+* Each pair of cross-coupled inverters holds its gates together through an edge, so the current moves
+* between out and dump at the same instant on both edges of a pulse. A leg takes its charge from when
+* its switches hand over, and with the detector's own skew between up and upb (7 ps on, 15 ps off)
+* the up leg gave 5 fC less than its gate width and the down leg 6 fC more.
+xaun up upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as strong as the detector's up drivers
+xaup up upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as strong as the detector's up drivers
+xaubn upb up vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as strong as the detector's up drivers
+xaubp upb up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as strong as the detector's up drivers
+xadn dn dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the up pair
+xadp dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the up pair
+xadbn dnb dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the up pair
+xadbp dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the up pair
+
 * Replica branch
 * The replica carries four units at the nominal trim's current density, so its switch drops match the main ones at trim 16.
 xrpp rps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four source units

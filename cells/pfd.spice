@@ -2,62 +2,71 @@
 .subckt pfd ref fb win up upb dn dnb late vdd vss
 
 * Reference edge flop
-xmr1 pa_r rst_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset stack, twice the nfet
+xmr1 pa_r rst vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset stack, twice the nfet
 xmr2 a_r ref pa_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of a while the edge input is low
-xmr3 a_r rst_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, discharges a on reset
-xmr4 b_r a_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores b once a is low
+xmr3 a_r rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ discharges a quickly, part of the reset loop
+xmr4 b_r a_r vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ restores b, the slowest step of the reset loop
 xmr5 b_r ref nb_r vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 xmr6 nb_r a_r vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 
 * Feedback edge flop
-xmf1 pa_f rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset stack, twice the nfet
+xmf1 pa_f rst vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset stack, twice the nfet
 xmf2 a_f fb pa_f vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of a while the edge input is low
-xmf3 a_f rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, discharges a on reset
-xmf4 b_f a_f vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores b once a is low
+xmf3 a_f rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ discharges a quickly, part of the reset loop
+xmf4 b_f a_f vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ restores b, the slowest step of the reset loop
 xmf5 b_f fb nb_f vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 xmf6 nb_f a_f vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 
 * Reset when both flops are set
-xnrp1 norp b_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pfets at four times the nfet
-xnrp2 rst b_f norp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pfets at four times the nfet
-xnrn1 rst b_r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-xnrn2 rst b_f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xrhrn h_r b_r vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ light load on b, drives the NAND alone
+xrhrp h_r b_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load on b, drives the NAND alone
+xrhfn h_f b_f vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ light load on b, drives the NAND alone
+xrhfp h_f b_f vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load on b, drives the NAND alone
+xrnn1 rstb h_r rnn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, pulls rstb down quickly
+xrnn2 rnn h_f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, pulls rstb down quickly
+xrnp1 rstb h_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, releases the reset
+xrnp2 rstb h_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, releases the reset
 
-
-* Delay the reference flop's reset
-* The up pulse is held longer than dn, because the pump's up leg gives less charge than its down
-* leg in the short pulse pair of lock. The first inverter sets the skew and is sensitive to its width,
-* since it also loads rst.
-xrdan rst_mid rst vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 1.5 times minimum, sized on the detector and pump charge bench
-xrdap rst_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 times minimum, sized on the detector and pump charge bench
-xrdbn rst_ref rst_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice minimum, drives the flop's reset pair
-xrdbp rst_ref rst_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice minimum, drives the flop's reset pair
+* Delay the reset of both flops
+* Both flops share one delayed reset, so up and dn are equally long in lock. The delay is the same
+* res_high_po and MIM as the windows, and the inverter squares the ramp before the flops.
+xrsr rstb rst_rc vss sky130_fd_pr__res_high_po_0p35 l=1.5 $ sets the pulse to about 210 ps at tt with xrsc
+xrsc rst_rc vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ sets the pulse to about 210 ps at tt with xrsr
+xrsbn rst rst_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset pairs of both flops
+xrsbp rst rst_rc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the reset pairs of both flops
 
 * Drive up and upb
-* The upb path has a pass gate in place of an inverter, so both edges leave together.
-xor1n i_r b_r vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ first buffer off the dynamic node
-xor1p i_r b_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ first buffer off the dynamic node
+* The upb path has a pass gate in place of an inverter. The pump's up leg takes its width from the
+* rising edges of up and upb, so the leg sees the pass gate's falling delay less the inverter's.
+xor1n i_r b_r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pass gate and its inverter
+xor1p i_r b_r vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the pass gate and its inverter
 xor2n j_r i_r vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ true path
 xor2p j_r i_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true path
-xor3n up j_r vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives one switch gate pair
-xor3p up j_r vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives one switch gate pair
-xtrn i_r vdd k_r vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, matches one inverter
-xtrp i_r vss k_r vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on pass gate, matches one inverter
-xor4n upb k_r vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives one switch gate pair
-xor4p upb k_r vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives one switch gate pair
+xtrn i_r vdd k_r vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, in place of one inverter
+xtrp i_r vss k_r vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on pass gate, in place of one inverter
+xor3n up j_r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on j as the dnb buffer
+xor3p up j_r vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load on j as the dnb buffer
+xor4n upb k_r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on k as the dn buffer
+xor4p upb k_r vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load on k as the dn buffer
 
 * Drive dn and dnb
-* The dnb path has a pass gate in place of an inverter, so both edges leave together.
-xof1n i_f b_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ first buffer off the dynamic node
-xof1p i_f b_f vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ first buffer off the dynamic node
+* The down leg takes its width from the falling edges of dn and dnb. Each comes through a two-inverter
+* buffer, dnb from the inverter path and dn from the pass gate, so the leg sees the same pass gate less
+* inverter falling delay as the up leg and the two widths match at every corner.
+xof1n i_f b_f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pass gate and its inverter
+xof1p i_f b_f vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the pass gate and its inverter
 xof2n j_f i_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ true path
 xof2p j_f i_f vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true path
-xof3n dn j_f vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ drives one switch gate pair
-xof3p dn j_f vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ drives one switch gate pair
-xtfn i_f vdd k_f vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, matches one inverter
-xtfp i_f vss k_f vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on pass gate, matches one inverter
-xof4n dnb k_f vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ drives one switch gate pair
-xof4p dnb k_f vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ drives one switch gate pair
+xtfn i_f vdd k_f vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, in place of one inverter
+xtfp i_f vss k_f vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on pass gate, in place of one inverter
+xof3n jb_f j_f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on j as the up inverter
+xof3p jb_f j_f vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load on j as the up inverter
+xof5n dnb jb_f vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives one switch gate pair
+xof5p dnb jb_f vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives one switch gate pair
+xof4n kb_f k_f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on k as the upb inverter
+xof4p kb_f k_f vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load on k as the upb inverter
+xof6n dn kb_f vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives one switch gate pair
+xof6p dn kb_f vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives one switch gate pair
 
 * Sample data, up or dn
 xsdp1 busy b_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum

@@ -164,11 +164,11 @@ print driver_skew_ps
 
 * Place each feedback edge at its offset from the reference pin
 let vhigh = @vdd[dc]
-let td = 2e-9 + -10e-12 - skew
+let td = 2e-9 - 10e-12 - skew
 alter @vfb_m10[pulse] = [ 0 $&vhigh $&td 50e-12 50e-12 4.95e-9 10e-9 ]
-let td = 2e-9 + -5e-12 - skew
+let td = 2e-9 - 5e-12 - skew
 alter @vfb_m5[pulse] = [ 0 $&vhigh $&td 50e-12 50e-12 4.95e-9 10e-9 ]
-let td = 2e-9 + 0e-12 - skew
+let td = 2e-9 - skew
 alter @vfb_lock[pulse] = [ 0 $&vhigh $&td 50e-12 50e-12 4.95e-9 10e-9 ]
 let td = 2e-9 + 5e-12 - skew
 alter @vfb_p5[pulse] = [ 0 $&vhigh $&td 50e-12 50e-12 4.95e-9 10e-9 ]

@@ -79,14 +79,43 @@ runs faster at slow-cold, where the resistor is at its low corner. Its slow edge
 buffer stretches the pulse again at ss, and with the up extension kept the longest up pulse stayed
 1.97 to 2.2 times the shortest dn pulse at every length that kept up under 300 ps.
 
+Attempt 4
+---------
+
+The up extension is gone, and both flops take one reset. A NAND of the two flop outputs, each
+through a light inverter of its own, drives a ``res_high_po`` of 1.5 um and a 2 um by 2 um MIM,
+and an inverter squares the ramp before the reset pairs of both flops. The reset nfets are 1.5 um
+and the restore pfets 4.5 um, and the NOR on the dynamic nodes is gone, so the nodes carry less
+load. The pump's up and down legs now give equal charge in a short pulse
+(``doc/failures/cp-short-pulse-charge.rst``), which is what let the extension go.
+
+Bench ``pfd`` on commit 232c0d6 (schematic, the pump's switches and gate aligners as load):
+
+=========  ===========  ===========  ===========  ==========  =================
+corner     reset_up_ps  reset_dn_ps  deadzone_ok  net_0_ps    window_winlo_ps
+=========  ===========  ===========  ===========  ==========  =================
+tt         207.8        210.8        1            -3.05       510.1
+ss         281.0        285.5        1            -4.49       640.7
+ff         157.4        158.8        1            -1.39       378.7
+slow_cold  230.0        233.4        1            -3.36       490.3
+fast_hot   221.2        222.7        1            -1.44       622.3
+=========  ===========  ===========  ===========  ==========  =================
+
+The late flags read 0 1 1 0 0 0 1 1 at every corner. The longest pulse is 1.81 times the
+shortest, against 2.01 before. The detector draws 215 uW at tt against 180 uW before.
+
+The resistor and MIM do not narrow the spread between ss and ff. An inverter, 10.9 kOhm of
+``res_high_po`` and a MIM, squared by a second inverter, delayed 597 ps at tt, 765 at ss, 444 at
+ff, 541 at slow-cold and 738 at fast-hot (a deck outside the project, the two inverters' own
+delay taken out). That is 1.72 from ss to ff, against 1.76 for the inverters alone, because ss
+pairs the resistor's high corner with 125 C and the resistor rises with temperature (12.7 kOhm
+at ss, 9.38 kOhm at ff). The resistor only helps at the crossings, where it moves against the
+gates. The loop of flop, NAND and squaring inverter is about 175 ps at tt by itself, so the RC
+sets only the last 15 to 20 ps, placed so that the pulse sits between the two limits.
+
 Fix
 ---
 
-None yet, and ``cells/pfd.spice`` is unchanged. The row needs a reset delay that does not follow
-the supply and the process, for example one set by a resistor and a bias current, or a pump whose
-up and down legs give the same charge in a short pulse, so that the up extension can go.
-
-The fastest loop of the sweeps (NOR pfets 3 um, reset nfets 1.5 um) gave dn pulses of 85.3 ps at
-ff and 140.4 ps at ss (lock case of bench ``pfd`` alone). With the up extension at its present 31
-to 46 ps, a delay added to that loop must give about 65 ps at ff and at most 1.7 times that at ss
-to fit 150 to 300 ps, and must hold within about 10% over the corners to reach 170 to 280 ps.
+Attempt 4 is kept. The pulse is 157.4 to 285.5 ps over the five corners. The margin is 7.4 ps at
+ff and 14.5 ps at ss. More margin needs a delay that spreads less than 1.8 over these corners,
+which neither the kit's gates nor its resistor and MIM give.

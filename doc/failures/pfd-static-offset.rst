@@ -35,3 +35,7 @@ transistor detector, pump and filter (loop bench, ``--behavioural``, tt, 47 MHz/
 64 ps early with the loaded pair, and 9 ps early with an inverter pair of twice minimum width,
 which is the one kept. It lengthens the up pulse by about 35 ps. ``cp_pulse`` read -18 fC
 then (-15.6 fC at tt in ``bench/sim.sh cp_pulse tt`` on commit 1658851) with its output held, which is expected, because that bench no longer matches the loop.
+
+The extension was taken out with attempt 4 of ``doc/failures/pfd-reset-pulse.rst``. The pump's legs
+were never unequal themselves. The detector's output drivers gave the up leg a shorter hand-over
+width than the down leg, which ``doc/failures/cp-short-pulse-charge.rst`` describes with its fix.

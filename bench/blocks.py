@@ -39,7 +39,10 @@ TAPS = 5
 PHASES_S = [-50e-12, -15e-12, 0.0, 15e-12, 50e-12]
 MAX_PARALLEL = 2
 RAMP_HOLD = 1e-6
-RAMP_TIME = 11e-6
+# The pump's gate lines sit behind 100 kHz filters, so vctrl is stepped and each point read once the
+# source legs have followed the servo (about six time constants).
+STEP_TIME = 0.2e-6
+STEP_HOLD = 10e-6
 
 # Tuning transients, counted in cycles
 STEPS_PER_CYCLE = 50
@@ -729,16 +732,22 @@ def measure_pump(ctx, trims=TRIMS, vctrl_points=None, bias=None):
         lines += [f"let tap_{index} = v(vtap{index})", f"echo \"vtap_{index} = $&tap_{index}\""]
     lines += ["destroy all"]
 
-    # Sweep vctrl as a slow ramp, because every point of a DC sweep falls back to gmin stepping
-    start, stop = vctrl_points[0], vctrl_points[-1]
-    ramp = f"pwl(0 {start} {RAMP_HOLD:.2e} {start} {RAMP_HOLD + RAMP_TIME:.2e} {stop})"
-    lines += [f"alter @vhold[pwl] = [ 0 {start} {RAMP_HOLD:.2e} {start} {RAMP_HOLD + RAMP_TIME:.2e} {stop} ]"]
+    # Step vctrl, because every point of a DC sweep falls back to gmin stepping
+    times, levels = [0.0], [vctrl_points[0]]
+    for index, level in enumerate(vctrl_points):
+        begin = RAMP_HOLD + index * (STEP_TIME + STEP_HOLD)
+        times += [begin, begin + STEP_TIME]
+        levels += [levels[-1], level]
+    stop = times[-1] + STEP_HOLD
+    staircase = " ".join(f"{time:.4e} {level}" for time, level in zip(times, levels))
+    reads = [time + STEP_HOLD for time in times[2::2]]
+    lines += [f"alter @vhold[pwl] = [ {staircase} ]"]
     for leg, up, down, sign in (("up", True, False, ""), ("dn", False, True, "-")):
         lines += [*pump_alters(ctx, TRIM_NOMINAL, up, down),
-                  f"tran 10n {RAMP_HOLD + RAMP_TIME:.2e} 0 20n",
+                  f"tran 10n {stop:.4e} 0 20n",
                   f"let sweep = {sign}i(vhold)", f"wrdata sweep_{leg}.txt v(out) sweep", "destroy all"]
     lines += [".endc", ".end", ""]
-    deck = "\n".join(lines).replace(f"vhold out 0 {VCTRL_PREFERRED}", f"vhold out 0 dc {VCTRL_PREFERRED} {ramp}")
+    deck = "\n".join(lines).replace(f"vhold out 0 {VCTRL_PREFERRED}", f"vhold out 0 dc {VCTRL_PREFERRED} pwl({staircase})")
     text = run_decks(ctx, "pump", [("pump", deck)])["pump"]
 
     result = {"trim": trims,
@@ -746,8 +755,9 @@ def measure_pump(ctx, trims=TRIMS, vctrl_points=None, bias=None):
               "icp_dn_a": [figure(text, f"i_dn_{trim}") for trim in trims]}
     for leg in ("up", "dn"):
         data = read_table(ctx.path("pump", f"sweep_{leg}.txt"), 3, 100)
-        ramp_part = data[:, 0] >= RAMP_HOLD
-        result[f"{leg}_a"] = np.interp(vctrl_points, data[ramp_part, 1], data[ramp_part, 2]).tolist()
+        if data[-1, 0] < reads[-1] - 1e-9:
+            raise MeasureError(f"the {leg} staircase ended at {data[-1, 0] * 1e6:.2f} us")
+        result[f"{leg}_a"] = np.interp(np.array(reads) - 1e-9, data[:, 0], data[:, 2]).tolist()
     result["vctrl_v"] = vctrl_points
     result["leak_a"] = abs(figure(text, "leak"))
     for name in ("icp_up_a", "icp_dn_a", "up_a", "dn_a"):

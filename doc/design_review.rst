@@ -309,7 +309,11 @@ the faults that were found.
      - The gate filter keeps its time constant with a smaller resistor and a larger capacitor, or
        the legs are degenerated, and the on-time is shortened (IR-4). With IR-1 the integer jitter
        is aimed at the 1.5 ps stretch row.
-     - Not built yet: the pump's noise comes with the quieter pump.
+     - The noise was found in the bias lines, not the legs (``doc/failures/cp-bias-line-noise.rst``),
+       so both gate lines are filtered near 100 kHz with a bypass from force until about 1 us after
+       it, and the gate switches scale with their legs. Bench ``model`` measures the pump noise at
+       trims 0, 16 and 31 and reads it at the lock trim. The pump term is @PUMP@ ps and
+       ``jitter_int`` @JINT@ ps at tt, ss and ff (@RUN@), inside the 1.5 ps stretch row.
    * - IR-3
      - The block measurement (``bench/blocks.py``) thinned the pump's 5-a-decade noise sweep to 16
        points and lost its peak at 6.31 MHz. From the whole sweep the pump term is 1.442 ps at tt where
@@ -329,8 +333,14 @@ the faults that were found.
      - The pump corrects its short-pulse charge deficit in itself (matched switch-drive edges,
        dummy switches or cascoded source legs), and the up extension is dropped. Both flops take
        one reset delay inside 150 to 300 ps at tt, ss, ff and the two crossings.
-     - Not built yet: the pump's charge correction and the tracking reset delay come with the
-       quieter pump. ``pfd_reset_pulse`` stays on the pending list until then.
+     - Cross-coupled pairs in the pump hold each switch gate pair complementary through an edge,
+       so both legs hand over at once and give equal charge (``doc/failures/cp-short-pulse-charge.rst``).
+       The up extension is gone, and both flops take one reset through a ``res_high_po`` and MIM
+       delay. Bench ``pfd`` (schematic, 232c0d6) gives 157.4 to 285.5 ps over tt, ss, ff and both
+       crossings, so ``pfd_reset_pulse`` is off the pending list. The RC does not narrow the spread
+       (1.81 from ss to ff), and it places the pulse inside the window. Bench ``cp_pulse`` drives
+       the detector through the receiver and the MMD's output stage and gives a zero-charge offset
+       of -5.96, -9.11 and -4.43 ps at tt, ss and ff.
    * - IR-5
      - The settling run drives the detector's ``fb`` pin from an ideal 50 ps ramp and reads 12 ps
        away from bench ``spur`` at ss. The whole transistor loop on d625a81 was still moving by 0.08 ps
@@ -340,8 +350,13 @@ the faults that were found.
        stage, as in bench ``spur``. The settling run and ``make loop-full`` run until the phase
        error has settled by a criterion in reference cycles, and loop-full is rerun on the release
        commit.
-     - Not built yet: the real feedback stage and the settling criterion come with the quieter
-       pump, and the loop-full record on the release commit comes with the release.
+     - The settling run drives ``fb`` through the transistor copy of the MMD's output stage that
+       bench ``spur`` uses. It runs until the means of two 64-cycle windows of phase error agree
+       within 2 ps, and ``make loop-full`` now runs the whole IP until the same criterion holds (800
+       cycles at most). The project row ``static_offset`` holds the mean error of the last 64
+       cycles within 10 ps at every corner: @OFFSET@ ps at tt, ss and ff (@RUN@). Before the pump
+       and detector change, the same run read -24.52 ps at ss. The loop-full record on the release
+       commit comes with the release.
    * - IR-6
      - Bench ``vco`` gives the start-up margin gm·Rp at code 8 and 0.85 V only (1.92 at ss). At ss
        code 15 swings 0.337 V against 0.429 V at code 8, which puts its margin near 1.5, and near
@@ -448,7 +463,10 @@ decks of the landed cells at ss, ff and the crossings, and four more cases were 
        degenerated with their servo and bias lines filtered below the loop bandwidth, or the pump
        runs twice the current into a filter of half the impedance (about 1 mW more). The pump line
        is 1.3 ps and the total 1.43 ps, under the 1.5 ps stretch row.
-     - Not built yet: the pump's noise and the tracking reset delay come with the quieter pump.
+     - The reset delay is set by a ``res_high_po`` and MIM and fits 157.4 to 285.5 ps, although it
+       spreads as much as gates do (IR-4). The bias lines are filtered rather than the current
+       doubled, because the noise was in the lines and would have scaled with the current. The
+       pump term is @PUMP@ ps (IR-2), under its 1.3 ps line at every corner.
    * - IR-15
      - A bank bit that is off still adds 3.1 to 3.3 fF a unit. With a fifth bit and the fixed
        capacitor unchanged, the top of ss falls from 2.495 to 2.450 GHz once 20 fF of wiring is

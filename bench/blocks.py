@@ -36,8 +36,6 @@ PUMP_HEADROOM = [0.60, 0.35, 0.25, 0.20, 0.15, 0.10, 0.075, 0.05]
 TAPS = 5
 PHASES_S = [-50e-12, -15e-12, 0.0, 15e-12, 50e-12]
 MAX_PARALLEL = 2
-RAMP_HOLD = 1e-6
-RAMP_TIME = 11e-6
 
 # Tuning transients, counted in cycles
 STEPS_PER_CYCLE = 50
@@ -727,25 +725,22 @@ def measure_pump(ctx, trims=TRIMS, vctrl_points=None, bias=None):
         lines += [f"let tap_{index} = v(vtap{index})", f"echo \"vtap_{index} = $&tap_{index}\""]
     lines += ["destroy all"]
 
-    # Sweep vctrl as a slow ramp, because every point of a DC sweep falls back to gmin stepping
-    start, stop = vctrl_points[0], vctrl_points[-1]
-    ramp = f"pwl(0 {start} {RAMP_HOLD:.2e} {start} {RAMP_HOLD + RAMP_TIME:.2e} {stop})"
-    lines += [f"alter @vhold[pwl] = [ 0 {start} {RAMP_HOLD:.2e} {start} {RAMP_HOLD + RAMP_TIME:.2e} {stop} ]"]
+    # Solve each point of the table on its own
+    # A ramp over vctrl lagged the gate lines' 100 kHz filters by up to 6% at 0.85 V, so every point
+    # is an operating point of its own.
     for leg, up, down, sign in (("up", True, False, ""), ("dn", False, True, "-")):
-        lines += [*pump_alters(ctx, TRIM_NOMINAL, up, down),
-                  f"tran 10n {RAMP_HOLD + RAMP_TIME:.2e} 0 20n",
-                  f"let sweep = {sign}i(vhold)", f"wrdata sweep_{leg}.txt v(out) sweep", "destroy all"]
+        lines += [*pump_alters(ctx, TRIM_NOMINAL, up, down)]
+        for index, vctrl in enumerate(vctrl_points):
+            lines += [f"alter vhold dc = {vctrl:.4f}", "op", f"let {leg}_{index} = {sign}i(vhold)",
+                      f"echo \"{leg}_v{index} = $&{leg}_{index}\"", "destroy all"]
     lines += [".endc", ".end", ""]
-    deck = "\n".join(lines).replace(f"vhold out 0 {VCTRL_PREFERRED}", f"vhold out 0 dc {VCTRL_PREFERRED} {ramp}")
-    text = run_decks(ctx, "pump", [("pump", deck)])["pump"]
+    text = run_decks(ctx, "pump", [("pump", "\n".join(lines))])["pump"]
 
     result = {"trim": trims,
               "icp_up_a": [figure(text, f"i_up_{trim}") for trim in trims],
               "icp_dn_a": [figure(text, f"i_dn_{trim}") for trim in trims]}
     for leg in ("up", "dn"):
-        data = read_table(ctx.path("pump", f"sweep_{leg}.txt"), 3, 100)
-        ramp_part = data[:, 0] >= RAMP_HOLD
-        result[f"{leg}_a"] = np.interp(vctrl_points, data[ramp_part, 1], data[ramp_part, 2]).tolist()
+        result[f"{leg}_a"] = [figure(text, f"{leg}_v{index}") for index in range(len(vctrl_points))]
     result["vctrl_v"] = vctrl_points
     result["leak_a"] = abs(figure(text, "leak"))
     for name in ("icp_up_a", "icp_dn_a", "up_a", "dn_a"):

@@ -91,8 +91,8 @@ must be refitted to it.
 =================================  =====================  =====================  =====================
 Figure (schematic)                 tt                     ss                     ff
 =================================  =====================  =====================  =====================
-``rj_pump_ps``, bench ``model``    0.522                  0.615                  0.452  
-``rj_int_ps``, bench ``model``     0.574                  0.671                  FF_INT
+``rj_pump_ps``, bench ``model``    0.522                  0.615                  0.452
+``rj_int_ps``, bench ``model``     0.574                  0.671                  0.492
 Pump noise at 1 and 4 MHz, pA/√Hz  25.3, 16.9             23.3, 16.8             28.0, 17.0
 Icp within 1% after force falls    0.44 us (0.41 before)  0.55 us (0.49 before)  0.35 us (0.33 before)
 Bypass opens after force falls     0.90 us                1.15 us                0.71 us

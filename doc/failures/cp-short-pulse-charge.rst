@@ -69,7 +69,7 @@ inverter pair (2 um nfet, 4 um pfet) on each gate pair holds the gates complemen
 out the rest. The kept cells (commit 232c0d6) give +0.52 fC at tt with ideal inverters on ref and
 fb.
 
-The edges of the product's drivers still move the balance. Bench ``cp_pulse`` on commit 42529ea
+The edges of the product's drivers still move the balance. Bench ``cp_pulse`` on commit 42529ea (slow_cold and fast_hot on 0088ebd, the same deck)
 (schematic, ref through the receiver, fb through the MMD's output buffer, out into the loop filter
 and varactor load, the last of six cycles) reads:
 
@@ -79,6 +79,8 @@ corner     q_lock_fc   zero_charge_ps       icp_pulsed_ua    q_lock_settle_fc
 tt         +2.05       -6.0                 329.3            0.010
 ss         +3.09       -9.1                 330.6            0.030
 ff         +1.72       -4.4                 328.0            0.003
+slow_cold  +1.29       -3.9                 330.6            0.007
+fast_hot   +2.72       -8.3                 328.3            0.027
 =========  ==========  ===================  ===============  ===============
 
 Holding out at 0.85 V instead of the filter gives +2.17 fC at tt, so the filter is not the cause.

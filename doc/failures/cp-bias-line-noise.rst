@@ -85,8 +85,9 @@ its leakage offset at fast-hot from 1.2 mV to under 0.03 mV. ``vcas`` has 5 pF.
 A switch pair bypasses each filter resistor while force is high and until 0.6 to 1.35 us after it
 falls, so the diode and the servo restore the charge that the enabled legs' gates take from the
 filters. A 2 kOhm resistor in the source bypass damps the servo. The vctrl table of
-``bench/blocks.py`` now comes from an operating point at each point, and the committed parameters
-must be refitted to it.
+``bench/blocks.py`` now steps vctrl and reads each point 10 us after its step, about six time
+constants of the filters, and the committed parameters are refitted to it. The first version of this
+change read an operating point at each point instead.
 
 =================================  =====================  =====================  =====================
 Figure (schematic)                 tt                     ss                     ff
@@ -98,7 +99,9 @@ Icp within 1% after force falls    0.44 us (0.41 before)  0.55 us (0.49 before) 
 Bypass opens after force falls     0.90 us                1.15 us                0.71 us
 =================================  =====================  =====================  =====================
 
-Bench ``model`` ran at ss on 9529b20 and at tt and ff on a2c8bf4. The release rows are the worst of
+Bench ``model`` ran at ss on 9529b20 and at tt and ff on a2c8bf4, with the pump noise read at trim
+16 and the detector's earlier on-time. The README gives the figures with the noise read at the lock
+trim and the new detector. The release rows are the worst of
 both legs at trims 16 and 31 in ``bench/cp_release.sp`` (a2c8bf4), against the same deck with the
 cell of 3fce661. After the change, the breakdown at ss puts 38% of the noise power at 1 MHz on the
 legs' own channel noise and 18% on the sink filter resistor, and the bias cell's share falls from

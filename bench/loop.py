@@ -502,24 +502,10 @@ class Bench:
             delay = [first_fb + index / F_REF + shift * 1e-9 for index, shift in enumerate(phase_ns)]
         else:
             delay = first_fb + phase_ns * 1e-9
-        deck = "\n".join([
-            "* closed loop",
-            self.includes(),
-            self.top(),
-            self.controls(band, TRIM, N_INT - 8),
-            *self.reference(delay, norton),
-            f".ic v(vctrl)={vlock} {self.kick(nodes)}",
-            self.mmd_start(),
-            self.hint_file(name, self.held(nodes)),
-            ".options method=trap",
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
+        deck = self.loop_deck("* closed loop", band, vlock, delay, nodes, norton, name, [
             "save v(refclk) v(fb) v(ck) v(ck90) v(vctrl) i(vsupply)",
             f"tran {step:.3e} {stop_ns}n 0 {step:.3e}",
             "wrdata loop.txt v(refclk) v(fb) v(ck) v(ck90) v(vctrl) i(vsupply)",
-            ".endc",
-            ".end",
         ])
         text = self.run(name, deck.replace("wrdata loop.txt", f"wrdata {name}.txt"))
         self.loop_stepped = stepped(text)
@@ -530,12 +516,10 @@ class Bench:
         return columns
 
 
-    # closed loop run on until the phase error has settled, through ngspice's pipe
-    def closed_loop_settled(self, band, vlock, first_fb, nodes, norton=False, name="loop"):
-        step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
-        delay = first_fb + 1e-9
-        deck = "\n".join([
-            "* closed loop until settled",
+    # whole IP from its preset with the reference at delay, and the given control lines
+    def loop_deck(self, title, band, vlock, delay, nodes, norton, name, control):
+        return "\n".join([
+            title,
             self.includes(),
             self.top(),
             self.controls(band, TRIM, N_INT - 8),
@@ -547,9 +531,16 @@ class Bench:
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
+            *control,
             ".endc",
             ".end",
         ])
+
+    # closed loop run on until the phase error has settled, through ngspice's pipe
+    def closed_loop_settled(self, band, vlock, first_fb, nodes, norton=False, name="loop"):
+        step = 1.0 / (2 * N_INT * F_REF * VCO_STEPS)
+        delay = first_fb + 1e-9
+        deck = self.loop_deck("* closed loop until settled", band, vlock, delay, nodes, norton, name, [])
         (self.workdir / f"{name}.sp").write_text(deck)
         signals = "v(refclk) v(fb) v(ck) v(ck90) v(vctrl) i(vsupply)"
         keys = ["refclk", "fb", "ck", "ck90", "vctrl", "isupply"]

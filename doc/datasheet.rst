@@ -265,12 +265,12 @@ fitted to that corner's block benches.
      - model with the real RTL
    * - integer-mode random jitter, 10 kHz to 50 MHz
      - ≤ 2 ps rms
-     - 1.45, 1.91, 1.09 ps
+     - 0.44, 0.51, 0.37 ps (CI run of feca38e)
      - bench ``model``
      - model, estimate
    * - jitter terms: VCO tank, varactor bias, pump, filter resistor
      - none
-     - 0.17, 0.15, 1.43, 0.07 ps at tt; 0.22, 0.13, 1.89, 0.08 ps at ss; 0.13, 0.13, 1.07, 0.06 ps at ff
+     - 0.17, 0.15, 0.37, 0.07 ps at tt; 0.22, 0.13, 0.44, 0.08 ps at ss; 0.13, 0.13, 0.31, 0.06 ps at ff (CI run of feca38e)
      - bench ``model``
      - model, estimate
    * - fractional-mode jitter with MASH 1-1 quantization
@@ -295,12 +295,12 @@ fitted to that corner's block benches.
      - extracted
    * - phase error in lock
      - ≤ 20 ps
-     - 4.28, 13.09, 4.59 ps
+     - 4.92, 6.50, 3.84 ps (CI run of feca38e, static offset -4.67, -5.90, -3.51 ps)
      - bench ``loop``, settling run
      - schematic detector, pump, filter, bias and receiver, fitted VCO and dividers
    * - CK frequency error in lock
      - ≤ 10 ppm
-     - 0.91, 3.94, 0.81 ppm
+     - 1.24, 4.11, 0.78 ppm (CI run of feca38e)
      - bench ``loop``, settling run
      - as above
    * - model against transistors, peak phase error after a 0.5% fraction step
@@ -448,13 +448,12 @@ figures and reason.
      - Kvco spans 28.9 to 66.2 MHz/V against 40 MHz/V ±25% (bench ``vco``, schematic),
        the pump's unit current moves 6.3% over temperature against 3% (bench ``bias_temp``), the VCO
        and pump bias currents move +22.5 and -19.1% at the crossings against 15% (bench ``bias``,
-       schematic), the detector's reset pulse reaches
-       346 ps at ss against 300 ps (bench ``pfd``, schematic), and bench ``loop`` takes about 16
-       minutes of CPU a corner against 13. Each has its attempts recorded in ``doc/failures``.
+       schematic), and bench ``loop`` takes 23.4 to 24.8 minutes of CPU a corner against 13 (CI run
+       of feca38e). Each has its attempts recorded in ``doc/failures``.
        The specification's rows that these budgets feed hold at the sign-off corners.
    * - stretch goals
-     - integer-mode jitter 1.91 ps at ss against the 1.5 ps stretch goal, and fractional-mode
-       jitter 14 to 16 ps against 8 ps. Stretch goals gate nothing.
+     - fractional-mode jitter 14 to 16 ps against the 8 ps stretch goal. Integer-mode jitter meets
+       its 1.5 ps stretch goal (0.51 ps at ss). Stretch goals gate nothing.
 
 The plots are made by ``doc/plots.py`` (``make plots``) from the bench outputs of the CI run of
 9c047ee, and the

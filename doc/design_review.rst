@@ -312,8 +312,8 @@ the faults that were found.
      - The noise was found in the bias lines, not the legs (``doc/failures/cp-bias-line-noise.rst``),
        so both gate lines are filtered near 100 kHz with a bypass from force until about 1 us after
        it, and the gate switches scale with their legs. Bench ``model`` measures the pump noise at
-       trims 0, 16 and 31 and reads it at the lock trim. The pump term is @PUMP@ ps and
-       ``jitter_int`` @JINT@ ps at tt, ss and ff (@RUN@), inside the 1.5 ps stretch row.
+       trims 0, 16 and 31 and reads it at the lock trim. The pump term is 0.367, 0.439 and 0.313 ps and
+       ``jitter_int`` 0.437, 0.514 and 0.368 ps at tt, ss and ff (bench ``model`` and bench ``loop`` in the CI run of feca38e), inside the 1.5 ps stretch row.
    * - IR-3
      - The block measurement (``bench/blocks.py``) thinned the pump's 5-a-decade noise sweep to 16
        points and lost its peak at 6.31 MHz. From the whole sweep the pump term is 1.442 ps at tt where
@@ -354,7 +354,7 @@ the faults that were found.
        bench ``spur`` uses. It runs until the means of two 64-cycle windows of phase error agree
        within 2 ps, and ``make loop-full`` now runs the whole IP until the same criterion holds (800
        cycles at most). The project row ``static_offset`` holds the mean error of the last 64
-       cycles within 10 ps at every corner: @OFFSET@ ps at tt, ss and ff (@RUN@). Before the pump
+       cycles within 10 ps at every corner: -4.67, -5.90 and -3.51 ps at tt, ss and ff (bench ``model`` and bench ``loop`` in the CI run of feca38e). Before the pump
        and detector change, the same run read -24.52 ps at ss. The loop-full record on the release
        commit comes with the release.
    * - IR-6
@@ -466,7 +466,7 @@ decks of the landed cells at ss, ff and the crossings, and four more cases were 
      - The reset delay is set by a ``res_high_po`` and MIM and fits 157.4 to 285.5 ps, although it
        spreads as much as gates do (IR-4). The bias lines are filtered rather than the current
        doubled, because the noise was in the lines and would have scaled with the current. The
-       pump term is @PUMP@ ps (IR-2), under its 1.3 ps line at every corner.
+       pump term is 0.367, 0.439 and 0.313 ps (IR-2), under its 1.3 ps line at every corner.
    * - IR-15
      - A bank bit that is off still adds 3.1 to 3.3 fF a unit. With a fifth bit and the fixed
        capacitor unchanged, the top of ss falls from 2.495 to 2.450 GHz once 20 fF of wiring is

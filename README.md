@@ -76,19 +76,19 @@ the CI run of commit 9c047ee (`.ci/run` on a clean clone), unless the run column
 | phase_margin | ≥ 55 deg | 62.7, 63.7, 60.6 deg | bench `model` | model | met |
 | lock_time | ≤ 50 us | 33.5, 35.0, 33.6 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
 | relock_time | ≤ 10 us | 5.67, 5.76, 5.66 us | bench `model`, 0.5% step | model with the real RTL | met |
-| jitter_int | ≤ 2 ps | 1.45, 1.91, 1.09 ps (pump 1.43, 1.89, 1.07; VCO tank 0.17, 0.22, 0.13; varactor bias 0.15, 0.13, 0.13; filter resistor 0.07, 0.08, 0.06 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
-| jitter_int_stretch | ≤ 1.5 ps (stretch) | 1.91 ps at ss | bench `model` | model, estimate | unmet, gates nothing |
+| jitter_int | ≤ 2 ps | 0.44, 0.51, 0.37 ps (pump 0.37, 0.44, 0.31; VCO tank 0.17, 0.22, 0.13; varactor bias 0.15, 0.13, 0.13; filter resistor 0.07, 0.08, 0.06 ps; CI run of feca38e) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
+| jitter_int_stretch | ≤ 1.5 ps (stretch) | 0.51 ps at ss (CI run of feca38e) | bench `model` | model, estimate | met |
 | jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.2, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
 | ref_spur | ≤ -40 dBc at ss | -83.6, -79.3, -88.0 dBc (tt and ff as project rows) | bench `spur` with its lock search and closed loop (doc/spur.rst) | schematic, estimate from the ripple on vctrl | met |
 | iq_phase | ≤ 3 deg, 16 samples | 2.93, 3.04, 2.66 deg | bench `divq` | extracted `divq` | pending: ss is 0.04 deg over after three attempts |
 | iq_phase | (same) | 1.87, 2.18, 1.79 deg | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
 | duty_low, duty_high | 48 to 52%, 16 samples | 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33% | bench `divq` | extracted `divq` | met |
 | duty_low, duty_high | (same) | 50.16 to 50.61, 50.05 to 50.58, 50.08 to 50.49% | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
-| lock_tt, lock_all | ≤ 20 ps | 4.28, 13.09, 4.59 ps | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
-| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 0.91, 3.94, 0.81 ppm | bench `loop`, settling run | as above | met |
+| lock_tt, lock_all | ≤ 20 ps | 4.92, 6.50, 3.84 ps (CI run of feca38e, feedback through the MMD's output stage) | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
+| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 1.24, 4.11, 0.78 ppm (CI run of feca38e) | bench `loop`, settling run | as above | met |
 | power | ≤ 50 mW at tt | 32.4 mW (22.2 mW of transistors plus 10.2 mW for the logic) | bench `loop`, ten cycles of the whole IP, and the stock flow's power report at activity lock10 | schematic, extracted `divq`, and the routed logic | met |
-| agree_peak | ≤ 20% | 2.6, 8.4, 9.3% | bench `loop`, comparison run | model against the settling run | met |
-| agree_settle | ≤ 20% | 2.3, 1.1, 2.7% | bench `loop`, comparison run | model against the settling run | met |
+| agree_peak | ≤ 20% | 3.1, 6.0, 5.3% (CI run of feca38e) | bench `loop`, comparison run | model against the settling run | met |
+| agree_settle | ≤ 20% | 1.9, 1.1, 2.3% (CI run of feca38e) | bench `loop`, comparison run | model against the settling run | met |
 | logic_bench | 0 failures | 0 (41 cases at each corner's fit, 1 listed miss at ff) | bench `logic` | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | `tb/reset_tb.sv` in bench `logic` | RTL | met |
 | flow_violations | 0 | 0 | bench `flow` | logic, routed layout | met |
@@ -102,6 +102,7 @@ the CI run of commit 9c047ee (`.ci/run` on a clean clone), unless the run column
 | force_settle | ≤ 2 mV 1 us after force or a 0.45 V tap step | 0.49, 0.33, 1.05 mV | bench `force` | schematic |
 | trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.816 to 1.995, 1.704 to 2.039, 1.829 to 1.934 MHz | bench `trim`, the committed fit with the corner's measured pump | model |
 | model_fit_shift | ≤ 5% | 0.00% at tt, ss and ff | bench `model` against `model/params/` | model |
+| static_offset | within ±10 ps | -4.67, -5.90, -3.51 ps (CI run of feca38e) | bench `loop`, mean error of the last 64 cycles of the settling run | as lock_all |
 | tencycle_count, tencycle_lead, tencycle_lag | 0, 1, 1 | 0, 1, 1 at every corner | bench `loop`, ten cycles of the whole IP | schematic |
 | iq_phase_drawn (`signoff/divq.toml`) | ≤ 3 deg, 16 samples at tt | 2.93 deg | bench `divq` of the block alone | extracted `divq` |
 
@@ -121,7 +122,10 @@ the reference-to-CK response and its peaking beside them. Over the bands after t
 peaking at tt, ss and ff (bench `model`, model).
 
 The lock and frequency rows on transistors come from the settling run, as the specification allows
-where the whole loop would take over 30 minutes a corner. The ten-cycle run of the whole IP shows the
+where the whole loop would take over 30 minutes a corner. Its feedback edge reaches the detector
+through a transistor copy of the MMD's output stage, and it runs until the means of two 64-cycle
+windows of phase error agree within 2 ps (768 cycles at most). `make loop-full` runs the whole IP
+until the same criterion holds (800 cycles at most). The ten-cycle run of the whole IP shows the
 count and the sign of the correction, and prints its own phase and frequency error for information
 (11.2, 28.6 and 7.5 ps, and 58, 207 and 2 ppm from a preset that is not exactly the lock point).
 

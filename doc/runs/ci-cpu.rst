@@ -28,6 +28,12 @@ corner. Bench loop takes 16.4 to 17.8 minutes a corner against the 13 that the p
 for it, and the total stays under 150 minutes. On a 2-core machine this CPU would take about 70
 minutes of wall time.
 
+The run of commit feca38e (the quieter pump, the RC-set detector reset and the settling run's
+feedback through the MMD's output stage) took 40.9 minutes and 197.2 minutes of user CPU, over both
+the 30 and the 150 minutes: loop 23.95, 23.39 and 24.76 (fit 4.6 to 5.4, settling 3.9 to 4.7,
+fraction step 6.2 to 7.1, ten cycles 7.1 to 7.4), model 6.91, 6.25 and 8.80, spur 4.62, 5.44 and
+4.65, and the faults 314 s of wall time. The loop_cpu row on the pending list stands for it.
+
 A second run, `.ci/run` on a clean clone of commit 1c45f4a (a shared noise-deck builder, two
 stricter budget checks and one listed test check after 9c047ee), printed the same figures in every
 row and took 34.6 minutes and 160.3 minutes of user CPU with nothing else of the project running:

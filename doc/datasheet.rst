@@ -456,5 +456,5 @@ figures and reason.
        its 1.5 ps stretch goal (0.51 ps at ss). Stretch goals gate nothing.
 
 The plots are made by ``doc/plots.py`` (``make plots``) from the bench outputs of the CI run of
-9c047ee, and the
+feca38e, and the
 layout picture by ``layout/plot.py`` from the built GDS.

@@ -80,14 +80,15 @@ DETECTOR_PHASES = [phase for group in DETECTOR_GROUPS for phase in group]
 
 # Ten transistor cycles
 TEN_CYCLES = 10
+# reference cycles before the ten, while the tank finishes its start
+PREROLL = 2
+NUDGE = 50e-12
 
 # whole loop run until settled: checked every WHOLE_CHECK cycles from WHOLE_FIRST, on the settling run's criterion
 WHOLE_FIRST = 220
 WHOLE_CHECK = 16
 WHOLE_MOST = 800
-# reference cycles before the ten, while the tank finishes its start
-PREROLL = 2
-NUDGE = 50e-12
+
 # CK is read from 0.5 to 9.5 ns after each edge, clear of the pump pulse and the next edge
 READ_FROM = 0.5e-9
 READ_TO = 9.5e-9
@@ -548,7 +549,10 @@ class Bench:
         try:
             pipe.send(f"save {signals}")
             pipe.send(f"stop when time > {delay + WHOLE_FIRST / F_REF:.6e}")
-            pipe.send(f"tran {step:.3e} {delay + (WHOLE_MOST + 2) / F_REF:.6e} 0 {step:.3e}")
+            text = pipe.send(f"tran {step:.3e} {delay + (WHOLE_MOST + 2) / F_REF:.6e} 0 {step:.3e}")
+            # the same operating point failure as in run(), so whole() tries the next kick
+            if any(mark in text for mark in OP_FAILURES):
+                raise OperatingPointError(f"ngspice found no operating point for {name}")
             cycles = WHOLE_FIRST
             while True:
                 pipe.send(f"wrdata {name}.txt {signals}")

@@ -272,17 +272,10 @@ def test_pump_noise_is_read_at_the_lock_trim(tmp_path):
     assert jitter["pump"] == pytest.approx(ratio * reference["pump"], rel=1e-9)
 
 
-def test_missing_pump_noise_trims_fail_the_fit(tmp_path):
+@pytest.mark.parametrize("section", ["cp_in2_trims", "var_vn2"])
+def test_missing_noise_section_fails_the_fit(tmp_path, section):
     blocks = json.loads(CASE.read_text())
-    del blocks["noise"]["cp_in2_trims"]
-    source = tmp_path / "case.json"
-    source.write_text(json.dumps(blocks))
-    assert fit.main([str(source), str(tmp_path / "case.txt")]) == 1
-
-
-def test_missing_varactor_bias_noise_fails_the_fit(tmp_path):
-    blocks = json.loads(CASE.read_text())
-    del blocks["noise"]["var_vn2"]
+    del blocks["noise"][section]
     source = tmp_path / "case.json"
     source.write_text(json.dumps(blocks))
     assert fit.main([str(source), str(tmp_path / "case.txt")]) == 1

@@ -68,7 +68,9 @@ to the sink drains through ``xbpn``, about 14 pA/√Hz at 4 MHz. Its capacitor n
 The first version also broke the pump's vctrl table in ``bench/blocks.py``, which was read off an
 11 us ramp. At ss the filtered lines lagged the ramp, so the up leg read 269.6 uA at 0.85 V against
 284.6 uA at its operating point, the down leg 295.7 uA at 0.5 V against 283.5 uA, and bench ``trim``
-gave 1.705 to 1.943 MHz. The ramp had already lagged the old cell's up leg near both rails
+gave 1.705 to 1.943 MHz. A fit of that table also left the loop model about 10% short of up
+current near the ss lock point, and its cold start at N = 11.7 ended 21.1 ps from lock (bench
+``model`` on a4e7155, all three corners). The ramp had already lagged the old cell's up leg near both rails
 (96.3 uA at 0.075 V against 126.9 uA, and 110.2 against 130.7 uA at 1.66 V). A table of operating
 points therefore moves ``cp_up_shape`` by 45.9% from the committed parameters at ss for the old
 cell as well, and by 46.2% for the new one.

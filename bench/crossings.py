@@ -249,6 +249,16 @@ def vco_checks():
     ]
 
 
+def drive_checks():
+    return [
+        Check("drive_margin_db", "min", 6.0, row="divider_drive", note="every band code, 0.40 to 1.30 V"),
+        Check("drive_least_mv", "info", note="largest least dividing swing a side"),
+        Check("swing_min_mv", "info", note="smallest VCO swing a side"),
+        Check("f_min_ghz", "max", 2.34, row="range_low"),
+        Check("f_max_ghz", "min", 2.46, row="range_high"),
+    ]
+
+
 # Block, bench, judged figures
 BLOCKS = (
     ("bias", "bias", bias_checks),
@@ -261,10 +271,14 @@ BLOCKS = (
     ("mmd", "mmd", mmd_checks),
     ("calcnt", "calcnt", calcnt_checks),
     ("vco", "vco_tran", vco_checks),
+    ("VCO into divq", "vco", drive_checks),
 )
 
 # Longest first, so that three workers finish together
-ORDER = ("mmd", "cp", "calcnt", "pfd", "div2", "cp_pulse", "vco_tran", "divq", "bias", "refbuf")
+ORDER = ("vco", "mmd", "cp", "calcnt", "pfd", "div2", "cp_pulse", "vco_tran", "divq", "bias", "refbuf")
+
+# Cells of bench vco, schematic only
+VCO_CELLS = ("coil", "vco", "divq", "div2_cml", "cml2cmos", "bias")
 
 
 # Runs
@@ -350,6 +364,44 @@ def simulate(run):
         shutil.copy(run.folder / "run.log", WORK / f"{run.label}-{run.corner}.run.log")
 
 
+def vco_bench(run):
+    """Run bench/vco.py with the corner's header and the schematic cells, as the sign-off tool does."""
+    run.folder = WORK / f"{run.label}-{run.corner}"
+    run.folder.mkdir(parents=True, exist_ok=True)
+    header = run.folder / "header.spice"
+    corner = subprocess.run([sys.executable, str(ROOT / "bench" / "corner.py"), run.corner], cwd=ROOT,
+                            capture_output=True, text=True)
+    if corner.returncode != 0:
+        run.errors.append(f"bench/corner.py exited {corner.returncode}")
+        return
+    header.write_text(corner.stdout)
+    netlist = run.folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in VCO_CELLS))
+    vdd = re.search(r"^\.param vdd=(\S+)", corner.stdout, re.MULTILINE)
+    if not vdd:
+        run.errors.append("bench/corner.py printed no supply")
+        return
+    environment = {**os.environ, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(run.folder), "SIGNOFF_VDD": vdd.group(1)}
+    log = run.folder / "bench.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen([sys.executable, str(ROOT / "bench" / "vco.py")], cwd=run.folder,
+                                   stdout=handle, stderr=subprocess.STDOUT, env=environment)
+        code, run.cpu = wait_cpu(process)
+    if code != 0:
+        run.errors.append(f"bench/vco.py exited {code}, see {log.relative_to(ROOT)}")
+
+    # Read the figures from the bench and the corner from each ngspice log
+    ngspice = [run.folder / "vco_bench.log", run.folder / "drive_bench.log"]
+    missing = [path.name for path in ngspice if not path.exists()]
+    if missing:
+        run.errors.append(f"no ngspice log {', '.join(missing)}")
+        return
+    combined = run.folder / "combined.log"
+    combined.write_text("".join(path.read_text(errors="replace") for path in [log] + ngspice))
+    read_log(run, combined)
+
+
 def vco_point(base, run, band, vctrl):
     """Run the assembled VCO deck again at another band and control voltage."""
     deck = (base / "deck.sp").read_text()
@@ -374,7 +426,11 @@ def vco_point(base, run, band, vctrl):
 def job(bench, corner):
     """Every run of one bench at one corner, in order."""
     started = time.time()
-    if bench != "vco_tran":
+    if bench == "vco":
+        run = Run(bench, corner, label="vco-drive")
+        vco_bench(run)
+        runs = [run]
+    elif bench != "vco_tran":
         run = Run(bench, corner)
         simulate(run)
         runs = [run]
@@ -486,7 +542,9 @@ def record(results, stamp, wall, cpu_total):
         "as a check that the block still works. The VCO runs bench ``vco_tran`` at band 8 and 0.85 V, and",
         "again at the two ends of the tuning range (band 15 at 0.40 V and band 0 at 1.30 V), so the range",
         "rows rest on the tuning being monotonic in band and control. The band overlap is not measured,",
-        "and the tank swing is judged only as proof that the oscillation sustains itself.",
+        "and the tank swing is judged only as proof that the oscillation sustains itself. Bench ``vco``,",
+        "the sign-off bench, runs here on the schematic cells, divq among them, for the divider's drive",
+        "margin over every band code and the range rows over all of them.",
         "",
         "A figure passes when it meets its criterion. A figure judged against tt must lie within the",
         "stated share of the tt run of the same command. Figures marked INFO are reported for comparison",

@@ -30,6 +30,15 @@ STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 12
 WINDOW_CYCLES = 10
 
+# Divider drive, an input amplitude that falls 0.7% an input cycle after a hold
+DRIVE_START = 0.30
+DRIVE_HOLD = 24
+DRIVE_RATE = 0.007
+DRIVE_FLOOR = 0.05
+DRIVE_STEPS = 50
+DRIVE_FREQUENCIES = 3
+DIVIDE_TOLERANCE = 0.05
+
 FAILURES = ("error", "aborted", "timestep too small", "fatal", "segmentation")
 
 
@@ -142,6 +151,61 @@ def admittance_rc(freq_hz, current_real, current_imag, volts=1.0):
     if conductance <= 0 or susceptance <= 0:
         raise MeasureError(f"vctrl admittance {conductance} + j{susceptance} S is not a lossy capacitance")
     return susceptance / (2 * math.pi * freq_hz), 1.0 / conductance
+
+
+def swing_a_side(time_s, vd, settle_cycles, window_cycles):
+    """Amplitude of each tank node from the differential peak to peak over the counted window."""
+    edges = crossings(time_s, vd)
+    if edges.size < settle_cycles + window_cycles + 1:
+        raise MeasureError(f"only {edges.size} rising crossings for the swing window")
+    inside = (time_s >= edges[settle_cycles]) & (time_s <= edges[settle_cycles + window_cycles])
+    return float(np.max(vd[inside]) - np.min(vd[inside])) / 4
+
+
+def drive_amplitude(time_s, fin):
+    """Input amplitude a side that the drive deck applies at time_s."""
+    cycles = np.maximum(np.asarray(time_s, dtype=float) * fin - DRIVE_HOLD, 0.0)
+    return DRIVE_START * np.exp(-DRIVE_RATE * cycles)
+
+
+def least_swing(time_s, outputs, fin, vdd):
+    """Input amplitude at the first output period that is not two input periods.
+
+    The falling amplitude reaches DRIVE_FLOOR at the end of the run, so a divider that still
+    divides there is given the floor, the most that the run can tell.
+    """
+    stop = (DRIVE_HOLD + math.log(DRIVE_START / DRIVE_FLOOR) / DRIVE_RATE) / fin
+    failed = stop
+    for name, value in outputs.items():
+        edges = crossings(time_s, value, vdd / 2)
+        edges = edges[edges > DRIVE_HOLD / (2 * fin)]
+        if edges.size < DRIVE_HOLD // 4:
+            raise MeasureError(f"{name} has {edges.size} edges at {fin / 1e9:.3f} GHz, so it does not divide "
+                               f"at {DRIVE_START} V")
+        periods = np.diff(edges) * fin / 2
+        wrong = np.nonzero(np.abs(periods - 1) > DIVIDE_TOLERANCE)[0]
+        if wrong.size and edges[wrong[0]] < DRIVE_HOLD / fin:
+            raise MeasureError(f"{name} misses an edge at {fin / 1e9:.3f} GHz while the drive is {DRIVE_START} V")
+        if wrong.size:
+            failed = min(failed, edges[wrong[0]])
+        elif edges[-1] < stop - 4 / fin:
+            failed = min(failed, edges[-1])
+    return float(drive_amplitude(failed, fin))
+
+
+def drive_margins(points, frequencies, least):
+    """Margin in dB of each (frequency, swing) point over the least dividing swing at its frequency."""
+    order = np.argsort(frequencies)
+    grid = np.asarray(frequencies, dtype=float)[order]
+    need = np.asarray(least, dtype=float)[order]
+    margins = []
+    for freq, swing in points:
+        if not grid[0] - 1e3 <= freq <= grid[-1] + 1e3:
+            raise MeasureError(f"{freq / 1e9:.4f} GHz lies outside the drive sweep")
+        if swing <= 0:
+            raise MeasureError(f"swing {swing} V at {freq / 1e9:.4f} GHz is not positive")
+        margins.append(20 * math.log10(swing / float(np.interp(freq, grid, need))))
+    return margins
 
 
 def finite(name, value):
@@ -295,6 +359,72 @@ def deck(header, netlist, vdd, with_divider):
     return "\n".join(lines)
 
 
+def drive_deck(header, netlist, vdd, frequencies):
+    """Quadrature divider and its four buffers, driven at a falling amplitude at each frequency."""
+    lines = [
+        "* Divider drive bench",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supplies and bias currents",
+        f"vdd_div vdd_div 0 {vdd}",
+        f"vdd_load vdd_load 0 {vdd}",
+        *[f"i_{name} vdd_div ibias_{name} 50u" for name in ("div", "ck", "ck90", "fb", "dmy")],
+        "",
+        "* Drive each clock input as the tank node does, about vdd, with the tank's swing a side",
+        ".param fin=2.4e9",
+        f"b_clkp clkp 0 v = {vdd} + {DRIVE_START}*exp(-{DRIVE_RATE}*max(time*fin - {DRIVE_HOLD}, 0))"
+        "*sin(2*pi*fin*time)",
+        f"b_clkn clkn 0 v = {vdd} - {DRIVE_START}*exp(-{DRIVE_RATE}*max(time*fin - {DRIVE_HOLD}, 0))"
+        "*sin(2*pi*fin*time)",
+        "",
+        "* divider and buffers as in pll_top",
+        "xdivq clkp clkn ck ck90 ip in qp qn ibias_div ibias_ck ibias_ck90 vdd_div 0 divq",
+        "xbuffb ip in fbclk ibias_fb vdd_load 0 cml2cmos",
+        "xbufdmy qp qn dmy ibias_dmy vdd_load 0 cml2cmos",
+        "c_ck ck 0 100f",
+        "c_ck90 ck90 0 100f",
+        "c_fbclk fbclk 0 45f",
+        *[f"c_wire_{name} {name} 0 3f" for name in ("ip", "in", "qp", "qn")],
+        "",
+        "* Kick the divider once, because a noiseless symmetric ring stays metastable",
+        "i_kick ip 0 pulse(0 10u 0 20p 20p 100p 1)",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+    ]
+    cycles = DRIVE_HOLD + math.log(DRIVE_START / DRIVE_FLOOR) / DRIVE_RATE + 2
+    for index, freq in enumerate(frequencies):
+        step = 1.0 / (freq * DRIVE_STEPS)
+        lines += [
+            f"alterparam fin = {freq:.6e}",
+            "reset",
+            f"tran {step:.4e} {cycles / freq:.4e} 0 {step:.4e}",
+            f"wrdata drive_{index}.txt v(ck) v(ck90)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ngspice(workdir, name, text):
+    """Run one deck in workdir and return its log, failing on an error line or a bad exit."""
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if any(mark in line.lower() for mark in FAILURES) and "pdibl2" not in line.lower()
+           and not line.lower().startswith("warning") and "out of range for" not in line]
+    if result.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed on {name} (exit {result.returncode}): {bad[:5]}")
+    return text
+
+
 def read_point(path):
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -326,33 +456,24 @@ def main():
     load = "div2_cml" if with_divider else "a 30 fF estimate"
     print(f"vco: {len(points())} tuning points, load {load}, vdd {vdd} V", file=sys.stderr, flush=True)
 
-    # Run the one deck
-    for old in workdir.glob("point_c*_v*.txt"):
+    # Run the VCO deck
+    for old in list(workdir.glob("point_c*_v*.txt")) + list(workdir.glob("drive_*.txt")):
         old.unlink()
-    path = workdir / "vco_bench.sp"
-    path.write_text(deck(header, netlist, vdd, with_divider))
-    log = workdir / "vco_bench.log"
     started = time.time()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT)
+    text = run_ngspice(workdir, "vco_bench", deck(header, netlist, vdd, with_divider))
     usage = os.times()
     cpu = usage.children_user + usage.children_system
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if any(mark in line.lower() for mark in FAILURES) and "pdibl2" not in line.lower()
-           and not line.lower().startswith("warning") and "out of range for" not in line]
-    if result.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed (exit {result.returncode}): {bad[:5]}")
     print(f"vco: ngspice done in {time.time() - started:.0f} s, {cpu:.0f} s CPU", file=sys.stderr, flush=True)
 
     # Tuning curves
     curves = {code: {} for code in range(CODES)}
+    swings = {code: {} for code in range(CODES)}
     power = None
     for code, vctrl in points():
         t, vd, isup = read_point(workdir / point_name(code, vctrl))
         freq = frequency_by_count(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
         curves[code][vctrl] = freq
+        swings[code][vctrl] = swing_a_side(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
         if code == MIDDLE_CODE and abs(vctrl - 0.85) < 1e-6:
             edges = crossings(t, vd)
             start, stop = edges[SETTLE_CYCLES], edges[SETTLE_CYCLES + WINDOW_CYCLES]
@@ -376,6 +497,34 @@ def main():
     for point, ratio in zip(LOCK_POINTS, ratios):
         print(f"vco: lock point {point:.2f} V, local over secant {ratio:.4f}", file=sys.stderr, flush=True)
 
+    # Divider drive over the tuning range
+    if not re.search(r"^\s*\.subckt\s+divq\b", Path(netlist).read_text(errors="replace"),
+                     re.MULTILINE | re.IGNORECASE):
+        raise MeasureError("the netlist holds no divq, so the divider drive cannot be run")
+    tuned = [(curves[code][v], swings[code][v], code, v) for code in range(CODES) for v in curves[code]
+             if VCTRL_LOW - 1e-6 <= v <= VCTRL_HIGH + 1e-6]
+    low = min(point[0] for point in tuned)
+    high = max(point[0] for point in tuned)
+    frequencies = list(np.linspace(low, high, DRIVE_FREQUENCIES))
+    started = time.time()
+    run_ngspice(workdir, "drive_bench", drive_deck(header, netlist, vdd, frequencies))
+    least = []
+    for index, freq in enumerate(frequencies):
+        data = np.loadtxt(workdir / f"drive_{index}.txt", ndmin=2)
+        if data.shape[1] != 3 or data.shape[0] < 100:
+            raise MeasureError(f"drive_{index}.txt: expected three columns of data, found shape {data.shape}")
+        least.append(least_swing(data[:, 0], {"ck": data[:, 1], "ck90": data[:, 2]}, freq, vdd))
+        print(f"vco: divider divides down to {least[-1] * 1e3:.1f} mV a side at {freq / 1e9:.4f} GHz",
+              file=sys.stderr, flush=True)
+    margins = drive_margins([(point[0], point[1]) for point in tuned], frequencies, least)
+    worst = int(np.argmin(margins))
+    freq, swing, code, v = tuned[worst]
+    print(f"vco: worst drive margin {margins[worst]:.2f} dB at code {code}, {v:.2f} V, {freq / 1e9:.4f} GHz, "
+          f"swing {swing * 1e3:.1f} mV a side", file=sys.stderr, flush=True)
+    usage = os.times()
+    cpu = usage.children_user + usage.children_system
+    print(f"vco: drive runs done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+
     # vctrl node and start-up
     cap, res = admittance_rc(1e6, figure(text, "ac_real"), figure(text, "ac_imag"))
     margin = figure(text, "pair_gm") * figure(text, "tank_rp") / 2
@@ -392,6 +541,9 @@ def main():
         ("vctrl_cap_pf", cap * 1e12),
         ("vctrl_res_ohm", res),
         ("startup_margin", margin),
+        ("swing_min_mv", min(point[1] for point in tuned) * 1e3),
+        ("drive_least_mv", max(least) * 1e3),
+        ("drive_margin_db", min(margins)),
         ("power_mw", finite("power", power) * 1e3),
     ]
     for name, value in results:

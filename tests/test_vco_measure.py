@@ -260,3 +260,73 @@ def test_worst_picks_the_largest_movement_in_either_order():
     assert drift.worst({"a": 0.09, "b": -0.05})[1] == pytest.approx(0.09)
     with pytest.raises(drift.MeasureError):
         drift.worst({})
+
+
+# Divider drive
+
+def divided(fin, vdd, fail_cycle=None, stop_cycle=None):
+    """CK at fin/2 from the drive start, turning to a wrong period at fail_cycle input cycles."""
+    cycles = vco.DRIVE_HOLD + math.log(vco.DRIVE_START / vco.DRIVE_FLOOR) / vco.DRIVE_RATE + 2
+    time_s = np.arange(int(cycles * 50)) / (fin * 50)
+    phase = 2 * math.pi * fin / 2 * time_s
+    if fail_cycle is not None:
+        late = time_s > fail_cycle / fin
+        phase = np.where(late, 2 * math.pi * fin / 2 * fail_cycle / fin
+                         + 2 * math.pi * 0.7 * fin * (time_s - fail_cycle / fin), phase)
+    value = vdd / 2 + vdd / 2 * np.sin(phase + 0.2)
+    if stop_cycle is not None:
+        value = np.where(time_s > stop_cycle / fin, vdd, value)
+    return time_s, value
+
+
+def test_least_swing_is_the_drive_at_the_first_wrong_period():
+    print("a divider that starts toggling at 1.4 fin/2 after 150 input cycles")
+    fin, vdd = 2.2e9, 1.8
+    time_s, ck = divided(fin, vdd, fail_cycle=150)
+    least = vco.least_swing(time_s, {"ck": ck, "ck90": ck}, fin, vdd)
+    expected = vco.DRIVE_START * math.exp(-vco.DRIVE_RATE * (150 - vco.DRIVE_HOLD))
+    assert least == pytest.approx(expected, rel=0.03)
+
+
+def test_least_swing_of_a_stuck_output():
+    print("an output that stops toggling after 100 input cycles")
+    fin, vdd = 2.4e9, 1.8
+    time_s, ck = divided(fin, vdd)
+    _, stuck = divided(fin, vdd, stop_cycle=100)
+    least = vco.least_swing(time_s, {"ck": ck, "ck90": stuck}, fin, vdd)
+    expected = vco.DRIVE_START * math.exp(-vco.DRIVE_RATE * (100 - vco.DRIVE_HOLD))
+    assert least == pytest.approx(expected, rel=0.03)
+
+
+def test_least_swing_of_a_divider_that_never_fails_is_the_floor():
+    print("a divider that divides to the end of the run")
+    fin, vdd = 2.4e9, 1.8
+    time_s, ck = divided(fin, vdd)
+    assert vco.least_swing(time_s, {"ck": ck, "ck90": ck}, fin, vdd) == pytest.approx(vco.DRIVE_FLOOR, rel=0.03)
+
+
+def test_least_swing_fails_when_the_hold_does_not_divide():
+    print("a divider that fails at the full drive")
+    fin, vdd = 2.4e9, 1.8
+    time_s, ck = divided(fin, vdd, fail_cycle=16)
+    with pytest.raises(vco.MeasureError, match="misses an edge"):
+        vco.least_swing(time_s, {"ck": ck, "ck90": ck}, fin, vdd)
+
+
+def test_drive_margin_interpolates_the_least_swing():
+    print("margin of 200 mV over a least swing between 100 and 80 mV")
+    margins = vco.drive_margins([(2.1e9, 0.2), (2.3e9, 0.2)], [2.1e9, 2.5e9], [0.1, 0.08])
+    assert margins[0] == pytest.approx(20 * math.log10(2.0))
+    assert margins[1] == pytest.approx(20 * math.log10(0.2 / 0.09))
+
+
+def test_drive_margin_outside_the_sweep_fails():
+    print("a tuning point beyond the drive sweep")
+    with pytest.raises(vco.MeasureError, match="outside the drive sweep"):
+        vco.drive_margins([(2.6e9, 0.2)], [2.1e9, 2.5e9], [0.1, 0.08])
+
+
+def test_swing_a_side_is_a_quarter_of_the_differential_peak_to_peak():
+    print("0.5 V differential amplitude is 0.25 V a side")
+    time_s, value = sine(2.4e9, 40)
+    assert vco.swing_a_side(time_s, 0.5 * value, 10, 20) == pytest.approx(0.25, rel=1e-3)

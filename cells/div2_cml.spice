@@ -16,8 +16,8 @@ xm_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.
 
 * Couple the clock through MIM and rebias it to 1.2 V. At the tank's vdd common mode the clock pair
 * would leave the tail no headroom.
-xc_clkp clkp gate_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF, the gates keep about 80% of the tank swing
-xc_clkn clkn gate_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches xc_clkp
+xc_clkp clkp gate_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 288 fF against the wider clock pair's gates
+xc_clkn clkn gate_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matches xc_clkp
 xr_gate_p gate_p clock_bias vss sky130_fd_pr__res_high_po_0p35 l=22 $ 20 kOhm, high-pass corner near 50 MHz
 xr_gate_n gate_n clock_bias vss sky130_fd_pr__res_high_po_0p35 l=22 $ matches xr_gate_p
 
@@ -33,8 +33,8 @@ xm_master_dp in qn master_track vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8
 xm_master_dn ip qp master_track vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=3.48 pd=18.32 ps=27.48 $ matches xm_master_dp
 xm_master_hp in ip master_hold vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ hold pair stronger than the data pair, so a 0.2 V peak clock still divides at 1.8 GHz
 xm_master_hn ip in master_hold vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ matches xm_master_hp
-xm_master_ct master_track gate_p master_tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ clock pair, wide so the tail keeps 0.3 V at tt
-xm_master_ch master_hold gate_n master_tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matches xm_master_ct
+xm_master_ct master_track gate_p master_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ clock pair, wide so a small clock at the bottom band still steers the tail
+xm_master_ch master_hold gate_n master_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ matches xm_master_ct
 xm_master_tail master_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=60 ad=17.4 as=18.56 pd=137.4 ps=146.56 $ 1.5 mA, 60 units against the diode's 2
 
 * slave latch, tracks on clkn
@@ -44,7 +44,7 @@ xm_slave_dp qn ip slave_track vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 a
 xm_slave_dn qp in slave_track vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=3.48 pd=18.32 ps=27.48 $ matches xm_master_dp
 xm_slave_hp qn qp slave_hold vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ matches xm_master_hp
 xm_slave_hn qp qn slave_hold vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ matches xm_master_hp
-xm_slave_ct slave_track gate_n slave_tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matches xm_master_ct
-xm_slave_ch slave_hold gate_p slave_tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matches xm_master_ct
+xm_slave_ct slave_track gate_n slave_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ matches xm_master_ct
+xm_slave_ch slave_hold gate_p slave_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ matches xm_master_ct
 xm_slave_tail slave_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=60 ad=17.4 as=18.56 pd=137.4 ps=146.56 $ matches xm_master_tail
 .ends div2_cml_core

@@ -218,7 +218,7 @@ proc latch {s outa outb dataa datab clocka clockb lines} {
     }
 
     # Draw the clock, data and hold pairs as A B B A units
-    foreach {name nf pitch} {clock 3 3.78 data 4 4.26 hold 5 4.74} {
+    foreach {name nf pitch} {clock 5 4.74 data 4 4.26 hold 5 4.74} {
         set ybottom [dict get $rows $name]
         lassign [row lvt $nf 0.15 {A B B A} $u $pitch $ybottom $s $pairs] yc joins
         set half [expr {1.5 * $pitch + $nf * 0.24 + 0.18}]
@@ -342,23 +342,23 @@ proc centre {} {
     foreach {x net} {-0.83 gate_p 0.83 gate_n} {
         set line [dict get $::lines $net]
         set side [expr {$x < 0 ? -1 : 1}]
-        set outer [expr {$side * 20.2}]
+        set outer [expr {$side * 24.2}]
         stack13 $x 36.4
         vwire m3 $x $line 37.6 0.3
         via3 $x $line
         via2 $x 37.6
         hwire m2 37.6 $x $outer 0.26
         via2 $outer 37.6
-        vwire m3 $outer 37.6 43.2 0.3
-        via3 $outer 43.2
-        rect m4 [expr {$side * 18.9}] 42.7 [expr {$side * 20.425}] 43.7
+        vwire m3 $outer 37.6 45.2 0.3
+        via3 $outer 45.2
+        rect m4 [expr {$side * 22.9}] 44.7 [expr {$side * 24.425}] 45.7
     }
 
     # Draw the clock coupling capacitors and the bias capacitor
     # Reach every bottom plate through the kit's contact strip in fourth metal, because no other
     # third metal may come within 1.34 um of a capacitor.
-    place sky130_fd_pr__cap_mim_m3_1 {w 8 l 8} -14.5 43.2 -1
-    place sky130_fd_pr__cap_mim_m3_1 {w 8 l 8} 14.5 43.2 1
+    place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} -16.5 45.2 -1
+    place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} 16.5 45.2 1
     place sky130_fd_pr__cap_mim_m3_1 {w 10 l 10} 0.23 44.2 1
     vwire m3 0.0 12.95 37.5 0.3
     via3 0.0 37.5
@@ -545,8 +545,8 @@ foreach y $shields {
 }
 
 # Label the ports
-pin clkp m4 -13.77 43.2
-pin clkn m4 13.77 43.2
+pin clkp m4 -15.77 45.2
+pin clkn m4 15.77 45.2
 pin ibias_div m2 0.0 6.0
 pin vdd m2 -20.0 37.0
 pin vss m1 0.0 -0.1

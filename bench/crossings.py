@@ -277,8 +277,9 @@ BLOCKS = (
 # Longest first, so that three workers finish together
 ORDER = ("vco", "mmd", "cp", "calcnt", "pfd", "div2", "cp_pulse", "vco_tran", "divq", "bias", "refbuf")
 
-# Cells of bench vco, schematic only
+# Cells of bench vco, schematic only, and the start-up settings that bench/sim.sh gives ngspice
 VCO_CELLS = ("coil", "vco", "divq", "div2_cml", "cml2cmos", "bias")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 # Runs
@@ -381,6 +382,7 @@ def vco_bench(run):
     if not vdd:
         run.errors.append("bench/corner.py printed no supply")
         return
+    (run.folder / ".spiceinit").write_text(SPICEINIT)
     environment = {**os.environ, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
                    "SIGNOFF_DIR": str(run.folder), "SIGNOFF_VDD": vdd.group(1)}
     log = run.folder / "bench.log"

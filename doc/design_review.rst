@@ -373,7 +373,12 @@ the faults that were found.
      - The least swing at which ``div2_cml`` divides is found against input frequency over the
        VCO's range and held against the VCO's measured swing at each band, with at least 6 dB of
        margin at tt, ss and ff.
-     - Not built yet: the drive margin bench and its row come with the quadrature fix.
+     - Bench ``vco`` drives the extracted ``divq`` at three frequencies across the corner's tuning
+       range with a clock that falls 0.7% an input cycle, takes the least swing at which CK and
+       CK90 still divide, and holds every band code's swing at 0.40, 0.85 and 1.30 V against it.
+       Project row ``divider_drive`` (at least 6 dB) reads 11.87, 7.88 and 14.40 dB at tt, ss and
+       ff, worst at band 15 and 0.40 V (bench ``vco`` on 85c08ba). ``make crossings`` runs the
+       same bench at slow-cold and fast-hot on the schematic.
    * - IR-8
      - The bandwidth rows read the open-loop unity-gain crossover (1.82 to 2.00 MHz at tt), while
        the closed-loop -3 dB bandwidth is 2.9 to 3.2 MHz with 0.9 to 1.6 dB of peaking. The
@@ -451,9 +456,11 @@ decks of the landed cells at ss, ff and the crossings, and four more cases were 
      - The divider gets more gain at the low end (a wider clock pair and more tail current) and the
        VCO the stepped tail of IR-12, for 6 dB of margin at each code at tt, ss and ff. The band
        search checks each count for plausibility.
-     - Not built yet: the divider's gain and the drive margin row come with the quadrature fix,
-       and the stepped tail, the count check and the margin over 32 codes come with the DDR4-2133
-       band.
+     - The clock pairs were widened from 12 to 20 um and the clock coupling capacitors from 128 to
+       288 fF, which took the least dividing swing at ss and 2.08 GHz from 100.2 to 67.7 mV on the
+       extracted layout, and row ``divider_drive`` from 4.54 to 7.88 dB at ss
+       (doc/failures/div2-drive-margin.rst). Not built yet: the stepped tail, the count check and
+       the margin over 32 codes come with the DDR4-2133 band.
    * - IR-14
      - At ss the pump term is 1.937 ps, 73% of it between 1.5 and 8 MHz. A plain reset delay
        spreads 1.75 times over the corners and crossings, which holds ss at 262 ps or more with ff

@@ -1,7 +1,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps model model-params model-temperatures model-crossings plots loop loop-full logic drift test unit rtl sim mash blocks layout signoff pending clean
+.PHONY: all deps model model-params model-temperatures model-crossings plots loop loop-full logic drift test unit rtl sim mash blocks layout signoff pending divq-shares clean
 
 all: model
 
@@ -82,6 +82,12 @@ build/layout/divq.gds: layout/divq.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $(CURDIR)/layout/divq.tcl < /dev/null
 	test -s $@
+
+# Rank the quadrature divider's device groups by their share of the I/Q error, at ss unless
+# CORNER is given on the command line, because the file's own CORNER default is tt
+SHARES_CORNER = $(if $(filter file,$(origin CORNER)),ss,$(CORNER))
+divq-shares: deps layout
+	$(PYTHON) bench/divq_shares.py --corner $(SHARES_CORNER) $(if $(REUSE),--reuse) $(if $(SAMPLES),--samples $(SAMPLES))
 
 pending:
 	@echo "signoff/pending:"

@@ -87,7 +87,7 @@ build/layout/divq.gds: layout/divq.tcl
 # CORNER is given on the command line, because the file's own CORNER default is tt
 SHARES_CORNER = $(if $(filter file,$(origin CORNER)),ss,$(CORNER))
 divq-shares: deps layout
-	$(PYTHON) bench/divq_shares.py --corner $(SHARES_CORNER) $(if $(REUSE),--reuse) $(if $(SAMPLES),--samples $(SAMPLES))
+	$(PYTHON) bench/divq_shares.py --corner $(SHARES_CORNER) $(if $(REUSE),--reuse) $(if $(SAMPLES),--samples $(SAMPLES)) $(if $(JOBS),--parallel $(JOBS))
 
 pending:
 	@echo "signoff/pending:"

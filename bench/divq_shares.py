@@ -339,9 +339,9 @@ def run(folder, environment):
     return {"figures": figures, "fault": fault, "seconds": time.time() - started, "folder": folder}
 
 
-def run_all(jobs, folders, environment, total, before):
+def run_all(jobs, folders, environment, total, before, parallel=PARALLEL):
     results = {}
-    with ThreadPoolExecutor(PARALLEL) as pool:
+    with ThreadPoolExecutor(parallel) as pool:
         waiting = {pool.submit(run, folders[label, sample.number], environment): (label, sample.number)
                    for label, sample, _ in jobs}
         for done, future in enumerate(as_completed(waiting), before + 1):
@@ -427,8 +427,8 @@ def write_record(facts, rows, check, counts, areas, failures, checks):
         "",
         "You run it with ``make divq-shares``, at ss unless you give ``CORNER``. With ``REUSE=1`` the",
         "sign-off decks of an earlier run in ``build/shares/signoff-CORNER`` are used again, and",
-        "``SAMPLES=N`` takes only the first N samples. Three ngspice processes run at a time, each on one",
-        "thread, and the whole run takes about 45 minutes at ss.",
+        "``SAMPLES=N`` takes only the first N samples. Three ngspice processes run at a time unless you",
+        f"give ``JOBS``, each on one thread. This run used {facts['parallel']}.",
         "",
         "Run",
         "---",
@@ -478,6 +478,7 @@ def main():
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--reuse", action="store_true", help="take the sign-off decks of an earlier run")
     parser.add_argument("--samples", type=int, help="only the first this many samples")
+    parser.add_argument("--parallel", type=int, default=PARALLEL, help="ngspice runs at a time")
     args = parser.parse_args()
     started = time.time()
     signoff = WORK / f"signoff-{args.corner}"
@@ -485,7 +486,7 @@ def main():
     # Get the sign-off decks
     if not args.reuse:
         say(f"running the sign-off mismatch run at {args.corner} into {signoff}")
-        command = ["signoff", "sim", "signoff/divq.toml", "divq", "--corner", args.corner, "-j", str(PARALLEL),
+        command = ["signoff", "sim", "signoff/divq.toml", "divq", "--corner", args.corner, "-j", str(args.parallel),
                    "--out", str(signoff)]
         done = subprocess.run(command, cwd=ROOT)
         say(f"signoff sim exited with {done.returncode}")
@@ -545,7 +546,7 @@ def main():
     # Run the checks
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init.parent), PDK="sky130A")
     checking = [job for job in jobs if job[0] in ("nominal", ALL_ON, ALL_OFF)]
-    results = run_all(checking, folders, environment, len(jobs), 0)
+    results = run_all(checking, folders, environment, len(jobs), 0, args.parallel)
     nominal = results["nominal", samples[0].number]
     checks, mismatches, broken = [], [], bool(nominal["fault"])
     for label, reference, words in ((ALL_ON, None, "the sign-off run's figures"),
@@ -568,7 +569,7 @@ def main():
 
     # Run the groups, unless the draws moved
     if not broken:
-        results |= run_all([job for job in jobs if job not in checking], folders, environment, len(jobs), len(checking))
+        results |= run_all([job for job in jobs if job not in checking], folders, environment, len(jobs), len(checking), args.parallel)
     failures = mismatches + [f"{label}, sample {number}: {result['fault']} (``{result['folder'].relative_to(ROOT)}``)"
                              for (label, number), result in results.items() if result["fault"]]
 
@@ -576,7 +577,7 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     date = subprocess.run(["date"], capture_output=True, text=True).stdout.strip()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    facts = {"commit": commit, "corner": args.corner, "samples": len(samples), "date": date,
+    facts = {"commit": commit, "corner": args.corner, "samples": len(samples), "date": date, "parallel": args.parallel,
              "minutes": (time.time() - started) / 60, "cpu": (usage.ru_utime + usage.ru_stime) / 60}
     for name in FIGURES:
         facts[name] = nominal["figures"].get(name, "not printed")

@@ -411,8 +411,11 @@ the faults that were found.
        at a time, and gate area is spent where the share is largest (doubling W·L at the same W/L
        cuts a group's share by √2). A differential stage ahead of the self-biased inverters is the
        alternative.
-     - Not built yet: the ranking and the larger gates come with the quadrature fix, and
-       ``iq_phase`` stays on the pending list until then.
+     - ``make divq-shares`` ranks the groups on the 16 samples at ss (doc/runs/divq-shares.rst).
+       On the layout of 29d8ec7 the two latch clock pairs held 67% of the mean error's variance on
+       7.2 um2 of gate, and the buffers' first two stages 26%. The clock pairs grew to 20 um, and
+       the extracted ``divq`` now reads at most 1.69, 1.93 and 1.46 degrees at tt, ss and ff
+       (bench ``divq``, 16 samples, doc/failures/layout-iq-coupling.rst), so ``iq_phase`` is met.
    * - IR-11
      - The flow's power report gives the logic 10.15 mW, a third of the IP's power, with each net
        at 0.1 transitions a reference cycle. In integer lock the band search, the Kvco counters,

@@ -135,3 +135,44 @@ At ss the extracted CK edges take 52.3 to 52.7 ps to rise and 44.2 to 44.6 ps to
 duty of both outputs stays between 49.7% and 50.6% at every corner. The remaining skew is shared
 by the divider's own drawn latches and the buffers, and a still larger first stage costs the
 divider its swing, so the next gain has to come from the latches.
+
+Attempt 4
+---------
+
+The device groups were ranked by their share of the error with ``make divq-shares``, which runs
+the 16 sign-off mismatch samples at ss again with the mismatch of one group at a time and the
+other devices at their nominal values (doc/runs/divq-shares.rst). On the layout of attempt 3
+(commit 29d8ec7) the two latch clock pairs carried most of the static skew, on 3.6 um2 of gate
+each:
+
+==============================  ==========  ====================  =========
+group                           gate area   mean shift rms        share
+==============================  ==========  ====================  =========
+master clock pair               3.6 um2     0.735 deg             42.9%
+slave clock pair                3.6 um2     0.555 deg             24.5%
+buffer first stage inverters    16.2 um2    0.442 deg             15.5%
+buffer second stage             10.8 um2    0.367 deg             10.7%
+every other group                                                 6.4%
+==============================  ==========  ====================  =========
+
+A clock pair's threshold offset moves the instant at which its latch switches, and the clock
+reaches the gates as a slow sine, so a few millivolts become a few picoseconds between CK and
+CK90. The area went into the clock pairs, which the divider's drive margin needed as well
+(doc/failures/div2-drive-margin.rst). Each pair grew from 12 um to 20 um at 0.15 um (6.0 um2),
+and the 288 fF coupling capacitors pass more of the tank swing, so the clock edge at the gates is
+also steeper.
+
+``signoff sim signoff/divq.toml divq`` on the extracted layout of 85c08ba, 16 samples a corner:
+
+==========  ======  ===================  ===================  ========
+netlist     corner  worst                all 16 samples       status
+==========  ======  ===================  ===================  ========
+extracted   tt      1.69 deg, sample 16  0.12 to 1.69 deg     met
+extracted   ss      1.93 deg, sample 16  0.11 to 1.93 deg     met
+extracted   ff      1.46 deg, sample 1   0.09 to 1.46 deg     met
+==========  ======  ===================  ===================  ========
+
+The spread of the mean error over the samples at ss fell from 1.11 to 0.58 deg, and the duty of
+both outputs stays between 49.6% and 50.5% at every corner. Every layout draws its own mismatch
+values, so a sample number names a different draw here than in attempt 3. The row and the 2 deg
+budget are now met at tt, ss and ff. The shares of the new layout are in doc/runs/divq-shares.rst.

@@ -29,41 +29,41 @@ W*L at the same W/L halves its variance.
 
 You run it with ``make divq-shares``, at ss unless you give ``CORNER``. With ``REUSE=1`` the
 sign-off decks of an earlier run in ``build/shares/signoff-CORNER`` are used again, and
-``SAMPLES=N`` takes only the first N samples. Three ngspice processes run at a time, each on one
-thread, and the whole run takes about 45 minutes at ss.
+``SAMPLES=N`` takes only the first N samples. Three ngspice processes run at a time unless you
+give ``JOBS``, each on one thread. This run used 5.
 
 Run
 ---
 
-The figures below come from the extracted layout at commit ``29d8ec7``, corner
-ss, on 16 of 16 mismatch samples. The run ended on ``Wed Dec 23 22:44:40 UTC 2026`` after
-53.1 minutes and 157.1 minutes of CPU. With no mismatch the bench reads
-``iq_mean_deg`` = -0.0552148 deg, ``iq_split_deg`` = -0.00107999 deg and
-``iq_err_deg`` = 0.0583195 deg.
+The figures below come from the extracted layout at commit ``57895aa``, corner
+ss, on 16 of 16 mismatch samples. The run ended on ``Wed Dec 23 23:17:54 UTC 2026`` after
+30.2 minutes and 147.6 minutes of CPU. With no mismatch the bench reads
+``iq_mean_deg`` = -0.0463047 deg, ``iq_split_deg`` = 0.0275398 deg and
+``iq_err_deg`` = 0.0799194 deg.
 
-With every group on, the worst sample is sample 6 at ``iq_err_deg`` = 3.0391 deg.
+With every group on, the worst sample is sample 16 at ``iq_err_deg`` = 1.93856 deg.
 
 ============================================  =======  ==========  ====================  =========  =====================  ===============  ====================
 Group                                         Devices  Area (um2)  Mean shift rms (deg)  Share (%)  Split shift rms (deg)  Split share (%)  iq_err_deg rms (deg)
 ============================================  =======  ==========  ====================  =========  =====================  ===============  ====================
-master clock pair                             12       3.6         0.7353                42.9       0.0199                 0.1              0.7672
-slave clock pair                              12       3.6         0.5554                24.5       0.0152                 0.1              0.5954
-buffer first stage inverters                  36       16.2        0.4417                15.5       0.2896                 30.8             0.6614
-buffer second stage                           24       10.8        0.3669                10.7       0.3096                 35.2             0.6285
-latch tails and bias diode                    122      122.0       0.1543                1.9        0.0036                 0.0              0.1693
-buffer third stage                            24       10.8        0.1449                1.7        0.2249                 18.6             0.3552
-latch load resistors                          4        25.7        0.1182                1.1        0.0505                 0.9              0.1902
-buffer output driver                          24       10.8        0.1163                1.1        0.1246                 5.7              0.2147
-buffer keepers                                16       4.5         0.0574                0.3        0.1415                 7.4              0.2155
-slave data pair                               16       4.8         0.0465                0.2        0.0034                 0.0              0.0712
-master data pair                              16       4.8         0.0407                0.1        0.0236                 0.2              0.0944
-slave hold pair                               20       6.0         0.0314                0.1        0.0291                 0.3              0.0821
-master hold pair                              20       6.0         0.0310                0.1        0.0399                 0.6              0.0961
-load buffers (fbclk and dummy)                46       773.1       0.0232                0.0        0.0024                 0.0              0.0543
-buffer first stage feedback resistors         16       140.0       0.0065                0.0        0.0012                 0.0              0.0606
-clock coupling capacitors and bias resistors  8        266.5       0.0020                0.0        0.0012                 0.0              0.0598
-buffer coupling capacitors and bias diodes    8        580.0       0.0007                0.0        0.0005                 0.0              0.0597
-all on                                        424      1989.2      1.1751                           0.5766                                  1.6147
+slave clock pair                              20       6.0         0.4852                37.5       0.0154                 0.1              0.5500
+buffer first stage inverters                  36       16.2        0.4072                26.4       0.2544                 27.2             0.5791
+master clock pair                             20       6.0         0.3123                15.5       0.0107                 0.0              0.3541
+buffer second stage                           24       10.8        0.2224                7.9        0.3572                 53.7             0.6014
+buffer third stage                            24       10.8        0.1792                5.1        0.1455                 8.9              0.3111
+latch load resistors                          4        25.7        0.1290                2.6        0.0313                 0.4              0.1655
+latch tails and bias diode                    122      122.0       0.1256                2.5        0.0032                 0.0              0.1587
+buffer output driver                          24       10.8        0.0814                1.1        0.0951                 3.8              0.2119
+buffer keepers                                16       4.5         0.0562                0.5        0.1028                 4.4              0.1744
+slave data pair                               16       4.8         0.0531                0.4        0.0071                 0.0              0.0964
+master data pair                              16       4.8         0.0372                0.2        0.0234                 0.2              0.0743
+slave hold pair                               20       6.0         0.0253                0.1        0.0419                 0.7              0.1059
+master hold pair                              20       6.0         0.0219                0.1        0.0317                 0.4              0.0782
+load buffers (fbclk and dummy)                46       768.0       0.0183                0.1        0.0034                 0.0              0.0858
+buffer first stage feedback resistors         16       140.0       0.0060                0.0        0.0010                 0.0              0.0792
+clock coupling capacitors and bias resistors  8        426.5       0.0016                0.0        0.0005                 0.0              0.0813
+buffer coupling capacitors and bias diodes    8        580.0       0.0008                0.0        0.0003                 0.0              0.0807
+all on                                        440      2148.9      0.6823                           0.5282                                  1.1364
 ============================================  =======  ==========  ====================  =========  =====================  ===============  ====================
 
 The devices are the extracted fingers and resistor segments, and the area is their W*L summed
@@ -75,10 +75,10 @@ Checks
 
 - With every device at ``mm=1``, 16 of 16 samples gave exactly the sign-off run's figures.
 - With every device at ``mm=0``, 16 of 16 samples gave exactly the figures with no mismatch.
-- For ``iq_mean_deg``, the group variances add up to 1.2608 deg2 against 1.3808 deg2 with every
-  group on. Per sample, the all-on shift differs from the sum of the group shifts by 0.0169 deg rms.
-- For ``iq_split_deg``, the group variances add up to 0.2720 deg2 against 0.3325 deg2 with every
-  group on. Per sample, the all-on shift differs from the sum of the group shifts by 0.0551 deg rms.
+- For ``iq_mean_deg``, the group variances add up to 0.6282 deg2 against 0.4655 deg2 with every
+  group on. Per sample, the all-on shift differs from the sum of the group shifts by 0.0148 deg rms.
+- For ``iq_split_deg``, the group variances add up to 0.2378 deg2 against 0.2790 deg2 with every
+  group on. Per sample, the all-on shift differs from the sum of the group shifts by 0.0532 deg rms.
 
 The all-on variance also holds the cross terms between groups, which average out only over
 many samples, so the per-sample difference is the closer test of how well the groups add.

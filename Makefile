@@ -63,7 +63,8 @@ blocks:
 
 # Run each block's shortest bench at tt and at the crossing corners
 .PHONY: crossings
-crossings:
+crossings: layout
+	signoff run signoff/divq.toml --only drawn
 	$(PYTHON) bench/crossings.py
 
 unit: deps

@@ -277,8 +277,10 @@ BLOCKS = (
 # Longest first, so that three workers finish together
 ORDER = ("vco", "mmd", "cp", "calcnt", "pfd", "div2", "cp_pulse", "vco_tran", "divq", "bias", "refbuf")
 
-# Cells of bench vco, schematic only, and the start-up settings that bench/sim.sh gives ngspice
-VCO_CELLS = ("coil", "vco", "divq", "div2_cml", "cml2cmos", "bias")
+# Cells of bench vco, the drawn divq as the sign-off tool extracts it (make crossings runs that first),
+# and the start-up settings that bench/sim.sh gives ngspice
+VCO_CELLS = ("coil", "vco", "div2_cml", "cml2cmos", "bias")
+DIVQ_EXTRACTED = ROOT / "build" / "signoff" / "divq" / "netlists" / "divq.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -377,7 +379,11 @@ def vco_bench(run):
         return
     header.write_text(corner.stdout)
     netlist = run.folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in VCO_CELLS))
+    if not DIVQ_EXTRACTED.exists():
+        run.errors.append(f"no extracted divq in {DIVQ_EXTRACTED.relative_to(ROOT)}")
+        return
+    cells = [(ROOT / "cells" / f"{cell}.spice").read_text() for cell in VCO_CELLS]
+    netlist.write_text("".join(cells) + DIVQ_EXTRACTED.read_text())
     vdd = re.search(r"^\.param vdd=(\S+)", corner.stdout, re.MULTILINE)
     if not vdd:
         run.errors.append("bench/corner.py printed no supply")
@@ -545,8 +551,8 @@ def record(results, stamp, wall, cpu_total):
         "again at the two ends of the tuning range (band 15 at 0.40 V and band 0 at 1.30 V), so the range",
         "rows rest on the tuning being monotonic in band and control. The band overlap is not measured,",
         "and the tank swing is judged only as proof that the oscillation sustains itself. Bench ``vco``,",
-        "the sign-off bench, runs here on the schematic cells, divq among them, for the divider's drive",
-        "margin over every band code and the range rows over all of them.",
+        "the sign-off bench, runs here on the schematic cells and the extracted divq, for the divider's",
+        "drive margin over every band code and the range rows over all of them.",
         "",
         "A figure passes when it meets its criterion. A figure judged against tt must lie within the",
         "stated share of the tt run of the same command. Figures marked INFO are reported for comparison",

@@ -204,7 +204,7 @@ Electrical characteristics
 --------------------------
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff
-(1.89 V, -40 C, low resistance and capacitance). Figures are from the CI run of 9c047ee (``.ci/run``
+(1.89 V, -40 C, low resistance and capacitance). Figures are from the CI run of ec67e42 (``.ci/run``
 on a clean clone) unless the run column names another. "Schematic" is transistors with estimated
 wire loads, "extracted" is the drawn ``divq`` from its layout, and "model" is the loop model
 fitted to that corner's block benches.
@@ -220,12 +220,12 @@ fitted to that corner's block benches.
      - Source
    * - VCO lowest frequency
      - ≤ 2.34 GHz
-     - 2.194, 2.086, 2.312 GHz
+     - 2.189, 2.082, 2.308 GHz
      - bench ``vco``
      - schematic
    * - VCO highest frequency
      - ≥ 2.46 GHz
-     - 2.615, 2.491, 2.745 GHz
+     - 2.609, 2.484, 2.739 GHz
      - bench ``vco``
      - schematic
    * - adjacent band overlap
@@ -235,17 +235,17 @@ fitted to that corner's block benches.
      - schematic
    * - loop bandwidth (open-loop unity-gain crossover) over bands after trim
      - 1.6 to 2.4 MHz
-     - 1.816 to 1.995, 1.704 to 2.039, 1.829 to 1.934 MHz
+     - 1.826 to 1.989, 1.743 to 2.049, 1.828 to 1.933 MHz
      - bench ``model``
      - model
    * - closed-loop -3 dB bandwidth over bands after trim
      - none
-     - 2.876 to 3.220, 2.652 to 3.307, 2.924 to 3.121 MHz
+     - 2.895 to 3.209, 2.727 to 3.326, 2.921 to 3.118 MHz
      - bench ``model``
      - model
    * - closed-loop peaking, worst band
      - none
-     - 1.25, 1.01, 1.62 dB
+     - 1.25, 0.99, 1.62 dB
      - bench ``model``
      - model
    * - phase margin
@@ -255,67 +255,72 @@ fitted to that corner's block benches.
      - model
    * - lock time from sequencer start
      - ≤ 50 µs
-     - 33.5, 35.0, 33.6 µs
+     - 33.6, 34.3, 33.5 µs
      - bench ``model``
      - model with the real RTL
    * - relock after a 0.5% fraction step
      - ≤ 10 µs
-     - 5.67, 5.76, 5.66 µs
+     - 5.62, 5.74, 5.66 µs
      - bench ``model``
      - model with the real RTL
    * - integer-mode random jitter, 10 kHz to 50 MHz
      - ≤ 2 ps rms
-     - 0.44, 0.51, 0.37 ps (CI run of feca38e)
+     - 0.44, 0.52, 0.37 ps
      - bench ``model``
      - model, estimate
    * - jitter terms: VCO tank, varactor bias, pump, filter resistor
      - none
-     - 0.17, 0.15, 0.37, 0.07 ps at tt; 0.22, 0.13, 0.44, 0.08 ps at ss; 0.13, 0.13, 0.31, 0.06 ps at ff (CI run of feca38e)
+     - 0.17, 0.17, 0.37, 0.07 ps at tt; 0.22, 0.14, 0.44, 0.08 ps at ss; 0.13, 0.14, 0.31, 0.06 ps at ff
      - bench ``model``
      - model, estimate
    * - fractional-mode jitter with MASH 1-1 quantization
      - 8 ps (stretch)
-     - 14.2, 14.2, 15.1 ps
+     - 14.0, 14.0, 14.7 ps
      - bench ``model``
      - model, estimate
    * - reference spur at the VCO output
      - ≤ -40 dBc at ss
-     - -83.6, -79.3, -88.0 dBc
+     - -95.4, -82.6, -97.7 dBc
      - bench ``spur``
      - schematic, estimate
    * - CK to CK90 phase error, 16 mismatch samples
      - ≤ 3 deg
-     - 2.93, 3.04, 2.66 deg
+     - 1.70, 1.94, 1.45 deg
      - bench ``divq``
      - extracted
    * - CK and CK90 duty cycle, 16 mismatch samples
      - 48 to 52%
-     - 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33%
+     - 49.75 to 50.52, 49.60 to 50.50, 49.56 to 50.18%
      - bench ``divq``
      - extracted
+   * - divider drive margin, the VCO's swing over the least swing at which ``divq`` divides, worst band
+     - ≥ 6 dB (project)
+     - 11.87, 7.88, 14.40 dB, worst at band 15 and 0.40 V
+     - bench ``vco``
+     - schematic VCO, extracted ``divq``
    * - phase error in lock
      - ≤ 20 ps
-     - 4.92, 6.50, 3.84 ps (CI run of feca38e, static offset -4.67, -5.90, -3.51 ps)
+     - 5.48, 6.84, 4.13 ps (static offset -5.24, -6.35, -3.97 ps)
      - bench ``loop``, settling run
      - schematic detector, pump, filter, bias and receiver, fitted VCO and dividers
    * - CK frequency error in lock
      - ≤ 10 ppm
-     - 1.24, 4.11, 0.78 ppm (CI run of feca38e)
+     - 1.30, 3.73, 0.75 ppm
      - bench ``loop``, settling run
      - as above
    * - model against transistors, peak phase error after a 0.5% fraction step
      - ≤ 20%
-     - 2.6, 8.4, 9.3%
+     - 2.8, 5.4, 4.4%
      - bench ``loop``, comparison run
      - model against the settling run
    * - model against transistors, settling time after the step
      - ≤ 20%
-     - 2.3, 1.1, 2.7%
+     - 2.3, 0.0, 2.3%
      - bench ``loop``, comparison run
      - model against the settling run
    * - supply power in lock at tt
      - ≤ 50 mW
-     - 32.4 mW (22.2 mW analog, 10.2 mW logic)
+     - 32.37 mW (22.21 mW analog, 10.15 mW logic)
      - bench ``loop``, ten cycles of the whole IP
      - schematic with extracted ``divq``, and the logic from the stock flow
 
@@ -368,7 +373,7 @@ Area
      - Area (µm²)
      - Source
    * - ``divq``
-     - 7452 (149.9 µm by 49.7 µm)
+     - 7752 (149.9 µm by 51.7 µm)
      - drawn layout (``make layout``)
    * - ``pll_ctrl``
      - 66 951 (6431 cells)
@@ -432,29 +437,24 @@ figures and reason.
 
    * - Item
      - State
-   * - CK to CK90 phase error
-     - 3.04 deg at ss on the extracted ``divq`` (one of 16 samples over 3 deg), after three
-       recorded attempts on the layout. The divider latches' own skew now carries as much of the
-       error as the buffers.
    * - cold start at N = 11.7 at the slow-cold crossing
      - the lowest band reaches 2.34 GHz only below the bottom ladder tap, so calibration reports
        ``cal_err``. N = 12 and 12.3 lock there, and every sign-off corner locks at 11.7. A wider
        bank step fixed it but broke the varactor's operating point at ff, and was reverted.
    * - DDR4-2133 band
-     - the lowest band reaches 2.194, 2.086 and 2.312 GHz at tt, ss and ff against the 2.08 GHz
+     - the lowest band reaches 2.189, 2.082 and 2.308 GHz at tt, ss and ff against the 2.08 GHz
        that the DDR4-2133 band needs with its margin, and no cold start at N = 10.4 to 10.933 is
        run. Both rows wait for the wider bank.
    * - plan budgets
-     - Kvco spans 28.9 to 66.2 MHz/V against 40 MHz/V ±25% (bench ``vco``, schematic),
+     - Kvco spans 28.7 to 66.4 MHz/V against 40 MHz/V ±25% (bench ``vco``, schematic),
        the pump's unit current moves 6.3% over temperature against 3% (bench ``bias_temp``), the VCO
        and pump bias currents move +22.5 and -19.1% at the crossings against 15% (bench ``bias``,
-       schematic), and bench ``loop`` takes 23.4 to 24.8 minutes of CPU a corner against 13 (CI run
-       of feca38e). Each has its attempts recorded in ``doc/failures``.
+       schematic), and bench ``loop`` takes 20.4 to 22.7 minutes of CPU a corner against 13 (CI run
+       of ec67e42). Each has its attempts recorded in ``doc/failures``.
        The specification's rows that these budgets feed hold at the sign-off corners.
    * - stretch goals
-     - fractional-mode jitter 14 to 16 ps against the 8 ps stretch goal. Integer-mode jitter meets
-       its 1.5 ps stretch goal (0.51 ps at ss). Stretch goals gate nothing.
+     - fractional-mode jitter 14.0 to 14.7 ps against the 8 ps stretch goal. Integer-mode jitter
+       meets its 1.5 ps stretch goal (0.52 ps at ss). Stretch goals gate nothing.
 
 The plots are made by ``doc/plots.py`` (``make plots``) from the bench outputs of the CI run of
-feca38e, and the
-layout picture by ``layout/plot.py`` from the built GDS.
+ec67e42, and the layout picture by ``layout/plot.py`` from the built GDS.

@@ -377,8 +377,8 @@ the faults that were found.
        range with a clock that falls 0.7% an input cycle, takes the least swing at which CK and
        CK90 still divide, and holds every band code's swing at 0.40, 0.85 and 1.30 V against it.
        Project row ``divider_drive`` (at least 6 dB) reads 11.87, 7.88 and 14.40 dB at tt, ss and
-       ff, worst at band 15 and 0.40 V (bench ``vco`` on 85c08ba). ``make crossings`` runs the
-       same bench at slow-cold and fast-hot on the schematic.
+       ff, worst at band 15 and 0.40 V (CI run of ec67e42). ``make crossings`` runs the
+       same bench at slow-cold and fast-hot with the extracted ``divq``.
    * - IR-8
      - The bandwidth rows read the open-loop unity-gain crossover (1.82 to 2.00 MHz at tt), while
        the closed-loop -3 dB bandwidth is 2.9 to 3.2 MHz with 0.9 to 1.6 dB of peaking. The
@@ -414,8 +414,8 @@ the faults that were found.
      - ``make divq-shares`` ranks the groups on the 16 samples at ss (doc/runs/divq-shares.rst).
        On the layout of 29d8ec7 the two latch clock pairs held 67% of the mean error's variance on
        7.2 um2 of gate, and the buffers' first two stages 26%. The clock pairs grew to 20 um, and
-       the extracted ``divq`` now reads at most 1.69, 1.93 and 1.46 degrees at tt, ss and ff
-       (bench ``divq``, 16 samples, doc/failures/layout-iq-coupling.rst), so ``iq_phase`` is met.
+       the extracted ``divq`` now reads at most 1.70, 1.94 and 1.45 degrees at tt, ss and ff
+       (bench ``divq``, 16 samples, CI run of ec67e42), so ``iq_phase`` is met.
    * - IR-11
      - The flow's power report gives the logic 10.15 mW, a third of the IP's power, with each net
        at 0.1 transitions a reference cycle. In integer lock the band search, the Kvco counters,

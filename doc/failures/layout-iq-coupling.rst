@@ -162,17 +162,21 @@ CK90. The area went into the clock pairs, which the divider's drive margin neede
 and the 288 fF coupling capacitors pass more of the tank swing, so the clock edge at the gates is
 also steeper.
 
-``signoff sim signoff/divq.toml divq`` on the extracted layout of 85c08ba, 16 samples a corner:
+Bench ``divq`` on the extracted layout in the CI run of ec67e42, 16 samples a corner, and on the
+schematic by ``signoff sim --schematic`` on the same cells:
 
 ==========  ======  ===================  ===================  ========
 netlist     corner  worst                all 16 samples       status
 ==========  ======  ===================  ===================  ========
-extracted   tt      1.69 deg, sample 16  0.12 to 1.69 deg     met
-extracted   ss      1.93 deg, sample 16  0.11 to 1.93 deg     met
-extracted   ff      1.46 deg, sample 1   0.09 to 1.46 deg     met
+extracted   tt      1.70 deg             0.12 to 1.70 deg     met
+extracted   ss      1.94 deg             0.11 to 1.94 deg     met
+extracted   ff      1.45 deg             0.09 to 1.45 deg     met
+schematic   tt      1.59 deg             0.35 to 1.59 deg     met
+schematic   ss      1.86 deg             0.27 to 1.86 deg     met
+schematic   ff      1.49 deg             0.23 to 1.49 deg     met
 ==========  ======  ===================  ===================  ========
 
 The spread of the mean error over the samples at ss fell from 1.11 to 0.58 deg, and the duty of
-both outputs stays between 49.6% and 50.5% at every corner. Every layout draws its own mismatch
+both outputs stays between 49.56% and 50.52% at every corner. Every layout draws its own mismatch
 values, so a sample number names a different draw here than in attempt 3. The row and the 2 deg
 budget are now met at tt, ss and ff. The shares of the new layout are in doc/runs/divq-shares.rst.

@@ -34,6 +34,28 @@ the 30 and the 150 minutes: loop 23.95, 23.39 and 24.76 (fit 4.6 to 5.4, settlin
 fraction step 6.2 to 7.1, ten cycles 7.1 to 7.4), model 6.91, 6.25 and 8.80, spur 4.62, 5.44 and
 4.65, and the faults 314 s of wall time. The loop_cpu row on the pending list stands for it.
 
+The run of commit ec67e42 (the divider's wider clock pairs, its drive margin runs in bench `vco`
+and the buffer's single-finger devices) took 37.3 minutes and 172.9 minutes of user CPU, still
+over both budgets. The benches printed their own CPU as follows.
+
+=================================  =======  =======  =======  ============
+Bench                              tt       ss       ff       total (min)
+=================================  =======  =======  =======  ============
+loop                               21.43    20.42    22.72    64.57
+model                              5.64     5.51     7.34     18.49
+vco                                5.10     4.88     5.98     15.96
+spur                               3.42     3.52     3.37     10.31
+flow (one run, 8 cores)                                       15.7
+logic (all corners, one run)                                  4.13
+divq (64 runs) and the rest                                   43.7
+total                                                         172.9
+=================================  =======  =======  =======  ============
+
+The faults took 310 s of wall time. Bench loop split its time into the fit (2.8 to 3.8 minutes a
+corner), the settling run (3.6 to 4.4), the fraction step (6.0 to 6.6), the model comparison (1.0
+to 1.1) and ten cycles of the whole IP (6.3 to 7.7). Bench vco's drive runs on the extracted
+divider took 131 to 137 s of each corner's figure.
+
 A second run, `.ci/run` on a clean clone of commit 1c45f4a (a shared noise-deck builder, two
 stricter budget checks and one listed test check after 9c047ee), printed the same figures in every
 row and took 34.6 minutes and 160.3 minutes of user CPU with nothing else of the project running:

@@ -36,7 +36,7 @@ After `rst_n` rises with `enable` set, the sequencer holds `vctrl` at vtap2 (0.8
 pump's force follower for 2 us, searches the band over four 128-cycle counts of CK, measures Kvco
 over two 1024-cycle counts at the taps that straddle the predicted lock point, sets the pump trim
 from the count difference, and releases the loop. The loop model locks from sequencer start in
-33.5 to 35.0 us in integer and fractional mode (bench `model`, CI run of 9c047ee).
+33.5 to 34.3 us in integer and fractional mode (bench `model`, CI run of ec67e42).
 
 | addr | register | bits | reset |
 |---|---|---|---|
@@ -64,32 +64,32 @@ schematic (transistors with estimated wire loads), the extracted layout of `divq
 "Pending" rows stand on the pending list (`signoff/pending`) with the reason. Only `divq` is drawn,
 so every other block is simulated from its schematic, and a bench that holds `divq` simulates its
 extracted netlist. The figures of the benches in `signoff/pll.toml` and `signoff/divq.toml` are from
-the CI run of commit 9c047ee (`.ci/run` on a clean clone), unless the run column names another.
+the CI run of commit ec67e42 (`.ci/run` on a clean clone), unless the run column names another.
 
 | row | limit | figure (tt, ss, ff) | run | from | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.34 GHz | 2.194, 2.086, 2.312 GHz | bench `vco`, bias live | schematic | met |
-| range_high | ≥ 2.46 GHz | 2.615, 2.491, 2.745 GHz | bench `vco`, bias live | schematic | met |
+| range_low | ≤ 2.34 GHz | 2.189, 2.082, 2.308 GHz | bench `vco`, bias live | schematic | met |
+| range_high | ≥ 2.46 GHz | 2.609, 2.484, 2.739 GHz | bench `vco`, bias live | schematic | met |
 | band_overlap | ≥ 25% | 49.8, 40.0, 54.4% | bench `vco`, bias live | schematic | met |
-| bw_low | ≥ 1.6 MHz | 1.816, 1.704, 1.829 MHz | bench `model` | model on the corner's block set | met |
-| bw_high | ≤ 2.4 MHz | 1.995, 2.039, 1.934 MHz | bench `model` | model | met |
+| bw_low | ≥ 1.6 MHz | 1.826, 1.743, 1.828 MHz | bench `model` | model on the corner's block set | met |
+| bw_high | ≤ 2.4 MHz | 1.989, 2.049, 1.933 MHz | bench `model` | model | met |
 | phase_margin | ≥ 55 deg | 62.7, 63.7, 60.6 deg | bench `model` | model | met |
-| lock_time | ≤ 50 us | 33.5, 35.0, 33.6 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
-| relock_time | ≤ 10 us | 5.67, 5.76, 5.66 us | bench `model`, 0.5% step | model with the real RTL | met |
-| jitter_int | ≤ 2 ps | 0.44, 0.51, 0.37 ps (pump 0.37, 0.44, 0.31; VCO tank 0.17, 0.22, 0.13; varactor bias 0.15, 0.13, 0.13; filter resistor 0.07, 0.08, 0.06 ps; CI run of feca38e) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
-| jitter_int_stretch | ≤ 1.5 ps (stretch) | 0.51 ps at ss (CI run of feca38e) | bench `model` | model, estimate | met |
-| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.2, 14.2, 15.1 ps | bench `model` | model, estimate | unmet, gates nothing |
-| ref_spur | ≤ -40 dBc at ss | -83.6, -79.3, -88.0 dBc (tt and ff as project rows) | bench `spur` with its lock search and closed loop (doc/spur.rst) | schematic, estimate from the ripple on vctrl | met |
-| iq_phase | ≤ 3 deg, 16 samples | 2.93, 3.04, 2.66 deg | bench `divq` | extracted `divq` | pending: ss is 0.04 deg over after three attempts |
-| iq_phase | (same) | 1.87, 2.18, 1.79 deg | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
-| duty_low, duty_high | 48 to 52%, 16 samples | 49.94 to 50.57, 49.70 to 50.47, 49.85 to 50.33% | bench `divq` | extracted `divq` | met |
-| duty_low, duty_high | (same) | 50.16 to 50.61, 50.05 to 50.58, 50.08 to 50.49% | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
-| lock_tt, lock_all | ≤ 20 ps | 4.92, 6.50, 3.84 ps (CI run of feca38e, feedback through the MMD's output stage) | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
-| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 1.24, 4.11, 0.78 ppm (CI run of feca38e) | bench `loop`, settling run | as above | met |
-| power | ≤ 50 mW at tt | 32.4 mW (22.2 mW of transistors plus 10.2 mW for the logic) | bench `loop`, ten cycles of the whole IP, and the stock flow's power report at activity lock10 | schematic, extracted `divq`, and the routed logic | met |
-| agree_peak | ≤ 20% | 3.1, 6.0, 5.3% (CI run of feca38e) | bench `loop`, comparison run | model against the settling run | met |
-| agree_settle | ≤ 20% | 1.9, 1.1, 2.3% (CI run of feca38e) | bench `loop`, comparison run | model against the settling run | met |
-| logic_bench | 0 failures | 0 (41 cases at each corner's fit, 1 listed miss at ff) | bench `logic` | RTL around the model | met |
+| lock_time | ≤ 50 us | 33.6, 34.3, 33.5 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
+| relock_time | ≤ 10 us | 5.62, 5.74, 5.66 us | bench `model`, 0.5% step | model with the real RTL | met |
+| jitter_int | ≤ 2 ps | 0.44, 0.52, 0.37 ps (pump 0.37, 0.44, 0.31; VCO tank 0.17, 0.22, 0.13; varactor bias 0.17, 0.14, 0.14; filter resistor 0.07, 0.08, 0.06 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
+| jitter_int_stretch | ≤ 1.5 ps (stretch) | 0.52 ps at ss | bench `model` | model, estimate | met |
+| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.0, 14.0, 14.7 ps | bench `model` | model, estimate | unmet, gates nothing |
+| ref_spur | ≤ -40 dBc at ss | -95.4, -82.6, -97.7 dBc (tt and ff as project rows) | bench `spur` with its lock search and closed loop (doc/spur.rst) | schematic, estimate from the ripple on vctrl | met |
+| iq_phase | ≤ 3 deg, 16 samples | 1.70, 1.94, 1.45 deg | bench `divq` | extracted `divq` | met |
+| iq_phase | (same) | 1.59, 1.86, 1.49 deg (on ec67e42's cells) | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
+| duty_low, duty_high | 48 to 52%, 16 samples | 49.75 to 50.52, 49.60 to 50.50, 49.56 to 50.18% | bench `divq` | extracted `divq` | met |
+| duty_low, duty_high | (same) | 50.00 to 50.53, 49.93 to 50.58, 49.99 to 50.43% (on ec67e42's cells) | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
+| lock_tt, lock_all | ≤ 20 ps | 5.48, 6.84, 4.13 ps (feedback through the MMD's output stage) | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
+| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 1.30, 3.73, 0.75 ppm | bench `loop`, settling run | as above | met |
+| power | ≤ 50 mW at tt | 32.37 mW (22.21 mW of transistors plus 10.15 mW for the logic) | bench `loop`, ten cycles of the whole IP, and the stock flow's power report at activity lock10 | schematic, extracted `divq`, and the routed logic | met |
+| agree_peak | ≤ 20% | 2.8, 5.4, 4.4% | bench `loop`, comparison run | model against the settling run | met |
+| agree_settle | ≤ 20% | 2.3, 0.0, 2.3% | bench `loop`, comparison run | model against the settling run | met |
+| logic_bench | 0 failures | 0 (41 cases at each corner's fit, listed misses edge_step_down at tt and writes_in_kvco at ss) | bench `logic` | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | `tb/reset_tb.sv` in bench `logic` | RTL | met |
 | flow_violations | 0 | 0 | bench `flow` | logic, routed layout | met |
 | flow_setup | ≥ 0 ns at slow and fast | +0.314 ns | bench `flow` | logic, routed layout with extracted wires | met |
@@ -97,14 +97,15 @@ the CI run of commit 9c047ee (`.ci/run` on a clean clone), unless the run column
 
 | project row | limit | figure (tt, ss, ff) | run | from |
 |---|---|---|---|---|
+| divider_drive | ≥ 6 dB | 11.87, 7.88, 14.40 dB, worst at band 15 and 0.40 V | bench `vco`, the VCO's swing over the least swing at which `divq` divides, every band code | schematic VCO, extracted `divq` |
 | bias_start | ≤ 2 us | 0.92, 0.88, 0.82 us | bench `bias` | schematic |
 | vbias_var_settle | ≤ 2 us | 1.12, 0.72, 0.97 us | bench `bias` | schematic |
 | force_settle | ≤ 2 mV 1 us after force or a 0.45 V tap step | 0.49, 0.33, 1.05 mV | bench `force` | schematic |
-| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.816 to 1.995, 1.704 to 2.039, 1.829 to 1.934 MHz | bench `trim`, the committed fit with the corner's measured pump | model |
+| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.826 to 1.989, 1.743 to 2.049, 1.828 to 1.933 MHz | bench `trim`, the committed fit with the corner's measured pump | model |
 | model_fit_shift | ≤ 5% | 0.00% at tt, ss and ff | bench `model` against `model/params/` | model |
-| static_offset | within ±10 ps | -4.67, -5.90, -3.51 ps (CI run of feca38e) | bench `loop`, mean error of the last 64 cycles of the settling run | as lock_all |
+| static_offset | within ±10 ps | -5.24, -6.35, -3.97 ps | bench `loop`, mean error of the last 64 cycles of the settling run | as lock_all |
 | tencycle_count, tencycle_lead, tencycle_lag | 0, 1, 1 | 0, 1, 1 at every corner | bench `loop`, ten cycles of the whole IP | schematic |
-| iq_phase_drawn (`signoff/divq.toml`) | ≤ 3 deg, 16 samples at tt | 2.93 deg | bench `divq` of the block alone | extracted `divq` |
+| iq_phase_drawn (`signoff/divq.toml`) | ≤ 3 deg, 16 samples at tt | 1.70 deg | bench `divq` of the block alone | extracted `divq` |
 
 Outside CI, because they cost more CPU than it has:
 
@@ -118,7 +119,7 @@ Outside CI, because they cost more CPU than it has:
 The bandwidth rows (bw_low, bw_high, trim_bw_low and trim_bw_high) are the open-loop unity-gain
 crossover, as loop design tools define it. Bench `model` prints the closed-loop -3 dB bandwidth of
 the reference-to-CK response and its peaking beside them. Over the bands after trim these are
-2.876 to 3.220, 2.652 to 3.307 and 2.924 to 3.121 MHz, with at most 1.25, 1.01 and 1.62 dB of
+2.895 to 3.209, 2.727 to 3.326 and 2.921 to 3.118 MHz, with at most 1.25, 0.99 and 1.62 dB of
 peaking at tt, ss and ff (bench `model`, model).
 
 The lock and frequency rows on transistors come from the settling run, as the specification allows
@@ -127,15 +128,15 @@ through a transistor copy of the MMD's output stage, and it runs until the means
 windows of phase error agree within 2 ps (768 cycles at most). `make loop-full` runs the whole IP
 until the same criterion holds (800 cycles at most). The ten-cycle run of the whole IP shows the
 count and the sign of the correction, and prints its own phase and frequency error for information
-(11.2, 28.6 and 7.5 ps, and 58, 207 and 2 ppm from a preset that is not exactly the lock point).
+(7.5, 6.1 and 8.5 ps, and 25, 23 and 7 ppm at tt, ss and ff, from a preset that is not exactly the lock point).
 
 ## Layout
 
 `layout/divq.tcl` draws `divq` (the divide-by-two and its CK and CK90 buffers) in Magic from the
 PDK's device generators, and `make layout` writes `build/layout/divq.gds`. The I and Q halves and
 the two latches are mirrored, the clock, data and hold pairs are drawn as A B B A units, and each
-device's guard ring ties its well or the substrate inside the block. The block is 149.9 um by 49.7 um (7452 um2), and Magic's extraction puts
-755 fF of wiring capacitance on its nets (`signoff run signoff/divq.toml --only drawn`). The fbclk and
+device's guard ring ties its well or the substrate inside the block. The block is 149.9 um by 51.7 um (7752 um2), and Magic's extraction puts
+789 fF of wiring capacitance on its nets (`signoff run signoff/divq.toml --only drawn` on ec67e42). The fbclk and
 dummy buffers stay outside it in `pll_top`, so I and Q see equal loads, and their 3 fF wire
 estimates stay in the schematic. `signoff/divq.toml` signs the block off alone, with DRC in KLayout
 and Magic, LVS, extraction and its I/Q row. The design failures met while drawing it are in
@@ -173,6 +174,7 @@ that failed is on the pending list, `signoff/pending`.
 | `make blocks CORNER=tt` | runs every block testbench at one corner |
 | `make flow` | takes `pll_ctrl` through the stock OpenROAD flow into `build/flow`, prints its violations, slack and power, and keeps the power figure in `flow/logic_power.txt` |
 | `make crossings` | runs each block's shortest bench at tt and at the slow-cold and fast-hot crossings, and writes `doc/runs/crossings.rst` |
+| `make divq-shares` | runs the 16 mismatch samples of the extracted `divq` at ss (or `CORNER`) with one device group's mismatch at a time, and writes `doc/runs/divq-shares.rst` (about 150 minutes of CPU, `JOBS=5` runs five at a time) |
 | `make model-crossings` | runs the block set, fit, budget and loop model at both crossings, and writes `doc/runs/model-crossings.rst` |
 | `make plots RUN=DIR` | remakes the datasheet's plots from the `build/signoff/pll/spec` folder of a sign-off run |
 

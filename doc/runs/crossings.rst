@@ -21,7 +21,9 @@ sample). Bench ``divq`` runs its schematic here, not the extracted layout, so it
 as a check that the block still works. The VCO runs bench ``vco_tran`` at band 8 and 0.85 V, and
 again at the two ends of the tuning range (band 15 at 0.40 V and band 0 at 1.30 V), so the range
 rows rest on the tuning being monotonic in band and control. The band overlap is not measured,
-and the tank swing is judged only as proof that the oscillation sustains itself.
+and the tank swing is judged only as proof that the oscillation sustains itself. Bench ``vco``,
+the sign-off bench, runs here on the schematic cells and the extracted divq, for the divider's
+drive margin over every band code and the range rows over all of them.
 
 A figure passes when it meets its criterion. A figure judged against tt must lie within the
 stated share of the tt run of the same command. Figures marked INFO are reported for comparison
@@ -35,23 +37,24 @@ judged at the crossings.
 Run
 ---
 
-The record below is from commit ``a227dac``, made by ``make crossings``, which took
-12.6 minutes and 37.8 minutes of CPU in all.
+The record below is from commit ``ec67e42``, made by ``make crossings``, which took
+32.0 minutes and 94.2 minutes of CPU in all.
 
-==========  ============  ====  =========  ========  ===============
-Block       Bench         tt    slow_cold  fast_hot  CPU (s)
-==========  ============  ====  =========  ========  ===============
-bias        ``bias``      PASS  FAIL       FAIL      3 / 4 / 3
-refbuf      ``refbuf``    PASS  PASS       PASS      1 / 1 / 1
-pfd         ``pfd``       PASS  FAIL       PASS      60 / 57 / 62
-cp          ``cp``        PASS  PASS       PASS      140 / 128 / 111
-pfd and cp  ``cp_pulse``  PASS  PASS       PASS      25 / 24 / 35
-div2        ``div2``      PASS  PASS       PASS      35 / 35 / 36
-divq        ``divq``      PASS  PASS       PASS      5 / 5 / 5
-mmd         ``mmd``       PASS  PASS       PASS      380 / 398 / 356
-calcnt      ``calcnt``    PASS  PASS       PASS      105 / 106 / 105
-vco         ``vco_tran``  PASS  PASS       PASS      14 / 16 / 15
-==========  ============  ====  =========  ========  ===============
+=============  ============  ====  =========  ========  ===============
+Block          Bench         tt    slow_cold  fast_hot  CPU (s)
+=============  ============  ====  =========  ========  ===============
+bias           ``bias``      PASS  FAIL       FAIL      3 / 4 / 2
+refbuf         ``refbuf``    PASS  PASS       PASS      1 / 1 / 1
+pfd            ``pfd``       PASS  PASS       PASS      67 / 65 / 66
+cp             ``cp``        PASS  PASS       PASS      424 / 229 / 387
+pfd and cp     ``cp_pulse``  PASS  PASS       PASS      700 / 513 / 664
+div2           ``div2``      PASS  PASS       PASS      35 / 34 / 34
+divq           ``divq``      PASS  PASS       PASS      5 / 5 / 5
+mmd            ``mmd``       PASS  PASS       PASS      390 / 396 / 349
+calcnt         ``calcnt``    PASS  PASS       PASS      122 / 115 / 107
+vco            ``vco_tran``  PASS  PASS       PASS      16 / 20 / 16
+VCO into divq  ``vco``       PASS  PASS       PASS      286 / 316 / 275
+=============  ============  ====  =========  ========  ===============
 
 The CPU column gives tt, slow_cold and fast_hot in that order.
 
@@ -61,14 +64,12 @@ Failures
 =====  =========  ===================  ======  ======  ===============================================================
 Block  Corner     Figure               Value   tt      Criterion
 =====  =========  ===================  ======  ======  ===============================================================
-bias   slow_cold  ``i_vco_ua``         60.43   49.33   within 15% of tt, the bias cell's corner budget
-bias   slow_cold  ``i_cp_ua``          60.43   49.33   within 15% of tt, the bias cell's corner budget
-bias   fast_hot   ``i_vco_ua``         39.9    49.33   within 15% of tt, the bias cell's corner budget
-bias   fast_hot   ``i_cp_ua``          39.9    49.33   within 15% of tt, the bias cell's corner budget
+bias   slow_cold  ``i_vco_ua``         60.43   49.32   within 15% of tt, the bias cell's corner budget
+bias   slow_cold  ``i_cp_ua``          60.43   49.32   within 15% of tt, the bias cell's corner budget
+bias   fast_hot   ``i_vco_ua``         39.9    49.32   within 15% of tt, the bias cell's corner budget
+bias   fast_hot   ``i_cp_ua``          39.9    49.32   within 15% of tt, the bias cell's corner budget
 bias   fast_hot   ``tap_span_low_v``   0.4341  0.4511  within 3% of tt, vtap3 - vtap0, which the logic takes as 0.45 V
 bias   fast_hot   ``tap_span_high_v``  0.4341  0.4511  within 3% of tt, vtap4 - vtap1, which the logic takes as 0.45 V
-pfd    slow_cold  ``reset_up_ps``      342.6   260.6   150 to 300, the detector's reset budget
-pfd    slow_cold  ``reset_dn_ps``      300.7   225.2   150 to 300, the detector's reset budget
 =====  =========  ===================  ======  ======  ===============================================================
 
 Figures
@@ -80,34 +81,34 @@ bias, bench ``bias``
 =======================  ===============================================================  ===========  ============  ===========
 Figure                   Criterion                                                        tt           slow_cold     fast_hot
 =======================  ===============================================================  ===========  ============  ===========
-``startup_us``           at most 2 (row ``bias_start``)                                   0.851 PASS   1.024 PASS    0.8531 PASS
-``vbias_var_settle_us``  at most 2 (row ``vbias_var_settle``)                             0.913 PASS   1.042 PASS    0.7411 PASS
-``vtap2_settle_us``      at most 2, the sequencer's 2 us force hold                       0.969 PASS   1.036 PASS    0.9711 PASS
-``i_vco_ua``             within 15% of tt, the bias cell's corner budget                  49.33 PASS   60.43 FAIL    39.9 FAIL
-``i_div_ua``             within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
-``i_ck_ua``              within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
-``i_ck90_ua``            within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
-``i_fb_ua``              within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
-``i_dmy_ua``             within 15% of tt, the bias cell's corner budget                  51.86 PASS   53.52 PASS    51.36 PASS
-``i_cp_ua``              within 15% of tt, the bias cell's corner budget                  49.33 PASS   60.43 FAIL    39.9 FAIL
+``startup_us``           at most 2 (row ``bias_start``)                                   0.9196 PASS  1.032 PASS    0.8701 PASS
+``vbias_var_settle_us``  at most 2 (row ``vbias_var_settle``)                             1.12 PASS    1.396 PASS    1.15 PASS
+``vtap2_settle_us``      at most 2, the sequencer's 2 us force hold                       0.9656 PASS  1.034 PASS    0.9761 PASS
+``i_vco_ua``             within 15% of tt, the bias cell's corner budget                  49.32 PASS   60.43 FAIL    39.9 FAIL
+``i_div_ua``             within 15% of tt, the bias cell's corner budget                  51.85 PASS   53.52 PASS    51.36 PASS
+``i_ck_ua``              within 15% of tt, the bias cell's corner budget                  51.85 PASS   53.52 PASS    51.36 PASS
+``i_ck90_ua``            within 15% of tt, the bias cell's corner budget                  51.85 PASS   53.52 PASS    51.36 PASS
+``i_fb_ua``              within 15% of tt, the bias cell's corner budget                  51.85 PASS   53.52 PASS    51.36 PASS
+``i_dmy_ua``             within 15% of tt, the bias cell's corner budget                  51.85 PASS   53.52 PASS    51.36 PASS
+``i_cp_ua``              within 15% of tt, the bias cell's corner budget                  49.32 PASS   60.43 FAIL    39.9 FAIL
 ``tap_span_low_v``       within 3% of tt, vtap3 - vtap0, which the logic takes as 0.45 V  0.4511 PASS  0.4631 PASS   0.4341 FAIL
 ``tap_span_high_v``      within 3% of tt, vtap4 - vtap1, which the logic takes as 0.45 V  0.4511 PASS  0.4631 PASS   0.4341 FAIL
 ``vtap0``                reported                                                         0.5514 INFO  0.5661 INFO   0.5306 INFO
 ``vtap1``                reported                                                         0.7017 INFO  0.7204 INFO   0.6753 INFO
 ``vtap2``                reported                                                         0.8521 INFO  0.8748 INFO   0.82 INFO
-``vtap3``                reported                                                         1.002 INFO   1.029 INFO    0.9648 INFO
+``vtap3``                reported                                                         1.002 INFO   1.029 INFO    0.9647 INFO
 ``vtap4``                reported                                                         1.153 INFO   1.184 INFO    1.109 INFO
-``vbias_var``            reported, falls with temperature by design                       1.51 INFO    1.491 INFO    1.458 INFO
-``vbias_var_peak``       reported                                                         1.708 INFO   1.525 INFO    1.536 INFO
-``ioff_na``              reported                                                         1.214 INFO   0.07016 INFO  1393 INFO
-``power_mw``             reported                                                         0.6769 INFO  0.7385 INFO   0.556 INFO
+``vbias_var``            reported, falls with temperature by design                       1.509 INFO   1.49 INFO     1.456 INFO
+``vbias_var_peak``       reported                                                         1.668 INFO   1.49 INFO     1.59 INFO
+``ioff_na``              reported                                                         1.22 INFO    0.07528 INFO  1394 INFO
+``power_mw``             reported                                                         0.6793 INFO  0.7401 INFO   0.5567 INFO
 =======================  ===============================================================  ===========  ============  ===========
 
 ngspice printed these warnings and errors, which did not stop the run:
 
 - ``Warning: Dynamic gmin stepping failed``
 - ``Warning: True gmin stepping failed``
-- ``Warning: singular matrix:  check node xvco.xv_p1.p2``
+- ``Warning: singular matrix:  check node xvco.xv_n3.p2``
 
 refbuf, bench ``refbuf``
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -130,8 +131,8 @@ pfd, bench ``pfd``
 ===========================  =========================================  ==========  ==========  ==========
 Figure                       Criterion                                  tt          slow_cold   fast_hot
 ===========================  =========================================  ==========  ==========  ==========
-``reset_up_ps``              150 to 300, the detector's reset budget    260.6 PASS  342.6 FAIL  248.8 PASS
-``reset_dn_ps``              150 to 300, the detector's reset budget    225.2 PASS  300.7 FAIL  209.3 PASS
+``reset_up_ps``              150 to 300, the detector's reset budget    207.8 PASS  230 PASS    221.2 PASS
+``reset_dn_ps``              150 to 300, the detector's reset budget    210.8 PASS  233.4 PASS  222.7 PASS
 ``deadzone_ok``              exactly 1, no dead zone from -50 to 50 ps  1 PASS      1 PASS      1 PASS
 ``late_lock_winlo``          exactly 0                                  0 PASS      0 PASS      0 PASS
 ``late_fb_late_1ns_winlo``   exactly 1                                  1 PASS      1 PASS      1 PASS
@@ -141,10 +142,10 @@ Figure                       Criterion                                  tt      
 ``late_fb_early_1ns_winhi``  exactly 0                                  0 PASS      0 PASS      0 PASS
 ``late_fb_late_2ns_winhi``   exactly 1                                  1 PASS      1 PASS      1 PASS
 ``late_fb_early_2ns_winhi``  exactly 1                                  1 PASS      1 PASS      1 PASS
-``net_0_ps``                 reported                                   35.35 INFO  41.88 INFO  39.55 INFO
-``window_winlo_ps``          reported                                   478.7 INFO  415.7 INFO  606.2 INFO
-``window_winhi_ps``          reported                                   1484 INFO   1415 INFO   1760 INFO
-``pfd_power_uw``             reported                                   180 INFO    146.5 INFO  209.2 INFO
+``net_0_ps``                 reported                                   -3.05 INFO  -3.36 INFO  -1.44 INFO
+``window_winlo_ps``          reported                                   510.1 INFO  490.3 INFO  622.3 INFO
+``window_winhi_ps``          reported                                   1516 INFO   1490 INFO   1776 INFO
+``pfd_power_uw``             reported                                   215.1 INFO  174.4 INFO  242.1 INFO
 ===========================  =========================================  ==========  ==========  ==========
 
 cp, bench ``cp``
@@ -153,17 +154,21 @@ cp, bench ``cp``
 =====================  ============================================  ============  =============  ============
 Figure                 Criterion                                     tt            slow_cold      fast_hot
 =====================  ============================================  ============  =============  ============
-``icp_trim16_ua``      within 3% of tt                               329.6 PASS    330 PASS       328.4 PASS
-``icp_trim0_ua``       within 3% of tt                               166.4 PASS    167.6 PASS     166 PASS
-``icp_trim31_ua``      within 3% of tt                               479.8 PASS    476.7 PASS     478 PASS
-``mismatch_max_pct``   at most 2, up against down over 0.3 to 1.4 V  0.2046 PASS   0.2332 PASS    0.7951 PASS
-``icp_span_mid_pct``   at most 2, Icp over 0.5 to 1.2 V              0.1264 PASS   0.07627 PASS   0.3058 PASS
-``leakage_max_na``     at most 10, idle pump and filter switch       0.0119 PASS   0.007067 PASS  1.816 PASS
-``icp_span_pct``       reported                                      1.356 INFO    0.6099 INFO    3.079 INFO
-``replica_offset_mv``  reported                                      1.848 INFO    -0.2946 INFO   2.295 INFO
-``dump_offset_mv``     reported                                      0.06565 INFO  0.4787 INFO    -0.9392 INFO
-``cp_power_uw``        reported                                      1184 INFO     1015 INFO      1163 INFO
+``icp_trim16_ua``      within 3% of tt                               329.6 PASS    330 PASS       329.4 PASS
+``icp_trim0_ua``       within 3% of tt                               166.4 PASS    167.6 PASS     166.4 PASS
+``icp_trim31_ua``      within 3% of tt                               479.8 PASS    476.7 PASS     479.6 PASS
+``mismatch_max_pct``   at most 2, up against down over 0.3 to 1.4 V  0.2059 PASS   0.2332 PASS    0.5748 PASS
+``icp_span_mid_pct``   at most 2, Icp over 0.5 to 1.2 V              0.1264 PASS   0.07627 PASS   0.289 PASS
+``leakage_max_na``     at most 10, idle pump and filter switch       0.0119 PASS   0.007067 PASS  1.815 PASS
+``icp_span_pct``       reported                                      1.356 INFO    0.6099 INFO    3.012 INFO
+``replica_offset_mv``  reported                                      1.848 INFO    -0.2946 INFO   2.954 INFO
+``dump_offset_mv``     reported                                      0.06571 INFO  0.4787 INFO    -0.8874 INFO
+``cp_power_uw``        reported                                      1184 INFO     1015 INFO      1166 INFO
 =====================  ============================================  ============  =============  ============
+
+ngspice printed these warnings and errors, which did not stop the run:
+
+- ``Warning: Dynamic gmin stepping failed``
 
 pfd and cp, bench ``cp_pulse``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -171,10 +176,10 @@ pfd and cp, bench ``cp_pulse``
 ==================  ===============================================  ===========  ===========  ===========
 Figure              Criterion                                        tt           slow_cold    fast_hot
 ==================  ===============================================  ===========  ===========  ===========
-``q_late_1ns_fc``   above 0, within 10% of tt                        314.5 PASS   310.5 PASS   314.2 PASS
-``q_early_1ns_fc``  below 0, within 10% of tt                        -345.5 PASS  -350.7 PASS  -343.9 PASS
-``q_lock_fc``       within 6.6 of tt, 20 ps of lock phase at 330 uA  -15.6 PASS   -20.52 PASS  -15.57 PASS
-``icp_pulsed_ua``   within 3% of tt                                  330 PASS     330.6 PASS   329.1 PASS
+``q_late_1ns_fc``   above 0, within 10% of tt                        330 PASS     330.9 PASS   332.4 PASS
+``q_early_1ns_fc``  below 0, within 10% of tt                        -328.4 PASS  -329.8 PASS  -325.8 PASS
+``q_lock_fc``       within 6.6 of tt, 20 ps of lock phase at 330 uA  1.619 PASS   0.7818 PASS  2.899 PASS
+``icp_pulsed_ua``   within 3% of tt                                  329.2 PASS   330.4 PASS   329.1 PASS
 ==================  ===============================================  ===========  ===========  ===========
 
 ngspice printed these warnings and errors, which did not stop the run:
@@ -185,37 +190,37 @@ ngspice printed these warnings and errors, which did not stop the run:
 div2, bench ``div2``
 ~~~~~~~~~~~~~~~~~~~~
 
-========================  ======================================================  ============  =============  ============
-Figure                    Criterion                                               tt            slow_cold      fast_hot
-========================  ======================================================  ============  =============  ============
-``division_errors``       exactly 0, 1.8 to 3.0 GHz input, weak and strong drive  0 PASS        0 PASS         0 PASS
-``f_out_ghz``             1.194 to 1.206                                          1.2 PASS      1.2 PASS       1.2 PASS
-``f_out_1p8_ghz``         0.8955 to 0.9045                                        0.9 PASS      0.9 PASS       0.9 PASS
-``f_out_1p8_ghz_strong``  0.8955 to 0.9045                                        0.9 PASS      0.9 PASS       0.9 PASS
-``f_out_3p0_ghz``         1.4925 to 1.5075                                        1.5 PASS      1.5 PASS       1.5 PASS
-``f_out_3p0_ghz_strong``  1.4925 to 1.5075                                        1.5 PASS      1.5 PASS       1.5 PASS
-``iq_err_deg``            reported                                                0.00567 INFO  0.005805 INFO  0.02268 INFO
-``swing_mv_pp``           reported                                                607.3 INFO    518.8 INFO     672.9 INFO
-``supply_ma``             reported                                                2.856 INFO    2.8 INFO       2.826 INFO
-``cin_p_ff``              reported                                                25.63 INFO    24.69 INFO     27.21 INFO
-========================  ======================================================  ============  =============  ============
+========================  ======================================================  ============  ===========  ============
+Figure                    Criterion                                               tt            slow_cold    fast_hot
+========================  ======================================================  ============  ===========  ============
+``division_errors``       exactly 0, 1.8 to 3.0 GHz input, weak and strong drive  0 PASS        0 PASS       0 PASS
+``f_out_ghz``             1.194 to 1.206                                          1.2 PASS      1.2 PASS     1.2 PASS
+``f_out_1p8_ghz``         0.8955 to 0.9045                                        0.9 PASS      0.9 PASS     0.9 PASS
+``f_out_1p8_ghz_strong``  0.8955 to 0.9045                                        0.9 PASS      0.9 PASS     0.9 PASS
+``f_out_3p0_ghz``         1.4925 to 1.5075                                        1.5 PASS      1.5 PASS     1.5 PASS
+``f_out_3p0_ghz_strong``  1.4925 to 1.5075                                        1.5 PASS      1.5 PASS     1.5 PASS
+``iq_err_deg``            reported                                                0.03983 INFO  0.0185 INFO  0.06143 INFO
+``swing_mv_pp``           reported                                                630.4 INFO    541.3 INFO   696.7 INFO
+``supply_ma``             reported                                                2.905 INFO    2.874 INFO   2.877 INFO
+``cin_p_ff``              reported                                                42.11 INFO    40.54 INFO   45.39 INFO
+========================  ======================================================  ============  ===========  ============
 
 divq, bench ``divq``
 ~~~~~~~~~~~~~~~~~~~~
 
-===================  ===============================================  ==============  ============  ==============
-Figure               Criterion                                        tt              slow_cold     fast_hot
-===================  ===============================================  ==============  ============  ==============
-``f_out_ghz``        1.188 to 1.212                                   1.2 PASS        1.2 PASS      1.2 PASS
-``iq_err_deg``       at most 3 (row ``iq_phase``), nominal devices    0.04536 PASS    0.00324 PASS  0.05508 PASS
-``duty_min_pct``     at least 48 (row ``duty_low``), nominal devices  50.34 PASS      50.34 PASS    49.98 PASS
-``duty_max_pct``     at most 52 (row ``duty_high``), nominal devices  50.37 PASS      50.34 PASS    50.01 PASS
-``rise_ps``          at most 60, the buffer's edge budget             40.29 PASS      51.51 PASS    40.06 PASS
-``fall_ps``          at most 60, the buffer's edge budget             29.66 PASS      31.5 PASS     31.98 PASS
-``iq_mean_deg``      reported                                         -0.005264 INFO  0.00027 INFO  -0.000405 INFO
-``divq_mw``          reported                                         8.68 INFO       7.322 INFO    9.071 INFO
-``load_buffers_mw``  reported                                         3.042 INFO      2.161 INFO    3.799 INFO
-===================  ===============================================  ==============  ============  ==============
+===================  ===============================================  ==============  ==============  ==============
+Figure               Criterion                                        tt              slow_cold       fast_hot
+===================  ===============================================  ==============  ==============  ==============
+``f_out_ghz``        1.188 to 1.212                                   1.2 PASS        1.2 PASS        1.2 PASS
+``iq_err_deg``       at most 3 (row ``iq_phase``), nominal devices    0.0432 PASS     0.00756 PASS    0.06156 PASS
+``duty_min_pct``     at least 48 (row ``duty_low``), nominal devices  50.21 PASS      50.53 PASS      49.9 PASS
+``duty_max_pct``     at most 52 (row ``duty_high``), nominal devices  50.24 PASS      50.54 PASS      49.93 PASS
+``rise_ps``          at most 60, the buffer's edge budget             40.28 PASS      51.51 PASS      40.04 PASS
+``fall_ps``          at most 60, the buffer's edge budget             29.65 PASS      31.41 PASS      31.97 PASS
+``iq_mean_deg``      reported                                         -0.004724 INFO  -6.48e-09 INFO  -0.003105 INFO
+``divq_mw``          reported                                         8.713 INFO      7.483 INFO      9.068 INFO
+``load_buffers_mw``  reported                                         2.975 INFO      2.148 INFO      3.694 INFO
+===================  ===============================================  ==============  ==============  ==============
 
 ngspice printed these warnings and errors, which did not stop the run:
 
@@ -260,17 +265,36 @@ vco, bench ``vco_tran``
 =========================  ====================================================  ============  ============  ============
 Figure                     Criterion                                             tt            slow_cold     fast_hot
 =========================  ====================================================  ============  ============  ============
-``band8_f_ghz``            reported, band 8 at 0.85 V                            2.356 INFO    2.506 INFO    2.225 INFO
-``band15_low_f_ghz``       at most 2.34 (row ``range_low``), band 15 at 0.40 V   2.178 PASS    2.32 PASS     2.054 PASS
-``band0_high_f_ghz``       at least 2.46 (row ``range_high``), band 0 at 1.30 V  2.615 PASS    2.767 PASS    2.475 PASS
-``band8_vdiff_peak``       at least 0.1, oscillates                              0.5836 PASS   0.8379 PASS   0.3758 PASS
-``band15_low_vdiff_peak``  at least 0.1, oscillates                              0.4855 PASS   0.7109 PASS   0.2872 PASS
-``band0_high_vdiff_peak``  at least 0.1, oscillates                              0.7739 PASS   1.061 PASS    0.5331 PASS
-``band8_power_mw``         reported                                              6.378 INFO    7.498 INFO    4.817 INFO
-``band8_vds_pair_peak``    reported                                              0.9252 INFO   1.043 INFO    0.8 INFO
-``band8_varactor_min``     reported                                              -0.6138 INFO  -0.7374 INFO  -0.5492 INFO
-``band8_bank_vdg_peak``    reported                                              1.291 INFO    1.416 INFO    1.13 INFO
+``band8_f_ghz``            reported, band 8 at 0.85 V                            2.361 INFO    2.511 INFO    2.23 INFO
+``band15_low_f_ghz``       at most 2.34 (row ``range_low``), band 15 at 0.40 V   2.189 PASS    2.332 PASS    2.064 PASS
+``band0_high_f_ghz``       at least 2.46 (row ``range_high``), band 0 at 1.30 V  2.609 PASS    2.761 PASS    2.469 PASS
+``band8_vdiff_peak``       at least 0.1, oscillates                              0.5885 PASS   0.8447 PASS   0.3797 PASS
+``band15_low_vdiff_peak``  at least 0.1, oscillates                              0.4928 PASS   0.721 PASS    0.294 PASS
+``band0_high_vdiff_peak``  at least 0.1, oscillates                              0.7684 PASS   1.055 PASS    0.5292 PASS
+``band8_power_mw``         reported                                              6.38 INFO     7.501 INFO    4.818 INFO
+``band8_vds_pair_peak``    reported                                              0.9254 INFO   1.043 INFO    0.8008 INFO
+``band8_varactor_min``     reported                                              -0.6159 INFO  -0.7409 INFO  -0.5511 INFO
+``band8_bank_vdg_peak``    reported                                              1.291 INFO    1.414 INFO    1.132 INFO
 =========================  ====================================================  ============  ============  ============
+
+ngspice printed these warnings and errors, which did not stop the run:
+
+- ``Warning: Dynamic gmin stepping failed``
+- ``Warning: True gmin stepping failed``
+- ``Warning: singular matrix:  check node xvco.xv_n4.p2``
+
+VCO into divq, bench ``vco``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+===================  ===================================================================  ==========  ==========  ==========
+Figure               Criterion                                                            tt          slow_cold   fast_hot
+===================  ===================================================================  ==========  ==========  ==========
+``drive_margin_db``  at least 6 (row ``divider_drive``), every band code, 0.40 to 1.30 V  11.87 PASS  13.99 PASS  6.987 PASS
+``drive_least_mv``   reported, largest least dividing swing a side                        62.95 INFO  72.33 INFO  66.85 INFO
+``swing_min_mv``     reported, smallest VCO swing a side                                  246.8 INFO  362.1 INFO  149.4 INFO
+``f_min_ghz``        at most 2.34 (row ``range_low``)                                     2.189 PASS  2.332 PASS  2.064 PASS
+``f_max_ghz``        at least 2.46 (row ``range_high``)                                   2.609 PASS  2.763 PASS  2.469 PASS
+===================  ===================================================================  ==========  ==========  ==========
 
 ngspice printed these warnings and errors, which did not stop the run:
 
@@ -286,40 +310,43 @@ Each run's ngspice log is kept in ``build/crossings/``.
 =======================  =========  =======  =======
 Run                      Corner     CPU (s)  ngspice
 =======================  =========  =======  =======
-``mmd``                  tt         380.1    done
-``mmd``                  slow_cold  398.0    done
-``mmd``                  fast_hot   355.9    done
-``cp``                   tt         140.0    done
-``cp``                   slow_cold  128.1    done
-``cp``                   fast_hot   111.1    done
-``calcnt``               tt         105.3    done
-``calcnt``               slow_cold  105.8    done
-``calcnt``               fast_hot   104.5    done
-``pfd``                  tt         59.9     done
-``pfd``                  slow_cold  56.5     done
-``pfd``                  fast_hot   61.8     done
-``div2``                 tt         34.8     done
-``div2``                 slow_cold  34.8     done
-``div2``                 fast_hot   35.6     done
-``cp_pulse``             tt         25.1     done
-``cp_pulse``             slow_cold  23.5     done
-``cp_pulse``             fast_hot   35.3     done
-``vco_tran-band8``       tt         4.6      done
-``vco_tran-band15_low``  tt         4.6      done
-``vco_tran-band0_high``  tt         4.6      done
-``vco_tran-band8``       slow_cold  5.3      done
-``vco_tran-band15_low``  slow_cold  5.5      done
-``vco_tran-band0_high``  slow_cold  5.2      done
-``vco_tran-band8``       fast_hot   4.9      done
-``vco_tran-band15_low``  fast_hot   5.1      done
-``vco_tran-band0_high``  fast_hot   4.6      done
+``vco-drive``            tt         285.8    done
+``vco-drive``            slow_cold  316.2    done
+``vco-drive``            fast_hot   275.1    done
+``mmd``                  tt         390.1    done
+``mmd``                  slow_cold  396.3    done
+``mmd``                  fast_hot   349.4    done
+``cp``                   tt         423.8    done
+``cp``                   slow_cold  228.9    done
+``cp``                   fast_hot   387.1    done
+``calcnt``               tt         122.4    done
+``calcnt``               slow_cold  115.2    done
+``calcnt``               fast_hot   107.0    done
+``pfd``                  tt         67.4     done
+``pfd``                  slow_cold  65.3     done
+``pfd``                  fast_hot   65.5     done
+``div2``                 tt         34.7     done
+``div2``                 slow_cold  34.0     done
+``div2``                 fast_hot   33.6     done
+``cp_pulse``             tt         700.1    done
+``cp_pulse``             slow_cold  513.0    done
+``cp_pulse``             fast_hot   664.2    done
+``vco_tran-band8``       tt         5.3      done
+``vco_tran-band15_low``  tt         5.3      done
+``vco_tran-band0_high``  tt         5.1      done
+``vco_tran-band8``       slow_cold  7.4      done
+``vco_tran-band15_low``  slow_cold  7.2      done
+``vco_tran-band0_high``  slow_cold  5.8      done
+``vco_tran-band8``       fast_hot   6.2      done
+``vco_tran-band15_low``  fast_hot   5.2      done
+``vco_tran-band0_high``  fast_hot   5.0      done
 ``divq``                 tt         5.3      done
-``divq``                 slow_cold  5.2      done
-``divq``                 fast_hot   5.0      done
-``bias``                 tt         2.8      done
-``bias``                 slow_cold  3.6      done
-``bias``                 fast_hot   2.7      done
-``refbuf``               tt         0.8      done
-``refbuf``               slow_cold  0.8      done
-``refbuf``               fast_hot   0.8      done
+``divq``                 slow_cold  4.9      done
+``divq``                 fast_hot   4.7      done
+``bias``                 tt         2.5      done
+``bias``                 slow_cold  3.7      done
+``bias``                 fast_hot   2.5      done
+``refbuf``               tt         0.7      done
+``refbuf``               slow_cold  0.7      done
+``refbuf``               fast_hot   0.7      done
 =======================  =========  =======  =======

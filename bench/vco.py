@@ -510,10 +510,8 @@ def main():
     run_ngspice(workdir, "drive_bench", drive_deck(header, netlist, vdd, frequencies))
     least = []
     for index, freq in enumerate(frequencies):
-        data = np.loadtxt(workdir / f"drive_{index}.txt", ndmin=2)
-        if data.shape[1] != 3 or data.shape[0] < 100:
-            raise MeasureError(f"drive_{index}.txt: expected three columns of data, found shape {data.shape}")
-        least.append(least_swing(data[:, 0], {"ck": data[:, 1], "ck90": data[:, 2]}, freq, vdd))
+        t, ck, ck90 = read_point(workdir / f"drive_{index}.txt")
+        least.append(least_swing(t, {"ck": ck, "ck90": ck90}, freq, vdd))
         print(f"vco: divider divides down to {least[-1] * 1e3:.1f} mV a side at {freq / 1e9:.4f} GHz",
               file=sys.stderr, flush=True)
     margins = drive_margins([(point[0], point[1]) for point in tuned], frequencies, least)

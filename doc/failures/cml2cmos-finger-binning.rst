@@ -38,6 +38,8 @@ affected, because Magic writes each finger as a device of its own.
 Fix
 ---
 
-The six devices are written as single fingers with ``m=2``, which the kit bins at the finger width
-and which LVS matches against the drawn two-finger devices. The layout is unchanged. Bench
+The six devices are written as two single-finger instances each (``xm_second_pna`` and
+``xm_second_pnb``, for example), which the kit bins at the finger width and which LVS matches
+against the drawn two-finger devices. An ``m=2`` on one instance gave the same current, but
+ngspice can drop such a multiplier on a subcircuit without a word, so the instance is repeated. The layout is unchanged. Bench
 ``vco``'s crossing run writes the same ngspice start-up file as ``bench/sim.sh``.

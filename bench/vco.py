@@ -39,6 +39,12 @@ DRIVE_STEPS = 50
 DRIVE_FREQUENCIES = 3
 DIVIDE_TOLERANCE = 0.05
 
+# Start-up margin, small signal at both ends of the control range
+STARTUP_VCTRL = (VCTRL_LOW, VCTRL_HIGH)
+STARTUP_SWEEP = (1.6e9, 3.2e9, 41)
+COIL_TC = 0.0035
+COIL_TNOM = 27.0
+
 FAILURES = ("error", "aborted", "timestep too small", "fatal", "segmentation")
 
 
@@ -206,6 +212,52 @@ def drive_margins(points, frequencies, least):
             raise MeasureError(f"swing {swing} V at {freq / 1e9:.4f} GHz is not positive")
         margins.append(20 * math.log10(swing / float(np.interp(freq, grid, need))))
     return margins
+
+
+def tank_peak(freq_hz, resistance):
+    """Peak of the tank's real impedance and its frequency, failing where the peak is a sweep end."""
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    resistance = np.asarray(resistance, dtype=float)
+    if freq_hz.ndim != 1 or freq_hz.shape != resistance.shape or freq_hz.size < 3:
+        raise MeasureError("tank_peak needs two equal arrays of three points or more")
+    if not (np.all(np.isfinite(freq_hz)) and np.all(np.isfinite(resistance))):
+        raise MeasureError("a tank impedance point is not finite")
+    if np.any(np.diff(freq_hz) <= 0):
+        raise MeasureError("the tank sweep frequency does not rise")
+    peak = int(np.argmax(resistance))
+    if peak in (0, freq_hz.size - 1):
+        raise MeasureError(f"the tank peaks at the sweep end, {freq_hz[peak] / 1e9:.3f} GHz")
+    if np.any(resistance[peak - 1:peak + 2] <= 0):
+        raise MeasureError(f"the tank's real impedance peaks at {resistance[peak]} ohm")
+
+    # Fit the peak's three points as a parabola in conductance, which a parallel tank follows
+    # closely, so that a coarse sweep still reads the peak.
+    span = freq_hz[peak - 1:peak + 2] - freq_hz[peak]
+    curve = np.polynomial.Polynomial.fit(span, 1.0 / resistance[peak - 1:peak + 2], 2).convert()
+    bend, slope = curve.coef[2], curve.coef[1]
+    if bend <= 0:
+        raise MeasureError("the tank's conductance does not bend up about its peak")
+    offset = -slope / (2 * bend)
+    return float(1.0 / curve(offset)), float(freq_hz[peak] + offset)
+
+
+def worst_margin(margins):
+    """Smallest of the margins keyed by (code, vctrl), with its code and vctrl."""
+    if not margins:
+        raise MeasureError("no start-up margins to judge")
+    for key, value in margins.items():
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"start-up margin {value} at {key} is not a positive number")
+    key = min(margins, key=margins.get)
+    return margins[key], key[0], key[1]
+
+
+def coil_factor(temp_c):
+    """Coil series resistance at temp_c over its value at COIL_TNOM."""
+    factor = 1 + COIL_TC * (temp_c - COIL_TNOM)
+    if not math.isfinite(factor) or factor <= 0:
+        raise MeasureError(f"no coil resistance at {temp_c} C")
+    return factor
 
 
 def finite(name, value):
@@ -408,6 +460,160 @@ def drive_deck(header, netlist, vdd, frequencies):
     return "\n".join(lines)
 
 
+def startup_name(code, vctrl, hot):
+    prefix = "tank_hot" if hot else "tank"
+    return f"{prefix}_c{code:02d}_v{round(vctrl * 1000):04d}.txt"
+
+
+def startup_points():
+    return [(code, vctrl) for code in range(CODES) for vctrl in STARTUP_VCTRL]
+
+
+def startup_deck(header, netlist, vdd, temp_c):
+    """Pair gm and tank loss at every code and both control ends, with divq and its buffers as in pll_top."""
+    low, high, count = STARTUP_SWEEP
+    pair = "@m.xvco.xm_pair_p.msky130_fd_pr__nfet_01v8_lvt[gm]"
+    lines = [
+        "* VCO start-up margin bench",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supply and bias cell",
+        f"vsupply vdd 0 {vdd}",
+        "xbias vdd ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
+        "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias",
+        "xm_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74",
+        "",
+        "* tail switch, closed only for the tank loss",
+        "vtail_off tail_off 0 0",
+        "xm_tail_off ibias_vco tail_off 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16",
+        "",
+        f"vctl vctrl 0 {VCTRL_LOW}",
+        *[f"vband{bit} band{bit} 0 0" for bit in range(4)],
+        "",
+        "* oscillator",
+        "xvco outp outn vctrl band0 band1 band2 band3 ibias_vco vbias_var vdd 0 vco",
+        "xcoil outp outn vdd 0 coil",
+        "",
+        "* quadrature divider and its buffers as in pll_top",
+        "xdivq outp outn ck ck90 ip in qp qn ibias_div ibias_ck ibias_ck90 vdd 0 divq",
+        "xbuffb ip in fbclk ibias_fb vdd 0 cml2cmos",
+        "xbufdmy qp qn dmy ibias_dmy vdd 0 cml2cmos",
+        "c_ck ck 0 100f",
+        "c_ck90 ck90 0 100f",
+        "c_fbclk fbclk 0 45f",
+        "cw_outp outp 0 8f",
+        "cw_outn outn 0 8f",
+        *[f"cw_{name} {name} 0 3f" for name in ("ip", "in", "qp", "qn")],
+        "",
+        "* differential probe",
+        "itank outn outp dc 0 ac 0",
+        "",
+        "* Every point needs an operating point with gmin stepping, which KLU solves about a quarter faster.",
+        ".options klu",
+        "",
+        "* Start the bank nodes at mid-supply. From zero the operating point falls back to source",
+        "* stepping once a large bank bit is set, which costs seconds a point at ff.",
+        *[".nodeset " + " ".join(f"v(xvco.{node}{bit})={vdd / 2:.3f}" for node in ("bank_p", "bank_n", "drive"))
+          for bit in range(4)],
+        "",
+        "* Each tank file carries the pair's gm and the coil's half resistance as columns, because",
+        "* echoed figures can be split by the solver's notes in the log.",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "let coil_value = @r.xcoil.r_half_a[resistance]",
+        "set coil_cold = \"$&coil_value\"",
+        f"let coil_value = coil_value * {coil_factor(temp_c):.6f}",
+        "set coil_hot = \"$&coil_value\"",
+        "destroy all",
+    ]
+    current = None
+    for code, vctrl in startup_points():
+        # Read gm once a code, because the band and control nodes reach the pair only through capacitors.
+        if code != current:
+            lines += [
+                "",
+                f"* code {code}",
+                *[f"alter vband{bit} dc = {level}" for bit, level in enumerate(band_levels(code, vdd))],
+                f"alter vctl dc = {vctrl}",
+                "op",
+                f"let gm_value = {pair}",
+                "set gm_pair = \"$&gm_value\"",
+                "destroy all",
+            ]
+            current = code
+        lines += [
+            f"alter vctl dc = {vctrl}",
+            f"alter vtail_off dc = {vdd}",
+            "alter itank ac = 1",
+        ]
+        for hot in (False, True):
+            coil = "$coil_hot" if hot else "$coil_cold"
+            lines += [
+                f"alter @r.xcoil.r_half_a[resistance] = {coil}",
+                f"alter @r.xcoil.r_half_b[resistance] = {coil}",
+                f"ac lin {count} {low:.4e} {high:.4e}",
+                "let tank_re = real(v(outp) - v(outn))",
+                "let gm = tank_re * 0 + $gm_pair",
+                "let coil = tank_re * 0 + @r.xcoil.r_half_b[resistance]",
+                f"wrdata {startup_name(code, vctrl, hot)} tank_re gm coil",
+                "destroy all",
+            ]
+        lines += [
+            "alter @r.xcoil.r_half_a[resistance] = $coil_cold",
+            "alter @r.xcoil.r_half_b[resistance] = $coil_cold",
+            "alter itank ac = 0",
+            "alter vtail_off dc = 0",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def constant_column(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.ptp(values) > 1e-9 * abs(values[0]):
+        raise MeasureError(f"the {name} column is not one finite value")
+    return float(values[0])
+
+
+def read_tank(path):
+    """Peak tank resistance, its frequency, the pair's gm and the coil's half resistance from a tank file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path.name}: {error}") from error
+    if data.shape != (STARTUP_SWEEP[2], 4):
+        raise MeasureError(f"{path.name}: expected {STARTUP_SWEEP[2]} rows of four columns, found {data.shape}")
+    rp, fp = tank_peak(data[:, 0], data[:, 1])
+    return rp, fp, constant_column("gm", data[:, 2]), constant_column("coil", data[:, 3])
+
+
+def startup_margins(header, netlist, vdd, temp_c, workdir):
+    """Start-up margin gm*Rp/2 at every start-up point, with the product coil and with the hot coil."""
+    for old in workdir.glob("tank*_c*_v*.txt"):
+        old.unlink()
+    print(f"vco: start-up margin at {len(startup_points())} points, coil scaled by {coil_factor(temp_c):.4f} "
+          f"for {temp_c:g} C", file=sys.stderr, flush=True)
+    run_ngspice(workdir, "startup_bench", startup_deck(header, netlist, vdd, temp_c))
+    margins = {}
+    margins_hot = {}
+    for code, vctrl in startup_points():
+        rp, fp, gm, coil = read_tank(workdir / startup_name(code, vctrl, False))
+        rp_hot, _, gm_hot, coil_hot = read_tank(workdir / startup_name(code, vctrl, True))
+        if gm <= 0 or gm_hot != gm:
+            raise MeasureError(f"pair gm {gm} S at code {code}, {vctrl} V is not one positive value")
+        if abs(coil_hot / coil - coil_factor(temp_c)) > 1e-4:
+            raise MeasureError(f"the hot coil is {coil_hot} ohm against {coil} ohm, not scaled to {temp_c} C")
+        margins[(code, vctrl)] = gm * rp / 2
+        margins_hot[(code, vctrl)] = gm * rp_hot / 2
+        print(f"vco: code {code:2d} at {vctrl:.2f} V, start-up margin {gm * rp / 2:.3f} "
+              f"(gm {gm * 1e3:.2f} mS, Rp {rp:.1f} ohm at {fp / 1e9:.3f} GHz), "
+              f"{gm * rp_hot / 2:.3f} with the coil at {coil_hot:.3f} ohm a half",
+              file=sys.stderr, flush=True)
+    return margins, margins_hot
+
+
 def run_ngspice(workdir, name, text):
     """Run one deck in workdir and return its log, failing on an error line or a bad exit."""
     path = workdir / f"{name}.sp"
@@ -523,6 +729,17 @@ def main():
     cpu = usage.children_user + usage.children_system
     print(f"vco: drive runs done in {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
+    # Start-up margin at every code
+    startup, startup_hot_coil = startup_margins(header, netlist, vdd, float(env("SIGNOFF_TEMP")), workdir)
+    startup_min, startup_code, startup_vctrl = worst_margin(startup)
+    startup_hot, hot_code, hot_vctrl = worst_margin(startup_hot_coil)
+    print(f"vco: worst start-up margin {startup_min:.3f} at code {startup_code}, {startup_vctrl:.2f} V, "
+          f"with the hot coil {startup_hot:.3f} at code {hot_code}, {hot_vctrl:.2f} V", file=sys.stderr, flush=True)
+    usage = os.times()
+    print(f"vco: start-up runs took {usage.children_user + usage.children_system - cpu:.1f} s CPU",
+          file=sys.stderr, flush=True)
+    cpu = usage.children_user + usage.children_system
+
     # vctrl node and start-up
     cap, res = admittance_rc(1e6, figure(text, "ac_real"), figure(text, "ac_imag"))
     margin = figure(text, "pair_gm") * figure(text, "tank_rp") / 2
@@ -539,6 +756,10 @@ def main():
         ("vctrl_cap_pf", cap * 1e12),
         ("vctrl_res_ohm", res),
         ("startup_margin", margin),
+        ("startup_margin_min", startup_min),
+        ("startup_margin_code", startup_code),
+        ("startup_margin_vctrl_v", startup_vctrl),
+        ("startup_margin_hot_coil", startup_hot),
         ("swing_min_mv", min(point[1] for point in tuned) * 1e3),
         ("drive_least_mv", max(least) * 1e3),
         ("drive_margin_db", min(margins)),

@@ -330,3 +330,134 @@ def test_swing_a_side_is_a_quarter_of_the_differential_peak_to_peak():
     print("0.5 V differential amplitude is 0.25 V a side")
     time_s, value = sine(2.4e9, 40)
     assert vco.swing_a_side(time_s, 0.5 * value, 10, 20) == pytest.approx(0.25, rel=1e-3)
+
+
+# Start-up margin
+
+def parallel_tank(resistance, f_peak, inductance=2e-9, count=vco.STARTUP_SWEEP[2]):
+    """Real part of a parallel RLC's impedance over the start-up sweep."""
+    low, high, _ = vco.STARTUP_SWEEP
+    freq = np.linspace(low, high, count)
+    omega = 2 * math.pi * freq
+    cap = 1 / ((2 * math.pi * f_peak) ** 2 * inductance)
+    admittance = 1 / resistance + 1j * (omega * cap - 1 / (omega * inductance))
+    return freq, np.real(1 / admittance)
+
+
+def test_tank_peak_of_a_parallel_tank():
+    print("a 250 ohm tank at 2.2 GHz read from the coarse sweep")
+    freq, real = parallel_tank(250.0, 2.2e9)
+    rp, fp = vco.tank_peak(freq, real)
+    assert rp == pytest.approx(250.0, rel=2e-3)
+    assert fp == pytest.approx(2.2e9, rel=2e-3)
+
+
+def test_tank_peak_between_sweep_points():
+    print("a peak halfway between two points is still read")
+    low, high, count = vco.STARTUP_SWEEP
+    step = (high - low) / (count - 1)
+    middle = low + 12.5 * step
+    freq, real = parallel_tank(180.0, middle)
+    assert np.min(np.abs(freq - middle)) == pytest.approx(step / 2)
+    rp, fp = vco.tank_peak(freq, real)
+    assert rp == pytest.approx(180.0, rel=2e-3)
+    assert fp == pytest.approx(middle, rel=2e-3)
+
+
+def test_tank_peak_at_the_sweep_end_fails():
+    print("a tank that peaks beyond the sweep fails")
+    freq, real = parallel_tank(250.0, 3.5e9)
+    with pytest.raises(vco.MeasureError, match="sweep end"):
+        vco.tank_peak(freq, real)
+
+
+def test_tank_peak_rejects_garbled_input():
+    print("short, unequal, falling, negative or non-finite sweeps fail")
+    freq, real = parallel_tank(250.0, 2.2e9)
+    with pytest.raises(vco.MeasureError):
+        vco.tank_peak(freq[:2], real[:2])
+    with pytest.raises(vco.MeasureError):
+        vco.tank_peak(freq, real[:-1])
+    with pytest.raises(vco.MeasureError):
+        vco.tank_peak(freq[::-1], real)
+    with pytest.raises(vco.MeasureError):
+        vco.tank_peak(freq, -real)
+    garbled = real.copy()
+    garbled[3] = float("nan")
+    with pytest.raises(vco.MeasureError):
+        vco.tank_peak(freq, garbled)
+
+
+def test_worst_margin_picks_the_smallest_in_either_order():
+    print("the worst margin and its code and vctrl, whichever comes first")
+    margins = {(0, 0.4): 3.1, (15, 0.4): 1.6, (15, 1.3): 1.7}
+    assert vco.worst_margin(margins) == (1.6, 15, 0.4)
+    assert vco.worst_margin(dict(reversed(list(margins.items())))) == (1.6, 15, 0.4)
+    assert vco.worst_margin({(3, 1.3): 2.0, (4, 0.4): 2.5}) == (2.0, 3, 1.3)
+    assert vco.worst_margin({(4, 0.4): 2.5, (3, 1.3): 2.0}) == (2.0, 3, 1.3)
+
+
+def test_worst_margin_rejects_missing_and_bad_values():
+    print("no margins, a negative margin or a nan fails")
+    with pytest.raises(vco.MeasureError):
+        vco.worst_margin({})
+    with pytest.raises(vco.MeasureError):
+        vco.worst_margin({(0, 0.4): 2.0, (1, 0.4): -1.0})
+    with pytest.raises(vco.MeasureError):
+        vco.worst_margin({(0, 0.4): float("nan")})
+
+
+def test_coil_factor_follows_the_metal():
+    print("the coil's metal at +0.35%/K about 27 C")
+    assert vco.coil_factor(27) == pytest.approx(1.0)
+    assert vco.coil_factor(125) == pytest.approx(1.343)
+    assert vco.coil_factor(-40) == pytest.approx(0.7655)
+    with pytest.raises(vco.MeasureError):
+        vco.coil_factor(-400)
+
+
+def write_tank(path, resistance, f_peak, gm=0.02, coil=1.41):
+    freq, real = parallel_tank(resistance, f_peak)
+    np.savetxt(path, np.column_stack([freq, real, np.full(freq.size, gm), np.full(freq.size, coil)]))
+
+
+def test_read_tank_gives_peak_gm_and_coil(tmp_path):
+    print("a tank file with gm and coil columns")
+    path = tmp_path / "tank.txt"
+    write_tank(path, 220.0, 2.3e9, gm=0.018, coil=1.894)
+    rp, fp, gm, coil = vco.read_tank(path)
+    assert rp == pytest.approx(220.0, rel=2e-3)
+    assert fp == pytest.approx(2.3e9, rel=2e-3)
+    assert gm == pytest.approx(0.018)
+    assert coil == pytest.approx(1.894)
+    assert gm * rp / 2 == pytest.approx(1.98, rel=3e-3)
+
+
+def test_read_tank_rejects_missing_short_and_garbled_files(tmp_path):
+    print("missing, short or garbled tank files fail")
+    with pytest.raises(vco.MeasureError):
+        vco.read_tank(tmp_path / "absent.txt")
+    short = tmp_path / "short.txt"
+    write_tank(short, 220.0, 2.3e9)
+    short.write_text("\n".join(short.read_text().splitlines()[:10]) + "\n")
+    with pytest.raises(vco.MeasureError):
+        vco.read_tank(short)
+    moving = tmp_path / "moving.txt"
+    freq, real = parallel_tank(220.0, 2.3e9)
+    np.savetxt(moving, np.column_stack([freq, real, np.linspace(0.01, 0.02, freq.size), np.full(freq.size, 1.41)]))
+    with pytest.raises(vco.MeasureError, match="gm"):
+        vco.read_tank(moving)
+
+
+def test_startup_deck_loads_the_tank_as_the_top_does():
+    print("the start-up deck holds divq, both buffers, the wire estimates and every point twice")
+    text = vco.startup_deck("header.spice", "cells.spice", 1.71, 125)
+    assert "xdivq outp outn ck ck90 ip in qp qn ibias_div ibias_ck ibias_ck90 vdd 0 divq" in text
+    assert "xbuffb ip in fbclk ibias_fb vdd 0 cml2cmos" in text
+    assert "xbufdmy qp qn dmy ibias_dmy vdd 0 cml2cmos" in text
+    assert "cw_outp outp 0 8f" in text and "cw_outn outn 0 8f" in text
+    assert "coil_value * 1.343000" in text
+    for code, vctrl in vco.startup_points():
+        assert text.count(vco.startup_name(code, vctrl, False)) == 1
+        assert text.count(vco.startup_name(code, vctrl, True)) == 1
+    assert len(vco.startup_points()) == 32

@@ -5,14 +5,14 @@
 xm_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 50 uA diode, 0.5 um for low flicker
 xr_bias_filter ibias tail_gate vss sky130_fd_pr__res_high_po_0p35 l=16 $ 15 kOhm, filters the diode noise above 13 MHz
 xc_bias_filter tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.81 pF, with xr_bias_filter a 12 ns time constant
-xm_tail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=175 l=0.5 nf=70 ad=25.38 as=26.1 pd=195.3 ps=200.9 $ 70 diode fingers give 3.95 mA at tt, 7.2 mW
+xm_tail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=190 l=0.5 nf=76 ad=27.55 as=28.275 pd=212.04 ps=217.62 $ 76 diode fingers, 3.8 mA at tt and 3.3 mA at ss for a start-up margin of 2 at ss
 
 * cross-coupled pair
-xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gm of 24 mS, start-up margin 3 at tt
-xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches xm_pair_p
+xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ wide for gm at the tail current, 22 mS at ss
+xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ matches xm_pair_p
 
 * fixed tank capacitance
-xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=28.03 l=28.03 $ 1.59 pF, puts the band set 2.20 to 2.62 GHz at tt
+xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=27.45 l=27.45 $ 1.53 pF, puts the band set 2.19 to 2.61 GHz at tt with the wide pair
 
 * varactor bias string
 * vbias_var arrives as a current, so every group sits a fixed number of resistor drops

@@ -14,7 +14,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings  # noqa: E402
+import tank_load  # noqa: E402
+from measure import MeasureError, crossings, step_check, step_corrected  # noqa: E402
 
 F_REF = 100e6
 N_INT = 12
@@ -47,6 +48,8 @@ STEP_HOLD = 10e-6
 # Tuning transients, counted in cycles
 STEPS_PER_CYCLE = 50
 F_NOMINAL = 2.4e9
+TUNING_STEP = 1.0 / (F_NOMINAL * STEPS_PER_CYCLE)
+CHECK_BAND = 8
 F_SLOWEST = 2.05e9
 SETTLE_CYCLES = 5
 WINDOW_CYCLES = 8
@@ -79,13 +82,6 @@ set ngbehavior=hsa
 # Bench pieces shared by the decks
 BIAS = ("xbias vdd_aux ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp"
         " vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd_aux 0 bias")
-QUADRATURE = (
-    "xdiv2 outp outn ip in qp qn ibias_div vdd_aux 0 div2_cml",
-    "xbufck ip in ck ibias_ck vdd_aux 0 cml2cmos",
-    "xbuffb ip in fbclk ibias_fb vdd_aux 0 cml2cmos",
-    "xbufck90 qp qn ck90 ibias_ck90 vdd_aux 0 cml2cmos",
-    "xbufdmy qp qn dmy ibias_dmy vdd_aux 0 cml2cmos",
-)
 
 
 # Run context
@@ -101,6 +97,8 @@ class Context:
         self.temp_override = temp_override
         self.cpu = {}
         self.folders = {}
+        self.load = None
+        self.step = None
         self.workdir.mkdir(parents=True, exist_ok=True)
         text = Path(netlist).read_text(errors="replace")
         match = re.search(r"^\s*\.subckt\s+lpf\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
@@ -129,6 +127,33 @@ class Context:
 
     def book(self, part, seconds):
         self.cpu[part] = self.cpu.get(part, 0.0) + seconds
+
+    def tank_load(self):
+        """Shunt capacitance and resistance that the drawn divq and its buffers put on each tank node."""
+        if self.load is None:
+            if not tank_load.holds_divq(self.netlist):
+                raise MeasureError("the netlist holds no divq, so the VCO's load cannot be measured")
+            run_decks(self, "tank_load", [("tank_load", tank_load.deck(self.includes(), self.vdd))])
+            self.load = tank_load.admittance(self.path("tank_load", tank_load.LOAD_FILE))
+            say(f"the drawn divq and its buffers load each tank node with {self.load[0] * 1e15:.2f} fF and "
+                f"{self.load[1] / 1e3:.1f} kOhm")
+        return self.load
+
+    def step_check(self):
+        """Shift of the check point at half the tuning step (ppm), its correction (ppm) and the coefficient."""
+        if self.step is None:
+            run_decks(self, "step_check", [("step_check", step_check_deck(self))])
+            readings = []
+            for name in ("check_step.txt", "check_half.txt"):
+                data = read_table(self.path("step_check", name), 3, 100)
+                readings.append(tank_frequency(data[:, 0], data[:, 1], SETTLE_CYCLES, WINDOW_CYCLES))
+            shift, coefficient = step_check(*readings, TUNING_STEP)
+            correction = (float(step_corrected(readings[0], TUNING_STEP, coefficient)) / readings[0] - 1) * 1e6
+            self.step = (shift, correction, coefficient)
+            say(f"half the step moves band {CHECK_BAND} at {VCTRL_PREFERRED} V by {shift:.0f} ppm, so every "
+                + (f"reading is corrected in the step squared, by {correction:.0f} ppm there" if coefficient
+                   else "reading stands"))
+        return self.step
 
 
 def context_from_env():
@@ -553,38 +578,27 @@ def band_alters(ctx, band):
     return [f"alter vband{bit} dc = {ctx.vdd * ((band >> bit) & 1)}" for bit in range(4)]
 
 
-def oscillator_lines(ctx, suffix="", with_buffers=False):
-    """Bias cell, VCO, coil and divide-by-two, with the buffers or an estimate of their inputs."""
+def oscillator_lines(ctx, suffix="", with_divider=False):
+    """Bias cell, VCO and coil, loaded by the drawn divq and its buffers or by their measured admittance."""
     s = suffix
     bias = BIAS.replace("ibias_", f"ibias{s}_").replace("vtap", f"vtap{s}_").replace("vbias_var", f"vbias_var{s}")
     lines = [
         bias.replace("xbias ", f"xbias{s} "),
         f"xvco{s} outp{s} outn{s} vctrl band0 band1 band2 band3 ibias{s}_vco vbias_var{s} vdd 0 vco",
         f"xcoil{s} outp{s} outn{s} vdd 0 coil",
-        "* wire estimate, 80 um of met3 from the tank to the divider",
-        f"cw_outp{s} outp{s} 0 8f",
-        "* wire estimate, 80 um of met3 from the tank to the divider",
-        f"cw_outn{s} outn{s} 0 8f",
-        f"xdiv2{s} outp{s} outn{s} ip{s} in{s} qp{s} qn{s} ibias{s}_div vdd_aux 0 div2_cml",
-        "* bench loads on the unused bias outputs",
+        "* bench load on the unused bias output",
         f"rload_cp{s} ibias{s}_cp 0 10k",
     ]
-    if with_buffers:
+    if with_divider:
         lines += [
-            f"xbufck{s} ip{s} in{s} ck{s} ibias{s}_ck vdd_aux 0 cml2cmos",
-            f"xbuffb{s} ip{s} in{s} fbclk{s} ibias{s}_fb vdd_aux 0 cml2cmos",
-            f"xbufck90{s} qp{s} qn{s} ck90{s} ibias{s}_ck90 vdd_aux 0 cml2cmos",
-            f"xbufdmy{s} qp{s} qn{s} dmy{s} ibias{s}_dmy vdd_aux 0 cml2cmos",
-            f"cck{s} ck{s} 0 100f",
-            f"cck90{s} ck90{s} 0 100f",
+            *tank_load.divider_lines(s, supply="vdd_aux", fbclk_load=False),
+            "* wire estimate, 80 um of met3 from the tank to the divider",
+            f"cw_outp{s} outp{s} 0 {tank_load.WIRE}",
+            f"cw_outn{s} outn{s} 0 {tank_load.WIRE}",
         ]
     else:
-        lines += [f"rload_{name}{s} ibias{s}_{name} 0 10k" for name in ("ck", "ck90", "fb", "dmy")]
-        lines += [
-            "* Load each divider output with an estimate of two buffer inputs, about 19 fF each behind",
-            "* their coupling capacitors, and the 4 fF wire, because the buffers double the run time.",
-        ]
-        lines += [f"c{node}{s} {node}{s} 0 42f" for node in ("ip", "in", "qp", "qn")]
+        lines += [f"rload_{name}{s} ibias{s}_{name} 0 10k" for name in ("div", "ck", "ck90", "fb", "dmy")]
+        lines += tank_load.load_lines(*ctx.tank_load(), suffix=s, supply="vdd_aux")
     return lines
 
 
@@ -593,13 +607,25 @@ def start_kick(name, plus, minus):
     return f"{name} {minus} {plus} pulse(0 28m 20p 10p 10p 40p 1)"
 
 
-def tuning_deck(ctx, bands, vctrl_points, with_admittance):
-    step = 1.0 / (F_NOMINAL * STEPS_PER_CYCLE)
+def tuning_head(ctx, band, vctrl):
+    return ["* VCO tuning", *ctx.includes(), "", *supplies(ctx), *band_sources(ctx, band),
+            f"vctl vctrl 0 dc {vctrl} ac 1", "", *oscillator_lines(ctx),
+            start_kick("ikick", "outp", "outn"), ".options method=trap", "",
+            ".control", "set num_threads=1", "set wr_singlescale"]
+
+
+def tuning_run(vctrl, step, name):
     stop = (SETTLE_CYCLES + WINDOW_CYCLES + 2) / F_SLOWEST
-    lines = ["* VCO tuning", *ctx.includes(), "", *supplies(ctx), *band_sources(ctx, bands[0]),
-             f"vctl vctrl 0 dc {vctrl_points[0]} ac 1", "", *oscillator_lines(ctx),
-             start_kick("ikick", "outp", "outn"), ".options method=trap", "",
-             ".control", "set num_threads=1", "set wr_singlescale"]
+    return [
+        f"alter vctl dc = {vctrl}",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        f"wrdata {name} v(outp)-v(outn) i(vsupply)",
+        "destroy all",
+    ]
+
+
+def tuning_deck(ctx, bands, vctrl_points, with_admittance):
+    lines = tuning_head(ctx, bands[0], vctrl_points[0])
     if with_admittance:
         middle = bands[len(bands) // 2]
         lines += [
@@ -616,14 +642,19 @@ def tuning_deck(ctx, bands, vctrl_points, with_admittance):
     for band in bands:
         lines += [f"* band {band}", *band_alters(ctx, band)]
         for vctrl in vctrl_points:
-            lines += [
-                f"alter vctl dc = {vctrl}",
-                f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                f"wrdata {tuning_file(band, vctrl)} v(outp)-v(outn) i(vsupply)",
-                "destroy all",
-            ]
+            lines += tuning_run(vctrl, TUNING_STEP, tuning_file(band, vctrl))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def step_check_deck(ctx):
+    """One tuning point at the tuning step and at half of it."""
+    return "\n".join([
+        *tuning_head(ctx, CHECK_BAND, VCTRL_PREFERRED),
+        *tuning_run(VCTRL_PREFERRED, TUNING_STEP, "check_step.txt"),
+        *tuning_run(VCTRL_PREFERRED, TUNING_STEP / 2, "check_half.txt"),
+        ".endc", ".end", "",
+    ])
 
 
 def tuning_file(band, vctrl):
@@ -644,7 +675,9 @@ def measure_vco(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
              for index, half in enumerate(halves) if half]
     logs = run_decks(ctx, "vco_tuning", decks)
 
+    shift, correction, coefficient = ctx.step_check()
     rows = []
+    raw_rows = []
     power = None
     power_band = bands[len(bands) // 2]
     for index, half in enumerate(halves):
@@ -657,15 +690,19 @@ def measure_vco(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
                     edges = crossings(data[:, 0], data[:, 1])
                     inside = (data[:, 0] >= edges[SETTLE_CYCLES]) & (data[:, 0] <= edges[SETTLE_CYCLES + WINDOW_CYCLES])
                     power = -float(np.mean(data[inside, 2])) * ctx.vdd
-            rows.append(row)
-            say(f"band {band:2d} spans {row[0] / 1e9:.4f} to {row[-1] / 1e9:.4f} GHz")
+            raw_rows.append(row)
+            rows.append(step_corrected(row, TUNING_STEP, coefficient).tolist())
+            say(f"band {band:2d} spans {rows[-1][0] / 1e9:.4f} to {rows[-1][-1] / 1e9:.4f} GHz")
     if power is None or not power > 0:
         raise MeasureError("no VCO power figure")
     text = logs["tune0"]
     cap, res = admittance_rc(1e6, complex(figure(text, "vctrl_g"), figure(text, "vctrl_b")))
     say(f"vctrl node {cap * 1e12:.3f} pF, {res:.3g} ohm; VCO {power * 1e3:.2f} mW")
-    return {"bands": bands, "vctrl_v": vctrl_points, "f_vco_hz": rows,
-            "vctrl_cap_f": cap, "vctrl_res_ohm": res, "power_w": power}
+    load_cap, load_res = ctx.tank_load()
+    return {"bands": bands, "vctrl_v": vctrl_points, "f_vco_hz": rows, "f_vco_step_hz": raw_rows,
+            "vctrl_cap_f": cap, "vctrl_res_ohm": res, "power_w": power,
+            "load_cap_f": load_cap, "load_res_ohm": load_res,
+            "step_shift_ppm": shift, "step_correction_ppm": correction}
 
 
 def pump_lines(ctx, out="out", trim=TRIM_NOMINAL, up=True, down=False):
@@ -907,7 +944,7 @@ def measure_delays(ctx, band, vctrl):
     lines = [
         "* Divider delays", *ctx.includes(), f".include {ROOT / 'cells' / 'mmd.spice'}", "", *supplies(ctx),
         *band_sources(ctx, band), f"vctl vctrl 0 {vctrl:.4f}", "",
-        *oscillator_lines(ctx, with_buffers=True),
+        *oscillator_lines(ctx, with_divider=True),
         "* wire estimate, 120 um of met2 to the divider and counter",
         "cw_fbclk fbclk 0 12f",
         *[f"vp{bit} p{bit} 0 {ctx.vdd * ((p >> bit) & 1)}" for bit in range(3)],

@@ -673,16 +673,23 @@ class Bench:
         delays = blocks.measure_delays(context, band, vlock)
         pump = blocks.measure_pump(context)
 
-        # one whole-path point at the lock voltage corrects the preset of the ten transistor cycles
+        # Check the fitted curve against the whole feedback path at the lock voltage. The point runs
+        # at the tuning decks' step, so the same correction brings it to zero step. The ten transistor
+        # cycles run at that step too, so their preset comes from the uncorrected readings.
         check = self.fit_point(band, vlock)
-        slope = (measure.pchip(vctrl, f_vco, [vlock + 0.005])[0] - measure.pchip(vctrl, f_vco, [vlock - 0.005])[0]) / 0.01
-        vlock_whole = vlock + (target - 2 * check["f_ck_hz"]) / slope
+        _, _, coefficient = context.step_check()
+        f_whole = float(measure.step_corrected(2 * check["f_ck_hz"], blocks.TUNING_STEP, coefficient))
+        vlock_whole = vlock + (target - f_whole) / curve_slope(vctrl, f_vco, vlock)
+        f_step = np.array(vco["f_vco_step_hz"][0])
+        vlock_step = measure.solve_curve(vctrl, f_step, target)
+        vlock_preset = vlock_step + (target - 2 * check["f_ck_hz"]) / curve_slope(vctrl, f_step, vlock_step)
         print(f"loop: band {band} locks at {vlock:.4f} V on its fitted curve, and at {vlock_whole:.4f} V "
-              f"with the whole feedback path", flush=True)
+              f"with the whole feedback path ({(vlock_whole - vlock) * 1e3:.1f} mV); the transistor cycles "
+              f"start from {vlock_preset:.4f} V", flush=True)
         print("loop: block runs of the fit set took " + ", ".join(f"{part} {seconds:.1f}" for part, seconds in
                                                               context.cpu.items()) + " CPU seconds", flush=True)
-        if not vctrl[0] <= vlock_whole <= vctrl[-1]:
-            raise measure.MeasureError(f"the lock point {vlock_whole:.3f} V of band {band} is outside the control range")
+        if not vctrl[0] <= vlock_preset <= vctrl[-1]:
+            raise measure.MeasureError(f"the lock point {vlock_preset:.3f} V of band {band} is outside the control range")
         return {
             "band": band,
             "vco": vco,
@@ -690,6 +697,7 @@ class Bench:
             "f_vco_hz": f_vco,
             "vlock": vlock,
             "vlock_whole": vlock_whole,
+            "vlock_preset": vlock_preset,
             "delay": delays,
             "pump": pump,
             "filter": self.filter_values(),
@@ -771,6 +779,11 @@ class Bench:
             right = change > 0 if name == "lead" else change < 0
             values[f"tencycle_{name}_sign_ok"] = int(right)
         return values
+
+
+def curve_slope(vctrl, freq, point):
+    """Slope of a tuning curve at point, from its shape-preserving interpolation 5 mV either side."""
+    return (measure.pchip(vctrl, freq, [point + 0.005])[0] - measure.pchip(vctrl, freq, [point - 0.005])[0]) / 0.01
 
 
 def logic_power_mw():
@@ -960,7 +973,11 @@ def ci(bench):
         kvco = measure.pchip(fit["vctrl_v"], fit["f_vco_hz"], [fit["vlock"] + 0.01])[0] \
             - measure.pchip(fit["vctrl_v"], fit["f_vco_hz"], [fit["vlock"] - 0.01])[0]
         values.update(band=fit["band"], vctrl_lock_v=fit["vlock"], kvco_lock_mhz_v=kvco / 0.02 / 1e6,
-                      divider_delay_ps=feedback_delay(fit) * 1e12)
+                      divider_delay_ps=feedback_delay(fit) * 1e12,
+                      fit_whole_mv=(fit["vlock_whole"] - fit["vlock"]) * 1e3,
+                      vco_load_cap_ff=fit["vco"]["load_cap_f"] * 1e15,
+                      vco_step_shift_ppm=fit["vco"]["step_shift_ppm"],
+                      vco_step_correction_ppm=fit["vco"]["step_correction_ppm"])
     except measure.MeasureError as error:
         print(f"loop: fit set: {error}", file=sys.stderr)
         return 1
@@ -1032,7 +1049,7 @@ def ci(bench):
             bench.hints = {}
             bench.add_hints(solution((bench.workdir / "settle.log").read_text(errors="replace")))
             bench.add_hints(bench.fit_solution)
-            values.update(bench.ten_cycles(fit["band"], fit["vlock_whole"], ref_lag))
+            values.update(bench.ten_cycles(fit["band"], fit["vlock_preset"], ref_lag))
         except measure.MeasureError as error:
             failures.append(f"ten cycles: {error}")
     else:

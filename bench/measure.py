@@ -306,3 +306,72 @@ def filter_rc(frequencies, admittances):
     if not (rz > 0 and c1 > 0 and c2 > 0):
         raise MeasureError(f"the filter fit gave Rz {rz:.3g}, C1 {c1:.3g}, C2 {c2:.3g}")
     return {"rz_ohm": float(rz), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+def fundamental_admittance(time, current, amplitude, freq):
+    """Admittance at freq from the current drawn by a drive of amplitude * sin(2 pi freq t).
+
+    The record is cut to an even number of drive periods from its start, so that a load which
+    divides by two adds nothing at the drive frequency. Returns conductance + j susceptance.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise MeasureError("the admittance needs two equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasureError("the admittance record holds a value that is not finite")
+    if amplitude == 0 or not freq > 0:
+        raise MeasureError("the admittance needs a nonzero drive and a positive frequency")
+    periods = int((time[-1] - time[0]) * freq + 1e-6) // 2 * 2
+    if periods < 2:
+        raise MeasureError("the admittance record holds fewer than two drive periods")
+    stop = time[0] + periods / freq
+    inside = time <= stop + 1e-18
+    t, i = time[inside], current[inside]
+    if t.size < 20 * periods:
+        raise MeasureError(f"{t.size} samples are too few for {periods} drive periods")
+    omega = 2 * math.pi * freq
+    span = t[-1] - t[0]
+    in_phase = 2 * np.trapezoid(i * np.sin(omega * t), t) / span
+    quadrature = 2 * np.trapezoid(i * np.cos(omega * t), t) / span
+    return complex(in_phase, quadrature) / amplitude
+
+
+def richardson(freq_step, freq_half):
+    """Frequency at zero step from readings at a step and at half of it, for an error in the step squared."""
+    if not (freq_step > 0 and freq_half > 0):
+        raise MeasureError("both frequency readings must be positive")
+    return freq_half + (freq_half - freq_step) / 3
+
+
+def step_coefficient(freq_step, freq_half, step):
+    """Coefficient k of a reading f = f0 (1 - k (f0 step)^2), from readings at a step and half of it."""
+    if not step > 0:
+        raise MeasureError("the step must be positive")
+    converged = richardson(freq_step, freq_half)
+    return (1 - freq_step / converged) / (converged * step) ** 2
+
+
+def step_corrected(freq, step, coefficient):
+    """Frequency read at a fixed step, corrected to zero step with the measured coefficient."""
+    freq = np.asarray(freq, dtype=float)
+    if not np.all(freq > 0):
+        raise MeasureError("a frequency to correct is not positive")
+    if np.any(np.abs(coefficient * (freq * step) ** 2) > 0.05):
+        raise MeasureError("the step correction exceeds 5%, so the step is too long to correct")
+    converged = freq
+    for _ in range(3):
+        converged = freq / (1 - coefficient * (converged * step) ** 2)
+    return converged
+
+
+def step_check(freq_step, freq_half, step, repeat_ppm=50.0):
+    """Shift of a reading at half the step, in ppm, and the coefficient that corrects every reading.
+
+    The coefficient is zero where the reading repeats within repeat_ppm.
+    """
+    if not (freq_step > 0 and freq_half > 0 and math.isfinite(freq_step) and math.isfinite(freq_half)):
+        raise MeasureError("the step check readings must be positive and finite")
+    shift = (freq_half / freq_step - 1) * 1e6
+    coefficient = step_coefficient(freq_step, freq_half, step) if abs(shift) > repeat_ppm else 0.0
+    return shift, coefficient

@@ -220,6 +220,11 @@ def main():
         blocks.write_blocks(blocks_path, summary)
         cpu.update({f"block {part}": seconds for part, seconds in ctx.cpu.items()})
         say(f"wrote {blocks_path} after {time.time() - started:.0f} s")
+        rows += [
+            ("vco_load_cap_ff", summary["vco"]["load_cap_f"] * 1e15),
+            ("vco_step_shift_ppm", summary["vco"]["step_shift_ppm"]),
+            ("vco_step_correction_ppm", summary["vco"]["step_correction_ppm"]),
+        ]
 
         # Fit, model cases and budget
         params = workdir / "params.txt"

@@ -11,10 +11,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings  # noqa: E402
+import tank_load  # noqa: E402
+from measure import MeasureError, crossings, step_check, step_corrected  # noqa: E402
 
 CODES = 16
 MIDDLE_CODE = 8
+CHECK_VCTRL = 0.85
 VCTRL_LOW = 0.40
 VCTRL_HIGH = 1.30
 COARSE_VCTRL = [VCTRL_LOW, 0.85, VCTRL_HIGH]
@@ -227,11 +229,16 @@ def band_levels(code, vdd):
     return [vdd * ((code >> bit) & 1) for bit in range(4)]
 
 
+CHECK_HALF = "check_half_step.txt"
+CHECK_DIVQ = "check_divq.txt"
+
+
 def point_name(code, vctrl):
     return f"point_c{code:02d}_v{round(vctrl * 1000):04d}.txt"
 
 
-def circuit(vdd, with_divider):
+def circuit(vdd, load=None):
+    """Bias cell and VCO, loaded by the drawn divq and its buffers, or by their admittance (cap, res)."""
     lines = [
         "* supplies and bias cell",
         f"vsupply vdd 0 {vdd}",
@@ -239,10 +246,16 @@ def circuit(vdd, with_divider):
         "xbias vdd_load ibias ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
         "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd_load 0 bias",
         "",
-        "* receiving diodes of the buffers and the pump",
-        *[f"xm_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 "
-          "ad=0.58 as=1.16 pd=4.58 ps=9.16" for name in ("ck", "ck90", "fb", "dmy")],
+        "* receiving diode of the pump",
         "xm_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74",
+    ]
+    if load is not None:
+        lines += [
+            "* receiving diodes of the divider and the buffers",
+            *[f"xm_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 "
+              "ad=0.58 as=1.16 pd=4.58 ps=9.16" for name in ("div", "ck", "ck90", "fb", "dmy")],
+        ]
+    lines += [
         "",
         "* tail switch, closed only for the tank loss point",
         "vtail_off tail_off 0 0",
@@ -258,22 +271,16 @@ def circuit(vdd, with_divider):
         "xvco outp outn vctrl band0 band1 band2 band3 ibias vbias_var vdd 0 vco",
         "xcoil outp outn vdd 0 coil",
     ]
-    if with_divider:
+    if load is None:
         lines += [
-            "xdiv outp outn ip in qp qn ibias_div vdd_load 0 div2_cml",
+            *tank_load.divider_lines(supply="vdd_load"),
+            "* wire estimate, 80 um of met3 from the tank to the divider",
+            f"cw_outp outp 0 {tank_load.WIRE}",
+            f"cw_outn outn 0 {tank_load.WIRE}",
         ]
     else:
-        lines += [
-            "* divider clock input estimate and bias diode",
-            "cdiv_p outp 0 30f",
-            "cdiv_n outn 0 30f",
-            "xm_div ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16",
-        ]
+        lines += tank_load.load_lines(*load, supply="vdd_load")
     lines += [
-        "* wire estimate, tank to divider clock inputs",
-        "cwire_p outp 0 20f",
-        "* wire estimate, tank to divider clock inputs",
-        "cwire_n outn 0 20f",
         "",
         "* start-up kick",
         "* Start the tank near the ss corner's full swing with 1.1 pC, so that a dozen cycles",
@@ -327,14 +334,25 @@ def control():
     ], step, stop
 
 
-def deck(header, netlist, vdd, with_divider):
+def point_lines(code, vctrl, step, stop, name, vdd):
+    return [
+        *[f"alter vband{bit} dc = {level}" for bit, level in enumerate(band_levels(code, vdd))],
+        f"alter vctl dc = {vctrl}",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        "let vd = v(outp) - v(outn)",
+        f"wrdata {name} vd i(vsupply)",
+        "destroy all",
+    ]
+
+
+def deck(header, netlist, vdd, load):
     lines = [
         "* VCO bench",
         f".include {header}",
         f".include {netlist}",
         "",
     ]
-    lines += circuit(vdd, with_divider)
+    lines += circuit(vdd, load)
     lines += [
         "* differential probe for the tank loss",
         "itank outn outp dc 0 ac 0",
@@ -342,20 +360,32 @@ def deck(header, netlist, vdd, with_divider):
     ]
     body, step, stop = control()
     lines += body
-    current = None
     for code, vctrl in points():
-        if code != current:
-            for bit, level in enumerate(band_levels(code, vdd)):
-                lines.append(f"alter vband{bit} dc = {level}")
-            current = code
-        lines += [
-            f"alter vctl dc = {vctrl}",
-            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-            "let vd = v(outp) - v(outn)",
-            f"wrdata {point_name(code, vctrl)} vd i(vsupply)",
-            "destroy all",
-        ]
+        lines += point_lines(code, vctrl, step, stop, point_name(code, vctrl), vdd)
+    lines += ["* the check point again at half the step"]
+    lines += point_lines(MIDDLE_CODE, CHECK_VCTRL, step / 2, stop, CHECK_HALF, vdd)
     lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def divider_check_deck(header, netlist, vdd):
+    """The check point with the drawn divq and its buffers in place of their admittance."""
+    step = 1.0 / (F_NOMINAL * STEPS_PER_CYCLE)
+    stop = (SETTLE_CYCLES + WINDOW_CYCLES + 3) / F_SLOWEST
+    lines = [
+        "* VCO on the drawn divider",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        *circuit(vdd),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        *point_lines(MIDDLE_CODE, CHECK_VCTRL, step, stop, CHECK_DIVQ, vdd),
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -451,19 +481,47 @@ def main():
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     workdir.mkdir(parents=True, exist_ok=True)
-    with_divider = re.search(r"^\s*\.subckt\s+div2_cml\b", Path(netlist).read_text(errors="replace"),
-                             re.MULTILINE | re.IGNORECASE) is not None
-    load = "div2_cml" if with_divider else "a 30 fF estimate"
-    print(f"vco: {len(points())} tuning points, load {load}, vdd {vdd} V", file=sys.stderr, flush=True)
-
-    # Run the VCO deck
-    for old in list(workdir.glob("point_c*_v*.txt")) + list(workdir.glob("drive_*.txt")):
-        old.unlink()
+    if not tank_load.holds_divq(netlist):
+        raise MeasureError("the netlist holds no divq, so the VCO's load and the divider drive cannot be run")
+    print(f"vco: {len(points())} tuning points on the drawn divq's admittance, vdd {vdd} V", file=sys.stderr,
+          flush=True)
+    for old in (list(workdir.glob("point_c*_v*.txt")) + list(workdir.glob("drive_*.txt"))
+                + [workdir / name for name in (CHECK_HALF, CHECK_DIVQ, tank_load.LOAD_FILE)]):
+        old.unlink(missing_ok=True)
     started = time.time()
-    text = run_ngspice(workdir, "vco_bench", deck(header, netlist, vdd, with_divider))
+
+    # Measure the drawn divq's load on the tank
+    run_ngspice(workdir, "load_bench", tank_load.deck([f".include {header}", f".include {netlist}"], vdd))
+    load = tank_load.admittance(workdir / tank_load.LOAD_FILE)
+    print(f"vco: the drawn divq and its buffers load each tank node with {load[0] * 1e15:.2f} fF and "
+          f"{load[1] / 1e3:.1f} kOhm at {tank_load.LOAD_FREQUENCY / 1e9:.1f} GHz, {tank_load.LOAD_AMPLITUDE} V",
+          file=sys.stderr, flush=True)
+
+    # Run the VCO deck, and the check point on the drawn divq
+    text = run_ngspice(workdir, "vco_bench", deck(header, netlist, vdd, load))
+    run_ngspice(workdir, "divq_check", divider_check_deck(header, netlist, vdd))
     usage = os.times()
     cpu = usage.children_user + usage.children_system
     print(f"vco: ngspice done in {time.time() - started:.0f} s, {cpu:.0f} s CPU", file=sys.stderr, flush=True)
+
+    # Step check
+    step = 1.0 / (F_NOMINAL * STEPS_PER_CYCLE)
+
+    def read_frequency(path):
+        t, vd, _ = read_point(path)
+        return frequency_by_count(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
+
+    at_step = read_frequency(workdir / point_name(MIDDLE_CODE, CHECK_VCTRL))
+    at_half = read_frequency(workdir / CHECK_HALF)
+    shift, coefficient = step_check(at_step, at_half, step)
+    correction = (float(step_corrected(at_step, step, coefficient)) / at_step - 1) * 1e6
+    print(f"vco: half the step moves code {MIDDLE_CODE} at {CHECK_VCTRL} V by {shift:.0f} ppm, so every point "
+          + (f"is corrected by {correction:.0f} ppm there, in the step squared" if coefficient else "stands"),
+          file=sys.stderr, flush=True)
+    on_divider = read_frequency(workdir / CHECK_DIVQ)
+    load_error = (at_step / on_divider - 1) * 1e6
+    print(f"vco: the admittance reads {load_error:.0f} ppm from the drawn divq at the check point",
+          file=sys.stderr, flush=True)
 
     # Tuning curves
     curves = {code: {} for code in range(CODES)}
@@ -472,7 +530,7 @@ def main():
     for code, vctrl in points():
         t, vd, isup = read_point(workdir / point_name(code, vctrl))
         freq = frequency_by_count(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
-        curves[code][vctrl] = freq
+        curves[code][vctrl] = float(step_corrected(freq, step, coefficient))
         swings[code][vctrl] = swing_a_side(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
         if code == MIDDLE_CODE and abs(vctrl - 0.85) < 1e-6:
             edges = crossings(t, vd)
@@ -498,9 +556,6 @@ def main():
         print(f"vco: lock point {point:.2f} V, local over secant {ratio:.4f}", file=sys.stderr, flush=True)
 
     # Divider drive over the tuning range
-    if not re.search(r"^\s*\.subckt\s+divq\b", Path(netlist).read_text(errors="replace"),
-                     re.MULTILINE | re.IGNORECASE):
-        raise MeasureError("the netlist holds no divq, so the divider drive cannot be run")
     tuned = [(curves[code][v], swings[code][v], code, v) for code in range(CODES) for v in curves[code]
              if VCTRL_LOW - 1e-6 <= v <= VCTRL_HIGH + 1e-6]
     low = min(point[0] for point in tuned)
@@ -543,6 +598,11 @@ def main():
         ("drive_least_mv", max(least) * 1e3),
         ("drive_margin_db", min(margins)),
         ("power_mw", finite("power", power) * 1e3),
+        ("load_cap_ff", load[0] * 1e15),
+        ("load_res_kohm", load[1] / 1e3),
+        ("load_check_ppm", load_error),
+        ("step_repeat_ppm", shift),
+        ("step_correction_ppm", correction),
     ]
     for name, value in results:
         finite(name, value)

@@ -1,0 +1,112 @@
+"""VCO tank load"""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, fundamental_admittance
+
+# Drive of the load run
+LOAD_FREQUENCY = 2.4e9
+LOAD_AMPLITUDE = 0.3
+LOAD_SETTLE_CYCLES = 20
+LOAD_CYCLES = 40
+LOAD_STEPS = 50
+LOAD_FILE = "tank_load.txt"
+
+# pll_top's estimate for the tank wires
+WIRE = "8f"
+
+
+def holds_divq(netlist):
+    return re.search(r"^\s*\.subckt\s+divq\s", Path(netlist).read_text(errors="replace"),
+                     re.IGNORECASE | re.MULTILINE) is not None
+
+
+def divider_lines(suffix="", supply="vdd", clock=("outp", "outn"), fbclk_load=True):
+    """The drawn divq with the fbclk buffer on I and the dummy on Q, as pll_top places them.
+
+    Without fbclk_load, the deck itself loads fbclk (with the MMD, say).
+    """
+    s = suffix
+    plus, minus = (f"{node}{s}" for node in clock)
+    return [
+        f"xdivq{s} {plus} {minus} ck{s} ck90{s} ip{s} in{s} qp{s} qn{s} ibias{s}_div ibias{s}_ck ibias{s}_ck90"
+        f" {supply} 0 divq",
+        f"xbuffb{s} ip{s} in{s} fbclk{s} ibias{s}_fb {supply} 0 cml2cmos",
+        f"xbufdmy{s} qp{s} qn{s} dmy{s} ibias{s}_dmy {supply} 0 cml2cmos",
+        f"cck{s} ck{s} 0 100f",
+        f"cck90{s} ck90{s} 0 100f",
+        *[f"cw_{node}{s} {node}{s} 0 3f" for node in ("ip", "in", "qp", "qn")],
+    ] + ([
+        "* the MMD and counter clock inputs and their wire",
+        f"cfbclk{s} fbclk{s} 0 45f",
+    ] if fbclk_load else [])
+
+
+def deck(includes, vdd):
+    """Drawn divq and its buffers, driven on both clock inputs as the tank drives them."""
+    step = 1.0 / (LOAD_FREQUENCY * LOAD_STEPS)
+    return "\n".join([
+        "* VCO tank load", *includes, "",
+        f"vsupply vdd 0 {vdd}",
+        "xbias vdd ibias_vco ibias_div ibias_ck ibias_ck90 ibias_fb ibias_dmy ibias_cp",
+        "+ vtap0 vtap1 vtap2 vtap3 vtap4 vbias_var vdd 0 bias",
+        "rload_vco ibias_vco 0 10k",
+        "rload_cp ibias_cp 0 10k",
+        "",
+        "* tank swing about the coil's centre tap",
+        f"vclkp clkp 0 sin({vdd} {LOAD_AMPLITUDE} {LOAD_FREQUENCY:.6e})",
+        f"vclkn clkn 0 sin({vdd} {-LOAD_AMPLITUDE} {LOAD_FREQUENCY:.6e})",
+        *divider_lines(clock=("clkp", "clkn")),
+        "",
+        "* Kick the divider once, because a noiseless symmetric ring stays metastable",
+        "ikick ip 0 pulse(0 10u 0 20p 20p 100p 1)",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran {step:.4e} {LOAD_CYCLES / LOAD_FREQUENCY:.4e} 0 {step:.4e}",
+        f"wrdata {LOAD_FILE} i(vclkp) i(vclkn)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def admittance(path):
+    """Shunt capacitance and resistance of one clock input, the mean of the two, from the load run."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 3 or data.shape[0] < 100:
+        raise MeasureError(f"{path}: expected three columns of data, found shape {data.shape}")
+    time = data[:, 0]
+    late = time >= LOAD_SETTLE_CYCLES / LOAD_FREQUENCY
+    # ngspice gives a source's current flowing into its positive node, out of the load
+    sides = [fundamental_admittance(time[late], -data[late, column], sign * LOAD_AMPLITUDE, LOAD_FREQUENCY)
+             for column, sign in ((1, 1), (2, -1))]
+    for side in sides:
+        if not (side.real > 0 and side.imag > 0):
+            raise MeasureError(f"the divider input {side.real:.3e} + j{side.imag:.3e} S is not a lossy capacitance")
+    mean = sum(sides) / 2
+    return mean.imag / (2 * math.pi * LOAD_FREQUENCY), 1.0 / mean.real
+
+
+def load_lines(cap, res, suffix="", supply="vdd"):
+    """Shunt capacitance and resistance on each tank node in place of the drawn divq and its buffers."""
+    if not (cap > 0 and res > 0):
+        raise MeasureError(f"the tank load {cap} F, {res} ohm is not positive")
+    s = suffix
+    return [
+        "* the drawn divq and its buffers as their measured admittance",
+        f"cload_p{s} outp{s} 0 {cap:.5e}",
+        f"cload_n{s} outn{s} 0 {cap:.5e}",
+        f"rload_p{s} outp{s} {supply} {res:.5e}",
+        f"rload_n{s} outn{s} {supply} {res:.5e}",
+        "* wire estimate, 80 um of met3 from the tank to the divider",
+        f"cw_outp{s} outp{s} 0 {WIRE}",
+        f"cw_outn{s} outn{s} 0 {WIRE}",
+    ]

@@ -180,6 +180,13 @@ that failed is on the pending list, `signoff/pending`.
 | `make model-crossings` | runs the block set, fit, budget and loop model at both crossings, and writes `doc/runs/model-crossings.rst` |
 | `make plots RUN=DIR` | remakes the datasheet's plots from the `build/signoff/pll/spec` folder of a sign-off run |
 
+`make` takes about 8 CPU minutes and ends with one line a row, such as `row lock_time, met on the
+schematic: ...`. It exits with status 0 only when every row of bench `model` gives a figure and meets
+its limit. While `lock_time_2133` stands on the pending list, bench `model` prints no
+`lock_2133_us`, so `signoff sim` reports that row as missing and `make` exits with status 2 after
+printing every other figure. Read the printed rows, not the exit status, until the DDR4-2133 band
+is built. The pending list (`make pending`) names every row that is expected to fail and why.
+
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, and Debian packages where a tool
 is missing) and calls `make test`.
 

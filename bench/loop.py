@@ -679,10 +679,9 @@ class Bench:
         check = self.fit_point(band, vlock)
         _, _, coefficient = context.step_check()
         f_whole = float(measure.step_corrected(2 * check["f_ck_hz"], blocks.TUNING_STEP, coefficient))
-        vlock_whole = vlock + (target - f_whole) / curve_slope(vctrl, f_vco, vlock)
+        vlock_whole = shifted_lock(vctrl, f_vco, vlock, f_whole, target)
         f_step = np.array(vco["f_vco_step_hz"][0])
-        vlock_step = measure.solve_curve(vctrl, f_step, target)
-        vlock_preset = vlock_step + (target - 2 * check["f_ck_hz"]) / curve_slope(vctrl, f_step, vlock_step)
+        vlock_preset = shifted_lock(vctrl, f_step, vlock, 2 * check["f_ck_hz"], target)
         print(f"loop: band {band} locks at {vlock:.4f} V on its fitted curve, and at {vlock_whole:.4f} V "
               f"with the whole feedback path ({(vlock_whole - vlock) * 1e3:.1f} mV); the transistor cycles "
               f"start from {vlock_preset:.4f} V", flush=True)
@@ -781,9 +780,10 @@ class Bench:
         return values
 
 
-def curve_slope(vctrl, freq, point):
-    """Slope of a tuning curve at point, from its shape-preserving interpolation 5 mV either side."""
-    return (measure.pchip(vctrl, freq, [point + 0.005])[0] - measure.pchip(vctrl, freq, [point - 0.005])[0]) / 0.01
+def shifted_lock(vctrl, freq, point, measured, target):
+    """Lock voltage of a tuning curve moved by the offset of a point measured at point."""
+    offset = measured - measure.pchip(vctrl, freq, [point])[0]
+    return measure.solve_curve(vctrl, np.asarray(freq, dtype=float) + offset, target)
 
 
 def logic_power_mw():

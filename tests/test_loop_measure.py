@@ -385,3 +385,16 @@ def test_detector_phases_fit_the_model_table():
     assert 3 <= len(phases) <= fit.MODEL_POINTS
     assert phases == sorted(phases) and phases[0] <= -1e-9 and phases[-1] >= 1e-9
     assert max(np.diff(phases)) <= 250e-12 + 1e-15
+
+
+def test_shifted_lock_moves_the_curve_by_the_measured_offset():
+    print("a point 1 MHz slow at 0.85 V moves the lock point up by 1 MHz of tuning")
+    import loop
+    vctrl = np.array([0.55, 0.70, 0.85, 1.00, 1.15])
+    freq = 2.4e9 + 50e6 * (vctrl - 0.85)
+    assert loop.shifted_lock(vctrl, freq, 0.85, 2.4e9 - 1e6, 2.4e9) == pytest.approx(0.87, abs=1e-4)
+    assert loop.shifted_lock(vctrl, freq, 0.85, 2.4e9 + 1e6, 2.4e9) == pytest.approx(0.83, abs=1e-4)
+    # a point taken away from the lock voltage carries its own offset, not its distance
+    assert loop.shifted_lock(vctrl, freq, 0.70, freq[1] - 1e6, 2.4e9) == pytest.approx(0.87, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        loop.shifted_lock(vctrl, freq, 0.85, 2.3e9, 2.4e9)

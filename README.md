@@ -183,8 +183,8 @@ that failed is on the pending list, `signoff/pending`.
 `make` takes about 8 CPU minutes and ends with one line a row, such as `row lock_time, met on the
 schematic: ...`. It exits with status 0 only when every row of bench `model` gives a figure and meets
 its limit. While `lock_time_2133` stands on the pending list, bench `model` prints no
-`lock_2133_us`, so `signoff sim` reports that row as missing and `make` exits with status 2 after
-printing every other figure. Read the printed rows, not the exit status, until the DDR4-2133 band
+`lock_2133_us`, so `signoff sim` reports that row as not measured and `make` exits with a non-zero
+status after printing every other figure. Read the printed rows, not the exit status, until the DDR4-2133 band
 is built. The pending list (`make pending`) names every row that is expected to fail and why.
 
 `.ci/run` installs what the tests need (pytest and NumPy from PyPI, and Debian packages where a tool

@@ -138,8 +138,12 @@ def refbuf_checks():
 
 def pfd_checks():
     checks = [
-        Check("reset_up_ps", "range", 150, 300, note="the detector's reset budget"),
-        Check("reset_dn_ps", "range", 150, 300, note="the detector's reset budget"),
+        Check("reset_min_ps", "min", 150, row="pfd_reset_min", note="both edge orders, -50 to 50 ps"),
+        Check("reset_max_ps", "max", 300, row="pfd_reset_max", note="both edge orders, -50 to 50 ps"),
+        Check("reset_ref_late_ps", "info", note="reference 20 ps late"),
+        Check("reset_fb_late_ps", "info", note="feedback 20 ps late"),
+        Check("reset_up_ps", "info", note="up width in lock"),
+        Check("reset_dn_ps", "info", note="dn width in lock"),
         Check("deadzone_ok", "equal", 1, note="no dead zone from -50 to 50 ps"),
     ]
     expected = (("late_lock_winlo", 0), ("late_fb_late_1ns_winlo", 1), ("late_fb_early_1ns_winlo", 1),

@@ -2,17 +2,17 @@
 .subckt pfd ref fb win up upb dn dnb late vdd vss
 
 * Reference edge flop
-xmr1 pa_r rst vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset stack, twice the nfet
+xmr1 pa_r rst vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset stack, no wider so rst stays light
 xmr2 a_r ref pa_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of a while the edge input is low
-xmr3 a_r rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ discharges a quickly, part of the reset loop
+xmr3 a_r rst vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ discharges a quickly, part of the reset loop
 xmr4 b_r a_r vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ restores b, the slowest step of the reset loop
 xmr5 b_r ref nb_r vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 xmr6 nb_r a_r vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 
 * Feedback edge flop
-xmf1 pa_f rst vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset stack, twice the nfet
+xmf1 pa_f rst vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset stack, no wider so rst stays light
 xmf2 a_f fb pa_f vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of a while the edge input is low
-xmf3 a_f rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ discharges a quickly, part of the reset loop
+xmf3 a_f rst vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ discharges a quickly, part of the reset loop
 xmf4 b_f a_f vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ restores b, the slowest step of the reset loop
 xmf5 b_f fb nb_f vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
 xmf6 nb_f a_f vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair pulls b down on the edge
@@ -28,12 +28,13 @@ xrnp1 rstb h_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xrnp2 rstb h_f vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, releases the reset
 
 * Delay the reset of both flops
-* Both flops share one delayed reset, so up and dn are equally long in lock. The delay is the same
-* res_high_po and MIM as the windows, and the inverter squares the ramp before the flops.
-xrsr rstb rst_rc vss sky130_fd_pr__res_high_po_0p35 l=1.5 $ sets the pulse to about 210 ps at tt with xrsc
-xrsc rst_rc vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ sets the pulse to about 210 ps at tt with xrsr
-xrsbn rst rst_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset pairs of both flops
-xrsbp rst rst_rc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the reset pairs of both flops
+* Both flops share one delayed reset, so up and dn are equally long in lock. The res_high_po works
+* into the inverter's own gate and a small MIM. The gate moves less over the corners than the MIM,
+* so this RC spreads the pulse less than a larger MIM or more gate delay would.
+xrsr rstb rst_rc vss sky130_fd_pr__res_high_po_0p35 l=3 $ sets the pulse to about 210 ps at tt with the inverter's gate and xrsc
+xrsc rst_rc vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ small, because its corners spread the pulse more than gate capacitance
+xrsbn rst rst_rc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ most of the RC's capacitance, and drives the reset pairs of both flops
+xrsbp rst rst_rc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ most of the RC's capacitance, and drives the reset pairs of both flops
 
 * Drive up and upb
 * The upb path has a pass gate in place of an inverter. The pump's up leg takes its width from the

@@ -142,6 +142,8 @@ def pfd_checks():
         Check("reset_max_ps", "max", 300, row="pfd_reset_max", note="both edge orders, -50 to 50 ps"),
         Check("reset_ref_late_ps", "info", note="reference 20 ps late"),
         Check("reset_fb_late_ps", "info", note="feedback 20 ps late"),
+        Check("width_ref_late_ps", "info", note="up width, reference 20 ps late"),
+        Check("width_fb_late_ps", "info", note="dn width, feedback 20 ps late"),
         Check("reset_up_ps", "info", note="up width in lock"),
         Check("reset_dn_ps", "info", note="dn width in lock"),
         Check("deadzone_ok", "equal", 1, note="no dead zone from -50 to 50 ps"),

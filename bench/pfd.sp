@@ -67,9 +67,10 @@ let wup = vector(ncycle)*0 - 1
 let wdn = vector(ncycle)*0 - 1
 let overlap = vector(ncycle)*0 - 1
 
-* Pulse widths and overlap of every cycle after the first
+* Measure widths and overlap of every cycle after the first
 * The reset pulse is taken as the overlap, the time both up and dn are high, because that is the
-* on-time of both pump legs in lock. The late output's own width can be a few ps longer.
+* on-time of both pump legs in lock. The late output's own width is printed beside it and can be
+* a few ps longer.
 let k = 1
 while k < ncycle
   let start = tref[k] - 2.5n
@@ -110,6 +111,9 @@ let near = overlap[1,7]
 let reset_min_ps = vecmin(near)*1e12
 let reset_max_ps = vecmax(near)*1e12
 print reset_fb_late_ps reset_ref_late_ps reset_min_ps reset_max_ps
+let width_fb_late_ps = wdn[4]*1e12
+let width_ref_late_ps = wup[5]*1e12
+print width_fb_late_ps width_ref_late_ps
 
 * Output widths and pair alignment in lock
 let reset_up_ps = wup[1]*1e12

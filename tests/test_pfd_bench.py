@@ -89,6 +89,8 @@ def test_known_overlap_in_both_orders(tmp_path):
     figures = run(tmp_path, stub_deck(ORDERS_UP, ORDERS_DN))
     assert figures["reset_fb_late_ps"] == pytest.approx(180.0, abs=0.5)
     assert figures["reset_ref_late_ps"] == pytest.approx(190.0, abs=0.5)
+    assert figures["width_fb_late_ps"] == pytest.approx(185.0, abs=0.5)
+    assert figures["width_ref_late_ps"] == pytest.approx(195.0, abs=0.5)
     assert figures["reset_up_ps"] == pytest.approx(210.0, abs=0.5)
     assert figures["reset_dn_ps"] == pytest.approx(211.0, abs=0.5)
     assert figures["window_winlo_ps"] == pytest.approx(500.0, abs=0.5)

@@ -45,7 +45,7 @@ Block          Bench         tt    slow_cold  fast_hot  CPU (s)
 =============  ============  ====  =========  ========  ===============
 bias           ``bias``      PASS  FAIL       FAIL      3 / 4 / 2
 refbuf         ``refbuf``    PASS  PASS       PASS      1 / 1 / 1
-pfd            ``pfd``       PASS  PASS       PASS      67 / 65 / 66
+pfd            ``pfd``       PASS  PASS       PASS      9 / 10 / 13
 cp             ``cp``        PASS  PASS       PASS      424 / 229 / 387
 pfd and cp     ``cp_pulse``  PASS  PASS       PASS      700 / 513 / 664
 div2           ``div2``      PASS  PASS       PASS      35 / 34 / 34
@@ -128,25 +128,34 @@ Figure             Criterion                                   tt           slow
 pfd, bench ``pfd``
 ~~~~~~~~~~~~~~~~~~
 
-===========================  =========================================  ==========  ==========  ==========
-Figure                       Criterion                                  tt          slow_cold   fast_hot
-===========================  =========================================  ==========  ==========  ==========
-``reset_up_ps``              150 to 300, the detector's reset budget    207.8 PASS  230 PASS    221.2 PASS
-``reset_dn_ps``              150 to 300, the detector's reset budget    210.8 PASS  233.4 PASS  222.7 PASS
-``deadzone_ok``              exactly 1, no dead zone from -50 to 50 ps  1 PASS      1 PASS      1 PASS
-``late_lock_winlo``          exactly 0                                  0 PASS      0 PASS      0 PASS
-``late_fb_late_1ns_winlo``   exactly 1                                  1 PASS      1 PASS      1 PASS
-``late_fb_early_1ns_winlo``  exactly 1                                  1 PASS      1 PASS      1 PASS
-``late_lock_winhi``          exactly 0                                  0 PASS      0 PASS      0 PASS
-``late_fb_late_1ns_winhi``   exactly 0                                  0 PASS      0 PASS      0 PASS
-``late_fb_early_1ns_winhi``  exactly 0                                  0 PASS      0 PASS      0 PASS
-``late_fb_late_2ns_winhi``   exactly 1                                  1 PASS      1 PASS      1 PASS
-``late_fb_early_2ns_winhi``  exactly 1                                  1 PASS      1 PASS      1 PASS
-``net_0_ps``                 reported                                   -3.05 INFO  -3.36 INFO  -1.44 INFO
-``window_winlo_ps``          reported                                   510.1 INFO  490.3 INFO  622.3 INFO
-``window_winhi_ps``          reported                                   1516 INFO   1490 INFO   1776 INFO
-``pfd_power_uw``             reported                                   215.1 INFO  174.4 INFO  242.1 INFO
-===========================  =========================================  ==========  ==========  ==========
+Bench ``pfd`` was run again on commit ``99ce39c``, with the reset pulse measured in both edge
+orders, by the pfd job of ``bench/crossings.py`` alone. Its lines in this record are from that run.
+
+===========================  ====================================================================  ==========  ==========  ==========
+Figure                       Criterion                                                             tt          slow_cold   fast_hot
+===========================  ====================================================================  ==========  ==========  ==========
+``reset_min_ps``             at least 150 (row ``pfd_reset_min``), both edge orders, -50 to 50 ps  207.2 PASS  224.6 PASS  224.8 PASS
+``reset_max_ps``             at most 300 (row ``pfd_reset_max``), both edge orders, -50 to 50 ps   214.3 PASS  233.9 PASS  229.9 PASS
+``reset_ref_late_ps``        reported, reference 20 ps late                                        212.6 INFO  233.3 INFO  227.6 INFO
+``reset_fb_late_ps``         reported, feedback 20 ps late                                         207.2 INFO  224.6 INFO  224.8 INFO
+``width_ref_late_ps``        reported, up width, reference 20 ps late                              212.6 INFO  233.3 INFO  227.6 INFO
+``width_fb_late_ps``         reported, dn width, feedback 20 ps late                               214.1 INFO  233.8 INFO  228.3 INFO
+``reset_up_ps``              reported, up width in lock                                            215.5 INFO  236.2 INFO  231.6 INFO
+``reset_dn_ps``              reported, dn width in lock                                            218.9 INFO  239.8 INFO  233.1 INFO
+``deadzone_ok``              exactly 1, no dead zone from -50 to 50 ps                             1 PASS      1 PASS      1 PASS
+``late_lock_winlo``          exactly 0                                                             0 PASS      0 PASS      0 PASS
+``late_fb_late_1ns_winlo``   exactly 1                                                             1 PASS      1 PASS      1 PASS
+``late_fb_early_1ns_winlo``  exactly 1                                                             1 PASS      1 PASS      1 PASS
+``late_lock_winhi``          exactly 0                                                             0 PASS      0 PASS      0 PASS
+``late_fb_late_1ns_winhi``   exactly 0                                                             0 PASS      0 PASS      0 PASS
+``late_fb_early_1ns_winhi``  exactly 0                                                             0 PASS      0 PASS      0 PASS
+``late_fb_late_2ns_winhi``   exactly 1                                                             1 PASS      1 PASS      1 PASS
+``late_fb_early_2ns_winhi``  exactly 1                                                             1 PASS      1 PASS      1 PASS
+``net_0_ps``                 reported                                                              -3.41 INFO  -3.61 INFO  -1.49 INFO
+``window_winlo_ps``          reported                                                              504.3 INFO  485.9 INFO  613 INFO
+``window_winhi_ps``          reported                                                              1508 INFO   1483 INFO   1765 INFO
+``pfd_power_uw``             reported                                                              219.7 INFO  178.6 INFO  249.7 INFO
+===========================  ====================================================================  ==========  ==========  ==========
 
 cp, bench ``cp``
 ~~~~~~~~~~~~~~~~
@@ -322,9 +331,9 @@ Run                      Corner     CPU (s)  ngspice
 ``calcnt``               tt         122.4    done
 ``calcnt``               slow_cold  115.2    done
 ``calcnt``               fast_hot   107.0    done
-``pfd``                  tt         67.4     done
-``pfd``                  slow_cold  65.3     done
-``pfd``                  fast_hot   65.5     done
+``pfd``                  tt         8.9      done
+``pfd``                  slow_cold  10.4     done
+``pfd``                  fast_hot   13.0     done
 ``div2``                 tt         34.7     done
 ``div2``                 slow_cold  34.0     done
 ``div2``                 fast_hot   33.6     done

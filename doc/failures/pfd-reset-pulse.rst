@@ -119,3 +119,8 @@ Fix
 Attempt 4 is kept. The pulse is 157.4 to 285.5 ps over the five corners. The margin is 7.4 ps at
 ff and 14.5 ps at ss. More margin needs a delay that spreads less than 1.8 over these corners,
 which neither the kit's gates nor its resistor and MIM give.
+
+Attempt 4 was later resized once more, when the pulse was measured in both edge orders and its
+margin at ff was found to be 1.5 ps with the feedback late. The reset resistor now works mostly
+into the inverter's gate, and the sizes and figures are in the note on the reset pulse's edge
+order (``doc/failures/pfd-reset-order.rst``).

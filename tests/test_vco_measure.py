@@ -455,6 +455,7 @@ def test_startup_deck_loads_the_tank_as_the_top_does():
     assert "xdivq outp outn ck ck90 ip in qp qn ibias_div ibias_ck ibias_ck90 vdd 0 divq" in text
     assert "xbuffb ip in fbclk ibias_fb vdd 0 cml2cmos" in text
     assert "xbufdmy qp qn dmy ibias_dmy vdd 0 cml2cmos" in text
+    assert "cfbclk fbclk 0 45f" in text
     assert "cw_outp outp 0 8f" in text and "cw_outn outn 0 8f" in text
     assert "coil_value * 1.343000" in text
     for code, vctrl in vco.startup_points():

@@ -115,8 +115,8 @@ xgp4b vbpf enb4 gp_4 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=4 ad=3.48 as=5.2
 xgp4c gp_4 en4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds an idle leg off, 0.25 long against leakage into vbpf
 
 * Filter bypass delay
-* The bypass closes as soon as force rises and opens 0.6 to 1.35 us after it falls, when
-* release_ramp crosses the inverter's threshold.
+* The bypass closes as soon as force rises or a trim bit changes, and opens 0.6 to 1.35 us after
+* force falls or the trim pulse ends, when release_ramp crosses the inverter's threshold.
 xrmc release_ramp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 uA, long rather than narrow, so the copy holds across the corners
 xrmr release_ramp force vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restarts the delay while force is high
 xcrm release_ramp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, about 1 V/us
@@ -124,6 +124,68 @@ xrip bypass release_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as
 xrin bypass release_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long inverter
 xrbp bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xrbn bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+
+* Restart the delay on a trim change
+* A leg switched in with force low takes its gate charge from the filter capacitor and starves
+* every leg on its line for microseconds. Each change of a trim bit with force low therefore
+* empties release_ramp through a series pair of its own, which stays on until a slow copy of the
+* bit catches up. The copy follows the trim pin rather than the leg enable, so that force alone
+* still sets the delay when it falls.
+xti0n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, keeps the slow gates off the pin
+xti0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, keeps the slow gates off the pin
+xtd0n lag0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow and weak, sets a falling bit's pulse to 50 to 164 ns with xtc0
+xtd0p lag0 trimb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow, sets a rising bit's pulse to 104 to 204 ns with xtc0
+xtc0 lag0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, MIM so the delay holds as the node swings rail to rail
+xtl0n lagb0 lag0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xtl0p lagb0 lag0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xtr0a release_ramp en0 tr0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtr0b tr0 lagb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+xtf0a release_ramp enb0 tf0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtf0b tf0 lag0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+xti1n trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, keeps the slow gates off the pin
+xti1p trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, keeps the slow gates off the pin
+xtd1n lag1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow and weak, sets a falling bit's pulse to 50 to 164 ns with xtc1
+xtd1p lag1 trimb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow, sets a rising bit's pulse to 104 to 204 ns with xtc1
+xtc1 lag1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, MIM so the delay holds as the node swings rail to rail
+xtl1n lagb1 lag1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xtl1p lagb1 lag1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xtr1a release_ramp en1 tr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtr1b tr1 lagb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+xtf1a release_ramp enb1 tf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtf1b tf1 lag1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+xti2n trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, keeps the slow gates off the pin
+xti2p trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, keeps the slow gates off the pin
+xtd2n lag2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow and weak, sets a falling bit's pulse to 50 to 164 ns with xtc2
+xtd2p lag2 trimb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow, sets a rising bit's pulse to 104 to 204 ns with xtc2
+xtc2 lag2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, MIM so the delay holds as the node swings rail to rail
+xtl2n lagb2 lag2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xtl2p lagb2 lag2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xtr2a release_ramp en2 tr2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtr2b tr2 lagb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+xtf2a release_ramp enb2 tf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtf2b tf2 lag2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+xti3n trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, keeps the slow gates off the pin
+xti3p trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, keeps the slow gates off the pin
+xtd3n lag3 trimb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow and weak, sets a falling bit's pulse to 50 to 164 ns with xtc3
+xtd3p lag3 trimb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow, sets a rising bit's pulse to 104 to 204 ns with xtc3
+xtc3 lag3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, MIM so the delay holds as the node swings rail to rail
+xtl3n lagb3 lag3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xtl3p lagb3 lag3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xtr3a release_ramp en3 tr3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtr3b tr3 lagb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+xtf3a release_ramp enb3 tf3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtf3b tf3 lag3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+xti4n trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, keeps the slow gates off the pin
+xti4p trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, keeps the slow gates off the pin
+xtd4n lag4 trimb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow and weak, sets a falling bit's pulse to 50 to 164 ns with xtc4
+xtd4p lag4 trimb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow, sets a rising bit's pulse to 104 to 204 ns with xtc4
+xtc4 lag4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, MIM so the delay holds as the node swings rail to rail
+xtl4n lagb4 lag4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xtl4p lagb4 lag4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xtr4a release_ramp en4 tr4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtr4b tr4 lagb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+xtf4a release_ramp enb4 tf4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, empties xcrm to 3 mV in 15 to 44 ns, well inside the pulse
+xtf4b tf4 lag4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
 
 * Filter bypass switches
 * When force falls, the enabled legs' gates take their charge from the filter capacitors and move

@@ -22,6 +22,7 @@ module pll_ctrl_tb;
     localparam logic [15:0] START      = 16'h0002;
     localparam logic [15:0] FRAC_EN    = 16'h0004;
     localparam logic [15:0] BAND_OVR   = 16'h0008;
+    localparam logic [15:0] TRIM_OVR   = 16'h0010;
     localparam logic [15:0] AUTO_RECAL = 16'h0020;
 
     // Register addresses
@@ -952,6 +953,66 @@ module pll_ctrl_tb;
         end_case();
     endtask
 
+    // Watch the lock pin and the detector's phase error for a while
+    task automatic watch_lock(input real duration_us, output real worst_ps, output int drops);
+        real start_ns, error_ps;
+        int  falls_before;
+        falls_before = lock_falls;
+        worst_ps = 0.0;
+        start_ns = $realtime;
+        while ($realtime - start_ns < duration_us * 1000.0) begin
+            @(negedge ref_in);
+            error_ps = dut.phase_err_s * 1e12;
+            if (error_ps > worst_ps) worst_ps = error_ps;
+            if (-error_ps > worst_ps) worst_ps = -error_ps;
+        end
+        drops = lock_falls - falls_before;
+    endtask
+
+    // TRIM override written in lock and released, 16 codes each way as in bench cp_trim
+    //
+    // The model's pump takes the new current at once and has no bias-line transient, so this
+    // case judges the logic and the loop, and bench cp_trim holds the pump's own settling.
+    task automatic case_trim_write;
+        int calibrated, written, drops, calibrations_before;
+        real before_ps, worst_ps;
+        begin_case("trim_write_lock");
+        start_at(12.0, 16'h0, elapsed);
+        check(lock === 1'b1, "no lock before the write");
+        #(2000);
+        calibrated = `CTRL.trim;
+        written = calibrated < 16 ? calibrated + 16 : calibrated - 16;
+        watch_lock(2.0, before_ps, drops);
+        calibrations_before = calibrations;
+
+        // Override the trim
+        write_reg(TRIM_REG, 16'(written));
+        write_reg(CTRL_REG, ENABLE | TRIM_OVR);
+        repeat (2) @(posedge ref_in);
+        note($sformatf("trim %0d to %0d, %.1f ps before", calibrated, written, before_ps));
+        check(`CTRL.trim == written[4:0], $sformatf("trim pins at %0d, %0d written", `CTRL.trim, written));
+        read_reg(TRIM_REG, word);
+        note($sformatf("TRIM reads %0d", word[4:0]));
+        check(lock === 1'b1, "lock fell at the override");
+        watch_lock(20.0, worst_ps, drops);
+        note($sformatf("%.1f ps worst over 20 us", worst_ps));
+        check(drops == 0 && lock === 1'b1, $sformatf("lock dropped %0d times after the override", drops));
+        check(worst_ps <= 20.0, $sformatf("phase error reached %.1f ps after the override", worst_ps));
+
+        // Release the override back to the calibrated trim
+        write_reg(CTRL_REG, ENABLE);
+        repeat (2) @(posedge ref_in);
+        check(`CTRL.trim == calibrated[4:0], $sformatf("trim pins at %0d after the release, %0d calibrated",
+                                                       `CTRL.trim, calibrated));
+        watch_lock(20.0, worst_ps, drops);
+        note($sformatf("%.1f ps worst over 20 us after the release", worst_ps));
+        check(drops == 0 && lock === 1'b1, $sformatf("lock dropped %0d times after the release", drops));
+        check(worst_ps <= 20.0, $sformatf("phase error reached %.1f ps after the release", worst_ps));
+        check(calibrations == calibrations_before, "recalibrated");
+        check(cal_err === 1'b0, "cal_err set");
+        end_case();
+    endtask
+
     // Sequence of cases
     string params;
     string only;
@@ -1053,6 +1114,7 @@ module pll_ctrl_tb;
             case_phase_step(2.0, "phase_step_early");
         end
         if (selected("override")) case_band_override();
+        if (selected("trim_write")) case_trim_write();
 
         // Judge every count window of the run
         begin_case("count_windows");

@@ -151,6 +151,49 @@ Band and trim override
    Set band_ovr_en or trim_ovr_en in CTRL and write BAND or TRIM. The override reaches the pins at
    once, and calibration still runs and reports its own choice.
 
+   You can write TRIM in lock. A change of the trim bits with force low switches pump legs in or
+   out, and the pump then bypasses its bias-line filters for 0.7 to 1.3 µs, as it does after force
+   falls, so that the new legs' gates charge from the bias diode and the servo. The up and down
+   currents come back within 1% of each other in 0.29 to 0.42 µs and differ by at most 0.57% at
+   1 µs. Averaged over the first microsecond they differ by at most 0.96%, which with pulses of
+   about 280 ps is an extra static phase offset of about 2.7 ps for that microsecond. In the
+   loop model the lock pin stays asserted through a write from trim 6 to 22 and its release, and
+   the phase error stays within the 20 ps lock criterion. The model's pump takes the new current
+   at once, so its figures show the loop's response to the new bandwidth and not the pump's own
+   settling, which bench ``cp_trim`` gives.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, ss, ff
+        - Run
+        - From
+      * - up/down mismatch 1 µs after a trim step from 6 to 22 or 22 to 6, worse step
+        - 0.57, 0.31, 0.50%
+        - bench ``cp_trim`` on a799e84
+        - schematic
+      * - mean up/down mismatch over the first microsecond, worse step
+        - 0.59, 0.96, 0.32%
+        - bench ``cp_trim`` on a799e84
+        - schematic
+      * - time until the mismatch stays within 1%
+        - 0.35, 0.42, 0.29 µs
+        - bench ``cp_trim`` on a799e84
+        - schematic
+      * - largest phase error over 2 µs in lock before the write
+        - 11.5, 7.9, 12.6 ps
+        - bench ``logic``, case ``trim_write_lock`` on cf6b90a
+        - model with the real RTL
+      * - largest phase error over 20 µs after the write from the calibrated trim (6) to 22
+        - 10.1, 7.4, 11.0 ps
+        - bench ``logic``, case ``trim_write_lock`` on cf6b90a
+        - model with the real RTL
+      * - largest phase error over 20 µs after the override is released
+        - 12.0, 8.1, 13.4 ps
+        - bench ``logic``, case ``trim_write_lock`` on cf6b90a
+        - model with the real RTL
+
 Automatic recalibration
    With auto_recal set, a loss of lock that lasts 20 µs starts a new calibration. After a
    calibration error nothing recalibrates until you write start.

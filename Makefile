@@ -56,7 +56,7 @@ sim:
 mash:
 	bench/sim.sh mash $(CORNER)
 
-BLOCKS = bias bias_dc bias_temp refbuf pfd cp cp_pulse force div2 divq mmd calcnt vco_tran
+BLOCKS = bias bias_dc bias_temp refbuf pfd cp cp_pulse cp_trim force div2 divq mmd calcnt vco_tran
 
 blocks:
 	for bench in $(BLOCKS); do bench/sim.sh $$bench $(CORNER) || exit 1; done

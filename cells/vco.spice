@@ -5,7 +5,7 @@
 xm_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 50 uA diode, 0.5 um for low flicker
 xr_bias_filter ibias tail_gate vss sky130_fd_pr__res_high_po_0p35 l=16 $ 15 kOhm, filters the diode noise above 13 MHz
 xc_bias_filter tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.81 pF, with xr_bias_filter a 12 ns time constant
-xm_tail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=190 l=0.5 nf=76 ad=27.55 as=28.275 pd=212.04 ps=217.62 $ 76 diode fingers, 3.8 mA at tt and 3.3 mA at ss for a start-up margin of 2 at ss
+xm_tail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=190 l=0.5 nf=76 ad=27.55 as=28.275 pd=212.04 ps=217.62 $ 76 diode fingers, 3.7 mA at tt and 3.3 mA at ss for a start-up margin of 2 at ss
 
 * cross-coupled pair
 xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ wide for gm at the tail current, 22 mS at ss

@@ -309,10 +309,6 @@ def circuit(vdd, load=None):
         ]
     lines += [
         "",
-        "* tail switch, closed only for the tank loss point",
-        "vtail_off tail_off 0 0",
-        "xm_tail_off ibias tail_off 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16",
-        "",
         "vctl vctrl 0 dc 0.85 ac 0",
         "vband0 band0 0 0",
         "vband1 band1 0 0",
@@ -352,7 +348,6 @@ def points():
 def control():
     step = 1.0 / (F_NOMINAL * STEPS_PER_CYCLE)
     stop = (SETTLE_CYCLES + WINDOW_CYCLES + 3) / F_SLOWEST
-    pair = "@m.xvco.xm_pair_p.msky130_fd_pr__nfet_01v8_lvt[gm]"
     return [
         ".control",
         "set num_threads=1",
@@ -366,19 +361,6 @@ def control():
         "echo \"ac_real = $&ictrl_re\"",
         "echo \"ac_imag = $&ictrl_im\"",
         "alter vctl ac = 0",
-        "",
-        "* start-up gm, then tank loss with the tail switched off",
-        "op",
-        f"let pair_gm = {pair}",
-        "echo \"pair_gm = $&pair_gm\"",
-        "alter vtail_off dc = 1.8",
-        "alter itank ac = 1",
-        "ac lin 601 1.8e9 3.0e9",
-        "let tank_re = real(v(outp) - v(outn))",
-        "meas ac tank_rp max tank_re",
-        "echo \"tank_rp = $&tank_rp\"",
-        "alter vtail_off dc = 0",
-        "alter itank ac = 0",
         "destroy all",
         "",
         "* tuning points",
@@ -405,11 +387,6 @@ def deck(header, netlist, vdd, load):
         "",
     ]
     lines += circuit(vdd, load)
-    lines += [
-        "* differential probe for the tank loss",
-        "itank outn outp dc 0 ac 0",
-        "",
-    ]
     body, step, stop = control()
     lines += body
     for code, vctrl in points():
@@ -790,9 +767,8 @@ def main():
           file=sys.stderr, flush=True)
     cpu = usage.children_user + usage.children_system
 
-    # vctrl node and start-up
+    # vctrl node
     cap, res = admittance_rc(1e6, figure(text, "ac_real"), figure(text, "ac_imag"))
-    margin = figure(text, "pair_gm") * figure(text, "tank_rp") / 2
 
     results = [
         ("f_min_ghz", min(in_range) / 1e9),
@@ -805,7 +781,6 @@ def main():
         ("local_secant_max", max(ratios)),
         ("vctrl_cap_pf", cap * 1e12),
         ("vctrl_res_ohm", res),
-        ("startup_margin", margin),
         ("startup_margin_min", startup_min),
         ("startup_margin_code", startup_code),
         ("startup_margin_vctrl_v", startup_vctrl),

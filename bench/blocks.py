@@ -37,6 +37,11 @@ PUMP_VCTRL = [0.05, 0.075, 0.10, 0.15, 0.20, 0.30, 0.50, 0.85]
 PUMP_HEADROOM = [0.60, 0.35, 0.25, 0.20, 0.15, 0.10, 0.075, 0.05]
 TAPS = 5
 PHASES_S = [-50e-12, -15e-12, 0.0, 15e-12, 50e-12]
+# The modulator moves the feedback edge by up to 0.82 ns either way, so the table runs to 1 ns. Each
+# wide phase is read once, right after the wide phase of the other sign, because the modulator never
+# gives two phases beyond 0.4 ns of one sign in a row. Two -1 ns cycles in a row gave -241 and then
+# -202 fC at ss, and a table read that way put the model's fractional offset 21 ps from the circuit.
+WIDE_S = [0.25e-9, 0.5e-9, 0.75e-9, 1.0e-9]
 MAX_PARALLEL = 2
 RAMP_HOLD = 1e-6
 # The pump's gate lines sit behind 100 kHz filters, so vctrl is stepped and each point read once the
@@ -774,12 +779,39 @@ def measure_pump(ctx, trims=TRIMS, vctrl_points=None, bias=None):
     return result
 
 
-def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED, vctrl_cap=5e-13):
-    """Net pump charge per reference cycle against feedback-minus-reference time, receiver delay and pulse width."""
+def detector_order(phases, wide):
+    """Set phase of each measured cycle: the small phases rising, then each wide one late and early."""
     phases = sorted(float(p) for p in phases)
-    if len(phases) < 3:
-        raise MeasureError("the detector needs three phases or more")
-    say(f"detector and pump charge at {len(phases)} phases")
+    wide = sorted(float(w) for w in wide)
+    if len(phases) < 3 or not phases[0] < 0.0 < phases[-1]:
+        raise MeasureError("the detector needs three phases or more around zero")
+    if any(w <= phases[-1] or -w >= phases[0] for w in wide):
+        raise MeasureError("every wide phase must lie beyond the small ones")
+    order = list(phases)
+    for w in wide:
+        order += [w, -w]
+    return order
+
+
+def charge_table(phase, charge):
+    """Phases and charges sorted by phase, each phase once."""
+    phase = np.asarray(phase, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if phase.ndim != 1 or phase.shape != charge.shape or phase.size < 3:
+        raise MeasureError("the charge table needs equal lists of three points or more")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(charge))):
+        raise MeasureError("the charge table holds a value that is not finite")
+    order = np.argsort(phase)
+    phase, charge = phase[order], charge[order]
+    if np.any(np.diff(phase) < 1e-12):
+        raise MeasureError("two detector cycles ran at the same phase")
+    return phase, charge
+
+
+def measure_detector(ctx, phases=PHASES_S, wide=WIDE_S, vctrl=VCTRL_PREFERRED, vctrl_cap=5e-13):
+    """Net pump charge per reference cycle against feedback-minus-reference time, receiver delay and pulse width."""
+    order = detector_order(phases, wide)
+    say(f"detector and pump charge at {len(order)} phases, {1e9 * max(abs(p) for p in order):.2f} ns at most")
     period = 1.0 / F_REF
     warm = 1
     first = 5e-9
@@ -788,12 +820,12 @@ def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED, vctrl_cap=5e-1
 
     # Step the feedback phase once a cycle with a PWL of its own edges
     points = ["0 0"]
-    edge_times = [first + cycle * period + phases[min(max(cycle - warm, 0), len(phases) - 1)]
-                  for cycle in range(warm + len(phases) + 1)]
+    edge_times = [first + cycle * period + order[min(max(cycle - warm, 0), len(order) - 1)]
+                  for cycle in range(warm + len(order) + 1)]
     for edge in edge_times:
         points += [f"{edge:.6e} 0", f"{edge + rise:.6e} {ctx.vdd}",
                    f"{edge + period / 2:.6e} {ctx.vdd}", f"{edge + period / 2 + rise:.6e} 0"]
-    stop = first + (warm + len(phases) + 0.8) * period
+    stop = first + (warm + len(order) + 0.8) * period
     lines = [
         "* Detector and pump charge", *ctx.includes(), "", *supplies(ctx),
         f"vref source 0 pulse(0 {ctx.vdd} {first:.6e} {shape} {period:.6e})",
@@ -834,11 +866,11 @@ def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED, vctrl_cap=5e-1
     ref_in = crossings(t, data[:, 1], half)
     refclk = crossings(t, data[:, 2], half)
     fb = crossings(t, data[:, 3], half)
-    needed = warm + len(phases)
+    needed = warm + len(order)
     if refclk.size < needed or fb.size < needed:
         raise MeasureError(f"{refclk.size} reference and {fb.size} feedback edges, {needed} needed")
     measured = fb[warm:needed] - refclk[warm:needed]
-    if np.any(np.abs(measured - np.array(phases)) > 20e-12):
+    if np.any(np.abs(measured - np.array(order)) > 20e-12):
         raise MeasureError("the feedback edges at the detector miss their set phases by over 20 ps")
     charge = cycle_charge(t, data[:, 6], refclk[warm:needed] - 3e-9, period)
     zero = int(np.argmin(np.abs(measured)))
@@ -846,6 +878,7 @@ def measure_detector(ctx, phases=PHASES_S, vctrl=VCTRL_PREFERRED, vctrl_cap=5e-1
     width_up = pulse_widths(t, data[:, 4], half, edge)
     width_dn = pulse_widths(t, data[:, 5], half, edge)
     receiver = edge_delay(ref_in, refclk, period / 2)
+    measured, charge = charge_table(measured, charge)
     if np.any(np.diff(charge) <= 0):
         say("note: the charge does not rise steadily with phase")
     say(f"charge {charge[0] * 1e15:.1f} to {charge[-1] * 1e15:.1f} fC over "

@@ -77,6 +77,37 @@ def test_cycle_charge_integrates_signed_pulses():
         blocks.cycle_charge(t, current, [25e-9], 10e-9)
 
 
+def test_detector_order_reads_each_wide_phase_after_the_other_sign():
+    order = blocks.detector_order([50e-12, -50e-12, 0.0], [1e-9, 0.5e-9])
+    assert order == [-50e-12, 0.0, 50e-12, 0.5e-9, -0.5e-9, 1e-9, -1e-9]
+    assert blocks.detector_order([-50e-12, 0.0, 50e-12], []) == [-50e-12, 0.0, 50e-12]
+    with pytest.raises(MeasureError):
+        blocks.detector_order([-50e-12, 0.0, 50e-12], [30e-12])
+    with pytest.raises(MeasureError):
+        blocks.detector_order([0.0, 15e-12, 50e-12], [1e-9])
+    with pytest.raises(MeasureError):
+        blocks.detector_order([-50e-12, 50e-12], [1e-9])
+
+
+def test_charge_table_sorts_by_phase_in_either_order():
+    phase = [-15e-12, 0.0, 15e-12, 0.5e-9, -0.5e-9]
+    charge = [-4.5e-15, -0.6e-15, 3.2e-15, 125e-15, -124e-15]
+    sorted_phase, sorted_charge = blocks.charge_table(phase, charge)
+    assert list(sorted_phase) == [-0.5e-9, -15e-12, 0.0, 15e-12, 0.5e-9]
+    assert list(sorted_charge) == [-124e-15, -4.5e-15, -0.6e-15, 3.2e-15, 125e-15]
+    again_phase, again_charge = blocks.charge_table(phase[::-1], charge[::-1])
+    assert list(again_phase) == list(sorted_phase) and list(again_charge) == list(sorted_charge)
+
+
+def test_charge_table_fails_on_a_repeated_or_garbled_point():
+    with pytest.raises(MeasureError):
+        blocks.charge_table([0.0, 1e-9, 1e-9 + 1e-14], [0.0, 250e-15, 200e-15])
+    with pytest.raises(MeasureError):
+        blocks.charge_table([0.0, 1e-9, -1e-9], [0.0, float("nan"), -250e-15])
+    with pytest.raises(MeasureError):
+        blocks.charge_table([0.0, 1e-9, -1e-9], [0.0, 250e-15])
+
+
 def test_pulse_width_reads_the_first_pulse_after_a_time():
     t = np.linspace(0, 10e-9, 10001)
     v = np.where((t > 2e-9) & (t < 2.2e-9), 1.8, 0.0) + np.where((t > 6e-9) & (t < 6.5e-9), 1.8, 0.0)

@@ -14,6 +14,8 @@ MODEL_POINTS = 16
 # The model's reader takes up to 32 values a line, enough for a whole 5-a-decade sweep to 1 GHz
 SWEEP_POINTS = 32
 VCTRL_REFERENCE = 0.85
+# The modulator moves the feedback edge by up to one fbclk period (833 ps) either way
+MODULATOR_REACH_S = 0.833e-9
 
 
 class FitError(Exception):
@@ -180,6 +182,8 @@ def fit_pfd(pfd, cp):
     charge = number_list(pfd.get("charge_c"), "pfd.charge_c", length=len(phase))
     if not phase[0] < 0.0 < phase[-1]:
         raise FitError("pfd.phase_s must straddle zero")
+    if phase[0] > -MODULATOR_REACH_S or phase[-1] < MODULATOR_REACH_S:
+        raise FitError(f"pfd.phase_s must reach {MODULATOR_REACH_S * 1e9:.3f} ns either way, the modulator's range")
     if np.any(np.diff(charge) <= 0.0):
         raise FitError("pfd.charge_c must rise with phase (reference early is positive)")
 

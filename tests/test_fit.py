@@ -66,6 +66,29 @@ def test_detector_excess_keeps_its_sign(tmp_path):
     assert table["pfd_excess"][zero] == pytest.approx(-0.62e-15, rel=1e-6)
 
 
+def test_detector_table_must_reach_the_modulator_range():
+    blocks = json.loads(CASE.read_text())
+    table = dict(fit.fit(blocks)[1])
+    assert table["pfd_phase"][0] == pytest.approx(-1e-9) and table["pfd_phase"][-1] == pytest.approx(1e-9)
+    # excess at 1 ns late: 342.4 fC less 1 ns of the trim-16 current
+    current = table["pfd_current"][0]
+    assert current == pytest.approx(330e-6, rel=0.01)
+    assert table["pfd_excess"][-1] == pytest.approx(342.4e-15 - current * 1e-9, abs=0.1e-15)
+
+    narrow = copy.deepcopy(blocks)
+    keep = [i for i, phase in enumerate(narrow["pfd"]["phase_s"]) if abs(phase) <= 50e-12]
+    for key in ("phase_s", "charge_c"):
+        narrow["pfd"][key] = [narrow["pfd"][key][i] for i in keep]
+    with pytest.raises(fit.FitError):
+        fit.fit(narrow)
+    early = copy.deepcopy(blocks)
+    early["pfd"]["phase_s"] = early["pfd"]["phase_s"][1:]
+    early["pfd"]["charge_c"] = early["pfd"]["charge_c"][1:]
+    early["pfd"]["phase_s"][0] = -0.8e-9
+    with pytest.raises(fit.FitError):
+        fit.fit(early)
+
+
 def test_missing_or_garbled_blocks_fail(tmp_path):
     out = tmp_path / "out.txt"
     assert fit.main([str(tmp_path / "absent.json"), str(out)]) == 1

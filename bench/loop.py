@@ -65,18 +65,6 @@ FIT_EDGES = 24
 # The model starts in lock and steps after this long
 MODEL_STEP = 1e-6
 MODEL_TABLE = 16
-# The modulator moves the feedback edge by up to a CK period and more, so the model's detector
-# table runs to 1 ns each way. Beyond 1 ns late the transistor charge falls again (285 fC at 1 ns,
-# 264 fC at 1.25 ns at tt), which the model's rising table cannot hold, so it holds the end values.
-# Each group is a run of its own from the lock voltage, because in one sweep the charge of the
-# wide phases moved vctrl by 50 mV and shifted the charge near zero phase by 15 fC.
-DETECTOR_GROUPS = [
-    [-1.0e-9, -0.75e-9, -0.5e-9],
-    [-0.3e-9, -0.15e-9, -50e-12],
-    [0.0, 50e-12, 0.15e-9],
-    [0.3e-9, 0.5e-9, 0.75e-9, 1.0e-9],
-]
-DETECTOR_PHASES = [phase for group in DETECTOR_GROUPS for phase in group]
 
 # Ten transistor cycles
 TEN_CYCLES = 10
@@ -885,7 +873,7 @@ def model_step(bench, fit, ref_lag, after):
     # the detector's charge and the force path, which the model reads although the step does not use them
     temp = os.environ.get("SIGNOFF_TEMP", "27")
     context = blocks.Context(bench.header, bench.netlist, bench.workdir / "blocks", bench.vdd, bench.corner, temp)
-    pfd = detector_table(bench, temp, fit["vlock"])
+    pfd = detector_table(bench, temp, fit)
     force = blocks.measure_force(context, fit["vco"]["vctrl_cap_f"])
     contents = blocks_json(bench, fit, ref_lag)
     contents.update(pfd=pfd, force=force)
@@ -916,20 +904,10 @@ def model_step(bench, fit, ref_lag, after):
     return table["t_s"], table["phase_err_s"], step_time(result.stdout)
 
 
-def detector_table(bench, temp, vlock):
-    """Detector charge over the model's phase range, one run a group of phases from the lock voltage."""
-    phase, charge, reset = [], [], None
-    for index, group in enumerate(DETECTOR_GROUPS):
-        context = blocks.Context(bench.header, bench.netlist, bench.workdir / f"detector{index}", bench.vdd,
-                                 bench.corner, temp)
-        table = blocks.measure_detector(context, phases=group, vctrl=vlock)["pfd"]
-        phase += table["phase_s"]
-        charge += table["charge_c"]
-        if 0.0 in group:
-            reset = table["reset_s"]
-    if reset is None:
-        raise measure.MeasureError("no detector group holds zero phase")
-    return {"phase_s": phase, "charge_c": charge, "reset_s": reset}
+def detector_table(bench, temp, fit):
+    """Detector charge over the modulator's phase range from the lock voltage, as bench model reads it."""
+    context = blocks.Context(bench.header, bench.netlist, bench.workdir / "detector", bench.vdd, bench.corner, temp)
+    return blocks.measure_detector(context, vctrl=fit["vlock"], vctrl_cap=fit["vco"]["vctrl_cap_f"])["pfd"]
 
 
 def step_time(text):
@@ -990,8 +968,7 @@ def ci(bench):
         else:
             step_edge = stepped["step_edge"]
             values.update(step_peak_raw_ps=transistor["peak_raw_s"] * 1e12,
-                          step_peak_avg_ps=transistor["peak_avg_s"] * 1e12, step_final_ps=transistor["final_s"] * 1e12,
-                          step_settle_us=transistor["settle_s"] * 1e6)
+                          step_peak_avg_ps=transistor["peak_avg_s"] * 1e12, step_settle_us=transistor["settle_s"] * 1e6)
     except (measure.MeasureError, subprocess.CalledProcessError) as error:
         failures.append(f"settling run: {error}")
         transistor = settled = None
@@ -1017,11 +994,18 @@ def ci(bench):
             except measure.MeasureError:
                 model = measure.step_response(times, model_errors, model_step_time, settle.AVERAGE)
             values.update(model_peak_raw_ps=model["peak_raw_s"] * 1e12, model_peak_avg_ps=model["peak_avg_s"] * 1e12,
-                          model_final_ps=model["final_s"] * 1e12, model_settle_us=model["settle_s"] * 1e6,
+                          model_settle_us=model["settle_s"] * 1e6,
                           cmp_peak_pct=measure.percent_of(model["peak_avg_s"], transistor["peak_avg_s"]),
                           cmp_settle_pct=measure.percent_of(model["settle_s"], transistor["settle_s"]))
         except measure.MeasureError as error:
             failures.append(f"comparison: {error}")
+            model = None
+
+        # final 64-cycle mean error of both runs beside the agreement rows
+        values["step_final_mean_ps"] = transistor["final_s"] * 1e12
+        if model is not None:
+            values.update(model_final_mean_ps=model["final_s"] * 1e12,
+                          cmp_final_mean_ps=(model["final_s"] - transistor["final_s"]) * 1e12)
     book("model")
 
     # ten transistor cycles
@@ -1045,6 +1029,9 @@ def ci(bench):
     print("loop: tencycle_* figures are the ten cycles of the whole IP on transistors, and power_mw is their "
           f"supply power plus {logic_power_mw():.2f} mW for the logic from the stock flow "
           f"({LOGIC_POWER.name})", flush=True)
+    print("loop: step_final_mean_ps and model_final_mean_ps are the 64-cycle mean phase error at the end of the "
+          "fraction step's record, less the mean before the step, on transistors and in the model, and "
+          "cmp_final_mean_ps is the model's less the transistors'", flush=True)
     if "settle_lock_err_ps" in values:
         values["lock_err_ps"] = values["settle_lock_err_ps"]
         values["freq_err_ppm"] = values["settle_freq_err_ppm"]

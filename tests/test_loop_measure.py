@@ -378,10 +378,15 @@ def test_hints_are_renamed_into_the_whole_ip(tmp_path):
 
 
 def test_detector_phases_fit_the_model_table():
-    import loop
+    import blocks
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
     import fit
-    phases = loop.DETECTOR_PHASES
+    order = blocks.detector_order(blocks.PHASES_S, blocks.WIDE_S)
+    phases = sorted(order)
     assert 3 <= len(phases) <= fit.MODEL_POINTS
-    assert phases == sorted(phases) and phases[0] <= -1e-9 and phases[-1] >= 1e-9
+    assert phases[0] <= -fit.MODULATOR_REACH_S and phases[-1] >= fit.MODULATOR_REACH_S
     assert max(np.diff(phases)) <= 250e-12 + 1e-15
+
+    # no two cycles beyond 0.4 ns of one sign in a row, as the modulator never gives them
+    for before, after in zip(order, order[1:]):
+        assert not (abs(before) > 0.4e-9 and abs(after) > 0.4e-9 and before * after > 0)

@@ -265,6 +265,10 @@ def main():
         for case in COLD_CASES:
             say(f"{case}: lock in {cold[case]:.2f} us")
         rows += [("lock_us", max(cold.values())), ("relock_us", relock)]
+
+        # Print the 64-cycle mean error at the end of each fractional case
+        for case, label in (("cold_11p7", "11p7"), ("cold_12p3", "12p3"), (RELOCK_CASE, "relock")):
+            rows.append((f"frac_mean_{label}_ps", needed(figures(cases[case]), "final_avg_ps", case)))
     except (MeasureError, StepError, fit.FitError, OSError) as error:
         for name, value in rows:
             print(f"{name} = {value:.6g}")

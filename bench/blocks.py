@@ -38,7 +38,7 @@ PUMP_HEADROOM = [0.60, 0.35, 0.25, 0.20, 0.15, 0.10, 0.075, 0.05]
 TAPS = 5
 PHASES_S = [-50e-12, -15e-12, 0.0, 15e-12, 50e-12]
 # The modulator moves the feedback edge by up to 0.82 ns either way, so the table runs to 1 ns. Each
-# wide phase is read once, right after the wide phase of the other sign, because the modulator never
+# wide phase is read once, right after the wide phase of the other sign, because the modulator does not
 # gives two phases beyond 0.4 ns of one sign in a row. Two -1 ns cycles in a row gave -241 and then
 # -202 fC at ss, and a table read that way put the model's fractional offset 21 ps from the circuit.
 WIDE_S = [0.25e-9, 0.5e-9, 0.75e-9, 1.0e-9]

@@ -491,3 +491,77 @@ decks of the landed cells at ss, ff and the crossings, and four more cases were 
 The same reading found no fault in the MASH swing at N = 10.4 to 10.933, the late window at ff, the
 trim over a 32-band tank, the 50 us lock budget with a fifth search window, the varactor string's
 pole at 0.45 to 0.55 MHz, or the register fields.
+
+Review of the quiet pump and the quadrature divider
+---------------------------------------------------
+
+The design at a7ee158 was read cell by cell with a clean-clone CI run and two own decks, one for
+the pump's noise at ss and one for the VCO's frequency on the drawn divider. Five more cases were
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - At ss and trim 6, a TRIM write to 22 in lock connects leg 4's gate to the filtered sink
+       line with the bypass open. Every sink leg then loses about 31% for microseconds, a static
+       offset of tens of picoseconds while the lock pin stays high.
+     - high
+     - Every change of the trim bits restarts the bypass, as a fall of force does.
+     - Row ``trim_write_match`` (bench ``cp_trim``, schematic) holds the mismatch 1 us after the
+       step at 2% or less. It read 20.5, 19.0 and 20.9% at tt, ss and ff on the old cell and
+       0.57, 0.31 and 0.50% with the fix. The logic bench's case ``trim_write_lock`` writes TRIM
+       in lock and checks the trim pins, the lock pin and the phase error
+       (doc/failures/cp-trim-write.rst).
+   * - R5-2
+     - Bench ``model`` and bench ``vco`` loaded the VCO with the schematic div2_cml and capacitor
+       estimates. Bench ``loop``'s whole-path point locked 0.12 to 0.14 V above the fitted curve
+       at every corner, and range_high at ss had about 0.7% of margin on the real load.
+     - high
+     - Every tuning deck carries the drawn divq's input admittance, measured from the extracted
+       netlist at the corner, and the divider delay deck holds the extracted divq itself. The
+       fitted curve is held against the whole feedback path at the lock point within 10 mV.
+     - Row ``fit_whole_path`` (bench ``loop``). Bench ``vco`` prints ``load_check_ppm``, its check
+       point on the drawn divq against the admittance (-35 ppm at ss). Bench ``loop`` at ss on
+       3235201 read 6.8 mV (doc/failures/vco-fit-load.rst).
+   * - R5-3
+     - The CI detector data at ff gave 145 to 148 ps of reset pulse for up when the reference is
+       the late edge, under the 150 ps floor, while bench ``pfd`` measured one edge order only.
+     - low
+     - Bench ``pfd`` measures both edge orders, and the resistor and MIM set a larger share of the
+       delay.
+     - Rows ``pfd_reset_min`` and ``pfd_reset_max`` (bench ``pfd``, schematic) read 163.2 to
+       279.5 ps over tt, ss, ff and the crossings on 99ce39c (doc/failures/pfd-reset-order.rst).
+   * - R5-4
+     - A 1% change of the transient's largest step moved a VCO point at ss by 236 ppm, and a
+       refit read 42.5% of fit shift from it.
+     - medium
+     - Every tuning transient runs at a fixed step, and one point runs again at half the step.
+       Where the two differ by more than 50 ppm, every point is corrected in the step squared
+       with the coefficient measured there.
+     - Bench ``vco`` and the block set print ``step_repeat_ppm`` and ``step_correction_ppm``. At
+       ss on 3235201 the half step moved the point by 853 ppm and the correction was 1135 ppm,
+       and readings at 50 and 100 steps a cycle extrapolate to within 0.5 ppm of those at 100 and
+       200 (doc/failures/vco-fit-load.rst). Row ``model_fit_shift`` compares the committed fit.
+   * - R5-5
+     - After the 0.5% fraction step bench ``loop`` read a final mean error of 7.3 ps on
+       transistors against -14.0 ps in the model at ss. The model's detector table spanned
+       ±50 ps while the modulator moves the phase over about ±0.8 ns.
+     - low
+     - The block set reads the detector to ±1 ns in one run, each wide phase right after one of
+       the other sign as the modulator orders them, and the fit refuses a table short of one
+       fbclk period either way. Bench ``loop`` prints both final means beside the agreement rows.
+     - Bench ``loop`` prints ``step_final_mean_ps``, ``model_final_mean_ps`` and
+       ``cmp_final_mean_ps``, which read 7.33, 2.39 and -4.95 ps at ss
+       (doc/failures/model-fractional-mean.rst). Bench ``model`` prints the model's final mean of
+       each fractional case. No row holds the difference, because the specification sets none.
+
+The same reading found no fault in the pump's noise at ss, which an own deck put within 9% of the
+fitted table from 10 kHz to 10 MHz (0.422 ps integrated against bench ``model``'s 0.439 ps), in the
+MOS filter capacitors, which stay in inversion at every corner, or in the bypasses' timing.

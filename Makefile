@@ -12,9 +12,11 @@ deps:
 model: deps
 	signoff sim signoff/pll.toml model --corner $(CORNER)
 
-# Refit the committed model parameters from the block summaries that bench model wrote
+# Refit the committed model parameters from the block summaries of bench model at tt, ss and ff, by
+# default those of the last sign-off run
+MODEL_RUN ?= build/signoff/pll/spec/model
 model-params:
-	for corner in tt ss ff; do $(PYTHON) model/fit.py build/blocks/$$corner/blocks.json model/params/$$corner.txt || exit 1; done
+	for corner in tt ss ff; do $(PYTHON) model/fit.py $(MODEL_RUN)/$$corner/blocks.json model/params/$$corner.txt || exit 1; done
 
 model-temperatures: deps
 	$(PYTHON) bench/model_temperatures.py

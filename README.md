@@ -169,7 +169,7 @@ that failed is on the pending list, `signoff/pending`.
 | `make loop-full` | runs the whole transistor loop at tt, ss and ff with `divq` extracted (100 to 111 minutes of CPU a corner) and writes `doc/runs/loop-full.rst` |
 | `make logic` | runs the logic bench around the model at every corner's committed fit, and the reset test |
 | `make model-temperatures` | trims at one temperature extreme and runs the loop model at the other, and writes `doc/runs/model-temperatures.rst` |
-| `make model-params` | refits `model/params/` from the block summaries that bench `model` left in `build/blocks/` |
+| `make model-params` | refits `model/params/` from the block summaries of bench `model` at tt, ss and ff in the last sign-off run, or in `MODEL_RUN/CORNER/blocks.json` |
 | `make drift` | runs the frozen band drift bench at tt, ss and ff |
 | `make sim BENCH=div2 CORNER=ss` | runs one block testbench from `bench/` at one corner in `build/sim/` |
 | `make mash` | cosimulates the modulator in Icarus with the transistor divider at 11.7 and 12.3 (about 15 minutes) |

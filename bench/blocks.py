@@ -103,6 +103,8 @@ class Context:
         self.cpu = {}
         self.folders = {}
         self.load = None
+        self.load_runs = None
+        self.sensitivity = None
         self.step = None
         self.workdir.mkdir(parents=True, exist_ok=True)
         text = Path(netlist).read_text(errors="replace")
@@ -138,10 +140,16 @@ class Context:
         if self.load is None:
             if not tank_load.holds_divq(self.netlist):
                 raise MeasureError("the netlist holds no divq, so the VCO's load cannot be measured")
-            run_decks(self, "tank_load", [("tank_load", tank_load.deck(self.includes(), self.vdd))])
-            self.load = tank_load.admittance(self.path("tank_load", tank_load.LOAD_FILE))
-            say(f"the drawn divq and its buffers load each tank node with {self.load[0] * 1e15:.2f} fF and "
-                f"{self.load[1] / 1e3:.1f} kOhm")
+            decks = [(tank_load.load_name(amplitude), tank_load.deck(self.includes(), self.vdd, amplitude))
+                     for amplitude in tank_load.LOAD_AMPLITUDES]
+            run_decks(self, "tank_load", decks)
+            self.load_runs = tank_load.load_table({
+                amplitude: self.path(tank_load.load_name(amplitude), tank_load.load_name(amplitude) + ".txt")
+                for amplitude in tank_load.LOAD_AMPLITUDES})
+            self.load = self.load_runs["base"]
+            say("the drawn divq and its buffers load each tank node with " + ", ".join(
+                f"{cap * 1e15:.2f} fF and {res / 1e3:.1f} kOhm at {amplitude} V" for amplitude, cap, res in
+                zip(*(self.load_runs[key] for key in ("amplitudes", "caps", "resistances")))))
         return self.load
 
     def step_check(self):
@@ -149,16 +157,27 @@ class Context:
         if self.step is None:
             run_decks(self, "step_check", [("step_check", step_check_deck(self))])
             readings = []
-            for name in ("check_step.txt", "check_half.txt"):
+            for name in ("check_step.txt", "check_half.txt", "check_probe.txt"):
                 data = read_table(self.path("step_check", name), 3, 100)
                 readings.append(tank_frequency(data[:, 0], data[:, 1], SETTLE_CYCLES, WINDOW_CYCLES))
-            shift, coefficient = step_check(*readings, TUNING_STEP)
+            shift, coefficient = step_check(*readings[:2], TUNING_STEP)
             correction = (float(step_corrected(readings[0], TUNING_STEP, coefficient)) / readings[0] - 1) * 1e6
             self.step = (shift, correction, coefficient)
+            self.sensitivity = (tank_load.sensitivity(readings[0], readings[2]), readings[0])
             say(f"half the step moves band {CHECK_BAND} at {VCTRL_PREFERRED} V by {shift:.0f} ppm, so every "
                 + (f"reading is corrected in the step squared, by {correction:.0f} ppm there" if coefficient
                    else "reading stands"))
+            say(f"{tank_load.LOAD_PROBE * 1e15:.0f} fF more a side moves that point by "
+                f"{self.sensitivity[0] * tank_load.LOAD_PROBE * 1e6:.0f} ppm")
         return self.step
+
+    def at_swing(self, freq, swing):
+        """A reading on the base load moved to the load at the point's own swing."""
+        self.tank_load()
+        self.step_check()
+        runs = self.load_runs
+        return tank_load.swing_corrected(freq, swing, runs["amplitudes"], runs["caps"], runs["base"][0],
+                                         *self.sensitivity)
 
 
 def context_from_env():
@@ -653,11 +672,15 @@ def tuning_deck(ctx, bands, vctrl_points, with_admittance):
 
 
 def step_check_deck(ctx):
-    """One tuning point at the tuning step and at half of it."""
+    """One tuning point at the tuning step, at half of it, and with the load probe added."""
+    cap = ctx.tank_load()[0] + tank_load.LOAD_PROBE
     return "\n".join([
         *tuning_head(ctx, CHECK_BAND, VCTRL_PREFERRED),
         *tuning_run(VCTRL_PREFERRED, TUNING_STEP, "check_step.txt"),
         *tuning_run(VCTRL_PREFERRED, TUNING_STEP / 2, "check_half.txt"),
+        f"alter cload_p = {cap:.5e}",
+        f"alter cload_n = {cap:.5e}",
+        *tuning_run(VCTRL_PREFERRED, TUNING_STEP, "check_probe.txt"),
         ".endc", ".end", "",
     ])
 
@@ -690,13 +713,15 @@ def measure_vco(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
             row = []
             for vctrl in vctrl_points:
                 data = read_table(ctx.path(f"tune{index}", tuning_file(band, vctrl)), 3, 100)
-                row.append(tank_frequency(data[:, 0], data[:, 1], SETTLE_CYCLES, WINDOW_CYCLES))
+                row.append((tank_frequency(data[:, 0], data[:, 1], SETTLE_CYCLES, WINDOW_CYCLES),
+                            tank_load.swing_a_side(data[:, 0], data[:, 1], SETTLE_CYCLES, WINDOW_CYCLES)))
                 if band == power_band and abs(vctrl - VCTRL_PREFERRED) < 0.076 and power is None:
                     edges = crossings(data[:, 0], data[:, 1])
                     inside = (data[:, 0] >= edges[SETTLE_CYCLES]) & (data[:, 0] <= edges[SETTLE_CYCLES + WINDOW_CYCLES])
                     power = -float(np.mean(data[inside, 2])) * ctx.vdd
-            raw_rows.append(row)
-            rows.append(step_corrected(row, TUNING_STEP, coefficient).tolist())
+            raw_rows.append([reading for reading, _ in row])
+            rows.append([ctx.at_swing(float(step_corrected(reading, TUNING_STEP, coefficient)), swing)
+                         for reading, swing in row])
             say(f"band {band:2d} spans {rows[-1][0] / 1e9:.4f} to {rows[-1][-1] / 1e9:.4f} GHz")
     if power is None or not power > 0:
         raise MeasureError("no VCO power figure")
@@ -707,6 +732,7 @@ def measure_vco(ctx, bands=BANDS, vctrl_points=VCTRL_POINTS):
     return {"bands": bands, "vctrl_v": vctrl_points, "f_vco_hz": rows, "f_vco_step_hz": raw_rows,
             "vctrl_cap_f": cap, "vctrl_res_ohm": res, "power_w": power,
             "load_cap_f": load_cap, "load_res_ohm": load_res,
+            "load_amplitude_v": ctx.load_runs["amplitudes"], "load_caps_f": ctx.load_runs["caps"],
             "step_shift_ppm": shift, "step_correction_ppm": correction}
 
 

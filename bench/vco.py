@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tank_load  # noqa: E402
 from measure import MeasureError, crossings, step_check, step_corrected  # noqa: E402
+from tank_load import swing_a_side  # noqa: E402
 
 CODES = 16
 MIDDLE_CODE = 8
@@ -161,15 +162,6 @@ def admittance_rc(freq_hz, current_real, current_imag, volts=1.0):
     return susceptance / (2 * math.pi * freq_hz), 1.0 / conductance
 
 
-def swing_a_side(time_s, vd, settle_cycles, window_cycles):
-    """Amplitude of each tank node from the differential peak to peak over the counted window."""
-    edges = crossings(time_s, vd)
-    if edges.size < settle_cycles + window_cycles + 1:
-        raise MeasureError(f"only {edges.size} rising crossings for the swing window")
-    inside = (time_s >= edges[settle_cycles]) & (time_s <= edges[settle_cycles + window_cycles])
-    return float(np.max(vd[inside]) - np.min(vd[inside])) / 4
-
-
 def drive_amplitude(time_s, fin):
     """Input amplitude a side that the drive deck applies at time_s."""
     cycles = np.maximum(np.asarray(time_s, dtype=float) * fin - DRIVE_HOLD, 0.0)
@@ -282,6 +274,7 @@ def band_levels(code, vdd):
 
 
 CHECK_HALF = "check_half_step.txt"
+CHECK_PROBE = "check_probe.txt"
 CHECK_DIVQ = "check_divq.txt"
 
 
@@ -391,8 +384,10 @@ def deck(header, netlist, vdd, load):
     lines += body
     for code, vctrl in points():
         lines += point_lines(code, vctrl, step, stop, point_name(code, vctrl), vdd)
-    lines += ["* the check point again at half the step"]
+    lines += ["* the check point again at half the step, and with more load"]
     lines += point_lines(MIDDLE_CODE, CHECK_VCTRL, step / 2, stop, CHECK_HALF, vdd)
+    lines += [f"alter cload_p = {load[0] + tank_load.LOAD_PROBE:.5e}", f"alter cload_n = {load[0] + tank_load.LOAD_PROBE:.5e}"]
+    lines += point_lines(MIDDLE_CODE, CHECK_VCTRL, step, stop, CHECK_PROBE, vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -664,16 +659,23 @@ def main():
     print(f"vco: {len(points())} tuning points on the drawn divq's admittance, vdd {vdd} V", file=sys.stderr,
           flush=True)
     for old in (list(workdir.glob("point_c*_v*.txt")) + list(workdir.glob("drive_*.txt"))
-                + [workdir / name for name in (CHECK_HALF, CHECK_DIVQ, tank_load.LOAD_FILE)]):
+                + list(workdir.glob("tank_load_*.txt"))
+                + [workdir / name for name in (CHECK_HALF, CHECK_PROBE, CHECK_DIVQ)]):
         old.unlink(missing_ok=True)
     started = time.time()
 
-    # Measure the drawn divq's load on the tank
-    run_ngspice(workdir, "load_bench", tank_load.deck([f".include {header}", f".include {netlist}"], vdd))
-    load = tank_load.admittance(workdir / tank_load.LOAD_FILE)
-    print(f"vco: the drawn divq and its buffers load each tank node with {load[0] * 1e15:.2f} fF and "
-          f"{load[1] / 1e3:.1f} kOhm at {tank_load.LOAD_FREQUENCY / 1e9:.1f} GHz, {tank_load.LOAD_AMPLITUDE} V",
-          file=sys.stderr, flush=True)
+    # Measure the drawn divq's load on the tank at each drive amplitude
+    paths = {}
+    for amplitude in tank_load.LOAD_AMPLITUDES:
+        name = tank_load.load_name(amplitude)
+        run_ngspice(workdir, name, tank_load.deck([f".include {header}", f".include {netlist}"], vdd, amplitude))
+        paths[amplitude] = workdir / f"{name}.txt"
+    runs = tank_load.load_table(paths)
+    load = runs["base"]
+    for amplitude, cap, res in zip(runs["amplitudes"], runs["caps"], runs["resistances"]):
+        print(f"vco: the drawn divq and its buffers load each tank node with {cap * 1e15:.2f} fF and "
+              f"{res / 1e3:.1f} kOhm at {tank_load.LOAD_FREQUENCY / 1e9:.1f} GHz, {amplitude} V a side",
+              file=sys.stderr, flush=True)
 
     # Run the VCO deck, and the check point on the drawn divq
     text = run_ngspice(workdir, "vco_bench", deck(header, netlist, vdd, load))
@@ -689,6 +691,10 @@ def main():
         t, vd, _ = read_point(path)
         return frequency_by_count(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
 
+    def read_swing(path):
+        t, vd, _ = read_point(path)
+        return swing_a_side(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
+
     at_step = read_frequency(workdir / point_name(MIDDLE_CODE, CHECK_VCTRL))
     at_half = read_frequency(workdir / CHECK_HALF)
     shift, coefficient = step_check(at_step, at_half, step)
@@ -696,9 +702,19 @@ def main():
     print(f"vco: half the step moves code {MIDDLE_CODE} at {CHECK_VCTRL} V by {shift:.0f} ppm, so every point "
           + (f"is corrected by {correction:.0f} ppm there, in the step squared" if coefficient else "stands"),
           file=sys.stderr, flush=True)
+    sensitivity = tank_load.sensitivity(at_step, read_frequency(workdir / CHECK_PROBE))
+    print(f"vco: {tank_load.LOAD_PROBE * 1e15:.0f} fF more a side moves that point by "
+          f"{sensitivity * tank_load.LOAD_PROBE * 1e6:.0f} ppm", file=sys.stderr, flush=True)
+
+    def at_swing(freq, swing):
+        return tank_load.swing_corrected(freq, swing, runs["amplitudes"], runs["caps"], load[0], sensitivity,
+                                         at_step)
+
+    check_swing = read_swing(workdir / point_name(MIDDLE_CODE, CHECK_VCTRL))
     on_divider = read_frequency(workdir / CHECK_DIVQ)
-    load_error = (at_step / on_divider - 1) * 1e6
-    print(f"vco: the admittance reads {load_error:.0f} ppm from the drawn divq at the check point",
+    load_error = (at_swing(at_step, check_swing) / on_divider - 1) * 1e6
+    print(f"vco: the admittance at the point's swing of {check_swing * 1e3:.0f} mV reads {load_error:.0f} ppm "
+          f"from the drawn divq, and {(at_step / on_divider - 1) * 1e6:.0f} ppm at {tank_load.LOAD_AMPLITUDE} V",
           file=sys.stderr, flush=True)
 
     # Tuning curves
@@ -708,8 +724,8 @@ def main():
     for code, vctrl in points():
         t, vd, isup = read_point(workdir / point_name(code, vctrl))
         freq = frequency_by_count(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
-        curves[code][vctrl] = float(step_corrected(freq, step, coefficient))
         swings[code][vctrl] = swing_a_side(t, vd, SETTLE_CYCLES, WINDOW_CYCLES)
+        curves[code][vctrl] = at_swing(float(step_corrected(freq, step, coefficient)), swings[code][vctrl])
         if code == MIDDLE_CODE and abs(vctrl - 0.85) < 1e-6:
             edges = crossings(t, vd)
             start, stop = edges[SETTLE_CYCLES], edges[SETTLE_CYCLES + WINDOW_CYCLES]

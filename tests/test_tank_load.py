@@ -55,9 +55,8 @@ def test_admittance_refuses_short_or_garbled_records():
         measure.fundamental_admittance(time, current, 0.3, 2.4e9)
 
 
-def write_load_file(path, caps, resistances):
+def write_load_file(path, caps, resistances, amplitude=tank_load.LOAD_AMPLITUDE):
     freq = tank_load.LOAD_FREQUENCY
-    amplitude = tank_load.LOAD_AMPLITUDE
     columns = []
     for sign, cap, res in zip((1, -1), caps, resistances):
         time, current = drive_record(freq, sign * amplitude, 1 / res, 2 * math.pi * freq * cap,
@@ -96,6 +95,73 @@ def test_load_lines_refuse_a_zero_load():
     assert any("7.40000e-14" in line for line in tank_load.load_lines(74e-15, 28e3))
     with pytest.raises(measure.MeasureError):
         tank_load.load_lines(0.0, 28e3)
+
+
+def test_load_table_reads_each_run_at_its_own_amplitude(tmp_path):
+    print("runs at 0.2, 0.4 and 0.6 V read 72, 70 and 68 fF, and the base is the 0.4 V run")
+    paths = {}
+    for amplitude, cap in ((0.6, 68e-15), (0.2, 72e-15), (0.4, 70e-15)):
+        paths[amplitude] = tmp_path / f"load_{amplitude}.txt"
+        write_load_file(paths[amplitude], (cap, cap), (30e3, 30e3), amplitude)
+    table = tank_load.load_table(paths)
+    assert table["amplitudes"] == [0.2, 0.4, 0.6]
+    assert table["caps"] == pytest.approx([72e-15, 70e-15, 68e-15], rel=1e-3)
+    assert table["base"][0] == pytest.approx(70e-15, rel=1e-3)
+    del paths[0.4]
+    with pytest.raises(measure.MeasureError):
+        tank_load.load_table(paths)
+
+
+def test_cap_at_follows_the_table_and_its_outer_slopes():
+    print("a table falling 10 fF/V then 5 fF/V, read between, at and beyond its points")
+    amplitudes, caps = [0.2, 0.4, 0.6], [72e-15, 70e-15, 69e-15]
+    assert tank_load.cap_at(amplitudes, caps, 0.3) == pytest.approx(71e-15, rel=1e-9)
+    assert tank_load.cap_at(amplitudes, caps, 0.5) == pytest.approx(69.5e-15, rel=1e-9)
+    assert tank_load.cap_at(amplitudes, caps, 0.4) == pytest.approx(70e-15, rel=1e-9)
+    assert tank_load.cap_at(amplitudes, caps, 0.15) == pytest.approx(72.5e-15, rel=1e-9)
+    assert tank_load.cap_at(amplitudes, caps, 0.7) == pytest.approx(68.5e-15, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        tank_load.cap_at(amplitudes, caps, 0.05)
+    with pytest.raises(measure.MeasureError):
+        tank_load.cap_at([0.4, 0.2, 0.6], caps, 0.3)
+    with pytest.raises(measure.MeasureError):
+        tank_load.cap_at(amplitudes, caps, float("nan"))
+
+
+def test_sensitivity_must_pull_the_tank_down():
+    print("5 fF more a side that lowers 2.4 GHz by 600 ppm reads -1.2e11 per farad")
+    value = tank_load.sensitivity(2.4e9, 2.4e9 * (1 - 600e-6), 5e-15)
+    assert value == pytest.approx(-600e-6 / 5e-15, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        tank_load.sensitivity(2.4e9 * (1 - 600e-6), 2.4e9, 5e-15)
+    with pytest.raises(measure.MeasureError):
+        tank_load.sensitivity(0.0, 2.4e9, 5e-15)
+
+
+def test_swing_correction_moves_each_point_by_its_own_load():
+    print("a larger swing with less load reads higher, and more so at a higher frequency")
+    amplitudes, caps = [0.2, 0.4, 0.6], [72e-15, 70e-15, 68e-15]
+    sensitivity = -600e-6 / 5e-15
+    same = tank_load.swing_corrected(2.4e9, 0.4, amplitudes, caps, 70e-15, sensitivity, 2.4e9)
+    assert same == pytest.approx(2.4e9, rel=1e-12)
+    up = tank_load.swing_corrected(2.4e9, 0.6, amplitudes, caps, 70e-15, sensitivity, 2.4e9)
+    assert up / 2.4e9 - 1 == pytest.approx(240e-6, rel=1e-6)
+    down = tank_load.swing_corrected(2.4e9, 0.2, amplitudes, caps, 70e-15, sensitivity, 2.4e9)
+    assert down / 2.4e9 - 1 == pytest.approx(-240e-6, rel=1e-6)
+    high = tank_load.swing_corrected(2.64e9, 0.6, amplitudes, caps, 70e-15, sensitivity, 2.4e9)
+    assert high / 2.64e9 - 1 == pytest.approx(240e-6 * 1.21, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        tank_load.swing_corrected(2.4e9, 0.6, amplitudes, [72e-15, 70e-15, 60e-15], 70e-15, 10 * sensitivity,
+                                  2.4e9)
+
+
+def test_swing_is_a_quarter_of_the_differential_peak_to_peak():
+    print("a 1 V peak-to-peak difference is 0.25 V a side, and a short record fails")
+    time_s = np.arange(0, 40e-9, 1e-12)
+    value = np.sin(2 * math.pi * 1e9 * time_s)
+    assert tank_load.swing_a_side(time_s, 0.5 * value, 10, 20) == pytest.approx(0.25, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        tank_load.swing_a_side(time_s[:5000], value[:5000], 10, 20)
 
 
 # Step correction

@@ -326,12 +326,6 @@ def test_drive_margin_outside_the_sweep_fails():
         vco.drive_margins([(2.6e9, 0.2)], [2.1e9, 2.5e9], [0.1, 0.08])
 
 
-def test_swing_a_side_is_a_quarter_of_the_differential_peak_to_peak():
-    print("0.5 V differential amplitude is 0.25 V a side")
-    time_s, value = sine(2.4e9, 40)
-    assert vco.swing_a_side(time_s, 0.5 * value, 10, 20) == pytest.approx(0.25, rel=1e-3)
-
-
 # Start-up margin
 
 def parallel_tank(resistance, f_peak, inductance=2e-9, count=vco.STARTUP_SWEEP[2]):

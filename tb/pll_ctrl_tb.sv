@@ -220,6 +220,9 @@ module pll_ctrl_tb;
         if (key == "band_sweep nearest")
             return {"near-tie of two bands inside the two counts' resolution (1.56 MHz of CK) ",
                     "of two 128-cycle windows, which the 8 us band search can't resolve"};
+        if (key == "ref_lost_kvco band")
+            return {"near-tie of two bands at the middle tap, under one count (0.78 MHz of CK) of a ",
+                    "128-cycle window, so the search after the reference returns may take either band"};
         if (key == "edge_step_down start band")
             return {"the start lies 0.3 MHz from the midpoint of two bands, under one count (0.78 MHz of CK) ",
                     "of a 128-cycle window, so the search may take either band"};
@@ -400,9 +403,11 @@ module pll_ctrl_tb;
     // Compare band and trim with the undisturbed run
     task automatic check_against_reference;
         int trim, kvco;
+        bit same_band;
         read_reg(BAND_REG, word);
         note($sformatf("band %0d of %0d", word[3:0], band_ref));
-        check(word[3:0] == band_ref[3:0], "band differs from the undisturbed run");
+        same_band = word[3:0] == band_ref[3:0];
+        check_strict(same_band, "band", "band differs from the undisturbed run");
         read_reg(TRIM_REG, word);
         trim = word[4:0];
         read_reg(KVCO_REG, word);
@@ -410,11 +415,18 @@ module pll_ctrl_tb;
         note($sformatf("trim %0d of %0d, Kvco count %0d of %0d", trim, trim_ref, kvco, kvco_ref));
         check_strict(trim == trim_ref, "trim", "trim differs from the undisturbed run");
 
-        // Allow one count at each Kvco window, which moves the trim by one code at most
-        check(kvco - kvco_ref <= 2 && kvco_ref - kvco <= 2,
-              $sformatf("Kvco count %0d more than 2 from %0d", kvco, kvco_ref));
-        check(trim - trim_ref <= 1 && trim_ref - trim <= 1,
-              $sformatf("trim %0d more than one code from %0d", trim, trim_ref));
+        // Allow one count at each Kvco window, which moves the trim by one code at most. Another
+        // band has a Kvco of its own, so its count is held to the same bounds as a listed check.
+        if (same_band) begin
+            check(kvco - kvco_ref <= 2 && kvco_ref - kvco <= 2,
+                  $sformatf("Kvco count %0d more than 2 from %0d", kvco, kvco_ref));
+            check(trim - trim_ref <= 1 && trim_ref - trim <= 1,
+                  $sformatf("trim %0d more than one code from %0d", trim, trim_ref));
+        end else begin
+            check_strict(kvco - kvco_ref <= 2 && kvco_ref - kvco <= 2 && trim - trim_ref <= 1 && trim_ref - trim <= 1,
+                         "band", $sformatf("Kvco count %0d of %0d and trim %0d of %0d on another band",
+                                           kvco, kvco_ref, trim, trim_ref));
+        end
     endtask
 
     task automatic need_reference;

@@ -220,9 +220,9 @@ module pll_ctrl_tb;
         if (key == "band_sweep nearest")
             return {"near-tie of two bands inside the two counts' resolution (1.56 MHz of CK) ",
                     "of two 128-cycle windows, which the 8 us band search can't resolve"};
-        if (key == "ref_lost_kvco band")
+        if (key == "ref_lost_kvco band" || key == "writes_in_search band" || key == "writes_in_kvco band")
             return {"near-tie of two bands at the middle tap, under one count (0.78 MHz of CK) of a ",
-                    "128-cycle window, so the search after the reference returns may take either band"};
+                    "128-cycle window, so a second search may take either band"};
         if (key == "edge_step_down start band")
             return {"the start lies 0.3 MHz from the midpoint of two bands, under one count (0.78 MHz of CK) ",
                     "of a 128-cycle window, so the search may take either band"};
@@ -408,6 +408,8 @@ module pll_ctrl_tb;
         note($sformatf("band %0d of %0d", word[3:0], band_ref));
         same_band = word[3:0] == band_ref[3:0];
         check_strict(same_band, "band", "band differs from the undisturbed run");
+        check(int'(word[3:0]) - int'(band_ref) <= 1 && int'(band_ref) - int'(word[3:0]) <= 1,
+              "band more than one code from the undisturbed run");
         read_reg(TRIM_REG, word);
         trim = word[4:0];
         read_reg(KVCO_REG, word);

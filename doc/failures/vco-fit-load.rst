@@ -50,5 +50,31 @@ and 200 steps. Bench ``loop`` corrects its whole-path point with the same coeffi
 the two lock voltages within 10 mV in row ``fit_whole_path``. The ten transistor cycles still run
 at the same fixed step, so their preset comes from the uncorrected readings.
 
+The load at the tank's swing
+----------------------------
+
+The first fix took the load at 0.3 V a side only. That held at ss, where the tank swings 0.2 to
+0.3 V, but at ff the VCO with its wider pair swings 0.37 to 0.52 V a side, and bench ``loop`` at ff
+on a695c2b put the whole path 12.8 mV below the fitted curve, against the row's 10 mV. The drawn
+divq's clock pairs switch harder at a larger swing and load the tank with less capacitance. At ff
+the load read 70.92, 68.50 and 66.35 fF a side at 0.2, 0.4 and 0.6 V (bench ``vco`` on 3828539),
+and 5 fF a side moves the check point by 604 ppm, so the 0.3 V load read about 260 ppm low there.
+
+The load is now measured at 0.2, 0.4 and 0.6 V, 24 cycles each. The tuning decks carry the load at
+0.4 V, and each point is moved to the capacitance at its own swing, read straight between the
+three runs. The check point runs once more with 5 fF added a side, which gives the tank's
+sensitivity there, and a point at another frequency scales it by the frequency squared.
+
+==========================================  =============  ============  =============
+Bench ``vco`` at ff, check point on divq     0.3 V load     0.4 V load    At the swing
+==========================================  =============  ============  =============
+Admittance against the drawn divq            -264 ppm       -107 ppm      -72 ppm
+==========================================  =============  ============  =============
+
+The 0.3 V figure is from bench ``vco`` on the start-up branch before the merge, the others from
+bench ``vco`` on 3828539 (swing 427 mV a side at the check point). Bench ``loop`` at ff on
+3828539 puts the whole path 6.5 mV below the fitted curve. The three load runs cost about 20 s of
+CPU a corner more than the one run did.
+
 Bench ``vco`` on 3235201 at ss reads range_high 2.4834 GHz (2.4843 GHz before), and bench ``loop``
 at ss reads 0.8299 V on the fitted curve and 0.8367 V on the whole path (6.8 mV).

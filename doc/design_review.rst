@@ -527,9 +527,11 @@ found.
      - Every tuning deck carries the drawn divq's input admittance, measured from the extracted
        netlist at the corner, and the divider delay deck holds the extracted divq itself. The
        fitted curve is held against the whole feedback path at the lock point within 10 mV.
-     - Row ``fit_whole_path`` (bench ``loop``). Bench ``vco`` prints ``load_check_ppm``, its check
-       point on the drawn divq against the admittance (-35 ppm at ss). Bench ``loop`` at ss on
-       3235201 read 6.8 mV (doc/failures/vco-fit-load.rst).
+     - Row ``fit_whole_path`` (bench ``loop``) read 0.5, 6.0 and -6.5 mV at tt, ss and ff on
+       a9ce33e. Bench ``vco`` prints ``load_check_ppm``, its check point on the drawn divq against
+       the admittance at the point's swing (-72 ppm at ff on 3828539). The load is measured at
+       three swings, because at ff a load taken at 0.3 V left the whole path 12.8 mV from the fit
+       (doc/failures/vco-fit-load.rst).
    * - R5-3
      - The CI detector data at ff gave 145 to 148 ps of reset pulse for up when the reference is
        the late edge, under the 150 ps floor, while bench ``pfd`` measured one edge order only.

@@ -103,3 +103,34 @@ a corner on a less loaded machine (doc/failures/loop-ci-cpu.rst). Bench model sp
 minutes of its 11.6 to 14.7 in the 16-band tuning sweep.
 
 The excess over 150 minutes stands in the pending list as loop_cpu.
+
+The run of commit 9b2e50c (the VCO fitted on the drawn divider's load at three swings, the
+converged frequency reading, the start-up margin at every code with the wider pair and tail, the
+trim-write bypass restart and its bench, and the detector table to 1 ns) ended SIGNOFF PASS for
+`signoff/divq.toml` and SIGNOFF OPEN for `signoff/pll.toml` after 59.8 minutes, with 270.4 minutes
+of user CPU and 1.5 of system CPU. The machine ran CI alone until 18:45, and then three runs of
+bench `model` and one of bench `logic` for the next change ran beside it for 22 minutes, with up to
+six more ngspice processes. The 1-minute load average, read every minute, was 4.9 on average and
+10.8 at most. Part of the CPU below therefore carries that load, because the cores share their
+execution units when more than eight processes run.
+
+=================================  =======  =======  =======  ============
+Bench                              tt       ss       ff       total (min)
+=================================  =======  =======  =======  ============
+loop                               35.10    34.79    36.51    106.40
+model                              6.93     6.54     9.08     22.55
+vco                                7.03     6.78     8.82     22.63
+spur                               5.30     4.70     6.07     16.06
+flow (one run, 8 cores)                                       19.0
+logic (all corners, one run)                                  6.07
+divq (64 runs) and the rest                                   77.7
+total                                                         270.4
+=================================  =======  =======  =======  ============
+
+Bench loop split its time into the fit (5.7 to 7.1 minutes a corner), the settling run (5.4 to
+6.7), the fraction step (9.7 to 10.7), the model comparison (1.2 to 1.3) and ten cycles of the whole
+IP (11.5 to 12.1). The faults took 514 s of wall time. An earlier run of commit b2417b9 failed after
+93.9 minutes, because three runs of bench `loop` and three other simulation sessions shared the
+machine with it (load up to 19), and bench `vco` and bench `spur` passed their booked 20 and 15
+minutes. Bench `vco` is now booked for 30 minutes. The loop_cpu row on the pending list stands for
+the total.

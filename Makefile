@@ -50,7 +50,7 @@ flow:
 	exit $$status
 
 drift:
-	for corner in tt ss ff; do $(PYTHON) bench/drift.py $$corner || exit 1; done
+	$(PYTHON) bench/drift.py
 
 sim:
 	bench/sim.sh $(BENCH) $(CORNER)

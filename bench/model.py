@@ -151,17 +151,15 @@ def temperatures():
     rows = []
     try:
         ctx = blocks.context_from_env()
-        if ctx.corner != "tt" or abs(ctx.vdd - 1.8) > 1e-9:
-            raise StepError(f"the temperature run is defined at tt and 1.8 V, not {ctx.corner} and {ctx.vdd} V")
-        committed = ROOT / "model" / "params" / "tt.txt"
+        committed = ROOT / "model" / "params" / f"{ctx.corner}.txt"
         if not committed.exists():
-            raise StepError("no committed tt fit for the budget")
+            raise StepError(f"no committed {ctx.corner} fit for the budget")
 
         # Measure and fit at each extreme
         params = {}
         for label, temp in TEMPERATURES:
             part = ctx.at_temperature(temp, ctx.workdir / label)
-            say(f"{label}: tt, {part.vdd} V, {temp:g} C")
+            say(f"{label}: {ctx.corner}, {part.vdd} V, {temp:g} C")
             summary = blocks.measure_temperature(part)
             cpu.update({f"{label} {name}": seconds for name, seconds in part.cpu.items()})
             path = part.workdir / "blocks.json"
@@ -202,7 +200,7 @@ def temperatures():
 def main():
     parser = argparse.ArgumentParser(description="block set, fit and loop model")
     parser.add_argument("--temperatures", action="store_true",
-                        help="trim at -40 C and run at 125 C and the reverse, at tt and 1.8 V")
+                        help="trim at -40 C and run at 125 C and the reverse, on the corner's process and supply")
     if parser.parse_args().temperatures:
         return temperatures()
     cpu = {}

@@ -172,9 +172,9 @@ that failed is on the pending list, `signoff/pending`.
 | `make loop CORNER=ss` | runs bench `loop` at one corner: the settling run, the fraction step with its model comparison, and ten cycles of the whole IP on transistors |
 | `make loop-full` | runs the whole transistor loop at tt, ss and ff with `divq` extracted (100 to 111 minutes of CPU a corner) and writes `doc/runs/loop-full.rst` |
 | `make logic` | runs the logic bench around the model at every corner's committed fit, and the reset test |
-| `make model-temperatures` | trims at one temperature extreme and runs the loop model at the other, and writes `doc/runs/model-temperatures.rst` |
+| `make model-temperatures` | at tt, ss and ff, trims at one temperature extreme and runs the loop model at the other, writes `doc/runs/model-temperatures.rst`, and fails where the bandwidth or the margin misses |
 | `make model-params` | refits `model/params/` from the block summaries of bench `model` at tt, ss and ff in the last sign-off run, or in `MODEL_RUN/CORNER/blocks.json` |
-| `make drift` | runs the frozen band drift bench at tt, ss and ff |
+| `make drift` | runs the frozen band drift bench at tt, ss and ff, writes `doc/runs/drift.rst`, and fails where a lock point moves 0.12 V or more |
 | `make sim BENCH=div2 CORNER=ss` | runs one block testbench from `bench/` at one corner in `build/sim/` |
 | `make mash` | cosimulates the modulator in Icarus with the transistor divider at 11.7 and 12.3 (about 15 minutes) |
 | `make blocks CORNER=tt` | runs every block testbench at one corner |

@@ -12,7 +12,7 @@ xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=2
 xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ matches xm_pair_p
 
 * fixed tank capacitance
-xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=27.45 l=27.45 $ 1.53 pF, puts the band set 2.19 to 2.61 GHz at tt with the wide pair
+xc_fixed outp outn sky130_fd_pr__cap_mim_m3_1 w=26.94 l=26.94 $ 1.47 pF, puts the band set 2.19 to 2.61 GHz at tt with the wide pair and the compensation pair
 
 * varactor bias string
 * vbias_var arrives as a current, so every group sits a fixed number of resistor drops
@@ -24,12 +24,13 @@ xr_string_2 var_bias2 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=5.78 $ matc
 xr_string_1 var_bias1 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=5.78 $ matches xr_string_4
 
 * string foot
-* The foot is mostly a resistor, so var_bias0 stays near 0.52 V. The PNPs draw a share of
-* the string current from var_bias1, which grows as Vbe falls, so every group above the foot
-* falls by about 0.4 mV/C and the foot by about two thirds of that. The tank needs this slope
-* to hold a frozen band's lock point over temperature.
-xr_foot var_bias0 vss vss sky130_fd_pr__res_high_po_0p35 l=13.7 $ 13.1 kOhm, 0.52 V at 27 C
-xr_foot_diode var_bias1 var_foot vss sky130_fd_pr__res_high_po_0p35 l=40 $ 36.5 kOhm, sets the PNP share and the slope
+* The foot is a tapped resistor, so var_bias0 stays near 0.51 V and every group holds its bias
+* within 20 mV from -40 to 125 C. The PNPs hang from var_bias1 behind a large resistor, so they
+* take only 0.2 to 2 uA of the string current, and var_foot follows their Vbe at about -1.7 mV/C
+* to drive the compensation pair.
+xr_foot_a var_bias0 var_tc vss sky130_fd_pr__res_high_po_0p35 l=1.1 $ 1.9 kOhm, puts var_tc 75 mV under var_bias0
+xr_foot_b var_tc vss vss sky130_fd_pr__res_high_po_0p35 l=10.9 $ 10.6 kOhm, 0.43 V at var_tc and 0.51 V at var_bias0 at 27 C
+xr_foot_diode var_bias1 var_foot vss sky130_fd_pr__res_high_po_0p35 l=150 $ 134 kOhm, keeps the PNP share small so that the groups stay flat
 xq_foot_1 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters, a few uA at 27 C
 xq_foot_2 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters
 xq_foot_3 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters
@@ -73,6 +74,21 @@ xv_p4 var_p4 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=6 $ 6 cells, end
 xc_couple_n4 outn var_n4 sky130_fd_pr__cap_mim_m3_1 w=15.03 l=15.03 $ matches xc_couple_p4
 xr_var_n4 var_n4 vbias_var vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ matches xr_var_p4
 xv_n4 var_n4 vctrl vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=6 $ matches xv_p4
+
+* temperature compensation pair
+* As the die warms, the cross-coupled pair, the open bank switches and the divider add
+* capacitance, and at a fixed varactor state the tank falls by 0.3% (band 15) to 0.5% (band 0)
+* from -40 to 125 C. A slope on the group bias only slides the C-V curve along vctrl: the lock
+* point then holds but its Kvco does not, and a part trimmed cold and run hot loses bandwidth.
+* This pair takes out the frequency change itself. Its tank side sits at var_foot and its other
+* side at var_tc, so it sees 0.30 V of accumulation at -40 C and 0.03 V at 125 C, on the steep
+* part of the C-V curve, and gives up capacitance as the die warms. Neither node sees vctrl or vdd.
+xc_couple_pt outp var_pt sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ 0.61 pF, three times the pair maximum
+xr_var_pt var_pt var_foot vss sky130_fd_pr__res_high_po_0p35 l=50 $ 46 kOhm, light load on the tank, the bias need only follow temperature
+xv_pt var_pt var_tc vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=8 $ 8 cells, leave +0.3 MHz at band 0 and +4.0 MHz at band 15 from -40 to 125 C at tt and 0.85 V
+xc_couple_nt outn var_nt sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 $ matches xc_couple_pt
+xr_var_nt var_nt var_foot vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches xr_var_pt
+xv_nt var_nt var_tc vss sky130_fd_pr__cap_var_hvt w=5.8 l=0.5 vm=8 $ matches xv_pt
 
 * band switch bias from the string
 * A set band bit closes its switch and adds capacitance, so code 0 is the highest frequency.

@@ -1,7 +1,10 @@
 * Bias generator testbench
 *cells: bias vco coil
 
-.options method=trap
+* Go straight to source stepping for the operating point. Gmin stepping fails on this deck at ff,
+* and its trial points overflow the varactor model's cosh on the way, while source stepping finds
+* the same point at every corner.
+.options method=trap gminsteps=0
 
 * supply and enable
 vdd vdd 0 {vdd}

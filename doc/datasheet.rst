@@ -144,8 +144,11 @@ Integer mode
 
 Fractional mode
    Write FRAC and NINT and set frac_en. The MASH 1-1 modulator moves N by -1 to +2 each feedback
-   cycle, and the lock detector widens its late window to 1.25 ns and allows counts to differ by
-   one. To margin the data rate by 2.5% either way, N runs from 11.7 to 12.3.
+   cycle, and the lock detector widens its late window to between 1 and 2 ns and allows counts to
+   differ by one: bench ``pfd`` finds a feedback edge 1 ns late not flagged and one 2 ns late
+   flagged with ``win`` high, at tt, ss and ff. The window is an RC of the poly resistor and MIM
+   in the detector, so its length follows their corner; no bench here measures where in that span
+   it lies. To margin the data rate by 2.5% either way, N runs from 11.7 to 12.3.
 
 Band and trim override
    Set band_ovr_en or trim_ovr_en in CTRL and write BAND or TRIM. The override reaches the pins at
@@ -250,7 +253,10 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistance and capacit
 (1.89 V, -40 C, low resistance and capacitance). Figures are from the CI run of ec67e42 (``.ci/run``
 on a clean clone) unless the run column names another. "Schematic" is transistors with estimated
 wire loads, "extracted" is the drawn ``divq`` from its layout, and "model" is the loop model
-fitted to that corner's block benches.
+fitted to that corner's block benches. The VCO rows take each band's span over vctrl 0.4 to 1.3 V,
+the range that bench ``vco`` sweeps, and the overlap of two adjacent bands is the span they share
+over the wider of the two spans. Over the selection window alone (0.56 to 1.15 V) the spans are
+narrower, and that overlap is not the row.
 
 .. list-table::
    :header-rows: 1
@@ -261,17 +267,17 @@ fitted to that corner's block benches.
      - tt, ss, ff
      - Run
      - Source
-   * - VCO lowest frequency
+   * - VCO lowest frequency, over vctrl 0.4 to 1.3 V
      - ≤ 2.34 GHz
      - 2.189, 2.082, 2.308 GHz
      - bench ``vco``
      - schematic
-   * - VCO highest frequency
+   * - VCO highest frequency, over vctrl 0.4 to 1.3 V
      - ≥ 2.46 GHz
      - 2.609, 2.484, 2.739 GHz
      - bench ``vco``
      - schematic
-   * - adjacent band overlap
+   * - adjacent band overlap, over vctrl 0.4 to 1.3 V
      - ≥ 25%
      - 49.8, 40.0, 54.4%
      - bench ``vco``

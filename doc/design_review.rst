@@ -35,7 +35,8 @@ First review
      - In fractional mode the modulator moves each feedback edge by up to 833 ps, so a 0.5 ns late
        window never sees 64 clean cycles and lock never asserts.
      - high
-     - The late window is 1.25 ns and counts may differ by one while ``frac_en`` is set.
+     - While ``frac_en`` is set the late window widens to between 1 and 2 ns at tt, ss and ff, an
+       RC of the poly resistor and MIM that follows their corner, and counts may differ by one.
      - PFD window: PFD bench (``bench/pfd.sp``), where a 1 ns offset reads not late and 2 ns reads
        late with ``win`` high at tt, ss and ff. Logic bench (``make logic``): fractional lock at
        11.7, 11.94, 12.06 and 12.3 held 200 us with ``auto_recal`` asserts once and never drops at

@@ -68,9 +68,9 @@ the CI run of commit 9b2e50c (`.ci/run` on a clean clone), unless the run column
 
 | row | limit | figure (tt, ss, ff) | run | from | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.34 GHz | 2.190, 2.085, 2.305 GHz | bench `vco`, bias live | schematic | met |
-| range_high | ≥ 2.46 GHz | 2.606, 2.489, 2.719 GHz | bench `vco`, bias live | schematic | met |
-| band_overlap | ≥ 25% | 49.8, 40.0, 54.4% | bench `vco`, bias live | schematic | met |
+| range_low | ≤ 2.34 GHz | 2.190, 2.085, 2.305 GHz | bench `vco`, bias live, over vctrl 0.4 to 1.3 V | schematic | met |
+| range_high | ≥ 2.46 GHz | 2.606, 2.489, 2.719 GHz | bench `vco`, bias live, over vctrl 0.4 to 1.3 V | schematic | met |
+| band_overlap | ≥ 25% | 49.8, 40.0, 54.4% | bench `vco`, bias live, the span two adjacent bands share over vctrl 0.4 to 1.3 V, over the wider span | schematic | met |
 | bw_low | ≥ 1.6 MHz | 1.796, 1.702, 1.807 MHz | bench `model` | model on the corner's block set | met |
 | bw_high | ≤ 2.4 MHz | 1.999, 2.036, 1.912 MHz | bench `model` | model | met |
 | phase_margin | ≥ 55 deg | 62.6, 63.7, 60.5 deg | bench `model` | model | met |

@@ -189,11 +189,15 @@ wire loads, unless a row says the model).
      - A frozen band drifts 0.27 V of control over -40 to 125 C, more than the range left beside
        the selection window.
      - high
-     - ``vbias_var`` is a current of its own into a resistor string in the VCO, whose foot gives
-       the group bias a falling temperature slope.
-     - Drift bench (``make drift``, bias cell live, band 8, calibrated at each extreme with the lock
-       point at 0.56 and 1.15 V): the worst movement is 0.052 V at tt, 0.066 V at ss and 0.066 V at ff against the
-       0.12 V budget. The bench costs about 5 minutes of CPU a corner, so it runs outside CI.
+     - ``vbias_var`` is a current of its own into a resistor string in the VCO, whose tapped foot
+       holds the group bias flat over temperature. A compensation varactor pair, between the
+       foot's PNP emitter and its tap, takes out the tank's own drift, so that neither the lock
+       point nor its Kvco moves (``doc/failures/vco-temperature-offset.rst``).
+     - Drift bench (``make drift``, bias cell live, the divq schematic on the tank, band 8,
+       calibrated at each extreme with the lock point at 0.56 and 1.15 V, recorded in
+       ``doc/runs/drift.rst``): the worst movement is 0.073 V at tt, 0.054 V at ss and 0.046 V
+       at ff against the 0.12 V budget, on 46c36b9. The bench costs about 4 minutes of CPU a
+       corner, so it runs outside CI.
    * - FL-3
      - The force path settles in 4.3 us at tt and 5.7 us at ss against the 2 us start-up step, and
        bypassing Rz alone is not enough.
@@ -229,9 +233,11 @@ wire loads, unless a row says the model).
        and ``vbias_var`` has a branch of its own.
      - Bias bench (``bench/bias_temp.sp``): the taps move 0.36% at tt and 0.41 to 0.49% at ss over
        -40 to 125 C; ``ibias_cp`` moves 6.3%, as the resistor does, so Icp·Rz holds.
-       The model trimmed at -40 C and run at 125 C, and the reverse, keeps 1.72 to 2.00 MHz with at
-       least 62.6 degrees (``make model-temperatures``, recorded in
-       ``doc/runs/model-temperatures.rst``); it costs 16 minutes of CPU, so it runs outside CI.
+       The model trimmed at -40 C and run at 125 C, and the reverse, at tt, ss and ff with the lock
+       point at both ends of the selection window, keeps 1.672 to 2.075 MHz with at least 60.7
+       degrees (``make model-temperatures`` on 05fc7eb, recorded in
+       ``doc/runs/model-temperatures.rst``); it costs about 9 minutes of CPU a corner, so it runs
+       outside CI.
    * - FL-7
      - The varactor groups were biased from a ladder between vdd and ground, so vdd reached the
        upper groups and only part of the slope reached any group.
@@ -239,7 +245,7 @@ wire loads, unless a row says the model).
      - Each group sits a fixed resistor drop above the string's foot, fed by the ``vbias_var``
        current, with no path from vdd.
      - Drift bench at 1.71 and 1.89 V (see FL-2): the supply alone moves the lock point by up to
-       0.03 V.
+       0.026 V (on 46c36b9).
    * - FL-8
      - Leaving fractional mode by writing NINT and clearing ``frac_en`` changes N without a
        prediction.
@@ -568,3 +574,22 @@ found.
 The same reading found no fault in the pump's noise at ss, which an own deck put within 9% of the
 fitted table from 10 kHz to 10 MHz (0.422 ps integrated against bench ``model``'s 0.439 ps), in the
 MOS filter capacitors, which stay in inversion at every corner, or in the bypasses' timing.
+
+Found after that review
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - Trimmed cold, run hot: 1.14 to 1.50 MHz. The bias slope slid the C-V curve, so Kvco
+       followed the tank's drift.
+     - high
+     - A Vbe-driven compensation varactor pair; flat group bias.
+     - ``make model-temperatures``, ``make drift`` at tt, ss and ff.

@@ -223,7 +223,7 @@ module pll_ctrl_tb;
         if (key == "ref_lost_kvco band" || key == "writes_in_search band" || key == "writes_in_kvco band")
             return {"near-tie of two bands at the middle tap, under one count (0.78 MHz of CK) of a ",
                     "128-cycle window, so a second search may take either band"};
-        if (key == "edge_step_down start band")
+        if (key == "edge_step_down start band" || key == "edge_step_up start band")
             return {"the start lies 0.3 MHz from the midpoint of two bands, under one count (0.78 MHz of CK) ",
                     "of a 128-cycle window, so the search may take either band"};
         if (key == "ref_lost_kvco trim" || key == "writes_in_search trim" || key == "writes_in_kvco trim")

@@ -116,10 +116,10 @@ Outside CI, because they cost more CPU than it has:
 | run | figure | record |
 |---|---|---|
 | MMD start from every dynamic node high, low and alternating, N = 8 to 15 | 0 failures of 40 at tt, ss and ff | `doc/failures/mmd-ff-start.rst` |
-| frozen band drift, -40 to 125 C and 1.71 to 1.89 V | 0.051, 0.065, 0.066 V against 0.12 V (on f1a09d1, with the varactor bias filter) | `make drift` |
+| frozen band drift, -40 to 125 C and 1.71 to 1.89 V, band 8, schematic | 0.073, 0.054, 0.046 V against 0.12 V (on 46c36b9) | `doc/runs/drift.rst` |
 | divider drive margin at the crossings, bench `vco` with `divq` extracted | 11.87, 13.99 and 6.99 dB at tt, slow-cold and fast-hot against 6 dB (on ec67e42) | `doc/runs/crossings.rst` |
 | I/Q error by device group, 16 samples at ss with one group's mismatch at a time | clock pairs 53%, buffer first-stage inverters 26% of the mean error's variance (on 57895aa) | `doc/runs/divq-shares.rst` |
-| trim at one temperature extreme, run at the other | 1.72 to 2.00 MHz, 62.6 deg | `doc/runs/model-temperatures.rst` |
+| trim at one temperature extreme, run at the other, at tt, ss and ff, model | 1.672 to 2.075 MHz against 1.6 to 2.4, at least 60.7 deg (on 05fc7eb) | `doc/runs/model-temperatures.rst` |
 | whole transistor loop at tt, ss and ff, with `divq` extracted | 2.28, 7.19, 4.50 ps and 3.60, 7.93, 0.61 ppm, met (commit 05024f3, before the cml2cmos first stages grew) | `doc/runs/loop-full.rst` |
 
 The bandwidth rows (bw_low, bw_high, trim_bw_low and trim_bw_high) are the open-loop unity-gain

@@ -4,7 +4,7 @@ sneck-phase datasheet
 sneck-phase is a 2.4 GHz fractional-N LC PLL on SKY130 (sky130A, 1.8 V) for a DDR4-2400 PHY. From
 a 100 MHz reference it makes CK at 1.2 GHz and its 90-degree partner CK90 as CMOS rails, each into
 a 100 fF clock-tree input. An NMOS cross-coupled LC VCO on nfet_01v8_lvt with AC-coupled MOS
-varactors and a 4-bit switched MIM bank runs at 2.4 GHz. A CML master-slave divide-by-two gives I
+varactors, a temperature compensation varactor pair and a 4-bit switched MIM bank runs at 2.4 GHz. A CML master-slave divide-by-two gives I
 and Q, and a three-cell TSPC multi-modulus divider (N = 8 to 15) closes the loop at the reference
 rate. The calibration logic searches the band, measures Kvco and trims the pump current at start,
 detects lock and loss of lock, and runs a MASH 1-1 modulator for fractional settings.
@@ -465,7 +465,10 @@ thermal noise, and shapes each through the loop at the nominal lock point after 
 varactor bias string biases both varactors of a group alike, so its noise cancels in the tank's
 differential noise and moves the frequency instead, as ``vctrl`` does. Its term is the ``.noise``
 at ``vbias_var`` times the VCO's sensitivity to that node, read from a run that pushes 2 µA more
-and less into the string. Every noise sweep is integrated over all its simulated points, 5 a
+and less into the string. That run moves the temperature compensation pair's bias with the
+string, but the pair's own bias node noise is not in the estimate; a hand estimate puts it at
+about 25 nV/√Hz and 0.05 ps above the loop bandwidth (``doc/failures/vco-temperature-offset.rst``).
+Every noise sweep is integrated over all its simulated points, 5 a
 decade from 1 kHz to 1 GHz. The pump dominates inside the loop bandwidth. The reference's own noise is not included, because the
 specification gives none. The reference spur is estimated from the ripple of ``vctrl`` at the
 reference rate and its harmonics with the corner's Kvco, not from a spectrum of the output.

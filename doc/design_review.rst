@@ -534,9 +534,9 @@ found.
      - Every tuning deck carries the drawn divq's input admittance, measured from the extracted
        netlist at the corner, and the divider delay deck holds the extracted divq itself. The
        fitted curve is held against the whole feedback path at the lock point within 10 mV.
-     - Row ``fit_whole_path`` (bench ``loop``) read 0.51, 5.98 and -6.51 mV at tt, ss and ff in
-       the CI run of 9b2e50c. Bench ``vco`` prints ``load_check_ppm``, its check point on the drawn
-       divq against the admittance at the point's swing (14, 14 and -72 ppm in the same run). The load is measured at
+     - Row ``fit_whole_path`` (bench ``loop``) read 5.25, 5.95 and -5.21 mV at tt, ss and ff in
+       the CI run of 7d6e17a. Bench ``vco`` prints ``load_check_ppm``, its check point on the drawn
+       divq against the admittance at the point's swing (8, 17 and -64 ppm in the same run). The load is measured at
        three swings, because at ff a load taken at 0.3 V left the whole path 12.8 mV from the fit
        (doc/failures/vco-fit-load.rst).
    * - R5-3

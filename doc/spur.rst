@@ -146,3 +146,9 @@ ripple at harmonic 1                       85.9 mV
 =========================================  ==========================================
 
 The run took 2.4 minutes of CPU for the search and 2.9 for the closed loop.
+
+In the CI run of 7d6e17a, on the VCO with its temperature compensation pair, the faults check ran the
+same patch at ss and read -41.17 dBc: two search rounds put the zero at -835 ps, the closed loop
+locked at -909.7 ps, and the ripple at the reference rate was 32.6 mV with a Kvco of 53.7 MHz/V
+at the lock point. That is inside the -40 dBc row, so the fault is not caught by ref_spur there.
+The case stays in and stands on the pending list.

@@ -134,3 +134,29 @@ IP (11.5 to 12.1). The faults took 514 s of wall time. An earlier run of commit 
 machine with it (load up to 19), and bench `vco` and bench `spur` passed their booked 20 and 15
 minutes. Bench `vco` is now booked for 30 minutes. The loop_cpu row on the pending list stands for
 the total.
+
+The run of commit 7d6e17a (the VCO's temperature compensation pair with the flat string foot, the
+refit on it, and bench bias's operating point by source stepping) ran on the 8-core machine with
+nothing else running. It ended SIGNOFF PASS for `signoff/divq.toml` and SIGNOFF FAIL for
+`signoff/pll.toml` after 37.9 minutes, with 174.1 minutes of user CPU and 1.5 of system CPU. Every
+row of the specification was met but the two pending DDR4-2133 rows, and the faults check failed
+on `cp_replica_inputs_swapped`, which now stands on the pending list (`doc/spur.rst`).
+
+=================================  =======  =======  =======  ============
+Bench                              tt       ss       ff       total (min)
+=================================  =======  =======  =======  ============
+loop                               22.40    20.96    23.57    66.93
+model                              5.68     5.54     7.82     19.04
+vco                                5.58     5.33     6.55     17.47
+spur                               3.37     3.09     3.44     9.90
+flow (one run, 8 cores)                                       14.8
+logic (all corners, one run)                                  3.81
+trim                               0.66     0.60     0.67     1.93
+divq (64 runs) and the rest                                   40.2
+total                                                         174.1
+=================================  =======  =======  =======  ============
+
+Bench loop split its time into the fit (2.9 to 4.4 minutes a corner), the settling run (4.3 to
+4.9), the fraction step (6.5 to 7.5), the model comparison (0.5 to 0.7) and ten cycles of the whole
+IP (6.1 to 7.1). The faults took 314 s of wall time. The loop_cpu row on the pending list stands
+for the total, which is over the 150 minutes and the 30 minutes of wall time.

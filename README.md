@@ -64,32 +64,33 @@ schematic (transistors with estimated wire loads), the extracted layout of `divq
 "Pending" rows stand on the pending list (`signoff/pending`) with the reason. Only `divq` is drawn,
 so every other block is simulated from its schematic, and a bench that holds `divq` simulates its
 extracted netlist. The figures of the benches in `signoff/pll.toml` and `signoff/divq.toml` are from
-the CI run of commit 9b2e50c (`.ci/run` on a clean clone), unless the run column names another.
+the CI run of commit 7d6e17a (`.ci/run` on a clean clone), unless the run column names another.
+That run failed only its faults check, on the planted case that now stands on the pending list.
 
 | row | limit | figure (tt, ss, ff) | run | from | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.34 GHz | 2.190, 2.085, 2.305 GHz | bench `vco`, bias live, over vctrl 0.4 to 1.3 V | schematic | met |
-| range_high | ≥ 2.46 GHz | 2.606, 2.489, 2.719 GHz | bench `vco`, bias live, over vctrl 0.4 to 1.3 V | schematic | met |
-| band_overlap | ≥ 25% | 49.8, 40.0, 54.4% | bench `vco`, bias live, the span two adjacent bands share over vctrl 0.4 to 1.3 V, over the wider span | schematic | met |
-| bw_low | ≥ 1.6 MHz | 1.796, 1.702, 1.807 MHz | bench `model` | model on the corner's block set | met |
-| bw_high | ≤ 2.4 MHz | 1.999, 2.036, 1.912 MHz | bench `model` | model | met |
-| phase_margin | ≥ 55 deg | 62.6, 63.7, 60.5 deg | bench `model` | model | met |
-| lock_time | ≤ 50 us | 33.98, 33.93, 33.75 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
-| relock_time | ≤ 10 us | 5.67, 5.74, 5.66 us | bench `model`, 0.5% step | model with the real RTL | met |
-| jitter_int | ≤ 2 ps | 0.44, 0.52, 0.39 ps (pump 0.38, 0.44, 0.32; VCO tank 0.18, 0.23, 0.15; varactor bias 0.11, 0.14, 0.16; filter resistor 0.07, 0.08, 0.05 ps) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
+| range_low | ≤ 2.34 GHz | 2.194, 2.096, 2.299 GHz | bench `vco`, bias live, over vctrl 0.4 to 1.3 V | schematic | met |
+| range_high | ≥ 2.46 GHz | 2.612, 2.508, 2.712 GHz | bench `vco`, bias live, over vctrl 0.4 to 1.3 V | schematic | met |
+| band_overlap | ≥ 25% | 49.7, 40.6, 54.5% | bench `vco`, bias live, the span two adjacent bands share over vctrl 0.4 to 1.3 V, over the wider span | schematic | met |
+| bw_low | ≥ 1.6 MHz | 1.834, 1.734, 1.824 MHz | bench `model` | model on the corner's block set | met |
+| bw_high | ≤ 2.4 MHz | 2.011, 2.050, 1.972 MHz | bench `model` | model | met |
+| phase_margin | ≥ 55 deg | 62.6, 63.4, 60.6 deg | bench `model` | model | met |
+| lock_time | ≤ 50 us | 33.97, 35.82, 33.80 us | bench `model`, cold starts at 11.7, 12 and 12.3 | model with the real RTL | met |
+| relock_time | ≤ 10 us | 5.63, 5.72, 5.66 us | bench `model`, 0.5% step | model with the real RTL | met |
+| jitter_int | ≤ 2 ps | 0.45, 0.52, 0.39 ps (pump 0.37, 0.43, 0.32; VCO tank 0.19, 0.23, 0.16; varactor bias 0.14, 0.14, 0.12; filter resistor 0.07, 0.08, 0.06 ps; the compensation pair's own bias noise is a hand estimate outside it, about 0.05 ps above the loop bandwidth) | bench `model` | model, estimated from simulated sensitivities and device noise | met |
 | jitter_int_stretch | ≤ 1.5 ps (stretch) | 0.52 ps at ss | bench `model` | model, estimate | met |
-| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.7, 14.0, 14.6 ps | bench `model` | model, estimate | unmet, gates nothing |
-| ref_spur | ≤ -40 dBc at ss | -83.6, -82.2, -101.4 dBc (tt and ff as project rows) | bench `spur` with its lock search and closed loop (doc/spur.rst) | schematic, estimate from the ripple on vctrl | met |
+| jitter_frac_stretch | ≤ 8 ps (stretch) | 14.1, 13.9, 15.2 ps | bench `model` | model, estimate | unmet, gates nothing |
+| ref_spur | ≤ -40 dBc at ss | -92.4, -90.6, -91.2 dBc (tt and ff as project rows) | bench `spur` with its lock search and closed loop (doc/spur.rst) | schematic, estimate from the ripple on vctrl | met |
 | iq_phase | ≤ 3 deg, 16 samples | 1.69, 1.93, 1.45 deg | bench `divq` | extracted `divq` | met |
 | iq_phase | (same) | 1.59, 1.86, 1.49 deg (on ec67e42's cells) | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
 | duty_low, duty_high | 48 to 52%, 16 samples | 49.75 to 50.52, 49.60 to 50.50, 49.56 to 50.17% | bench `divq` | extracted `divq` | met |
 | duty_low, duty_high | (same) | 50.00 to 50.53, 49.93 to 50.58, 49.99 to 50.43% (on ec67e42's cells) | bench `divq` by `signoff sim --schematic` | schematic | for comparison |
-| lock_tt, lock_all | ≤ 20 ps | 5.92, 6.63, 2.96 ps (feedback through the MMD's output stage) | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
-| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 1.05, 3.69, 2.30 ppm | bench `loop`, settling run | as above | met |
-| power | ≤ 50 mW at tt | 32.94 mW (22.79 mW of transistors plus 10.15 mW for the logic) | bench `loop`, ten cycles of the whole IP, and the stock flow's power report at activity lock10 | schematic, extracted `divq`, and the routed logic | met |
-| agree_peak | ≤ 20% | 10.1, 6.3, 4.8% | bench `loop`, comparison run | model against the settling run | met |
-| agree_settle | ≤ 20% | 2.3, 1.5, 1.9% | bench `loop`, comparison run | model against the settling run | met |
-| logic_bench | 0 failures | 0 (42 cases at each corner's fit, listed misses ref_lost_kvco, writes_in_search and writes_in_kvco at tt, where bands 6 and 7 tie at the middle tap, and writes_in_kvco at ss) | bench `logic` | RTL around the model | met |
+| lock_tt, lock_all | ≤ 20 ps | 5.34, 8.14, 3.48 ps (feedback through the MMD's output stage) | bench `loop`, settling run | transistor detector, pump, filter, bias and receiver around the fitted oscillator and dividers | met |
+| lock_tt_freq, lock_all_freq | ≤ 10 ppm | 1.65, 1.41, 1.55 ppm | bench `loop`, settling run | as above | met |
+| power | ≤ 50 mW at tt | 32.95 mW (22.80 mW of transistors plus 10.15 mW for the logic) | bench `loop`, ten cycles of the whole IP, and the stock flow's power report at activity lock10 | schematic, extracted `divq`, and the routed logic | met |
+| agree_peak | ≤ 20% | 7.5, 11.4, 4.9% | bench `loop`, comparison run | model against the settling run | met |
+| agree_settle | ≤ 20% | 1.9, 1.9, 1.9% | bench `loop`, comparison run | model against the settling run | met |
+| logic_bench | 0 failures | 0 (42 cases at each corner's fit, listed miss edge_step_up at ss, whose start lies 0.3 MHz of CK from the midpoint of bands 2 and 3, under one search count) | bench `logic` | RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 | `tb/reset_tb.sv` in bench `logic` | RTL | met |
 | flow_violations | 0 | 0 | bench `flow` | logic, routed layout | met |
 | flow_setup | ≥ 0 ns at slow and fast | +0.314 ns | bench `flow` | logic, routed layout with extracted wires | met |
@@ -97,17 +98,17 @@ the CI run of commit 9b2e50c (`.ci/run` on a clean clone), unless the run column
 
 | project row | limit | figure (tt, ss, ff) | run | from |
 |---|---|---|---|---|
-| divider_drive | ≥ 6 dB | 13.03, 9.42, 15.27 dB, worst at band 15 and 0.40 V | bench `vco`, the VCO's swing over the least swing at which `divq` divides, every band code | schematic VCO, extracted `divq` |
-| startup_margin | ≥ 2 at every code and at 0.40 and 1.30 V | 3.32, 2.14, 4.75, worst at band 15 and 0.40 V (3.32, 1.69, 5.91 with the coil at +0.35%/K, for information) | bench `vco`, gm·Rp/2 from an operating point and AC run on the drawn divq's load | schematic VCO, extracted `divq` |
+| divider_drive | ≥ 6 dB | 12.96, 9.55, 15.12 dB, worst at band 15 and 0.40 V | bench `vco`, the VCO's swing over the least swing at which `divq` divides, every band code | schematic VCO, extracted `divq` |
+| startup_margin | ≥ 2 at every code and at 0.40 and 1.30 V | 3.29, 2.15, 4.66, worst at band 15 and 0.40 V (3.29, 1.70, 5.78 with the coil at +0.35%/K, for information) | bench `vco`, gm·Rp/2 from an operating point and AC run on the drawn divq's load | schematic VCO, extracted `divq` |
 | pfd_reset_min, pfd_reset_max | 150 to 300 ps, both edge orders | 163.2 ps at ff to 279.5 ps at ss | bench `pfd` | schematic |
 | trim_write_match | ≤ 2% 1 us after a trim step with force low | 0.31 to 0.57%, worst at tt | bench `cp_trim`, trim 6 to 22 and 22 to 6 | schematic |
-| fit_whole_path | within ±10 mV | 0.51, 5.98, -6.51 mV | bench `loop`, fitted curve against the whole feedback path at the lock voltage | schematic VCO and MMD, extracted `divq` |
-| bias_start | ≤ 2 us | 0.82 to 0.92 us, worst at tt | bench `bias` | schematic |
-| vbias_var_settle | ≤ 2 us | 0.72 to 1.12 us, worst at tt | bench `bias` | schematic |
+| fit_whole_path | within ±10 mV | 5.25, 5.95, -5.21 mV | bench `loop`, fitted curve against the whole feedback path at the lock voltage | schematic VCO and MMD, extracted `divq` |
+| bias_start | ≤ 2 us | 0.83 to 0.92 us, worst at tt | bench `bias` | schematic |
+| vbias_var_settle | ≤ 2 us | 0.86 to 1.17 us, worst at tt | bench `bias` | schematic |
 | force_settle | ≤ 2 mV 1 us after force or a 0.45 V tap step | 0.33 to 1.05 mV, worst at ff | bench `force` | schematic |
-| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.796 to 1.999, 1.702 to 2.036, 1.807 to 1.912 MHz | bench `trim`, the committed fit with the corner's measured pump | model |
+| trim_bw_low, trim_bw_high | 1.6 to 2.4 MHz | 1.834 to 2.011, 1.734 to 2.050, 1.824 to 1.972 MHz | bench `trim`, the committed fit with the corner's measured pump | model |
 | model_fit_shift | ≤ 5% | 0.00% at tt, ss and ff | bench `model` against `model/params/` | model |
-| static_offset | within ±10 ps | -5.57, -6.27, -2.73 ps | bench `loop`, mean error of the last 64 cycles of the settling run | as lock_all |
+| static_offset | within ±10 ps | -5.01, -7.90, -3.15 ps | bench `loop`, mean error of the last 64 cycles of the settling run | as lock_all |
 | tencycle_count, tencycle_lead, tencycle_lag | 0, 1, 1 | 0, 1, 1 at every corner | bench `loop`, ten cycles of the whole IP | schematic |
 | iq_phase_drawn (`signoff/divq.toml`) | ≤ 3 deg, 16 samples at tt | 1.69 deg | bench `divq` of the block alone | extracted `divq` |
 

@@ -215,6 +215,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=list(CORNERS), help="process corners (default tt ss ff)")
     args = parser.parse_args()
+    # Stop on a corner that neither the limits file nor bench/crossings.toml holds
     for corner in args.corners:
         corner_settings(corner)
     commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()

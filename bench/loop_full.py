@@ -56,17 +56,23 @@ def netlist_text(extracted=None):
                      for cell in library["cells"])
 
 
-def run_corner(name, stop_ns, build, extracted):
-    """Run bench loop --whole at one corner in a folder of its own and return its figures or failure."""
-    workdir = build / name
+def corner_environment(name, workdir, extracted=None):
+    """Write a corner's header, netlist and ngspice settings into workdir, and return the environment
+    in which a bench runs there as the sign-off tool would run it."""
     workdir.mkdir(parents=True, exist_ok=True)
     settings = corners.corner(name)
     (workdir / "header.sp").write_text(corners.header(name))
     (workdir / "netlist.sp").write_text(netlist_text(extracted))
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, SIGNOFF_DIR=str(workdir), SIGNOFF_HEADER=str(workdir / "header.sp"),
-                       SIGNOFF_NETLIST=str(workdir / "netlist.sp"), SIGNOFF_CORNER=name,
-                       SIGNOFF_VDD=str(settings["vdd"]), SIGNOFF_TEMP=str(settings["temp"]))
+    return dict(os.environ, SIGNOFF_DIR=str(workdir), SIGNOFF_HEADER=str(workdir / "header.sp"),
+                SIGNOFF_NETLIST=str(workdir / "netlist.sp"), SIGNOFF_CORNER=name,
+                SIGNOFF_VDD=str(settings["vdd"]), SIGNOFF_TEMP=str(settings["temp"]))
+
+
+def run_corner(name, stop_ns, build, extracted):
+    """Run bench loop --whole at one corner in a folder of its own and return its figures or failure."""
+    workdir = build / name
+    environment = corner_environment(name, workdir, extracted)
     command = [sys.executable, str(ROOT / "bench" / "loop.py"), "--whole", "--stop-ns", str(stop_ns)]
     print(f"loop-full: {name} started in {workdir}", flush=True)
     started = time.time()

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trim at one temperature, run at the other, at every corner"""
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -32,14 +31,8 @@ def verdict(name, value):
 def run_corner(name, build):
     """Run bench model --temperatures at one corner in a folder of its own."""
     workdir = build / name
-    workdir.mkdir(parents=True, exist_ok=True)
     settings = corners.corner(name)
-    (workdir / "header.sp").write_text(corners.header(name))
-    (workdir / "netlist.sp").write_text(loop_full.netlist_text())
-    (workdir / ".spiceinit").write_text(loop_full.SPICEINIT)
-    environment = dict(os.environ, SIGNOFF_DIR=str(workdir), SIGNOFF_HEADER=str(workdir / "header.sp"),
-                       SIGNOFF_NETLIST=str(workdir / "netlist.sp"), SIGNOFF_CORNER=name,
-                       SIGNOFF_VDD=str(settings["vdd"]), SIGNOFF_TEMP=str(settings["temp"]))
+    environment = loop_full.corner_environment(name, workdir)
     print(f"model-temperatures: {name} at {settings['vdd']} V, running in {workdir}", flush=True)
     result = subprocess.run([sys.executable, str(ROOT / "bench" / "model.py"), "--temperatures"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
@@ -126,8 +119,6 @@ def main():
         runs = {name: pool.submit(run_corner, name, build) for name in args.corners}
         results = {name: run.result() for name, run in runs.items()}
 
-    out = ROOT / "doc" / "runs" / "model-temperatures.rst"
-    out.write_text(report(commit, results))
     status = 0
     for name, result in results.items():
         if result["failure"]:
@@ -138,7 +129,13 @@ def main():
             value = result["figures"][key]
             print(f"model-temperatures: {name} {key} = {value:.4g} ({verdict(key, value)})", flush=True)
             status = status or int(verdict(key, value) == "missed")
-    print(f"model-temperatures: wrote {out.relative_to(ROOT)}", flush=True)
+    if set(args.corners) == set(CORNERS):
+        out = ROOT / "doc" / "runs" / "model-temperatures.rst"
+        out.write_text(report(commit, results))
+        print(f"model-temperatures: wrote {out.relative_to(ROOT)}", flush=True)
+    else:
+        print("model-temperatures: doc/runs/model-temperatures.rst is written only by a run of all three corners",
+              flush=True)
     return status
 
 

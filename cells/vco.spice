@@ -31,7 +31,7 @@ xr_string_1 var_bias1 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=5.78 $ matc
 xr_foot_a var_bias0 var_tc vss sky130_fd_pr__res_high_po_0p35 l=1.1 $ 1.9 kOhm, puts var_tc 75 mV under var_bias0
 xr_foot_b var_tc vss vss sky130_fd_pr__res_high_po_0p35 l=10.9 $ 10.6 kOhm, 0.43 V at var_tc and 0.51 V at var_bias0 at 27 C
 xr_foot_diode var_bias1 var_foot vss sky130_fd_pr__res_high_po_0p35 l=150 $ 134 kOhm, keeps the PNP share small so that the groups stay flat
-xq_foot_1 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters, a few uA at 27 C
+xq_foot_1 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters, about 0.9 uA in all at 27 C
 xq_foot_2 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters
 xq_foot_3 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters
 xq_foot_4 vss vss var_foot sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of four unit emitters
